@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+"""Closed PLL loop on transistors at one corner: preset, then settle from a phase error."""
+import argparse
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import run as runner  # noqa: E402
+
+F_REF = 156.25e6
+PERIOD = 1 / F_REF
+BLOCKS = ["ldo", "shunt_reg", "bgr", "idac", "ring_bias", "ring_core", "cml_div4", "cml2cmos",
+          "tspc_div45", "pfd", "cp", "lf_int", "lf_prop", "cml_buf"]
+
+# band search heuristic: the summing current grows as (OFFSET_CODES + code)
+OFFSET_CODES = 16.7
+V_MID = 0.82
+V_SLOPE_STEP = 0.1
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def subckt_names(text):
+    return [name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)]
+
+
+def drop_subckts(text, names):
+    """Remove the named subcircuits from a netlist."""
+    out, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1].lower() in names:
+            skipping = True
+        if not skipping:
+            out.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    return "\n".join(out) + "\n"
+
+
+class Bench:
+    def __init__(self, folder, header, netlist, corner, vdd, vlv, stand_ins):
+        self.folder = folder
+        self.vdd = vdd
+        self.vlv = vlv
+        self.corner = corner
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(runner.spiceinit())
+        (folder / "header.spice").write_text(header)
+        cells = netlist
+        missing = [name for name in BLOCKS if name not in subckt_names(cells) and name not in stand_ins]
+        if missing:
+            raise SimulationError(f"netlist lacks blocks: {' '.join(missing)}")
+        if stand_ins:
+            cells = drop_subckts(cells, stand_ins)
+            library = (ROOT / "benches/stand_ins.spice").read_text()
+            cells += drop_subckts(library, [name for name in subckt_names(library) if name not in stand_ins])
+        cells += (ROOT / "spice/pll_core.spice").read_text()
+        (folder / "cells.spice").write_text(cells)
+        self.runs = 0
+
+    def deck(self, name, band, vc, stop, ref_start=None, cp_en=True, kick=None, save=""):
+        bits = [(band >> bit) & 1 for bit in range(4, -1, -1)]
+        level = lambda on: "{vlv}" if on else "0"
+        lines = [f"PLL loop, {name}", ".include header.spice", ".include cells.spice", ""]
+        lines += ["* PIN AND PACKAGE",
+                  "vpin pin 0 {vdd}",
+                  "rpkg pin pinl 0.2",
+                  "lpkg pinl vdd18 0.5n",
+                  "",
+                  "* REFERENCE, 1.2 V CMOS through 50 ohm with 50 ps edges"]
+        if ref_start is None:
+            lines.append("vref refsrc 0 0")
+        else:
+            lines.append(f"vref refsrc 0 pulse(0 {{vlv}} {ref_start - 25e-12:.6e} 50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e})")
+        lines += ["rref refsrc ref 50", "",
+                  "* CONTROL BITS from the logic through 1 kohm"]
+        for port, value in zip(["b4", "b3", "b2", "b1", "b0"], bits):
+            lines.append(f"v{port} {port}s 0 {level(value)}")
+            lines.append(f"r{port} {port}s {port} 1k")
+        for port, value in [("nsel", 1), ("clamp_lo", 0), ("clamp_hi", 0), ("cp_en", cp_en), ("settle", 0)]:
+            lines.append(f"v{port} {port}s 0 {level(value)}")
+            lines.append(f"r{port} {port}s {port} 1k")
+        lines += ["", "* OUTPUT LOAD, 200 fF per side",
+                  "cloadp outp 0 200f", "cloadn outn 0 200f", "",
+                  "xcore vdd18 0 ref outp outn b4 b3 b2 b1 b0 nsel clamp_lo clamp_hi cp_en settle fb pll_core", ""]
+        ics = [f"v(xcore.vc)={vc:.4f}"]
+        if kick:
+            ics += [f"v(xcore.o1p)={kick[0]:.4f}", f"v(xcore.o1n)={kick[1]:.4f}"]
+        lines.append(".ic " + " ".join(ics))
+        lines += [".option method=trap", "",
+                  ".control",
+                  f"save {save} v(ref) v(fb) v(pin) i(vpin) v(xcore.vc)",
+                  f"tran 1p {stop:.6e} 0 6p",
+                  f"wrdata {name}.txt v(ref) v(fb) v(pin) i(vpin) v(xcore.vc) {save}",
+                  "quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def simulate(self, name, text):
+        path = self.folder / f"{name}.spice"
+        path.write_text(text)
+        log = self.folder / f"{name}.log"
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log, "w") as out:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu = getattr(self, "cpu", 0.0) + (after.ru_utime - before.ru_utime)
+        body = log.read_text(errors="replace")
+        if result.returncode != 0 or re.search(r"simulation interrupted|timestep too small|singular matrix|error:", body, re.IGNORECASE):
+            raise SimulationError(f"{name}: ngspice failed, see {log}")
+        return body
+
+    def operating_point(self, band, vc):
+        text = self.deck("op", band, vc, 0).replace(".control\n", ".control\nop\nprint v(xcore.o1p) v(xcore.o1n)\nquit\n", 1)
+        body = self.simulate("op", text)
+        values = dict(re.findall(r"v\(xcore\.(o1[pn])\)\s*=\s*(\S+)", body))
+        if len(values) != 2:
+            raise SimulationError("op: ring node voltages not printed")
+        return float(values["o1p"]), float(values["o1n"])
+
+    def open_loop(self, name, band, vc, kick, stop=25e-9):
+        """Pumps off, reference low: ring and feedback frequency at a fixed control voltage."""
+        self.simulate(name, self.deck(name, band, vc, stop, cp_en=False, kick=kick, save="v(xcore.o1p) v(xcore.o1n)"))
+        time, (ref, fb, pin, current, vcv, o1p, o1n) = measure.read_table(self.folder / f"{name}.txt", 7)
+        ring_edges = measure.crossings(time, o1p - o1n, 0.0)
+        ring_edges = ring_edges[ring_edges > stop * 0.4]
+        fb_edges = measure.crossings(time, fb, self.vlv / 2)
+        f_ring = measure.frequency(ring_edges)
+        return f_ring, fb_edges
+
+
+def preset(bench, target):
+    """Band and control voltage for the target frequency, from open-loop runs of the core."""
+    band, vc = 11, V_MID
+    kick = None
+    for attempt in range(4):
+        if kick is None:
+            dc = bench.operating_point(band, vc)
+            kick = (dc[0] + 0.1, dc[1] - 0.1)
+        f_mid, _ = bench.open_loop(f"open{attempt}a", band, V_MID, kick)
+        wanted = round((OFFSET_CODES + band) * target / f_mid - OFFSET_CODES)
+        wanted = min(max(wanted, 0), 31)
+        if wanted != band and attempt < 3:
+            band = wanted
+            continue
+        f_high, _ = bench.open_loop(f"open{attempt}b", band, V_MID + V_SLOPE_STEP, kick)
+        slope = (f_high - f_mid) / V_SLOPE_STEP
+        if slope <= 0:
+            raise SimulationError(f"frequency does not rise with the control voltage ({slope:.3g} Hz/V)")
+        vc = V_MID + (target - f_mid) / slope
+        return band, vc, kick, f_mid, slope
+    raise SimulationError("no band found")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--ratio", type=int, default=20)
+    parser.add_argument("--cycles", type=int, default=130, help="reference cycles after the phase step")
+    parser.add_argument("--step-ps", type=float, default=400.0)
+    parser.add_argument("--stand-in", default="", help="blocks replaced by behavioural stand-ins, comma separated")
+    parser.add_argument("--folder")
+    args = parser.parse_args()
+
+    stand_ins = [name for name in args.stand_in.split(",") if name]
+    if "SIGNOFF_HEADER" in os.environ:
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vlv = float(os.environ["SIGNOFF_VLV"])
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "loop"
+    else:
+        process, vdd, _, _, vlv = runner.CORNERS[args.corner]
+        header = runner.header(args.corner)
+        netlist = "\n".join((ROOT / "spice" / f"{name}.spice").read_text()
+                            for name in BLOCKS if (ROOT / "spice" / f"{name}.spice").exists())
+        tag = args.corner + ("_" + "_".join(stand_ins) if stand_ins else "")
+        folder = pathlib.Path(args.folder) if args.folder else ROOT / "build/loop" / tag
+
+    target = args.ratio * F_REF
+    try:
+        bench = Bench(folder, header, netlist, args.corner, vdd, vlv, stand_ins)
+        band, vc, kick, f_mid, slope = preset(bench, target)
+        print(f"band = {band}")
+        print(f"vc_preset_v = {vc:.4f}")
+        print(f"kvco_mhz_per_v = {slope / 1e6:.1f}")
+
+        # first feedback edge with the pumps on and no reference yet
+        bench.simulate("first", bench.deck("first", band, vc, 20e-9, kick=kick))
+        time, (ref, fb, *_rest) = measure.read_table(folder / "first.txt", 5)
+        fb_edges = measure.crossings(time, fb, vlv / 2)
+        if len(fb_edges) == 0:
+            raise SimulationError("first: no feedback edge in 20 ns")
+        ref_start = fb_edges[0] - args.step_ps * 1e-12
+
+        stop = ref_start + args.cycles * PERIOD + PERIOD / 4
+        bench.simulate("closed", bench.deck("closed", band, vc, stop, ref_start=ref_start, kick=kick))
+        time, (ref, fb, pin, current, vcv) = measure.read_table(folder / "closed.txt", 5)
+        ref_edges = measure.crossings(time, ref, vlv / 2)
+        fb_edges = measure.crossings(time, fb, vlv / 2)
+        offsets = measure.phase_offsets(ref_edges, fb_edges, PERIOD, strict=False)
+        numpy.savetxt(folder / "phase_error.csv", numpy.column_stack([ref_edges, offsets]),
+                      delimiter=",", header="ref_edge_s,fb_minus_ref_s", comments="")
+        lock_phase = measure.lock_phase(ref_edges, fb_edges, PERIOD, 20)
+        window = (ref_edges[-21], ref_edges[-1])
+        power = measure.mean_power(time, pin, -current, *window)
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+
+    print(f"initial_phase_ps = {offsets[0] * 1e12:.1f}")
+    print(f"settle_ns = {(measure.settle_time(ref_edges, offsets, 50e-12) - ref_edges[0]) * 1e9:.1f}")
+    print(f"lock_phase_ps = {abs(lock_phase) * 1e12:.2f}")
+    print(f"lock_phase_signed_ps = {lock_phase * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"cpu_s = {bench.cpu:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,140 @@
+import math
+import pathlib
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+import measure  # noqa: E402
+
+PERIOD = 6.4e-9
+
+
+def square(edges, stop, rise=50e-12, high=1.2, step=5e-12):
+    """A clock with rising edges at the given times, held high for half a period."""
+    time = numpy.arange(0, stop, step)
+    value = numpy.zeros_like(time)
+    for edge in edges:
+        ramp_up = numpy.clip((time - (edge - rise / 2)) / rise, 0, 1)
+        ramp_down = numpy.clip((time - (edge + PERIOD / 2 - rise / 2)) / rise, 0, 1)
+        value += high * (ramp_up - ramp_down)
+    return time, value
+
+
+# CROSSINGS
+
+def test_crossings_of_a_ramp_are_exact():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0])
+    value = numpy.array([0.0, 1.0, 0.0, 1.0])
+    assert measure.crossings(time, value, 0.25) == pytest.approx([0.25, 2.25])
+    assert measure.crossings(time, value, 0.25, rising=False) == pytest.approx([1.75])
+
+
+def test_crossings_reject_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0], [0.0], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0], [0.0, math.nan], 0.5)
+
+
+# LOCK PHASE
+
+def test_lock_phase_known_offset_and_sign():
+    ref = numpy.arange(1e-9, 40 * PERIOD, PERIOD)
+    fb = ref + 30e-12
+    t, v_ref = square(ref, 41 * PERIOD)
+    _, v_fb = square(fb, 41 * PERIOD)
+    ref_edges = measure.crossings(t, v_ref, 0.6)
+    fb_edges = measure.crossings(t, v_fb, 0.6)
+    assert measure.lock_phase(ref_edges, fb_edges, PERIOD, 20) == pytest.approx(30e-12, abs=0.5e-12)
+    # swapping the clocks swaps the sign
+    assert measure.lock_phase(fb_edges, ref_edges, PERIOD, 20) == pytest.approx(-30e-12, abs=0.5e-12)
+
+
+def test_lock_phase_uses_falling_edges_only_when_asked():
+    ref = numpy.arange(1e-9, 30 * PERIOD, PERIOD)
+    t, v_ref = square(ref, 31 * PERIOD)
+    rising = measure.crossings(t, v_ref, 0.6)
+    falling = measure.crossings(t, v_ref, 0.6, rising=False)
+    assert rising[0] == pytest.approx(1e-9, abs=1e-12)
+    assert falling[0] == pytest.approx(1e-9 + PERIOD / 2, abs=1e-12)
+
+
+def test_worst_offset_picks_the_largest_in_either_order():
+    assert measure.worst_offset([10e-12, -40e-12, 20e-12]) == pytest.approx(-40e-12)
+    assert measure.worst_offset([20e-12, -40e-12, 10e-12][::-1]) == pytest.approx(-40e-12)
+    assert measure.worst_offset([40e-12, -10e-12]) == pytest.approx(40e-12)
+    assert measure.worst_offset([-10e-12, 40e-12]) == pytest.approx(40e-12)
+
+
+def test_lock_phase_looks_only_at_the_last_cycles():
+    ref = numpy.arange(50) * PERIOD
+    fb = ref.copy()
+    fb[:30] += 400e-12
+    fb[-20:] += numpy.linspace(-10e-12, 20e-12, 20)
+    assert measure.lock_phase(ref, fb, PERIOD, 20) == pytest.approx(20e-12)
+    assert measure.lock_phase(ref, fb, PERIOD, 21) == pytest.approx(400e-12)
+
+
+def test_lock_phase_fails_without_enough_edges_or_with_a_missing_clock():
+    ref = numpy.arange(10) * PERIOD
+    with pytest.raises(measure.MeasureError):
+        measure.lock_phase(ref, ref, PERIOD, 20)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_phase(numpy.arange(30) * PERIOD, [], PERIOD, 20)
+    # a feedback clock at half the rate leaves reference edges unanswered
+    with pytest.raises(measure.MeasureError):
+        measure.lock_phase(numpy.arange(30) * PERIOD, numpy.arange(15) * 2 * PERIOD, PERIOD, 20)
+
+
+# POWER
+
+def test_mean_power_of_a_known_waveform():
+    time = numpy.linspace(0, 1e-6, 1001)
+    voltage = numpy.full_like(time, 1.8)
+    current = 10e-3 + 2e-3 * numpy.sin(2 * numpy.pi * 20e6 * time)
+    assert measure.mean_power(time, voltage, current, 0, 1e-6) == pytest.approx(18e-3, rel=1e-3)
+    step = numpy.where(time < 0.5e-6, 5e-3, 10e-3)
+    assert measure.mean_power(time, voltage, step, 0.6e-6, 1e-6) == pytest.approx(18e-3, rel=1e-6)
+    assert measure.mean_power(time, voltage, step, 0.0, 0.4e-6) == pytest.approx(9e-3, rel=1e-6)
+
+
+def test_mean_power_window_outside_the_run_fails():
+    time = numpy.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_power(time, time, time, 0.5e-6, 2e-6)
+
+
+# FREQUENCY AND SETTLING
+
+def test_frequency_of_known_edges():
+    edges = numpy.arange(0, 101) * 320e-12
+    assert measure.frequency(edges) == pytest.approx(3.125e9)
+    assert measure.frequency(edges[::2]) == pytest.approx(3.125e9 / 2)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(edges[:1])
+
+
+def test_settle_time():
+    edges = numpy.arange(10) * 1.0
+    offsets = [400, 200, 60, -55, 30, -20, 10, 5, 2, 1]
+    assert measure.settle_time(edges, offsets, 50) == 4.0
+    assert measure.settle_time(edges, offsets[::-1], 50) == math.inf
+
+
+# FILES
+
+def test_read_table_round_trip_and_garbled_files(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("0 1 0 2\n1e-9 3 1e-9 4\n")
+    time, (first, second) = measure.read_table(good, 2)
+    assert list(time) == [0, 1e-9] and list(first) == [1, 3] and list(second) == [2, 4]
+    bad = tmp_path / "bad.txt"
+    bad.write_text("0 1 0 2\n1e-9 x 1e-9 4\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(bad, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(good, 3)
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "missing.txt", 2)
