@@ -25,6 +25,8 @@ BLOCKS = ["ldo", "shunt_reg", "bgr", "idac", "ring_bias", "ring_core", "cml_div4
 OFFSET_CODES = 16.7
 V_MID = 0.82
 V_SLOPE_STEP = 0.1
+FIRST_EDGE_AFTER = 2e-9
+KICK_V = 0.05
 
 
 class SimulationError(RuntimeError):
@@ -49,12 +51,37 @@ def drop_subckts(text, names):
     return "\n".join(out) + "\n"
 
 
+def read_raw_voltages(path):
+    """Node voltages at the last point of an ASCII rawfile."""
+    text = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in text if line.startswith("No. Variables:")).split(":")[1])
+        start = text.index("Variables:") + 1
+        values_at = text.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise SimulationError(f"{path}: not an ASCII rawfile") from error
+    names = []
+    for line in text[start:start + count]:
+        _, name, kind = line.split()[:3]
+        names.append((name, kind))
+    numbers = [line.split()[-1] for line in text[values_at:] if line.strip()]
+    if len(numbers) < count or len(numbers) % count:
+        raise SimulationError(f"{path}: truncated values")
+    last = numbers[-count:]
+    voltages = {}
+    for (name, kind), value in zip(names, last):
+        if kind == "voltage":
+            voltages[name[2:-1] if name.startswith("v(") else name] = float(value)
+    return voltages
+
+
 class Bench:
     def __init__(self, folder, header, netlist, corner, vdd, vlv, stand_ins):
         self.folder = folder
         self.vdd = vdd
         self.vlv = vlv
         self.corner = corner
+        self.stand_ins = stand_ins
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(runner.spiceinit())
         (folder / "header.spice").write_text(header)
@@ -70,7 +97,7 @@ class Bench:
         (folder / "cells.spice").write_text(cells)
         self.runs = 0
 
-    def deck(self, name, band, vc, stop, ref_start=None, cp_en=True, kick=None, save=""):
+    def deck(self, name, band, vc, stop, ref_start=None, cp_en=True, kick=None, save="", raw=False):
         bits = [(band >> bit) & 1 for bit in range(4, -1, -1)]
         level = lambda on: "{vlv}" if on else "0"
         lines = [f"PLL loop, {name}", ".include header.spice", ".include cells.spice", ""]
@@ -80,7 +107,10 @@ class Bench:
                   "lpkg pinl vdd18 0.5n",
                   "",
                   "* REFERENCE, 1.2 V CMOS through 50 ohm with 50 ps edges"]
-        if ref_start is None:
+        if ref_start == "follow":
+            # open-loop runs: the reference copies the feedback, so the pumps stay balanced
+            lines.append("eref refsrc 0 fb 0 1")
+        elif ref_start is None:
             lines.append("vref refsrc 0 0")
         else:
             lines.append(f"vref refsrc 0 pulse(0 {{vlv}} {ref_start - 25e-12:.6e} 50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e})")
@@ -95,16 +125,24 @@ class Bench:
         lines += ["", "* OUTPUT LOAD, 200 fF per side",
                   "cloadp outp 0 200f", "cloadn outn 0 200f", "",
                   "xcore vdd18 0 ref outp outn b4 b3 b2 b1 b0 nsel clamp_lo clamp_hi cp_en settle fb pll_core", ""]
+        # The detector's reset loop has two DC states; holding its dynamic nodes
+        # precharged in the operating point lets the solver converge.
         ics = [f"v(xcore.vc)={vc:.4f}"]
+        if "pfd" not in self.stand_ins:
+            ics += ["v(xcore.xpfd.rst)=0", f"v(xcore.xpfd.rx)={self.vlv}", f"v(xcore.xpfd.fx)={self.vlv}"]
         if kick:
             ics += [f"v(xcore.o1p)={kick[0]:.4f}", f"v(xcore.o1n)={kick[1]:.4f}"]
         lines.append(".ic " + " ".join(ics))
-        lines += [".option method=trap", "",
-                  ".control",
-                  f"save {save} v(ref) v(fb) v(pin) i(vpin) v(xcore.vc)",
-                  f"tran 1p {stop:.6e} 0 6p",
-                  f"wrdata {name}.txt v(ref) v(fb) v(pin) i(vpin) v(xcore.vc) {save}",
-                  "quit", ".endc", ".end"]
+        if (self.folder / "nodeset.spice").exists():
+            lines.append(".include nodeset.spice")
+        lines += [".option method=trap", "", ".control"]
+        if raw:
+            lines += [f"tran 1p {stop:.6e} 0 6p", "set filetype=ascii", f"write {name}.raw"]
+        else:
+            lines += [f"save {save} v(ref) v(fb) v(pin) i(vpin) v(xcore.vc)",
+                      f"tran 1p {stop:.6e} 0 6p",
+                      f"wrdata {name}.txt v(ref) v(fb) v(pin) i(vpin) v(xcore.vc) {save}"]
+        lines += ["quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
     def simulate(self, name, text):
@@ -117,21 +155,29 @@ class Bench:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu = getattr(self, "cpu", 0.0) + (after.ru_utime - before.ru_utime)
         body = log.read_text(errors="replace")
-        if result.returncode != 0 or re.search(r"simulation interrupted|timestep too small|singular matrix|error:", body, re.IGNORECASE):
+        if result.returncode != 0 or re.search(r"simulation interrupted|timestep too small|aborted|^error", body, re.IGNORECASE | re.MULTILINE):
             raise SimulationError(f"{name}: ngspice failed, see {log}")
         return body
 
     def operating_point(self, band, vc):
-        text = self.deck("op", band, vc, 0).replace(".control\n", ".control\nop\nprint v(xcore.o1p) v(xcore.o1n)\nquit\n", 1)
-        body = self.simulate("op", text)
-        values = dict(re.findall(r"v\(xcore\.(o1[pn])\)\s*=\s*(\S+)", body))
-        if len(values) != 2:
-            raise SimulationError("op: ring node voltages not printed")
-        return float(values["o1p"]), float(values["o1n"])
+        """Solve the operating point and keep every node voltage as a nodeset for later runs."""
+        (self.folder / "nodeset.spice").unlink(missing_ok=True)
+        self.simulate("op", self.deck("op", band, vc, 2e-12, raw=True))
+        voltages = read_raw_voltages(self.folder / "op.raw")
+        nodes = [f".nodeset v({name})={value:.6g}" for name, value in voltages.items()
+                 if "#" not in name and name not in ("pin",) and not name.startswith("xcore.vc")]
+        (self.folder / "nodeset.spice").write_text("\n".join(nodes) + "\n")
+        return voltages["xcore.o1p"], voltages["xcore.o1n"]
+
+    def kick(self, band, vc):
+        """Start values for the first ring stage, offset from its operating point at this band."""
+        dc = self.operating_point(band, vc)
+        return dc[0] + KICK_V, dc[1] - KICK_V
 
     def open_loop(self, name, band, vc, kick, stop=25e-9):
-        """Pumps off, reference low: ring and feedback frequency at a fixed control voltage."""
-        self.simulate(name, self.deck(name, band, vc, stop, cp_en=False, kick=kick, save="v(xcore.o1p) v(xcore.o1n)"))
+        """Reference following the feedback: ring and feedback frequency at a fixed control voltage."""
+        self.simulate(name, self.deck(name, band, vc, stop, ref_start="follow", kick=kick,
+                                      save="v(xcore.o1p) v(xcore.o1n)"))
         time, (ref, fb, pin, current, vcv, o1p, o1n) = measure.read_table(self.folder / f"{name}.txt", 7)
         ring_edges = measure.crossings(time, o1p - o1n, 0.0)
         ring_edges = ring_edges[ring_edges > stop * 0.4]
@@ -142,12 +188,9 @@ class Bench:
 
 def preset(bench, target):
     """Band and control voltage for the target frequency, from open-loop runs of the core."""
-    band, vc = 11, V_MID
-    kick = None
+    band = 11
     for attempt in range(4):
-        if kick is None:
-            dc = bench.operating_point(band, vc)
-            kick = (dc[0] + 0.1, dc[1] - 0.1)
+        kick = bench.kick(band, V_MID)
         f_mid, _ = bench.open_loop(f"open{attempt}a", band, V_MID, kick)
         wanted = round((OFFSET_CODES + band) * target / f_mid - OFFSET_CODES)
         wanted = min(max(wanted, 0), 31)
@@ -171,6 +214,9 @@ def main():
     parser.add_argument("--step-ps", type=float, default=400.0)
     parser.add_argument("--stand-in", default="", help="blocks replaced by behavioural stand-ins, comma separated")
     parser.add_argument("--folder")
+    parser.add_argument("--band", type=int, help="skip the preset search: band code")
+    parser.add_argument("--vc", type=float, help="skip the preset search: control voltage")
+    parser.add_argument("--op-only", action="store_true", help="stop after the operating point")
     args = parser.parse_args()
 
     stand_ins = [name for name in args.stand_in.split(",") if name]
@@ -191,15 +237,24 @@ def main():
     target = args.ratio * F_REF
     try:
         bench = Bench(folder, header, netlist, args.corner, vdd, vlv, stand_ins)
-        band, vc, kick, f_mid, slope = preset(bench, target)
+        if args.op_only:
+            print("ring_dc_v = %.4f %.4f" % bench.operating_point(11, V_MID))
+            return 0
+        if args.band is not None and args.vc is not None:
+            band, vc = args.band, args.vc
+            kick = bench.kick(band, vc)
+        else:
+            band, vc, kick, f_mid, slope = preset(bench, target)
+            print(f"kvco_mhz_per_v = {slope / 1e6:.1f}")
         print(f"band = {band}")
         print(f"vc_preset_v = {vc:.4f}")
-        print(f"kvco_mhz_per_v = {slope / 1e6:.1f}")
 
         # first feedback edge with the pumps on and no reference yet
         bench.simulate("first", bench.deck("first", band, vc, 20e-9, kick=kick))
         time, (ref, fb, *_rest) = measure.read_table(folder / "first.txt", 5)
         fb_edges = measure.crossings(time, fb, vlv / 2)
+        # the reference must start after the ring and dividers have settled into counting
+        fb_edges = fb_edges[fb_edges > FIRST_EDGE_AFTER + args.step_ps * 1e-12]
         if len(fb_edges) == 0:
             raise SimulationError("first: no feedback edge in 20 ns")
         ref_start = fb_edges[0] - args.step_ps * 1e-12

@@ -1,0 +1,131 @@
+Loop filter blocks
+==================
+
+Design
+------
+
+``lf_int`` holds the integral capacitor (12.5 pF cap_cmim) and turns its voltage into
+a current for the summing node. An amplifier with a matched lv NMOS input pair forces
+the top of Ri (10 kohm rppd) to follow vc, and a wide lv PMOS supplies the current
+that Ri needs. A fixed current I0 of 40 uA from a PMOS mirror also flows into Ri, so
+the feedback PMOS carries (vc - V0)/Ri with V0 = I0 x Ri, about 0.35 V. An equal PMOS
+copies that current out of iout. I0 comes from a PMOS diode loaded by an rppd resistor,
+so V0 follows the rppd corner and moves only with VDDA and the PMOS threshold.
+
+The clamp levels Vl and Vh come from an rhigh divider of about 3 uA placed at 0.41 and
+0.56 of VDDA. A unity-gain buffer drives vc to the selected tap. It runs only while
+clamp_lo or clamp_hi is asserted, and two series PMOS switches then hold its mirror
+gate at vdda, so vc floats with only junction leakage. The 1.2 V clamp bits are shifted
+by a ratioed hv stage (strong NMOS against a PMOS of under 1 uA) because no 1.2 V rail
+enters the block.
+
+``lf_prop`` is a PMOS mirror. The diode takes the pre-bias current through a short rppd
+strap from ipre plus whatever the proportional pump sinks or sources at iin. Four
+output units, each equal to the diode, copy the filtered gate voltage. Rp (7.8 kohm)
+and Cp (0.49 pF to vdda) between the diode gate and the output gates set the ripple
+pole together with the diode 1/gm. All mirror devices are hv, which keeps the diode
+and output drain voltages close and the gain near 4.0.
+
+Ports
+-----
+
+========  =========  =====================================================
+Block     Port       Use
+========  =========  =====================================================
+lf_int    vdda       analog supply (1.56 to 1.77 V)
+lf_int    vss        ground
+lf_int    vc         integral capacitor node, driven by the integral pump
+lf_int    iout       gmi x (vc - V0) sourced into isum
+lf_int    clamp_lo   1.2 V logic, pulls vc to Vl
+lf_int    clamp_hi   1.2 V logic, pulls vc to Vh
+lf_prop   vdda       analog supply
+lf_prop   vss        ground
+lf_prop   iin        mirror input, driven by the proportional pump
+lf_prop   iout       4 x diode current sourced into isum
+lf_prop   ipre       pre-bias current sunk by the band DAC
+========  =========  =====================================================
+
+Results
+-------
+
+Figures come from the schematic, simulated with the lf_int and lf_prop testbenches
+(``benches/lf_int.spice`` and ``benches/lf_prop.spice``) at the corners named in each
+column. The gm window is the range of vc where gm stays within
+10 % of its value at vc = 0.8 V.
+
+==================================  ======  ======  ======
+lf_int                              tt      slow    fast
+==================================  ======  ======  ======
+gm at vc = 0.4 V (uS)               99.0    88.8    110.2
+gm at vc = 0.8 V (uS)               102.1   91.4    114.5
+gm at vc = 1.2 V (uS)               107.4   87.0    120.4
+V0 (V)                              0.350   0.317   0.388
+gm window (V)                       1.005   0.915   1.095
+range within 90 to 110 uS (V)       1.015   0.58    none
+Vl (V)                              0.690   0.655   0.726
+Vh (V)                              0.942   0.892   0.994
+iout(Vh) - iout(Vl) (uA)            25.8    21.7    30.8
+window left below Vl (V)            0.342   0.337   0.338
+window left above Vh (V)            0.410   0.341   0.489
+clamp settling to 2.5 mV (ns)       268     454     181
+leakage at vc = 0.8 V (nA)          0.19    1.8     0.01
+vdda current at vc = 0.8 V (uA)     155     140     173
+==================================  ======  ======  ======
+
+The vdda current includes the 46 uA that leaves through iout. The clamp buffer adds
+30 uA while a clamp is asserted.
+
+==================================  ======  ======  ======
+lf_prop                             tt      slow    fast
+==================================  ======  ======  ======
+iout over diode current at DC       4.01    4.00    4.04
+small-signal gain                   3.99    3.98    4.01
+ripple pole (MHz)                   15.9    13.0    19.3
+iin at 11.25 uA (V)                 0.963   0.893   1.059
+vdda current (uA)                   56.4    56.2    56.7
+least diode current, 7.5 uA (uA)    5.65    5.99    5.34
+least diode current, 12 uA (uA)     8.31    8.77    7.89
+==================================  ======  ======  ======
+
+The two last rows come from pulses of 1 ns and 10 ns of both signs, at 7.5 uA on an
+11.25 uA pre-bias and at 12 uA on the 18 uA pre-bias of the largest band. The 10 ns
+pulses change iout by -17.8 and +19.0 uA at tt, and the 1 ns pulses by about 2.7 uA.
+With a steady 7.5 uA sourced into iin the diode keeps 3.75 uA at every corner.
+
+Design failures
+---------------
+
+- A plain NMOS follower with Ri in its source gave only 82 uS at tt and 71 uS at the
+  slow corner. The body effect scales the follower gain to about 0.8 and the follower
+  1/gm adds to Ri at low current. We moved to the amplifier loop, where both input
+  devices see the same source voltage and the body effect cancels.
+- The top of Ri reaches 1.3 V, so an hv PMOS cannot deliver 90 uA into it from a
+  1.56 V supply. The feedback and output devices are lv PMOS instead. I0 keeps the top
+  of Ri at V0 or above, so their Vsd stays under 1.39 V even at the 1.89 V pin.
+- A 20 uA amplifier tail gave 31 % overshoot on a 0.1 V step of vc. We use 10 uA with
+  a 1.35 pF Miller capacitor and a 5 kohm zero resistor. The overshoot is now 1.5 % at
+  tt and 15 % at the fast corner, and 67 % of a step arrives within 10 ns at tt.
+- Switching the divider taps straight onto vc would not settle. The rhigh divider has
+  about 150 kohm behind each tap, which makes 1.9 us on 12.5 pF. The buffer replaced
+  the direct switches.
+- With narrow hv loads the buffer settled 50 mV below Vh because its input device left
+  saturation at that common mode. Wider loads lower their Vsg and bring the offset to
+  about 11 mV.
+- With vc below V0 the amplifier output rises to vdda and the lv input pair saw
+  1.66 V drain to source. hv NMOS cascodes with their gates at vdda now hold the pair
+  under 1.2 V. They are made wide, because a narrow cascode cut the gm window at the
+  slow corner to 0.85 V.
+- The first ``lf_prop`` sizing put the pole at 9.7 MHz because the diode 1/gm, about
+  10 kohm at 11 uA, adds to Rp. Wider and shorter units near weak inversion and a
+  smaller Cp brought it to 16 MHz.
+
+Limitations
+-----------
+
+- gmi is 1/Ri, so it follows the rppd corner (about 91 uS slow and 114 uS fast at
+  vc = 0.8 V). The 90 to 110 uS window therefore fails at both outer corners, while
+  the linearity holds.
+- xi0 and xm2 in ``lf_int`` see up to 1.39 V source to drain at the 1.89 V pin when vc
+  sits at V0.
+- Asserting both clamps together shorts the two taps through the select switches and
+  leaves vc between Vl and Vh. The logic must never assert both.

@@ -1,0 +1,157 @@
+.subckt idac vdda vss iref settle b4 b3 b2 b1 b0 isum icpi icpp ipre
+
+* INPUT MIRROR
+XRn iref ug vss rppd w=0.5u l=39u                        ; 0.2 V at 10 uA sets the cascode margin
+XNrc ug iref xr vss sg13_lv_nmos w=1u l=1u m=43          ; cascode of the input diode
+XNr xr ug vss vss sg13_lv_nmos w=0.5u l=4u m=43          ; 43 units carry the 10 uA input
+XNs xs ug vss vss sg13_lv_nmos w=0.5u l=4u m=80          ; 80/43 of iref, 16 cells of reference
+XNsc pref iref xs vss sg13_lv_nmos w=1u l=1u m=80        ; cascode, same density as XNrc
+XNb xb ug vss vss sg13_lv_nmos w=0.5u l=4u m=40          ; 40/43 of iref, 8 cells for the cascode bias
+XNbc pcas iref xb vss sg13_lv_nmos w=1u l=1u m=40        ; cascode
+XNh xh ug vss vss sg13_lv_nmos w=0.5u l=4u m=5           ; 5/43 of iref for the off level
+XNhc pch iref xh vss sg13_lv_nmos w=1u l=1u m=5          ; cascode
+
+* REFERENCE CELLS
+XRr rr vdda vss rppd w=0.5u l=500u m=16                  ; 16 DAC cells, 0.3 V at 1.16 uA each
+XMr mr pref rr rr sg13_lv_pmos w=1u l=0.5u m=16          ; same device as the DAC cells
+XMrc pref pcas mr mr sg13_lv_pmos w=2u l=0.5u m=16       ; cascoded diode keeps the cell Vsd equal
+
+* CASCODE BIAS
+XRb rb vdda vss rppd w=0.5u l=500u m=8                   ; cell degeneration, 8 cells
+XMb pcas pcas rb vdda sg13_lv_pmos w=1u l=1u m=8         ; longer than a cascode, leaves about 0.2 V on the cell
+XCp pcas vdda cap_cmim w=30u l=30u m=3                   ; 4 pF absorbs the cascode gate charge on a band change
+XMh pch pch vdda vdda sg13_lv_pmos w=8u l=0.5u           ; wide, pch sits about 0.4 V below vdda
+XCh pch vdda cap_cmim w=30u l=30u                        ; 1.4 pF
+
+* REFERENCE FILTER
+XRf pref preff vss rhigh w=0.5u l=288u                   ; 850 kohm, with XCf and the cell gates about 6 kHz
+XCf preff vdda cap_cmim w=58u l=58u m=6                  ; 30 pF to vdda, cells off while vdda ramps
+XSw pref setn preff vdda sg13_lv_pmos w=2u l=0.13u       ; a few kohm, settles 30 pF well under 1 us
+
+* LEVEL SHIFT
+XLsn setn settle vss vss sg13_hv_nmos w=2u l=0.45u       ; 1.2 V input overpowers XLsp
+XLsp setn vss vdda vdda sg13_hv_pmos w=0.5u l=10u        ; weak pull-up, under 1 uA while settle is high
+XL0n n0 b0 vss vss sg13_hv_nmos w=2u l=0.45u             ; ratioed like XLsn
+XL0p n0 vss vdda vdda sg13_hv_pmos w=0.5u l=10u          ; weak pull-up
+XI0n h0 n0 vss vss sg13_hv_nmos w=1u l=0.45u             ; inverter, small load
+XI0p h0 n0 vdda vdda sg13_hv_pmos w=1u l=0.45u           ; inverter
+XL1n n1 b1 vss vss sg13_hv_nmos w=2u l=0.45u             ; as XL0n
+XL1p n1 vss vdda vdda sg13_hv_pmos w=0.5u l=10u          ; as XL0p
+XI1n h1 n1 vss vss sg13_hv_nmos w=1u l=0.45u             ; as XI0n
+XI1p h1 n1 vdda vdda sg13_hv_pmos w=1u l=0.45u           ; as XI0p
+XL2n n2 b2 vss vss sg13_hv_nmos w=2u l=0.45u             ; as XL0n
+XL2p n2 vss vdda vdda sg13_hv_pmos w=0.5u l=10u          ; as XL0p
+XI2n h2 n2 vss vss sg13_hv_nmos w=1u l=0.45u             ; as XI0n
+XI2p h2 n2 vdda vdda sg13_hv_pmos w=1u l=0.45u           ; as XI0p
+XL3n n3 b3 vss vss sg13_hv_nmos w=2u l=0.45u             ; as XL0n
+XL3p n3 vss vdda vdda sg13_hv_pmos w=0.5u l=10u          ; as XL0p
+XI3n h3 n3 vss vss sg13_hv_nmos w=1u l=0.45u             ; as XI0n
+XI3p h3 n3 vdda vdda sg13_hv_pmos w=1u l=0.45u           ; as XI0p
+XL4n n4 b4 vss vss sg13_hv_nmos w=2u l=0.45u             ; as XL0n
+XL4p n4 vss vdda vdda sg13_hv_pmos w=0.5u l=10u          ; as XL0p
+XI4n h4 n4 vss vss sg13_hv_nmos w=1u l=0.45u             ; as XI0n
+XI4p h4 n4 vdda vdda sg13_hv_pmos w=1u l=0.45u           ; as XI0p
+
+* STEERING SWITCHES
+XS0n c0 h0 pcas vss sg13_hv_nmos w=4u l=0.45u            ; on level at slow, where pcas is low
+XS0q c0 n0 pcas c0 sg13_lv_pmos w=2u l=0.13u             ; on level at fast, well tied to c0
+XS0p c0 h0 pch vdda sg13_hv_pmos w=1u l=0.45u            ; weak, turns off after the other side is on
+XT0n e0 n0 pcas vss sg13_hv_nmos w=4u l=0.45u            ; dump side, as XS0n
+XT0q e0 h0 pcas e0 sg13_lv_pmos w=2u l=0.13u             ; as XS0q
+XT0p e0 n0 pch vdda sg13_hv_pmos w=1u l=0.45u            ; as XS0p
+XS1n c1 h1 pcas vss sg13_hv_nmos w=4u l=0.45u            ; as XS0n
+XS1q c1 n1 pcas c1 sg13_lv_pmos w=2u l=0.13u             ; as XS0q
+XS1p c1 h1 pch vdda sg13_hv_pmos w=1u l=0.45u            ; as XS0p
+XT1n e1 n1 pcas vss sg13_hv_nmos w=4u l=0.45u            ; as XT0n
+XT1q e1 h1 pcas e1 sg13_lv_pmos w=2u l=0.13u             ; as XT0q
+XT1p e1 n1 pch vdda sg13_hv_pmos w=1u l=0.45u            ; as XT0p
+XS2n c2 h2 pcas vss sg13_hv_nmos w=4u l=0.45u            ; as XS0n
+XS2q c2 n2 pcas c2 sg13_lv_pmos w=2u l=0.13u             ; as XS0q
+XS2p c2 h2 pch vdda sg13_hv_pmos w=1u l=0.45u            ; as XS0p
+XT2n e2 n2 pcas vss sg13_hv_nmos w=4u l=0.45u            ; as XT0n
+XT2q e2 h2 pcas e2 sg13_lv_pmos w=2u l=0.13u             ; as XT0q
+XT2p e2 n2 pch vdda sg13_hv_pmos w=1u l=0.45u            ; as XT0p
+XS3n c3 h3 pcas vss sg13_hv_nmos w=4u l=0.45u            ; as XS0n
+XS3q c3 n3 pcas c3 sg13_lv_pmos w=2u l=0.13u             ; as XS0q
+XS3p c3 h3 pch vdda sg13_hv_pmos w=1u l=0.45u            ; as XS0p
+XT3n e3 n3 pcas vss sg13_hv_nmos w=4u l=0.45u            ; as XT0n
+XT3q e3 h3 pcas e3 sg13_lv_pmos w=2u l=0.13u             ; as XT0q
+XT3p e3 n3 pch vdda sg13_hv_pmos w=1u l=0.45u            ; as XT0p
+XS4n c4 h4 pcas vss sg13_hv_nmos w=4u l=0.45u            ; as XS0n
+XS4q c4 n4 pcas c4 sg13_lv_pmos w=2u l=0.13u             ; as XS0q
+XS4p c4 h4 pch vdda sg13_hv_pmos w=1u l=0.45u            ; as XS0p
+XT4n e4 n4 pcas vss sg13_hv_nmos w=4u l=0.45u            ; as XT0n
+XT4q e4 h4 pcas e4 sg13_lv_pmos w=2u l=0.13u             ; as XT0q
+XT4p e4 n4 pch vdda sg13_hv_pmos w=1u l=0.45u            ; as XT0p
+
+* BAND DAC, 1.1625 uA CELLS
+XRo so vdda vss rppd w=0.5u l=500u m=100                 ; 116.25 uA offset, 0.3 V degeneration
+XMo do preff so so sg13_lv_pmos w=1u l=0.5u m=100        ; small gate, low gate leakage
+XCo isum pcas do do sg13_lv_pmos w=2u l=0.5u m=100       ; weak inversion cascode, 0.1 V Vdsat
+XR0 s0 vdda vss rppd w=0.5u l=500u m=8                   ; 9.3 uA, 0.3 V degeneration
+XM0 d0 preff s0 s0 sg13_lv_pmos w=1u l=0.5u m=8          ; small gate, low gate leakage
+XC0 isum c0 d0 d0 sg13_lv_pmos w=2u l=0.5u m=8           ; weak inversion cascode, 0.1 V Vdsat
+XE0 dump e0 d0 d0 sg13_lv_pmos w=2u l=0.5u m=8           ; steers the cells off to the dump
+XR1 s1 vdda vss rppd w=0.5u l=500u m=16                  ; 18.6 uA, 0.3 V degeneration
+XM1 d1 preff s1 s1 sg13_lv_pmos w=1u l=0.5u m=16         ; small gate, low gate leakage
+XC1 isum c1 d1 d1 sg13_lv_pmos w=2u l=0.5u m=16          ; weak inversion cascode, 0.1 V Vdsat
+XE1 dump e1 d1 d1 sg13_lv_pmos w=2u l=0.5u m=16          ; steers the cells off to the dump
+XR2 s2 vdda vss rppd w=0.5u l=500u m=32                  ; 37.2 uA, 0.3 V degeneration
+XM2 d2 preff s2 s2 sg13_lv_pmos w=1u l=0.5u m=32         ; small gate, low gate leakage
+XC2 isum c2 d2 d2 sg13_lv_pmos w=2u l=0.5u m=32          ; weak inversion cascode, 0.1 V Vdsat
+XE2 dump e2 d2 d2 sg13_lv_pmos w=2u l=0.5u m=32          ; steers the cells off to the dump
+XR3 s3 vdda vss rppd w=0.5u l=500u m=64                  ; 74.4 uA, 0.3 V degeneration
+XM3 d3 preff s3 s3 sg13_lv_pmos w=1u l=0.5u m=64         ; small gate, low gate leakage
+XC3 isum c3 d3 d3 sg13_lv_pmos w=2u l=0.5u m=64          ; weak inversion cascode, 0.1 V Vdsat
+XE3 dump e3 d3 d3 sg13_lv_pmos w=2u l=0.5u m=64          ; steers the cells off to the dump
+XR4 s4 vdda vss rppd w=0.5u l=500u m=128                 ; 148.8 uA, 0.3 V degeneration
+XM4 d4 preff s4 s4 sg13_lv_pmos w=1u l=0.5u m=128        ; small gate, low gate leakage
+XC4 isum c4 d4 d4 sg13_lv_pmos w=2u l=0.5u m=128         ; weak inversion cascode, 0.1 V Vdsat
+XE4 dump e4 d4 d4 sg13_lv_pmos w=2u l=0.5u m=128         ; steers the cells off to the dump
+
+* QUARTER COPY
+XRqo sqo vdda vss rppd w=0.5u l=500u m=25                ; 29.06 uA offset, 0.3 V degeneration
+XMqo dqo preff sqo sqo sg13_lv_pmos w=1u l=0.5u m=25     ; small gate, low gate leakage
+XCqo q pcas dqo dqo sg13_lv_pmos w=2u l=0.5u m=25        ; weak inversion cascode, 0.1 V Vdsat
+XRq0 sq0 vdda vss rppd w=0.5u l=500u m=2                 ; 2.325 uA, 0.3 V degeneration
+XMq0 dq0 preff sq0 sq0 sg13_lv_pmos w=1u l=0.5u m=2      ; small gate, low gate leakage
+XCq0 q c0 dq0 dq0 sg13_lv_pmos w=2u l=0.5u m=2           ; weak inversion cascode, 0.1 V Vdsat
+XEq0 dump e0 dq0 dq0 sg13_lv_pmos w=2u l=0.5u m=2        ; steers the cells off to the dump
+XRq1 sq1 vdda vss rppd w=0.5u l=500u m=4                 ; 4.65 uA, 0.3 V degeneration
+XMq1 dq1 preff sq1 sq1 sg13_lv_pmos w=1u l=0.5u m=4      ; small gate, low gate leakage
+XCq1 q c1 dq1 dq1 sg13_lv_pmos w=2u l=0.5u m=4           ; weak inversion cascode, 0.1 V Vdsat
+XEq1 dump e1 dq1 dq1 sg13_lv_pmos w=2u l=0.5u m=4        ; steers the cells off to the dump
+XRq2 sq2 vdda vss rppd w=0.5u l=500u m=8                 ; 9.3 uA, 0.3 V degeneration
+XMq2 dq2 preff sq2 sq2 sg13_lv_pmos w=1u l=0.5u m=8      ; small gate, low gate leakage
+XCq2 q c2 dq2 dq2 sg13_lv_pmos w=2u l=0.5u m=8           ; weak inversion cascode, 0.1 V Vdsat
+XEq2 dump e2 dq2 dq2 sg13_lv_pmos w=2u l=0.5u m=8        ; steers the cells off to the dump
+XRq3 sq3 vdda vss rppd w=0.5u l=500u m=16                ; 18.6 uA, 0.3 V degeneration
+XMq3 dq3 preff sq3 sq3 sg13_lv_pmos w=1u l=0.5u m=16     ; small gate, low gate leakage
+XCq3 q c3 dq3 dq3 sg13_lv_pmos w=2u l=0.5u m=16          ; weak inversion cascode, 0.1 V Vdsat
+XEq3 dump e3 dq3 dq3 sg13_lv_pmos w=2u l=0.5u m=16       ; steers the cells off to the dump
+XRq4 sq4 vdda vss rppd w=0.5u l=500u m=32                ; 37.2 uA, 0.3 V degeneration
+XMq4 dq4 preff sq4 sq4 sg13_lv_pmos w=1u l=0.5u m=32     ; small gate, low gate leakage
+XCq4 q c4 dq4 dq4 sg13_lv_pmos w=2u l=0.5u m=32          ; weak inversion cascode, 0.1 V Vdsat
+XEq4 dump e4 dq4 dq4 sg13_lv_pmos w=2u l=0.5u m=32       ; steers the cells off to the dump
+
+* DUMP
+XRk sk vdda vss rppd w=0.5u l=500u m=4                   ; 4 cells, 0.3 V degeneration
+XMk dk preff sk sk sg13_lv_pmos w=1u l=0.5u m=4          ; as the DAC cells
+XCk dump pcas dk dk sg13_lv_pmos w=2u l=0.5u m=4         ; 4.65 uA holds the dump near 0.2 V at code 31
+XNd dump dump vss vss sg13_lv_nmos w=20u l=0.5u          ; 0.45 V at 290 uA, off cascodes see under 1.3 V
+
+* PUMP BIAS SINKS
+XNqc q iref xq vss sg13_lv_nmos w=2u l=0.5u m=100        ; cascodes share the input diode gate
+XNq xq q vss vss sg13_lv_nmos w=0.5u l=8u m=100          ; 0.25 I_dac over 100 units
+XNic icpi iref xi vss sg13_lv_nmos w=2u l=0.5u m=24      ; cascode
+XNi xi q vss vss sg13_lv_nmos w=0.5u l=8u m=24           ; 24 units, 0.060 I_dac
+XNpc icpp iref xp vss sg13_lv_nmos w=2u l=0.5u m=14      ; cascode
+XNp xp q vss vss sg13_lv_nmos w=0.5u l=8u m=14           ; 14 units, 0.035 I_dac
+XNec ipre iref xe vss sg13_lv_nmos w=2u l=0.5u m=21      ; cascode
+XNe xe q vss vss sg13_lv_nmos w=0.5u l=8u m=21           ; 21 units, 0.0525 I_dac
+Cwi isum vss 50f                                         ; wire
+Cwc icpi vss 30f                                         ; wire
+Cwp icpp vss 30f                                         ; wire
+Cwe ipre vss 30f                                         ; wire
+
+.ends idac

@@ -1,0 +1,70 @@
+.subckt lf_int vdda vss vc iout clamp_lo clamp_hi
+
+* INTEGRAL CAPACITOR
+xcint vc vss cap_cmim w=91.3u l=91.3u  ; 12.5 pF at 1.5 fF/um^2
+Cwvc vc vss 20f  ; wire
+Cwout iout vss 20f  ; wire
+
+* BIAS
+xbp pb pb vdda vdda sg13_lv_pmos w=4u l=2u ng=1  ; 10 uA reference, long for mirror match
+xrb pb vss vss rppd w=0.5u l=236u  ; 121 kohm, so that I0 x Ri tracks the rppd corner
+xcn nd pb vdda vdda sg13_lv_pmos w=4u l=2u ng=1  ; 10 uA into the NMOS diode
+xrn nd nb vss rppd w=0.5u l=58u  ; 30 kohm takes 0.3 V off the Vsd of xcn
+xbn nb nb vss vss sg13_lv_nmos w=2u l=2u ng=1 m=2  ; 5 uA per unit
+
+* V TO I
+* The amplifier forces src to vc, so the current in xri is vc/Ri. I0 supplies V0/Ri of it
+* and xm2 the rest, which xm3 copies to iout. Only the matched input pair sees the body
+* effect, so the gain stays 1/Ri.
+xi0 src pb vdda vdda sg13_lv_pmos w=4u l=2u ng=1 m=4  ; I0 = 40 uA sets V0 near 0.4 V
+xri src vss vss rppd w=2u l=76.9u  ; Ri = 10 kohm
+xtail tail nb vss vss sg13_lv_nmos w=2u l=2u ng=1 m=2  ; 10 uA, more gm loses phase margin
+xma ga vc tail vss sg13_lv_nmos w=10u l=1u ng=2  ; weak inversion, tail above 0.1 V at vc = 0.4 V
+xmb db src tail vss sg13_lv_nmos w=10u l=1u ng=2  ; matches xma
+* The hv cascodes keep the input pair below 1.3 V while g2 rises to vdda for vc below V0.
+xka g2 vdda ga vss sg13_hv_nmos w=40u l=0.45u ng=4  ; wide for low Vgs, headroom at vc = 1.3 V, slow
+xkb dm vdda db vss sg13_hv_nmos w=40u l=0.45u ng=4  ; matches xka
+xla dm dm vdda vdda sg13_lv_pmos w=4u l=1u ng=1  ; low Vsg keeps xmb saturated at vc = 1.3 V
+xlb g2 dm vdda vdda sg13_lv_pmos w=4u l=1u ng=1  ; matches xla
+xm2 src g2 vdda vdda sg13_lv_pmos w=80u l=2u ng=8  ; 90 uA at 0.3 V Vsd, long to match xm3
+xm3 iout g2 vdda vdda sg13_lv_pmos w=80u l=2u ng=8  ; copy of xm2
+xcc g2 cz cap_cmim w=30u l=30u  ; 1.35 pF Miller, step settles in about 30 ns
+xrz cz src vss rppd w=1u l=20u  ; 5 kohm moves the Miller zero into the left half plane
+
+* CLAMP LEVELS
+xrt vdda th vss rhigh w=1u l=174u  ; divider of about 3 uA
+xrm th tl vss rhigh w=1u l=62u  ; Vh - Vl = 0.15 VDDA, 25 uA of iout
+xrl tl vss vss rhigh w=1u l=160u  ; Vl = 0.41 VDDA
+
+* LEVEL SHIFT
+* A ratioed stage replaces the usual cross-coupled shifter because no 1.2 V rail
+* enters the block.
+xslo lob clamp_lo vss vss sg13_hv_nmos w=1u l=0.45u ng=1  ; strong against xplo at 1.14 V gate
+xplo lob vss vdda vdda sg13_hv_pmos w=0.3u l=8u ng=1  ; under 1 uA static while clamped
+xnlo lo lob vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  ; minimum inverter
+xpl2 lo lob vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1  ; minimum inverter
+xshi hib clamp_hi vss vss sg13_hv_nmos w=1u l=0.45u ng=1  ; strong against xphi at 1.14 V gate
+xphi hib vss vdda vdda sg13_hv_pmos w=0.3u l=8u ng=1  ; under 1 uA static while clamped
+xnhi hi hib vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  ; minimum inverter
+xph2 hi hib vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1  ; minimum inverter
+
+* REFERENCE SELECT
+xtln tl lo vref vss sg13_hv_nmos w=1u l=0.45u ng=1  ; drives only a gate
+xtlp tl lob vref vdda sg13_hv_pmos w=1u l=0.45u ng=1  ; drives only a gate
+xthn th hi vref vss sg13_hv_nmos w=1u l=0.45u ng=1  ; drives only a gate
+xthp th hib vref vdda sg13_hv_pmos w=1u l=0.45u ng=1  ; drives only a gate
+
+* CLAMP BUFFER
+xcs cs nb vss vss sg13_lv_nmos w=2u l=2u ng=1 m=6  ; 30 uA slews 12.5 pF at 2.4 V/us
+xenl ct lo cs vss sg13_hv_nmos w=2u l=0.45u ng=1  ; tail switch
+xenh ct hi cs vss sg13_hv_nmos w=2u l=0.45u ng=1  ; tail switch
+xca pg vref ct vss sg13_lv_nmos w=10u l=1u ng=2  ; weak inversion, 0.3 mS gives 40 ns on Cint
+xcb vc vc ct vss sg13_lv_nmos w=10u l=1u ng=2  ; matches xca
+xcla pg pg vdda vdda sg13_hv_pmos w=20u l=0.5u ng=2  ; wide for low Vsg, keeps xca saturated at Vh
+xclb vc pg vdda vdda sg13_hv_pmos w=20u l=0.5u ng=2  ; hv, vc can sit 1.4 V below vdda
+* The series pull-ups hold the mirror gate at vdda while both clamps are off, so the
+* buffer adds only junction leakage to vc.
+xoff1 pg lo pm vdda sg13_hv_pmos w=1u l=0.45u ng=1  ; off switch
+xoff2 pm hi vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1  ; off switch
+
+.ends
