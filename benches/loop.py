@@ -25,7 +25,9 @@ BLOCKS = ["ldo", "shunt_reg", "bgr", "idac", "ring_bias", "ring_core", "cml_div4
 OFFSET_CODES = 16.7
 V_MID = 0.82
 V_SLOPE_STEP = 0.1
-FIRST_EDGE_AFTER = 2e-9
+# the divider's coupled clock bias settles within about 8 ns of the start
+FIRST_EDGE_AFTER = 15e-9
+FIRST_RUN = 35e-9
 KICK_V = 0.05
 
 
@@ -250,13 +252,13 @@ def main():
         print(f"vc_preset_v = {vc:.4f}")
 
         # first feedback edge with the pumps on and no reference yet
-        bench.simulate("first", bench.deck("first", band, vc, 20e-9, kick=kick))
+        bench.simulate("first", bench.deck("first", band, vc, FIRST_RUN, kick=kick))
         time, (ref, fb, *_rest) = measure.read_table(folder / "first.txt", 5)
         fb_edges = measure.crossings(time, fb, vlv / 2)
         # the reference must start after the ring and dividers have settled into counting
         fb_edges = fb_edges[fb_edges > FIRST_EDGE_AFTER + args.step_ps * 1e-12]
         if len(fb_edges) == 0:
-            raise SimulationError("first: no feedback edge in 20 ns")
+            raise SimulationError(f"first: no feedback edge before {FIRST_RUN * 1e9:.0f} ns")
         ref_start = fb_edges[0] - args.step_ps * 1e-12
 
         stop = ref_start + args.cycles * PERIOD + PERIOD / 4

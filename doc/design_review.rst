@@ -60,3 +60,31 @@ First review
      - serious
      - Each handshake times out after 8 ref/2 cycles.
      - Waiting for the logic bench and the C bring-up test.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A 20 us start-up wait against bias filters below 10 kHz leaves the band current well short during the search, so it picks a band too high and the loop cannot pull back.
+     - serious
+     - ``bgr`` and ``idac`` take a ``settle`` input that shorts their filter resistors. The sequencer must hold it during the wait and release it before the search.
+     - ``benches/bias_startup.spice`` at tt, slow and fast: with ``settle`` high for the first 10 us, isum is within 0.1% of its final value at 20 us. With ``settle`` held low the DAC is still off at 20 us. The sequencer and the model's cold start wait for the logic and the model.
+   * - 2
+     - A ring 20% slow after extraction needs 375 uA at 3.125 GHz, so the reach beyond a clamp sized for 300 uA runs out as temperature and supply drift after calibration.
+     - serious
+     - gmi is 100 uS and Cint 12.5 pF, scaled together so the bandwidth stays, and the clamp points leave at least 0.3 V (30 uA) of linear range beyond each of them.
+     - ``benches/lf_int.spice`` at tt, slow and fast measures the linear range left beyond Vl and Vh (0.34 V or more). The compliance row, with the target at the band's edge in both ramp directions and at both pin extremes, waits for the model.
+   * - 3
+     - Stopping the feedback counter for each window lets synchroniser errors of one count add up into a false loss of lock.
+     - serious
+     - The lock detector samples a free-running Gray-coded feedback counter in the reference domain and never stops it, so a sampling error stays within one count.
+     - Waits for the logic and its bench, which must include a case with the window edge at the synchroniser's sampling instant.

@@ -49,14 +49,14 @@ Xs1sh s1eh g1a s1tl vss sg13_lv_nmos w=4u l=0.13u ng=4  $ steers 400 uA with 0.3
 Xs1tail s1tl ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 m=40  $ 400 uA, ratio 40
 
 * STAGE 2 CLOCK COUPLING
-Xcc2a s1p g2a cap_cmim w=4.5u l=4.5u  $ 30 fF, 4x the switch gate load
-Xcc2b s1n g2b cap_cmim w=4.5u l=4.5u  $ 30 fF, 4x the switch gate load
-Xrb2a g2a vcm vss rhigh w=0.5u l=20u  $ 65 kOhm, 2 ns with the coupling cap
-Xrb2b g2b vcm vss rhigh w=0.5u l=20u  $ 65 kOhm, 2 ns with the coupling cap
+Xcc2a s1p g2a cap_cmim w=6.4u l=6.4u  $ 60 fF, 8x the switch gate load, full steering
+Xcc2b s1n g2b cap_cmim w=6.4u l=6.4u  $ 60 fF, 8x the switch gate load, full steering
+Xrb2a g2a vcm vss rhigh w=0.5u l=20u  $ 65 kOhm, 4 ns with the coupling cap
+Xrb2b g2b vcm vss rhigh w=0.5u l=20u  $ 65 kOhm, 4 ns with the coupling cap
 
 * STAGE 2 MASTER
-Xm2l1 vdda m2p vss rppd w=1u l=4.4u  $ 300 mV at 250 uA
-Xm2l2 vdda m2n vss rppd w=1u l=4.4u  $ 300 mV at 250 uA
+Xm2l1 vdda m2p vss rppd w=1u l=5.9u  $ 400 mV at 250 uA, margin at under 1 GHz
+Xm2l2 vdda m2n vss rppd w=1u l=5.9u  $ 400 mV at 250 uA, margin at under 1 GHz
 Xm2t1 m2n outn m2et vss npn13G2 Nx=1  $ 250 uA
 Xm2t2 m2p outp m2et vss npn13G2 Nx=1  $ 250 uA
 Xm2h1 m2n m2p m2eh vss npn13G2 Nx=1  $ 250 uA
@@ -66,8 +66,8 @@ Xm2sh m2eh g2b m2tl vss sg13_lv_nmos w=3u l=0.13u ng=3  $ steers 250 uA with 0.3
 Xm2tail m2tl ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 m=25  $ 250 uA, ratio 25
 
 * STAGE 2 SLAVE
-Xs2l1 vdda outp vss rppd w=1u l=4.4u  $ 300 mV at 250 uA
-Xs2l2 vdda outn vss rppd w=1u l=4.4u  $ 300 mV at 250 uA
+Xs2l1 vdda outp vss rppd w=1u l=5.9u  $ 400 mV at 250 uA, margin at under 1 GHz
+Xs2l2 vdda outn vss rppd w=1u l=5.9u  $ 400 mV at 250 uA, margin at under 1 GHz
 Xs2t1 outn m2p s2et vss npn13G2 Nx=1  $ 250 uA
 Xs2t2 outp m2n s2et vss npn13G2 Nx=1  $ 250 uA
 Xs2h1 outn outp s2eh vss npn13G2 Nx=1  $ 250 uA

@@ -46,3 +46,17 @@ Feedback divider design notes
   which adds well under 1 nA per node, and ``noopiter``, which was still
   needed at the slow corner. A deck that contains this divider may need the
   same options.
+
+Divider in the closed loop
+--------------------------
+
+- Driven by the ring itself, whose nodes swing about 160 mV each rather than
+  the 300 mV of the bench source, the second divide-by-2 stage passed its
+  clock straight through, so the chain divided by 10 at N = 20 and the loop
+  ran away. The first stage divided correctly, and its 300 mV output coupled
+  through 30 fF onto the switch gates gave only about 0.25 V of gate swing with
+  an offset, too little to steer the tails fully. The start-up state decided
+  whether the stage recovered, and in one start of the loop bench it never did.
+- The second stage now has 60 fF coupling capacitors and 400 mV loads. In the
+  same start of the loop bench it divides by 4 from the first few
+  nanoseconds, and the first stage, which sets the speed, is unchanged.
