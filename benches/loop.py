@@ -77,8 +77,13 @@ def read_raw_voltages(path):
     return voltages
 
 
+def nodeset_lines(voltages):
+    return "\n".join(f".nodeset v({name})={value:.6g}" for name, value in voltages.items()
+                     if "#" not in name and name != "pin" and name != "xcore.vc") + "\n"
+
+
 class Bench:
-    def __init__(self, folder, header, netlist, corner, vdd, vlv, stand_ins):
+    def __init__(self, folder, header, netlist, corner, vdd, vlv, stand_ins, cells=None):
         self.folder = folder
         self.vdd = vdd
         self.vlv = vlv
@@ -87,6 +92,10 @@ class Bench:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(runner.spiceinit())
         (folder / "header.spice").write_text(header)
+        self.cpu = 0.0
+        if cells is not None:
+            (folder / "cells.spice").write_text(cells)
+            return
         cells = netlist
         missing = [name for name in BLOCKS if name not in subckt_names(cells) and name not in stand_ins]
         if missing:
@@ -97,7 +106,6 @@ class Bench:
             cells += drop_subckts(library, [name for name in subckt_names(library) if name not in stand_ins])
         cells += (ROOT / "spice/pll_core.spice").read_text()
         (folder / "cells.spice").write_text(cells)
-        self.runs = 0
 
     def deck(self, name, band, vc, stop, ref_start=None, cp_en=True, kick=None, save="", raw=False):
         bits = [(band >> bit) & 1 for bit in range(4, -1, -1)]
@@ -155,7 +163,7 @@ class Bench:
         with open(log, "w") as out:
             result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu = getattr(self, "cpu", 0.0) + (after.ru_utime - before.ru_utime)
+        self.cpu += after.ru_utime - before.ru_utime
         body = log.read_text(errors="replace")
         if result.returncode != 0 or re.search(r"simulation interrupted|timestep too small|aborted|^error", body, re.IGNORECASE | re.MULTILINE):
             raise SimulationError(f"{name}: ngspice failed, see {log}")
@@ -163,13 +171,25 @@ class Bench:
 
     def operating_point(self, band, vc):
         """Solve the operating point and keep every node voltage as a nodeset for later runs."""
-        (self.folder / "nodeset.spice").unlink(missing_ok=True)
-        self.simulate("op", self.deck("op", band, vc, 2e-12, raw=True))
+        nodeset = self.folder / "nodeset.spice"
+        nodeset.unlink(missing_ok=True)
+        try:
+            self.simulate("op", self.deck("op", band, vc, 2e-12, raw=True))
+        except SimulationError:
+            # Away from tt the solver can miss the bandgap's operating point from scratch.
+            # The typical operating point, as a nodeset, leads it there.
+            nodeset.write_text(self.typical_nodeset(band, vc))
+            self.simulate("op", self.deck("op", band, vc, 2e-12, raw=True))
         voltages = read_raw_voltages(self.folder / "op.raw")
-        nodes = [f".nodeset v({name})={value:.6g}" for name, value in voltages.items()
-                 if "#" not in name and name not in ("pin",) and not name.startswith("xcore.vc")]
-        (self.folder / "nodeset.spice").write_text("\n".join(nodes) + "\n")
+        nodeset.write_text(nodeset_lines(voltages))
         return voltages["xcore.o1p"], voltages["xcore.o1n"]
+
+    def typical_nodeset(self, band, vc):
+        typical = Bench(self.folder / "typical", runner.header("tt"), "", "tt", 1.8, 1.2, self.stand_ins,
+                        cells=(self.folder / "cells.spice").read_text())
+        typical.simulate("op", typical.deck("op", band, vc, 2e-12, raw=True))
+        self.cpu += typical.cpu
+        return nodeset_lines(read_raw_voltages(typical.folder / "op.raw"))
 
     def kick(self, band, vc):
         """Start values for the first ring stage, offset from its operating point at this band."""

@@ -125,3 +125,8 @@ Every block on transistors
 - The open-loop runs that preset the band and control voltage keep the pumps
   enabled and let the reference copy the feedback clock in the testbench, so
   the detector sees no phase error and the control voltage holds.
+- At the fast corner (-40 C) the operating point failed from scratch again,
+  stopping at the bandgap's npn, while it converged with a stand-in bandgap.
+  When the first attempt fails, the bench now solves the operating point with
+  the typical models and uses it as the nodeset at the corner, which
+  converges.
