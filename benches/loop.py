@@ -117,13 +117,16 @@ class Bench:
                   "lpkg pinl vdd18 0.5n",
                   "",
                   "* REFERENCE, 1.2 V CMOS through 50 ohm with 50 ps edges"]
-        if ref_start == "follow":
-            # open-loop runs: the reference copies the feedback, so the pumps stay balanced
+        if ref_start is None:
+            # the reference copies the feedback, so the detector sees no error and stays reset
             lines.append("eref refsrc 0 fb 0 1")
-        elif ref_start is None:
-            lines.append("vref refsrc 0 0")
         else:
-            lines.append(f"vref refsrc 0 pulse(0 {{vlv}} {ref_start - 25e-12:.6e} 50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e})")
+            # The reference copies the feedback until half a period before its own first edge.
+            # A detector left with dn set by earlier feedback edges would read the step as
+            # a lead of almost a whole period.
+            handover = ref_start - PERIOD / 2
+            lines.append(f"vclock clock 0 pulse(0 {{vlv}} {ref_start - 25e-12:.6e} 50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e})")
+            lines.append(f"bref refsrc 0 v = time < {handover:.6e} ? v(fb) : v(clock)")
         lines += ["rref refsrc ref 50", "",
                   "* CONTROL BITS from the logic through 1 kohm"]
         for port, value in zip(["b4", "b3", "b2", "b1", "b0"], bits):
@@ -198,8 +201,7 @@ class Bench:
 
     def open_loop(self, name, band, vc, kick, stop=25e-9):
         """Reference following the feedback: ring and feedback frequency at a fixed control voltage."""
-        self.simulate(name, self.deck(name, band, vc, stop, ref_start="follow", kick=kick,
-                                      save="v(xcore.o1p) v(xcore.o1n)"))
+        self.simulate(name, self.deck(name, band, vc, stop, kick=kick, save="v(xcore.o1p) v(xcore.o1n)"))
         time, (ref, fb, pin, current, vcv, o1p, o1n) = measure.read_table(self.folder / f"{name}.txt", 7)
         ring_edges = measure.crossings(time, o1p - o1n, 0.0)
         ring_edges = ring_edges[ring_edges > stop * 0.4]
@@ -232,7 +234,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--ratio", type=int, default=20)
-    parser.add_argument("--cycles", type=int, default=130, help="reference cycles after the phase step")
+    parser.add_argument("--cycles", type=int, default=100, help="reference cycles after the phase step")
     parser.add_argument("--step-ps", type=float, default=400.0)
     parser.add_argument("--stand-in", default="", help="blocks replaced by behavioural stand-ins, comma separated")
     parser.add_argument("--folder")
@@ -271,7 +273,7 @@ def main():
         print(f"band = {band}")
         print(f"vc_preset_v = {vc:.4f}")
 
-        # first feedback edge with the pumps on and no reference yet
+        # feedback edges with the reference following them
         bench.simulate("first", bench.deck("first", band, vc, FIRST_RUN, kick=kick))
         time, (ref, fb, *_rest) = measure.read_table(folder / "first.txt", 5)
         fb_edges = measure.crossings(time, fb, vlv / 2)
@@ -285,6 +287,7 @@ def main():
         bench.simulate("closed", bench.deck("closed", band, vc, stop, ref_start=ref_start, kick=kick))
         time, (ref, fb, pin, current, vcv) = measure.read_table(folder / "closed.txt", 5)
         ref_edges = measure.crossings(time, ref, vlv / 2)
+        ref_edges = ref_edges[ref_edges > ref_start - PERIOD / 4]
         fb_edges = measure.crossings(time, fb, vlv / 2)
         offsets = measure.phase_offsets(ref_edges, fb_edges, PERIOD, strict=False)
         numpy.savetxt(folder / "phase_error.csv", numpy.column_stack([ref_edges, offsets]),

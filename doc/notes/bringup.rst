@@ -130,3 +130,13 @@ Every block on transistors
   When the first attempt fails, the bench now solves the operating point with
   the typical models and uses it as the nodeset at the corner, which
   converges.
+- The first full runs on transistors slipped a whole cycle before locking, and
+  the last 20 cycles still read 40 to 46 ps at 832 ns. The feedback edges that
+  came before the reference started had set dn and left it set, so the
+  detector read the 400 ps lag as a lead of 6 ns, pulled the frequency down by
+  about 7% and slipped. In the bench the reference now copies the feedback
+  clock until half a period before its own first edge, which leaves the
+  detector reset when the step begins, as a running reference would.
+- The second divide-by-2 stage of the divider failed to divide when driven by
+  the ring (see the divider notes), so the chain divided by 10 and the loop ran
+  away.
