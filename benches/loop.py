@@ -107,7 +107,7 @@ class Bench:
         cells += (ROOT / "spice/pll_core.spice").read_text()
         (folder / "cells.spice").write_text(cells)
 
-    def deck(self, name, band, vc, stop, ref_start=None, cp_en=True, kick=None, save="", raw=False):
+    def deck(self, name, band, vc, stop, ref_start=None, kick=None, save="", raw=False):
         bits = [(band >> bit) & 1 for bit in range(4, -1, -1)]
         level = lambda on: "{vlv}" if on else "0"
         lines = [f"PLL loop, {name}", ".include header.spice", ".include cells.spice", ""]
@@ -132,7 +132,7 @@ class Bench:
         for port, value in zip(["b4", "b3", "b2", "b1", "b0"], bits):
             lines.append(f"v{port} {port}s 0 {level(value)}")
             lines.append(f"r{port} {port}s {port} 1k")
-        for port, value in [("nsel", 1), ("clamp_lo", 0), ("clamp_hi", 0), ("cp_en", cp_en), ("settle", 0)]:
+        for port, value in [("nsel", 1), ("clamp_lo", 0), ("clamp_hi", 0), ("cp_en", 1), ("settle", 0)]:
             lines.append(f"v{port} {port}s 0 {level(value)}")
             lines.append(f"r{port} {port}s {port} 1k")
         lines += ["", "* OUTPUT LOAD, 200 fF per side",
@@ -300,7 +300,9 @@ def main():
         return 1
 
     print(f"initial_phase_ps = {offsets[0] * 1e12:.1f}")
-    print(f"settle_ns = {(measure.settle_time(ref_edges, offsets, 50e-12) - ref_edges[0]) * 1e9:.1f}")
+    settled = measure.settle_time(ref_edges, offsets, 50e-12)
+    if numpy.isfinite(settled):
+        print(f"settle_ns = {(settled - ref_edges[0]) * 1e9:.1f}")
     print(f"lock_phase_ps = {abs(lock_phase) * 1e12:.2f}")
     print(f"lock_phase_signed_ps = {lock_phase * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
