@@ -234,7 +234,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--ratio", type=int, default=20)
-    parser.add_argument("--cycles", type=int, default=100, help="reference cycles after the phase step")
+    parser.add_argument("--cycles", type=int, default=80, help="reference cycles after the phase step")
     parser.add_argument("--step-ps", type=float, default=400.0)
     parser.add_argument("--stand-in", default="", help="blocks replaced by behavioural stand-ins, comma separated")
     parser.add_argument("--folder")

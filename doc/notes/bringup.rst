@@ -140,3 +140,10 @@ Every block on transistors
 - The second divide-by-2 stage of the divider failed to divide when driven by
   the ring (see the divider notes), so the chain divided by 10 and the loop ran
   away.
+- With the step started from a reset detector, the 400 ps step settles in
+  about 180 ns, undershoots by 57 ps and creeps back to -13 ps by cycle 99.
+  That run, planned for 100 cycles, was stopped by ngspice at 659 ns with
+  "timestep too small" in an npn of the converter, after the 100th reference
+  edge. Two earlier runs of 832 ns had completed. The bench now runs 80
+  cycles, which also brings one corner's run nearer to the plan's CPU budget.
+  The cause of the stop is not found yet and stays listed in the pending file.

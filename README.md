@@ -17,7 +17,25 @@ This IP makes the 2.5 or 3.125 GHz transmit clock of a 5 or 6.25 Gb/s serial lin
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), at the typical corner (tt, 1.8 V, 27 C).
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| lock phase, worst of reference cycles 61 to 80 after the step | 19.1 ps | at most 50 ps | bench `loop` of `signoff run` at tt, N = 20, every block on transistors (run A below) |
+| settling of the 400 ps step to within 50 ps | 179 ns (57 ps undershoot) | | run A |
+| power from the 1.8 V pin in lock, 200 fF per output side | 17.4 mW | at most 45 mW | run A |
+| band and control voltage found by the open-loop preset | band 9, 0.779 V | | run A |
+| oscillator gain at the control node | 772 MHz/V | | run A |
+| CPU time of the loop bench, one ngspice thread | 3837 s for 130 cycles | | run B |
+| ring frequency at isum = 300 uA | 3.13 GHz | | `benches/ring.spice` |
+| divider chain counts right at N = 16 and 20 up to | 4.0 GHz (highest tried) | at least 3.3 GHz | `benches/divider.spice` |
+| pump source to sink matching, 13 uA, out 0.35 to 1.3 V | 0.4% | 2% | `benches/cp.spice` |
+| LDO dropout at 6 mA | 114 mV | at most 150 mV | `benches/ldo.spice` |
+| output swing per side at 3.125 GHz into 200 fF | 406 mV | at least 300 mV | `benches/cml_buf.spice` |
+
+Run A is the bench `loop` of a whole `signoff run` at tt with the current start of the step, planned for 100 cycles. ngspice stopped it at 659 ns with "timestep too small" in an npn of `cml2cmos`, after the 100th reference edge. The figures above are taken over the window that the bench now measures (80 cycles), which that run had completed. Run B is the same bench at tt with an earlier start of the step and 130 cycles, which completed. The closed loop on transistors takes about 4 s of CPU time per simulated nanosecond, so one corner takes 45 to 60 minutes, over the 30 minutes that the plan allowed. The bench now runs 80 cycles. The slow and fast corners of the loop run in CI too. Their results, the simulator stop, and every row of the specification that is not met or not built yet are listed in `signoff/pending`.
+
+![Phase error of the closed loop at tt](doc/lock_transient.png)
 
 The block figures come from the hand-run testbenches in `benches/` at the typical corner (`make bench DECK=benches/NAME.spice`); the notes in `doc/notes/` give each block's figures at the slow and fast corners too, and what went wrong on the way.
 
