@@ -37,6 +37,8 @@ Run A is the bench `loop` of a whole `signoff run` at tt with the current start 
 
 ![Phase error of the closed loop at tt](doc/lock_transient.png)
 
+The plot is made by `model/plot_lock.py` from the phase errors of run A.
+
 The block figures come from the hand-run testbenches in `benches/` at the typical corner (`make bench DECK=benches/NAME.spice`); the notes in `doc/notes/` give each block's figures at the slow and fast corners too, and what went wrong on the way.
 
 ## Running
