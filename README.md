@@ -21,7 +21,7 @@ Every figure below comes from the schematic (no layout is drawn yet), at the typ
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| lock phase, worst of reference cycles 61 to 80 after the step | 19.1 ps | at most 50 ps | bench `loop` of `signoff run` at tt, N = 20, every block on transistors (run A below) |
+| lock phase, worst of reference edges 61 to 80 after the step | 18.7 ps | at most 50 ps | bench `loop` of `signoff run` at tt, N = 20, every block on transistors (run A below) |
 | settling of the 400 ps step to within 50 ps | 179 ns (57 ps undershoot) | | run A |
 | power from the 1.8 V pin in lock, 200 fF per output side | 17.4 mW | at most 45 mW | run A |
 | band and control voltage found by the open-loop preset | band 9, 0.779 V | | run A |
@@ -33,7 +33,7 @@ Every figure below comes from the schematic (no layout is drawn yet), at the typ
 | LDO dropout at 6 mA | 114 mV | at most 150 mV | `benches/ldo.spice` |
 | output swing per side at 3.125 GHz into 200 fF | 406 mV | at least 300 mV | `benches/cml_buf.spice` |
 
-Run A is the bench `loop` of a whole `signoff run` at tt with the current start of the step, planned for 100 cycles. ngspice stopped it at 659 ns with "timestep too small" in an npn of `cml2cmos`, after the 100th reference edge. The figures above are taken over the window that the bench now measures (80 cycles), which that run had completed. Run B is the same bench at tt with an earlier start of the step and 130 cycles, which completed. The closed loop on transistors takes about 4 s of CPU time per simulated nanosecond, so one corner takes 45 to 60 minutes, over the 30 minutes that the plan allowed. The bench now runs 80 cycles. The slow and fast corners of the loop run in CI too. At slow (same signoff run, band 19) the loop locks with 43 ps worst over cycles 61 to 80 after 136 ps of undershoot, and 14.9 mW. At fast the preset does not yet find its operating point. Their results, the simulator stop, and every row of the specification that is not met or not built yet are listed in `signoff/pending`.
+Run A is the bench `loop` of a whole `signoff run` at tt with the current start of the step, planned for 100 cycles. ngspice stopped it at 659 ns with "timestep too small" in an npn of `cml2cmos`, after the 100th reference edge. The figures above are taken over the window that the bench now measures (80 cycles), which that run had completed. Run B is the same bench at tt with an earlier start of the step and 130 cycles, which completed. The closed loop on transistors takes about 4 s of CPU time per simulated nanosecond, so one corner takes 45 to 60 minutes, over the 30 minutes that the plan allowed. The bench now runs 80 cycles. The slow and fast corners of the loop run in CI too. At slow (same signoff run, band 19) the loop locks with 42 ps worst over edges 61 to 80 after 136 ps of undershoot, and 14.9 mW. At fast the preset does not yet find its operating point. Their results, the simulator stop, and every row of the specification that is not met or not built yet are listed in `signoff/pending`.
 
 ![Phase error of the closed loop at tt](doc/lock_transient.png)
 
