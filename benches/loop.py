@@ -28,7 +28,15 @@ V_SLOPE_STEP = 0.1
 # the divider's coupled clock bias settles within about 8 ns of the start
 FIRST_EDGE_AFTER = 15e-9
 FIRST_RUN = 35e-9
-KICK_V = 0.05
+# start offsets on the first ring stage, tried in turn: at fast the open-loop run
+# fails to converge from 0.05 V and starts from 0.02 V
+KICKS_V = (0.05, 0.02)
+# After each reference edge the solver steps 0.6, 1.2, 2.4 and 4.8 ps and then the 6 ps
+# maximum. A stop time on that grid, as a quarter period after an edge is, can end the
+# run with a rounding step of about 1e-20 s, on which the HBT model fails to converge
+# ("timestep too small"). Half a maximum step off the grid the last steps are equalised.
+MAX_STEP = 6e-12  # the 6p of the tran lines
+STOP_OFF_GRID = MAX_STEP / 2
 
 
 class SimulationError(RuntimeError):
@@ -93,6 +101,7 @@ class Bench:
         (folder / ".spiceinit").write_text(runner.spiceinit())
         (folder / "header.spice").write_text(header)
         self.cpu = 0.0
+        self.kick_v = KICKS_V[0]
         if cells is not None:
             (folder / "cells.spice").write_text(cells)
             return
@@ -150,10 +159,10 @@ class Bench:
             lines.append(".include nodeset.spice")
         lines += [".option method=trap", "", ".control"]
         if raw:
-            lines += [f"tran 1p {stop:.6e} 0 6p", "set filetype=ascii", f"write {name}.raw"]
+            lines += [f"tran 1p {stop:.9e} 0 6p", "set filetype=ascii", f"write {name}.raw"]
         else:
             lines += [f"save {save} v(ref) v(fb) v(pin) i(vpin) v(xcore.vc)",
-                      f"tran 1p {stop:.6e} 0 6p",
+                      f"tran 1p {stop:.9e} 0 6p",
                       f"wrdata {name}.txt v(ref) v(fb) v(pin) i(vpin) v(xcore.vc) {save}"]
         lines += ["quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
@@ -197,7 +206,7 @@ class Bench:
     def kick(self, band, vc):
         """Start values for the first ring stage, offset from its operating point at this band."""
         dc = self.operating_point(band, vc)
-        return dc[0] + KICK_V, dc[1] - KICK_V
+        return dc[0] + self.kick_v, dc[1] - self.kick_v
 
     def open_loop(self, name, band, vc, kick, stop=25e-9):
         """Reference following the feedback: ring and feedback frequency at a fixed control voltage."""
@@ -210,12 +219,25 @@ class Bench:
         return f_ring, fb_edges
 
 
+def open_loop_kicked(bench, name, band, vc):
+    """Open-loop run from the first start offset that converges; later runs keep it."""
+    while True:
+        kick = bench.kick(band, vc)
+        try:
+            f_ring, _ = bench.open_loop(name, band, vc, kick)
+            return f_ring, kick
+        except SimulationError:
+            smaller = [value for value in KICKS_V if value < bench.kick_v]
+            if not smaller:
+                raise
+            bench.kick_v = smaller[0]
+
+
 def preset(bench, target):
     """Band and control voltage for the target frequency, from open-loop runs of the core."""
     band = 11
     for attempt in range(4):
-        kick = bench.kick(band, V_MID)
-        f_mid, _ = bench.open_loop(f"open{attempt}a", band, V_MID, kick)
+        f_mid, kick = open_loop_kicked(bench, f"open{attempt}a", band, V_MID)
         wanted = round((OFFSET_CODES + band) * target / f_mid - OFFSET_CODES)
         wanted = min(max(wanted, 0), 31)
         if wanted != band and attempt < 3:
@@ -271,6 +293,7 @@ def main():
             band, vc, kick, f_mid, slope = preset(bench, target)
             print(f"kvco_mhz_per_v = {slope / 1e6:.1f}")
         print(f"band = {band}")
+        print(f"kick_v = {bench.kick_v:.3f}")
         print(f"vc_preset_v = {vc:.4f}")
 
         # feedback edges with the reference following them
@@ -283,7 +306,9 @@ def main():
             raise SimulationError(f"first: no feedback edge before {FIRST_RUN * 1e9:.0f} ns")
         ref_start = fb_edges[0] - args.step_ps * 1e-12
 
-        stop = ref_start + args.cycles * PERIOD + PERIOD / 4
+        # The clock's first edge starts at the delay as written in the deck (six digits).
+        edge = float(f"{ref_start - 25e-12:.6e}") + 25e-12
+        stop = edge + args.cycles * PERIOD + PERIOD / 4 + STOP_OFF_GRID
         bench.simulate("closed", bench.deck("closed", band, vc, stop, ref_start=ref_start, kick=kick))
         time, (ref, fb, pin, current, vcv) = measure.read_table(folder / "closed.txt", 5)
         ref_edges = measure.crossings(time, ref, vlv / 2)

@@ -38,3 +38,16 @@ lf_int      gm 102 uS at 0.8 V, linear over 1.0 V, Vl 0.69 V and Vh 0.94 V      
 lf_prop     gain 4.01, ripple pole 15.9 MHz, no cut-off on 7.5 uA pulses           ``benches/lf_prop.spice``
 cml_buf     406 mV per side into 200 fF at 3.125 GHz, 3.0 mA, 6.8 fF input         ``benches/cml_buf.spice``
 ==========  =================================================================  ==========================
+
+Closed loop
+-----------
+
+N = 20, 400 ps phase step from a preset band and control voltage, every block on transistors, 200 fF per output side (``benches/loop.py``). Lock phase is the worst reference-to-feedback offset over reference edges 61 to 80 after the step; the limit is 50 ps. tt and slow come from the bench ``loop`` of a whole ``signoff run``; fast from the same script run by hand with the corner header of ``benches/run.py``.
+
+===================  =============  ============  ==================  =========
+Corner               Band, Vc       Lock phase    Settling (50 ps)    Power
+===================  =============  ============  ==================  =========
+tt, 1.8 V, 27 C      9, 0.779 V     18.7 ps       179 ns              17.4 mW
+ss, 1.71 V, 105 C    19, 0.874 V    41.9 ps       237 ns              14.9 mW
+ff, 1.89 V, -40 C    1, 0.784 V     7.8 ps        205 ns              20.9 mW
+===================  =============  ============  ==================  =========

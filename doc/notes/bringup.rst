@@ -146,4 +146,20 @@ Every block on transistors
   "timestep too small" in an npn of the converter, after the 100th reference
   edge. Two earlier runs of 832 ns had completed. The bench now runs 80
   cycles, which also brings one corner's run nearer to the plan's CPU budget.
-  The cause of the stop is not found yet and stays listed in the pending file.
+- The 80-cycle run stopped the same way at its last time point, 531.46 ns,
+  in CI. Both stop times lay a quarter period after a reference edge, which
+  falls on the grid of the solver's steps after that edge: 0.6, 1.2, 2.4 and
+  4.8 ps after the edge's breakpoint, then 261 steps of the 6 ps maximum.
+  Adding 6 ps to a time near 0.5 us rounds the same way at every step, so the
+  grid arrived 113 units in the last place short of the stop time (counted by
+  repeating the additions in Python), just over the 100 units within which
+  ngspice ends a run. The remaining step of about 1e-20 s did not converge in
+  the HBT model. The same failure was made on purpose in a 9.3 ns run with a
+  breakpoint 3e-20 s before the stop time, with the same message, while 5e-16 s
+  and longer remainders converged. The stop time now lies half a maximum step
+  (3 ps) off that grid, so ngspice splits the last 9 ps into two equal steps.
+  The waveform before the stop is unchanged.
+- At the fast corner the open-loop preset run from a 0.05 V kick on the first
+  ring stage did not converge. The bench now tries 0.05 V and, when that run
+  fails, 0.02 V, and keeps the kick that ran for the later runs. At tt and
+  slow the 0.05 V kick runs, so their runs are unchanged.

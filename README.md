@@ -33,7 +33,16 @@ Every figure below comes from the schematic (no layout is drawn yet), at the typ
 | LDO dropout at 6 mA | 114 mV | at most 150 mV | `benches/ldo.spice` |
 | output swing per side at 3.125 GHz into 200 fF | 406 mV | at least 300 mV | `benches/cml_buf.spice` |
 
-Run A is the bench `loop` of a whole `signoff run` at tt with the current start of the step, planned for 100 cycles. ngspice stopped it at 659 ns with "timestep too small" in an npn of `cml2cmos`, after the 100th reference edge. The figures above are taken over the window that the bench now measures (80 cycles), which that run had completed. Run B is the same bench at tt with an earlier start of the step and 130 cycles, which completed. The closed loop on transistors takes about 4 s of CPU time per simulated nanosecond, so one corner takes 45 to 60 minutes, over the 30 minutes that the plan allowed. The bench now runs 80 cycles. The slow and fast corners of the loop run in CI too. At slow (same signoff run, band 19) the loop locks with 42 ps worst over edges 61 to 80 after 136 ps of undershoot, and 14.9 mW. At fast the preset does not yet find its operating point. Their results, the simulator stop, and every row of the specification that is not met or not built yet are listed in `signoff/pending`.
+Run A is the bench `loop` of a whole `signoff run` at tt with the current start of the step, planned for 100 cycles. ngspice stopped it at 659 ns, its last time point, with "timestep too small" in an npn of `cml2cmos`, after the 100th reference edge; an 80-cycle run in CI stopped the same way at its last time point. The stop time fell on the grid of the solver's 6 ps steps and rounding left a last step of about 1e-20 s (`doc/notes/bringup.rst`); the bench now stops 3 ps off that grid, which leaves the waveform before the stop unchanged. The figures above are taken over the window that the bench measures (80 cycles), which run A had completed. Run B is the same bench at tt with an earlier start of the step and 130 cycles, which completed. The closed loop on transistors takes about 4 s of CPU time per simulated nanosecond, so one corner takes 45 to 60 minutes, over the 30 minutes that the plan allowed.
+
+The slow and fast corners of the loop run in CI too:
+
+| Corner | Band, control voltage | Lock phase, edges 61 to 80 | Settling to 50 ps | Power | Run |
+|---|---|---|---|---|---|
+| slow (ss, 1.71 V, 105 C) | 19, 0.874 V | 41.9 ps | 237 ns (136 ps undershoot) | 14.9 mW | bench `loop` of `signoff run`, schematic |
+| fast (ff, 1.89 V, -40 C) | 1, 0.784 V | 7.8 ps | 205 ns | 20.9 mW | `python3 benches/loop.py --corner fast`, schematic, run by hand (run C) |
+
+Run C used the corner header of `benches/run.py`, which differs from the one of `signoff run` only in the bond-pad library and the seed option, with the cells in another order, and the 0.02 V start kick that the bench falls back to at fast. At fast the preset lands on band 1 of 0 to 31, which leaves little room below 3.125 GHz at -40 C: the range rows are not built yet and stay listed. Every row of the specification that is not met or not built yet is listed in `signoff/pending`.
 
 ![Phase error of the closed loop at tt](doc/lock_transient.png)
 
