@@ -42,7 +42,7 @@ cml_buf     406 mV per side into 200 fF at 3.125 GHz, 3.0 mA, 6.8 fF input      
 Closed loop
 -----------
 
-N = 20, 400 ps phase step from a preset band and control voltage, every block on transistors, 200 fF per output side (``benches/loop.py``). Lock phase is the worst reference-to-feedback offset over reference edges 61 to 80 after the step; the limit is 50 ps. tt and slow come from the bench ``loop`` of a whole ``signoff run``; fast from the same script run by hand with the corner header of ``benches/run.py``.
+N = 20, 400 ps phase step from a preset band and control voltage, every block on transistors, 200 fF per output side (``benches/loop.py``). Lock phase is the worst reference-to-feedback offset over reference edges 61 to 80 after the step; the limit is 50 ps. All three corners come from the bench ``loop`` of one whole ``signoff run`` in CI.
 
 ===================  =============  ============  ==================  =========
 Corner               Band, Vc       Lock phase    Settling (50 ps)    Power

@@ -26,7 +26,7 @@ Every figure below comes from the schematic (no layout is drawn yet), at the typ
 | power from the 1.8 V pin in lock, 200 fF per output side | 17.4 mW | at most 45 mW | run A |
 | band and control voltage found by the open-loop preset | band 9, 0.779 V | | run A |
 | oscillator gain at the control node | 772 MHz/V | | run A |
-| CPU time of the loop bench, one ngspice thread | 3837 s for 130 cycles | | run B |
+| CPU time of the loop bench, one ngspice thread | 2426 s for 80 cycles (3837 s for 130 cycles) | | run D (run B) |
 | ring frequency at isum = 300 uA | 3.13 GHz | | `benches/ring.spice` |
 | divider chain counts right at N = 16 and 20 up to | 4.0 GHz (highest tried) | at least 3.3 GHz | `benches/divider.spice` |
 | pump source to sink matching, 13 uA, out 0.35 to 1.3 V | 0.4% | 2% | `benches/cp.spice` |
@@ -40,9 +40,9 @@ The slow and fast corners of the loop run in CI too:
 | Corner | Band, control voltage | Lock phase, edges 61 to 80 | Settling to 50 ps | Power | Run |
 |---|---|---|---|---|---|
 | slow (ss, 1.71 V, 105 C) | 19, 0.874 V | 41.9 ps | 237 ns (136 ps undershoot) | 14.9 mW | bench `loop` of `signoff run`, schematic |
-| fast (ff, 1.89 V, -40 C) | 1, 0.784 V | 7.8 ps | 205 ns | 20.9 mW | `python3 benches/loop.py --corner fast`, schematic, run by hand (run C) |
+| fast (ff, 1.89 V, -40 C) | 1, 0.784 V | 7.8 ps | 205 ns | 20.9 mW | bench `loop` of `signoff run`, schematic |
 
-Run C used the corner header of `benches/run.py`, which differs from the one of `signoff run` only in the bond-pad library and the seed option, with the cells in another order, and the 0.02 V start kick that the bench falls back to at fast. At fast the preset lands on band 1 of 0 to 31, which leaves little room below 3.125 GHz at -40 C: the range rows are not built yet and stay listed. Every row of the specification that is not met or not built yet is listed in `signoff/pending`.
+Run D is the whole `.ci/run` in a clean clone of the commit that stops 3 ps off the step grid: the tt figures above came out unchanged (18.71 ps, 17.40 mW, settling 179.2 ns), and the slow and fast rows of this table come from the same run, SIGNOFF OPEN with `lock_typical`, `lock` and `power` met; the three corners ran in parallel and the whole run took about 61 minutes. At fast the bench fell back to the 0.02 V start kick. At fast the preset lands on band 1 of 0 to 31, which leaves little room below 3.125 GHz at -40 C: the range rows are not built yet and stay listed. Every row of the specification that is not met or not built yet is listed in `signoff/pending`.
 
 ![Phase error of the closed loop at tt](doc/lock_transient.png)
 
