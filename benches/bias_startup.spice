@@ -16,7 +16,7 @@ Rb1 hi b1 1k
 Rb0 hi b0 1k
 
 Xbgr vdda 0 settle ib0 ib1 ib2 ib3 ib4 bgr
-Xdac vdda 0 ib0 settle b4 b3 b2 b1 b0 isum icpi icpp ipre idac
+Xdac vdda 0 ib0 settle b4 b3 b2 b1 b0 isum ipre idac
 
 * LOADS: THE OTHER BIAS CONSUMERS AS NMOS DIODES, ISUM AT 0.9 V
 XD1 ib1 ib1 0 0 sg13_lv_nmos w=2u l=1u
@@ -25,8 +25,6 @@ XD3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u
 XD4 ib4 ib4 0 0 sg13_lv_nmos w=2u l=1u
 Vsum vsum_src 0 0.9
 Rsum vsum_src isum 10
-Vcpi icpi 0 1.1
-Vcpp icpp 0 1.1
 Vpre ipre 0 1.0
 
 .control

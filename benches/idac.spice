@@ -23,13 +23,11 @@ Rb2 s2 b2 1k
 Rb1 s1 b1 1k
 Rb0 s0 b0 1k
 
-Xdac vdda 0 iref settle b4 b3 b2 b1 b0 isum icpi icpp ipre idac
+Xdac vdda 0 iref settle b4 b3 b2 b1 b0 isum ipre idac
 
 * LOADS: SUMMING DIODE AT 0.9 V, PUMP DIODES AT 1.1 V AND 1.0 V
 Vsum vsum_src 0 0.9
 Rsum vsum_src isum 10
-Vcpi icpi 0 1.1
-Vcpp icpp 0 1.1
 Vpre ipre 0 1.0
 
 .control

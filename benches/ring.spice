@@ -13,7 +13,9 @@ iin vdda isum 300u
 rsource vdda isum 1meg  ; output resistance of the isum sources, also needed for the op at fast
 
 * RING AND BIAS
-xbias vdda 0 isum vtail vload ring_bias
+xbias vdda 0 isum vtail vload icpi icpp ring_bias
+vcpi icpi 0 1.0
+vcpp icpp 0 1.0
 xring vdda 0 vtail vload o1p o1n o2p o2n o3p o3n o4p o4n ring_core
 
 * PRE-DRIVER INPUTS ON O1 AND O3

@@ -32,28 +32,28 @@ R4 vdda ib4 1g
 .ends bgr
 
 * The band current follows the reference current, read from the 0.6 V iref diode.
-.subckt idac vdda vss iref settle b4 b3 b2 b1 b0 isum icpi icpp ipre
+.subckt idac vdda vss iref settle b4 b3 b2 b1 b0 isum ipre
 Riref iref vss 60k
 Bband band vss V = (v(iref) / 0.6) * 1e-3 * (116 + 9.3 * (16 * u(v(b4) - 0.6) + 8 * u(v(b3) - 0.6)
 + + 4 * u(v(b2) - 0.6) + 2 * u(v(b1) - 0.6) + u(v(b0) - 0.6)))
 Bsum vdda isum I = 1e-3 * v(band) * tanh((v(vdda) - v(isum) + abs(v(vdda) - v(isum))) / 0.1)
-Bcpi icpi vss I = 0.060e-3 * v(band) * tanh((v(icpi) - v(vss) + abs(v(icpi) - v(vss))) / 0.1)
-Bcpp icpp vss I = 0.035e-3 * v(band) * tanh((v(icpp) - v(vss) + abs(v(icpp) - v(vss))) / 0.1)
 Bpre ipre vss I = 0.0525e-3 * v(band) * tanh((v(ipre) - v(vss) + abs(v(ipre) - v(vss))) / 0.1)
 Rsum vdda isum 1g
-Rcpi icpi vss 1g
-Rcpp icpp vss 1g
 Rpre ipre vss 1g
 .ends idac
 
 * OSCILLATOR
 
 * vtail carries the summing current in mA and vload the swing in V.
-.subckt ring_bias vdda vss isum vtail vload
+.subckt ring_bias vdda vss isum vtail vload icpi icpp
 Vknee isum knee 0.55
 Rsum knee vss 1k $ 0.85 V at 300 uA
 Btail vtail vss V = v(knee)
 Vload vload vss 0.3
+Bcpi icpi vss I = 0.043e-3 * v(vtail) * tanh((v(icpi) - v(vss) + abs(v(icpi) - v(vss))) / 0.1)
+Bcpp icpp vss I = 0.025e-3 * v(vtail) * tanh((v(icpp) - v(vss) + abs(v(icpp) - v(vss))) / 0.1)
+Rcpi icpi vss 1g
+Rcpp icpp vss 1g
 .ends ring_bias
 
 * The phase node holds the cycles gained over 3.125 GHz, so it stays small and

@@ -1,4 +1,4 @@
-.subckt idac vdda vss iref settle b4 b3 b2 b1 b0 isum icpi icpp ipre
+.subckt idac vdda vss iref settle b4 b3 b2 b1 b0 isum ipre
 
 * INPUT MIRROR
 XRn iref ug vss rppd w=0.5u l=39u                        ; 0.2 V at 10 uA sets the cascode margin
@@ -140,18 +140,12 @@ XMk dk preff sk sk sg13_lv_pmos w=1u l=0.5u m=4          ; as the DAC cells
 XCk dump pcas dk dk sg13_lv_pmos w=2u l=0.5u m=4         ; 4.65 uA holds the dump near 0.2 V at code 31
 XNd dump dump vss vss sg13_lv_nmos w=20u l=0.5u          ; 0.45 V at 290 uA, off cascodes see under 1.3 V
 
-* PUMP BIAS SINKS
+* PRE-BIAS SINK
 XNqc q iref xq vss sg13_lv_nmos w=2u l=0.5u m=100        ; cascodes share the input diode gate
 XNq xq q vss vss sg13_lv_nmos w=0.5u l=8u m=100          ; 0.25 I_dac over 100 units
-XNic icpi iref xi vss sg13_lv_nmos w=2u l=0.5u m=24      ; cascode
-XNi xi q vss vss sg13_lv_nmos w=0.5u l=8u m=24           ; 24 units, 0.060 I_dac
-XNpc icpp iref xp vss sg13_lv_nmos w=2u l=0.5u m=14      ; cascode
-XNp xp q vss vss sg13_lv_nmos w=0.5u l=8u m=14           ; 14 units, 0.035 I_dac
 XNec ipre iref xe vss sg13_lv_nmos w=2u l=0.5u m=21      ; cascode
 XNe xe q vss vss sg13_lv_nmos w=0.5u l=8u m=21           ; 21 units, 0.0525 I_dac
 Cwi isum vss 50f                                         ; wire
-Cwc icpi vss 30f                                         ; wire
-Cwp icpp vss 30f                                         ; wire
 Cwe ipre vss 30f                                         ; wire
 
 .ends idac

@@ -1,4 +1,4 @@
-.subckt ring_bias vdda vss isum vtail vload
+.subckt ring_bias vdda vss isum vtail vload icpi icpp
 
 * SUMMING DIODE
 xnd isum isum sd vss sg13_lv_nmos w=160u l=1u ng=16  ; wide, so isum stays below 1.0 V at 530 uA, slow
@@ -33,5 +33,14 @@ xpd dm da vdda vdda sg13_lv_pmos w=5u l=1u ng=1  ; quarter mirror sets the loop 
 xnm dm dm vss vss sg13_lv_nmos w=1u l=3u ng=1  ; weak, lifts dm to hold xpd near 1.3 V
 xno vload dm vss vss sg13_lv_nmos w=1u l=3u ng=1  ; as xnm
 xcc vdda vload cap_cmim w=40u l=40u  ; dominant pole, ties the load gates to vdda above the loop bandwidth
+
+* PUMP BIAS
+* The pumps follow the tail current, so the loop gain K_ICO Icp / N stays a multiple of fref.
+xnci icpi isum sci vss sg13_lv_nmos w=7u l=1u ng=1  ; about isum/23
+xrci sci vss vss rppd w=1u l=69u  ; 23 times xrd
+xncp icpp isum scp vss sg13_lv_nmos w=4u l=1u ng=1  ; about isum/40
+xrcp scp vss vss rppd w=1u l=120u  ; 40 times xrd
+cwci icpi vss 30f  ; wire
+cwcp icpp vss 30f  ; wire
 
 .ends ring_bias

@@ -5,7 +5,7 @@ import sys
 import numpy
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
 
 PERIOD = 6.4e-9

@@ -46,7 +46,7 @@ Run D is the whole `.ci/run` in a clean clone of the commit that stops 3 ps off 
 
 ![Phase error of the closed loop at tt](doc/lock_transient.png)
 
-The plot is made by `model/plot_lock.py` from the phase errors of run A.
+The plot is made by `benches/plot_lock.py` from the phase errors of run A.
 
 The block figures come from the hand-run testbenches in `benches/` at the typical corner (`make bench DECK=benches/NAME.spice`); the notes in `doc/notes/` give each block's figures at the slow and fast corners too, and what went wrong on the way.
 
@@ -68,7 +68,7 @@ The project needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$
 |---|---|
 | `spice/` | one subcircuit per block, and the top level `pll_core.spice` |
 | `benches/` | block testbenches, the closed-loop bench `loop.py`, the behavioural stand-ins for bring-up |
-| `model/` | waveform measurements and plots |
+| `model/` | the behavioural loop model |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurements |
 | `doc/` | review table, design notes, planned logic |
