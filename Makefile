@@ -1,13 +1,29 @@
 PYTHON ?= python3
 CORNER ?= tt
+OSDI := build/model/pll_osc.osdi
 
-.PHONY: all loop test unit signoff bench clean
+.PHONY: all model loop loop-full cycles test unit signoff bench clean
 
-all: loop
+all: model loop
 
-# Closed loop on transistors at one corner
-loop:
+# Behavioural oscillator for the model and the settling run
+model: $(OSDI)
+
+$(OSDI): model/pll_osc.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# Settling run: behavioural ring and dividers, every other block on transistors
+loop: model
 	$(PYTHON) benches/loop.py --corner $(CORNER)
+
+# The whole transistor settle, run by hand at each corner (about an hour a corner)
+loop-full:
+	$(PYTHON) benches/loop_full.py --corner $(CORNER)
+
+# Ten reference cycles on transistors at N = 16 and 20
+cycles:
+	$(PYTHON) benches/cycles.py --corner $(CORNER)
 
 # One block bench by hand: make bench DECK=benches/ring.spice CORNER=tt
 bench:
@@ -17,7 +33,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # signoff exits non-zero on FAIL and ERROR; only SIGNOFF PASS is signed off
-signoff:
+signoff: model
 	@mkdir -p build
 	@status=0; signoff run signoff/pll.toml > build/signoff.log 2>&1 || status=$$?; \
 	cat build/signoff.log; \

@@ -69,12 +69,78 @@ def worst_offset(offsets):
     return float(offsets[numpy.argmax(numpy.abs(offsets))])
 
 
+def paired_offsets(ref_edges, fb_edges, period):
+    """Feedback-minus-reference offset of each reference edge, edges matched one to one.
+
+    The feedback edges within half a period of the first and last reference edges must
+    be exactly as many as the reference edges, so a missing, extra or doubled feedback
+    edge fails instead of pairing twice.
+    """
+    ref_edges = numpy.asarray(ref_edges, dtype=float)
+    fb_edges = numpy.asarray(fb_edges, dtype=float)
+    if len(ref_edges) == 0:
+        raise MeasureError("no reference edges")
+    if numpy.any(numpy.diff(ref_edges) <= 0) or numpy.any(numpy.diff(fb_edges) <= 0):
+        raise MeasureError("edges are not increasing")
+    window = fb_edges[(fb_edges > ref_edges[0] - period / 2) & (fb_edges < ref_edges[-1] + period / 2)]
+    if len(window) != len(ref_edges):
+        raise MeasureError(f"{len(window)} feedback edges against {len(ref_edges)} reference edges")
+    offsets = window - ref_edges
+    if numpy.any(numpy.abs(offsets) >= period / 2):
+        raise MeasureError("a feedback edge is half a period or more from its reference edge")
+    return offsets
+
+
 def lock_phase(ref_edges, fb_edges, period, cycles):
     """Worst reference-to-feedback offset over the last `cycles` reference edges."""
     ref_edges = numpy.asarray(ref_edges, dtype=float)
     if len(ref_edges) < cycles:
         raise MeasureError(f"only {len(ref_edges)} reference edges, {cycles} needed")
-    return worst_offset(phase_offsets(ref_edges[-cycles:], fb_edges, period))
+    return worst_offset(paired_offsets(ref_edges[-cycles:], fb_edges, period))
+
+
+def cycles_per_period(ring_edges, fb_edges):
+    """Ring edges counted in each feedback period, from one feedback edge to the next."""
+    ring_edges = numpy.asarray(ring_edges, dtype=float)
+    fb_edges = numpy.asarray(fb_edges, dtype=float)
+    if len(fb_edges) < 2:
+        raise MeasureError("fewer than two feedback edges")
+    if numpy.any(numpy.diff(fb_edges) <= 0):
+        raise MeasureError("feedback edges are not increasing")
+    if len(ring_edges) == 0 or ring_edges[0] > fb_edges[0] or ring_edges[-1] < fb_edges[-1]:
+        raise MeasureError("the ring edges do not span the feedback periods")
+    below = numpy.searchsorted(ring_edges, fb_edges, side="left")
+    return numpy.diff(below)
+
+
+def window_means(time, value, edges):
+    """Mean of value over each interval between consecutive edges, trapezoidal."""
+    time = numpy.asarray(time, dtype=float)
+    value = numpy.asarray(value, dtype=float)
+    edges = numpy.asarray(edges, dtype=float)
+    if len(edges) < 2 or edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasureError("the edges must lie within the run, two or more")
+    means = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        grid = numpy.union1d(time[(time > start) & (time < stop)], [start, stop])
+        means.append(numpy.trapezoid(numpy.interp(grid, time, value), grid) / (stop - start))
+    return numpy.array(means)
+
+
+def sign_errors(offsets, moves, floor):
+    """Cycles whose control move has the sign that widens the offset.
+
+    A late feedback (positive offset) must speed the ring up, so the control must rise.
+    Offsets within the floor carry no sign.
+    """
+    offsets = numpy.asarray(offsets, dtype=float)
+    moves = numpy.asarray(moves, dtype=float)
+    if offsets.shape != moves.shape or len(offsets) == 0:
+        raise MeasureError("offsets and moves must be equal and not empty")
+    if not (numpy.all(numpy.isfinite(offsets)) and numpy.all(numpy.isfinite(moves))):
+        raise MeasureError("offsets or moves hold values that are not numbers")
+    signed = numpy.abs(offsets) > floor
+    return int(numpy.sum(signed & (offsets * moves <= 0)))
 
 
 def mean_power(time, voltage, current, start, stop):
@@ -84,7 +150,10 @@ def mean_power(time, voltage, current, start, stop):
         raise MeasureError(f"window {start:.4g} to {stop:.4g} s is outside the run")
     grid = numpy.union1d(time[(time > start) & (time < stop)], [start, stop])
     power = numpy.interp(grid, time, numpy.asarray(voltage) * numpy.asarray(current))
-    return float(numpy.trapezoid(power, grid) / (stop - start))
+    mean = float(numpy.trapezoid(power, grid) / (stop - start))
+    if not mean > 0:
+        raise MeasureError(f"mean power {mean:.4g} W is not positive: the supply current sign is wrong")
+    return mean
 
 
 def frequency(edges, first=0):

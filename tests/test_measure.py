@@ -63,7 +63,8 @@ def test_lock_phase_uses_falling_edges_only_when_asked():
 
 def test_worst_offset_picks_the_largest_in_either_order():
     assert measure.worst_offset([10e-12, -40e-12, 20e-12]) == pytest.approx(-40e-12)
-    assert measure.worst_offset([20e-12, -40e-12, 10e-12][::-1]) == pytest.approx(-40e-12)
+    assert measure.worst_offset([20e-12, 10e-12, -40e-12]) == pytest.approx(-40e-12)
+    assert measure.worst_offset([-40e-12, 20e-12, 10e-12]) == pytest.approx(-40e-12)
     assert measure.worst_offset([40e-12, -10e-12]) == pytest.approx(40e-12)
     assert measure.worst_offset([-10e-12, 40e-12]) == pytest.approx(40e-12)
 
@@ -88,6 +89,71 @@ def test_lock_phase_fails_without_enough_edges_or_with_a_missing_clock():
         measure.lock_phase(numpy.arange(30) * PERIOD, numpy.arange(15) * 2 * PERIOD, PERIOD, 20)
 
 
+def test_lock_phase_fails_on_an_extra_feedback_edge():
+    ref = numpy.arange(40) * PERIOD
+    fb = ref + 10e-12
+    extra = numpy.sort(numpy.append(fb, fb[30] + 0.3 * PERIOD))
+    assert measure.lock_phase(ref, fb, PERIOD, 20) == pytest.approx(10e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_phase(ref, extra, PERIOD, 20)
+
+
+def test_lock_phase_fails_on_a_feedback_clock_at_twice_the_rate():
+    ref = numpy.arange(40) * PERIOD
+    double = numpy.arange(80) * PERIOD / 2 + 10e-12
+    with pytest.raises(measure.MeasureError):
+        measure.lock_phase(ref, double, PERIOD, 20)
+
+
+def test_paired_offsets_keep_order_and_sign():
+    ref = numpy.arange(5) * PERIOD
+    fb = ref + numpy.array([100e-12, 50e-12, -20e-12, 0.0, 30e-12])
+    assert measure.paired_offsets(ref, fb, PERIOD) == pytest.approx([100e-12, 50e-12, -20e-12, 0.0, 30e-12])
+    assert measure.paired_offsets(fb, ref, PERIOD) == pytest.approx([-100e-12, -50e-12, 20e-12, 0.0, -30e-12])
+    with pytest.raises(measure.MeasureError):
+        measure.paired_offsets(ref, fb[:-1], PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.paired_offsets(ref[::-1], fb, PERIOD)
+
+
+# COUNTS AND SIGNS
+
+def test_cycles_per_period_counts_ring_edges():
+    ring = numpy.arange(0, 200) * 0.32e-9 + 0.01e-9
+    fb = numpy.array([1.0, 21, 41, 61]) * 0.32e-9
+    assert list(measure.cycles_per_period(ring, fb)) == [20, 20, 20]
+    fb16 = numpy.array([1.0, 17, 37, 53]) * 0.32e-9
+    assert list(measure.cycles_per_period(ring, fb16)) == [16, 20, 16]
+    # a ring at twice the rate doubles every count
+    ring2 = numpy.arange(0, 400) * 0.16e-9 + 0.01e-9
+    assert list(measure.cycles_per_period(ring2, fb)) == [40, 40, 40]
+    with pytest.raises(measure.MeasureError):
+        measure.cycles_per_period(ring[:50], fb)
+    with pytest.raises(measure.MeasureError):
+        measure.cycles_per_period(ring, fb[:1])
+
+
+def test_window_means_of_a_step():
+    time = numpy.linspace(0, 4, 401)
+    value = numpy.where(time < 2, 1.0, 3.0)
+    means = measure.window_means(time, value, [0, 1, 2.5, 4])
+    assert means == pytest.approx([1.0, (1 * 1 + 0.5 * 3) / 1.5, 3.0], abs=0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.window_means(time, value, [0, 5])
+
+
+def test_sign_errors():
+    offsets = numpy.array([100e-12, 50e-12, -30e-12, 2e-12])
+    assert measure.sign_errors(offsets, [1.0, 0.5, -0.2, -1.0], 5e-12) == 0
+    # a late feedback answered by a falling control widens the offset
+    assert measure.sign_errors(offsets, [-1.0, 0.5, -0.2, 1.0], 5e-12) == 1
+    assert measure.sign_errors(-offsets, [1.0, 0.5, -0.2, -1.0], 5e-12) == 3
+    with pytest.raises(measure.MeasureError):
+        measure.sign_errors(offsets, [1.0], 5e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.sign_errors(offsets, [1.0, math.nan, 0.0, 0.0], 5e-12)
+
+
 # POWER
 
 def test_mean_power_of_a_known_waveform():
@@ -98,6 +164,15 @@ def test_mean_power_of_a_known_waveform():
     step = numpy.where(time < 0.5e-6, 5e-3, 10e-3)
     assert measure.mean_power(time, voltage, step, 0.6e-6, 1e-6) == pytest.approx(18e-3, rel=1e-6)
     assert measure.mean_power(time, voltage, step, 0.0, 0.4e-6) == pytest.approx(9e-3, rel=1e-6)
+
+
+def test_mean_power_rejects_a_negative_or_zero_power():
+    time = numpy.linspace(0, 1e-6, 101)
+    voltage = numpy.full_like(time, 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_power(time, voltage, numpy.full_like(time, -10e-3), 0, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_power(time, voltage, numpy.zeros_like(time), 0, 1e-6)
 
 
 def test_mean_power_window_outside_the_run_fails():

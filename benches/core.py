@@ -1,0 +1,325 @@
+"""Decks of the whole PLL core on transistors, and the runs that the closed-loop benches share."""
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import run as runner  # noqa: E402
+
+F_REF = 156.25e6
+PERIOD = 1 / F_REF
+BLOCKS = ["ldo", "shunt_reg", "bgr", "idac", "ring_bias", "ring_core", "cml_div4", "cml2cmos",
+          "tspc_div45", "pfd", "cp", "lf_int", "lf_prop", "cml_buf"]
+
+# The ring starts from a short current pulse into its first stage. An offset of the
+# stage's nodes in the operating point instead kept the solver from converging at
+# the upper bands.
+KICK = "pulse(0 200u 20p 20p 20p 60p)"
+# After each reference edge the solver steps 0.6, 1.2, 2.4 and 4.8 ps and then the 6 ps
+# maximum. A stop time on that grid can end the run with a rounding step of about
+# 1e-20 s, on which the HBT model fails to converge ("timestep too small"), so every
+# stop time is moved half a maximum step off the grid.
+MAX_STEP = 6e-12  # the 6p of the tran lines
+STOP_OFF_GRID = MAX_STEP / 2
+EDGE = 50e-12  # reference and control edges
+# PRESET
+V_MID = 0.82
+V_STEP = 0.1
+V_REACH = 0.3             # furthest the preset moves vc from V_MID before it changes band
+FIT_BANDS = (8, 24)
+FIT_RUN = 20e-9
+START_RUN = 24e-9
+FREQUENCY_TOLERANCE = 5e-4
+SAVED = ["v(ref)", "v(fb)", "v(pin)", "i(vpin)", "v(xcore.vc)", "v(xcore.isum)", "v(xcore.o1p)", "v(xcore.o1n)"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def subckt_names(text):
+    return [name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)]
+
+
+def subckt_body(text, name):
+    match = re.search(rf"^\s*\.subckt\s+{name}\b(.*?)^\s*\.ends", text, re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    return match.group(1) if match else ""
+
+
+def drop_subckts(text, names):
+    """Remove the named subcircuits from a netlist."""
+    out, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1].lower() in names:
+            skipping = True
+        if not skipping:
+            out.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    return "\n".join(out) + "\n"
+
+
+def read_raw_voltages(path):
+    """Node voltages at the last point of an ASCII rawfile."""
+    text = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in text if line.startswith("No. Variables:")).split(":")[1])
+        start = text.index("Variables:") + 1
+        values_at = text.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise SimulationError(f"{path}: not an ASCII rawfile") from error
+    names = []
+    for line in text[start:start + count]:
+        _, name, kind = line.split()[:3]
+        names.append((name, kind))
+    numbers = [line.split()[-1] for line in text[values_at:] if line.strip()]
+    if len(numbers) < count or len(numbers) % count:
+        raise SimulationError(f"{path}: truncated values")
+    last = numbers[-count:]
+    voltages = {}
+    for (name, kind), value in zip(names, last):
+        if kind == "voltage":
+            voltages[name[2:-1] if name.startswith("v(") else name] = float(value)
+    return voltages
+
+
+def nodeset_lines(voltages):
+    return "\n".join(f".nodeset v({name})={value:.6g}" for name, value in voltages.items()
+                     if "#" not in name and name != "pin" and name != "xcore.vc") + "\n"
+
+
+def corner_inputs(corner, spice=None):
+    """Header, netlist, pin and 1.2 V rail: from signoff when it runs the bench, else the hand corner.
+
+    spice: another folder of block netlists for a hand run.
+    """
+    if "SIGNOFF_HEADER" in os.environ:
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        return header, netlist, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VLV"])
+    _, vdd, _, _, vlv = runner.CORNERS[corner]
+    folder = pathlib.Path(spice) if spice else ROOT / "spice"
+    netlist = "\n".join((folder / f"{name}.spice").read_text() for name in BLOCKS)
+    return runner.header(corner), netlist, vdd, vlv
+
+
+def stop_off_grid(stop):
+    return stop + STOP_OFF_GRID
+
+
+class Core:
+    """The whole core on transistors in one run folder."""
+
+    def __init__(self, folder, header, netlist, vdd, vlv, cells=None):
+        self.folder = pathlib.Path(folder)
+        self.vdd = vdd
+        self.vlv = vlv
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(runner.spiceinit())
+        (self.folder / "header.spice").write_text(header)
+        self.cpu = 0.0
+        if cells is None:
+            missing = [name for name in BLOCKS if name not in subckt_names(netlist)]
+            if missing:
+                raise SimulationError(f"netlist lacks blocks: {' '.join(missing)}")
+            cells = netlist + (ROOT / "spice/pll_core.spice").read_text()
+        self.cells = cells
+        (self.folder / "cells.spice").write_text(cells)
+        body = subckt_body(cells, "pfd")
+        self.pfd_nodes = [node for node in ("rst", "rx", "fx") if re.search(rf"\b{node}\b", body)]
+
+    def deck(self, name, band, vc, stop, ratio=20, ref_first=None, enable_at=None, kick=None, raw=False):
+        """A run of the core at a band and control voltage.
+
+        ref_first: time of the first rising reference edge (None holds the reference low).
+        enable_at: time at which cp_en rises (None: pumps enabled from the start).
+        """
+        bits = [(band >> bit) & 1 for bit in range(4, -1, -1)]
+        level = lambda on: "{vlv}" if on else "0"
+        lines = [f"PLL core, {name}", ".include header.spice", ".include cells.spice", ""]
+        lines += ["* PIN AND PACKAGE",
+                  "vpin pin 0 {vdd}",
+                  "rpkg pin pinl 0.2",
+                  "lpkg pinl vdd18 0.5n",
+                  "",
+                  "* REFERENCE, 1.2 V CMOS through 50 ohm"]
+        if ref_first is None:
+            lines.append("vclock refsrc 0 0")
+        else:
+            delay = ref_first - EDGE / 2
+            if delay <= 0:
+                raise SimulationError(f"{name}: first reference edge at {ref_first:.4g} s is too early")
+            lines.append(f"vclock refsrc 0 pulse(0 {{vlv}} {delay:.6e} {EDGE:.3g} {EDGE:.3g} "
+                         f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})")
+        lines += ["rref refsrc ref 50", "", "* CONTROL BITS from the logic through 1 kohm"]
+        for port, value in zip(["b4", "b3", "b2", "b1", "b0"], bits):
+            lines.append(f"v{port} {port}s 0 {level(value)}")
+        statics = [("nsel", 1 if ratio == 20 else 0), ("clamp_lo", 0), ("clamp_hi", 0), ("settle", 0)]
+        if ratio not in (16, 20):
+            raise SimulationError(f"ratio {ratio} is not 16 or 20")
+        for port, value in statics:
+            lines.append(f"v{port} {port}s 0 {level(value)}")
+        if enable_at is None:
+            lines.append("vcp_en cp_ens 0 {vlv}")
+        elif enable_at >= stop:
+            lines.append("vcp_en cp_ens 0 0")
+        else:
+            lines.append(f"vcp_en cp_ens 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + EDGE:.6e} {{vlv}})")
+        for port in ["b4", "b3", "b2", "b1", "b0", "nsel", "clamp_lo", "clamp_hi", "cp_en", "settle"]:
+            lines.append(f"r{port} {port}s {port} 1k")
+        lines += ["", "* OUTPUT LOAD, 200 fF per side",
+                  "cloadp outp 0 200f", "cloadn outn 0 200f", "",
+                  "xcore vdd18 0 ref outp outn b4 b3 b2 b1 b0 nsel clamp_lo clamp_hi cp_en settle fb pll_core", ""]
+        # The detector's reset loop has two DC states; holding its dynamic nodes
+        # precharged in the operating point lets the solver converge.
+        ics = [f"v(xcore.vc)={vc:.4f}"]
+        precharged = {"rst": "0", "rx": f"{self.vlv}", "fx": f"{self.vlv}"}
+        ics += [f"v(xcore.xpfd.{node})={precharged[node]}" for node in self.pfd_nodes]
+        lines.append(".ic " + " ".join(ics))
+        if kick:
+            lines.append(f"ikick xcore.o1p 0 {KICK}")
+        if (self.folder / "nodeset.spice").exists():
+            lines.append(".include nodeset.spice")
+        lines += [".option method=trap", "", ".control"]
+        if raw:
+            lines += [f"tran 1p {stop:.9e} 0 6p", "set filetype=ascii", f"write {name}.raw"]
+        else:
+            lines += [f"save {' '.join(SAVED)}",
+                      f"tran 1p {stop:.9e} 0 6p",
+                      f"wrdata {name}.txt {' '.join(SAVED)}"]
+        lines += ["quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def simulate(self, name, text):
+        path = self.folder / f"{name}.spice"
+        path.write_text(text)
+        log = self.folder / f"{name}.log"
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log, "w") as out:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu += after.ru_utime - before.ru_utime
+        body = log.read_text(errors="replace")
+        if result.returncode != 0 or re.search(r"simulation interrupted|timestep too small|aborted|^error", body, re.IGNORECASE | re.MULTILINE):
+            raise SimulationError(f"{name}: ngspice failed, see {log}")
+        return body
+
+    def simulate_settled(self, name, text):
+        """Run a deck, and once more without the nodeset when its initial operating point fails."""
+        try:
+            return self.simulate(name, text)
+        except SimulationError:
+            bare = text.replace(".include nodeset.spice\n", "")
+            if bare == text:
+                raise
+            return self.simulate(name, bare)
+
+    def waveforms(self, name):
+        time, columns = measure.read_table(self.folder / f"{name}.txt", len(SAVED))
+        return time, dict(zip(["ref", "fb", "pin", "current", "vc", "isum", "o1p", "o1n"], columns))
+
+    def operating_point(self, band, vc, ratio=20, enabled=True):
+        """Solve the operating point and keep every node voltage as a nodeset for later runs."""
+        nodeset = self.folder / "nodeset.spice"
+        nodeset.unlink(missing_ok=True)
+        enable_at = None if enabled else 1.0
+        try:
+            self.simulate("op", self.deck("op", band, vc, 2e-12, ratio=ratio, enable_at=enable_at, raw=True))
+        except SimulationError:
+            # Away from tt the solver can miss the bandgap's operating point from scratch.
+            # The typical operating point, as a nodeset, leads it there.
+            nodeset.write_text(self.typical_nodeset(band, vc, ratio, enable_at))
+            self.simulate("op", self.deck("op", band, vc, 2e-12, ratio=ratio, enable_at=enable_at, raw=True))
+        voltages = read_raw_voltages(self.folder / "op.raw")
+        nodeset.write_text(nodeset_lines(voltages))
+        return voltages
+
+    def typical_nodeset(self, band, vc, ratio, enable_at):
+        typical = Core(self.folder / "typical", runner.header("tt"), "", 1.8, 1.2, cells=self.cells)
+        typical.simulate("op", typical.deck("op", band, vc, 2e-12, ratio=ratio, enable_at=enable_at, raw=True))
+        self.cpu += typical.cpu
+        return nodeset_lines(read_raw_voltages(typical.folder / "op.raw"))
+
+    def free_run(self, name, band, vc, stop, ratio=20, settle=8e-9):
+        """Pumps off and reference low: ring frequency and feedback edges at a fixed control voltage."""
+        self.operating_point(band, vc, ratio, enabled=False)
+        self.simulate_settled(name, self.deck(name, band, vc, stop_off_grid(stop), ratio=ratio, enable_at=1.0, kick=True))
+        time, waves = self.waveforms(name)
+        ring_edges = measure.crossings(time, waves["o1p"] - waves["o1n"], 0.0)
+        ring_edges = ring_edges[ring_edges > settle]
+        fb_edges = measure.crossings(time, waves["fb"], self.vlv / 2)
+        return measure.frequency(ring_edges), fb_edges
+
+
+def cpu_seconds():
+    """CPU time of every simulation this process has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def fit_line(x, y):
+    """Slope and intercept of a least-squares line through at least two distinct points."""
+    x = numpy.asarray(x, dtype=float)
+    y = numpy.asarray(y, dtype=float)
+    if len(x) < 2 or len(x) != len(y) or numpy.ptp(x) == 0:
+        raise measure.MeasureError("a line needs two distinct points")
+    slope, intercept = numpy.polyfit(x, y, 1)
+    return float(slope), float(intercept)
+
+
+def band_line(core_run):
+    """Ring frequency against band code at V_MID, from two free runs."""
+    points = []
+    for band in FIT_BANDS:
+        frequency, _ = core_run.free_run(f"fit{band}", band, V_MID, FIT_RUN)
+        points.append(frequency)
+    return fit_line(FIT_BANDS, points), dict(zip(FIT_BANDS, points))
+
+
+def preset(core_run, ratio, line, measured):
+    """Band and control voltage at which the free ring runs at ratio times the reference."""
+    target = ratio * F_REF
+    slope_code, intercept = line
+    if slope_code <= 0:
+        raise BenchError(f"frequency does not rise with the band code ({slope_code:.3g} Hz a code)")
+    band = int(min(max(round((target - intercept) / slope_code), 0), 31))
+    for _ in range(3):
+        f_mid = measured.get(band)
+        if f_mid is None:
+            f_mid, _ = core_run.free_run(f"mid{band}", band, V_MID, FIT_RUN, ratio)
+        f_high, _ = core_run.free_run(f"high{band}", band, V_MID + V_STEP, FIT_RUN, ratio)
+        slope_v = (f_high - f_mid) / V_STEP
+        if slope_v <= 0:
+            raise BenchError(f"frequency does not rise with the control voltage ({slope_v:.3g} Hz/V)")
+        vc = V_MID + (target - f_mid) / slope_v
+        if abs(vc - V_MID) <= V_REACH:
+            return band, vc, slope_v
+        step = 1 if vc > V_MID else -1
+        if not 0 <= band + step <= 31:
+            break
+        band += step
+    raise BenchError(f"no band reaches {target / 1e9:.4f} GHz within {V_REACH} V of {V_MID} V")
+
+
+def start_point(core_run, ratio, band, vc, slope_v):
+    """Free run at the preset, corrected once when the ring is off the target."""
+    target = ratio * F_REF
+    for attempt in range(2):
+        frequency, fb_edges = core_run.free_run(f"start{attempt}", band, vc, START_RUN, ratio)
+        error = frequency / target - 1
+        if abs(error) <= FREQUENCY_TOLERANCE or attempt == 1:
+            return vc, frequency, fb_edges
+        vc += (target - frequency) / slope_v
+    raise AssertionError("unreachable")
