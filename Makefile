@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 OSDI := build/model/pll_osc.osdi
 
-.PHONY: all model loop loop-full cycles test unit signoff bench clean
+.PHONY: all model logic loop loop-full cycles test unit signoff bench clean
 
 all: model loop
 
@@ -12,6 +12,11 @@ model: $(OSDI)
 $(OSDI): model/pll_osc.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# Logic bench against the behavioural loop, and the reset test in Icarus
+logic:
+	bash tb/run_logic_bench.sh
+	bash tb/run_logic_reset.sh
 
 # Settling run: behavioural ring and dividers, every other block on transistors
 loop: model
