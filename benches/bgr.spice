@@ -1,4 +1,4 @@
-bgr: output currents, temperature drift, supply current and start-up
+bgr: output currents, temperature coefficients, supply current and start-up
 * cells: bgr
 .include header.spice
 .include cells.spice
@@ -41,16 +41,22 @@ echo "vd0 = $&v(d0)"
 echo "idd_ua = $&idd_ua"
 echo "core_ua = $&core_ua"
 set ib27 = "$&ib0_ua"
+set if27 = "$&ib1_ua"
 
-* drift is the half spread over -40 to 105 C against the value at 27 C
+* the flat lines drift by the half spread over -40 to 105 C against the value at 27 C
 dc temp -40 105 5
-let iout = i(vm0)*1e6
-let drift_pct = 50*(vecmax(iout)-vecmin(iout))/$ib27
-let ib_cold_ua = iout[0]
-let ib_hot_ua = iout[length(iout)-1]
-echo "ib_cold_ua = $&ib_cold_ua"
-echo "ib_hot_ua = $&ib_hot_ua"
+let iflat = i(vm1)*1e6
+let drift_pct = 50*(vecmax(iflat)-vecmin(iflat))/$if27
 echo "drift_pct = $&drift_pct"
+
+* ib0 rises with temperature for the band DAC
+let iptat = i(vm0)*1e6
+let ib0_cold_ua = iptat[0]
+let ib0_hot_ua = iptat[length(iptat)-1]
+let ib0_tc_pct_per_k = 100*(ib0_hot_ua/ib0_cold_ua-1)/145
+echo "ib0_cold_ua = $&ib0_cold_ua"
+echo "ib0_hot_ua = $&ib0_hot_ua"
+echo "ib0_tc_pct_per_k = $&ib0_tc_pct_per_k"
 
 * vdda ramps from 0 in 5 us, settle high until 10 us
 tran 10n 40u 0 20n

@@ -30,8 +30,9 @@ Vpre ipre 0 1.0
 .control
 op
 let ifinal = i(vsum)
+let ifinal_ua = ifinal*1e6
 set ifinal = "$&ifinal"
-echo "isum_final_ua = $&ifinal"
+echo "isum_final_ua = $&ifinal_ua"
 
 tran 10n 80u 0 20n
 meas tran i20 find i(vsum) at=20u

@@ -6,7 +6,8 @@ cml_buf testbench
 .param freq_mhz=3125
 .param freq={freq_mhz*1e6}
 .param vhigh={vdd-0.12}
-.param vmid={vhigh-0.15}
+.param swing=0.2
+.param vmid={vhigh-swing/2}
 
 * SUPPLY
 Vpin pin 0 {vdd}
@@ -18,11 +19,12 @@ Ibias bgr ibias 10u
 Rbias bgr ibias 10meg
 
 * RING NODES
-* The ring sits at VDDA, which the regulator holds 0.12 V under the pin.
-Vsrcp srcp 0 dc {vmid} ac 1 sin({vmid} 0.15 {freq} 0 0 0)
-Vsrcn srcn 0 dc {vmid} sin({vmid} 0.15 {freq} 0 0 180)
-Rsrcp srcp inp 1k
-Rsrcn srcn inn 1k
+* The ring sits at VDDA, which the regulator holds 0.12 V under the pin. It swings about
+* 200 mV per side at the slow corner near 3.125 GHz, from a node resistance near 2 kohm.
+Vsrcp srcp 0 dc {vmid} ac 1 sin({vmid} {swing/2} {freq} 0 0 0)
+Vsrcn srcn 0 dc {vmid} sin({vmid} {swing/2} {freq} 0 0 180)
+Rsrcp srcp inp 2k
+Rsrcn srcn inn 2k
 
 X1 vdd18 0 inp inn outp outn ibias cml_buf
 
@@ -42,7 +44,7 @@ print v(ibias)
 * INPUT CAPACITANCE
 * The pair is balanced at the operating point, which is where one input loads the ring most.
 ac lin 1 3.125g 3.125g
-let cin_ff = 1e15*imag((v(srcp) - v(inp))/1000/v(inp))/(2*pi*frequency)
+let cin_ff = 1e15*imag((v(srcp) - v(inp))/2000/v(inp))/(2*pi*frequency)
 let cin_inp_ff = real(cin_ff)
 print cin_inp_ff
 

@@ -29,13 +29,19 @@ KICK = "pulse(0 200u 20p 20p 20p 60p)"
 MAX_STEP = 6e-12  # the 6p of the tran lines
 STOP_OFF_GRID = MAX_STEP / 2
 EDGE = 50e-12  # reference and control edges
+# The core's operating point misses the bandgap's state on some bands by the luck of the
+# solver's path. Another linear solver or a small conductance on every node usually
+# converges, so a failed operating point is retried with these.
+SOLVERS = ("", "klu rshunt=1e12", "rshunt=1e12", "klu rshunt=1e11")
 # PRESET
 V_MID = 0.82
 V_STEP = 0.1
 V_REACH = 0.3             # furthest the preset moves vc from V_MID before it changes band
 FIT_BANDS = (8, 24)
 FIT_RUN = 20e-9
-START_RUN = 24e-9
+START_RUN = 30e-9
+START_SETTLE = 12e-9
+REF_LEAD = 100e-12        # the start run's reference leads the first feedback edge by this
 FREQUENCY_TOLERANCE = 5e-4
 SAVED = ["v(ref)", "v(fb)", "v(pin)", "i(vpin)", "v(xcore.vc)", "v(xcore.isum)", "v(xcore.o1p)", "v(xcore.o1n)"]
 
@@ -130,6 +136,8 @@ class Core:
         (self.folder / ".spiceinit").write_text(runner.spiceinit())
         (self.folder / "header.spice").write_text(header)
         self.cpu = 0.0
+        self.fb_first = None
+        self.options = SOLVERS[0]
         if cells is None:
             missing = [name for name in BLOCKS if name not in subckt_names(netlist)]
             if missing:
@@ -139,6 +147,10 @@ class Core:
         (self.folder / "cells.spice").write_text(cells)
         body = subckt_body(cells, "pfd")
         self.pfd_nodes = [node for node in ("rst", "rx", "fx") if re.search(rf"\b{node}\b", body)]
+        body = subckt_body(cells, "cml_div4")
+        self.latch_nodes = [node for node in ("m1", "s1", "m2") if re.search(rf"\b{node}p\b", body)]
+        body = subckt_body(cells, "tspc_div45")
+        self.tspc_nodes = [node for node in ("q1", "q2", "q3") if re.search(rf"\b{node}\b", body)]
 
     def deck(self, name, band, vc, stop, ratio=20, ref_first=None, enable_at=None, kick=None, raw=False):
         """A run of the core at a band and control voltage.
@@ -171,12 +183,14 @@ class Core:
             raise SimulationError(f"ratio {ratio} is not 16 or 20")
         for port, value in statics:
             lines.append(f"v{port} {port}s 0 {level(value)}")
+        # The pumps are enabled in the operating point, which converges more readily so,
+        # and are disabled 60 ps in, while the detector is still reset.
         if enable_at is None:
             lines.append("vcp_en cp_ens 0 {vlv}")
         elif enable_at >= stop:
-            lines.append("vcp_en cp_ens 0 0")
+            lines.append("vcp_en cp_ens 0 pwl(0 {vlv} 10p {vlv} 60p 0)")
         else:
-            lines.append(f"vcp_en cp_ens 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + EDGE:.6e} {{vlv}})")
+            lines.append(f"vcp_en cp_ens 0 pwl(0 {{vlv}} 10p {{vlv}} 60p 0 {enable_at:.6e} 0 {enable_at + EDGE:.6e} {{vlv}})")
         for port in ["b4", "b3", "b2", "b1", "b0", "nsel", "clamp_lo", "clamp_hi", "cp_en", "settle"]:
             lines.append(f"r{port} {port}s {port} 1k")
         lines += ["", "* OUTPUT LOAD, 200 fF per side",
@@ -187,12 +201,21 @@ class Core:
         ics = [f"v(xcore.vc)={vc:.4f}"]
         precharged = {"rst": "0", "rx": f"{self.vlv}", "fx": f"{self.vlv}"}
         ics += [f"v(xcore.xpfd.{node})={precharged[node]}" for node in self.pfd_nodes]
+        # The dividers' latches have two DC states each, and the solver finds neither
+        # from scratch, so each starts set; VCP starts near its value for the pumps.
+        ics.append(f"v(xcore.vcp)={self.vdd - 0.02:.3f}")
+        high, low = self.vdd - 0.12, self.vdd - 0.52
+        for node in self.latch_nodes:
+            ics += [f"v(xcore.xdiv4.{node}p)={high:.3f}", f"v(xcore.xdiv4.{node}n)={low:.3f}"]
+        if self.latch_nodes:
+            ics += [f"v(xcore.d4p)={high:.3f}", f"v(xcore.d4n)={low:.3f}"]
+        ics += [f"v(xcore.xdiv45.{node})=0" for node in self.tspc_nodes]
         lines.append(".ic " + " ".join(ics))
         if kick:
             lines.append(f"ikick xcore.o1p 0 {KICK}")
         if (self.folder / "nodeset.spice").exists():
             lines.append(".include nodeset.spice")
-        lines += [".option method=trap", "", ".control"]
+        lines += [f".option method=trap {self.options}".rstrip(), "", ".control"]
         if raw:
             lines += [f"tran 1p {stop:.9e} 0 6p", "set filetype=ascii", f"write {name}.raw"]
         else:
@@ -217,34 +240,99 @@ class Core:
         return body
 
     def simulate_settled(self, name, text):
-        """Run a deck, and once more without the nodeset when its initial operating point fails."""
+        """Run a deck, and again without the nodeset or with other solver options when its
+        initial operating point fails."""
         try:
             return self.simulate(name, text)
-        except SimulationError:
-            bare = text.replace(".include nodeset.spice\n", "")
-            if bare == text:
-                raise
-            return self.simulate(name, bare)
+        except SimulationError as error:
+            first = error
+        bare = text.replace(".include nodeset.spice\n", "")
+        variants = [bare] if bare != text else []
+        line = f".option method=trap {self.options}".rstrip()
+        for options in SOLVERS:
+            if options != self.options:
+                variants.append(text.replace(line, f".option method=trap {options}".rstrip()))
+        for variant in variants:
+            try:
+                return self.simulate(name, variant)
+            except SimulationError:
+                continue
+        raise first
 
     def waveforms(self, name):
         time, columns = measure.read_table(self.folder / f"{name}.txt", len(SAVED))
         return time, dict(zip(["ref", "fb", "pin", "current", "vc", "isum", "o1p", "o1n"], columns))
 
-    def operating_point(self, band, vc, ratio=20, enabled=True):
-        """Solve the operating point and keep every node voltage as a nodeset for later runs."""
+    def operating_point(self, band, vc, ratio=20):
+        """Solve the operating point and keep every node voltage as a nodeset for later runs.
+
+        The bandgap's operating point is hard to find from scratch away from tt, so the
+        solver is led first by the last operating point of this folder, then by none, then
+        by the typical corner's.
+        """
         nodeset = self.folder / "nodeset.spice"
-        nodeset.unlink(missing_ok=True)
-        enable_at = None if enabled else 1.0
-        try:
-            self.simulate("op", self.deck("op", band, vc, 2e-12, ratio=ratio, enable_at=enable_at, raw=True))
-        except SimulationError:
-            # Away from tt the solver can miss the bandgap's operating point from scratch.
-            # The typical operating point, as a nodeset, leads it there.
-            nodeset.write_text(self.typical_nodeset(band, vc, ratio, enable_at))
-            self.simulate("op", self.deck("op", band, vc, 2e-12, ratio=ratio, enable_at=enable_at, raw=True))
+        deck = lambda: self.deck("op", band, vc, 2e-12, ratio=ratio, raw=True)
+        previous = nodeset.read_text() if nodeset.exists() else None
+        guides = ([previous] if previous else []) + [None, "bandgap", "typical"]
+        solved = False
+        for guide in guides:
+            if guide is None:
+                nodeset.unlink(missing_ok=True)
+            elif guide == "bandgap":
+                nodeset.write_text(self.bandgap_nodeset())
+            elif guide == "typical":
+                nodeset.write_text(self.typical_nodeset(band, vc, ratio, None))
+            else:
+                nodeset.write_text(guide)
+            for options in (self.options,) + tuple(option for option in SOLVERS if option != self.options):
+                self.options = options
+                try:
+                    self.simulate("op", deck())
+                    solved = True
+                    break
+                except SimulationError:
+                    continue
+            if solved:
+                break
+        if not solved:
+            raise SimulationError(f"op: no operating point at band {band}, vc {vc:.3f} V, see {self.folder}")
         voltages = read_raw_voltages(self.folder / "op.raw")
         nodeset.write_text(nodeset_lines(voltages))
         return voltages
+
+    def bandgap_nodeset(self):
+        """The bandgap's nodes after its own start-up, for the core's operating point.
+
+        The bandgap alone starts reliably from a ramped supply, and with its state given
+        the core's solver no longer falls into the off state of its npn core.
+        """
+        folder = self.folder / "bandgap"
+        folder.mkdir(exist_ok=True)
+        (folder / ".spiceinit").write_text(runner.spiceinit())
+        (folder / "header.spice").write_text((self.folder / "header.spice").read_text())
+        match = re.search(r"^\s*\.subckt\s+bgr\b.*?^\s*\.ends.*?$", self.cells,
+                          re.MULTILINE | re.IGNORECASE | re.DOTALL)
+        if not match:
+            raise SimulationError("the netlist has no bgr")
+        (folder / "cells.spice").write_text(match.group(0) + "\n")
+        lines = ["bandgap start-up", ".include header.spice", ".include cells.spice",
+                 f"vdda vdda 0 pwl(0 0 2u {self.vdd - 0.12:.4f})", "vsettle settle 0 0"]
+        lines += [f"rib{index} ib{index} 0 60k" for index in range(5)]
+        lines += ["xbgr vdda 0 settle ib0 ib1 ib2 ib3 ib4 bgr", ".option method=trap", ".control",
+                  "tran 10n 8u", "set filetype=ascii", "write bandgap.raw", "quit", ".endc", ".end"]
+        path = folder / "bandgap.spice"
+        path.write_text("\n".join(lines) + "\n")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu += after.ru_utime - before.ru_utime
+        if result.returncode != 0:
+            raise SimulationError(f"bandgap start-up failed, see {folder}")
+        voltages = read_raw_voltages(folder / "bandgap.raw")
+        inner = {f"xcore.{name}": value for name, value in voltages.items() if name.startswith("xbgr.")}
+        if not inner:
+            raise SimulationError("the bandgap run has no inner nodes")
+        return nodeset_lines(inner)
 
     def typical_nodeset(self, band, vc, ratio, enable_at):
         typical = Core(self.folder / "typical", runner.header("tt"), "", 1.8, 1.2, cells=self.cells)
@@ -252,14 +340,22 @@ class Core:
         self.cpu += typical.cpu
         return nodeset_lines(read_raw_voltages(typical.folder / "op.raw"))
 
-    def free_run(self, name, band, vc, stop, ratio=20, settle=8e-9):
-        """Pumps off and reference low: ring frequency and feedback edges at a fixed control voltage."""
-        self.operating_point(band, vc, ratio, enabled=False)
-        self.simulate_settled(name, self.deck(name, band, vc, stop_off_grid(stop), ratio=ratio, enable_at=1.0, kick=True))
+    def free_run(self, name, band, vc, stop, ratio=20, settle=8e-9, ref_first=None):
+        """Pumps off: ring frequency and feedback edges at a fixed control voltage.
+
+        With the reference held low the detector holds dn from the first feedback edge,
+        and the disabled pumps still share some charge with vc, so a run that must match
+        the later closed runs lets the reference toggle from ref_first.
+        """
+        self.operating_point(band, vc, ratio)
+        self.simulate_settled(name, self.deck(name, band, vc, stop_off_grid(stop), ratio=ratio,
+                                              ref_first=ref_first, enable_at=1.0, kick=True))
         time, waves = self.waveforms(name)
         ring_edges = measure.crossings(time, waves["o1p"] - waves["o1n"], 0.0)
         ring_edges = ring_edges[ring_edges > settle]
         fb_edges = measure.crossings(time, waves["fb"], self.vlv / 2)
+        if len(fb_edges):
+            self.fb_first = fb_edges[0]
         return measure.frequency(ring_edges), fb_edges
 
 
@@ -316,8 +412,12 @@ def preset(core_run, ratio, line, measured):
 def start_point(core_run, ratio, band, vc, slope_v):
     """Free run at the preset, corrected once when the ring is off the target."""
     target = ratio * F_REF
+    if core_run.fb_first is None:
+        raise BenchError("no feedback edge in the preset runs")
+    ref_first = core_run.fb_first - REF_LEAD
     for attempt in range(2):
-        frequency, fb_edges = core_run.free_run(f"start{attempt}", band, vc, START_RUN, ratio)
+        frequency, fb_edges = core_run.free_run(f"start{attempt}", band, vc, START_RUN, ratio,
+                                                settle=START_SETTLE, ref_first=ref_first)
         error = frequency / target - 1
         if abs(error) <= FREQUENCY_TOLERANCE or attempt == 1:
             return vc, frequency, fb_edges

@@ -9,7 +9,11 @@ Vvcp vcp 0 {vdd-0.02}
 Vvss vss 0 0
 
 * BIAS AND ENABLE
-Ibias ibias 0 13u
+* A thin-oxide NMOS sink, as in ring_bias, pulls the bias current.
+Ibias vdd_ref biasref 13u
+Vref vdd_ref 0 {vdd}
+xbref biasref biasref vss vss sg13_lv_nmos w=7u l=1u ng=1
+xbout ibias biasref vss vss sg13_lv_nmos w=7u l=1u ng=1
 Vvlv vlv 0 {vlv}
 Vensel ensel 0 1
 Ben en0 0 v=v(vlv)*v(ensel)
@@ -29,8 +33,23 @@ Vout out 0 0.8
 
 Xcp vcp vss up upb dn dnb ibias out en cp
 
+* MATCHING LOOP
+* Two more pumps at out = 0.8 V. The loop gain T follows from the impedance at the replica
+* node with the loop closed and with the sink gate held by 1 F: Zheld / Zclosed = 1 + T.
+Iclosed vdd_ref refclosed 13u
+xcref refclosed refclosed vss vss sg13_lv_nmos w=7u l=1u ng=1
+xcout ibclosed refclosed vss vss sg13_lv_nmos w=7u l=1u ng=1
+xhout ibheld refclosed vss vss sg13_lv_nmos w=7u l=1u ng=1
+Vidle vidle 0 0
+Vouta outa 0 0.8
+Xclosed vcp vss vidle vcp vidle vcp ibclosed outa en cp
+Xheld vcp vss vidle vcp vidle vcp ibheld outa en cp
+Cheld xheld.vbn vss 1
+Iinjc vss xclosed.rep dc 0 ac 1
+Iinjh vss xheld.rep dc 0 ac 1
+
 .control
-foreach ib 13 7.5 24 7
+foreach ib 13 7 24 30
   let ibval = $ib * 1e-6
   alter ibias dc = $&ibval
   alter vensel dc = 1
@@ -66,6 +85,21 @@ foreach ib 13 7.5 24 7
   let ivcp_off = -1e6 * i(vvcp)[10]
   echo "leak_na_ib$ib = $&leak"
   echo "i_vcp_off_ua_ib$ib = $&ivcp_off"
+
+  alter iclosed dc = $&ibval
+  alter vensel dc = 1
+  ac dec 20 1k 10g
+  let loop = v(xheld.rep) / v(xclosed.rep) - 1
+  let loopmag = abs(loop)
+  let loopph = 180 / pi * cph(loop)
+  meas ac fcross when loopmag=1 fall=1
+  meas ac phcross find loopph at=fcross
+  let pm_deg = 180 + phcross
+  let loop_db = db(loopmag[0])
+  let fcross_mhz = fcross / 1e6
+  echo "loop_gain_db_ib$ib = $&loop_db"
+  echo "loop_crossover_mhz_ib$ib = $&fcross_mhz"
+  echo "phase_margin_deg_ib$ib = $&pm_deg"
 end
 .endc
 

@@ -27,11 +27,12 @@ def offset_run(core_run, name, ratio, band, vc, fb_edges, offset):
         raise core.BenchError(f"{name}: no feedback edge after {SETTLED_AFTER * 1e9:.0f} ns in the free run")
     start = int(settled[0])
     # The first reference edge falls just ahead of the first feedback edge, so the detector
-    # pairs reference edge k with feedback edge k from the start.
-    ref_first = fb_edges[start] - offset - start * core.PERIOD
-    if ref_first > fb_edges[0]:
-        raise core.BenchError(f"{name}: the reference would start after the first feedback edge")
-    ref_start = ref_first + start * core.PERIOD
+    # pairs reference edge k with feedback edge k from the start. A divider that miscounts
+    # gives more feedback edges than reference periods, and the reference then starts as
+    # early as it can.
+    periods = min(start, int((fb_edges[start] - offset - 2 * core.EDGE) // core.PERIOD))
+    ref_first = fb_edges[start] - offset - periods * core.PERIOD
+    ref_start = fb_edges[start] - offset
     enable_at = ref_start - core.PERIOD / 2
     stop = ref_start + CYCLES * core.PERIOD + core.PERIOD / 4
     core_run.simulate_settled(name, core_run.deck(name, band, vc, core.stop_off_grid(stop), ratio=ratio,
@@ -43,7 +44,13 @@ def offset_run(core_run, name, ratio, band, vc, fb_edges, offset):
         raise core.BenchError(f"{name}: {len(ref_edges)} reference edges, {CYCLES + 1} needed")
     ref_edges = ref_edges[:CYCLES + 1]
     fb_all = measure.crossings(time, waves["fb"], core_run.vlv / 2)
-    offsets = measure.paired_offsets(ref_edges, fb_all, core.PERIOD)
+    try:
+        offsets = measure.paired_offsets(ref_edges, fb_all, core.PERIOD)
+    except measure.MeasureError as error:
+        # Without one feedback edge to each reference edge no cycle's sign can be
+        # judged, so every cycle of the run counts as a sign error.
+        print(f"{name}: {error}", file=sys.stderr)
+        offsets = None
     ring_edges = measure.crossings(time, waves["o1p"] - waves["o1n"], 0.0)
     fb_window = fb_all[(fb_all >= ref_edges[0] - core.PERIOD / 2) & (fb_all <= ref_edges[-1] + core.PERIOD / 2)]
     counts = measure.cycles_per_period(ring_edges, fb_window)
@@ -74,7 +81,10 @@ def judge(results):
     for ratio, result in results.items():
         for run in result["runs"].values():
             count_errors += int(numpy.sum(run["counts"] != ratio))
-            sign_errors += measure.sign_errors(run["offsets"][:-1], run["moves"], SIGN_FLOOR)
+            if run["offsets"] is None:
+                sign_errors += CYCLES
+            else:
+                sign_errors += measure.sign_errors(run["offsets"][:-1], run["moves"], SIGN_FLOOR)
     return count_errors, sign_errors
 
 
@@ -110,14 +120,15 @@ def main():
         print(f"start_error_n{ratio}_ppm = {(result['frequency'] / (ratio * core.F_REF) - 1) * 1e6:.0f}")
         for offset, run in result["runs"].items():
             tag = f"n{ratio}_{'p' if offset > 0 else 'm'}"
-            print(f"first_offset_{tag}_ps = {run['offsets'][0] * 1e12:.1f}")
-            print(f"last_offset_{tag}_ps = {run['offsets'][-1] * 1e12:.1f}")
+            if run["offsets"] is not None:
+                print(f"first_offset_{tag}_ps = {run['offsets'][0] * 1e12:.1f}")
+                print(f"last_offset_{tag}_ps = {run['offsets'][-1] * 1e12:.1f}")
     power = numpy.mean([run["power"] for run in results[20]["runs"].values()])
     print(f"count_errors = {count_errors}")
     print(f"sign_errors = {sign_errors}")
     print(f"power_mw = {power * 1e3:.3f}")
     summary = {str(ratio): {"band": result["band"], "vc": result["vc"],
-                            "runs": {f"{offset:.3e}": {"offsets": run["offsets"].tolist(),
+                            "runs": {f"{offset:.3e}": {"offsets": None if run["offsets"] is None else run["offsets"].tolist(),
                                                         "ref_edges": run["ref_edges"].tolist()}
                                      for offset, run in result["runs"].items()}}
                for ratio, result in results.items()}

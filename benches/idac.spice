@@ -1,12 +1,11 @@
-idac: band current at codes 0, 11 and 31, step, pump bias ratios and compliance
-* cells: idac
+idac: band current at codes 0, 16 and 31, step, pre-bias ratio, headroom and band change
+* cells: bgr idac lf_prop ring_bias
 .include header.spice
 .include cells.spice
 
-* SUPPLY AND REFERENCE
+* SUPPLY
 Vpin vpin 0 {vdd-0.12}
 Rsup vpin vdda 1
-Iref vdda iref 10u
 Vlv lvref 0 {vlv}
 
 * BITS THROUGH 1 KOHM, CODE SET IN THE CONTROL BLOCK
@@ -23,21 +22,37 @@ Rb2 s2 b2 1k
 Rb1 s1 b1 1k
 Rb0 s0 b0 1k
 
+* REFERENCE FROM THE BGR
+Xbgr vdda 0 settle ib0 ib1 ib2 ib3 ib4 bgr
+XD1 ib1 ib1 0 0 sg13_lv_nmos w=2u l=1u
+XD2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=1u
+XD3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u
+XD4 ib4 ib4 0 0 sg13_lv_nmos w=2u l=1u
+Vref ib0 iref 0
+
 Xdac vdda 0 iref settle b4 b3 b2 b1 b0 isum ipre idac
 
-* LOADS: SUMMING DIODE AT 0.9 V, PUMP DIODES AT 1.1 V AND 1.0 V
-Vsum vsum_src 0 0.9
-Rsum vsum_src isum 10
-Vpre ipre 0 1.0
+* LOADS: SUMMING NODE OF THE RING BIAS AND THE PRE-BIAS INPUT OF THE PROPORTIONAL MIRROR
+Vsum isum sum 0
+Vpre ipre pre 0
+Xprop vdda 0 vprop sum pre lf_prop
+Xbias vdda 0 sum vtail vload icpi icpp settle ring_bias
+XPi icpi icpi vdda vdda sg13_hv_pmos w=6u l=2u m=8
+XPp icpp icpp vdda vdda sg13_hv_pmos w=6u l=2u m=8
 
 .control
+let iref_ua = 0
 * code 0
 op
+let iref_ua = i(vref)*1e6
 let idac0 = i(vsum)*1e6
+let vsum0 = v(sum)
 let vl = v(lvref)
 set vl = "$&vl"
 set idac0 = "$&idac0"
+echo "iref_ua = $&iref_ua"
 echo "idac_code0_ua = $&idac0"
+echo "vsum_code0_v = $&vsum0"
 
 * code 31
 alter vb4 dc = $vl
@@ -47,35 +62,26 @@ alter vb1 dc = $vl
 alter vb0 dc = $vl
 op
 let idac31 = i(vsum)*1e6
-set idac31 = "$&idac31"
+let vsum31 = v(sum)
+let headroom31 = v(vdda) - v(sum)
 echo "idac_code31_ua = $&idac31"
+echo "vsum_code31_v = $&vsum31"
+echo "headroom_code31_v = $&headroom31"
 let step_ua = (idac31 - $idac0)/31
 echo "step_ua = $&step_ua"
+let ratio_pre = -i(vpre)/i(vsum)
+echo "ratio_pre_code31 = $&ratio_pre"
 
-* compliance of isum at code 31, against the value at 0.9 V
-dc vsum 0.7 1.1 0.1
-let isw = i(vsum)*1e6
-let isum_0v8_pct = 100*(isw[1]-isw[2])/isw[2]
-let isum_1v0_pct = 100*(isw[3]-isw[2])/isw[2]
-let isum_1v1_pct = 100*(isw[4]-isw[2])/isw[2]
-echo "isum_0v8_pct = $&isum_0v8_pct"
-echo "isum_1v0_pct = $&isum_1v0_pct"
-echo "isum_1v1_pct = $&isum_1v1_pct"
-
-* code 11 = 01011
-alter vb4 dc = 0
+* code 16 = 10000
+alter vb3 dc = 0
 alter vb2 dc = 0
+alter vb1 dc = 0
+alter vb0 dc = 0
 op
-let idac11 = i(vsum)*1e6
-let ratio_cpi = -i(vcpi)*1e6/idac11
-let ratio_cpp = -i(vcpp)*1e6/idac11
-let ratio_pre = -i(vpre)*1e6/idac11
-let idd_ua = -i(vpin)*1e6 - 10
-echo "idac_code11_ua = $&idac11"
-echo "ratio_cpi = $&ratio_cpi"
-echo "ratio_cpp = $&ratio_cpp"
+let idac16 = i(vsum)*1e6
+let ratio_pre = -i(vpre)/i(vsum)
+echo "idac_code16_ua = $&idac16"
 echo "ratio_pre = $&ratio_pre"
-echo "idd_code11_ua = $&idd_ua"
 
 * band change from code 7 to 24 at 1 us, bits 3 and 4 on while bits 0 to 2 go off
 alter @vb4[pwl] = [ 0 0 1u 0 1.00005u $vl ]

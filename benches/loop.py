@@ -70,17 +70,12 @@ def settling_core(core_text):
     return "\n".join(lines) + "\n"
 
 
-def osc_card(params, ratio_phase=FIRST_FB_PHASE):
-    return (f".model pll_osc_fit pll_osc f0={params['f0']:.6e} k1={params['k1']:.6e} k2={params['k2']:.6e} "
-            f"r_sense={R_SENSE} i_vdda0={params['i_vdda0']:.6e} i_vdda_per_isum={params['i_vdda_per_isum']:.6e} "
-            f"i_vlv={params['i_vlv']:.6e} phase0={ratio_phase}")
-
-
 class SettlingCore(core.Core):
-    def __init__(self, folder, header, netlist, vdd, vlv, params):
+    def __init__(self, folder, header, netlist, vdd, vlv, params, ratio):
+        from model import fit
         cells = core.drop_subckts(netlist, list(REPLACED))
         cells += settling_core((ROOT / "spice/pll_core.spice").read_text())
-        cells += osc_card(params) + "\n"
+        cells += fit.osc_model_card(params, ratio, FIRST_FB_PHASE, "pll_osc_fit") + "\n"
         super().__init__(folder, header, netlist, vdd, vlv, cells=cells)
         self.params = params
 
@@ -92,8 +87,7 @@ class SettlingCore(core.Core):
 
     def summing_current(self, band, vc, ratio=20):
         """isum through the oscillator's sense at a band and control voltage, from the operating point."""
-        self.simulate("op", self.deck("op", band, vc, 2e-12, ratio=ratio, raw=True))
-        voltages = core.read_raw_voltages(self.folder / "op.raw")
+        voltages = self.operating_point(band, vc, ratio)
         return (voltages["xcore.isum"] - voltages["xcore.isum_ring"]) / R_SENSE
 
 
@@ -149,16 +143,13 @@ def settle(bench, band, vc, ratio, step, cycles):
     return ref_edges, measure.paired_offsets(ref_edges, fb_edges, core.PERIOD)
 
 
-def fitted_parameters(header, netlist, folder, vdd, vlv):
-    """Oscillator and divider parameters from the block benches at this corner."""
-    from model import fit
-    return fit.oscillator(header, netlist, folder, vdd, vlv)
-
-
-def model_response(header, netlist, folder, vdd, vlv, ratio, step, cycles):
-    from model import fit
-    params = fit.fit(header, netlist, folder, vdd, vlv)
-    return fit.step_response(params, ratio, step, cycles, folder)
+def model_response(params, folder, ratio, step, cycles):
+    """The behavioural model's offsets after the same step, or the reason it gave none."""
+    from model import fit, sim
+    try:
+        return fit.step_response(params, ratio, step, cycles, folder), None
+    except (fit.FitError, sim.SimulationError) as error:
+        return None, str(error)
 
 
 def step_error(ref_edges, offsets, model_edges, model_offsets, step):
@@ -187,17 +178,20 @@ def main():
     step = args.step_ps * 1e-12
     try:
         build_osc()
-        params = fitted_parameters(header, netlist, folder / "fit", vdd, vlv)
-        bench = SettlingCore(folder / "settle", header, netlist, vdd, vlv, params)
+        from model import fit, sim
+        try:
+            params = fit.fit(header, netlist, folder / "fit", vdd, vlv)
+        except (fit.FitError, sim.SimulationError) as error:
+            raise core.SimulationError(f"model fit: {error}") from error
+        bench = SettlingCore(folder / "settle", header, netlist, vdd, vlv, params, args.ratio)
         band, vc, wanted = preset(bench, args.ratio)
         ref_edges, offsets = settle(bench, band, vc, args.ratio, step, args.cycles)
         numpy.savetxt(folder / "phase_error.csv", numpy.column_stack([ref_edges, offsets]),
                       delimiter=",", header="ref_edge_s,fb_minus_ref_s", comments="")
         lock_phase = measure.worst_offset(offsets[-SETTLE_WINDOW:])
         drift = float(numpy.ptp(offsets[-SETTLE_WINDOW:]))
-        model_edges, model_offsets = model_response(header, netlist, folder / "model", vdd, vlv,
-                                                    args.ratio, step, args.cycles)
-        agreement = step_error(ref_edges, offsets, model_edges, model_offsets, step)
+        response, reason = model_response(params, folder / "model", args.ratio, step, args.cycles)
+        agreement = None if response is None else step_error(ref_edges, offsets, *response, step)
     except (core.SimulationError, core.BenchError, measure.MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
@@ -213,7 +207,11 @@ def main():
     print(f"settled = {int(drift < SETTLED_DRIFT)}")
     print(f"lock_phase_ps = {abs(lock_phase) * 1e12:.2f}")
     print(f"lock_phase_signed_ps = {lock_phase * 1e12:.2f}")
-    print(f"step_error_pct = {agreement * 100:.2f}")
+    if agreement is None:
+        # The comparison row then has no figure and fails.
+        print(f"loop: no model response to compare: {reason}", file=sys.stderr)
+    else:
+        print(f"step_error_pct = {agreement * 100:.2f}")
     print(f"cpu_s = {core.cpu_seconds():.0f}")
     return 0
 

@@ -1,65 +1,89 @@
-pfd pulse widths and supply current
-* cells: pfd cp
+pfd net pump charge against phase error, pulse widths and supply current
+* cells: pfd cp ring_bias
 
 .include header.spice
 .include cells.spice
 
-.param period=6.4n
-.param edge=50p
+.option method=trap
 
 * SUPPLIES
-Vvcp vcp 0 {vdd-0.02}
+* VCP comes through the core's RC filter from the pin.
+Vpin vdd18 0 {vdd}
+xrcp vdd18 vcp 0 rppd w=4u l=1.5u
+xccp vcp 0 cap_cmim w=163u l=163u
 Vvlv vlv 0 {vlv}
-Vpump pump 0 {vdd-0.02}
+Vvdda vdda 0 {vdd-0.12}
 
-* INPUTS
-Vref ref0 0 pulse(0 {vlv} 1n {edge} {edge} {period/2-edge} {period})
-Vfb fb0 0 pulse(0 {vlv} 1n {edge} {edge} {period/2-edge} {period})
-Rref ref0 ref 200
-Rfb fb0 fb 200
+* PUMP BIAS
+* ring_bias at isum = 300 uA, fed by a long-channel PMOS mirror.
+Iisum isumref 0 300u
+xmr isumref isumref vdda vdda sg13_hv_pmos w=20u l=2u ng=4
+xms isum isumref vdda vdda sg13_hv_pmos w=20u l=2u ng=4
+xbias vdda 0 isum vtail vload icpi icpp 0 ring_bias
+
+* INPUTS, 1.2 V through 50 ohm with 50 ps edges
+Vref ref0 0 pulse(0 {vlv} 1n 50p 50p 3.15n 6.4n)
+Vfb fb0 0 pulse(0 {vlv} 1n 50p 50p 3.15n 6.4n)
+Rref ref0 ref 50
+Rfb fb0 fb 50
 
 Xpfd vcp vlv 0 ref fb up upb dn dnb pfd
 
-* LOADS
-* Both pumps of the loop, biased at their 3.125 GHz currents with the outputs held.
-Iint iint 0 13u
-Iprop iprop 0 7.5u
+* PUMPS WIRED AS IN THE CORE, OUTPUTS HELD
 Vint outint 0 0.8
 Vprop outprop 0 1.0
 Vpen en 0 {vlv}
-Xint pump 0 up upb dn dnb iint outint en cp
-Xprop pump 0 up upb dn dnb iprop outprop en cp
+Xint vcp 0 up upb dn dnb icpi outint en cp
+Xprop vcp 0 dn dnb up upb icpp outprop en cp
+
+* The reset loop has two DC states, so the dynamic nodes start precharged. The
+* operating point does not converge with both pumps on the resistor of VCP unless vcp starts
+* near its value.
+.ic v(vcp)={vdd-0.02} v(xpfd.rst)=0 v(xpfd.rx)={vlv} v(xpfd.fx)={vlv}
 
 .control
-op
-let vlvop = v(vlv)
+tran 1p 10p 0 10p
+let vlvop = v(vlv)[0]
 set vlvlevel = $&vlvop
-foreach delay 200 0 -200
-  let fbstart = 1e-9 + $delay * 1e-12
+
+* PUMP CURRENTS
+* Up of the integral pump alone, from a static lag of half a period.
+alter @vfb[pulse] = [ 0 $vlvlevel 4.2e-9 50e-12 50e-12 3.15e-9 6.4e-9 ]
+tran 5p 4.1e-9 0 20p
+meas tran iup_int avg i(vint) from=3.5e-9 to=4.0e-9
+meas tran idn_prop avg i(vprop) from=3.5e-9 to=4.0e-9
+let icpi_ua = 1e6 * iup_int
+let icpp_ua = -1e6 * idn_prop
+echo "icpi_ua = $&icpi_ua"
+echo "icpp_ua = $&icpp_ua"
+
+* CHARGE AND PULSES AGAINST ERROR
+* The error is the fb edge minus the ref edge. Charge is the net charge per reference
+* cycle into each held output over the second cycle, positive when sourced.
+foreach err -500 -400 -300 -200 -150 -100 -70 -50 -30 -20 -10 0 10 20 30 50 70 100 150 200 300 400 500
+  let fbstart = 1e-9 + $err * 1e-12
   alter @vfb[pulse] = [ 0 $vlvlevel $&fbstart 50e-12 50e-12 3.15e-9 6.4e-9 ]
-  tran 1p 36n 0 2p
-  let tstart = 4 * 6.4e-9 + 0.5e-9
+  tran 1p 14n 0 10p
+  let tstart = 6.4e-9
   let tstop = tstart + 6.4e-9
   let vhalf = 0.5 * v(vcp)[0]
-  let lhalf = 0.5 * v(vlv)[0]
+  meas tran qi integ i(vint) from=$&tstart to=$&tstop
+  meas tran qp integ i(vprop) from=$&tstart to=$&tstop
+  meas tran ipin avg i(vpin) from=$&tstart to=$&tstop
+  let uprise = -1
+  let upfall = -1
+  let dnrise = -1
+  let dnfall = -1
   meas tran uprise when v(up)=vhalf rise=1 from=$&tstart
   meas tran upfall when v(up)=vhalf fall=1 from=$&tstart
   meas tran dnrise when v(dn)=vhalf rise=1 from=$&tstart
   meas tran dnfall when v(dn)=vhalf fall=1 from=$&tstart
-  meas tran rstrise when v(xpfd.rst)=lhalf rise=1 from=$&tstart
-  meas tran rstfall when v(xpfd.rst)=lhalf fall=1 from=$&tstart
-  meas tran ivcp avg i(vvcp) from=$&tstart to=$&tstop
-  meas tran ivlv avg i(vvlv) from=$&tstart to=$&tstop
+  let qi_fc = 1e15 * qi
+  let qp_fc = 1e15 * qp
   let up_ps = 1e12 * (upfall - uprise)
   let dn_ps = 1e12 * (dnfall - dnrise)
-  let reset_ps = 1e12 * (rstfall - rstrise)
-  let ivcp_ua = -1e6 * ivcp
-  let ivlv_ua = -1e6 * ivlv
-  echo "up_ps_fb$delay = $&up_ps"
-  echo "dn_ps_fb$delay = $&dn_ps"
-  echo "reset_ps_fb$delay = $&reset_ps"
-  echo "i_vcp_ua_fb$delay = $&ivcp_ua"
-  echo "i_vlv_ua_fb$delay = $&ivlv_ua"
+  let ivcp_ua = -1e6 * ipin
+  echo "pfd_table = $err $&qi_fc $&qp_fc $&up_ps $&dn_ps $&ivcp_ua"
 end
 .endc
 

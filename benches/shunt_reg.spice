@@ -9,17 +9,17 @@ vramp ramp 0 dc 1 pwl(0 0 10u 1)
 vnoramp noramp 0 dc 0
 bpin pinsource 0 v = {vdd}*min(1, v(ramp) + v(noramp))
 vpin pinsource pin 0
-rpin pin pinl 0.5
-lpin pinl vdd18 1n
+rpkg pin pinl 0.2
+lpkg pinl vdd18 0.5n
 
 * IREF
 * The bandgap current is a bandgap voltage over an rppd resistor, so the bench scales
 * 10 uA by the rppd corner and temperature through a 120 kohm rppd sense resistor.
+* The copy into iref draws its current from the pin after the package.
 vbg bg 0 1.2
 xrbg bg bgsense 0 rppd w=1u l=464u
 vbgsense bgsense 0 0
-fref refsupply iref vbgsense 1
-refsupply refsupply 0 {vdd}
+fref vdd18 iref vbgsense 1
 
 xshunt vdd18 vlv 0 iref shunt_reg
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan followed. Each finding below has its failing case, its severity, the fix taken into the design and the test or run that covers it. A finding whose covering part is not built yet is marked as waiting, and the part stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan followed. The first closed loop was then reviewed on its netlists and benches (R1 to R10), and the plan as changed after that review was read again (F1 to F5). Each finding below has its failing case, its severity, the fix taken into the design and the test or run that covers it. A finding whose covering part is not built yet, or whose figure is still unmet, is marked so, and stands in ``signoff/pending``.
 
 First review
 ------------
@@ -19,17 +19,17 @@ First review
      - Top band just above 4.0 GHz at typical, so an extracted ring 20% slow at the slow corner misses 3.3 GHz.
      - serious
      - Bands span isum 180 to 530 uA (1.85 to 5.5 GHz at typical on the schematic).
-     - Waiting for the ``range`` bench at every corner and both temperature ends (schematic, then the extracted ring). The DAC span is measured at tt by ``benches/idac.spice``.
+     - ``range`` bench at every corner and both temperature ends on the schematic: lowest band at its low clamp 1.26 to 2.08 GHz, highest band at its high clamp 4.00 to 6.12 GHz. The extracted ring waits for its drawing.
    * - 2
      - Buffer and divider input pairs copied as dummies put about 50 fF on each ring node, so the ring runs near 2.6 GHz.
      - serious
      - Pre-driver pairs in ``cml_buf`` and ``cml_div4`` keep each ring node under 15 fF, with equal dummies on the untapped stages.
-     - ``benches/ring.spice`` at tt with the pre-driver loads on o1 and o3 and the dummies inside ``ring_core``, and the input capacitance measured in ``benches/cml_buf.spice`` and ``benches/divider.spice``. The ``range`` row waits for its bench.
+     - ``benches/ring.spice`` with the real ``cml_buf`` on o1 and ``cml_div4`` on o3 and the dummies inside ``ring_core`` (10 fF outside each node), the ``range`` bench with the same loads, and the ``divider_ring_load`` row (``benches/divider.py``).
    * - 3
      - A stacked CML latch needs 2 VBE plus a tail, over VDDA when cold.
      - serious
      - Single-level latches whose tails the clock steers through NMOS switches.
-     - ``benches/divider.spice`` at tt, and once at slow and cold outside CI. The ``divider_speed`` row waits for its signoff bench.
+     - ``divider`` bench (``benches/divider.py``) at tt, slow and fast, and by hand at slow and -40 C and at fast and 105 C at 1.89 V.
    * - 4
      - With Ipre below Icpp the proportional mirror cuts off on pulses of one sign, damping falls to 0.57 for that sign.
      - serious
@@ -49,17 +49,17 @@ First review
      - Current noise at the summing node gave about 13 ps against the 6 ps row.
      - serious
      - isum of 300 uA with 90 uA V of degeneration on every device carrying it, 10 kHz filters on the bias gate lines.
-     - Waiting for the model's noise budget (``random_jitter``).
+     - ``model/jitter.py`` (``random_jitter``). Unmet: the summing node with ``ring_bias`` gives 5.8 to 6.8 ps against its 2.8 ps budget, led by ``lf_prop``, ``lf_int``, the replica and the DAC.
    * - 8
      - A cleared window count lets a loop 2.3% off frequency keep its lock flag.
      - serious
-     - Running count difference, never cleared while the loop runs.
-     - Waiting for the logic bench.
+     - Running difference of the sampled feedback/2 and ref/2 counts, never cleared while the loop runs. Lock after 8 windows within one count, loss at a move of 2 counts, and ``auto_recal`` restarts the search.
+     - ``logic_bench`` cases shortfall, shortfall_recal, slip, slip_recal and pinned.
    * - 9
      - A dead feedback clock hangs the count handshake and freezes the lock flag.
      - serious
-     - Each handshake times out after 8 ref/2 cycles.
-     - Waiting for the logic bench and the C bring-up test.
+     - No handshake. A free-running Gray counter is sampled through two flops every ref/2 cycle, and a count that has not moved for 8 ref/2 cycles gives cal_fail in the search or lost_lock once locked.
+     - ``logic_bench`` cases stop_search and stop_lock. The C bring-up's error code waits for its harness.
 
 Second reading of the plan
 --------------------------
@@ -77,7 +77,7 @@ Second reading of the plan
      - A 20 us start-up wait against bias filters below 10 kHz leaves the band current well short during the search, so it picks a band too high and the loop cannot pull back.
      - serious
      - ``bgr`` and ``idac`` take a ``settle`` input that shorts their filter resistors. The sequencer must hold it during the wait and release it before the search.
-     - ``benches/bias_startup.spice`` at tt, slow and fast: with ``settle`` high for the first 10 us, isum is within 0.1% of its final value at 20 us. With ``settle`` held low the DAC is still off at 20 us. The sequencer and the model's cold start wait for the logic and the model.
+     - ``benches/bias_startup.spice`` at tt, slow and fast: with ``settle`` high for the first 10 us, isum is within 0.1% of its final value at 20 us. With ``settle`` held low the DAC is still off at 20 us. The sequencer holds ``settle`` for 20.0 to 20.1 us after reset (``logic_bench``). The model's cold start waits for the model with the logic attached.
    * - 2
      - A ring 20% slow after extraction needs 375 uA at 3.125 GHz, so the reach beyond a clamp sized for 300 uA runs out as temperature and supply drift after calibration.
      - serious
@@ -87,4 +87,120 @@ Second reading of the plan
      - Stopping the feedback counter for each window lets synchroniser errors of one count add up into a false loss of lock.
      - serious
      - The lock detector samples a free-running Gray-coded feedback counter in the reference domain and never stops it, so a sampling error stays within one count.
-     - Waits for the logic and its bench, which must include a case with the window edge at the synchroniser's sampling instant.
+     - ``logic_bench`` case pinned: the counting edge 1 ps either side of the sampling edge for 60 windows in lock, no loss of lock.
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Driven by the ring at 139 to 165 mV per side, the first divider stage's switch gates got 213 to 249 mV, and the chain divided by 5.4 below 2.3 GHz and by 8 at 2.55 GHz (tt, isum 215 uA). The ten-cycle run on the first netlists counted 4 to 8 ring cycles a feedback period at N = 16 (tt).
+     - critical
+     - Two undegenerated HBT gain stages square the clock before 80 fF coupling to the gates. The gates see 0.36 to 0.52 V from a 52 to 260 mV ring swing.
+     - ``divider`` bench from the ring's lowest frequency to 4 GHz, both latch states, N = 16 and 20, and ``lock_cycles_count``. The low end (``divider_low``) is limited by the ring below 42 uA and stays listed.
+   * - R2
+     - Ring nodes swung 136 to 195 mV against 300 mV, so f = f0 + K isum with K isum / f of 0.63 to 0.74, and the pumps followed the DAC current, so zeta was 0.88 at tt and 0.75 at fast.
+     - serious
+     - Ring loads of 12 um hv PMOS with 6.2 kohm rppd in parallel settle within a half period. Both pumps are copies of the tail current (0.047 and 0.028 isum), sized by the measured K isum / f (0.81 to 0.90).
+     - ``benches/ring.spice`` at tt, slow and fast. The model's damping rows are listed: the model bench stops on the pump's charge characteristic.
+   * - R3
+     - The ring drifted about +-10% with temperature at fixed current.
+     - serious
+     - The ring now drifts about -0.06 %/K, and the DAC reference carries a PTAT part (+0.063 %/K at tt) from a PTAT copy in the bandgap.
+     - ``range`` drift figures: middle and top bands -2.6 to +0.7%, lowest band -2.9 to -5.3% against +-1.5% (listed, the gm stage's offset is still flat).
+   * - R4
+     - The bands missed 2.4 to 3.3 GHz at the corners.
+     - serious
+     - DAC offset of 35 cells and binary groups of 5 x 2^k cells.
+     - ``range`` at three corners and both temperature ends: f_low at most 2.08 GHz, f_high at least 4.00 GHz, least overlap 153%.
+   * - R5
+     - The LDO rejected 0.2 dB at 20 MHz and the ring moved 91 ppm/mV of VDDA, so 20 mV on the pin moved the ring by about 1800 ppm.
+     - serious
+     - The pass gate is held on the pin by 500 pF with nothing to VDDA, 3 nF of hv MOS decoupling, a 32 mm pass device. Cascoded ring tails and replica bring the ring to 9 to 18 ppm/mV.
+     - ``ldo`` bench (27 to 32 dB at 20 MHz) and ``ripple`` bench (128, 276 and 72 ppm at tt, slow and fast). The 50 mV stretch row is met at fast alone.
+   * - R6
+     - The pumps left -0.65 fC a cycle at slow and matched only within 5.8%, with a detector trim for tt alone.
+     - serious
+     - Cascoded pumps, no single-corner trim.
+     - ``pfdcp`` bench: ``static_phase_error`` and its mismatch samples, ``reference_spur``.
+   * - R7
+     - The detector's net charge had about twice its large-signal slope near zero error.
+     - serious
+     - The model takes the measured net charge against error.
+     - ``benches/pfd.spice`` characteristic at every corner and the model's detector fit. The model's check of the pump's charge characteristic fails at tt and slow and is listed.
+   * - R8
+     - The swing reference (26 nV per root hertz) was filtered only at 6.6 MHz, and the replica tail and summing diode carried 33 and 75 uA V.
+     - serious
+     - Reference filtered at 6 kHz (2.6 Mohm, 10 pF to VDDA) with a settle bypass, summing diode at 90 uA V, replica tail at 135 uA V.
+     - ``model/jitter.py``: the swing reference now adds 0.22 to 0.26 ps. The replica amplifier's noise (10.5 to 17.7 nV per root hertz) and the ring tails (45 uA V) are listed.
+   * - R9
+     - The lock measurement paired the nearest edges, so a feedback clock with one extra edge or at twice the rate still gave a lock phase, and a negative power passed an upper limit. One test case repeated its list in the same order.
+     - moderate
+     - Edges are matched one to one and the counts in the window must be equal, and a power that is not positive fails.
+     - ``tests/test_measure.py`` cases for the extra edge, the double rate, the negative power and the worst offset in three orders.
+   * - R10
+     - The transistor loop took 40 to 56 minutes a corner and CI 61 minutes.
+     - serious
+     - The settling run with the behavioural oscillator (``benches/loop.py``) and ten cycles on transistors (``benches/cycles.py``). The whole settle is ``make loop-full``.
+     - Every bench prints its CPU time. The ten-cycle bench takes about 26 CPU minutes a corner, so CI is still over its 30-minute aim (listed).
+   * - Lesser
+     - Thin-oxide devices saw 1.34 to 1.46 V at fast in ``ring_bias``, ``lf_int``, ``cp`` and ``bgr``.
+     - moderate
+     - ``ring_bias`` and ``ring_core`` at most 1.08 V, ``bgr`` at most 1.24 V. ``lf_int`` (1.39 V, and 1.72 V gate to bulk) and the dividers are not mended.
+     - Operating points at fast, listed in the block notes.
+   * - Lesser
+     - The ring bench loaded the ring with ideal 10 fF, the idac bench fed an ideal 10 uA, the shunt regulator bench had a supply written as a resistor, and no bench printed the LDO's phase margin.
+     - moderate
+     - Real neighbours in each bench, the reference copy fed from the pin through the package, and the phase margin at 4.5 and 6.5 mA.
+     - ``benches/ring.spice``, ``benches/idac.spice``, ``benches/shunt_reg.spice``, and the ``ldo_phase_margin`` rows.
+   * - Lesser
+     - The loop bench copied the feedback onto the reference through an ideal source, and its ratio option left ``nsel`` at 1.
+     - moderate
+     - The reference is a pulse source through 50 ohm from the start, its first edge just ahead of the first feedback edge, with the pumps held off by ``cp_en``. ``nsel`` follows the ratio.
+     - ``loop`` and ``cycles`` benches (``doc/notes/loop.rst``).
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - A DAC coefficient equal to the ring's frequency coefficient cancels only 60% of its drift.
+     - serious
+     - The coefficient is sized to the ring in use, whose K isum / f is now 0.81 to 0.90. The clamps span at least 2.55 band steps, and the reach beyond them is 10.1 to 16.6% of isum. The gm stage's offset does not carry the coefficient yet.
+     - ``range`` drift and clamp span figures (drift listed), compliance table in the loop-filter note.
+   * - F2
+     - A pre-bias that follows the tail current closes a positive loop through the x4 mirror.
+     - serious
+     - ipre stays a copy of the DAC current (0.0523 of the band current), while the pumps follow the tail.
+     - ``benches/idac.spice`` ratio at tt, slow and fast; the model measures K with ``lf_prop`` attached.
+   * - F3
+     - With the pass gate following the pin only 40%, 1 nF gives 7 to 11 dB at 20 MHz.
+     - serious
+     - The gate follows the pin to 0.98, with the dominant pole at the gate and a 5.2 kohm series zero.
+     - ``ldo`` bench, phase margin 88 to 99 degrees at 4.5 and 6.5 mA.
+   * - F4
+     - A settling run with the behavioural ring cannot see the transistor ring's gain.
+     - serious
+     - Ten transistor cycles at N = 16 and 20 with offsets of both signs check the count and the sign, and the behavioural blocks draw the measured supply current.
+     - ``lock_cycles_count`` and ``lock_cycles_sign``. The comparison of the correction with the model (``lock_cycles_agreement``) is not built and is listed.
+   * - F5
+     - The CI budget did not fit as planned.
+     - serious
+     - Settling run with the time step lifted (50 ps), ``loop`` and ``cycles`` run in parallel, range from an operating-point sweep plus five ring points, mismatch from the open-loop charge balance.
+     - Printed CPU of each bench. Over the aim at this step, listed.

@@ -13,6 +13,13 @@ XR0 b qb vss rppd w=0.5u l=30u                       ; 15.4 kohm, trimmed for ze
 XR1a a vss vss rppd w=0.5u l=230u                    ; 118 kohm, VBE over R
 XR1b b vss vss rppd w=0.5u l=230u                    ; as XR1a
 
+* PTAT COPY
+* A unit npn on the core diode carries the PTAT part alone, so the DAC reference can
+* take its temperature coefficient from it.
+XQp pp a vss vss npn13G2 Nx=1                         ; as XQa, VT ln(8)/XR0
+XMpd np pp vdda vdda sg13_lv_pmos w=1u l=1u          ; PTAT diode, cascoded like the core
+XMpdc pp pc np vdda sg13_lv_pmos w=2u l=1u           ; as XMac
+
 * AMPLIFIER
 XMt tail pg vdda vdda sg13_lv_pmos w=1u l=1u         ; 10 uA tail, tracks the core current
 XPa pg a tail vdda sg13_lv_pmos w=4u l=1u            ; weak inversion, low Vsg for headroom at cold
@@ -35,13 +42,19 @@ XSk pg kick vss vss sg13_hv_nmos w=0.5u l=2u         ; pulls the gate line down 
 XRf pg pgf vss rhigh w=0.5u l=900u                   ; 2.7 Mohm, about 6 kHz with XCf
 XCf pgf vdda cap_cmim w=58u l=58u m=2                ; 10 pF to vdda, outputs off while vdda ramps
 
+XRpf pp ppf vss rhigh w=0.5u l=900u                  ; as XRf
+XCpf ppf vdda cap_cmim w=58u l=58u m=2               ; as XCf
+
 * SETTLE BYPASS
 XLn sb settle vss vss sg13_hv_nmos w=2u l=0.45u      ; 1.2 V input overpowers XLp
 XLp sb vss vdda vdda sg13_hv_pmos w=0.5u l=10u       ; weak pull-up, under 1 uA while settle is high
 XSw pg sb pgf vdda sg13_lv_pmos w=2u l=0.13u         ; a few kohm across XRf
+XSp pp sb ppf vdda sg13_lv_pmos w=2u l=0.13u         ; as XSw, across XRpf
 
 * OUTPUTS
-XM0 n0 pgf vdda vdda sg13_lv_pmos w=1u l=1u          ; as XMa
+* ib0 feeds the band DAC with a fifth PTAT current, which cancels the ring drift
+XM0 n0 pgf vdda vdda sg13_lv_pmos w=1u l=1u          ; flat part, as XMa
+XP0 n0 ppf vdda vdda sg13_lv_pmos w=1u l=1.3u        ; PTAT part, about 0.75 of XMpd
 XM0c ib0 pc n0 vdda sg13_lv_pmos w=2u l=1u           ; as XMac
 XM1 n1 pgf vdda vdda sg13_lv_pmos w=1u l=1u          ; as XMa
 XM1c ib1 pc n1 vdda sg13_lv_pmos w=2u l=1u           ; as XMac

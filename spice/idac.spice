@@ -84,55 +84,55 @@ XT4n e4 n4 pcas vss sg13_hv_nmos w=4u l=0.45u            ; as XT0n
 XT4q e4 h4 pcas e4 sg13_lv_pmos w=2u l=0.13u             ; as XT0q
 XT4p e4 n4 pch vdda sg13_hv_pmos w=1u l=0.45u            ; as XT0p
 
-* BAND DAC, 1.1625 uA CELLS
-XRo so vdda vss rppd w=0.5u l=500u m=100                 ; 116.25 uA offset, 0.3 V degeneration
-XMo do preff so so sg13_lv_pmos w=1u l=0.5u m=100        ; small gate, low gate leakage
-XCo isum pcas do do sg13_lv_pmos w=2u l=0.5u m=100       ; weak inversion cascode, 0.1 V Vdsat
-XR0 s0 vdda vss rppd w=0.5u l=500u m=8                   ; 9.3 uA, 0.3 V degeneration
-XM0 d0 preff s0 s0 sg13_lv_pmos w=1u l=0.5u m=8          ; small gate, low gate leakage
-XC0 isum c0 d0 d0 sg13_lv_pmos w=2u l=0.5u m=8           ; weak inversion cascode, 0.1 V Vdsat
-XE0 dump e0 d0 d0 sg13_lv_pmos w=2u l=0.5u m=8           ; steers the cells off to the dump
-XR1 s1 vdda vss rppd w=0.5u l=500u m=16                  ; 18.6 uA, 0.3 V degeneration
-XM1 d1 preff s1 s1 sg13_lv_pmos w=1u l=0.5u m=16         ; small gate, low gate leakage
-XC1 isum c1 d1 d1 sg13_lv_pmos w=2u l=0.5u m=16          ; weak inversion cascode, 0.1 V Vdsat
-XE1 dump e1 d1 d1 sg13_lv_pmos w=2u l=0.5u m=16          ; steers the cells off to the dump
-XR2 s2 vdda vss rppd w=0.5u l=500u m=32                  ; 37.2 uA, 0.3 V degeneration
-XM2 d2 preff s2 s2 sg13_lv_pmos w=1u l=0.5u m=32         ; small gate, low gate leakage
-XC2 isum c2 d2 d2 sg13_lv_pmos w=2u l=0.5u m=32          ; weak inversion cascode, 0.1 V Vdsat
-XE2 dump e2 d2 d2 sg13_lv_pmos w=2u l=0.5u m=32          ; steers the cells off to the dump
-XR3 s3 vdda vss rppd w=0.5u l=500u m=64                  ; 74.4 uA, 0.3 V degeneration
-XM3 d3 preff s3 s3 sg13_lv_pmos w=1u l=0.5u m=64         ; small gate, low gate leakage
-XC3 isum c3 d3 d3 sg13_lv_pmos w=2u l=0.5u m=64          ; weak inversion cascode, 0.1 V Vdsat
-XE3 dump e3 d3 d3 sg13_lv_pmos w=2u l=0.5u m=64          ; steers the cells off to the dump
-XR4 s4 vdda vss rppd w=0.5u l=500u m=128                 ; 148.8 uA, 0.3 V degeneration
-XM4 d4 preff s4 s4 sg13_lv_pmos w=1u l=0.5u m=128        ; small gate, low gate leakage
-XC4 isum c4 d4 d4 sg13_lv_pmos w=2u l=0.5u m=128         ; weak inversion cascode, 0.1 V Vdsat
-XE4 dump e4 d4 d4 sg13_lv_pmos w=2u l=0.5u m=128         ; steers the cells off to the dump
+* BAND DAC, 1.5 uA CELLS AT 27 C
+XRo so vdda vss rppd w=0.5u l=500u m=35                  ; 53 uA offset, lowest band near 2 GHz at fast
+XMo do preff so so sg13_lv_pmos w=1u l=0.5u m=35         ; small gate, low gate leakage
+XCo isum pcas do do sg13_lv_pmos w=2u l=0.5u m=35        ; weak inversion cascode, 0.1 V Vdsat
+XR0 s0 vdda vss rppd w=0.5u l=500u m=5                   ; 7.6 uA, 5 x 2^0 cells
+XM0 d0 preff s0 s0 sg13_lv_pmos w=1u l=0.5u m=5          ; small gate, low gate leakage
+XC0 isum c0 d0 d0 sg13_lv_pmos w=2u l=0.5u m=5           ; weak inversion cascode, 0.1 V Vdsat
+XE0 dump e0 d0 d0 sg13_lv_pmos w=2u l=0.5u m=5           ; steers the cells off to the dump
+XR1 s1 vdda vss rppd w=0.5u l=500u m=10                  ; 15 uA, 5 x 2^1 cells
+XM1 d1 preff s1 s1 sg13_lv_pmos w=1u l=0.5u m=10         ; small gate, low gate leakage
+XC1 isum c1 d1 d1 sg13_lv_pmos w=2u l=0.5u m=10          ; weak inversion cascode, 0.1 V Vdsat
+XE1 dump e1 d1 d1 sg13_lv_pmos w=2u l=0.5u m=10          ; steers the cells off to the dump
+XR2 s2 vdda vss rppd w=0.5u l=500u m=20                  ; 30 uA, 5 x 2^2 cells
+XM2 d2 preff s2 s2 sg13_lv_pmos w=1u l=0.5u m=20         ; small gate, low gate leakage
+XC2 isum c2 d2 d2 sg13_lv_pmos w=2u l=0.5u m=20          ; weak inversion cascode, 0.1 V Vdsat
+XE2 dump e2 d2 d2 sg13_lv_pmos w=2u l=0.5u m=20          ; steers the cells off to the dump
+XR3 s3 vdda vss rppd w=0.5u l=500u m=40                  ; 61 uA, 5 x 2^3 cells
+XM3 d3 preff s3 s3 sg13_lv_pmos w=1u l=0.5u m=40         ; small gate, low gate leakage
+XC3 isum c3 d3 d3 sg13_lv_pmos w=2u l=0.5u m=40          ; weak inversion cascode, 0.1 V Vdsat
+XE3 dump e3 d3 d3 sg13_lv_pmos w=2u l=0.5u m=40          ; steers the cells off to the dump
+XR4 s4 vdda vss rppd w=0.5u l=500u m=80                  ; 121 uA, 5 x 2^4 cells
+XM4 d4 preff s4 s4 sg13_lv_pmos w=1u l=0.5u m=80         ; small gate, low gate leakage
+XC4 isum c4 d4 d4 sg13_lv_pmos w=2u l=0.5u m=80          ; weak inversion cascode, 0.1 V Vdsat
+XE4 dump e4 d4 d4 sg13_lv_pmos w=2u l=0.5u m=80          ; steers the cells off to the dump
 
-* QUARTER COPY
-XRqo sqo vdda vss rppd w=0.5u l=500u m=25                ; 29.06 uA offset, 0.3 V degeneration
-XMqo dqo preff sqo sqo sg13_lv_pmos w=1u l=0.5u m=25     ; small gate, low gate leakage
-XCqo q pcas dqo dqo sg13_lv_pmos w=2u l=0.5u m=25        ; weak inversion cascode, 0.1 V Vdsat
-XRq0 sq0 vdda vss rppd w=0.5u l=500u m=2                 ; 2.325 uA, 0.3 V degeneration
-XMq0 dq0 preff sq0 sq0 sg13_lv_pmos w=1u l=0.5u m=2      ; small gate, low gate leakage
-XCq0 q c0 dq0 dq0 sg13_lv_pmos w=2u l=0.5u m=2           ; weak inversion cascode, 0.1 V Vdsat
-XEq0 dump e0 dq0 dq0 sg13_lv_pmos w=2u l=0.5u m=2        ; steers the cells off to the dump
-XRq1 sq1 vdda vss rppd w=0.5u l=500u m=4                 ; 4.65 uA, 0.3 V degeneration
-XMq1 dq1 preff sq1 sq1 sg13_lv_pmos w=1u l=0.5u m=4      ; small gate, low gate leakage
-XCq1 q c1 dq1 dq1 sg13_lv_pmos w=2u l=0.5u m=4           ; weak inversion cascode, 0.1 V Vdsat
-XEq1 dump e1 dq1 dq1 sg13_lv_pmos w=2u l=0.5u m=4        ; steers the cells off to the dump
-XRq2 sq2 vdda vss rppd w=0.5u l=500u m=8                 ; 9.3 uA, 0.3 V degeneration
-XMq2 dq2 preff sq2 sq2 sg13_lv_pmos w=1u l=0.5u m=8      ; small gate, low gate leakage
-XCq2 q c2 dq2 dq2 sg13_lv_pmos w=2u l=0.5u m=8           ; weak inversion cascode, 0.1 V Vdsat
-XEq2 dump e2 dq2 dq2 sg13_lv_pmos w=2u l=0.5u m=8        ; steers the cells off to the dump
-XRq3 sq3 vdda vss rppd w=0.5u l=500u m=16                ; 18.6 uA, 0.3 V degeneration
-XMq3 dq3 preff sq3 sq3 sg13_lv_pmos w=1u l=0.5u m=16     ; small gate, low gate leakage
-XCq3 q c3 dq3 dq3 sg13_lv_pmos w=2u l=0.5u m=16          ; weak inversion cascode, 0.1 V Vdsat
-XEq3 dump e3 dq3 dq3 sg13_lv_pmos w=2u l=0.5u m=16       ; steers the cells off to the dump
-XRq4 sq4 vdda vss rppd w=0.5u l=500u m=32                ; 37.2 uA, 0.3 V degeneration
-XMq4 dq4 preff sq4 sq4 sg13_lv_pmos w=1u l=0.5u m=32     ; small gate, low gate leakage
-XCq4 q c4 dq4 dq4 sg13_lv_pmos w=2u l=0.5u m=32          ; weak inversion cascode, 0.1 V Vdsat
-XEq4 dump e4 dq4 dq4 sg13_lv_pmos w=2u l=0.5u m=32       ; steers the cells off to the dump
+* FIFTH COPY
+XRqo sqo vdda vss rppd w=0.5u l=500u m=7                 ; a fifth of the offset
+XMqo dqo preff sqo sqo sg13_lv_pmos w=1u l=0.5u m=7      ; small gate, low gate leakage
+XCqo q pcas dqo dqo sg13_lv_pmos w=2u l=0.5u m=7         ; weak inversion cascode, 0.1 V Vdsat
+XRq0 sq0 vdda vss rppd w=0.5u l=500u m=1                 ; a fifth of XR0
+XMq0 dq0 preff sq0 sq0 sg13_lv_pmos w=1u l=0.5u m=1      ; small gate, low gate leakage
+XCq0 q c0 dq0 dq0 sg13_lv_pmos w=2u l=0.5u m=1           ; weak inversion cascode, 0.1 V Vdsat
+XEq0 dump e0 dq0 dq0 sg13_lv_pmos w=2u l=0.5u m=1        ; steers the cells off to the dump
+XRq1 sq1 vdda vss rppd w=0.5u l=500u m=2                 ; a fifth of XR1
+XMq1 dq1 preff sq1 sq1 sg13_lv_pmos w=1u l=0.5u m=2      ; small gate, low gate leakage
+XCq1 q c1 dq1 dq1 sg13_lv_pmos w=2u l=0.5u m=2           ; weak inversion cascode, 0.1 V Vdsat
+XEq1 dump e1 dq1 dq1 sg13_lv_pmos w=2u l=0.5u m=2        ; steers the cells off to the dump
+XRq2 sq2 vdda vss rppd w=0.5u l=500u m=4                 ; a fifth of XR2
+XMq2 dq2 preff sq2 sq2 sg13_lv_pmos w=1u l=0.5u m=4      ; small gate, low gate leakage
+XCq2 q c2 dq2 dq2 sg13_lv_pmos w=2u l=0.5u m=4           ; weak inversion cascode, 0.1 V Vdsat
+XEq2 dump e2 dq2 dq2 sg13_lv_pmos w=2u l=0.5u m=4        ; steers the cells off to the dump
+XRq3 sq3 vdda vss rppd w=0.5u l=500u m=8                 ; a fifth of XR3
+XMq3 dq3 preff sq3 sq3 sg13_lv_pmos w=1u l=0.5u m=8      ; small gate, low gate leakage
+XCq3 q c3 dq3 dq3 sg13_lv_pmos w=2u l=0.5u m=8           ; weak inversion cascode, 0.1 V Vdsat
+XEq3 dump e3 dq3 dq3 sg13_lv_pmos w=2u l=0.5u m=8        ; steers the cells off to the dump
+XRq4 sq4 vdda vss rppd w=0.5u l=500u m=16                ; a fifth of XR4
+XMq4 dq4 preff sq4 sq4 sg13_lv_pmos w=1u l=0.5u m=16     ; small gate, low gate leakage
+XCq4 q c4 dq4 dq4 sg13_lv_pmos w=2u l=0.5u m=16          ; weak inversion cascode, 0.1 V Vdsat
+XEq4 dump e4 dq4 dq4 sg13_lv_pmos w=2u l=0.5u m=16       ; steers the cells off to the dump
 
 * DUMP
 XRk sk vdda vss rppd w=0.5u l=500u m=4                   ; 4 cells, 0.3 V degeneration
@@ -142,9 +142,9 @@ XNd dump dump vss vss sg13_lv_nmos w=20u l=0.5u          ; 0.45 V at 290 uA, off
 
 * PRE-BIAS SINK
 XNqc q iref xq vss sg13_lv_nmos w=2u l=0.5u m=100        ; cascodes share the input diode gate
-XNq xq q vss vss sg13_lv_nmos w=0.5u l=8u m=100          ; 0.25 I_dac over 100 units
-XNec ipre iref xe vss sg13_lv_nmos w=2u l=0.5u m=21      ; cascode
-XNe xe q vss vss sg13_lv_nmos w=0.5u l=8u m=21           ; 21 units, 0.0525 I_dac
+XNq xq q vss vss sg13_lv_nmos w=0.5u l=8u m=100          ; 0.2 I_dac over 100 units
+XNec ipre iref xe vss sg13_lv_nmos w=2u l=0.5u m=26      ; cascode
+XNe xe q vss vss sg13_lv_nmos w=0.5u l=8u m=26           ; 26 units, 0.052 I_dac
 Cwi isum vss 50f                                         ; wire
 Cwe ipre vss 30f                                         ; wire
 

@@ -13,7 +13,7 @@ xbgr vdda vss settle ib0 ib1 ib2 ib3 ib4 bgr
 xdac vdda vss ib0 settle b4 b3 b2 b1 b0 isum ipre idac
 
 * OSCILLATOR
-xrbias vdda vss isum vtail vload icpi icpp ring_bias
+xrbias vdda vss isum vtail vload icpi icpp settle ring_bias
 xring vdda vss vtail vload o1p o1n o2p o2n o3p o3n o4p o4n ring_core
 xbuf vdd18 vss o1p o1n outp outn ib4 cml_buf
 

@@ -1,7 +1,165 @@
-Bias reference and band DAC design notes
-========================================
+Bias reference and band DAC
+===========================
 
-We keep here what did not work in bgr and idac and how it was fixed.
+Design
+------
+
+``bgr`` sums a PTAT current (VT ln 8 across XR0) and a VBE/R current (XR1a,
+XR1b) in a cascoded PMOS mirror of 10 uA per branch, trimmed for zero slope at
+tt. Four outputs (ib1 to ib4) copy that flat current for the shunt regulator,
+the divider, the converter and the buffer. A unit npn on the core diode (XQp)
+carries the PTAT part alone into its own cascoded PMOS diode, and ib0, the band
+DAC reference, adds a copy of it to one flat unit. ib0 therefore rises with
+temperature and cancels the ring's drift at fixed current, while the other
+lines stay flat. Both gate lines are RC-filtered near 6 kHz, and settle shorts
+both filter resistors during start-up.
+
+``idac`` mirrors ib0 into 16 reference cells that set the gate line of the DAC
+cells (filtered near 6 kHz, shorted by settle). The band current is an offset
+of 35 cells plus binary groups of 5, 10, 20, 40 and 80 cells, each steered
+either to isum or to a dump diode so that no cell ever changes state. A fifth
+copy of every group feeds a cascoded NMOS sink whose output is the pre-bias
+ipre of the proportional mirror, 0.052 of the band current. The pumps no
+longer take their bias here; ``ring_bias`` copies them from the tail current.
+
+The PTAT share of ib0 is set by the width-to-length ratios of XM0 (flat) and XP0
+(PTAT). It was sized to the ring measured on the schematic at the time (see
+Range below): a ring that drifts -0.14 %/K at fixed current needed about
++0.2 %/K of isum, and the ring that replaced it drifts about -0.06 %/K and needs
+about +0.065 %/K.
+
+Ports
+-----
+
+=====  ======  ==========================================================
+Block  Port    Use
+=====  ======  ==========================================================
+bgr    settle  1.2 V logic, shorts the gate-line filters while high
+bgr    ib0     band DAC reference, 13 uA at 27 C, +0.063 %/K
+bgr    ib1-4   flat 10 uA lines (shunt_reg, cml_div4, cml2cmos, cml_buf)
+idac   iref    ib0 from bgr
+idac   settle  1.2 V logic, shorts the reference filter while high
+idac   b4-b0   1.2 V band code
+idac   isum    band current sourced into the summing node of ring_bias
+idac   ipre    pre-bias sunk from the proportional mirror input
+=====  ======  ==========================================================
+
+Results
+-------
+
+Figures come from the schematic with estimated wire loads, run with
+``make bench DECK=benches/bgr.spice`` and ``benches/idac.spice`` at each
+corner. ib0 of bgr is measured into an NMOS diode; idac is fed by the real
+bgr and loaded by the summing node of ``ring_bias`` and the pre-bias input of
+``lf_prop``.
+
+=========================================  =========  =========  =========
+Figure                                     tt         slow       fast
+=========================================  =========  =========  =========
+ib1 to ib4 (uA)                            10.01      8.92       11.36
+flat-line drift, -40 to 105 C (%)          0.13       0.15       1.08
+ib0 (uA)                                   13.02      11.91      14.37
+ib0 coefficient, -40 to 105 C (%/K)        0.063      0.056      0.081
+bgr core current (uA)                      39.1       34.6       45.0
+bgr ib0 at 90 % after a 5 us ramp (us)     7.6        8.5        6.7
+band current, code 0 (uA)                  53.4       48.9       59.0
+band current, code 16 (uA)                 175.5      160.7      193.7
+band current, code 31 (uA)                 289.9      265.4      320.0
+band step (uA)                             7.63       6.98       8.42
+ipre over band current                     0.0523     0.0523     0.0523
+isum node at code 31 (V)                   0.710      0.718      0.699
+room to vdda at code 31 (V)                0.969      0.871      1.069
+code 7 to 24, within 1 % (ns)              see below  218        195
+start-up error at 20 us, settle high (%)   0.003      -0.37      0.03
+=========================================  =========  =========  =========
+
+Drift is the half spread of the current over -40 to 105 C against its value at
+27 C, and the coefficient of ib0 is its change from -40 to 105 C over 145 K.
+The start-up row comes from ``benches/bias_startup.spice`` (bgr and idac at
+code 11 from a 2 us ramp of VDDA, settle high for 10 us). With settle held low
+the DAC is still off at 20 us at every corner.
+
+The band change settles within 1 % in about 200 ns at slow and fast. At tt
+the current comes within 0.6 % of its final value by 2 us and then steps by a
+further 0.6 % near 5.2 us, with the DAC reference line steady within 0.6 mV, so
+the 1 % figure reads 5 us there. We have not yet traced that step. With an
+earlier ``ring_bias`` the same testbench showed its replica
+loop, loaded there without the ring core, swinging vload between 0.24 and
+1.23 V at fast. A ring core attached without a start kick starts to oscillate,
+and the transient then stops on the time step, so the testbench loads the DAC
+with ``ring_bias`` and ``lf_prop`` alone.
+
+Range
+-----
+
+The ``range`` bench (``benches/range.py``) sweeps the operating point of bgr,
+idac, ``lf_int`` with its clamps, ``lf_prop`` and ``ring_bias`` over the band
+codes with the control clamped at Vl and at Vh, and reads isum at each point.
+It then times the ring (``ring_bias`` and ``ring_core``, with the real
+``cml_buf`` on o1 and ``cml_div4`` on o3) at five currents spanning the sweep,
+fits a cubic f(isum) and finds the lowest band at Vl, the highest band at Vh
+and the least overlap of adjacent bands as a share of the band step. The
+sweep holds both ends and both sides of the carries into bits 3 and 4
+(codes 0, 1, 7, 8, 15, 16, 23, 24, 30 and 31), which keeps a run within
+three minutes of CPU. The fixed-code drift compares codes 0, 16 and 31, with
+the control midway between the clamps, at -40 and 105 C. The bench simulates
+the other temperature end itself and prints half the change from cold to hot
+over the mean, with its sign. VDDA is held at the pin less 120 mV, the LDO
+dropout budget. The ring is timed from a current source with 1 Mohm in
+parallel on the summing node, since the sweep has already given the isum of
+every code through the real bias chain.
+
+Each row below is one run of ``signoff sim`` with the bench, on the schematic
+with estimated wire loads, at the corner and temperature named, with the
+replica-settled ring whose ``ring_bias`` has a settle port.
+
+=========  ======  ======  =======  =====  =====  =====  =====  =====
+Run        f_low   f_high  overlap  span   drift  drift  drift  CPU
+           (GHz)   (GHz)   (%)      steps  low    mid    top    (s)
+=========  ======  ======  =======  =====  =====  =====  =====  =====
+tt, -40    1.727   5.058   186.7    2.99   -4.49  -0.27  -1.68  151
+tt, 105    1.522   4.880   157.7    2.60   -4.10  -1.12  -1.70  137
+slow, -40  1.456   4.210   175.9    2.92   -5.27  -0.74  -2.45  125
+slow, 105  1.259   4.001   153.4    2.57   -5.10  -1.62  -2.60  147
+fast, -40  2.083   6.124   191.5    3.04   -3.46  0.68   -0.20  153
+fast, 105  1.880   6.087   153.8    2.55   -2.91  -0.05  -0.32  140
+=========  ======  ======  =======  =====  =====  =====  =====  =====
+
+Every corner and both temperature ends cover 2.4 to 3.3 GHz with more than
+10 % to spare: the lowest band at Vl reaches 2.08 GHz at worst (fast, -40 C)
+and the highest band at Vh 4.00 GHz at worst (slow, 105 C). The clamps span
+at least 2.55 band steps.
+
+The middle and top bands hold within 2.6 % of their mean over temperature, and
+the lowest band within 5.3 %, against the 1.5 % of the plan. The lowest band
+falls short because about a third of its isum is the flat offset of the gm
+stage in ``lf_int`` (its reach below Vl), which does not follow the DAC
+reference. The ring's own drift at fixed current also differs between the
+corners (about -0.06 %/K at fast, more at slow), so one coefficient on the
+reference cannot null all three bands at every corner.
+
+Thin-oxide devices
+------------------
+
+We hold every thin-oxide device to 1.32 V (the 1.2 V nominal plus 10 %). The
+worst voltage across any two terminals of each thin-oxide device at the fast
+corner (1.89 V pin, VDDA at 1.77 V, -40 C), from the operating points with
+every DAC bit high and every bit low, is listed where it exceeds 1.2 V. No
+device of idac exceeds 1.2 V in either state.
+
+=====  =========================  ======  ============================
+Block  Device                     Volts   Terminals
+=====  =========================  ======  ============================
+bgr    XMcb (cascode bias diode)  1.24    gate to source, drain to source
+bgr    XMac, XMbc, XMpdc          1.24    gate to bulk (well at vdda)
+bgr    XM0c to XM4c               1.24    gate to bulk (well at vdda)
+=====  =========================  ======  ============================
+
+The start-up devices that see the full supply (XSu, XSc, XSk, XLn, XLp) are
+thick-oxide.
+
+Design failures
+---------------
 
 - The first bgr mirror was 1 um wide and 4 um long. At 10 uA it needed a Vsg of
   about 1.3 V, so the gate line sat near 0.3 V and the core settled slowly. A
@@ -14,7 +172,7 @@ We keep here what did not work in bgr and idac and how it was fixed.
   0.7 V to 1.1 V, even with 20 um long devices. Every NMOS mirror is now
   cascoded. The cascode gates come from the top of the input diode, which a
   small rppd resistor lifts by 0.2 V.
-- Thin-oxide gate leakage of the 435 DAC cells flows through the reference
+- Thin-oxide gate leakage of the DAC cells flows through the reference
   filter resistor. With 2 Mohm and larger cells the drop reached 40 mV. It
   also depended on the code, because a cell that is switched off leaks about
   ten times more than one that conducts. The bypass removes this drop, so
@@ -26,7 +184,7 @@ We keep here what did not work in bgr and idac and how it was fixed.
   charge of the cell devices onto the filtered gate line. After a band change
   the current was 4% off and recovered with the 20 us filter time constant.
   The DAC now steers each cell either to isum or to a dump diode, so the cell
-  devices never change state. This costs a constant 505 uA.
+  devices never change state.
 - A high-voltage NMOS alone could not pass the cascode bias quickly because of
   its body effect, and the fast pull-up turned one side off before the other
   side was on, which pulled the cell drains to vdda. The off level (pch) now
@@ -46,5 +204,11 @@ We keep here what did not work in bgr and idac and how it was fixed.
   and the cells only conduct once the gate line is within about 0.4 V of its
   final value. This is intended, because the ring then starts from its lowest
   current.
-- A gain error of about +0.8% remains on I_dac at every code. It comes from the
-  residual gate leakage and the reference cells and is far below one band step.
+- The first band plan (offset of 100 cells, groups of 8 to 128, flat
+  reference) put the lowest band near 2.6 GHz at fast and -40 C, and the ring
+  drifted about 10 % either way over temperature at a fixed code. The
+  reference now carries a PTAT part, and the offset and step were lowered.
+- With a PTAT share of 0.7 (+0.22 %/K) the reference overcompensated the
+  second ring, whose own drift is smaller: the middle and top bands ran 11 %
+  and 8 % faster at 105 C than at -40 C (range bench, slow, schematic). A
+  share of about 0.2 (+0.063 %/K) matches it.

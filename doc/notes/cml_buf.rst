@@ -32,3 +32,18 @@ Output buffer design notes
 - The rppd model prints "greater than specified by vmax" during the Newton
   iterations of the operating point. These come from trial voltages only and
   never appear at the converged point or in the transient.
+
+- The testbench now drives each input with 200 mV peak to peak from 2 kohm,
+  which is what the ring gives near 3.125 GHz at the slow corner, in place of
+  300 mV from 1 kohm. The input presents about 6.5 fF at balance, and the ring
+  core's dummy loads on o2 and o4 are sized to match (7 fF). At 3.125 GHz into
+  200 fF the buffer gives the following swing per side (``make bench
+  DECK=benches/cml_buf.spice``, schematic).
+
+  ======  ============  ===========  ==============
+  Corner  outp (mV pp)  outn (mV pp) pin current
+  ======  ============  ===========  ==============
+  tt      398           398          3.01 mA
+  slow    395           395          2.86 mA
+  fast    395           395          3.20 mA
+  ======  ============  ===========  ==============

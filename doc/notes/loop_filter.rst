@@ -92,6 +92,42 @@ The two last rows come from pulses of 1 ns and 10 ns of both signs, at 7.5 uA on
 pulses change iout by -17.8 and +19.0 uA at tt, and the 1 ns pulses by about 2.7 uA.
 With a steady 7.5 uA sourced into iin the diode keeps 3.75 uA at every corner.
 
+Control range
+-------------
+
+The clamp points and the reach of the control beyond them set how far the ring
+can drift after calibration. The span between the clamps is counted in band
+steps by the ``range`` bench (the least over the adjacent bands it checks), and
+the reach beyond each clamp is the gm of ``lf_int`` times the room left to the
+edge of its gm window or of the pump compliance (0.35 to 1.3 V), whichever is
+nearer. It is given in uA and as a share of isum at 3.125 GHz, read from the ring
+fit of the ``range`` bench.
+
+====================================  ======  ======  ======
+Figure                                tt      slow    fast
+====================================  ======  ======  ======
+clamp span, least (band steps)        2.60    2.57    2.55
+reach below Vl (uA)                   34.0    27.5    37.9
+reach above Vh (uA)                   37.6    30.0    36.1
+isum at 3.125 GHz, largest (uA)       249.5   272.7   228.0
+reach below Vl, share of isum (%)     13.6    10.1    16.6
+reach above Vh, share of isum (%)     15.1    11.0    15.8
+====================================  ======  ======  ======
+
+The clamp span is the least of the ``range`` runs at -40 and 105 C of each
+corner, which is the 105 C run because the band step grows with the PTAT part
+of the DAC reference while the span (Vh - Vl)/Ri does not. isum at 3.125 GHz is
+the larger of the two temperature ends. The reach comes from the lf_int
+testbench at the corner's own temperature. All figures are from the schematic
+with the ring of the final ``range`` runs (see the bias notes).
+
+The reach at the slow corner is just above the 10 % of isum (7 % of the
+frequency) that the plan asks for, and it shrinks further as the gm falls with
+the rppd corner, so the compliance margin that the model reports there is the
+one to watch. The offset of the gm stage (I0 x Ri) is flat with temperature, so
+it does not carry the coefficient of the DAC reference. At the lowest band it is
+about a third of isum, which weakens the temperature compensation there.
+
 Design failures
 ---------------
 
@@ -125,7 +161,12 @@ Limitations
 - gmi is 1/Ri, so it follows the rppd corner (about 91 uS slow and 114 uS fast at
   vc = 0.8 V). The 90 to 110 uS window therefore fails at both outer corners, while
   the linearity holds.
-- xi0 and xm2 in ``lf_int`` see up to 1.39 V source to drain at the 1.89 V pin when vc
-  sits at V0.
+- Three thin-oxide groups of ``lf_int`` exceed 1.32 V (the 1.2 V nominal plus 10 %) at
+  the fast corner (VDDA 1.77 V, -40 C). xi0 and xm2 see 1.39 V source to drain when vc
+  sits at V0 (0.35 V). xca, the clamp buffer input, sees 1.67 to 1.72 V gate to bulk
+  while neither clamp is asserted, because the select switches leave vref floating near
+  vdda. The input pair xma and xmb see 1.30 V gate to bulk at vc = 1.3 V. Moving xi0 and
+  xm2 to sg13_hv costs the headroom at vc = 1.3 V described above, and raising V0 to
+  0.45 V would keep them under 1.32 V at the price of 0.1 V of control range.
 - Asserting both clamps together shorts the two taps through the select switches and
   leaves vc between Vl and Vh. The logic must never assert both.

@@ -23,8 +23,9 @@ Phase-frequency detector
   steering switches overlap at each edge and cut the source-node bump in the
   pump from 140 mV to 40 mV. The weak pull-up left up below mid-rail in lock,
   so we went back to balanced drivers and accept the bump.
-- The dn pull-down is 5 um instead of 4 um. This trims the integral pump's net
-  charge in lock at out = 0.8 V to about -0.1 fC per reference cycle at tt.
+- The dn pull-down was 5 um instead of 4 um, which trimmed the integral pump's
+  net charge in lock at the typical corner alone. The trim is removed and the
+  four output drivers are equal again.
 - The integral pump's net charge in lock moves with the corner, from about
   +0.4 fC per cycle at fast to -0.65 fC at slow (about +30 ps and -50 ps of
   phase at 13 uA). The source and sink nodes still bump by 100 to 200 mV at
@@ -32,14 +33,25 @@ Phase-frequency detector
   this is the likely cause. A weak cross-coupled inverter pair that pulled the
   true and complement crossings together cut the spread by about 0.13 fC at
   each corner, but it narrowed the lagging pulse to 60 ps at fast and added
-  6 uA on vlv, so it was not kept. Cascoding the source and sink would
-  isolate these nodes and is the next step.
-- The lagging pulse is about 30 ps shorter than the pulse in lock (136 ps
+  6 uA on vlv, so it was not kept. With the source and sink cascoded (see
+  the pump) the offset at zero net charge is 0.4 ps at tt, 25 ps at slow and
+  7 ps at fast (fb lagging at slow, leading at fast).
+- The lagging pulse was about 30 ps shorter than the pulse in lock (136 ps
   against 163 ps at tt), because the stacked NOR pull-up is slower when both
-  inputs fall together. The detector gain is therefore steeper over the first
-  few tens of ps of phase error.
-- The reset pulse scales with the corner, from about 100 ps at fast to 200 ps
-  at slow.
+  inputs fall together, and the net charge rose about twice as steeply near zero
+  error as at large errors. The pull-up is now two series stacks in parallel
+  with the input order swapped, each device 0.3 um wide.
+- With the wider pump switches (below) the 4 um output drivers no longer
+  reached full swing within the reset pulse, and the detector had a dead zone
+  of about +-25 ps at tt. The drivers are 8 um, and the buffer before them
+  (10 um and 5 um) and the pass gate were scaled up with them.
+- The net charge still rises about 1.6 times as steeply within +-30 ps as at
+  large errors (about 22 fC/ns against 13.7 fC/ns for a 13.4 uA pump at tt).
+  The lagging pulse is narrowed by the finite edge rate of the output chain, so
+  the model takes the measured characteristic rather than a linear gain.
+- In lock the up and dn pulses are about 260 ps wide at half of vcp at tt,
+  longer than the 150 ps first planned, because the reset must hold until the
+  8 um drivers have reached full swing.
 
 Charge pump
 -----------
@@ -60,9 +72,18 @@ Charge pump
   At the slow corner this pushed the PMOS source out of saturation and the up
   current fell to 19 uA. The switches are 2 um, and the source, replica and
   bias PMOS use twice the width they started with.
-- At 24 uA, slow corner and out = 1.3 V the source still runs out of headroom
-  (22 uA, 5.8% mismatch). Every other corner and current holds matching within
-  1%.
+- At 24 uA, slow corner and out = 1.3 V the source ran out of headroom
+  (22 uA, 5.8% mismatch), and the source and sink nodes bumped by 100 to
+  200 mV at each edge with several hundred fF on them. The source and sink are
+  now cascoded. Each cascode gate comes from a diode stacked on a triode device
+  of the same gate, fed with a quarter of the pump current, which holds about
+  0.15 to 0.25 V across the source and sink at every current and corner. The
+  sink and its cascode are thin-oxide NMOS, whose gates stay below 0.9 V.
+- The cascode left too little headroom for 2 um and 1 um switches at 30 uA and
+  slow (4.1% and 8.3% at 24 and 30 uA). The up switches are 6 um and the dn
+  switches 2 um, and the matching amplifier's loads are 8 um wide so that its
+  pair stays saturated with out at 1.3 V. The fixed base of the sink gate is
+  half the sink current and the amplifier's output mirror has a gain of two.
 - With the tails biased from the switched gate line, disabling the pump left
   the thin-oxide pair drains near vcp with out as low as 0.35 V on the gates,
   about 1.4 V across the oxide at the fast corner. The tails now hang on
@@ -71,3 +92,121 @@ Charge pump
   included).
 - With up or dn held static, the dump buffer sources or sinks the idle
   current, so the supply figure with a switch closed is higher than in lock.
+
+Pump bias
+---------
+
+Both pumps take their bias from ``ring_bias`` (icpi and icpp, NMOS sinks that
+copy the tail current). In the core the integral pump drives vc of ``lf_int``,
+and the proportional pump runs with up and dn exchanged into the PMOS diode of
+``lf_prop``, so each detector output carries one PMOS and one NMOS switch gate.
+
+Figures
+-------
+
+Schematic. Matching is the largest difference of source and sink current over
+out = 0.35 to 1.3 V, from ``benches/cp.spice`` (hand runs with
+``benches/run.py``, bias pulled by a thin-oxide NMOS sink as in ``ring_bias``).
+The phase margin of the matching loop comes from the impedance at the replica
+node with the loop closed and with the sink gate held by 1 F (Blackman), at
+out = 0.8 V.
+
+=============================  ==========  ==========  ==========
+Figure                         tt          slow        fast
+=============================  ==========  ==========  ==========
+matching at 7 uA               0.22%       0.21%       0.19%
+matching at 13 uA              0.21%       0.28%       0.18%
+matching at 24 uA              0.26%       0.98%       0.19%
+matching at 30 uA              0.36%       1.74%       0.20%
+matching loop gain at dc       46 to 48 dB 48 to 49 dB 46 to 48 dB
+matching loop phase margin     57 to 61    61 to 64    52 to 56
+crossover, 7 to 30 uA          14-30 MHz   10-21 MHz   20-41 MHz
+=============================  ==========  ==========  ==========
+
+At 30 uA and slow the sink cascode was first left in triode at out = 0.35 V
+(2.2%). The triode device of the sink cascode bias is now shorter (1.5 um),
+which lowers the sink drain to about 0.15 to 0.2 V. The source side is the next
+limit: at out = 1.3 V the source, its cascode and a 6 um switch need about
+0.4 V, and the slow rail leaves 0.39 V.
+
+``benches/pfdcp.spice`` (``signoff sim`` with the bench, no mismatch samples)
+finds the summing current of 3.125 GHz from the ring's frequency at 220 and
+320 uA, sets the band current so that isum reaches it with vc at 0.8 V, and
+finds the offset at zero net integral charge from runs at -30 and +30 ps and
+a secant step.
+
+=======================  ==========  ==========  ==========
+Figure                   tt          slow        fast
+=======================  ==========  ==========  ==========
+static phase             0.37 ps     24.9 ps     6.9 ps
+reference spur           -62.5 dBc   -53.0 dBc   -51.9 dBc
+ring gain at isum        9.8 MHz/uA  6.9 MHz/uA  12.4 MHz/uA
+isum at 3.125 GHz        255 uA      316 uA      223 uA
+CPU time                 77 s        70 s        112 s
+=======================  ==========  ==========  ==========
+
+The tt and fast runs counted 15 ring periods, the slow run 10 (the deck now
+counts 10 at every corner, since 15 do not fit in the run at slow and 220 uA).
+The mismatch samples (10 at every corner) have not been run with this design.
+
+The operating point of the deck needs the initial vcp and the precharged
+detector nodes. Without them, or with ngspice's ``noopiter``, it failed at
+about half of the band currents tried.
+
+Detector characteristic
+-----------------------
+
+``benches/pfd.spice`` prints one line per phase error::
+
+    pfd_table = ERROR_PS QINT_FC QPROP_FC UP_PS DN_PS IVCP_UA
+
+ERROR_PS is the fb edge minus the ref edge, from -500 to 500 ps. QINT_FC and
+QPROP_FC are the net charge per reference cycle into the held outputs of the
+integral pump (0.8 V) and of the proportional pump (1.0 V, wired with up and dn
+exchanged as in the core), positive when sourced, taken over the second
+reference cycle. UP_PS and DN_PS are the output pulse widths at half of vcp and
+IVCP_UA the mean pin current. The lines ``icpi_ua`` and ``icpp_ua`` give the
+static up current of the integral pump and dn current of the proportional pump,
+so a charge divided by its current is an equivalent time. The pumps are biased
+by ``ring_bias`` at isum = 300 uA.
+
+Typical corner, a subset of the table (the slow and fast tables have not
+been run yet with this design):
+
+========  ========  =========  =====  =====
+Error ps  QINT fC   QPROP fC   UP ps  DN ps
+========  ========  =========  =====  =====
+-500      -6.99     4.64       243    755
+-100      -1.69     1.16       244    355
+-30       -0.61     0.42       247    283
+0         0.007     -0.009     259    259
+30        0.65      -0.38      283    247
+100       1.88      -1.07      354    244
+500       7.44      -4.30      755    243
+========  ========  =========  =====  =====
+
+The integral pump sources 12.9 uA here, so the large-signal slope is
+13.2 fC/ns and the slope within +-30 ps is 21 fC/ns.
+
+Thin-oxide devices
+------------------
+
+Worst of the gate-source, drain-source and gate-drain voltages in ``cp`` at the
+fast corner, 30 uA, out = 0.35 and 1.3 V, enabled and disabled (operating
+points, schematic):
+
+==========  =======  ===========================================
+Device      Volts    Case
+==========  =======  ===========================================
+xaout       1.88     disabled, sink gate parked at vss
+xainp       1.75     disabled, replica parked at vss
+xpcs        1.47     disabled
+xainn       1.39     enabled, out = 0.35 V
+xbinp       1.23     enabled, out = 0.35 V
+xsnkc       1.23     disabled, out = 1.3 V
+others      <= 0.9
+==========  =======  ===========================================
+
+The disabled cases exceed the thin-oxide rating and need a park level above
+vss for the sink gate and the replica. In ``pfd`` the thin-oxide devices sit on
+vlv (1.26 V at fast), and the dynamic nodes overshoot it by about 0.1 V.

@@ -1,64 +1,246 @@
 Ring oscillator and its bias
 ============================
 
-The ring is four npn13G2 pairs with thick-oxide PMOS loads in triode and
-degenerated NMOS tails at 0.44 isum. The bias holds the drop across a replica
-load at the full tail current equal to a fraction of one Vbe, so the load
-resistance scales as 1/isum and the frequency follows isum. We met the
-following problems on the way.
+Design
+------
 
-- The first amplifier used thick-oxide PMOS diodes as its mirror loads. Their
-  drop of about 0.9 V, on top of an input common mode of vdda - 0.3 V, put the
-  input pair in triode and the loop never regulated (the replica dropped
-  0.65 V instead of 300 mV). We use thin-oxide PMOS diodes and mirrors, and
-  size the ring loads so that vload stays above 0.41 V, which keeps every
-  thin-oxide device at or below about 1.3 V.
+The ring is four npn13G2 pairs. Each load is a thick-oxide PMOS in triode in
+parallel with a 6.2 kohm rppd resistor, and each tail is a degenerated thin-oxide
+NMOS at 0.5 isum under a thin-oxide cascode. The resistor carries most of the
+current at the low end of the band range, so the load stays close to linear up
+to the full swing, and the PMOS makes up the rest as isum rises.
 
-- A five-transistor amplifier cannot pull vload low enough, because its output
-  cannot fall below the tail node of the input pair (about 0.9 V). The
-  current-mirror amplifier with an NMOS mirror to the output reaches almost
-  to ground.
+The bias holds the drop across a replica load at the full replica current equal
+to a swing reference 0.39 of one Vbe below vdda (about 300 mV at tt). The
+replica is three ring loads, an npn13G2 (Nx=3) with its base at vdda, a cascode
+and a tail at 1.5 isum. The load resistance therefore scales as 1/isum and the
+ring settles close to the replica swing, so the frequency follows isum.
 
-- The thick-oxide loads are weak (about 150 uA per 10 um at a 0.3 V drop in
-  the slow corner), so their capacitance dominates every ring node. With the
-  tail equal to isum the ring ran near 5 GHz at isum 300 uA with a small,
-  unsettled swing. We scale the tails to 0.44 isum, which gives 3.13 GHz at
-  tt. The ring never settles to the full 300 mV, so the single-ended swing is
-  about 160 mV peak to peak.
+- Summing diode: 0.3 V of degeneration at 300 uA (90 uA V). The ring tails,
+  the replica tail, the amplifier tail and the pump bias sinks are copies at
+  the same density and the same 0.3 V.
+- Cascodes: the tail drains sit on the common emitters, which follow vdda. A
+  cascode gate one Vgs above a drop equal to the tail degeneration keeps about
+  0.1 V across each tail from 180 to 530 uA. The ring core makes its own
+  cascode gate from vtail, because its ports carry only vtail and vload.
+- Swing reference: the divider tap is filtered by 2.6 Mohm (rhigh) and 10 pF
+  (cap_cmim) returned to vdda, about 6 kHz. While settle is high a
+  thick-oxide switch shorts the resistor, because its 26 us time constant
+  exceeds the 20 us start-up wait.
+- Amplifier: a thick-oxide NMOS pair (inputs near vdda - 0.3 V), thin-oxide
+  PMOS diode loads and quarter mirrors whose drains thick-oxide cascodes hold
+  near 1.1 V, and a long thick-oxide NMOS output mirror that pulls vload down
+  to about 0.17 V. A 0.1 pF capacitor from vload to vdda sets the dominant pole.
+- Pump bias: two NMOS sinks mirror the summing diode into the bias diodes of
+  the pumps, so Icpi and Icpp follow the tail current.
 
-- The replica loop rang at about 120 MHz. The divider that makes vref has a
-  source resistance of 40 kohm, and the input pair coupled the replica node
-  into it through its gate capacitance. A capacitor from vref to vdda and a
-  one-quarter output mirror, with 2.4 pF from vload to vdda, make the loop
-  settle within 40 ns of a 60 uA isum step.
+Ports
+-----
 
-- Narrow, long NMOS diodes in the output mirror lifted dm and protected the
-  thin-oxide PMOS, but at slow and 530 uA they needed 1.2 V of gate drive,
-  pushed the output NMOS into triode and left the replica 34 mV off. The
-  mirror uses 1 um by 3 um devices. The PMOS that feeds it still sees 1.35 V
-  at fast and 180 uA.
+=========  ==========================================================
+Port       Use
+=========  ==========================================================
+vdda       analog supply (1.56 to 1.77 V)
+vss        ground
+isum       summing node, DAC, gm stage and Kmir mirror currents in
+vtail      tail gate line to the ring core
+vload      load gate line to the ring core
+icpi       integral pump bias, sinks 0.047 isum
+icpp       proportional pump bias, sinks 0.028 isum
+settle     1.2 V logic, high during the start-up wait, bypasses the
+           swing reference filter
+=========  ==========================================================
 
-- The frequency is less than proportional to isum (f(530)/f(180) is about
-  2.1 instead of 2.9). The slope near 300 uA is about 7.3 MHz/uA rather than
-  10 MHz/uA. The delay per stage fits a fixed part of 10 to 15 ps plus a part
-  in 1/isum, and the load capacitance grows as vload falls. A fixed linear
-  capacitance per node in place of part of the load capacitance would help at
-  the cost of more current.
+``settle`` is new, at the end of the port list. ``ring_core`` keeps its ports.
 
-- The swing reference is 0.39 of one Vbe below vdda. It does not move with
-  vdda, but it falls by about 0.2 %/K (270 mV at slow, 325 mV at fast), so
-  the corner frequencies shift by -16 % and +20 %. The block has no current
-  independent of isum from which to build a flat reference.
+Results
+-------
 
-- The frequency rises by about 90 ppm/mV of vdda in steady state. Most of it
-  comes from the output conductance of the replica tail, whose drain follows
-  vdda. A cascode on the replica tail with a ground-referenced gate would
-  remove most of it.
+All figures are from the schematic with estimated wire loads, simulated by
+``make bench DECK=benches/ring.spice CORNER=tt|slow|fast``. The testbench
+loads o1 with the real ``cml_buf`` input and o3 with the real ``cml_div4``
+input, attaches ``lf_prop`` to the summing node with its pre-bias drawn as
+the DAC's copy (0.0525 of the DAC current), and loads icpi and icpp with the
+pumps' PMOS bias diodes on VCP. isum is the current in the summing diode,
+the DAC current plus the mirror's 4 Ipre, trimmed to the target in an
+operating point before each run except the two lock points. The frequency is
+taken over ten periods from 12 ns. The temperature points keep the corner's
+process and supply, and the point at the corner's own temperature repeats
+the 300 uA run.
 
-- With an ideal current source on isum, the operating point of the bias at
-  fast did not converge (the isum node ran away and the HBT thermal model
-  returned NaN). The testbench gives the source 1 Mohm of output resistance,
-  as the real current sources have.
+========================================  =======  =======  =======
+Figure                                         tt     slow     fast
+========================================  =======  =======  =======
+f at isum 180 uA (GHz)                      2.447    2.197    2.725
+f at isum 300 uA (GHz)                      3.812    3.353    4.322
+f at isum 530 uA (GHz)                      5.804    4.603    6.949
+f at 300 uA, -40 C (GHz)                    4.006    3.717    4.322
+f at 300 uA, 105 C (GHz)                    3.642    3.353    3.961
+swing at 180 uA (mV pp)                       218      188      249
+swing at 300 uA (mV pp)                       215      197      228
+swing at 530 uA (mV pp)                       246      237      239
+replica drop at 300 uA (mV)                   302      272      327
+replica drop at 530 uA (mV)                   310      299      332
+isum at 2.5 GHz (uA)                          186      206      167
+K isum / f near 2.5 GHz                      0.90     0.84     0.87
+isum at 3.125 GHz (uA)                        237      271      210
+K isum / f near 3.125 GHz                    0.87     0.81     0.89
+supply sensitivity (ppm/mV)                  12.7     18.4      8.7
+ring core current at 530 uA (mA)             1.12     1.00     1.15
+bias current at 530 uA (mA)                  1.16     1.03     1.19
+icpi / isum at 300 uA                      0.0457   0.0449   0.0467
+icpp / isum at 300 uA                      0.0276   0.0271   0.0282
+replica noise at 1 MHz (nV/rtHz)             13.5     17.7     10.5
+analysis CPU (s)                              145      126      140
+========================================  =======  =======  =======
+
+K isum / f is the slope of ln f against ln isum at the two lock points, from
+a quadratic through the runs at 2.5 GHz, 3.125 GHz and 300 uA. The bench
+finds the currents for the lock points from the band points, so they land
+within 3% of the named frequency. The supply sensitivity is the frequency
+change for a 10 mV step of VDDA at 300 uA, with the buffer on the pin. The
+supply and temperature points are referred to the current of the 300 uA run
+through the local slope.
+
+The ring core draws 1.0 to 1.15 mA at the top band, well inside 3 mA. Each
+ring node carries 3 fF of wire and 7 fF of pre-driver input (or the equal
+dummy), 10 fF outside the ring against the 15 fF allowed.
+
+Loop gain
+---------
+
+The pump sinks set Icpi and Icpp as fixed fractions of isum, so K_ICO Icp / N
+becomes (K isum / f) times that fraction times fref. We size them for the
+loop's start values (zeta 1.07, -3 dB bandwidth 3.0 MHz, Kmir = 4) with gmi =
+102 uS and Cint = 12.5 pF from the ``lf_int`` testbench at tt, and K isum / f
+of 0.885 (the mean of the two lock points at tt):
+
+- a_i = 0.0414, so Icpi = 0.047 isum
+- a_p = 0.0249, so Icpp = 0.028 isum
+
+The testbench measures 0.047 and 0.028 at 180 uA and 0.046 and 0.028 at
+300 uA (tt). With the ratios at the lock points the loop has zeta 1.07 and
+3.04 MHz at 2.5 GHz (K isum / f 0.90) and zeta 1.05 and 2.93 MHz at
+3.125 GHz (0.87), both at tt. zeta and wn move with the square root of
+K isum / f, so the slow corner (0.81 to 0.84) lowers them by about 3%.
+
+Thin-oxide devices
+------------------
+
+Every thin-oxide device stays within about 1.1 V between any two terminals at
+the fast corner (VDDA 1.77 V, -40 C). The worst values come from operating
+points at isum 180, 300 and 530 uA.
+
+=======================================  ===========  ==================
+Devices                                  Worst pair   Worst voltage (V)
+=======================================  ===========  ==================
+ring_core xc1 to xc4, xbd; ring_bias     gate-bulk    1.08 (530 uA)
+xcr, xbd
+ring_core xn1 to xn4, xbn; ring_bias     gate-bulk    0.86 (530 uA)
+xnd, xnl, xnat, xbn
+ring_bias xnr                            drain-bulk   0.96 (180 uA)
+ring_bias xnci, xncp                     drain-bulk   1.0 on VDDA, about
+                                                      1.1 with the pump
+                                                      diodes on VCP
+ring_bias xpa, xpb, xpc, xpd             gate-source  0.80 (530 uA)
+=======================================  ===========  ==================
+
+The amplifier's input pair, its output cascodes and output mirror, the
+cascode bias PMOS and the settle switch are thick oxide, because they see
+up to the full VDDA.
+
+Problems met
+------------
+
+- The ring nodes swung 136 to 195 mV against the replica's 300 mV and f was
+  f0 + K isum with K isum / f of 0.63 to 0.74. Wide thick-oxide loads (26 um)
+  at a small gate drive made each node slow, and a triode load whose drop
+  approaches its overdrive stops settling, since its incremental resistance
+  rises. We cut the loads to 12 um, let the amplifier pull vload down to
+  about 0.17 V through thick-oxide output devices, and put a 6.2 kohm rppd in
+  parallel. K isum / f is now 0.81 to 0.90 at the lock points, and the swing
+  is 0.70 to 0.79 of the replica drop. A four-stage ring with a soft pair
+  does not reach the full drop, so the swing does not improve further with
+  the load time constant.
+
+- The first parallel resistor (4.5 kohm) held the load below the replica
+  value at the fast corner below about 180 uA, so the PMOS cut off, the
+  replica lost control and K isum / f fell to 0.1 near 130 uA. At 6.2 kohm the
+  replica regulates down to about 150 uA at fast.
+
+- The ring moved 91 ppm/mV. We measured three causes separately.
+
+  - The tail drains follow VDDA through the common emitters. This moved the
+    tail current by 90 ppm/mV, because thin-oxide NMOS with halo implants
+    have only 70 to 100 kohm of output resistance, even at 4 um.
+  - The amplifier's finite gain moved the replica drop by about 100 ppm/mV.
+  - The frequency falls by 0.4 %/fF of capacitance on the common emitter,
+    so the voltage dependence of the tail drain junction alone gave 40 to
+    60 ppm/mV.
+
+  The tails are cascoded with small (20 um) devices, the replica tail is
+  cascoded under its HBT, the cascode bias PMOS are 2 um long, and the output
+  mirror is a long thick-oxide pair. The figure is now 9 to 18 ppm/mV.
+
+- A thick-oxide NMOS cascode under the replica needed 0.85 V of gate drive
+  at 530 uA, which VDDA cannot provide at the slow corner. The replica now
+  copies the ring stage exactly (HBT, thin-oxide cascode, tail), and the
+  cascode gate comes from a separate 1/16 branch.
+
+- With 1:1 mirrors and a 400 um input pair the amplifier reached 6.2 to
+  6.5 nV per root hertz at 1 MHz, but the replica loop rang at the fast
+  corner with 0.4 to 4 pF on vload and settled slowly at the slow corner with
+  6 pF. We kept the quarter-mirror amplifier, whose loop settles within about
+  40 ns at every corner. Its input noise is 10.5 to 17.7 nV per root hertz at
+  1 MHz, above the few nV the noise budget assumes.
+
+- The DAC trim leaves up to 0.1% of isum between runs. Read as a plain
+  frequency ratio, the supply step then gave 45 to 51 ppm/mV in one set of
+  runs and 9 to 18 in another. The testbench now refers the supply and
+  temperature points to the current of the 300 uA run through the local
+  slope.
+
+- A frequency taken 12 ns after the operating point reads about 0.06% low,
+  because the bias settles for another 20 ns once the ring runs. Both runs of
+  the supply step share the error, so the sensitivity is not affected. An
+  earlier run from 12 to 20 ns with a slower amplifier read the supply
+  sensitivity two times too high for that reason.
+
+- Because the load now sets the frequency, a step of isum reaches the
+  frequency only through the replica loop. Averaged from 5 to 10 ns after a
+  20 uA step at 300 uA, the frequency has made 80% of its change at tt, all
+  of it at fast and half of it at slow, so at slow the oscillator gain has a
+  pole near 10 MHz that the loop model must carry. This was measured with a
+  step deck run by hand, not with the block testbench.
+
+- With settle held for 10 us from a cold start at the slow corner, the
+  filtered reference ends within 0.05 mV of the divider tap, and releasing
+  settle moves it by 0.16 mV, which recovers through the filter. This was
+  run by hand on ``ring_bias`` with capacitive gate loads, not in the block
+  testbench. Settle released after 2 us left the reference 16 mV short, to
+  recover over the 26 us time constant, so the sequencer must hold settle for
+  most of the wait.
+
+- The operating point of the full testbench failed at some currents. A
+  10 Gohm shunt on every node (``.option rshunt``) makes it converge.
 
 - ngspice reads the parameter name ln as the logarithm, so a sweep parameter
   called ln gave a formula error.
+
+Open items
+----------
+
+- Replica amplifier noise: 10.5 to 17.7 nV per root hertz at 1 MHz against a
+  few nV.
+- At the slow corner and 530 uA the replica drop is 299 mV against a
+  reference near 275 mV, because the loads run out of gate drive with vload
+  near 0.17 V. The top band there runs about 5% slow.
+- The fast corner (-40 C) runs 2.72 GHz at 180 uA, so the band DAC must reach
+  below 180 uA there for the lowest band. The replica regulates down to about
+  150 uA at fast.
+- Each ring tail carries 0.5 isum at 0.3 V, 45 uA V at 300 uA, against the
+  90 uA V per device of the noise budget. The summing diode (90 uA V) and the
+  replica tail (135 uA V) meet it. More degeneration on the tails leaves no
+  headroom for the cascode at 530 uA at the slow corner.
+- The frequency at fixed current moves +5.0% at -40 C and -4.5% at 105 C at
+  tt, about -0.065 %/K, half of the first ring's -0.14 %/K.

@@ -1,0 +1,179 @@
+"""Flat decks built from the wiring of the PLL core, and ngspice runs."""
+import os
+import pathlib
+import re
+import resource
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def spiceinit():
+    osdi = PDK / "libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {osdi}/{name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+    return "\n".join(lines) + "\n"
+
+
+def core_instances(core_text):
+    """Instance lines of the pll_core subcircuit as (name, nodes, model and parameters)."""
+    instances, inside = [], False
+    for line in core_text.splitlines():
+        words = line.split(";")[0].split("$")[0].split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and words[1].lower() == "pll_core":
+            inside = True
+            continue
+        if head.startswith(".ends"):
+            inside = False
+            continue
+        if not inside or not head.startswith("x"):
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        params = [word for word in words[1:] if "=" in word]
+        instances.append((words[0].lower(), plain[:-1], [plain[-1]] + params))
+    if not instances:
+        raise SimulationError("no instances found in pll_core")
+    return instances
+
+
+class Deck:
+    """A flat copy of the core's wiring, with chosen instances, nets renamed per
+    instance and 0 V ammeters in series with chosen instance ports."""
+
+    def __init__(self, core_text, keep):
+        self.instances = {name: [list(nodes), rest] for name, nodes, rest in core_instances(core_text)}
+        missing = [name for name in keep if name not in self.instances]
+        if missing:
+            raise SimulationError(f"pll_core lacks instances: {' '.join(missing)}")
+        self.keep = list(keep)
+        self.ammeters = []
+
+    def rename(self, instance, node, new):
+        nodes = self.instances[instance][0]
+        if node not in nodes:
+            raise SimulationError(f"{instance} has no node {node}")
+        self.instances[instance][0] = [new if item == node else item for item in nodes]
+
+    def probe(self, instance, node, tag):
+        """Put ammeter v<tag> between node and the instance; i(v<tag>) flows into the instance."""
+        self.rename(instance, node, f"{node}_{tag}")
+        self.ammeters.append(f"v{tag} {node} {node}_{tag} 0")
+
+    def lines(self):
+        out = ["* CORE WIRING"]
+        for name in self.keep:
+            nodes, rest = self.instances[name]
+            out.append(" ".join([name] + nodes + rest))
+        out += ["", "* AMMETERS"] + self.ammeters
+        return out
+
+
+def run(folder, name, text, cpu):
+    """Run one deck in folder; cpu is a one-item list that collects child CPU seconds."""
+    folder.mkdir(parents=True, exist_ok=True)
+    init = folder / ".spiceinit"
+    if not init.exists():
+        init.write_text(spiceinit())
+    path = folder / f"{name}.spice"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu[0] += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    body = log.read_text(errors="replace")
+    bad = re.search(r"simulation interrupted|timestep too small|aborted|^error|"
+                    r"could not be simulated|unknown subckt|unknown model",
+                    body, re.IGNORECASE | re.MULTILINE)
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice failed ({bad.group(0) if bad else result.returncode}), see {log}")
+    return body
+
+
+def rows(body, tag):
+    """Lines 'tag k=v k=v ...' printed by a deck's echo, as dictionaries of floats."""
+    found = []
+    for line in body.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        row = {}
+        for word in words[1:]:
+            key, _, value = word.partition("=")
+            try:
+                row[key] = float(value)
+            except ValueError as error:
+                raise SimulationError(f"unreadable value in '{line.strip()}'") from error
+        found.append(row)
+    return found
+
+
+def compile_osc(folder):
+    """Compile the oscillator into a run folder, so that benches running side by side
+    never share a half-written object."""
+    source = ROOT / "model/pll_osc.va"
+    target = pathlib.Path(folder).resolve() / "pll_osc.osdi"
+    if target.exists() and target.stat().st_mtime >= source.stat().st_mtime:
+        return target
+    target.parent.mkdir(parents=True, exist_ok=True)
+    result = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True)
+    if result.returncode != 0 or not target.exists():
+        raise SimulationError(f"openvaf failed: {result.stdout.strip()} {result.stderr.strip()}")
+    return target
+
+
+def read_raw_voltages(path):
+    """Node voltages at the last point of an ASCII rawfile."""
+    text = pathlib.Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in text if line.startswith("No. Variables:")).split(":")[1])
+        start = text.index("Variables:") + 1
+        values_at = text.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise SimulationError(f"{path}: not an ASCII rawfile") from error
+    names = [line.split()[1:3] for line in text[start:start + count]]
+    numbers = [line.split()[-1] for line in text[values_at:] if line.strip()]
+    if len(numbers) < count or len(numbers) % count:
+        raise SimulationError(f"{path}: truncated values")
+    voltages = {}
+    for (name, kind), value in zip(names, numbers[-count:]):
+        if kind == "voltage":
+            voltages[name[2:-1] if name.startswith("v(") else name] = float(value)
+    return voltages
+
+
+def held(voltages, prefixes=("",), names=(), card=".ic"):
+    """.ic (or .nodeset) lines for the finite circuit node voltages named, or whose names
+    start with a prefix; device-internal nodes are left to the solver."""
+    lines = [f"{card} v({name})={value:.6g}" for name, value in sorted(voltages.items())
+             if (name in names or any(name.startswith(prefix) for prefix in prefixes))
+             and value == value and "#" not in name]
+    return "\n".join(lines) + "\n"
+
+
+# The core's operating point from scratch misses the bandgap on some netlists and bands,
+# by the luck of the solver's path. The same deck with another linear solver or another
+# node conductance usually converges, so a failed run is retried that way, at most twice.
+SOLVERS = ["klu rshunt=1e12", "rshunt=1e12", "klu rshunt=1e11"]
+
+
+def run_solvers(folder, name, text, cpu):
+    """run(), retried with the other solver options of SOLVERS when ngspice fails."""
+    if SOLVERS[0] not in text:
+        raise SimulationError(f"{name}: deck lacks '.option {SOLVERS[0]}'")
+    failures = []
+    for options in SOLVERS:
+        try:
+            return run(folder, name, text.replace(SOLVERS[0], options), cpu)
+        except SimulationError as error:
+            failures.append(f"{options}: {error}")
+    raise SimulationError("; ".join(failures))
