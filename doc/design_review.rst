@@ -204,3 +204,40 @@ Review of the changed plan
      - serious
      - Settling run with the time step lifted (50 ps), ``loop`` and ``cycles`` run in parallel, range from an operating-point sweep plus five ring points, mismatch from the open-loop charge balance.
      - Printed CPU of each bench. Over the aim at this step, listed.
+
+Review of the repairs
+---------------------
+
+The repairs above changed the pumps' bias source, the DAC's temperature coefficient, the LDO's compensation and decoupling and the divider's input stage, so the changed design was read once more against the specification and the plan, with short decks on the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The swing reference's filter (26 us) is bypassed only while ``settle`` is high, and the sequencer drops ``settle`` before the search. Replaying the search's staircase on ``ring_bias`` at slow left the replica drop 7.5 mV short at code 20, so the ring runs 1.2% fast during the search (1.5 counts of the 0.8% window) and about one search in three stops a band early.
+     - moderate
+     - Not mended yet. ``settle`` should stay high until the search ends and fall just before ``cp_en`` rises, or the reference Vbe should come from a fixed bandgap current.
+     - Listed as ``startup_settle_sequencer``. A ``ring_bias`` transient replaying the search, or the model's cold start with the compliance row, would show it.
+   * - G2
+     - At fast and N = 16 the pre-bias is 0.89 to 0.98 of the proportional pump current, against 1.5 in the plan, so a 20 ns ring-fast pulse cuts the mirror diode off for 30 ns. The ripple pole at the lock band's pre-bias is 11 to 14.6 MHz, below the bench value.
+     - minor
+     - Not mended yet. ipre near 0.09 of the DAC current, and the ripple pole fitted at the lock band's pre-bias.
+     - Listed as ``prebias_fast_n16``.
+   * - G3
+     - At power-up with isum near zero, thin-oxide devices see 1.42 to 1.75 V at fast (``ring_bias`` pump sinks, ``lf_int`` xm3, the DAC's cascodes) for a few microseconds.
+     - minor
+     - Not mended yet.
+     - Listed under ``thin_oxide_stress``.
+   * - G4
+     - The model's damping comes from the plan's formula, without the ripple pole or the ring's delay. At slow the ring answers an isum step after about 7.5 ns, and with the 11 MHz ripple pole the closed loop peaks 1.5 dB, a second-order damping of 0.87 where the formula gives about 1.07.
+     - minor
+     - Not mended yet. Damping from the closed-loop peaking or the phase margin with the ring's delay.
+     - Listed under ``model`` and ``ring_gain_pole_slow``.
+
+Checked and held: the pump copies stay at 0.044 to 0.049 and 0.027 to 0.029 of isum from 100 to 530 uA at slow and fast, in saturation; there is no DC loop through the tail copy; the reach beyond the clamps (30 to 36 uA) covers the drift after calibrating at one temperature end (5 to 6% of isum); the LDO's start-up and load steps of band and clamp changes move the ring by at most about 0.05%; with no ring signal the AC-coupled divider stages oscillate on their own but ``cml2cmos`` passes only 17 to 75 mV of it, so the feedback clock stays static at slow and fast and the dead-count check still works (tt was not checked).
