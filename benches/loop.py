@@ -2,6 +2,7 @@
 """Settling run of the closed loop: behavioural ring and dividers, every other block on transistors."""
 import argparse
 import os
+import re
 import pathlib
 import subprocess
 import sys
@@ -143,6 +144,26 @@ def settle(bench, band, vc, ratio, step, cycles):
     return ref_edges, measure.paired_offsets(ref_edges, fb_edges, core.PERIOD)
 
 
+def ring_parameters(header, netlist, folder, vdd, vlv):
+    """Tuning curve from the range bench's ring runs, for when the model's own fit cannot run.
+
+    The ring is timed with its real bias and loads at five currents across the band
+    plan, and a quadratic is fitted. These runs give no supply current of the ring and
+    dividers, so the oscillator then draws none.
+    """
+    import range as range_bench
+    match = re.search(r"^\s*\.temp\s+(\S+)", header, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise core.BenchError("the header sets no temperature")
+    temp = float(match.group(1))
+    bench = range_bench.Bench(pathlib.Path(folder), header, netlist, vdd, vlv)
+    isum_lo, isum_hi, bias = bench.sweep(temp, range_bench.SWEEP_CODES)
+    lowest, highest = min(isum_lo.min(), isum_hi.min()), max(isum_lo.max(), isum_hi.max())
+    ring_isum, ring_f = bench.ring(temp, numpy.linspace(lowest, highest, range_bench.RING_POINTS), bias)
+    k2, k1, f0 = numpy.polyfit(ring_isum, ring_f, 2)
+    return {"f0": float(f0), "k1": float(k1), "k2": float(k2), "i_vdda0": 0.0, "i_vdda_per_isum": 0.0, "i_vlv": 0.0}
+
+
 def model_response(params, folder, ratio, step, cycles):
     """The behavioural model's offsets after the same step, or the reason it gave none."""
     from model import fit, sim
@@ -179,10 +200,17 @@ def main():
     try:
         build_osc()
         from model import fit, sim
+        import range as range_bench
         try:
             params = fit.fit(header, netlist, folder / "fit", vdd, vlv)
+            source = "model"
         except (fit.FitError, sim.SimulationError) as error:
-            raise core.SimulationError(f"model fit: {error}") from error
+            print(f"loop: the model's fit failed, the ring is fitted on the range runs: {error}", file=sys.stderr)
+            try:
+                params = ring_parameters(header, netlist, folder / "ring", vdd, vlv)
+            except (range_bench.SimulationError, measure.MeasureError) as ring_error:
+                raise core.SimulationError(f"ring fit: {ring_error}") from ring_error
+            source = "range"
         bench = SettlingCore(folder / "settle", header, netlist, vdd, vlv, params, args.ratio)
         band, vc, wanted = preset(bench, args.ratio)
         ref_edges, offsets = settle(bench, band, vc, args.ratio, step, args.cycles)
@@ -190,12 +218,16 @@ def main():
                       delimiter=",", header="ref_edge_s,fb_minus_ref_s", comments="")
         lock_phase = measure.worst_offset(offsets[-SETTLE_WINDOW:])
         drift = float(numpy.ptp(offsets[-SETTLE_WINDOW:]))
-        response, reason = model_response(params, folder / "model", args.ratio, step, args.cycles)
+        if source == "model":
+            response, reason = model_response(params, folder / "model", args.ratio, step, args.cycles)
+        else:
+            response, reason = None, "the model's fit failed at this corner"
         agreement = None if response is None else step_error(ref_edges, offsets, *response, step)
     except (core.SimulationError, core.BenchError, measure.MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
+    print(f"oscillator_from_model = {int(source == 'model')}")
     print(f"band = {band}")
     print(f"vc_preset_v = {vc:.4f}")
     print(f"isum_preset_ua = {wanted * 1e6:.2f}")
