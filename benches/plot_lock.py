@@ -13,7 +13,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("csv")
     parser.add_argument("png")
-    parser.add_argument("--title", default="Closed loop at tt, N = 20, every block on transistors (schematic)")
+    parser.add_argument("--title", default="Settling run at tt, N = 20, behavioural ring and dividers, other blocks on transistors")
     args = parser.parse_args()
 
     data = numpy.loadtxt(args.csv, delimiter=",", skiprows=1, ndmin=2)

@@ -1,7 +1,7 @@
 Datasheet
 =========
 
-The PLL core (``spice/pll_core.spice``) takes a 1.2 V CMOS reference at 156.25 MHz and delivers a differential CML clock at N times the reference on ``outp`` and ``outn``. All figures below come from the schematic with estimated wire loads, from the testbench named in each row, at the typical corner (tt, 1.8 V, 27 C) unless a row says otherwise.
+The PLL core (``spice/pll_core.spice``) takes a 1.2 V CMOS reference at 156.25 MHz and delivers a differential CML clock at N times the reference on ``outp`` and ``outn``, with N = 16 (2.5 GHz) or 20 (3.125 GHz). The logic (``rtl/pll_logic.sv``) powers it up, picks its band and watches lock. Every figure below comes from the schematic with estimated wire loads, from the testbench named in each row; no block is drawn yet. The rows of the specification at the three corners, with their margins and runs, are in the README.
 
 Ports of the core
 -----------------
@@ -16,38 +16,45 @@ b4 .. b0                     in     band code, 1.2 V logic
 nsel                         in     1 selects N = 20, 0 selects N = 16
 clamp_lo, clamp_hi           in     hold the control voltage at Vl or Vh for the band search
 cp_en                        in     enables both charge pumps
-settle                       in     shorts the bias filter resistors during the start-up wait
+settle                       in     shorts the bias and swing-reference filter resistors during the start-up wait
 fb                           out    divided clock to the logic, 1.2 V CMOS
 ===========================  =====  ==========================================================
 
-Blocks
-------
+Registers
+---------
 
-==========  =================================================================  ==========================
-Block       Figure at tt                                                       Testbench
-==========  =================================================================  ==========================
-ldo         dropout 114 mV at 6 mA, 173 uA quiescent, 0.2 dB rejection at 20 MHz  ``benches/ldo.spice``
-shunt_reg   VLV 1.202 V at 0.3 mA and 1.198 V at 1.5 mA, 2.54 mA from the pin     ``benches/shunt_reg.spice``
-bgr         five outputs of 10.02 uA, drift within 0.14% from -40 to 105 C        ``benches/bgr.spice``
-idac        117.2 uA plus 9.37 uA per code, pump ratios 0.0606, 0.0354, 0.0530     ``benches/idac.spice``
-ring        3.13 GHz at isum 300 uA, 7.3 MHz/uA, 0.78 mA in core and bias          ``benches/ring.spice``
-cml_div4    with the converter and TSPC, counts right at N = 16 and 20 to 4 GHz    ``benches/divider.spice``
-pfd         reset overlap 143 ps, 150 ps up and dn pulses in lock                  ``benches/pfd.spice``
-cp          13 uA source and sink matched within 0.4% from 0.35 to 1.3 V           ``benches/cp.spice``
-lf_int      gm 102 uS at 0.8 V, linear over 1.0 V, Vl 0.69 V and Vh 0.94 V         ``benches/lf_int.spice``
-lf_prop     gain 4.01, ripple pole 15.9 MHz, no cut-off on 7.5 uA pulses           ``benches/lf_prop.spice``
-cml_buf     406 mV per side into 200 fF at 3.125 GHz, 3.0 mA, 6.8 fF input         ``benches/cml_buf.spice``
-==========  =================================================================  ==========================
+=======  ========  ===================================================================
+Address  Register  Fields
+=======  ========  ===================================================================
+0        CTRL      start, nsel (0 for 16, 1 for 20), band_override, auto_recal
+1        BAND      override value (write), band in use (read)
+2        STATUS    locked, cal_done, cal_fail, lost_lock (write 1 to clear), state
+3        COUNT     last feedback count
+=======  ========  ===================================================================
+
+The register port, the band search and the lock detector are described in ``doc/logic.rst``.
+
+Blocks at tt
+------------
+
+==========  ======================================================================  ==========================
+Block       Figure at tt                                                            Testbench
+==========  ======================================================================  ==========================
+ldo         dropout 115 mV at 6.5 mA, 29.9 dB rejection at 20 MHz, 95 to 97 deg      ``benches/ldo.spice``
+shunt_reg   VLV 1.202 V                                                             ``benches/shunt_reg.spice``
+bgr         ib1 to ib4 10.01 uA, ib0 13.02 uA with +0.063 %/K for the DAC             ``benches/bgr.spice``
+idac        53.4 to 289.9 uA over codes 0 to 31, pre-bias 0.0523 of the band          ``benches/idac.spice``
+ring        3.81 GHz at isum 300 uA, K isum / f 0.87, 12.7 ppm/mV of VDDA              ``benches/ring.spice``
+cml_div4    counts right at N = 16 and 20 from 1.14 to 4.22 GHz, 10.9 fF input       ``benches/divider.py``
+pfd, cp     static phase 0.6 ps, spur -62.6 dBc, pump matching within 0.36%          ``benches/pfdcp.spice``, ``benches/cp.spice``
+lf_int      gm 102 uS at 0.8 V, reach 34 and 38 uA beyond the clamps                 ``benches/lf_int.spice``
+lf_prop     gain 4.01                                                               ``benches/lf_prop.spice``
+cml_buf     398 mV per side into 200 fF at 3.125 GHz                                ``benches/cml_buf.spice``
+==========  ======================================================================  ==========================
 
 Closed loop
 -----------
 
-N = 20, 400 ps phase step from a preset band and control voltage, every block on transistors, 200 fF per output side (``benches/loop.py``). Lock phase is the worst reference-to-feedback offset over reference edges 61 to 80 after the step; the limit is 50 ps. All three corners come from the bench ``loop`` of one whole ``signoff run`` in CI.
+The settling run (``benches/loop.py``) replaces the ring and the dividers by the behavioural oscillator of ``model/pll_osc.va`` and keeps every other block on transistors. After a 400 ps step at N = 20 it locks within 17.7 ps at tt, 15.5 ps at slow and 4.2 ps at fast over the last 20 of 300 reference cycles, with the offset moving by under 0.5 ps over those cycles. Ten reference cycles with every block on transistors (``benches/cycles.py``) hold exactly N ring cycles in every feedback period at N = 16 and 20 at the three corners, and draw 18.5 mW from the pin at tt and N = 20. In those cycles the ring slows by about 0.15% once the pumps are enabled, so the runs with the feedback late do not yet correct with the right sign (listed).
 
-===================  =============  ============  ==================  =========
-Corner               Band, Vc       Lock phase    Settling (50 ps)    Power
-===================  =============  ============  ==================  =========
-tt, 1.8 V, 27 C      9, 0.779 V     18.7 ps       179 ns              17.4 mW
-ss, 1.71 V, 105 C    19, 0.874 V    41.9 ps       237 ns              14.9 mW
-ff, 1.89 V, -40 C    1, 0.784 V     7.8 ps        205 ns              20.9 mW
-===================  =============  ============  ==================  =========
+The behavioural model (``model/``) gives damping 1.107 to 1.128 and a bandwidth of 3.29 to 3.39 MHz at slow, but its bench stops before it prints at every corner, and the random jitter is estimated at 9.7 to 10.1 ps against the 6 ps row (``doc/notes/jitter.rst``). Both stand in ``signoff/pending``.

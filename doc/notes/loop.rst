@@ -14,6 +14,8 @@ Settling run
 
 The behavioural oscillator senses the summing current through a 1 ohm branch placed in series with ``ring_bias``'s input, so the DAC, the gm stage and the proportional mirror drive it exactly as they drive the ring. It emits the divided clock directly, and it draws from VDDA and VLV the current that the ring and dividers draw at that corner. The buffer's inputs are held at the ring's common mode by resistors and sinks in the bench's copy of the core.
 
+The tuning curve and supply draw come from the model's fit (``model/fit.py``). Where that fit stops, as it did at tt and fast in the CI run, the ring is fitted with a quadratic on the range bench's five ring points (``benches/range.py``, real bias and loads), and the oscillator then draws no supply current, since those runs do not measure it.
+
 The band and control voltage come from operating points of that core (the summing current at two bands and two control voltages), solved for the current at which the fitted oscillator runs at N times the reference. With no ring in the deck the time step is limited to 50 ps, set by the detector's edges, and 300 reference cycles take about 7 minutes of CPU at tt.
 
 The run applies a 400 ps phase step and prints:
@@ -34,6 +36,25 @@ Each offset run repeats the start run with the reference moved, so that at the f
 - ``power_mw``, the mean power from the pin at N = 20 over the ten cycles, with 200 fF on each output.
 
 The comparison with the model's correction over the same cycles (``correction_error_pct``) is not built into the bench yet.
+
+Results
+-------
+
+====================================  ==============  ==============  ==============
+Figure                                tt              slow            fast
+====================================  ==============  ==============  ==============
+settling run, lock phase              17.7 ps         15.5 ps         4.2 ps
+settling run, drift over 20 edges     0.41 ps         0.06 ps         0.33 ps
+settling run, first entry into 50 ps  301 ns          224 ns          230 ns
+settling run, oscillator fitted on    range runs      model fit       range runs
+settling run, CPU                     579 s           703 s           853 s
+ten cycles, count errors              0               0               0
+ten cycles, sign errors               21              11              25
+ten cycles, power at N = 20           18.5 mW         15.8 mW         22.3 mW
+ten cycles, CPU                       1667 s          2134 s          2204 s
+====================================  ==============  ==============  ==============
+
+The settling figures come from ``signoff sim signoff/pll.toml loop`` and the ten-cycle figures from the whole CI run, both on the schematic. In the ten cycles the offsets move late by 7 to 11 ps a cycle once ``cp_en`` rises, in the runs with either sign of offset (tt, N = 20: +153 to +223 ps and -133 to -2 ps), so the control falls while the feedback is late. The start frequency was within 0.07% of the target, so the drift comes from enabling the pumps, and the sign row stays listed until its cause is found.
 
 Design failures
 ---------------
