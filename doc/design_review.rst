@@ -150,7 +150,7 @@ Review of the first loop
      - The transistor loop took 40 to 56 minutes a corner and CI 61 minutes.
      - serious
      - The settling run with the behavioural oscillator (``benches/loop.py``) and ten cycles on transistors (``benches/cycles.py``). The whole settle is ``make loop-full``.
-     - Every bench prints its CPU time. The ten-cycle bench takes 28 to 37 CPU minutes a corner, so CI (about 34 minutes on 8 cores) is still over its 30-minute aim (listed).
+     - Every bench prints its CPU time. The ten-cycle bench takes 28 to 37 CPU minutes a corner, so CI (about 37 minutes on 8 cores) is still over its 30-minute aim (listed).
    * - Lesser
      - Thin-oxide devices saw 1.34 to 1.46 V at fast in ``ring_bias``, ``lf_int``, ``cp`` and ``bgr``.
      - moderate

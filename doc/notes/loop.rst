@@ -54,7 +54,7 @@ ten cycles, power at N = 20           18.5 mW         15.8 mW         22.3 mW
 ten cycles, CPU                       1667 s          2134 s          2204 s
 ====================================  ==============  ==============  ==============
 
-The settling figures come from ``signoff sim signoff/pll.toml loop`` and the ten-cycle figures from the whole CI run, both on the schematic. In the ten cycles the offsets move late by 7 to 11 ps a cycle once ``cp_en`` rises, in the runs with either sign of offset (tt, N = 20: +153 to +223 ps and -133 to -2 ps), so the control falls while the feedback is late. The start runs show the cause. At tt and N = 20 the feedback period of the free run falls from 6.434 to 6.402 ns over its first 20 ns, so the ring is still settling from its start when the window opens, and runs about 0.2% slow in the first measured cycles of both offset runs, while vc stays within 1 mV. The start frequency, measured from 12 ns on, hides this. The window must open after the ring has settled, and the sign row stays listed until then.
+Both come from the whole CI run in a clean clone, on the schematic; ``signoff sim signoff/pll.toml loop`` gave the same settling figures. The settling run's CPU in that run was 515, 666 and 843 s. In the ten cycles the offsets move late by 7 to 11 ps a cycle once ``cp_en`` rises, in the runs with either sign of offset (tt, N = 20: +153 to +223 ps and -133 to -2 ps), so the control falls while the feedback is late. The start runs show the cause. At tt and N = 20 the feedback period of the free run falls from 6.434 to 6.402 ns over its first 20 ns, so the ring is still settling from its start when the window opens, and runs about 0.2% slow in the first measured cycles of both offset runs, while vc stays within 1 mV. The start frequency, measured from 12 ns on, hides this. The window must open after the ring has settled, and the sign row stays listed until then.
 
 Design failures
 ---------------

@@ -18,7 +18,7 @@ This IP makes the 2.5 or 3.125 GHz transmit clock of a 5 or 6.25 Gb/s serial lin
 
 ## Results
 
-Every figure comes from the schematic with estimated wire loads (no block is drawn yet) or from the behavioural model where the row says so. Run C is the whole `.ci/run` in a clean clone of the code as committed, `signoff run signoff/pll.toml`, which ended SIGNOFF OPEN; run S is `signoff sim signoff/pll.toml loop` on the same code at the three corners. tt is 1.8 V and 27 C, slow is ss with wcs passives at 1.71 V and 105 C, fast is ff with bcs passives at 1.89 V and -40 C.
+Every figure comes from the schematic with estimated wire loads (no block is drawn yet) or from the behavioural model where the row says so. Run C is the whole `.ci/run` in a clean clone of the code as committed (`signoff run signoff/pll.toml`), which ended SIGNOFF OPEN with every failing item in `signoff/pending`. tt is 1.8 V and 27 C, slow is ss with wcs passives at 1.71 V and 105 C, fast is ff with bcs passives at 1.89 V and -40 C.
 
 | Row | Limit | tt | slow | fast | Worst margin | Source, run | State |
 |---|---|---|---|---|---|---|---|
@@ -33,7 +33,7 @@ Every figure comes from the schematic with estimated wire loads (no block is dra
 | static phase error, 10 mismatch samples | at most 50 ps | at most 16.3 ps (9 of 10) | at most 33.1 ps | at most 17.7 ps (7 of 10) | 16.9 ps | schematic, `pfdcp`, C | 4 samples did not converge, listed |
 | divider, highest input | at least 3.3 GHz | 4.22 GHz | 4.41 GHz | 3.96 GHz | 0.66 GHz | schematic, `divider`, C | met |
 | divider, lowest input | at most 1.0 GHz | 1.14 GHz | 0.93 GHz | 1.44 GHz | -0.44 GHz | schematic, `divider`, C | missed, ring stops below 42 uA |
-| lock phase after a 400 ps step, last 20 edges | at most 50 ps | 17.7 ps | 15.5 ps | 4.2 ps | 32.3 ps | settling run, `loop`, S | met |
+| lock phase after a 400 ps step, last 20 edges | at most 50 ps | 17.7 ps | 15.5 ps | 4.2 ps | 32.3 ps | settling run, `loop`, C | met |
 | feedback periods not holding N ring cycles | 0 | 0 | 0 | 0 | 0 | schematic, `cycles`, C | met |
 | cycles correcting with the wrong sign | 0 | 21 | 11 | 25 | -25 | schematic, `cycles`, C | missed, listed |
 | power from the pin, N = 20, 200 fF per side | at most 45 mW | 18.5 mW | 15.8 mW | 22.3 mW | 26.5 mW at tt | schematic, `cycles`, C | met |
@@ -45,11 +45,11 @@ Every figure comes from the schematic with estimated wire loads (no block is dra
 
 The project's own rows add the LDO's rejection at 20 MHz (29.9, 27.2 and 31.8 dB against 20 dB) and its phase margin at 4.5 and 6.5 mA (87.7 to 99.5 degrees against 45), the divider's swing margin (1.10 to 1.14) and ring load (9.8 to 12.1 fF against 15 fF), all met, and the fixed-code drift of the lowest, middle and top bands from -40 to 105 C, which misses +-1.5% (down to -5.3%, -1.6% and -2.6%). The planted fault in the band search is caught by `logic_bench` (62 failures).
 
-The settling run keeps every block but the ring and the dividers on transistors. At tt and fast the model's own fit did not converge in run C, so the settling run fitted the ring on the range bench's runs and its oscillator drew no supply current there (listed). Run C took about 34 minutes on 8 cores; the ten-cycle bench alone took 28 to 37 CPU minutes a corner.
+The settling run keeps every block but the ring and the dividers on transistors. At tt and fast the model's own fit did not converge in run C, so the settling run fitted the ring on the range bench's runs and its oscillator drew no supply current there (listed). Run C took about 37 minutes on 8 cores; the ten-cycle bench alone took 28 to 37 CPU minutes a corner and the settling run 9 to 14.
 
 ![Phase error of the settling run at tt](doc/lock_transient.png)
 
-The plot is made by `benches/plot_lock.py` from the phase errors of run S at tt.
+The plot is made by `benches/plot_lock.py` from the phase errors of run C at tt.
 
 Every row that is unmet or not built yet stands in `signoff/pending` with its best figure. No block is drawn yet, so no figure comes from an extracted layout.
 
