@@ -1,8 +1,10 @@
 Loop bring-up
 =============
 
-The closed-loop testbench can run any set of blocks as behavioural stand-ins
-(the ``--stand-in`` option of the loop bench). Every stand-in has the name and
+These notes record the bring-up of the first closed loop on transistors. Its
+testbench could run any set of blocks as behavioural stand-ins (the ``--stand-in``
+option of the first loop bench). The option and the stand-ins were removed when the
+loop became the settling run and the ten transistor cycles (``doc/notes/loop.rst``). Every stand-in has the name and
 port order of its transistor block and the same levels and current directions
 at its ports, so the blocks can be swapped in one at a time.
 
