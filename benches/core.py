@@ -22,12 +22,12 @@ BLOCKS = ["ldo", "shunt_reg", "bgr", "idac", "ring_bias", "ring_core", "cml_div4
 # stage's nodes in the operating point instead kept the solver from converging at
 # the upper bands.
 KICK = "pulse(0 200u 20p 20p 20p 60p)"
-# After each reference edge the solver steps 0.6, 1.2, 2.4 and 4.8 ps and then the 6 ps
-# maximum. A stop time on that grid can end the run with a rounding step of about
-# 1e-20 s, on which the HBT model fails to converge ("timestep too small"), so every
-# stop time is moved half a maximum step off the grid.
-MAX_STEP = 6e-12  # the 6p of the tran lines
-STOP_OFF_GRID = MAX_STEP / 2
+# After each reference edge the solver doubles its step from 0.6 ps up to the maximum.
+# A stop time on that grid can end the run with a rounding step of about 1e-20 s, on
+# which the HBT model fails to converge ("timestep too small"), so every stop time is
+# moved 3 ps off the grid.
+STEPS_PER_CYCLE = 50      # of the ring at the target, for frequency
+STOP_OFF_GRID = 3e-12
 EDGE = 50e-12  # reference and control edges
 # The core's operating point misses the bandgap's state on some bands by the luck of the
 # solver's path. Another linear solver or a small conductance on every node usually
@@ -38,11 +38,12 @@ V_MID = 0.82
 V_STEP = 0.1
 V_REACH = 0.3             # furthest the preset moves vc from V_MID before it changes band
 FIT_BANDS = (8, 24)
-FIT_RUN = 20e-9
-START_RUN = 30e-9
-START_SETTLE = 12e-9
+FIT_RUN = 8e-9
+FIT_SETTLE = 4e-9         # the ring's frequency settles within about 4 ns of its start
+START_RUN = 8e-9
 REF_LEAD = 100e-12        # the start run's reference leads the first feedback edge by this
 FREQUENCY_TOLERANCE = 5e-4
+START_TRIES = 2
 SAVED = ["v(ref)", "v(fb)", "v(pin)", "i(vpin)", "v(xcore.vc)", "v(xcore.isum)", "v(xcore.o1p)", "v(xcore.o1n)"]
 
 
@@ -125,6 +126,12 @@ def stop_off_grid(stop):
     return stop + STOP_OFF_GRID
 
 
+def tran_line(stop, ratio):
+    """The transient of a core run, its step limited to a fiftieth of the ring's period."""
+    step = round(PERIOD / ratio / STEPS_PER_CYCLE * 1e13) / 10
+    return f"tran 1p {stop:.9e} 0 {step:.1f}p"
+
+
 class Core:
     """The whole core on transistors in one run folder."""
 
@@ -138,6 +145,7 @@ class Core:
         self.cpu = 0.0
         self.fb_first = None
         self.options = SOLVERS[0]
+        self.solved = []          # (pumps off, band, vc, nodeset) of every operating point solved
         if cells is None:
             missing = [name for name in BLOCKS if name not in subckt_names(netlist)]
             if missing:
@@ -152,11 +160,13 @@ class Core:
         body = subckt_body(cells, "tspc_div45")
         self.tspc_nodes = [node for node in ("q1", "q2", "q3") if re.search(rf"\b{node}\b", body)]
 
-    def deck(self, name, band, vc, stop, ratio=20, ref_first=None, enable_at=None, kick=None, raw=False):
+    def deck(self, name, band, vc, stop, ratio=20, ref_first=None, enable_at=None, kick=None, raw=False,
+             held=None):
         """A run of the core at a band and control voltage.
 
         ref_first: time of the first rising reference edge (None holds the reference low).
-        enable_at: time at which cp_en rises (None: pumps enabled from the start).
+        enable_at: time at which cp_en rises (None: pumps on from the operating point, False: never).
+        held: node voltages held in the operating point, besides the usual ones.
         """
         bits = [(band >> bit) & 1 for bit in range(4, -1, -1)]
         level = lambda on: "{vlv}" if on else "0"
@@ -183,14 +193,16 @@ class Core:
             raise SimulationError(f"ratio {ratio} is not 16 or 20")
         for port, value in statics:
             lines.append(f"v{port} {port}s 0 {level(value)}")
-        # The pumps are enabled in the operating point, which converges more readily so,
-        # and are disabled 60 ps in, while the detector is still reset.
+        # Pumps that are turned off during a run discharge their nodes into the mirror,
+        # and the summing current falls by 3% over the next 15 ns, so a run that needs
+        # them off holds them off from the operating point on. Turned on, they take about
+        # 50 ns to charge their gate lines from the bias diode.
         if enable_at is None:
             lines.append("vcp_en cp_ens 0 {vlv}")
-        elif enable_at >= stop:
-            lines.append("vcp_en cp_ens 0 pwl(0 {vlv} 10p {vlv} 60p 0)")
+        elif enable_at is False or enable_at >= stop:
+            lines.append("vcp_en cp_ens 0 0")
         else:
-            lines.append(f"vcp_en cp_ens 0 pwl(0 {{vlv}} 10p {{vlv}} 60p 0 {enable_at:.6e} 0 {enable_at + EDGE:.6e} {{vlv}})")
+            lines.append(f"vcp_en cp_ens 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + EDGE:.6e} {{vlv}})")
         for port in ["b4", "b3", "b2", "b1", "b0", "nsel", "clamp_lo", "clamp_hi", "cp_en", "settle"]:
             lines.append(f"r{port} {port}s {port} 1k")
         lines += ["", "* OUTPUT LOAD, 200 fF per side",
@@ -210,6 +222,9 @@ class Core:
         if self.latch_nodes:
             ics += [f"v(xcore.d4p)={high:.3f}", f"v(xcore.d4n)={low:.3f}"]
         ics += [f"v(xcore.xdiv45.{node})=0" for node in self.tspc_nodes]
+        if held:
+            ics = [item for item in ics if item.split("=")[0][2:-1] not in held]
+            ics += [f"v({node})={value:.6g}" for node, value in sorted(held.items())]
         lines.append(".ic " + " ".join(ics))
         if kick:
             lines.append(f"ikick xcore.o1p 0 {KICK}")
@@ -217,10 +232,10 @@ class Core:
             lines.append(".include nodeset.spice")
         lines += [f".option method=trap {self.options}".rstrip(), "", ".control"]
         if raw:
-            lines += [f"tran 1p {stop:.9e} 0 6p", "set filetype=ascii", f"write {name}.raw"]
+            lines += [tran_line(stop, ratio), "set filetype=ascii", f"write {name}.raw"]
         else:
             lines += [f"save {' '.join(SAVED)}",
-                      f"tran 1p {stop:.9e} 0 6p",
+                      tran_line(stop, ratio),
                       f"wrdata {name}.txt {' '.join(SAVED)}"]
         lines += ["quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
@@ -263,17 +278,23 @@ class Core:
         time, columns = measure.read_table(self.folder / f"{name}.txt", len(SAVED))
         return time, dict(zip(["ref", "fb", "pin", "current", "vc", "isum", "o1p", "o1n"], columns))
 
-    def operating_point(self, band, vc, ratio=20):
+    def operating_point(self, band, vc, ratio=20, enable_at=None):
         """Solve the operating point and keep every node voltage as a nodeset for later runs.
 
-        The bandgap's operating point is hard to find from scratch away from tt, so the
-        solver is led first by the last operating point of this folder, then by none, then
-        by the typical corner's.
+        The bandgap's operating point is hard to find from scratch away from tt, and the
+        core's is hard to find far from the last one solved, so the solver is led first by
+        the solved point nearest in band and control voltage, then by the last one, then by
+        none, by the bandgap's own start-up and by the typical corner's.
         """
         nodeset = self.folder / "nodeset.spice"
-        deck = lambda: self.deck("op", band, vc, 2e-12, ratio=ratio, raw=True)
+        deck = lambda: self.deck("op", band, vc, 2e-12, ratio=ratio, enable_at=enable_at, raw=True)
         previous = nodeset.read_text() if nodeset.exists() else None
-        guides = ([previous] if previous else []) + [None, "bandgap", "typical"]
+        nearest = sorted(self.solved, key=lambda point: (point[0] != (enable_at is False), abs(point[1] - band),
+                                                         abs(point[2] - vc)))
+        guides = [point[3] for point in nearest[:1]]
+        if previous and previous not in guides:
+            guides.append(previous)
+        guides += [None, "bandgap", "typical"]
         solved = False
         for guide in guides:
             if guide is None:
@@ -281,7 +302,7 @@ class Core:
             elif guide == "bandgap":
                 nodeset.write_text(self.bandgap_nodeset())
             elif guide == "typical":
-                nodeset.write_text(self.typical_nodeset(band, vc, ratio, None))
+                nodeset.write_text(self.typical_nodeset(band, vc, ratio, enable_at))
             else:
                 nodeset.write_text(guide)
             for options in (self.options,) + tuple(option for option in SOLVERS if option != self.options):
@@ -298,6 +319,7 @@ class Core:
             raise SimulationError(f"op: no operating point at band {band}, vc {vc:.3f} V, see {self.folder}")
         voltages = read_raw_voltages(self.folder / "op.raw")
         nodeset.write_text(nodeset_lines(voltages))
+        self.solved.append((enable_at is False, band, vc, nodeset.read_text()))
         return voltages
 
     def bandgap_nodeset(self):
@@ -340,16 +362,16 @@ class Core:
         self.cpu += typical.cpu
         return nodeset_lines(read_raw_voltages(typical.folder / "op.raw"))
 
-    def free_run(self, name, band, vc, stop, ratio=20, settle=8e-9, ref_first=None):
+    def free_run(self, name, band, vc, stop, ratio=20, settle=FIT_SETTLE, ref_first=None):
         """Pumps off: ring frequency and feedback edges at a fixed control voltage.
 
         With the reference held low the detector holds dn from the first feedback edge,
         and the disabled pumps still share some charge with vc, so a run that must match
         the later closed runs lets the reference toggle from ref_first.
         """
-        self.operating_point(band, vc, ratio)
+        self.operating_point(band, vc, ratio, enable_at=False)
         self.simulate_settled(name, self.deck(name, band, vc, stop_off_grid(stop), ratio=ratio,
-                                              ref_first=ref_first, enable_at=1.0, kick=True))
+                                              ref_first=ref_first, enable_at=False, kick=True))
         time, waves = self.waveforms(name)
         ring_edges = measure.crossings(time, waves["o1p"] - waves["o1n"], 0.0)
         ring_edges = ring_edges[ring_edges > settle]
@@ -409,17 +431,17 @@ def preset(core_run, ratio, line, measured):
     raise BenchError(f"no band reaches {target / 1e9:.4f} GHz within {V_REACH} V of {V_MID} V")
 
 
-def start_point(core_run, ratio, band, vc, slope_v):
-    """Free run at the preset, corrected once when the ring is off the target."""
+def start_point(core_run, ratio, band, vc, slope_v, run=START_RUN):
+    """Free run at the preset, corrected once when the ring is off the target; its feedback
+    edges time the reference of the runs that start from the same point."""
     target = ratio * F_REF
     if core_run.fb_first is None:
         raise BenchError("no feedback edge in the preset runs")
-    ref_first = core_run.fb_first - REF_LEAD
-    for attempt in range(2):
-        frequency, fb_edges = core_run.free_run(f"start{attempt}", band, vc, START_RUN, ratio,
-                                                settle=START_SETTLE, ref_first=ref_first)
+    for attempt in range(START_TRIES):
+        ref_first = core_run.fb_first - REF_LEAD
+        frequency, fb_edges = core_run.free_run(f"start{attempt}", band, vc, run, ratio, ref_first=ref_first)
         error = frequency / target - 1
-        if abs(error) <= FREQUENCY_TOLERANCE or attempt == 1:
+        if abs(error) <= FREQUENCY_TOLERANCE or attempt == START_TRIES - 1:
             return vc, frequency, fb_edges
         vc += (target - frequency) / slope_v
     raise AssertionError("unreachable")

@@ -13,33 +13,25 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import core  # noqa: E402
 import measure  # noqa: E402
 
+sys.path.insert(0, str(core.ROOT))
+from model import fit  # noqa: E402
+
 RATIOS = (16, 20)
 OFFSET_S = 150e-12
 CYCLES = 10
-SETTLED_AFTER = 15e-9     # the dividers' clock bias settles within about 8 ns
-SIGN_FLOOR = 5e-12        # offsets smaller than this carry no sign
+SIGN_FLOOR = 5e-12        # offset changes smaller than this carry no sign
+DIVIDERS = ("xcore.xdiv4.", "xcore.xconv.", "xcore.xdiv45.", "xcore.d4")
 
 
-def offset_run(core_run, name, ratio, band, vc, fb_edges, offset):
-    """Reference placed so that the feedback lags it by `offset` at the cycle the pumps start."""
-    settled = numpy.nonzero(fb_edges > SETTLED_AFTER)[0]
-    if len(settled) == 0:
-        raise core.BenchError(f"{name}: no feedback edge after {SETTLED_AFTER * 1e9:.0f} ns in the free run")
-    start = int(settled[0])
-    # The first reference edge falls just ahead of the first feedback edge, so the detector
-    # pairs reference edge k with feedback edge k from the start. A divider that miscounts
-    # gives more feedback edges than reference periods, and the reference then starts as
-    # early as it can.
-    periods = min(start, int((fb_edges[start] - offset - 2 * core.EDGE) // core.PERIOD))
-    ref_first = fb_edges[start] - offset - periods * core.PERIOD
-    ref_start = fb_edges[start] - offset
-    enable_at = ref_start - core.PERIOD / 2
-    stop = ref_start + CYCLES * core.PERIOD + core.PERIOD / 4
+def offset_run(core_run, name, ratio, band, vc, start, offset):
+    """Pumps on from the start, the reference placed so that the feedback lags it by `offset`
+    from the first edge, which the free run at the same point has timed."""
+    ref_first = start["fb_first"] - offset
+    stop = ref_first + CYCLES * core.PERIOD + core.PERIOD / 4
     core_run.simulate_settled(name, core_run.deck(name, band, vc, core.stop_off_grid(stop), ratio=ratio,
-                                          ref_first=ref_first, enable_at=enable_at, kick=True))
+                                                  ref_first=ref_first, kick=True, held=start["dividers"]))
     time, waves = core_run.waveforms(name)
     ref_edges = measure.crossings(time, waves["ref"], core_run.vlv / 2)
-    ref_edges = ref_edges[ref_edges > ref_start - core.PERIOD / 4]
     if len(ref_edges) < CYCLES + 1:
         raise core.BenchError(f"{name}: {len(ref_edges)} reference edges, {CYCLES + 1} needed")
     ref_edges = ref_edges[:CYCLES + 1]
@@ -54,37 +46,83 @@ def offset_run(core_run, name, ratio, band, vc, fb_edges, offset):
     ring_edges = measure.crossings(time, waves["o1p"] - waves["o1n"], 0.0)
     fb_window = fb_all[(fb_all >= ref_edges[0] - core.PERIOD / 2) & (fb_all <= ref_edges[-1] + core.PERIOD / 2)]
     counts = measure.cycles_per_period(ring_edges, fb_window)
-    before = (time >= enable_at - core.PERIOD / 2) & (time < enable_at)
-    baseline = float(numpy.mean(waves["isum"][before]))
-    moves = measure.window_means(time, waves["isum"], ref_edges) - baseline
+    means = measure.window_means(time, waves["isum"], ref_edges)
     power = measure.mean_power(time, waves["pin"], -waves["current"], ref_edges[0], ref_edges[-1])
-    return {"offsets": offsets, "counts": counts, "moves": moves, "power": power,
-            "ref_edges": ref_edges}
+    return {"offsets": offsets, "counts": counts, "means": means, "power": power, "ref_edges": ref_edges}
 
 
-def run_ratio(header, netlist, vdd, vlv, folder, ratio, line, measured, offsets):
-    """Preset, start and the runs at each offset for one ratio, in its own folder."""
+def run_ratio(header, netlist, vdd, vlv, folder, ratio, line, measured, offsets, guide):
+    """Preset, start and the runs at each offset and with none, for one ratio in its own folder.
+
+    Every run starts from the same operating point, and the start of the pumps and of the
+    dividers moves the loop alike in all of them for tens of cycles. The run with no offset
+    is therefore the reference from which the others' offsets and control moves are taken.
+    """
     core_run = core.Core(folder / f"n{ratio}", header, netlist, vdd, vlv)
+    core_run.options = guide.options
+    core_run.solved = list(guide.solved)
     band, vc, slope_v = core.preset(core_run, ratio, line, measured)
     vc, frequency, fb_edges = core.start_point(core_run, ratio, band, vc, slope_v)
-    results = {"band": band, "vc": vc, "frequency": frequency, "runs": {}}
+    # The dividers have more than one DC state, and the solver can find another with the
+    # pumps on, so the offset runs hold them as the start run found them.
+    state = core.read_raw_voltages(core_run.folder / "op.raw")
+    start = {"fb_first": fb_edges[0],
+             "dividers": {node: value for node, value in state.items()
+                          if node.startswith(DIVIDERS) and "#" not in node}}
+    results = {"band": band, "vc": vc, "frequency": frequency, "slope_v": slope_v, "runs": {}}
+    core_run.operating_point(band, vc, ratio)
+    results["lock"] = offset_run(core_run, "offset0", ratio, band, vc, start, 0.0)
     for offset in offsets:
         name = f"offset{'p' if offset > 0 else 'm'}{abs(offset) * 1e12:.0f}"
-        results["runs"][offset] = offset_run(core_run, name, ratio, band, vc, fb_edges, offset)
+        results["runs"][offset] = offset_run(core_run, name, ratio, band, vc, start, offset)
     return results
 
 
+def model_params(header, netlist, folder, vdd, vlv):
+    """The loop model's gains at this corner, without its own ring runs."""
+    return fit.fit(header, netlist, folder, vdd, vlv, ring=False)
+
+
+def model_corrections(params, results, folder):
+    """Worst difference of the transistors' correction from the model's, over every run.
+
+    The model's ring is a line through the lock point with the slope of the free runs. The
+    transistors' offsets are taken from the run without offset, and each model run starts
+    from the first of them.
+    """
+    from model import behaviour
+    worst = 0.0
+    for ratio, result in results.items():
+        tuned = behaviour.local_tuning(params, result["band"], result["vc"], result["frequency"], result["slope_v"])
+        for offset, run in result["runs"].items():
+            if run["offsets"] is None:
+                raise measure.MeasureError(f"N = {ratio}, {offset * 1e12:+.0f} ps: no offsets to compare")
+            tag = f"n{ratio}_{'p' if offset > 0 else 'm'}"
+            if result["lock"]["offsets"] is None:
+                raise measure.MeasureError(f"N = {ratio}: the run without offset gives no offsets")
+            relative = run["offsets"] - result["lock"]["offsets"]
+            model = fit.correction(tuned, ratio, float(relative[0]), len(relative), folder / tag, code=result["band"])
+            run["model"] = numpy.asarray(model)
+            error = measure.correction_error(relative, run["model"])
+            print(f"correction_error_{tag}_pct = {error * 100:.1f}")
+            worst = max(worst, error)
+    return worst
+
+
 def judge(results):
-    """Count and sign errors over every run."""
+    """Count errors over every run, and sign errors of the offset runs against the run with none."""
     count_errors = 0
     sign_errors = 0
     for ratio, result in results.items():
+        lock = result["lock"]
+        count_errors += int(numpy.sum(lock["counts"] != ratio))
         for run in result["runs"].values():
             count_errors += int(numpy.sum(run["counts"] != ratio))
-            if run["offsets"] is None:
+            if run["offsets"] is None or lock["offsets"] is None:
                 sign_errors += CYCLES
             else:
-                sign_errors += measure.sign_errors(run["offsets"][:-1], run["moves"], SIGN_FLOOR)
+                sign_errors += measure.sign_errors((run["offsets"] - lock["offsets"])[:-1],
+                                                   run["means"] - lock["means"], SIGN_FLOOR)
     return count_errors, sign_errors
 
 
@@ -105,13 +143,23 @@ def main():
     try:
         fit_run = core.Core(folder / "fit", header, netlist, vdd, vlv)
         line, measured = core.band_line(fit_run)
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(RATIOS)) as pool:
-            jobs = {ratio: pool.submit(run_ratio, header, netlist, vdd, vlv, folder, ratio, line, measured, offsets)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(RATIOS) + 1) as pool:
+            gains = pool.submit(model_params, header, netlist, folder / "model", vdd, vlv)
+            jobs = {ratio: pool.submit(run_ratio, header, netlist, vdd, vlv, folder, ratio, line, measured, offsets,
+                                      fit_run)
                     for ratio in RATIOS}
             results = {ratio: job.result() for ratio, job in jobs.items()}
+            concurrent.futures.wait([gains])
     except (core.SimulationError, measure.MeasureError, core.BenchError) as error:
         print(f"cycles: {error}", file=sys.stderr)
         return 1
+
+    # The comparison with the model fails alone, so that the other figures still print.
+    try:
+        agreement = model_corrections(gains.result(), results, folder / "model")
+    except (fit.FitError, fit.SimulationError, measure.MeasureError) as error:
+        print(f"cycles: no model correction to compare: {error}", file=sys.stderr)
+        agreement = None
 
     count_errors, sign_errors = judge(results)
     for ratio, result in results.items():
@@ -127,9 +175,15 @@ def main():
     print(f"count_errors = {count_errors}")
     print(f"sign_errors = {sign_errors}")
     print(f"power_mw = {power * 1e3:.3f}")
+    if agreement is not None:
+        print(f"correction_error_pct = {agreement * 100:.2f}")
     summary = {str(ratio): {"band": result["band"], "vc": result["vc"],
+                            "lock": {"offsets": None if result["lock"]["offsets"] is None
+                                     else result["lock"]["offsets"].tolist(), "means": result["lock"]["means"].tolist()},
                             "runs": {f"{offset:.3e}": {"offsets": None if run["offsets"] is None else run["offsets"].tolist(),
-                                                        "ref_edges": run["ref_edges"].tolist()}
+                                                        "ref_edges": run["ref_edges"].tolist(),
+                                                        "means": run["means"].tolist(),
+                                                        "model": run["model"].tolist() if "model" in run else None}
                                      for offset, run in result["runs"].items()}}
                for ratio, result in results.items()}
     (folder / "cycles.json").write_text(json.dumps(summary, indent=1))

@@ -18,7 +18,7 @@ import measure  # noqa: E402
 OSDI = ROOT / "build/model/pll_osc.osdi"
 R_SENSE = 1.0
 STEP_S = 400e-12
-CYCLES = 300
+CYCLES = 200             # under 2 ps of drift over the last 20 after 150 at every corner
 SETTLE_WINDOW = 20
 SETTLED_DRIFT = 2e-12
 MAX_STEP = 50e-12        # no ring in the deck, so the step is set by the detector's edges
@@ -83,7 +83,7 @@ class SettlingCore(core.Core):
     def deck(self, name, band, vc, stop, ratio=20, ref_first=None, enable_at=None, kick=None, raw=False):
         text = super().deck(name, band, vc, stop, ratio, ref_first, enable_at, None, raw)
         text = text.replace(" v(xcore.o1p) v(xcore.o1n)", " v(xcore.isum_ring)")
-        text = text.replace(f"tran 1p {stop:.9e} 0 6p", f"tran 10p {stop:.9e} 0 {MAX_STEP:.3g}")
+        text = text.replace(core.tran_line(stop, ratio), f"tran 10p {stop:.9e} 0 {MAX_STEP:.3g}")
         return text.replace(".control\n", f".control\npre_osdi {OSDI}\n", 1)
 
     def summing_current(self, band, vc, ratio=20):

@@ -100,16 +100,30 @@ def lock_phase(ref_edges, fb_edges, period, cycles):
 
 
 def cycles_per_period(ring_edges, fb_edges):
-    """Ring edges counted in each feedback period, from one feedback edge to the next."""
+    """Ring edges counted in each feedback period.
+
+    The divider's delay places each feedback edge at about the same phase of the ring, and
+    the periods are counted between points half a ring cycle away from that phase, so that a
+    feedback edge that falls next to a ring edge (the divider's first edge from its initial
+    state, for one) cannot gain or lose an edge by a picosecond.
+    """
     ring_edges = numpy.asarray(ring_edges, dtype=float)
     fb_edges = numpy.asarray(fb_edges, dtype=float)
     if len(fb_edges) < 2:
         raise MeasureError("fewer than two feedback edges")
     if numpy.any(numpy.diff(fb_edges) <= 0):
         raise MeasureError("feedback edges are not increasing")
-    if len(ring_edges) == 0 or ring_edges[0] > fb_edges[0] or ring_edges[-1] < fb_edges[-1]:
+    if len(ring_edges) < 3 or ring_edges[0] > fb_edges[0] or ring_edges[-1] < fb_edges[-1]:
         raise MeasureError("the ring edges do not span the feedback periods")
-    below = numpy.searchsorted(ring_edges, fb_edges, side="left")
+    if numpy.any(numpy.diff(ring_edges) <= 0):
+        raise MeasureError("ring edges are not increasing")
+    period = float(numpy.median(numpy.diff(ring_edges)))
+    angle = 2 * math.pi * numpy.mod(fb_edges - ring_edges[0], period) / period
+    phase = math.atan2(numpy.mean(numpy.sin(angle)), numpy.mean(numpy.cos(angle))) / (2 * math.pi)
+    bounds = fb_edges - phase * period + period / 2
+    if bounds[0] < ring_edges[0] or bounds[-1] > ring_edges[-1] + period / 2:
+        raise MeasureError("the ring edges do not span the feedback periods")
+    below = numpy.searchsorted(ring_edges, bounds, side="left")
     return numpy.diff(below)
 
 
@@ -141,6 +155,22 @@ def sign_errors(offsets, moves, floor):
         raise MeasureError("offsets or moves hold values that are not numbers")
     signed = numpy.abs(offsets) > floor
     return int(numpy.sum(signed & (offsets * moves <= 0)))
+
+
+def correction_error(transistor, model):
+    """Largest difference of two phase corrections over the same cycles, as a share of the
+    model's largest correction. A correction is the offset's change from its first value."""
+    transistor = numpy.asarray(transistor, dtype=float)
+    model = numpy.asarray(model, dtype=float)
+    if transistor.shape != model.shape or transistor.ndim != 1 or len(model) < 2:
+        raise MeasureError("the two runs must give equal lists of two offsets or more")
+    if not (numpy.all(numpy.isfinite(transistor)) and numpy.all(numpy.isfinite(model))):
+        raise MeasureError("offsets hold values that are not numbers")
+    wanted = model[0] - model
+    scale = float(numpy.max(numpy.abs(wanted)))
+    if not scale > 0:
+        raise MeasureError("the model makes no correction")
+    return float(numpy.max(numpy.abs((transistor[0] - transistor) - wanted)) / scale)
 
 
 def mean_power(time, voltage, current, start, stop):

@@ -40,6 +40,9 @@ Xprop vcp 0 dn dnb up upb icpp outprop en cp
 * operating point does not converge with both pumps on the resistor of VCP unless vcp starts
 * near its value.
 .ic v(vcp)={vdd-0.02} v(xpfd.rst)=0 v(xpfd.rx)={vlv} v(xpfd.fx)={vlv}
+* From a zero start the self-heating node of the replica HBT in ring_bias runs away in the
+* first Newton steps, so it is held at ambient until the first solution.
+.nodeset v(xbias.xql.t)=0 v(xbias.xqr.t)=0
 
 .control
 tran 1p 10p 0 10p

@@ -13,12 +13,18 @@ Design
 Start-up
 ~~~~~~~~
 
-After reset the sequencer holds ``settle`` high for exactly 3125 reference cycles
-(20 us), so the filters of ``bgr`` and ``idac`` charge through their bypass. During
-the wait and while idle, ``clamp_lo`` is held and both pumps are off, so the ring
-runs at the low clamp of band 0. Calibration begins on a write of ``start``. A start
-written during the wait is kept and taken up when the wait ends, and one written
-later restarts calibration from band 0 whatever the state.
+After reset the sequencer waits exactly 3125 reference cycles (20 us) with ``settle``
+high, so the filters of ``bgr``, ``idac`` and the swing reference in ``ring_bias``
+charge through their bypass. During the wait and while idle, ``clamp_lo`` is held and
+both pumps are off, so the ring runs at the low clamp of band 0. Calibration begins
+on a write of ``start``. A start written during the wait is kept and taken up when the
+wait ends, and one written later restarts calibration from band 0 whatever the state.
+
+``settle`` stays high through the whole search and falls on the cycle that releases
+the clamps for tracking, one reference cycle before ``cp_en`` rises. Every band step
+moves the swing reference by 3.3 to 7.5 mV at slow, and its filter (26 us) would
+otherwise lag through the following windows. A search started again by ``auto_recal``
+raises ``settle`` again until it ends.
 
 Feedback count
 ~~~~~~~~~~~~~~
@@ -119,7 +125,7 @@ nsel                          out   1 selects N = 20, 0 selects N = 16
 clamp_lo, clamp_hi            out   hold the control voltage at Vl or Vh
 cp_en                         out   enables both charge pumps
 lock                          out   lock flag
-settle                        out   shorts the bias filters during the start-up wait
+settle                        out   shorts the bias filters, high from reset until the loop tracks
 ============================  ====  ===============================================
 
 Reset is asserted asynchronously and released through a two-flop synchroniser in
@@ -154,7 +160,7 @@ the search counts against the target of the selected ratio.
 =====  ===========  ===============================================
 State  Name         Meaning
 =====  ===========  ===============================================
-0      WAIT         start-up wait, settle high
+0      WAIT         start-up wait
 1      IDLE         waiting for start, clamped low
 2      SETTLE_HIGH  clamped high, settling
 3      COUNT_HIGH   clamped high, counting
@@ -182,10 +188,9 @@ Verification
 ------------
 
 The testbench (``tb/logic_tb.sv``) closes the logic around a behavioural loop
-written in SystemVerilog (``tb/loop_model.sv``). It stands in for the ngspice model,
-which is not built yet. The cold start of the logic against that model through
-d_cosim, and the lock time row that depends on it, are not run yet and stay listed as
-pending.
+written in SystemVerilog (``tb/loop_model.sv``). The same RTL also runs inside the
+ngspice model through d_cosim for the lock time row, as described in the note *Cold
+start of the model with the logic*.
 
 The loop model is kept simple on purpose:
 
@@ -218,10 +223,13 @@ each band of the search is held for its settling time and window.
      - What it checks
      - Result
    * - registers
-     - Reset value, write and read back of every register and field, ignored bits, read data with reg_sel low, the 20 us wait, no search without start, start taken up from IDLE.
+     - Reset value, write and read back of every register and field, ignored bits, read data with reg_sel low, the 20 us wait, settle still high in IDLE, no search without start, start taken up from IDLE.
      - pass
    * - lock_n16, lock_n20
      - Start written during the wait, search to band 7 and 13, COUNT at the low clamp, lock within 15 us of cal_done and 200 us of reset, lock held for 30 us.
+     - pass
+   * - settle
+     - N = 20 from reset to lock: settle never low before TRACK, falls on the cycle the last search window ends and no later than cp_en rises, and stays low in TRACK for 10 us after lock.
      - pass
    * - ring_slow
      - Every band scaled by 0.45: cal_fail on band 31 within 65 us.
@@ -254,7 +262,10 @@ each band of the search is held for its settling time and window.
      - Override band 13: no high clamp, cal_done at the end of the wait, lock, and band follows a new override value.
      - pass
 
-The whole bench simulates about 0.9 ms of the loop. It takes 30 to 45 s of CPU, nearly
+The search time printed by each case is counted from the end of the wait, which the
+bench takes from the sequencer's state, since ``settle`` no longer marks it.
+
+The whole bench simulates about 1 ms of the loop. It takes 30 to 45 s of CPU, nearly
 all of it in the Verilator build (two jobs), and under 1 s to run.
 
 Reset test
@@ -270,6 +281,17 @@ Planted fault
 ~~~~~~~~~~~~~
 
 ``tests/faults/band_search_sign.patch`` makes the search step up on the wrong sign of
-the count difference at the high clamp. The bench then reads ``failures = 62``. The
+the count difference at the high clamp. The bench then reads ``failures = 68``. The
 search stops on band 0 at both ratios, so the loop never locks, and a ring that is
 fast on every band is stepped through to band 31.
+
+Design failures
+---------------
+
+- The first sequencer dropped ``settle`` at the end of the 20 us wait, so the swing
+  reference's filter was active through the search. A replay of the search's band steps
+  on ``ring_bias`` at slow left the replica drop up to 7.5 mV short, and the ring ran up
+  to 1.2% fast (1.5 counts of a window), enough to end the search a band early in about
+  one search in three (Design review, Review of the repairs, G1). ``settle`` now stays high until the loop tracks. The
+  ``settle`` case fails on the old sequencer (3 failed checks, two of them its own and
+  one in ``registers``).

@@ -381,6 +381,8 @@ module pll_logic (
                   || state == COUNT_LOW || state == FAIL;
   assign want_pump = state == TRACK;
 
+  // The bias filters stay bypassed until the loop tracks. Each band step of the search moves
+  // the swing reference, and its filter (26 us) would otherwise lag through every window.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       band     <= '0;
@@ -393,7 +395,7 @@ module pll_logic (
       clamp_hi <= want_high && !clamp_lo && !cp_en;
       clamp_lo <= want_low && !clamp_hi && !cp_en;
       cp_en    <= want_pump && !clamp_lo && !clamp_hi;
-      settle   <= state == WAIT;
+      settle   <= state != TRACK;
     end
 
   assign nsel = nsel_q;

@@ -8,7 +8,8 @@ module logic_tb;
   localparam logic [1:0] CTRL = 2'd0, BAND = 2'd1, STATUS = 2'd2, COUNT = 2'd3;
   localparam logic [7:0] START = 8'h01, NSEL20 = 8'h02, OVERRIDE = 8'h04, AUTO_RECAL = 8'h08;
   localparam logic [7:0] LOCKED = 8'h01, CAL_DONE = 8'h02, CAL_FAIL = 8'h04, LOST_LOCK = 8'h08;
-  localparam logic [2:0] STATE_WAIT = 3'd0, STATE_IDLE = 3'd1, STATE_TRACK = 3'd6, STATE_FAIL = 3'd7;
+  localparam logic [2:0] STATE_WAIT = 3'd0, STATE_IDLE = 3'd1, STATE_COUNT_LOW = 3'd5, STATE_TRACK = 3'd6,
+                         STATE_FAIL = 3'd7;
 
   localparam int BAND_N16 = 7;   // lowest band reaching 2.5 GHz at its high clamp
   localparam int BAND_N20 = 13;  // and 3.125 GHz
@@ -85,13 +86,28 @@ module logic_tb;
   bit  high_clamp_seen;
   bit  lock_dropped;
   int  difference_moves;
+  bit  settle_early;
+  bit  settle_rose;
   real settle_fall = -1.0;
+  real wait_end = -1.0;
+  real window_end = -1.0;
+  real pump_start = -1.0;
   real band_since = 0.0;
+  logic [2:0] state_before = STATE_WAIT;
 
   always @(negedge clk) begin
     if (clamp_lo && clamp_hi) both_clamps = 1'b1;
     if (cp_en && (clamp_lo || clamp_hi)) pump_on_clamp = 1'b1;
     if (clamp_hi) high_clamp_seen = 1'b1;
+    if (rst_n && !settle && 3'(dut.state) != STATE_TRACK) settle_early = 1'b1;
+  end
+
+  always @(posedge clk) begin
+    if (rst_n && state_before == STATE_WAIT && 3'(dut.state) != STATE_WAIT && wait_end < 0.0)
+      wait_end = now_us();
+    if (rst_n && state_before == STATE_COUNT_LOW && 3'(dut.state) != STATE_COUNT_LOW)
+      window_end = now_us();
+    state_before = 3'(dut.state);
   end
 
   // A search step holds each band through its settling time and window (144 ref/2 cycles).
@@ -102,6 +118,8 @@ module logic_tb;
   end
 
   always @(negedge settle) if (rst_n) settle_fall = now_us();
+  always @(posedge settle) if (rst_n) settle_rose = 1'b1;
+  always @(posedge cp_en) if (rst_n) pump_start = now_us();
   always @(negedge lock) lock_dropped = 1'b1;
   always @(dut.difference) if (lock) difference_moves = difference_moves + 1;
 
@@ -189,7 +207,12 @@ module logic_tb;
     pump_on_clamp    = 1'b0;
     short_step       = 1'b0;
     high_clamp_seen  = 1'b0;
+    settle_early     = 1'b0;
+    settle_rose      = 1'b0;
     settle_fall      = -1.0;
+    wait_end         = -1.0;
+    window_end       = -1.0;
+    pump_start       = -1.0;
   endtask
 
   task automatic end_case();
@@ -208,13 +231,12 @@ module logic_tb;
     reg_get(CTRL, data);
     check(data == (control | START), $sformatf("CTRL reads %02h during the wait", data));
     poll_status(8'hff, 21.0, status);
-    check(settle_fall >= 20.0 && settle_fall < 20.1,
-          $sformatf("settle fell %0.3f us after reset", settle_fall));
+    check(wait_end >= 20.0 && wait_end < 20.1, $sformatf("wait ended %0.3f us after reset", wait_end));
     poll_status(CAL_DONE | CAL_FAIL, search_budget_us + 1.0, status);
-    check(now_us() - settle_fall <= search_budget_us,
-          $sformatf("search took %0.1f us", now_us() - settle_fall));
-    $display("  %s: search ended %0.1f us after settle fell, STATUS %02h", case_name,
-             now_us() - settle_fall, status);
+    check(now_us() - wait_end <= search_budget_us,
+          $sformatf("search took %0.1f us", now_us() - wait_end));
+    $display("  %s: search ended %0.1f us after the wait, STATUS %02h", case_name,
+             now_us() - wait_end, status);
   endtask
 
   task automatic calibrate_and_lock(input logic [7:0] control, input int expected_band);
@@ -289,8 +311,8 @@ module logic_tb;
 
     poll_status(8'hf0, 21.0, data);
     check(data == {1'b0, STATE_IDLE, 4'b0000}, $sformatf("STATUS reads %02h after the wait", data));
-    check(settle_fall >= 20.0 && settle_fall < 20.1,
-          $sformatf("settle fell %0.3f us after reset", settle_fall));
+    check(wait_end >= 20.0 && wait_end < 20.1, $sformatf("wait ended %0.3f us after reset", wait_end));
+    check(settle, "settle low in IDLE");
     pause_us(5.0);
     check(!cp_en && clamp_lo && !high_clamp_seen, "search ran without start");
 
@@ -515,6 +537,24 @@ module logic_tb;
     end_case();
   endtask
 
+  // The bias filters stay bypassed from reset through the last search window, and settle
+  // falls no later than the pumps start.
+  task automatic case_settle();
+    bit reached;
+    begin_case("settle");
+    calibrate_and_lock(NSEL20, BAND_N20);
+    check(!settle_early, "settle low before the loop tracked");
+    check(window_end > 20.0 && settle_fall >= window_end && settle_fall < window_end + 0.02,
+          $sformatf("settle fell %0.3f us after reset, last window ended at %0.3f us", settle_fall, window_end));
+    check(pump_start >= settle_fall, $sformatf("pumps started at %0.3f us, settle fell at %0.3f us",
+                                               pump_start, settle_fall));
+    pause_us(10.0);
+    check(!settle && !settle_rose && cp_en && lock, "settle or controls in TRACK");
+    $display("  %s: last window ended %0.3f us, settle fell %0.3f us, pumps started %0.3f us after reset",
+             case_name, window_end, settle_fall, pump_start);
+    end_case();
+  endtask
+
   task automatic case_override();
     logic [7:0] status;
     logic [7:0] data;
@@ -535,6 +575,7 @@ module logic_tb;
     case_registers();
     case_lock("lock_n16", 8'h00, BAND_N16);
     case_lock("lock_n20", NSEL20, BAND_N20);
+    case_settle();
     case_ring_slow();
     case_ring_fast();
     case_stop_search();

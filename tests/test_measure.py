@@ -133,6 +133,16 @@ def test_cycles_per_period_counts_ring_edges():
         measure.cycles_per_period(ring, fb[:1])
 
 
+def test_cycles_per_period_ignores_a_feedback_edge_next_to_a_ring_edge():
+    ring = numpy.arange(0, 80) * 0.4e-9 + 0.169e-9
+    # the first edge 1 ps ahead of a ring edge, the later ones 24 ps after one
+    fb = numpy.array([ring[7] - 1e-12, ring[23] + 24e-12, ring[39] + 24e-12, ring[55] + 23e-12])
+    assert list(measure.cycles_per_period(ring, fb)) == [16, 16, 16]
+    # a period that holds one ring cycle more is still counted as such
+    fb[2] = ring[40] + 24e-12
+    assert list(measure.cycles_per_period(ring, fb)) == [16, 17, 15]
+
+
 def test_window_means_of_a_step():
     time = numpy.linspace(0, 4, 401)
     value = numpy.where(time < 2, 1.0, 3.0)
@@ -213,3 +223,27 @@ def test_read_table_round_trip_and_garbled_files(tmp_path):
         measure.read_table(good, 3)
     with pytest.raises(measure.MeasureError):
         measure.read_table(tmp_path / "missing.txt", 2)
+
+
+def test_correction_error_known_answer():
+    model = [150e-12, 140e-12, 120e-12, 100e-12]
+    close = [152e-12, 143e-12, 120e-12, 104e-12]
+    assert measure.correction_error(close, model) == pytest.approx(2e-12 / 50e-12)
+    half = [150e-12, 145e-12, 135e-12, 125e-12]
+    assert measure.correction_error(half, model) == pytest.approx(0.5)
+
+
+def test_correction_error_sees_a_wrong_sign():
+    model = [-150e-12, -130e-12, -110e-12]
+    wrong = [-150e-12, -170e-12, -190e-12]
+    assert measure.correction_error(wrong, model) == pytest.approx(2.0)
+
+
+def test_correction_error_rejects_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.correction_error([1e-12, 2e-12], [1e-12, 2e-12, 3e-12])
+    with pytest.raises(measure.MeasureError):
+        measure.correction_error([1e-12, float("nan")], [1e-12, 2e-12])
+    with pytest.raises(measure.MeasureError):
+        measure.correction_error([1e-12, 2e-12], [5e-12, 5e-12])
+

@@ -9,10 +9,15 @@ sys.path.insert(0, str(ROOT / "benches"))
 import pfdcp_post  # noqa: E402
 
 CASE = ROOT / "tests/cases/pfdcp_run.log"
+TWO_LOADS = ROOT / "tests/cases/pfdcp_two_loads.log"
 
 
 def test_counts_before_and_after_reset():
     assert pfdcp_post.cpu_seconds(CASE.read_text()) == pytest.approx(77.0)
+
+
+def test_counts_both_loads_with_paused_run():
+    assert pfdcp_post.cpu_seconds(TWO_LOADS.read_text()) == pytest.approx(2.54504 + 11.1282)
 
 
 def test_single_count():

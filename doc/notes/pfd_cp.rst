@@ -34,8 +34,8 @@ Phase-frequency detector
   true and complement crossings together cut the spread by about 0.13 fC at
   each corner, but it narrowed the lagging pulse to 60 ps at fast and added
   6 uA on vlv, so it was not kept. With the source and sink cascoded (see
-  the pump) the offset at zero net charge is 0.4 ps at tt, 25 ps at slow and
-  7 ps at fast (fb lagging at slow, leading at fast).
+  the pump) the offset at zero net charge is 0.2 ps at tt, 25 ps at slow and
+  6 ps at fast (fb lagging at slow, leading at fast).
 - The lagging pulse was about 30 ps shorter than the pulse in lock (136 ps
   against 163 ps at tt), because the stacked NOR pull-up is slower when both
   inputs fall together, and the net charge rose about twice as steeply near zero
@@ -129,29 +129,89 @@ which lowers the sink drain to about 0.15 to 0.2 V. The source side is the next
 limit: at out = 1.3 V the source, its cascode and a 6 um switch need about
 0.4 V, and the slow rail leaves 0.39 V.
 
-``benches/pfdcp.spice`` (``signoff sim`` with the bench, no mismatch samples)
-finds the summing current of 3.125 GHz from the ring's frequency at 220 and
-320 uA, sets the band current so that isum reaches it with vc at 0.8 V, and
-finds the offset at zero net integral charge from runs at -30 and +30 ps and
-a secant step.
+Static phase error and spur
+---------------------------
+
+``benches/pfdcp.spice`` loads its circuit twice. The first load holds two
+rings, each on its own ``ring_bias`` copy, at isum = 220 and 320 uA, and times
+six periods of each from 1 ns after the kick. This gives the ring gain and the
+summing current of 3.125 GHz. The second load holds the detector, both pumps,
+the pump bias and the loop filter. A short run at the target current sets the
+band current so that isum reaches it with vc at 0.8 V. One transient of five
+reference cycles then finds the offset at zero net integral charge:
+
+- cycles 1 and 2 at -30 ps, cycle 3 at +30 ps, cycles 4 and 5 at the secant
+  zero of cycles 2 and 3, the offset being changed in quiet time between cycles
+  (``stop`` and ``resume``);
+- the static phase error is the zero between cycle 5 and whichever of cycles 2
+  and 3 brackets it;
+- where neither brackets it, cycles 6 and 7 take one more secant step and the
+  zero of cycles 5 and 7 is used.
+
+The charge is read from a current-controlled meter on a 1 fF capacitor (1 V
+per fC) at the cycle boundaries. The spur is the fundamental of the control
+current over the last cycle, with its mean taken off first.
+
+Schematic, one ``signoff sim`` of the bench at the three corners with its
+samples (copy of ``signoff/pll.toml``, two runs at a time), nominal runs:
 
 =======================  ==========  ==========  ==========
 Figure                   tt          slow        fast
 =======================  ==========  ==========  ==========
-static phase             0.37 ps     24.9 ps     6.9 ps
-reference spur           -62.5 dBc   -53.0 dBc   -51.9 dBc
-ring gain at isum        9.8 MHz/uA  6.9 MHz/uA  12.4 MHz/uA
-isum at 3.125 GHz        255 uA      316 uA      223 uA
-CPU time                 77 s        70 s        112 s
+static phase             0.17 ps     25.2 ps     6.0 ps
+reference spur           -64.2 dBc   -53.5 dBc   -52.3 dBc
+ring gain at isum        9.85 MHz/uA 6.87 MHz/uA 12.4 MHz/uA
+isum at 3.125 GHz        255 uA      316 uA      224 uA
+CPU time                 13.7 s      14.0 s      16.0 s
 =======================  ==========  ==========  ==========
 
-The tt and fast runs counted 15 ring periods, the slow run 10 (the deck now
-counts 10 at every corner, since 15 do not fit in the run at slow and 220 uA).
-The mismatch samples (10 at every corner) have not been run with this design.
+Ten fixed-seed mismatch samples at each corner (same run), all of which
+converge:
 
-The operating point of the deck needs the initial vcp and the precharged
-detector nodes. Without them, or with ngspice's ``noopiter``, it failed at
-about half of the band currents tried.
+=======================  ==========  ==========  ==========
+Figure                   tt          slow        fast
+=======================  ==========  ==========  ==========
+static phase, worst      18.9 ps     42.4 ps     24.3 ps
+worst sample             7           9           7
+static phase, range      0.3-18.9 ps 4.6-42.4 ps 2.1-24.3 ps
+reference spur, worst    -57.8 dBc   -48.0 dBc   -50.0 dBc
+CPU time per run         15-21 s     15-20 s     17-23 s
+=======================  ==========  ==========  ==========
+
+A sample is drawn in the order in which the devices are loaded, so these are
+not the same draws as those of the earlier single-load deck.
+
+Bench history:
+
+- In the earlier deck the operating point did not converge on 4 of the 30
+  samples (tt sample 9, fast samples 1, 6 and 9). ngspice starts from zero, so
+  the replica HBT of ``ring_bias`` has its base at vdda and its collector at
+  0 V. The self-heating node of its model runs away in the first Newton steps
+  (the model reports a NaN temperature), and gmin and source stepping fail.
+  Where ngspice then fell back to its transient operating point it dropped the
+  initial conditions, and vc came up at 1.86 V with the detector's pulse nodes
+  at mid-rail. Holding the thermal nodes of the HBTs in each ``ring_bias`` at
+  ambient with ``.nodeset`` until the first solution fixed every sample. The
+  detector's precharged nodes, vcp and vc keep their ``.ic``. The same
+  ``.nodeset`` is in ``benches/pfd.spice``.
+- The earlier deck took 57 to 114 CPU s a run. The rings, though idle,
+  doubled the time of each step of the charge runs, and the detector did the
+  same to the ring runs. Loading them separately, one transient for the
+  offsets and a 40 ps step limit between edges brought a run to 14 to 24 s.
+- With a 10 ps step limit and the charge integrated from the saved points, the
+  earlier deck's zero at fast was 6.79 ps, against 6.07 ps with 2 ps steps.
+  The present deck gives 6.01 ps (40 ps limit, ``trtol`` = 1), and 5.79 ps with
+  2 ps steps.
+- The earlier deck took the spur from the second cycle after the operating
+  point, before the ripple had settled. At tt with the offset held, the spur
+  of successive cycles is -62.3, -63.4, -63.9, -64.2 and -64.4 dBc, so the
+  earlier -62.5 dBc was about 2 dB high. At slow and fast the two decks agree
+  within 0.5 dB.
+- A swapped pair in a pump's matching amplifier
+  (``tests/faults/cp_swapped_amplifier.patch``) latches the replica at about
+  1.73 V, near vcp, in both pumps. The sink then runs at its fixed half, and
+  the deck gives 325 ps at tt, 108 ps at slow and 361 ps at fast (7 cycles,
+  the zero not bracketed, so the figure is a secant estimate).
 
 Detector characteristic
 -----------------------
