@@ -14,7 +14,7 @@ import core  # noqa: E402
 import measure  # noqa: E402
 
 sys.path.insert(0, str(core.ROOT))
-from model import fit  # noqa: E402
+from model import behaviour, fit  # noqa: E402
 
 RATIOS = (16, 20)
 OFFSET_S = 150e-12
@@ -90,7 +90,6 @@ def model_corrections(params, results, folder):
     transistors' offsets are taken from the run without offset, and each model run starts
     from the first of them.
     """
-    from model import behaviour
     worst = 0.0
     for ratio, result in results.items():
         tuned = behaviour.local_tuning(params, result["band"], result["vc"], result["frequency"], result["slope_v"])

@@ -16,7 +16,7 @@ b4 .. b0                     in     band code, 1.2 V logic
 nsel                         in     1 selects N = 20, 0 selects N = 16
 clamp_lo, clamp_hi           in     hold the control voltage at Vl or Vh for the band search
 cp_en                        in     enables both charge pumps
-settle                       in     shorts the bias and swing-reference filter resistors during the start-up wait
+settle                       in     shorts the bias and swing-reference filter resistors from power-up to the end of the search
 fb                           out    divided clock to the logic, 1.2 V CMOS
 ===========================  =====  ==========================================================
 
@@ -46,7 +46,7 @@ bgr         ib1 to ib4 10.01 uA, ib0 13.02 uA with +0.063 %/K for the DAC       
 idac        53.4 to 289.9 uA over codes 0 to 31, pre-bias 0.0523 of the band          ``benches/idac.spice``
 ring        3.81 GHz at isum 300 uA, K isum / f 0.87, 12.7 ppm/mV of VDDA              ``benches/ring.spice``
 cml_div4    counts right at N = 16 and 20 from 1.14 to 4.22 GHz, 10.9 fF input       ``benches/divider.py``
-pfd, cp     static phase 0.6 ps, spur -62.6 dBc, pump matching within 0.36%          ``benches/pfdcp.spice``, ``benches/cp.spice``
+pfd, cp     static phase 0.17 ps, spur -64.2 dBc, pump matching within 0.36%         ``benches/pfdcp.spice``, ``benches/cp.spice``
 lf_int      gm 102 uS at 0.8 V, reach 34 and 38 uA beyond the clamps                 ``benches/lf_int.spice``
 lf_prop     gain 4.01                                                               ``benches/lf_prop.spice``
 cml_buf     398 mV per side into 200 fF at 3.125 GHz                                ``benches/cml_buf.spice``

@@ -34,22 +34,22 @@ First review
      - With Ipre below Icpp the proportional mirror cuts off on pulses of one sign, damping falls to 0.57 for that sign.
      - serious
      - Ipre is 1.5 Icpp and is a copy of the DAC current.
-     - ``benches/lf_prop.spice`` at tt with pump pulses of both signs. The ``model_agreement`` row waits for the model.
+     - ``benches/lf_prop.spice`` at tt with pump pulses of both signs, and the model's Kmir fit at every corner. Written as one device, the mirror makes ``damping_min`` fail (planted fault, 0.34 at tt).
    * - 5
      - Calibrated at one temperature end, the loop runs out of pump compliance at the other.
      - serious
      - Drift budget of 3%, reach of at least 7% of isum beyond each clamp, control range of 0.8 V.
-     - ``benches/lf_int.spice`` at tt measures the linear range of the gm stage and the reach beyond Vl and Vh. The temperature-ramp case waits for the model.
+     - ``benches/lf_int.spice`` at tt measures the linear range of the gm stage and the reach beyond Vl and Vh. The model ramps the temperature after calibrating at each end, both directions and both pin extremes (``compliance_margin``): 14.7, 9.9 and 16.4% of isum left at tt, slow and fast.
    * - 6
      - Damping and bandwidth spread past the rows when K_ICO, Cint and gmi move independently.
      - serious
-     - Both pumps and the pre-bias are fixed fractions of the DAC current, so K_ICO Icp / N reduces to a fref.
-     - ``benches/idac.spice`` at tt measures the three bias ratios, and ``benches/loop.py`` closes the loop with them. The damping and bandwidth rows wait for the model.
+     - Both pumps are fixed fractions of the ring's tail current (R2) and the pre-bias a fraction of the DAC current, so K_ICO Icp / N reduces to a fref.
+     - The model's damping over N = 16 and 20 and every band the search can choose: ``damping_min`` 1.087 or more at every corner. ``damping_max`` is 1.52 at tt and 1.76 at slow against 1.3, through the detector's gain near zero (R7), and stays listed.
    * - 7
      - Current noise at the summing node gave about 13 ps against the 6 ps row.
      - serious
      - isum of 300 uA with 90 uA V of degeneration on every device carrying it, 10 kHz filters on the bias gate lines.
-     - ``model/jitter.py`` (``random_jitter``). Unmet: the summing node with ``ring_bias`` gives 5.8 to 6.8 ps against its 2.8 ps budget, led by ``lf_prop``, ``lf_int``, the replica and the DAC.
+     - ``model/jitter.py`` through the model bench (``random_jitter``). Unmet: 6.36, 6.07 and 7.70 ps at tt, slow and fast against 6 ps, led by the ring's loads, pairs and ``ring_bias`` (2.7 to 2.9 ps each at tt).
    * - 8
      - A cleared window count lets a loop 2.3% off frequency keep its lock flag.
      - serious
@@ -77,12 +77,12 @@ Second reading of the plan
      - A 20 us start-up wait against bias filters below 10 kHz leaves the band current well short during the search, so it picks a band too high and the loop cannot pull back.
      - serious
      - ``bgr`` and ``idac`` take a ``settle`` input that shorts their filter resistors. The sequencer must hold it during the wait and release it before the search.
-     - ``benches/bias_startup.spice`` at tt, slow and fast: with ``settle`` high for the first 10 us, isum is within 0.1% of its final value at 20 us. With ``settle`` held low the DAC is still off at 20 us. The sequencer holds ``settle`` for 20.0 to 20.1 us after reset (``logic_bench``). The model's cold start waits for the model with the logic attached.
+     - ``benches/bias_startup.spice`` at tt, slow and fast: with ``settle`` high for the first 10 us, isum is within 0.1% of its final value at 20 us. With ``settle`` held low the DAC is still off at 20 us. The sequencer holds ``settle`` from reset until the search ends (``logic_bench`` case settle). The model's cold start with the logic through d_cosim (``lock_time``) locks in 55.2, 69.9 and 46.0 us at tt, slow and fast.
    * - 2
      - A ring 20% slow after extraction needs 375 uA at 3.125 GHz, so the reach beyond a clamp sized for 300 uA runs out as temperature and supply drift after calibration.
      - serious
      - gmi is 100 uS and Cint 12.5 pF, scaled together so the bandwidth stays, and the clamp points leave at least 0.3 V (30 uA) of linear range beyond each of them.
-     - ``benches/lf_int.spice`` at tt, slow and fast measures the linear range left beyond Vl and Vh (0.34 V or more). The compliance row, with the target at the band's edge in both ramp directions and at both pin extremes, waits for the model.
+     - ``benches/lf_int.spice`` at tt, slow and fast measures the linear range left beyond Vl and Vh (0.34 V or more). The compliance row, with the target at the band's edge in both ramp directions and at both pin extremes, leaves 14.7, 9.9 and 16.4% of isum (model).
    * - 3
      - Stopping the feedback counter for each window lets synchroniser errors of one count add up into a false loss of lock.
      - serious
@@ -110,7 +110,7 @@ Review of the first loop
      - Ring nodes swung 136 to 195 mV against 300 mV, so f = f0 + K isum with K isum / f of 0.63 to 0.74, and the pumps followed the DAC current, so zeta was 0.88 at tt and 0.75 at fast.
      - serious
      - Ring loads of 12 um hv PMOS with 6.2 kohm rppd in parallel settle within a half period. Both pumps are copies of the tail current (0.047 and 0.028 isum), sized by the measured K isum / f (0.81 to 0.90).
-     - ``benches/ring.spice`` at tt, slow and fast. The model's damping rows are listed: the model bench stops on the pump's charge characteristic.
+     - ``benches/ring.spice`` at tt, slow and fast, and the model's damping rows: ``damping_min`` met at every corner, ``damping_max`` not at tt and slow (R7, listed).
    * - R3
      - The ring drifted about +-10% with temperature at fixed current.
      - serious
@@ -125,17 +125,17 @@ Review of the first loop
      - The LDO rejected 0.2 dB at 20 MHz and the ring moved 91 ppm/mV of VDDA, so 20 mV on the pin moved the ring by about 1800 ppm.
      - serious
      - The pass gate is held on the pin by 500 pF with nothing to VDDA, 3 nF of hv MOS decoupling, a 32 mm pass device. Cascoded ring tails and replica bring the ring to 9 to 18 ppm/mV.
-     - ``ldo`` bench (27 to 32 dB at 20 MHz) and ``ripple`` bench (128, 276 and 72 ppm at tt, slow and fast). The 50 mV stretch row is met at fast alone.
+     - ``ldo`` bench (27 to 32 dB at 20 MHz) and ``ripple`` bench (128, 276 and 72 ppm at tt, slow and fast). The model measures its own deviation and gives ``ripple_jitter`` of 2.55, 3.97 and 1.87 ps. The 50 mV stretch row is met at fast alone.
    * - R6
      - The pumps left -0.65 fC a cycle at slow and matched only within 5.8%, with a detector trim for tt alone.
      - serious
      - Cascoded pumps, no single-corner trim.
-     - ``pfdcp`` bench: ``static_phase_error`` and its mismatch samples, ``reference_spur``.
+     - ``pfdcp`` bench: ``static_phase_error`` 0.17, 25.2 and 6.0 ps at tt, slow and fast, every one of the 30 mismatch samples met (worst 42.4 ps, slow), ``reference_spur`` at worst -52.3 dBc. The swapped-amplifier fault fails ``static_phase_error`` with 108 to 361 ps.
    * - R7
      - The detector's net charge had about twice its large-signal slope near zero error.
      - serious
      - The model takes the measured net charge against error.
-     - ``benches/pfd.spice`` characteristic at every corner and the model's detector fit. The model's check of the pump's charge characteristic fails at tt and slow and is listed.
+     - ``benches/pfd.spice`` characteristic at every corner and the model's detector fit at the lock current: both pumps' charge rises with the error at every corner, with a slope across zero of 1.28 to 2.37 times the pump current against 1.1 to 1.2 at large errors. That gain keeps ``damping_max`` over 1.3 at tt and slow (listed under ``pfd_gain_near_zero``).
    * - R8
      - The swing reference (26 nV per root hertz) was filtered only at 6.6 MHz, and the replica tail and summing diode carried 33 and 75 uA V.
      - serious
@@ -222,8 +222,8 @@ The repairs above changed the pumps' bias source, the DAC's temperature coeffici
    * - G1
      - The swing reference's filter (26 us) is bypassed only while ``settle`` is high, and the sequencer drops ``settle`` before the search. Replaying the search's staircase on ``ring_bias`` at slow left the replica drop 7.5 mV short at code 20, so the ring runs 1.2% fast during the search (1.5 counts of the 0.8% window) and about one search in three stops a band early.
      - moderate
-     - Not mended yet. ``settle`` should stay high until the search ends and fall just before ``cp_en`` rises, or the reference Vbe should come from a fixed bandgap current.
-     - Listed as ``startup_settle_sequencer``. A ``ring_bias`` transient replaying the search, or the model's cold start with the compliance row, would show it.
+     - ``settle`` stays high from reset through the last search window and falls on the cycle that releases the clamps, one reference cycle before ``cp_en`` rises. A search restarted by ``auto_recal`` raises it again.
+     - ``logic_bench`` case settle (three failed checks on the old sequencer). In the model's cold start at tt, slow and fast, ``settle`` falls 6.5 ns before ``cp_en`` in every run.
    * - G2
      - At fast and N = 16 the pre-bias is 0.89 to 0.98 of the proportional pump current, against 1.5 in the plan, so a 20 ns ring-fast pulse cuts the mirror diode off for 30 ns. The ripple pole at the lock band's pre-bias is 11 to 14.6 MHz, below the bench value.
      - minor

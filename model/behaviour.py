@@ -19,7 +19,7 @@ PERIOD = fitting.PERIOD
 RATIOS = (16, 20)
 SHARPNESS = 20.0
 RESET_S = 150e-12
-MAX_STEP = 20e-12
+MAX_STEP = 5e-12
 LEAD_FAR_NS = 10.0
 FIRST_EDGE = -0.25  # cycles at t = 0: both clocks start low and first rise a quarter period in
 TEMPLATE = pathlib.Path(__file__).resolve().parent / "loop.spice"
@@ -72,6 +72,97 @@ def operating_point(params, ratio, code=None):
     return {"code": code, "isum": isum, "vc": control_voltage(params, code, isum)}
 
 
+def local_tuning(params, code, vc, frequency, slope_hz_per_v):
+    """A copy of params whose tuning is the line through one measured lock point of the
+    transistor ring: at band code and control voltage vc it runs at frequency, with the
+    slope slope_hz_per_v against vc. The summing current there is the band current plus the
+    gm stage's current at vc plus the mirror's standing current, and the gain is the slope
+    over the gm stage's slope at vc; k2 and the supply terms are zero. The ring's lag is
+    kept."""
+    table = numpy.array(params["iint_table"])
+    ring_lag(params)
+    if not table[0, 0] <= vc <= table[-1, 0]:
+        raise FitError(f"vc {vc:.3f} V is outside the gm stage's table")
+    if frequency <= 0 or slope_hz_per_v <= 0:
+        raise FitError("frequency and slope must be positive")
+    slopes = numpy.gradient(table[:, 1], table[:, 0])
+    gm = float(numpy.interp(vc, table[:, 0], slopes))
+    if gm <= 0:
+        raise FitError(f"gm stage slope {gm:.3g} S at {vc:.3f} V is not positive")
+    isum = band_current(params, code) + float(numpy.interp(vc, table[:, 0], table[:, 1])) + params["bands"][code]["iprop"]
+    k1 = slope_hz_per_v / gm
+    out = dict(params)
+    out.update({"f0": frequency - k1 * isum, "k1": k1, "k2": 0.0,
+                "i_vdda0": 0.0, "i_vdda_per_isum": 0.0, "i_vlv": 0.0})
+    return out
+
+
+# COMPLIANCE
+
+def compliance_margin(params, ends, ratios=RATIOS):
+    """Least reach left beyond the control range, as a share of the summing current, after
+    the search calibrates at one temperature end with the target at a band edge and the
+    loop is carried to the other end, over both directions, both pin extremes and both
+    ratios. ends holds the blocks at each (temperature, pin): the summing current and the
+    DAC's share of it against vc at one code, VDDA, and the ring's frequency at one summing
+    current. Returns the least margin and the case that gives it.
+
+    At each end the DAC's share of every band scales as it does at the measured code, the
+    clamp levels as VDDA, the top of the pump's compliance as the pin, and the ring's
+    frequency at every summing current as it does at the measured one."""
+    corner_vdda = params["bands"][0]["vdda"]
+    states = {}
+    for key, end in ends.items():
+        vc = numpy.array(end["vc"])
+        iint = numpy.array(end["isum"]) - numpy.array(end["dac"])
+        code = end["code"]
+        band = params["bands"][code]
+        vdda = float(numpy.mean(end["vdda"]))
+        states[key] = {"vc": vc, "iint": iint, "scale_dac": float(numpy.mean(end["dac"])) / (band["idac"] + band["iprop"]),
+                       "scale_f": end["ring_f"] / fitting.tuning_frequency(params, end["ring_isum"]),
+                       "vl": params["vl"] * vdda / corner_vdda, "vh": params["vh"] * vdda / corner_vdda,
+                       "v_top": params["v_top"] + end["pin"] - params["vdd"], "v_bottom": params["v_bottom"]}
+    if not states:
+        raise FitError("no temperature end measured")
+
+    def isum_at(state, code, vc):
+        band = params["bands"][code]
+        return (band["idac"] + band["iprop"]) * state["scale_dac"] + float(numpy.interp(vc, state["vc"], state["iint"]))
+
+    def frequency(state, isum):
+        return state["scale_f"] * fitting.tuning_frequency(params, isum)
+
+    worst = None
+    temps = sorted({temp for temp, _ in ends})
+    pins = sorted({pin for _, pin in ends})
+    if len(temps) < 2 or any((temp, pin) not in ends for temp in temps for pin in pins):
+        raise FitError("the drift needs both temperature ends at every pin")
+    for ratio in ratios:
+        target = ratio * F_REF
+        for first, second in [(temps[0], temps[-1]), (temps[-1], temps[0])]:
+            for pin in pins:
+                start, end = states[(first, pin)], states[(second, pin)]
+                codes = [code for code in range(len(params["bands"]))
+                         if frequency(start, isum_at(start, code, start["vl"])) <= target
+                         <= frequency(start, isum_at(start, code, start["vh"]))]
+                if not codes:
+                    raise FitError(f"no band holds N = {ratio} at {first:g} C and {pin:g} V")
+                code = codes[0]
+                for edge in ("vl", "vh"):
+                    locked = isum_at(start, code, start[edge])
+                    wanted = fitting.tuning_current(params, frequency(start, locked) / end["scale_f"])
+                    band = params["bands"][code]
+                    need = wanted - (band["idac"] + band["iprop"]) * end["scale_dac"]
+                    top = float(numpy.interp(end["v_top"], end["vc"], end["iint"]))
+                    bottom = float(numpy.interp(end["v_bottom"], end["vc"], end["iint"]))
+                    margin = min(top - need, need - bottom) / wanted
+                    case = {"ratio": ratio, "from": first, "to": second, "pin": pin, "code": code, "edge": edge,
+                            "margin": margin}
+                    if worst is None or margin < worst["margin"]:
+                        worst = case
+    return worst
+
+
 # LOOP EQUATIONS
 
 def detector_gain(params, path):
@@ -83,8 +174,21 @@ def detector_gain(params, path):
     return detector[path]["slope_small"] / current
 
 
+def ring_lag(params):
+    """Delay and time constant of the ring's response to the summing current."""
+    try:
+        delay, tau = float(params["ring_delay_s"]), float(params["ring_lag_s"])
+    except KeyError as error:
+        raise FitError(f"the parameters lack the ring's lag ({error})") from error
+    if not (0 <= delay < 1e-6 and 0 <= tau < 1e-6):
+        raise FitError(f"ring lag of {tau:.3g} s with {delay:.3g} s delay is out of range")
+    return delay, tau
+
+
 def gains(params, ratio, code, detector=True):
     """Measured gains at the lock point of one band, and zeta, wn and the -3 dB bandwidth.
+    zeta is the damping of the second-order loop with the same closed-loop peaking as the
+    loop with the ring's lag and the ripple pole; zeta_formula is the plan's formula.
     detector=False leaves out the detector's own gain and takes the pump currents alone."""
     point = operating_point(params, ratio, code)
     isum, vc = point["isum"], point["vc"]
@@ -97,25 +201,34 @@ def gains(params, ratio, code, detector=True):
         icpi *= detector_gain(params, "integral")
         icpp *= detector_gain(params, "proportional")
     k = fitting.tuning_gain(params, isum)
+    delay, tau = ring_lag(params)
     wn = math.sqrt(k * icpi * gm / (ratio * params["cint"]))
     zeta = k * params["kmir"] * icpp / ratio / (2 * wn)
     values = {"ratio": ratio, "code": code, "isum": isum, "vc": vc, "k": k, "gm": gm, "icpi": icpi,
               "icpp": icpp, "kmir": params["kmir"], "cint": params["cint"], "tau_p": params["tau_p"],
-              "wn": wn, "zeta": zeta, "k_ratio": k * isum / (ratio * F_REF)}
+              "ring_lag": tau, "ring_delay": delay, "wn": wn, "zeta_formula": zeta,
+              "k_ratio": k * isum / (ratio * F_REF)}
     values["bandwidth"] = bandwidth(values)
+    values["peaking_db"] = peaking_db(values)
+    values["zeta"] = damping_for_peaking(values["peaking_db"])
     return values
 
 
 def open_loop(values, freq):
+    """Open-loop gain with the ripple pole and the ring's lag and delay."""
     s = 2j * math.pi * numpy.asarray(freq, dtype=float)
     integral = values["icpi"] * values["gm"] / (values["cint"] * s ** 2)
     proportional = values["kmir"] * values["icpp"] / (s * (1 + s * values["tau_p"]))
-    return values["k"] / values["ratio"] * (integral + proportional)
+    ring = numpy.exp(-s * values["ring_delay"]) / (1 + s * values["ring_lag"])
+    return values["k"] * ring / values["ratio"] * (integral + proportional)
+
+
+LOOP_FREQ = numpy.logspace(4, 9, 2001)
 
 
 def bandwidth(values):
     """Highest frequency at which the closed loop is within 3 dB of its low-frequency gain."""
-    freq = numpy.logspace(4, 9, 2001)
+    freq = LOOP_FREQ
     gain = open_loop(values, freq)
     closed = numpy.abs(gain / (1 + gain))
     above = numpy.nonzero(closed >= 1 / math.sqrt(2))[0]
@@ -126,19 +239,59 @@ def bandwidth(values):
     return float(f0 * (f1 / f0) ** ((1 / math.sqrt(2) - g0) / (g1 - g0)))
 
 
+def peaking_db(values):
+    """Largest closed-loop gain in dB over its low-frequency value of 0 dB."""
+    gain = open_loop(values, LOOP_FREQ)
+    closed = numpy.abs(gain / (1 + gain))
+    if closed[0] < 0.99 or closed[-1] > 0.5:
+        raise FitError("the closed loop does not pass the band and roll off within the sweep")
+    return float(20 * math.log10(closed.max()))
+
+
+PEAK_X = numpy.logspace(-2, 2, 4001)
+
+
+def second_order_peaking_db(zeta):
+    """Closed-loop peaking of (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2)."""
+    x2, d2 = PEAK_X ** 2, 4 * zeta ** 2 * PEAK_X ** 2
+    return float(10 * numpy.log10(numpy.max((1 + d2) / ((1 - x2) ** 2 + d2))))
+
+
+def damping_for_peaking(peak_db, low=0.05, high=20.0):
+    """zeta of the second-order loop whose closed-loop peaking is peak_db."""
+    if not second_order_peaking_db(high) <= peak_db <= second_order_peaking_db(low):
+        raise FitError(f"closed-loop peaking of {peak_db:.3g} dB is beyond a second-order loop's range")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if second_order_peaking_db(middle) > peak_db:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
 def linear_step(values, step, cycles, steps_per_cycle=50):
     """Feedback-minus-reference offset at each reference edge after a reference phase step,
-    from the continuous loop equations (positive: feedback late)."""
+    from the continuous loop equations (positive: feedback late). The ring's delay enters
+    as a first-order Pade section."""
     scale = values["k"] / values["ratio"] / F_REF
+    delay, lag = values["ring_delay"], values["ring_lag"]
+    shortest = min([value for value in (delay / 2, lag, values["tau_p"]) if value > 0], default=PERIOD)
+    steps_per_cycle = max(steps_per_cycle, math.ceil(2 * PERIOD / shortest))
+    dt = PERIOD / steps_per_cycle
 
     def slope(state):
-        error, vc, iprop = state
-        return numpy.array([-scale * (values["gm"] * vc + iprop),
+        error, vc, iprop, pade, lagged = state
+        control = values["gm"] * vc + iprop
+        delayed = 2 * pade - control if delay > 0 else control
+        ring = (delayed - lagged) / lag if lag > 0 else 0.0
+        return numpy.array([-scale * (lagged if lag > 0 else delayed),
                             values["icpi"] * error * F_REF / values["cint"],
-                            (values["kmir"] * values["icpp"] * error * F_REF - iprop) / values["tau_p"]])
+                            (values["kmir"] * values["icpp"] * error * F_REF - iprop) / values["tau_p"],
+                            (control - pade) * 2 / delay if delay > 0 else 0.0,
+                            ring])
 
-    state = numpy.array([step, 0.0, 0.0])
-    dt = PERIOD / steps_per_cycle
+    state = numpy.array([step, 0.0, 0.0, 0.0, 0.0])
     offsets = [step]
     for _ in range(cycles - 1):
         for _ in range(steps_per_cycle):
@@ -163,7 +316,7 @@ def osc_model_card(params, ratio, phase0=0.0, name="osc"):
 
 def _table(points, current):
     """pwl pairs of the normalised slope against pulse length in ns, flat beyond the ends."""
-    pairs = [(0.0, points[0][1] / current)]
+    pairs = [] if points[0][0] <= 0 else [(0.0, points[0][1] / current)]
     pairs += [(length * 1e9, slope / current) for length, slope in points]
     pairs.append((LEAD_FAR_NS, points[-1][1] / current))
     return ", ".join(f"{x:.5g}, {y:.5g}" for x, y in pairs)
@@ -175,6 +328,7 @@ def deck(params, ratio, name, stop, step_s=0.0, step_at=0.0, phase0=FIRST_EDGE, 
     if "error" in detector:
         raise FitError(f"detector characteristic: {detector['error']}")
     band = params["bands"][point["code"]]
+    delay, tau = ring_lag(params)
     values = {
         "ratio": ratio, "code": point["code"], "name": name, "vlv": f"{params['vlv']:.4g}",
         "half": f"{params['vlv'] / 2:.4g}", "sharpness": SHARPNESS, "f_ref": f"{F_REF:.8e}", "first": FIRST_EDGE,
@@ -193,6 +347,7 @@ def deck(params, ratio, name, stop, step_s=0.0, step_at=0.0, phase0=FIRST_EDGE, 
         "vdda": f"{band['vdda']:.4f}", "nsel": f"{params['vlv'] if ratio == 20 else 0.0:.4g}",
         "osc_card": osc_model_card(params, ratio, phase0), "vc_start": f"{point['vc']:.5f}",
         "osdi": str(osdi), "stop": f"{stop:.6e}", "max_step": f"{MAX_STEP:.3g}",
+        "ring_delay": f"{max(delay, 1e-12):.4e}", "c_lag": f"{max(tau, 1e-12) / 1e3:.5e}",
     }
     for path in ["icpi_up", "icpi_dn", "icpp_up", "icpp_dn"]:
         slope, intercept = params["pumps"][path]

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Loop model at one corner: damping, bandwidth and the random-jitter estimate from gains
-measured on the blocks."""
+"""Loop model at one corner: damping, bandwidth, ripple jitter, compliance margin and the
+random-jitter estimate, from gains measured on the blocks."""
 import argparse
 import json
 import math
@@ -15,14 +15,15 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from model import behaviour, fit  # noqa: E402
+from model import behaviour, cold_start, fit  # noqa: E402
 from model.fit import FitError, SimulationError  # noqa: E402
 import measure  # noqa: E402
 
 BLOCKS = ["ldo", "shunt_reg", "bgr", "idac", "ring_bias", "ring_core", "cml_div4", "cml2cmos",
           "tspc_div45", "pfd", "cp", "lf_int", "lf_prop", "cml_buf"]
-STEP_S = 400e-12
-STEP_CYCLES = 60
+STEP_S = 30e-12
+LARGE_STEP_S = 400e-12
+STEP_CYCLES = 40
 RIPPLE_HZ = 20e6
 
 
@@ -58,6 +59,58 @@ def ripple_jitter(dev_ppm, values, freq=RIPPLE_HZ):
     return float(dev_ppm * 1e-6 / (math.pi * freq) * abs(1 / (1 + gain)))
 
 
+def ripple_deck(text, params):
+    """The ripple bench's deck with the band current for 3.125 GHz and the ring's supply
+    current taken from the fit instead of the deck's own search runs."""
+    if ".include header.spice" not in text:
+        text = text.replace("\n", "\n.include header.spice\n.include cells.spice\n", 1)
+    start, stop = text.find("* 3.125 GHZ POINT"), text.find("* RIPPLE RUN")
+    if start < 0 or stop < start:
+        raise SimulationError("the ripple deck's sections are not where the bench expects them")
+    isum = fit.tuning_current(params, 3.125e9)
+    points = sorted(params["ring_points"], key=lambda point: point["isum"])
+    # the deck's ring supply carries the band mirror, the ring bias and the ring
+    ring = isum + float(numpy.interp(isum, [point["isum"] for point in points], [point["ring"] for point in points]))
+    # the load sink's mirror gain is 100, as in the deck
+    rest = (6.5e-3 - ring) / 100
+    text = text[:start] + (f"* 3.125 GHZ POINT FROM THE FIT\nalter iband dc={isum:.6e}\nalter irest dc={rest:.6e}\n"
+                           f'echo "iband_ua = {isum * 1e6:.3f}"\necho "ring_ma = {ring * 1e3:.4f}"\n\n') + text[stop:]
+    return text
+
+
+def ripple_deviation(header, netlist, folder, params):
+    """Peak frequency deviation in ppm of the ring on the regulator with its real load, for
+    20 mV at 20 MHz on the pin through the package: the ripple bench's deck run through
+    the corner's header and netlist (see ripple_deck), read as the ripple bench reads it."""
+    import subprocess
+    import run as runner
+    import supply_post
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(netlist)
+    (folder / ".spiceinit").write_text(runner.spiceinit())
+    (folder / "ripple.spice").write_text(ripple_deck((ROOT / "benches/ripple.spice").read_text(), params))
+    for stale in ("ring.txt", "vdda.txt"):
+        (folder / stale).unlink(missing_ok=True)
+    with open(folder / "run.log", "w") as out:
+        result = subprocess.run(["ngspice", "-b", "ripple.spice"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SimulationError(f"ripple deck failed, see {folder / 'run.log'}")
+    time, value = supply_post.read_waveform(folder / "ring.txt")
+    deviation, _, _ = supply_post.deviation_ppm(supply_post.rising_crossings(time, value), 30e-9)
+    return deviation
+
+
+def step_difference(params, values, step, folder):
+    """Largest difference, as a share of the step in percent, between the deck's response
+    to a reference step and the loop equations'. The deck's own drift from the lock point
+    towards its static phase error, taken from a run without the step, is subtracted."""
+    _, offsets = behaviour.step_response(params, 20, step, STEP_CYCLES, folder)
+    _, rest = behaviour.step_response(params, 20, 0.0, STEP_CYCLES, folder)
+    linear = behaviour.linear_step(values, step, STEP_CYCLES)
+    return float(numpy.max(numpy.abs(offsets - rest - linear)) / step * 100)
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -72,6 +125,7 @@ def main():
     header, netlist, vdd, vlv, folder = corner_inputs(args.corner)
     folder.mkdir(parents=True, exist_ok=True)
     failed = []
+    spent = cpu_seconds()
 
     try:
         if args.params:
@@ -93,16 +147,28 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.0f}")
         return 1
+    print(f"cpu_fit_s = {cpu_seconds() - spent:.0f}")
+    for name, value in params.get("cpu_parts", {}).items():
+        print(f"cpu_fit_{name}_s = {value:.0f}")
+    spent = cpu_seconds()
 
     # LOOP DYNAMICS
     for row in rows:
-        print(f"N {row['ratio']} band {row['code']}: zeta {row['zeta']:.3f} bw {row['bandwidth'] / 1e6:.3f} MHz "
+        print(f"N {row['ratio']} band {row['code']}: zeta {row['zeta']:.3f} (formula {row['zeta_formula']:.3f}, "
+              f"peaking {row['peaking_db']:.2f} dB) bw {row['bandwidth'] / 1e6:.3f} MHz "
               f"K {row['k'] / 1e12:.3f} MHz/uA Kisum/f {row['k_ratio']:.3f} icpi {row['icpi'] * 1e6:.2f} uA "
               f"icpp {row['icpp'] * 1e6:.2f} uA gm {row['gm'] * 1e6:.1f} uS")
     zetas = [row["zeta"] for row in rows]
+    formula = [row["zeta_formula"] for row in rows]
     widths = [row["bandwidth"] / 1e6 for row in rows]
+    peaks = [row["peaking_db"] for row in rows]
+    print(f"ring_lag_ns = {params['ring_lag_s'] * 1e9:.3f}")
+    print(f"ring_delay_ns = {params['ring_delay_s'] * 1e9:.3f}")
     print(f"damping_min = {min(zetas):.4f}")
     print(f"damping_max = {max(zetas):.4f}")
+    print(f"damping_formula_min = {min(formula):.4f}")
+    print(f"damping_formula_max = {max(formula):.4f}")
+    print(f"peaking_db = {max(peaks):.3f}")
     print(f"bandwidth_mhz = {min(widths):.4f}")
     print(f"bandwidth_mhz = {max(widths):.4f}")
     print(f"kmir = {params['kmir']:.4f}")
@@ -118,12 +184,54 @@ def main():
             raise FitError("the deck needs the detector characteristic")
         point = behaviour.operating_point(params, 20)
         values = behaviour.gains(params, 20, point["code"])
-        _, offsets = behaviour.step_response(params, 20, STEP_S, STEP_CYCLES, folder / "step")
-        linear = behaviour.linear_step(values, STEP_S, STEP_CYCLES)
-        print(f"step_check_pct = {numpy.max(numpy.abs(offsets - linear)) / STEP_S * 100:.2f}")
+        for name, step in [("step_check_pct", STEP_S), ("step_check_large_pct", LARGE_STEP_S)]:
+            print(f"{name} = {step_difference(params, values, step, folder / 'step'):.2f}")
     except (SimulationError, FitError, measure.MeasureError) as error:
         print(f"model: step response: {error}", file=sys.stderr)
         failed.append("step")
+
+    # RIPPLE JITTER, worst of both ratios on the middle band
+    try:
+        deviation = ripple_deviation(header, netlist, folder / "ripple", params)
+        print(f"ripple_dev_ppm = {deviation:.2f}")
+        worst = max(ripple_jitter(deviation, behaviour.gains(params, ratio, behaviour.operating_point(params, ratio)["code"],
+                                                              detector)) for ratio in behaviour.RATIOS)
+        print(f"ripple_pp_ps = {worst * 1e12:.3f}")
+    except Exception:  # the ripple deck and its reader are other modules; any failure fails the bench
+        print("model: ripple jitter failed:\n" + traceback.format_exc(), file=sys.stderr)
+        failed.append("ripple")
+    print(f"cpu_step_ripple_s = {cpu_seconds() - spent:.0f}")
+    spent = cpu_seconds()
+
+    # COMPLIANCE, calibrated at one temperature end and carried to the other
+    try:
+        point = behaviour.operating_point(params, 20)
+        ends = fit.drift(header, netlist, folder / "drift", vlv, point["isum"], point["code"], [0.0], params)
+        case = behaviour.compliance_margin(params, ends)
+        for (temp, pin), end in sorted(ends.items()):
+            print(f"ring at {temp:g} C, {pin:g} V: {end['ring_f'] / 1e9:.4f} GHz at {end['ring_isum'] * 1e6:.1f} uA")
+        print(f"compliance: least reach N {case['ratio']} band {case['code']} from {case['from']:g} C to "
+              f"{case['to']:g} C at {case['pin']:g} V, target at {case['edge']}")
+        print(f"compliance_margin_pct = {case['margin'] * 100:.2f}")
+    except (SimulationError, FitError, measure.MeasureError) as error:
+        print(f"model: compliance: {error}", file=sys.stderr)
+        failed.append("compliance")
+    print(f"cpu_compliance_s = {cpu_seconds() - spent:.0f}")
+    spent = cpu_seconds()
+
+    # LOCK TIME, cold start with the logic through d_cosim at both ratios
+    try:
+        cold = cold_start.lock_time(header, netlist, params, folder / "cold_start", vdd, vlv)
+        print(f"lock_band_n16 = {cold['band_n16']}")
+        print(f"lock_band_n20 = {cold['band_n20']}")
+        print(f"lock_time_n16_us = {cold['n16_us']:.2f}")
+        print(f"lock_time_n20_us = {cold['n20_us']:.2f}")
+        print(f"lock_time_us = {cold['lock_time_us']:.2f}")
+    except (SimulationError, FitError, cold_start.ColdStartError) as error:
+        print(f"model: cold start: {error}", file=sys.stderr)
+        failed.append("lock_time")
+    print(f"cpu_lock_time_s = {cpu_seconds() - spent:.0f}")
+    spent = cpu_seconds()
 
     # RANDOM JITTER, at 3.125 GHz on the middle band
     try:
@@ -140,6 +248,7 @@ def main():
     except Exception:  # the estimate is another module; any failure of it must fail the bench
         print("model: random-jitter estimate failed:\n" + traceback.format_exc(), file=sys.stderr)
         failed.append("rj")
+    print(f"cpu_jitter_s = {cpu_seconds() - spent:.0f}")
 
     print(f"cpu_s = {cpu_seconds():.0f}")
     if failed:

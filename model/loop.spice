@@ -1,6 +1,7 @@
 Behavioural PLL loop, N = $ratio, band $code
 * Every gain comes from the block simulations at this corner. Currents are carried as
-* voltages on nodes named for them where a filter acts on them.
+* voltages on nodes named for them where a filter acts on them. Node sum reads the
+* summing current in A on its 1 ohm sense, and node ring reads it after the ring's lag.
 
 * REFERENCE, advanced by $step_s s at $step_at s
 bref ref 0 v = $vlv * 0.5 * (1 + tanh($sharpness * sin(2 * pi * ($first + $f_ref * time + $step_cycles * u(time - $step_at)))))
@@ -30,10 +31,10 @@ bsink sink 0 v = v(dna) * (1 - v(upa)) * pwl(v(lead), $lag_table)
 bsource_p source_p 0 v = v(upa) * (1 - v(dna)) * pwl(v(lead), $lead_table_p)
 bsink_p sink_p 0 v = v(dna) * (1 - v(upa)) * pwl(v(lead), $lag_table_p)
 
-* INTEGRAL PUMP, biased from the tail current, into Cint within its compliance
+* INTEGRAL PUMP, biased from the ring's lagged tail current, into Cint within its compliance
 * pwl extrapolates past its last points, so each window is closed by flat ends.
-bpump_i 0 vc i = ($icpi_up_slope * v(sum) + $icpi_up_0) * v(source) * pwl(v(vc), -10, 1, $v_top_near, 1, $v_top, 0, 10, 0)
-+ - ($icpi_dn_slope * v(sum) + $icpi_dn_0) * v(sink) * pwl(v(vc), -10, 0, $v_bottom, 0, $v_bottom_near, 1, 10, 1)
+bpump_i 0 vc i = ($icpi_up_slope * v(ring) + $icpi_up_0) * v(source) * pwl(v(vc), -10, 1, $v_top_near, 1, $v_top, 0, 10, 0)
++ - ($icpi_dn_slope * v(ring) + $icpi_dn_0) * v(sink) * pwl(v(vc), -10, 0, $v_bottom, 0, $v_bottom_near, 1, 10, 1)
 cint vc 0 $cint
 bclamp vc 0 i = 1m * (v(clamp_lo) * (v(vc) - $vl) + v(clamp_hi) * (v(vc) - $vh))
 vclamp_lo clamp_lo 0 0
@@ -43,8 +44,8 @@ vclamp_hi clamp_hi 0 0
 bgm 0 sum i = pwl(v(vc), $gm_table)
 
 * PROPORTIONAL PUMP, Kmir mirror with its pre-bias and ripple pole
-bdiode diode 0 v = max($ipre + ($icpp_up_slope * v(sum) + $icpp_up_0) * v(source_p)
-+ - ($icpp_dn_slope * v(sum) + $icpp_dn_0) * v(sink_p), 0)
+bdiode diode 0 v = max($ipre + ($icpp_up_slope * v(ring) + $icpp_up_0) * v(source_p)
++ - ($icpp_dn_slope * v(ring) + $icpp_dn_0) * v(sink_p), 0)
 rripple diode gate 1k
 cripple gate 0 $c_ripple
 bmirror 0 sum i = $kmir * v(gate)
@@ -52,11 +53,22 @@ bmirror 0 sum i = $kmir * v(gate)
 * BAND CURRENT
 bband 0 sum i = $i_band
 
-* OSCILLATOR AND DIVIDERS, 1 ohm sense from sum to ground
+* RING LAG, $ring_delay s on a matched line, then the replica loop's pole
+rsum sum 0 1
+bline line_in 0 v = v(sum)
+rline line_in line 1k
+tlag line 0 line_end 0 z0=1k td=$ring_delay
+rline_end line_end 0 1k
+blag lag_in 0 v = 2 * v(line_end)
+rlag lag_in lag 1k
+clag lag 0 $c_lag
+bring 0 ring i = v(lag)
+
+* OSCILLATOR AND DIVIDERS, 1 ohm sense from ring to ground
 vdda vdda 0 $vdda
 vlv vlv 0 $vlv
 vnsel nsel 0 $nsel
-nosc vdda vlv 0 sum 0 nsel fb osc
+nosc vdda vlv 0 ring 0 nsel fb osc
 $osc_card
 
 .ic v(vc)=$vc_start v(lead)=0

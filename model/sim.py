@@ -160,10 +160,10 @@ def held(voltages, prefixes=("",), names=(), card=".ic"):
     return "\n".join(lines) + "\n"
 
 
-# The core's operating point from scratch misses the bandgap on some netlists and bands,
-# by the luck of the solver's path. The same deck with another linear solver or another
-# node conductance usually converges, so a failed run is retried that way, at most twice.
-SOLVERS = ["klu rshunt=1e12", "rshunt=1e12", "klu rshunt=1e11"]
+# The decks start from the bandgap's own start-up as a nodeset, with which the sparse
+# solver converges at every corner while KLU does not at tt and slow. A failed run is
+# repeated with the other options, at most twice, and each retry is kept in the log.
+SOLVERS = ["rshunt=1e12", "klu rshunt=1e12", "rshunt=1e11"]
 
 
 def run_solvers(folder, name, text, cpu):

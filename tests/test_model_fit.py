@@ -94,6 +94,94 @@ def test_pole_rejects_flat_or_short_record():
         fit.fit_pole(time[::-1], time, 20e-9)
 
 
+# RING LAG
+
+LAG_START = fit.RING_SETTLE + fit.RING_RUN
+
+
+def lag_record(tau, delay, step=0.11e9, base=2.76e9):
+    period = 1 / base
+    time = numpy.arange(fit.RING_SETTLE + period / 2, LAG_START + fit.RING_LAG_RUN, period)
+    late = numpy.clip(time - LAG_START - delay, 0.0, None)
+    return time, base + step * (1 - numpy.exp(-late / tau))
+
+
+@pytest.mark.parametrize("tau, delay", [(1.5e-9, 1.5e-9), (3e-9, 1.5e-9), (2.5e-9, 0.0)])
+def test_lag_known_answer(tau, delay):
+    time, value = lag_record(tau, delay)
+    result = fit.fit_lag(time, value, LAG_START)
+    assert result["tau"] == pytest.approx(tau, rel=0.05)
+    assert result["delay"] == pytest.approx(delay, abs=0.15e-9)
+    assert result["step"] == pytest.approx(0.11e9, rel=0.02)
+    falling = fit.fit_lag(time, 2 * 2.76e9 - value, LAG_START)
+    assert falling["tau"] == pytest.approx(tau, rel=0.05)
+    assert falling["step"] == pytest.approx(-0.11e9, rel=0.02)
+
+
+def test_lag_takes_the_settled_tail_as_final():
+    # a small overshoot that settles must not lengthen tau
+    time, value = lag_record(2e-9, 2e-9)
+    late = numpy.clip(time - LAG_START - 2e-9, 0.0, None)
+    bump = 0.05e9 * (late / 6e-9) * numpy.exp(1 - late / 6e-9)
+    result = fit.fit_lag(time, value + bump, LAG_START)
+    assert result["tau"] < 3.5e-9
+
+
+def test_lag_rejects_flat_short_or_garbled_record():
+    time, value = lag_record(4e-9, 1e-9)
+    with pytest.raises(FitError):
+        fit.fit_lag(time, numpy.full_like(time, 2.76e9), LAG_START)
+    with pytest.raises(FitError):
+        fit.fit_lag(time, value, time[-3])
+    with pytest.raises(FitError):
+        fit.fit_lag(time, value, time[0])
+    with pytest.raises(FitError):
+        fit.fit_lag(time[::-1], value, LAG_START)
+    with pytest.raises(FitError):
+        fit.fit_lag(time, value[:-1], LAG_START)
+    garbled = value.copy()
+    garbled[20] = float("nan")
+    with pytest.raises(FitError):
+        fit.fit_lag(time, garbled, LAG_START)
+    # a response slower than the record
+    slow_time, slow = lag_record(30e-9, 1e-9)
+    with pytest.raises(FitError):
+        fit.fit_lag(slow_time, slow, LAG_START)
+    # a ringing response is no first-order lag
+    ringing = value + 0.08e9 * numpy.sin(2 * math.pi * 0.5e9 * time) * (time > LAG_START)
+    with pytest.raises(FitError):
+        fit.fit_lag(time, ringing, LAG_START)
+
+
+def lag_table(tau, delay, isum=230e-6, step=fit.RING_LAG_SHARE, gain=9e12, base=2.76e9):
+    time = numpy.arange(0, LAG_START + fit.RING_LAG_RUN, 2e-12)
+    late = numpy.clip(time - LAG_START - delay, 0.0, None)
+    freq = base + gain * isum * step * (1 - numpy.exp(-late / tau))
+    phase = numpy.cumsum(freq) * 2e-12
+    current = numpy.where(time > LAG_START, isum * (1 + step), isum)
+    return {"time": time, "ring_out": 0.15 * numpy.sin(2 * math.pi * phase + 0.3), "isum": current}
+
+
+def test_ring_lag_from_the_ring_output():
+    result = fit.ring_lag(lag_table(3e-9, 1e-9), fit.RING_LAG_SHARE)
+    assert result["ring_lag_s"] == pytest.approx(3e-9, rel=0.05)
+    assert result["ring_delay_s"] == pytest.approx(1e-9, abs=0.15e-9)
+    assert result["ring_lag_point"]["gain"] == pytest.approx(9e12, rel=0.03)
+    halved = fit.ring_lag(lag_table(1.5e-9, 1e-9), fit.RING_LAG_SHARE)
+    assert halved["ring_lag_s"] == pytest.approx(1.5e-9, rel=0.05)
+
+
+def test_ring_lag_rejects_a_stopped_ring_or_missing_step():
+    table = lag_table(5e-9, 1e-9)
+    stopped = dict(table, ring_out=numpy.where(table["time"] < 8e-9, table["ring_out"], -0.15))
+    with pytest.raises(FitError):
+        fit.ring_lag(stopped, fit.RING_LAG_SHARE)
+    with pytest.raises(FitError):
+        fit.ring_lag(table, 4 * fit.RING_LAG_SHARE)
+    with pytest.raises(FitError):
+        fit.ring_lag(lag_table(5e-9, 1e-9, gain=-9e12), fit.RING_LAG_SHARE)
+
+
 # DETECTOR
 
 ERRORS = [-300e-12, -150e-12, -60e-12, -25e-12, 0.0, 25e-12, 60e-12, 150e-12, 300e-12]
@@ -166,8 +254,9 @@ def ring_table(freq, isum, ring_ma):
 
 def test_ring_parameters_known_answer():
     isum = [200e-6, 330e-6, 540e-6]
-    tables = {code: ring_table(f, i, 0.2 + 2.5 * i * 1e3) for code, f, i in zip((0, 10, 26), ring(isum), isum)}
+    tables = [ring_table(f, i, 0.2 + 2.5 * i * 1e3) for f, i in zip(ring(isum), isum)]
     result = fit.ring_parameters(tables)
+    assert fit.ring_parameters(tables[::-1])["k1"] == pytest.approx(result["k1"], rel=1e-9)
     assert result["k1"] == pytest.approx(8e12, rel=0.01)
     assert result["i_vdda_per_isum"] == pytest.approx(2.5, rel=1e-3)
     assert result["i_vdda0"] == pytest.approx(0.2e-3 + 2.7e-3, rel=1e-3)
@@ -176,10 +265,94 @@ def test_ring_parameters_known_answer():
 
 def test_ring_parameters_reject_a_dead_ring():
     isum = [200e-6, 330e-6, 540e-6]
-    tables = {code: ring_table(f, i, 1.0) for code, f, i in zip((0, 10, 26), ring(isum), isum)}
-    tables[10]["ring_out"] = numpy.zeros_like(tables[10]["time"])
+    tables = [ring_table(f, i, 1.0) for f, i in zip(ring(isum), isum)]
+    tables[1]["ring_out"] = numpy.zeros_like(tables[1]["time"])
     with pytest.raises(Exception):
         fit.ring_parameters(tables)
+
+
+# BAND CODES
+
+def test_bits_known_answer_in_any_order():
+    weights = [3e-6, 6e-6, 12.5e-6, 24e-6, 49e-6]
+    value = lambda code: 100e-6 + sum(w for bit, w in enumerate(weights) if (code >> bit) & 1)
+    codes = fit.BAND_CODES
+    fitted = fit.fit_bits(codes, [value(code) for code in codes])
+    assert fitted[21] == pytest.approx(value(21), rel=1e-9)
+    assert fitted[31] == pytest.approx(value(31), rel=1e-9)
+    assert fit.fit_bits(codes[::-1], [value(code) for code in codes[::-1]]) == pytest.approx(fitted, rel=1e-9)
+
+
+def test_bits_reject_a_nonlinear_dac_or_too_few_codes():
+    codes = fit.BAND_CODES
+    with pytest.raises(FitError):
+        fit.fit_bits(codes, [100e-6 + 10e-6 * code + (150e-6 if code == 16 else 0.0) for code in codes])
+    with pytest.raises(FitError):
+        fit.fit_bits([0, 1, 3, 7, 15, 15, 0], [1.0] * 7)
+    with pytest.raises(FitError):
+        fit.fit_bits(codes[:5], [1.0] * 5)
+
+
+def test_rising_span_finds_the_longest_run():
+    assert fit.rising_span([0, 1, 2, 2, 3, 4, 5, 6, 5]) == (3, 7)
+    with pytest.raises(FitError):
+        fit.rising_span([3, 2, 1, 0])
+
+
+def test_detector_charge_per_cycle_from_the_pump_current():
+    edges = fit.detector_schedule()
+    time = numpy.arange(0, edges[-1][0] + fit.PERIOD, 1e-12)
+    icpi, icpp = numpy.zeros_like(time), numpy.zeros_like(time)
+    for ref, error, _ in edges:
+        # 10 uA for the error's length, and a tail of no net charge
+        start = ref + min(error, 0.0)
+        stop = start + abs(error)
+        icpi[(time >= start) & (time < stop)] += 10e-6 * numpy.sign(error)
+        icpp[(time >= start) & (time < stop)] -= 5e-6 * numpy.sign(error)
+        icpi[(time >= ref + 1e-9) & (time < ref + 2e-9)] += 3e-6
+        icpi[(time >= ref + 2e-9) & (time < ref + 3e-9)] -= 3e-6
+    table = {"time": time, "icpi": icpi, "icpp": icpp, "isum": numpy.full_like(time, 300e-6)}
+    params = {"pumps": {"icpi_up": (0.0, 10e-6), "icpi_dn": (0.0, 10e-6), "icpp_up": (0.0, 5e-6),
+                        "icpp_dn": (0.0, 5e-6)}}
+    result = fit.detector_parameters(table, edges, params)
+    assert "error" not in result
+    errors = numpy.array(result["errors"])
+    assert numpy.allclose(result["q_integral"], 10e-6 * errors, atol=2e-17)
+    assert result["integral"]["slope_small"] == pytest.approx(10e-6, rel=0.03)
+    assert result["proportional"]["slope_small"] == pytest.approx(5e-6, rel=0.03)
+    table["icpi"] = -icpi
+    assert "error" in fit.detector_parameters(table, edges, params)
+    table["time"] = time[: len(time) // 2]
+    with pytest.raises(fit.SimulationError):
+        fit.detector_parameters({key: value[: len(time) // 2] for key, value in table.items()}, edges, params)
+
+
+# DRIFT RUNS
+
+def test_header_at_moves_temperature_and_pin_only():
+    header = "* tt\n.lib models.lib mos_tt\n.temp 27\n.param vdd=1.8\n.param vlv=1.2\n"
+    moved = fit.header_at(header, -40, 1.89)
+    assert ".temp -40" in moved and ".param vdd=1.89" in moved
+    assert ".param vlv=1.2" in moved and "mos_tt" in moved and ".temp 27" not in moved
+    with pytest.raises(fit.SimulationError):
+        fit.header_at("* tt\n.param vdd=1.8\n", -40, 1.89)
+
+
+def test_drift_reader_splits_the_pins_and_rejects_a_short_sweep(tmp_path):
+    points = int(round((fit.DRIFT_VC[1] - fit.DRIFT_VC[0]) / fit.DRIFT_VC[2])) + 1
+    rows = []
+    for pin in fit.PIN_ENDS:
+        for index in range(points):
+            vc = fit.DRIFT_VC[0] + index * fit.DRIFT_VC[2]
+            rows.append(f"{vc:.4f} {200e-6 + 1e-4 * vc:.6e} {200e-6 if pin < 1.8 else 210e-6:.6e} {pin * 0.94:.4f} 0.6 0.8")
+    (tmp_path / "control.txt").write_text(" v-sweep m_isum m_dac m_vdda m_vtail m_vload\n" + "\n".join(rows) + "\n")
+    ends = fit.read_drift(tmp_path)
+    assert sorted(ends) == sorted(fit.PIN_ENDS)
+    assert ends[fit.PIN_ENDS[1]]["dac"][0] == pytest.approx(210e-6)
+    assert ends[fit.PIN_ENDS[0]]["isum"][-1] == pytest.approx(200e-6 + 1e-4 * fit.DRIFT_VC[1], rel=1e-4)
+    (tmp_path / "control.txt").write_text(" v-sweep m_isum m_dac m_vdda m_vtail m_vload\n" + "\n".join(rows[:-3]) + "\n")
+    with pytest.raises(fit.SimulationError):
+        fit.read_drift(tmp_path)
 
 
 # FLAT DECKS

@@ -27,15 +27,16 @@ The run applies a 400 ps phase step and prints:
 Ten cycles on transistors
 -------------------------
 
-The bench first finds the band and control voltage with the pumps off. Two free runs at bands 8 and 24 give the frequency against the code, one run at the chosen band with the control 0.1 V higher gives the slope, and a start run at the preset measures the ring. The start run is repeated once with the control corrected when the ring is more than 0.05% off the target.
+The bench first finds the band and control voltage with the pumps held off from the operating point on. Two free runs at bands 8 and 24 give the frequency against the code, one run at the chosen band with the control 0.1 V higher gives the slope, and a start run at the preset measures the ring and times its first feedback edges. The start run is repeated once with the control corrected when the ring is more than 0.05% off the target. Each free run is 8 ns long and its frequency is read from 4 ns on, since the ring settles within about 4 ns of its start.
 
-Each offset run repeats the start run with the reference moved, so that at the first reference edge after 15 ns the feedback lags by the offset, and ``cp_en`` rises half a period before that edge. The bench then measures over ten reference cycles:
+Three runs then start from the same operating point with the pumps on, their reference timed from the start run's first feedback edge: one with the feedback on the reference, one with it 150 ps late and one 150 ps early. The run with no offset is the reference for the other two. All three start the detector and the pumps from a DC operating point, and the first edges' charge moves the summing node alike in each of them. Taken alone, that start moves the feedback by up to 64 ps over the ten cycles (tt), which is as large as the correction itself. The offsets and the summing-node moves of the two offset runs are therefore taken from the run with no offset, cycle by cycle. Over ten reference cycles the bench prints:
 
-- ``count_errors``, feedback periods that do not hold exactly N cycles of the first ring stage;
-- ``sign_errors``, cycles whose mean summing-node voltage moves, from its value before the pumps start, with the sign that widens the offset (offsets under 5 ps carry no sign). A run whose feedback edges cannot be matched one to one with the reference edges counts all ten cycles as sign errors;
-- ``power_mw``, the mean power from the pin at N = 20 over the ten cycles, with 200 fF on each output.
+- ``count_errors``, feedback periods of all three runs that do not hold exactly N cycles of the first ring stage. The periods are counted between points half a ring cycle from the phase at which the divider places its edges, so that the divider's first edge from its initial state, which can fall a picosecond before a ring edge, cannot gain a count;
+- ``sign_errors``, cycles of the offset runs whose mean summing-node voltage, less that of the run with no offset, moves with the sign that widens the offset (offset differences under 5 ps carry no sign). A run whose feedback edges cannot be matched one to one with the reference edges counts all ten cycles as sign errors;
+- ``correction_error_pct``, the largest difference between the transistors' correction (the change of the offset from its first value) and the model's over the same cycles, as a share of the model's largest correction, worst of both signs and both ratios. The model (``model/fit.py`` without its ring runs) takes its ring as a line through the lock point with the slope of the bench's own free runs, and each model run starts from the offset the transistors show at the first edge;
+- ``power_mw``, the mean power from the pin at N = 20 over the ten cycles of the offset runs, with 200 fF on each output.
 
-The comparison with the model's correction over the same cycles (``correction_error_pct``) is not built into the bench yet.
+The time step is held to a fiftieth of the ring's period at the target (8 ps at N = 16, 6.4 ps at N = 20).
 
 Results
 -------
@@ -59,8 +60,12 @@ Both come from the whole CI run in a clean clone, on the schematic; ``signoff si
 Design failures
 ---------------
 
-- The first closed benches copied the feedback onto the reference through an ideal source until the step. They now drive the reference from a pulse source through 50 ohm from the start. Its first edge falls just ahead of the first feedback edge, so the detector pairs the edges one to one, and the pumps are held off by ``cp_en`` until the measured cycles.
-- With the reference held low in the start run, the detector held ``dn`` from the first feedback edge, and the disabled pumps still shared charge with Cint. vc fell by 6.5 mV in 10 ns, and the later offset runs, whose detector saw both clocks, ran 1.7% faster than the start run had measured. The start run now lets the reference toggle as the offset runs do.
+- The first closed benches copied the feedback onto the reference through an ideal source until the step. They now drive the reference from a pulse source through 50 ohm from the start, with its first edge on the first feedback edge, so the detector pairs the edges one to one.
+- The ten-cycle runs of the last CI ran the free runs and the ring's start with the pumps enabled in the operating point and disabled 60 ps in. Disabled that way, the proportional pump's nodes discharge into the mirror, and the summing current falls by about 3% over the next 15 ns (tt, band 8). The free runs then measured a ring that was still slowing, the presets were off by 0.2 to 0.4%, and the offset runs, whose pumps were turned on again half a period ahead of the window, drifted late by 7 to 11 ps a cycle with either sign of offset, which gave 11 to 25 sign errors. We had put this down to the ring settling from its start, but a free run with the pumps held off from the operating point on holds its frequency within 0.02% from 4 ns on. Free runs now hold the pumps off from the operating point on, and the offset runs keep them on from it.
+- Turned on after an operating point with them off, the pumps take about 50 ns to charge their gate lines from the bias diode, so in ten cycles they hardly pump. This is why the offset runs keep the pumps on from the operating point. In the product ``cp_en`` rises at the end of the search, and the 50 ns add to the acquisition.
+- With the pumps on, the operating point at fast and N = 20 found another state of the dividers, whose first feedback edge came 1.1 ns earlier than in the free run, so the reference missed the feedback by a nanosecond and the first period counted 19. The offset runs now hold every node of the three dividers at the free run's operating point.
+- The dividers' delay from a ring edge to the feedback edge settles over the first five feedback periods (197 to 272 ps at slow, N = 20), so the feedback runs up to 75 ps late against a reference placed on its first edge, whatever the offset. Together with the start of the detector and the pumps, this moves the run with no offset by up to 80 ps over the ten cycles, as much as the correction itself. The offset runs are therefore read against the run with no offset.
+- The first count of the ring cycles in a feedback period took the edges from one feedback edge to the next. The divider's first edge from its initial state can fall a picosecond ahead of a ring edge, and that period then counted 17 at N = 16 (tt). Periods are now counted between points half a ring cycle from the divider's usual phase.
+- The core's operating point misses the bandgap's state on some bands and control voltages (``timestep too small`` in the bandgap's npn), and misses at control voltages far from the last point solved. The bench leads the solver with the solved point nearest in band and control voltage, then the last one, then none, the bandgap's own start-up and the typical corner's, each under four solver options.
 - The ring was started by offsetting its first stage's nodes in the operating point. At bands 24 and above the solver then failed to find the initial point. A 200 uA, 60 ps current pulse into the first stage starts the ring at every band tried.
-- The core's operating point misses the bandgap's state on some bands and control voltages (``timestep too small`` in the bandgap's npn). The bench tries the last operating point of its folder as a nodeset, then none, then the typical corner's.
 - The ``ratio`` option of the first loop bench set the target but left ``nsel`` at 1. Every deck now sets ``nsel`` from the ratio.

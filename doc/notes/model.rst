@@ -18,15 +18,22 @@ mirror gain and N the divide ratio, we use the plan's formulas:
 - wn^2 = K Icpi gm / (N Cint)
 - 2 zeta wn = K Kmir Icpp / N
 - the closed-loop bandwidth is the -3 dB point of G / (1 + G), with
-  G(s) = K / N (Icpi gm / (Cint s^2) + Kmir Icpp / (s (1 + s tau_p)))
+  G(s) = K L(s) / N (Icpi gm / (Cint s^2) + Kmir Icpp / (s (1 + s tau_p)))
+- L(s) = exp(-s Td) / (1 + s tau_r) is the ring's lag behind the summing current
+
+The damping that the bench reports (``damping_min`` and ``damping_max``) is taken from
+the closed loop G / (1 + G) with the ring's lag and the ripple pole. It is the damping of
+the second-order loop (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2) that has the same
+closed-loop peaking. The plan's formula above is printed beside it as
+``damping_formula_min`` and ``damping_formula_max``, and the peaking itself as
+``peaking_db``.
 
 Each quantity is taken at the lock point of a band, where the fitted ring runs at
-N x 156.25 MHz. Icpi and Icpp are the measured pump currents at that summing
-current, multiplied by the detector's small-signal gain (the slope of its measured
-net charge against phase error near zero, over the pump current), so a detector whose
-gain grows near zero shows up in zeta and wn. The figures are taken over N = 16 and 20
-and over every band whose clamp window holds the target, which is every band the
-search can end on.
+N x 156.25 MHz. Icpi and Icpp are the pump currents at that summing current,
+multiplied by the detector's small-signal gain, which is the slope of the measured net
+charge between -30 and +30 ps of phase error over the pump current. The figures are
+taken over N = 16 and 20 and over every band whose clamp window holds the target,
+which is every band the search can end on.
 
 The deck
 --------
@@ -38,35 +45,51 @@ The deck reads like the equations:
 - the time for which one output is high alone is integrated on node ``lead`` (1 V per
   ns), and each pump delivers its tail-following current times the measured slope of
   net charge at that pulse length, so the net charge per cycle follows the measured
-  characteristic of each sign
+  characteristic of each sign, with the slope across zero at a pulse length of zero
 - the integral pump charges Cint within its measured compliance, and ``clamp_lo`` and
   ``clamp_hi`` pull vc to Vl and Vh
 - the gm stage is the measured current against vc
 - the proportional pump moves the mirror's input current about its pre-bias, and the
   output is Kmir times that current through the measured ripple pole
-- the band current, the gm stage and the mirror add at ``sum``, which feeds pll_osc
-  through its 1 ohm sense
+- the band current, the gm stage and the mirror add at ``sum`` (a 1 ohm sense), which
+  reaches node ``ring`` through the ring's delay (a matched transmission line) and its
+  lag (an RC), and a B-source copies ``ring`` into pll_osc's 1 ohm sense
+- both pumps take their bias from ``ring``, since their tail copies follow the ring's
+  tail current and so the lagged summing current
 
 The deck uses B-sources with pwl tables. ngspice extrapolates a pwl function past its
-last point, so every window in the deck ends in flat points.
+last point, so every window in the deck ends in flat points. The adc_bridge at the
+detector's input resolves an edge to one time step, so the deck runs with a 5 ps
+maximum step.
 
 Interface
 ---------
 
-The closed-loop benches import ``model.fit``. Times are in seconds and offsets are the
-feedback edge minus the reference edge, positive when the feedback is late.
+The closed-loop benches import ``model.fit`` and ``model.behaviour``. Times are in
+seconds and offsets are the feedback edge minus the reference edge, positive when the
+feedback is late.
 
-==============================================================  ===========================================
-Call                                                            Returns
-==============================================================  ===========================================
-``fit(header, netlist, folder, vdd, vlv)``                      every parameter, as a dictionary
-``oscillator(header, netlist, folder, vdd, vlv)``               the same without the detector run
-``osc_model_card(params, ratio)``                               the ``.model`` line of pll_osc
-``step_response(params, ratio, step_s, cycles, folder)``        reference edges and offsets after the
-                                                                reference is advanced by step_s from lock
-``correction(params, ratio, offset_s, cycles, folder)``         offsets over cycles started in lock with
-                                                                the feedback offset_s late
-==============================================================  ===========================================
+===================================================================  ===========================================
+Call                                                                 Returns
+===================================================================  ===========================================
+``fit(header, netlist, folder, vdd, vlv, detector=True, ring=True)``  every parameter, as a dictionary
+``oscillator(header, netlist, folder, vdd, vlv)``                    the same without the detector run
+``osc_model_card(params, ratio)``                                    the ``.model`` line of pll_osc
+``step_response(params, ratio, step_s, cycles, folder, code=None)``  reference edges and offsets after the
+                                                                     reference is advanced by step_s from lock
+``correction(params, ratio, offset_s, cycles, folder, code=None)``   offsets over cycles started in lock with
+                                                                     the feedback offset_s late
+``behaviour.local_tuning(params, code, vc, frequency,                the parameters with the tuning a line
+slope_hz_per_v)``                                                    through one measured lock point
+===================================================================  ===========================================
+
+With ``ring=False`` the fit leaves out the ring runs but the lag run, and with them the
+keys ``f0``, ``k1``, ``k2``, ``i_vdda0``, ``i_vdda_per_isum`` and ``i_vlv``. The ten-cycle bench then sets
+the tuning from its own free runs of the transistor ring with ``local_tuning``, which
+takes the lock current as the band current plus the gm stage's current at vc plus the
+mirror's standing current, sets k1 to the measured df/dvc over the gm stage's slope at
+vc and k2 and the supply terms to zero, and keeps the ring's lag. The detector run then sits at the middle band's
+low clamp instead of the lock point of the middle band at N = 20.
 
 Every call raises ``SimulationError`` when ngspice fails and ``FitError`` when a
 measurement does not fit. The deck runs use the middle band that the search can
@@ -84,99 +107,290 @@ through 1 kohm.
 Parameter                     Measured on
 ============================  =============================================================
 band currents, Vl, Vh         search transient: every block but the ring, dividers and
-                              detector, each band held at both clamps with the pumps off
-pump currents against isum    same run, each pump held on at bands 0, 10, 20 and 30
+                              detector; codes 0, 1, 3, 7, 15, 31 and 16 at the low clamp
+                              with the pumps idle, code 16 at the high clamp
+pump currents against isum    same run, each pump held on at codes 0 and 31
 Kmir                          same run, mirror output against the proportional pump current
 ripple pole tau_p             same run, 63 % time of the mirror output after a pump step
-gm table, Cint, compliance    same run, the integral pump ramping vc up and down, clamps off
-f0, k1, k2 and supply draw    the core but the detector, free running at one band at the low
-                              clamp, one run each on four bands, driving the buffer and the
-                              divider chain
-detector characteristic       detector and both pumps into the loop filter, the feedback
-                              edge moved from -300 to 300 ps every five cycles
+gm table, Cint, compliance    same run, the integral pump ramping vc up and down at code 31
+f0, k1, k2 and supply draw    the ring with its bias, buffer and divider chain on the
+                              regulator, free running at three summing currents spread over
+                              the bands' span
+ring lag and delay            the same deck at the middle current, stepped by 5 % after 2.2 ns
+                              and run for 18 ns more (see the ring's lag)
+detector characteristic       detector and both pumps into the loop filter at the lock
+                              current of the middle band, the feedback edge moved from
+                              -300 to 300 ps every three cycles
+drift for the compliance      DAC, lf_int, lf_prop and ring_bias on the regulator at -40 and
+                              105 C, vc swept at both pin extremes; one ring run at each end
+supply ripple                 the ripple bench's deck (regulator with its load, ring and its
+                              bias) at the fit's lock current for 3.125 GHz
 ============================  =============================================================
 
-The search transient steps the bands as the band search does. A DC sweep over the
-code lost the bandgap's operating point on the code steps, and separate operating
-points cost about 10 s each.
+The band currents of the other codes come from a weight for each bit, fitted to the
+seven codes. The residual must stay within 1 % of the largest value, and at tt it was
+0.2 % for the DAC's current and 0.7 % for the summing current before its correction
+for VDDA (below).
 
-The integral pump's net charge is taken from the rise of vc on Cint over three cycles,
-and the proportional pump's from the mean mirror output over Kmir, so that the ringing
-of the pump outputs (about 20 uA for most of a cycle after each pulse at tt) does not
-enter. Integrating the output current gave the same charges at tt.
+Starting the decks
+------------------
 
-The core's operating point from scratch misses the bandgap on some netlists and bands.
-A failed run is repeated with the sparse solver and then with 1e11 ohm instead of 1e12
-ohm from every node to ground. The ring and detector decks take the 1.2 V rail from
-the corner's vlv through 2 ohm, because with the shunt regulator in the deck the
-operating point did not converge. When a band's ring run fails, the next band in a
-fixed list is tried, up to six, and the fit needs three. The detector deck is held at
-the search's operating point, on band 0, because from scratch it does not converge.
+Every deck starts from the bandgap's own state: the bandgap alone is started from a
+ramped supply for 8 us with its settle bypass on, and its inner nodes are given to the
+core's solver as a nodeset. The detector's dynamic nodes are held precharged, each
+divider latch is set and VCP starts near its value, as in ``benches/core.py``. The
+search deck's operating point is taken at code 0 with the pumps disabled, and the ring
+and detector decks are fed at the summing node by a current, as in the range bench.
+In the final runs the search, detector and drift decks converged with the first solver
+option at every corner. Two ring runs did not (the middle one at fast, and the one at
+-40 C in the tt drift), and converged with the second and third options, which the
+fit keeps as a fallback (``sim.SOLVERS``).
+
+The regulator settles a load step over several microseconds, with VDDA moving by up to
+220 mV during the search transient at tt while its DC value stays within 1 mV over the
+bands. The holds cannot wait for it, so the fit reads the low clamp at code 0 before
+the regulator is disturbed, scales the high clamp to VDDA's DC value, and moves each
+band's summing current by the gm stage's current between its own vc and the clamp
+level.
+
+The detector characteristic
+---------------------------
+
+The net charge of each pump is its output current integrated over one reference cycle,
+from half a period before the reference edge to half a period after it, taken in the
+second cycle at each error. After each pulse the pump outputs carry a tail of 2 to 5 uA
+for most of the cycle, so the charge is only right over whole cycles. In a run at tt
+with four cycles at each error, the second cycle's charge was within 5 % of the
+fourth's at every error, so one cycle lets the step's transient die. The
+proportional pump is wired with up and dn swapped, so its charge is negated before the
+fit.
+
+The earlier fit took the integral charge from vc and the proportional one from the
+mirror output, whose mean carries the pre-bias's standing current of about 17 fC a
+cycle, and ran at code 0, where the pumps carry 4.5 uA and the tails were as large as
+the signal. Both characteristics then failed to rise with the error.
+
+The net charge per cycle, in fC, against the phase error in ps (feedback late
+positive), with the pump currents (integral, proportional) of 11.0 and 6.1 uA at tt,
+12.3 and 7.2 uA at slow and 9.5 and 5.1 uA at fast:
+
+===================  ======  ======  ======  ======  ======  ======
+Pump, corner         -300    -100    -30     30      100     300
+===================  ======  ======  ======  ======  ======  ======
+integral, tt         -3.51   -1.28   -0.55   0.56    1.39    3.60
+proportional, tt     2.39    1.14    0.45    -0.31   -0.63   -2.00
+integral, slow       -5.06   -2.61   -1.54   0.03    1.47    4.47
+proportional, slow   2.63    0.89    0.03    -0.99   -1.73   -3.24
+integral, fast       -2.96   -1.03   -0.41   0.33    1.12    3.06
+proportional, fast   2.15    1.10    0.62    0.13    -0.20   -1.27
+===================  ======  ======  ======  ======  ======  ======
+
+Both rise with the error (the proportional one falls, as its pump is wired swapped) at
+every corner. The slope across zero is 1.3 to 2.1 times the integral pump current and
+1.6 to 2.4 times the proportional one, against about 1.1 to 1.2 at large errors. At
+slow the integral pump's charge crosses zero near +30 ps, its static phase error, and
+at fast the proportional one's between +30 and +100 ps.
+
+The ring's lag
+--------------
+
+The ring does not follow the summing current at once. A step of isum reaches the ring's
+swing and tail through the replica loop in ring_bias, and the frequency follows after a
+delay and then with a time constant. One more ring run measures it, at the middle one of
+the three summing currents. After 2.2 ns at that current, the current steps up by 5 % in
+50 ps, and the run goes on for 18 ns. The frequency of each period of the ring's output,
+placed at the middle of the period, is fitted with
+
+  f(t) = f1 + df (1 - exp(-(t - t_step - Td) / tau_r)) for t > t_step + Td
+
+where f1 is the mean before the step and f1 + df the mean over the last 10 % of the
+record. Td and tau_r come from a grid search, refined once. The fit fails when the step is
+not seen, when the rms residual exceeds 10 % of the step, or when Td + 2.5 tau_r does not
+fit in the record before its last 10 %. The lag run is also made by ``fit(..., ring=False)``.
+
+The response is not exactly first order. At slow it overshoots its final value by about
+5 MHz of a 120 MHz step and settles about 15 ns after the step. With a free final value
+the fit put the final value beyond the overshoot and gave tau_r = 6.7 ns at slow, with a
+step gain 25 % above the tuning curve's slope. Taking the settled tail as the final value
+gives 4.0 ns, and on one longer record at slow (35 ns) 3.2 ns, so the 18 ns record errs on
+the long side, which is the pessimistic side for the damping.
+
+The lag run takes time steps of up to 10 ps where the other ring runs take 5 ps, which
+cuts its CPU time from about 70 s to 44 s at tt. On the same deck at tt the 10 ps run gave
+tau_r = 2.46 ns and Td = 3.55 ns against 2.48 and 3.53 ns at 5 ps. Its frequency is 0.2 %
+low (3.3597 against 3.3666 GHz), so it is not used for the tuning curve. When the middle
+tuning point was taken from it, the lock current moved by 0.6 uA and the ring's operating
+point at -40 C in the tt drift no longer converged.
+
+Compliance margin
+-----------------
+
+The search is calibrated at one temperature end with the target at a band edge, and
+the loop is carried to the other end with the band kept. At each end and pin extreme
+the bench measures the summing current and the DAC's share of it against a forced vc
+at the middle band, and the ring's frequency at the lock current. The margin is the
+reach of the gm stage's current left between the current that holds the target at the
+new end and the current at the pump's compliance limit, as a share of isum, over both
+directions, both pin extremes (1.71 and 1.89 V), both band edges and both ratios.
+
+The DAC's share of every band scales as it does at the measured band, the clamp levels
+scale with VDDA, and the top of the pump's compliance moves with the pin. At -40 C and
+1.89 V the ring's operating point did not converge under any solver option at tt, so
+the ring runs at 1.71 V alone and its frequency drift is taken as the same at 1.89 V.
+At an end that is the corner's own temperature (slow and fast) the ring's frequency
+comes from the fitted tuning curve, at the corner's pin.
+
+Supply ripple
+-------------
+
+The bench runs the ripple bench's deck through the corner's header and netlist, with
+the band current for 3.125 GHz and the ring's supply current taken from the fit
+instead of the deck's own search runs, and reads the peak deviation as
+``benches/supply_post.py`` does. The peak-to-peak jitter is the deviation over pi f
+shaped by the loop's error transfer |1 / (1 + G)| at 20 MHz, on the middle band at
+both ratios.
+
+Step check
+----------
+
+The deck is compared with the loop equations at N = 20 on the middle band, after a
+30 ps and a 400 ps step of the reference. The equations carry the ring's lag as a pole
+and its delay as a first-order Pade section, where the deck has an exact delay. A run without the step is subtracted first,
+so that the deck's drift from the lock point towards its own static phase error does
+not enter. The deck follows the measured characteristic and the equations take its
+slope across zero, so the two part as the step grows: within 8.6 and 8.9 % at 30 ps and
+29.6 and 30.5 % at 400 ps at tt and slow with the ring's lag (4.3 to 7.1 % and 13.9 to
+24.5 % over the corners without it), where the detector's slope falls from 1.3
+to 2.4 times the pump current near zero to 1.1 to 1.2 times at large errors. Even at
+30 ps the deck's slope, interpolated between the slope across zero and the one at
+65 ps, is below the equations' slope, and the adc_bridge resolves each edge to one
+5 ps step.
 
 Results
 -------
 
 The figures come from the model, with gains measured on the schematic with estimated
-wire loads. At every corner the detector characteristic failed its check (net charge
-not rising with phase error), so the bench failed, and the damping and bandwidth below
-take the pump currents without the detector's own gain. Both columns come from
-``model/bench.py`` run by hand with the block netlists that signoff gave the bench,
-and the header of each corner. A ``signoff sim`` of the bench at tt gave the same
-figures within 0.3 %.
+wire loads. The tt and slow columns are from ``python3 model/bench.py --corner C`` with
+the block netlists of ``spice/`` and the header of each corner, after the ring's lag was
+added. The fast column is from the run before it, and its lag, closed-loop damping and
+peaking were not measured.
 
 ==============================  ================  ================  ==================
 Figure                          tt                slow              fast
 ==============================  ================  ================  ==================
-bands chosen, N = 16            0, 1              5, 6              search run failed
-bands chosen, N = 20            6, 7              13, 14
-damping                         0.876 to 0.901    0.949 to 0.986
-bandwidth (MHz)                 2.66 to 2.74      2.58 to 2.70
-K at 3.125 GHz (MHz/uA)         7.50              5.90
-K isum / f at 3.125 GHz         0.705             0.704
-Icpi at 3.125 GHz (uA)          13.8              16.9
-Icpp at 3.125 GHz (uA)          7.7               9.5
-Kmir                            4.00              3.96
-Cint (pF)                       12.6              13.8
-ripple pole (MHz)               16.0              13.2
-random jitter estimate (ps)     10.8              11.2
-CPU of the bench (s)            419               415
+bands chosen, N = 16            6 to 8            11 to 13          2 to 4
+bands chosen, N = 20            11 to 14          19 to 22          7 to 9
+damping (closed loop)           1.139 to 1.211    0.741 to 0.781    not measured
+damping, plan's formula         1.419 to 1.522    1.626 to 1.761    1.087 to 1.196
+closed-loop peaking (dB)        0.92 to 1.02      1.81 to 1.95      not measured
+bandwidth (MHz)                 7.93 to 8.21      8.76 to 8.80      4.76 to 5.16
+ring lag tau_r (ns)             2.46              4.00              not measured
+ring delay Td (ns)              3.28              4.40              not measured
+damping, pumps alone            0.88 to 0.94      1.00 to 1.08      0.76 to 0.84
+K at 3.125 GHz (MHz/uA)         11.36             9.37              13.03
+K isum / f at 3.125 GHz         0.864             0.818             0.872
+Icpi at 3.125 GHz (uA)          18.4              26.0              12.4
+Icpp at 3.125 GHz (uA)          12.7              17.0              8.4
+Kmir                            3.96              3.86              4.04
+Cint (pF)                       12.56             13.79             11.34
+ripple pole (MHz)               13.4              10.7              16.8
+detector gain, integral         1.67              2.12              1.28
+detector gain, proportional     2.08              2.37              1.61
+step check, 30 ps (%)           8.6               8.9               4.3
+step check, 400 ps (%)          29.6              30.5              13.9
+ripple deviation (ppm)          143               223               107
+ripple jitter (ps p-p)          2.60              3.90              1.87
+compliance margin (% of isum)   14.7              9.9               16.4
+random jitter estimate (ps)     6.01              6.31              7.70
+CPU of the fit (s)              124               118               106
+CPU of the bench (s)            434               448               400
 ==============================  ================  ================  ==================
 
-The random-jitter figure is the estimate of ``model/jitter.py`` from .noise and the
-ring's impulse sensitivity, with the zeta and bandwidth of the middle band at N = 20.
+The Icpi and Icpp rows include the detector's gain, and "damping, pumps alone" is the
+plan's formula with the pump currents alone. The plan's formula fails its upper row at tt
+and slow because of the detector's gain across zero. The closed loop with the ring's lag
+and the ripple pole peaks by about 1 dB at tt and 2 dB at slow, which gives a damping
+below the formula's by a fifth at tt and by more than half at slow, so the reported
+damping now meets its upper row at tt and slow and falls below its lower row at slow. The
+lag raises the -3 dB bandwidth by the same peaking, and the bandwidth (a stretch row) is
+over 3.5 MHz at every corner.
 
-The integral pump's measured net charge per cycle at tt, in fC, against the phase
-error in ps (feedback late positive):
+At N = 20 on the middle band, the deck started with the feedback 150 ps late corrects
+1.8 ps in the first reference cycle at tt with the lag and 6.9 ps without it, and then
+7.2, 10.9 and 12.9 ps against 10.6, 12.6 and 13.3 ps. At slow it corrects 0.7 ps in the
+first cycle against 7.9 ps, then 6.1, 11.4 and 15.1 ps against 12.8, 15.5 and 16.7 ps.
+These come from ``fit.correction`` on the parameters of the two bench runs, with the lag
+set to zero for the runs without it.
 
-======  ======  ======  ======  ======  ======  ======  ======  ======
--300    -150    -60     -25     0       25      60      150     300
-======  ======  ======  ======  ======  ======  ======  ======  ======
--0.28   -1.66   0.01    1.60    1.85    -0.30   0.76    1.62    3.27
-======  ======  ======  ======  ======  ======  ======  ======  ======
+The least compliance margin comes from calibrating hot with the target at Vl and
+cooling, at tt and slow, where the ring speeds up by 8 to 10 % at a fixed summing
+current, and from heating at fast.
 
-The detector's pulses in the same run are regular: up minus dn width follows the
-error within 10 ps, with both outputs high for about 265 ps. The pump's charge does
-not follow them between -150 and 25 ps.
+With the planted fault (the mirror's output as one device) the bench at tt gives
+damping_min of 0.340 against 1.419, with Kmir measured at 0.997.
 
-With the planted fault (the mirror's output as one device) the fit measures Kmir =
-1.006 and the least damping at tt falls from 0.876 to 0.218.
+CPU
+---
 
-At the fast corner the search transient stops at the step from band 7 to band 8, 1.65
-us in, with the bandgap's NPN at a time step of 2.5e-21 s, with every solver option.
+The CPU times below are from the final runs. The tt and slow columns are from the runs
+with the ring's lag, and the fast column from the run before it. The same run moved by up
+to 40 % between tries with other benches sharing the machine.
 
-Limitations
------------
+==============================  ========  ========  ========
+Part (CPU s)                    tt        slow      fast
+==============================  ========  ========  ========
+search transient                30        27        22
+ring runs and lag run           75        74        64
+detector run                    18        16        20
+step check and ripple run       66        69        98
+drift runs                      92        51        55
+lock time                       58        72        not run
+jitter estimate                 92        138       142
+whole bench                     434       448       400
+==============================  ========  ========  ========
 
-- The detector characteristic is not usable yet, so the deck's step check does not
-  run in the bench. The deck follows the loop equations within 3 % of a 400 ps step
-  with the test parameters in ``tests/cases/model_params.py``.
-- The ripple jitter (``ripple_pp_ps``) is not printed yet. The conversion from a
-  peak deviation to peak-to-peak jitter through the loop's error transfer is in
-  ``model/bench.py`` and tested, but the bench does not yet run the LDO and ring at
-  20 mV and 20 MHz.
-- The compliance margin (``compliance_margin_pct``) is not built. The measured
-  compliance limits of the integral pump are in the parameters.
-- Lock time with the logic through d_cosim is not built.
-- The bench takes about 420 s of CPU a corner. The fit takes 340 to 370 s of it (search
-  transient 60 to 80 s, four ring runs of 30 to 40 s, detector 75 s, and failed
-  operating points about 10 s each), and the jitter estimate the rest.
+The lag run alone took 30 to 44 s at tt, and the bench prints it as ``cpu_fit_lag_s``.
+The slow bench took 365 s in an earlier run of the same work and 448 s in the final one.
+``fit(...)`` is the first three rows (124 s at tt against a budget of 150 s).
+``fit(..., ring=False)`` is the search, the lag run and the detector run, 67 s at tt in a
+run of the fit alone. ``oscillator(...)`` is the first two rows. The whole bench must stay
+within 450 s.
+
+Failures met
+------------
+
+- The search deck's operating point at tt fell into the bandgap's off state under every
+  solver option. The bandgap's own start-up as a nodeset fixed it, with the sparse
+  solver, since KLU still failed with the nodeset at tt and slow.
+- With the pumps enabled, or at codes other than 0, the operating point did not converge
+  at tt or fast, and a DC sweep along the search's states lost the bandgap on the first
+  bit. The search transient starts at code 0 with the pumps disabled.
+- A step of every code bit at once stopped the transient at a time step of 2.5e-21 s in
+  the bandgap's npn (the fast corner's old failure at the step from band 7 to 8). The
+  code now rises one bit at a time with 20 ns edges.
+- VDDA moved by up to 220 mV in the search transient, so the band windows read from it
+  were off by up to 5 % of the window. The bands are now taken at the DC clamp levels.
+- The gm stage's current lagged vc by over 100 ns on the falling ramp, which gave a
+  table slope of 155 uS near Vh. The table now comes from the rising ramp.
+- The ring's operating point at codes other than 0 failed on most bands at fast, so the
+  ring is now fed at the summing node by a current, as in the range bench.
+- The detector characteristic did not rise with the error at any corner (see above).
+- The first lag run at tt ended at 22.2025 ns with a time step too small in
+  cml2cmos's npn at the last point, under all three solver options. The same deck ran to
+  22.3 ns. The lag run now stops 0.1 ns after the end of its record.
+- With the middle tuning point taken from the lag run at 10 ps steps, the drift's ring run
+  at -40 C at tt failed its operating point under all three solver options. The lag run is
+  now a fourth run and the tuning curve comes from the three 5 ps runs as before.
+- The pump's compliance, judged at 90 % of its largest current on a ramp, read 0.85 V
+  at the bottom at tt because the pump follows the summing current down the ramp. It is
+  now judged against the pump's line at the summing current of each moment.
+
+Not built
+---------
+
+- Lock time with the logic through d_cosim is built apart, in the cold start.
+- The drift at 1.89 V takes the ring's frequency drift from 1.71 V.
+- The fast corner has not been run with the ring's lag.
+- The ring's lag is a first-order fit with a delay to a response that overshoots by about
+  4 % at slow, and the cold start's deck does not carry the lag.
+- The pump's compliance is measured at the corner's own temperature alone.

@@ -1,0 +1,37 @@
+Rows still unmet
+================
+
+Each row of the specification that is still missed stands in ``signoff/pending`` with its best figure. The attempts made on each so far are listed here, one design change and its measured result per line, so that a row can be judged for the release once three attempts and the analysis behind them are in. All figures are from the schematic or from the model on gains measured on the schematic.
+
+Fixed-code drift (``range_drift_low``, ``range_drift_mid``, ``range_drift_top``)
+---------------------------------------------------------------------------------
+
+1. Flat DAC reference, first ring. The ring drifted about 10% either way from -40 to 105 C at a fixed code (first loop review, R3).
+2. A PTAT share of 0.7 in the DAC reference (+0.22 %/K) with the replica-settled ring, whose own drift is about -0.06 %/K. The middle and top bands ran 11% and 8% faster at 105 C than at -40 C (``range``, slow).
+3. A PTAT share of 0.2 (+0.063 %/K), the present design. Middle band -1.62% and top band -2.60% at worst (slow, 105 C), lowest band -2.9 to -5.3% (``range`` at every corner and both temperature ends).
+
+About a third of the lowest band's isum is the gm stage's offset below Vl, which is flat with temperature, and the ring's own drift differs between the corners (more at slow than at fast), so one coefficient on the reference cannot null all three bands. The next attempt gives the gm stage's offset the same coefficient (``lf_int_offset_tc``).
+
+Lowest divider input (``divider_low``)
+--------------------------------------
+
+1. One CML divide-by-4 driven straight from the ring. It divided by 5.4 below 2.3 GHz (first loop review, R1).
+2. Two HBT gain stages ahead of the switch gates, the present design. The chain counts right at N = 16 and 20 from the ring's lowest frequency with 50 mV of swing, which is 0.93 GHz at slow but 1.14 and 1.44 GHz at tt and fast, where the ring stops swinging below an isum of 42 uA.
+
+The limit is now the ring's lowest current, not the divider.
+
+Random jitter (``random_jitter``)
+---------------------------------
+
+1. First plan: summing-node noise alone gave about 13 ps against 6 ps (first review, 7).
+2. isum of 300 uA with 90 uA V of degeneration and 10 kHz filters on the bias lines, swing reference filtered at 6 kHz (R8). The estimate with the plan's 3.3 MHz bandwidth was 9.65 to 10.11 ps (``model/jitter.py``).
+3. No design change. With the gains the model now measures, among them the detector's gain near zero error, the bandwidth is 4.8 to 7.5 MHz, and the estimate falls to 6.07 to 7.70 ps (model bench at tt, slow and fast), led by the ring's loads, pairs and ``ring_bias`` at 2.7 to 2.9 ps each.
+
+Damping (``damping_max``)
+-------------------------
+
+1. Pumps as fractions of the DAC current. Damping 0.88 at tt and 0.75 at fast (first loop review, R2).
+2. Pumps as copies of the ring's tail current (0.047 and 0.028 of isum). The plan's formula with the pump currents alone gives 0.88 to 0.94 at tt, 1.00 to 1.08 at slow and 0.76 to 0.84 at fast.
+3. The same design with the detector's measured charge against error. Its slope across zero is 1.3 to 2.4 times the pump current, against 1.1 to 1.2 at large errors, which raises damping to 1.42 to 1.52 at tt, 1.63 to 1.76 at slow and 1.09 to 1.20 at fast (model bench).
+
+The spread comes from the detector's gain near zero (``pfd_gain_near_zero``), which is 1.6 times larger at slow than at fast. The next attempt works on that gain in the detector and pumps.
