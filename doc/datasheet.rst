@@ -55,6 +55,6 @@ cml_buf     398 mV per side into 200 fF at 3.125 GHz                            
 Closed loop
 -----------
 
-The settling run (``benches/loop.py``) replaces the ring and the dividers by the behavioural oscillator of ``model/pll_osc.va`` and keeps every other block on transistors. After a 400 ps step at N = 20 it locks within 17.7 ps at tt, 15.5 ps at slow and 4.2 ps at fast over the last 20 of 300 reference cycles, with the offset moving by under 0.5 ps over those cycles. Ten reference cycles with every block on transistors (``benches/cycles.py``) hold exactly N ring cycles in every feedback period at N = 16 and 20 at the three corners, and draw 18.5 mW from the pin at tt and N = 20. In those cycles the ring is still settling from its start, about 0.2% slow, so the runs with the feedback late do not yet correct with the right sign (listed).
+The settling run (``benches/loop.py``) replaces the ring and the dividers by the behavioural oscillator of ``model/pll_osc.va`` and keeps every other block on transistors. After a 400 ps step at N = 20 it locks within 19.5 ps at tt, 16.0 ps at slow and 13.1 ps at fast over the last 20 of 200 reference cycles, and its phase error follows the model's within 5.3 to 9.4% of the step. Ten reference cycles with every block on transistors (``benches/cycles.py``) hold exactly N ring cycles in every feedback period and correct with the right sign in every cycle at N = 16 and 20 at the three corners, and draw 18.6 mW from the pin at tt and N = 20.
 
-The behavioural model (``model/``) gives damping 1.107 to 1.128 and a bandwidth of 3.29 to 3.39 MHz at slow, but its bench stops before it prints at every corner, and the random jitter is estimated at 9.7 to 10.1 ps against the 6 ps row (``doc/notes/jitter.rst``). Both stand in ``signoff/pending``.
+The behavioural model (``model/``) gives damping 1.139 to 1.211 at tt, 0.741 to 0.781 at slow and 0.971 to 1.066 at fast with the ring's measured lag, and locks from power-up in 46 to 70 us with the logic attached. Random jitter is estimated at 6.0 to 7.3 ps against the 6 ps row (``doc/notes/jitter.rst``). The damping at slow, the jitter and the ten-cycle agreement with the model stand in ``signoff/pending``. Figures are from the clean-clone CI run.

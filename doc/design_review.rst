@@ -34,7 +34,7 @@ First review
      - With Ipre below Icpp the proportional mirror cuts off on pulses of one sign, damping falls to 0.57 for that sign.
      - serious
      - Ipre is 1.5 Icpp and is a copy of the DAC current.
-     - ``benches/lf_prop.spice`` at tt with pump pulses of both signs, and the model's Kmir fit at every corner. Written as one device, the mirror makes ``damping_min`` fail (planted fault, 0.34 at tt).
+     - ``benches/lf_prop.spice`` at tt with pump pulses of both signs, and the model's Kmir fit at every corner. Written as one device, the mirror takes ``damping_min`` to 0.23 to 0.29 (planted fault). The row already fails at slow without it, so the catch is listed until the row passes.
    * - 5
      - Calibrated at one temperature end, the loop runs out of pump compliance at the other.
      - serious
@@ -150,7 +150,7 @@ Review of the first loop
      - The transistor loop took 40 to 56 minutes a corner and CI 61 minutes.
      - serious
      - The settling run with the behavioural oscillator (``benches/loop.py``) and ten cycles on transistors (``benches/cycles.py``). The whole settle is ``make loop-full``.
-     - Every bench prints its CPU time. The ten-cycle bench takes 28 to 37 CPU minutes a corner, so CI (about 37 minutes on 8 cores) is still over its 30-minute aim (listed).
+     - Every bench prints its CPU time. The ten-cycle bench takes 26 to 43 CPU minutes a corner, so CI is still over its 30-minute aim (listed under ``ci_time``).
    * - Lesser
      - Thin-oxide devices saw 1.34 to 1.46 V at fast in ``ring_bias``, ``lf_int``, ``cp`` and ``bgr``.
      - moderate
@@ -164,7 +164,7 @@ Review of the first loop
    * - Lesser
      - The loop bench copied the feedback onto the reference through an ideal source, and its ratio option left ``nsel`` at 1.
      - moderate
-     - The reference is a pulse source through 50 ohm from the start, its first edge just ahead of the first feedback edge, with the pumps held off by ``cp_en``. ``nsel`` follows the ratio.
+     - The reference is a pulse source through 50 ohm from the start, its first edge on the first feedback edge of a free run from the same operating point. ``nsel`` follows the ratio.
      - ``loop`` and ``cycles`` benches (``doc/notes/loop.rst``).
 
 Review of the changed plan
@@ -198,12 +198,12 @@ Review of the changed plan
      - A settling run with the behavioural ring cannot see the transistor ring's gain.
      - serious
      - Ten transistor cycles at N = 16 and 20 with offsets of both signs check the count and the sign, and the behavioural blocks draw the measured supply current.
-     - ``lock_cycles_count`` and ``lock_cycles_sign``. The comparison of the correction with the model (``lock_cycles_agreement``) is not built and is listed.
+     - ``lock_cycles_count`` and ``lock_cycles_sign``, 0 and 0 at every corner. ``lock_cycles_agreement`` misses with 20.4, 31.2 and 20.2% at tt, slow and fast (listed, attempts in ``doc/notes/unmet.rst``).
    * - F5
      - The CI budget did not fit as planned.
      - serious
-     - Settling run with the time step lifted (50 ps), ``loop`` and ``cycles`` run in parallel, range from an operating-point sweep plus five ring points, mismatch from the open-loop charge balance.
-     - Printed CPU of each bench. Over the aim at this step, listed.
+     - Settling run with the time step lifted (50 ps) and 200 reference cycles, ``loop`` and ``cycles`` run in parallel, range from an operating-point sweep plus five ring points, mismatch from the open-loop charge balance in one transient per sample (14 to 23 CPU s, every one of the 30 samples converging), the model's search as one short transient, the ten-cycle time step at a fiftieth of the ring's period.
+     - Printed CPU of each bench. The ten-cycle bench still takes 26 to 43 CPU minutes a corner, and the clean-clone CI run took 43 minutes on 8 cores and 210 CPU minutes, over the aim (listed under ``ci_time``).
 
 Review of the repairs
 ---------------------
@@ -237,7 +237,7 @@ The repairs above changed the pumps' bias source, the DAC's temperature coeffici
    * - G4
      - The model's damping comes from the plan's formula, without the ripple pole or the ring's delay. At slow the ring answers an isum step after about 7.5 ns, and with the 11 MHz ripple pole the closed loop peaks 1.5 dB, a second-order damping of 0.87 where the formula gives about 1.07.
      - minor
-     - Not mended yet. Damping from the closed-loop peaking or the phase margin with the ring's delay.
-     - Listed under ``model`` and ``ring_gain_pole_slow``.
+     - A stepped ring run in the fit measures the ring's delay and lag (3.28 and 2.46 ns at tt, 4.40 and 4.00 ns at slow). The model's deck carries them ahead of the oscillator and in the pumps' bias, the open loop carries them, and the damping is that of the second-order loop with the same closed-loop peaking, with the formula's value printed beside it.
+     - Model bench at tt and slow: damping 1.139 to 1.211 and 0.741 to 0.781, where the formula gives 1.419 to 1.522 and 1.626 to 1.761. ``damping_min`` is now missed at slow (listed). The ten-cycle bench compares its correction with the model's (``lock_cycles_agreement``). Tests of the lag fit and of the peaking in ``tests/test_model_fit.py`` and ``tests/test_model_loop.py``.
 
 Checked and held: the pump copies stay at 0.044 to 0.049 and 0.027 to 0.029 of isum from 100 to 530 uA at slow and fast, in saturation; there is no DC loop through the tail copy; the reach beyond the clamps (30 to 36 uA) covers the drift after calibrating at one temperature end (5 to 6% of isum); the LDO's start-up and load steps of band and clamp changes move the ring by at most about 0.05%; with no ring signal the AC-coupled divider stages oscillate on their own but ``cml2cmos`` passes only 17 to 75 mV of it, so the feedback clock stays static at slow and fast and the dead-count check still works (tt was not checked).

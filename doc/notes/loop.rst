@@ -14,9 +14,9 @@ Settling run
 
 The behavioural oscillator senses the summing current through a 1 ohm branch placed in series with ``ring_bias``'s input, so the DAC, the gm stage and the proportional mirror drive it exactly as they drive the ring. It emits the divided clock directly, and it draws from VDDA and VLV the current that the ring and dividers draw at that corner. The buffer's inputs are held at the ring's common mode by resistors and sinks in the bench's copy of the core.
 
-The tuning curve and supply draw come from the model's fit (``model/fit.py``). Where that fit stops, as it did at tt and fast in the CI run, the ring is fitted with a quadratic on the range bench's five ring points (``benches/range.py``, real bias and loads), and the oscillator then draws no supply current, since those runs do not measure it.
+The tuning curve and supply draw come from the model's fit (``model/fit.py``). Should that fit stop, the ring is fitted with a quadratic on the range bench's five ring points (``benches/range.py``, real bias and loads), and the oscillator then draws no supply current, since those runs do not measure it. In the CI run the model's fit served at every corner.
 
-The band and control voltage come from operating points of that core (the summing current at two bands and two control voltages), solved for the current at which the fitted oscillator runs at N times the reference. With no ring in the deck the time step is limited to 50 ps, set by the detector's edges, and 300 reference cycles take about 7 minutes of CPU at tt.
+The band and control voltage come from operating points of that core (the summing current at two bands and two control voltages), solved for the current at which the fitted oscillator runs at N times the reference. With no ring in the deck the time step is limited to 50 ps, set by the detector's edges, and 200 reference cycles take about 6 minutes of CPU at tt, the model's fit included.
 
 The run applies a 400 ps phase step and prints:
 
@@ -44,18 +44,18 @@ Results
 ====================================  ==============  ==============  ==============
 Figure                                tt              slow            fast
 ====================================  ==============  ==============  ==============
-settling run, lock phase              17.7 ps         15.5 ps         4.2 ps
-settling run, drift over 20 edges     0.41 ps         0.06 ps         0.33 ps
-settling run, first entry into 50 ps  301 ns          224 ns          230 ns
-settling run, oscillator fitted on    range runs      model fit       range runs
-settling run, CPU                     579 s           703 s           853 s
+settling run, lock phase              19.5 ps         16.0 ps         13.1 ps
+settling run, drift over 20 edges     0.36 ps         0.14 ps         5.1 ps
+settling run against the model        5.8%            9.4%            5.3%
+settling run, CPU                     461 s           476 s           551 s
 ten cycles, count errors              0               0               0
-ten cycles, sign errors               21              11              25
-ten cycles, power at N = 20           18.5 mW         15.8 mW         22.3 mW
-ten cycles, CPU                       1667 s          2134 s          2204 s
+ten cycles, sign errors               0               0               0
+ten cycles, correction against model  20.4%           31.2%           20.2%
+ten cycles, power at N = 20           18.6 mW         15.9 mW         22.5 mW
+ten cycles, CPU                       1588 s          2196 s          2601 s
 ====================================  ==============  ==============  ==============
 
-Both come from the whole CI run in a clean clone, on the schematic; ``signoff sim signoff/pll.toml loop`` gave the same settling figures. The settling run's CPU in that run was 515, 666 and 843 s. In the ten cycles the offsets move late by 7 to 11 ps a cycle once ``cp_en`` rises, in the runs with either sign of offset (tt, N = 20: +153 to +223 ps and -133 to -2 ps), so the control falls while the feedback is late. The start runs show the cause. At tt and N = 20 the feedback period of the free run falls from 6.434 to 6.402 ns over its first 20 ns, so the ring is still settling from its start when the window opens, and runs about 0.2% slow in the first measured cycles of both offset runs, while vc stays within 1 mV. The start frequency, measured from 12 ns on, hides this. The window must open after the ring has settled, and the sign row stays listed until then.
+All come from the whole CI run in a clean clone, on the schematic, with the model's oscillator fitted at each corner. At fast the offset of the settling run stepped by 4.5 ps near cycle 185, so it moved 5.1 ps over the last 20 cycles (listed). In the ten cycles the runs with the feedback late agree with the model within 2.8 to 22.5%, and the runs with the feedback early correct faster than the model from the fourth cycle on, up to 31.2% at slow and N = 16 (listed).
 
 Design failures
 ---------------

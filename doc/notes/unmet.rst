@@ -25,13 +25,21 @@ Random jitter (``random_jitter``)
 
 1. First plan: summing-node noise alone gave about 13 ps against 6 ps (first review, 7).
 2. isum of 300 uA with 90 uA V of degeneration and 10 kHz filters on the bias lines, swing reference filtered at 6 kHz (R8). The estimate with the plan's 3.3 MHz bandwidth was 9.65 to 10.11 ps (``model/jitter.py``).
-3. No design change. With the gains the model now measures, among them the detector's gain near zero error, the bandwidth is 4.8 to 7.5 MHz, and the estimate falls to 6.07 to 7.70 ps (model bench at tt, slow and fast), led by the ring's loads, pairs and ``ring_bias`` at 2.7 to 2.9 ps each.
+3. No design change. With the gains the model now measures, among them the detector's gain near zero error and the ring's lag, the bandwidth is 5.4 to 8.8 MHz, and the estimate falls to 6.01, 6.31 and 7.32 ps at tt, slow and fast (model bench in the clean-clone CI run), led by the ring's loads, pairs and ``ring_bias`` at 2.7 to 2.9 ps each at tt.
 
-Damping (``damping_max``)
+Damping (``damping_min``)
 -------------------------
 
-1. Pumps as fractions of the DAC current. Damping 0.88 at tt and 0.75 at fast (first loop review, R2).
-2. Pumps as copies of the ring's tail current (0.047 and 0.028 of isum). The plan's formula with the pump currents alone gives 0.88 to 0.94 at tt, 1.00 to 1.08 at slow and 0.76 to 0.84 at fast.
-3. The same design with the detector's measured charge against error. Its slope across zero is 1.3 to 2.4 times the pump current, against 1.1 to 1.2 at large errors, which raises damping to 1.42 to 1.52 at tt, 1.63 to 1.76 at slow and 1.09 to 1.20 at fast (model bench).
+1. Pumps as fractions of the DAC current. Damping 0.88 at tt and 0.75 at fast from the plan's formula (first loop review, R2).
+2. Pumps as copies of the ring's tail current (0.047 and 0.028 of isum). The plan's formula with the pump currents alone gives 0.88 to 0.94 at tt, 1.00 to 1.08 at slow and 0.76 to 0.84 at fast. With the detector's measured charge against error, whose slope across zero is 1.3 to 2.4 times the pump current, the formula gives 1.42 to 1.52 at tt, 1.63 to 1.76 at slow and 1.09 to 1.20 at fast, over the 1.3 row at tt and slow.
+3. No design change. The model now carries the ring's measured lag (4.00 ns with a 4.40 ns delay at slow) and takes the damping from the closed loop's peaking: 1.139 to 1.211 at tt, 0.741 to 0.781 at slow and 0.971 to 1.066 at fast (model bench in the clean-clone CI run). The maximum is met, and the minimum misses at slow.
 
-The spread comes from the detector's gain near zero (``pfd_gain_near_zero``), which is 1.6 times larger at slow than at fast. The next attempt works on that gain in the detector and pumps.
+At slow the ring's lag and the 10.7 MHz ripple pole together take the phase margin, while the detector's gain near zero, 1.6 times larger at slow than at fast, widens the loop to 8.8 MHz. The next attempt works on that gain in the detector and pumps (``pfd_gain_near_zero``), which would narrow the loop at slow and move it away from the ring's lag.
+
+Ten-cycle agreement with the model (``lock_cycles_agreement``)
+---------------------------------------------------------------
+
+1. Model without the ring's lag, offsets read against the run with no offset: 19.3% at tt, 26.1% at slow and 18.7% at fast (hand runs of ``benches/cycles.py``). The transistors corrected 0.5 ps in the first cycle where the model corrected 6 ps.
+2. Model with the ring's measured lag: 20.4% at tt, 31.2% at slow and 20.2% at fast (clean-clone CI run). The runs with the feedback late now agree within 2.8 to 22.5%, and the first cycles agree, but the runs with the feedback early correct faster than the model from the fourth cycle on.
+
+The early runs start at -150 ps against a run with no offset that itself moves by up to 80 ps with the dividers' start, so the detector works at different points of its characteristic in the two runs. The model's detector table is measured at six errors from -300 to 300 ps at the lock current. The next attempt measures the characteristic more finely near the errors the early runs pass through.

@@ -28,30 +28,35 @@ Every figure comes from the schematic with estimated wire loads (no block is dra
 | ring deviation, 20 mV at 20 MHz on the pin | at most 320 ppm | 127 ppm | 291 ppm | 91 ppm | 29 ppm | schematic, `ripple`, C | met |
 | the same with 50 mV (stretch) | at most 320 ppm | 392 ppm | 790 ppm | 313 ppm | -470 ppm | schematic, `ripple`, C | missed at tt and slow |
 | LDO dropout at 6.5 mA | at most 150 mV | 115 mV | 110 mV | 118 mV | 32 mV | schematic, `ldo`, C | met |
-| reference spur | at most -35 dBc | -62.6 dBc | -53.0 dBc | -51.9 dBc | 16.9 dB | schematic, `pfdcp`, C | met |
-| static phase error | at most 50 ps | 0.6 ps | 24.9 ps | 6.8 ps | 25.1 ps | schematic, `pfdcp`, C | met |
-| static phase error, 10 mismatch samples | at most 50 ps | at most 16.3 ps (9 of 10) | at most 33.1 ps | at most 17.7 ps (7 of 10) | 16.9 ps | schematic, `pfdcp`, C | 4 samples did not converge, listed |
+| ripple jitter, N = 16 and 20 | at most 6 ps | 2.60 ps | 3.90 ps | 1.92 ps | 2.10 ps | model, `model`, C | met |
+| random jitter, 10 kHz to 78 MHz | at most 6 ps | 6.01 ps | 6.31 ps | 7.32 ps | -1.32 ps | estimate, `model`, C | missed, listed |
+| reference spur | at most -35 dBc | -64.2 dBc | -53.5 dBc | -52.3 dBc | 17.3 dB | schematic, `pfdcp`, C | met |
+| static phase error | at most 50 ps | 0.17 ps | 25.2 ps | 6.0 ps | 24.8 ps | schematic, `pfdcp`, C | met |
+| static phase error, 10 mismatch samples | at most 50 ps | at most 18.9 ps | at most 42.4 ps | at most 24.3 ps | 7.6 ps | schematic, `pfdcp`, C | met |
+| damping, N = 16 and 20, every band | 0.8 to 1.3 | 1.139 to 1.211 | 0.741 to 0.781 | 0.971 to 1.066 | -0.059 | model with the ring's lag, `model`, C | missed at slow, listed |
+| bandwidth (stretch) | 2.5 to 3.5 MHz | 7.93 to 8.21 MHz | 8.76 to 8.80 MHz | 5.36 to 5.89 MHz | -5.3 MHz | model, `model`, C | missed |
+| compliance left after a temperature ramp | at least 0% | 14.7% | 9.9% | 16.4% | 9.9 points | model, `model`, C | met |
+| lock time from power-up, N = 16 and 20 | at most 200 us | 55.2 us | 69.9 us | 46.0 us | 130 us | model with the logic through d_cosim, `model`, C | met |
 | divider, highest input | at least 3.3 GHz | 4.22 GHz | 4.41 GHz | 3.96 GHz | 0.66 GHz | schematic, `divider`, C | met |
 | divider, lowest input | at most 1.0 GHz | 1.14 GHz | 0.93 GHz | 1.44 GHz | -0.44 GHz | schematic, `divider`, C | missed, ring stops below 42 uA |
-| lock phase after a 400 ps step, last 20 edges | at most 50 ps | 17.7 ps | 15.5 ps | 4.2 ps | 32.3 ps | settling run, `loop`, C | met |
+| lock phase after a 400 ps step, last 20 edges | at most 50 ps | 19.5 ps | 16.0 ps | 13.1 ps | 30.5 ps | settling run, `loop`, C | met |
+| settling run against the model on the same step | at most 20% | 5.8% | 9.4% | 5.3% | 10.6 points | settling run and model, `loop`, C | met |
 | feedback periods not holding N ring cycles | 0 | 0 | 0 | 0 | 0 | schematic, `cycles`, C | met |
-| cycles correcting with the wrong sign | 0 | 21 | 11 | 25 | -25 | schematic, `cycles`, C | missed, listed |
-| power from the pin, N = 20, 200 fF per side | at most 45 mW | 18.5 mW | 15.8 mW | 22.3 mW | 26.5 mW at tt | schematic, `cycles`, C | met |
-| damping, N = 16 and 20, every band | 0.8 to 1.3 | no value | 1.107 to 1.128 | no value | none | model, `model`, C | the bench stops, listed |
-| random jitter, 10 kHz to 78 MHz | at most 6 ps | 9.85 ps | 9.65 ps | 10.11 ps | -4.1 ps | estimate, `model/jitter.py` (slow in C, tt and fast by hand) | missed, listed |
-| model against transistors on a phase step, ripple jitter, compliance, lock time | | | | |  | model | not measured yet, listed |
+| cycles correcting with the wrong sign | 0 | 0 | 0 | 0 | 0 | schematic, `cycles`, C | met |
+| ten-cycle correction against the model's | at most 20% | 20.4% | 31.2% | 20.2% | -11.2 points | schematic and model, `cycles`, C | missed, listed |
+| power from the pin, N = 20, 200 fF per side | at most 45 mW | 18.6 mW | 15.9 mW | 22.5 mW | 26.4 mW at tt | schematic, `cycles`, C | met |
 | logic bench failures, reset unknowns | 0 | 0, 0 | | | 0 | `logic_bench`, `logic_reset`, C | met |
 | flow slack and routing, C bring-up | | | | |  | | not built yet, listed |
 
-The project's own rows add the LDO's rejection at 20 MHz (29.9, 27.2 and 31.8 dB against 20 dB) and its phase margin at 4.5 and 6.5 mA (87.7 to 99.5 degrees against 45), the divider's swing margin (1.10 to 1.14) and ring load (9.8 to 12.1 fF against 15 fF), all met, and the fixed-code drift of the lowest, middle and top bands from -40 to 105 C, which misses +-1.5% (down to -5.3%, -1.6% and -2.6%). The planted fault in the band search is caught by `logic_bench` (62 failures).
+The project's own rows add the LDO's rejection at 20 MHz (27 to 32 dB against 20 dB) and its phase margin at 4.5 and 6.5 mA (88 to 99 degrees against 45), the divider's swing margin (1.10 to 1.14) and ring load (9.8 to 12.1 fF against 15 fF), all met, and the fixed-code drift of the lowest, middle and top bands from -40 to 105 C, which misses +-1.5% (down to -5.3%, -1.6% and -2.6%). Two planted faults are caught: the band search stepping on the wrong sign by `logic_bench` and a pump's matching amplifier with its inputs swapped by `static_phase_error`. The proportional mirror written as one device takes `damping_min` to 0.23 to 0.29, but that row already fails at slow, so signoff cannot judge the catch yet (listed).
 
-The settling run keeps every block but the ring and the dividers on transistors. At tt and fast the model's own fit did not converge in run C, so the settling run fitted the ring on the range bench's runs and its oscillator drew no supply current there (listed). Run C took about 37 minutes on 8 cores; the ten-cycle bench alone took 28 to 37 CPU minutes a corner and the settling run 9 to 14.
+The settling run keeps every block but the ring and the dividers on transistors, and its behavioural oscillator draws the supply current that the model's fit measures at the same corner. The ten-cycle bench runs every block on transistors, three runs at each ratio from the same start (no offset, 150 ps late, 150 ps early), and reads the two offset runs against the one without offset (`doc/notes/loop.rst`). The model carries the ring's measured lag, and its damping is that of the closed loop with the lag and the ripple pole. Run C took 43 minutes on 8 cores and 210 CPU minutes, over the aim of 30 minutes and 180 CPU minutes (listed under `ci_time`).
 
 ![Phase error of the settling run at tt](doc/lock_transient.png)
 
 The plot is made by `benches/plot_lock.py` from the phase errors of run C at tt.
 
-Every row that is unmet or not built yet stands in `signoff/pending` with its best figure. No block is drawn yet, so no figure comes from an extracted layout.
+Every row that is unmet or not built yet stands in `signoff/pending` with its best figure, and the attempts on each unmet row are in `doc/notes/unmet.rst`. No block is drawn yet, so no figure comes from an extracted layout.
 
 ## Running
 
