@@ -272,20 +272,21 @@ Results
 The figures come from the model, with gains measured on the schematic with estimated
 wire loads. The tt and slow columns are from ``python3 model/bench.py --corner C`` with
 the block netlists of ``spice/`` and the header of each corner, after the ring's lag was
-added. The fast column is from the run before it, and its lag, closed-loop damping and
-peaking were not measured.
+added. The fast column is from the clean-clone CI run (``signoff run``), whose tt and
+slow figures agree with these; its fit figures and its K come from the run before the
+lag where the CI log does not print them.
 
 ==============================  ================  ================  ==================
 Figure                          tt                slow              fast
 ==============================  ================  ================  ==================
 bands chosen, N = 16            6 to 8            11 to 13          2 to 4
 bands chosen, N = 20            11 to 14          19 to 22          7 to 9
-damping (closed loop)           1.139 to 1.211    0.741 to 0.781    not measured
+damping (closed loop)           1.139 to 1.211    0.741 to 0.781    0.971 to 1.066
 damping, plan's formula         1.419 to 1.522    1.626 to 1.761    1.087 to 1.196
-closed-loop peaking (dB)        0.92 to 1.02      1.81 to 1.95      not measured
-bandwidth (MHz)                 7.93 to 8.21      8.76 to 8.80      4.76 to 5.16
-ring lag tau_r (ns)             2.46              4.00              not measured
-ring delay Td (ns)              3.28              4.40              not measured
+closed-loop peaking (dB)        0.92 to 1.02      1.81 to 1.95      1.13 to 1.31
+bandwidth (MHz)                 7.93 to 8.21      8.76 to 8.80      5.36 to 5.89
+ring lag tau_r (ns)             2.46              4.00              1.90
+ring delay Td (ns)              3.28              4.40              2.55
 damping, pumps alone            0.88 to 0.94      1.00 to 1.08      0.76 to 0.84
 K at 3.125 GHz (MHz/uA)         11.36             9.37              13.03
 K isum / f at 3.125 GHz         0.864             0.818             0.872
@@ -296,14 +297,14 @@ Cint (pF)                       12.56             13.79             11.34
 ripple pole (MHz)               13.4              10.7              16.8
 detector gain, integral         1.67              2.12              1.28
 detector gain, proportional     2.08              2.37              1.61
-step check, 30 ps (%)           8.6               8.9               4.3
-step check, 400 ps (%)          29.6              30.5              13.9
+step check, 30 ps (%)           8.6               8.9               6.5
+step check, 400 ps (%)          29.6              30.5              16.2
 ripple deviation (ppm)          143               223               107
-ripple jitter (ps p-p)          2.60              3.90              1.87
+ripple jitter (ps p-p)          2.60              3.90              1.92
 compliance margin (% of isum)   14.7              9.9               16.4
-random jitter estimate (ps)     6.01              6.31              7.70
-CPU of the fit (s)              124               118               106
-CPU of the bench (s)            434               448               400
+random jitter estimate (ps)     6.01              6.31              7.32
+CPU of the fit (s)              124               118               180
+CPU of the bench (s)            434               448               526
 ==============================  ================  ================  ==================
 
 The Icpi and Icpp rows include the detector's gain, and "damping, pumps alone" is the
@@ -390,7 +391,6 @@ Not built
 
 - Lock time with the logic through d_cosim is built apart, in the cold start.
 - The drift at 1.89 V takes the ring's frequency drift from 1.71 V.
-- The fast corner has not been run with the ring's lag.
 - The ring's lag is a first-order fit with a delay to a response that overshoots by about
   4 % at slow, and the cold start's deck does not carry the lag.
 - The pump's compliance is measured at the corner's own temperature alone.
