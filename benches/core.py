@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 
 import numpy
 
@@ -100,6 +101,15 @@ def read_raw_voltages(path):
         if kind == "voltage":
             voltages[name[2:-1] if name.startswith("v(") else name] = float(value)
     return voltages
+
+
+PUMP_NODES = ("xcore.xcpi.", "xcore.xcpp.")
+
+
+def without_pumps(nodeset):
+    """A nodeset without the pumps' inner nodes, which differ between pumps on and off."""
+    return "".join(line for line in nodeset.splitlines(keepends=True)
+                   if not any(f"v({prefix}" in line for prefix in PUMP_NODES))
 
 
 def nodeset_lines(voltages):
@@ -245,12 +255,21 @@ class Core:
         path.write_text(text)
         log = self.folder / f"{name}.log"
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        started = time.monotonic()
         with open(log, "w") as out:
             result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu += after.ru_utime - before.ru_utime
+        # The children's CPU time is shared between threads, so each run prints its wall time.
         body = log.read_text(errors="replace")
-        if result.returncode != 0 or re.search(r"simulation interrupted|timestep too small|aborted|^error", body, re.IGNORECASE | re.MULTILINE):
+        failed = result.returncode != 0 or re.search(r"simulation interrupted|timestep too small|aborted|^error", body,
+                                                     re.IGNORECASE | re.MULTILINE)
+        options = re.search(r"^\.option method=trap(.*)$", text, re.MULTILINE)
+        print(f"{self.folder.name}/{name}{' failed' if failed else ''}"
+              f"{' with' + options.group(1) if options and options.group(1) else ''}"
+              f"{'' if '.include nodeset' in text else ' without nodeset'}: "
+              f"{time.monotonic() - started:.0f} s wall", file=sys.stderr)
+        if failed:
             raise SimulationError(f"{name}: ngspice failed, see {log}")
         return body
 
@@ -291,7 +310,7 @@ class Core:
         previous = nodeset.read_text() if nodeset.exists() else None
         nearest = sorted(self.solved, key=lambda point: (point[0] != (enable_at is False), abs(point[1] - band),
                                                          abs(point[2] - vc)))
-        guides = [point[3] for point in nearest[:1]]
+        guides = [point[3] if point[0] == (enable_at is False) else without_pumps(point[3]) for point in nearest[:1]]
         if previous and previous not in guides:
             guides.append(previous)
         guides += [None, "bandgap", "typical"]

@@ -127,6 +127,34 @@ def cycles_per_period(ring_edges, fb_edges):
     return numpy.diff(below)
 
 
+def divider_drift(ring_edges, fb_edges, ratio):
+    """Change of the dividers' delay at each feedback edge from its value at the first.
+
+    The delay is read from the ring edge that the count of `ratio` ring cycles a feedback
+    period assigns to each feedback edge, starting from the last ring edge before the first
+    feedback edge. A delay that moves by half a ring cycle or more means a period that did
+    not hold `ratio` cycles, and fails.
+    """
+    ring_edges = numpy.asarray(ring_edges, dtype=float)
+    fb_edges = numpy.asarray(fb_edges, dtype=float)
+    if len(fb_edges) < 2 or len(ring_edges) < 2 or ratio < 1:
+        raise MeasureError("two feedback edges, two ring edges and a positive ratio are needed")
+    if numpy.any(numpy.diff(ring_edges) <= 0) or numpy.any(numpy.diff(fb_edges) <= 0):
+        raise MeasureError("edges are not increasing")
+    first = int(numpy.searchsorted(ring_edges, fb_edges[0], side="right")) - 1
+    if first < 0:
+        raise MeasureError("no ring edge before the first feedback edge")
+    assigned = first + ratio * numpy.arange(len(fb_edges))
+    if assigned[-1] >= len(ring_edges):
+        raise MeasureError("the ring edges end before the last feedback edge")
+    delays = fb_edges - ring_edges[assigned]
+    drift = delays - delays[0]
+    cycle = float(numpy.median(numpy.diff(ring_edges)))
+    if numpy.any(numpy.abs(drift) >= cycle / 2):
+        raise MeasureError("the dividers' delay moves by half a ring cycle: a period miscounts")
+    return drift
+
+
 def window_means(time, value, edges):
     """Mean of value over each interval between consecutive edges, trapezoidal."""
     time = numpy.asarray(time, dtype=float)

@@ -322,17 +322,37 @@ def _table(points, current):
     return ", ".join(f"{x:.5g}, {y:.5g}" for x, y in pairs)
 
 
-def deck(params, ratio, name, stop, step_s=0.0, step_at=0.0, phase0=FIRST_EDGE, code=None, osdi=None):
+def reference_shift(step_s=0.0, step_at=0.0, advances=None):
+    """The reference's phase shift in cycles, as an expression of time, and its description.
+
+    advances: seconds by which each reference edge from the second on comes early. Each
+    change is made over an eighth of a period around the middle of the low half before
+    its edge, where the reference is flat."""
+    if advances is None:
+        return f"{step_s * F_REF:.8e} * u(time - {step_at:.6e})", f"{step_s:.4e} s at {step_at:.6e} s"
+    if step_s:
+        raise FitError("a step and a list of advances cannot be combined")
+    points = [(0.0, 0.0)]
+    for edge, advance in enumerate(advances, start=1):
+        middle = (edge - 0.25 - FIRST_EDGE) * PERIOD
+        points += [(middle - PERIOD / 16, points[-1][1]), (middle + PERIOD / 16, advance * F_REF)]
+    points.append((points[-1][0] + PERIOD, points[-1][1]))
+    return "pwl(time, " + ", ".join(f"{t:.6e}, {v:.8e}" for t, v in points) + ")", "the dividers' measured drift"
+
+
+def deck(params, ratio, name, stop, step_s=0.0, step_at=0.0, phase0=FIRST_EDGE, code=None, osdi=None,
+         advances=None):
     point = operating_point(params, ratio, code)
     detector = params["detector"]
     if "error" in detector:
         raise FitError(f"detector characteristic: {detector['error']}")
     band = params["bands"][point["code"]]
     delay, tau = ring_lag(params)
+    shift, about = reference_shift(step_s, step_at, advances)
     values = {
         "ratio": ratio, "code": point["code"], "name": name, "vlv": f"{params['vlv']:.4g}",
         "half": f"{params['vlv'] / 2:.4g}", "sharpness": SHARPNESS, "f_ref": f"{F_REF:.8e}", "first": FIRST_EDGE,
-        "step_s": f"{step_s:.4e}", "step_at": f"{step_at:.6e}", "step_cycles": f"{step_s * F_REF:.8e}",
+        "shift": shift, "shift_about": about,
         "reset_s": f"{RESET_S:.3g}",
         "lead_table": _table(detector["integral"]["lead"], detector["icpi"]),
         "lag_table": _table(detector["integral"]["lag"], detector["icpi"]),
@@ -381,11 +401,18 @@ def step_response(params, ratio, step_s, cycles, folder, code=None):
     return ref, measure.phase_offsets(ref, fb, PERIOD)
 
 
-def correction(params, ratio, offset_s, cycles, folder, code=None):
-    """Offsets (s) at `cycles` reference edges from lock with the feedback started offset_s late."""
+def correction(params, ratio, offset_s, cycles, folder, code=None, drift=None):
+    """Offsets (s) at `cycles` reference edges from lock with the feedback started offset_s late.
+    drift: the dividers' delay at each feedback edge from its value at the first, carried
+    by moving the reference edges the other way."""
     stop = (cycles + 0.75) * PERIOD
+    advances = None
+    if drift is not None:
+        if len(drift) < cycles or drift[0] != 0:
+            raise FitError("the drift must start at zero and cover every cycle")
+        advances = list(drift[1:cycles])
     ref, fb, _, _ = _run(params, ratio, f"offset_n{ratio}", stop, folder,
-                         phase0=FIRST_EDGE - offset_s * F_REF, code=code)
+                         phase0=FIRST_EDGE - offset_s * F_REF, code=code, advances=advances)
     ref = ref[:cycles]
     if len(ref) < cycles:
         raise SimulationError(f"offset run gave {len(ref)} reference edges, {cycles} expected")

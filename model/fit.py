@@ -981,9 +981,9 @@ def step_response(params, ratio, step_s, cycles, folder, code=None):
     return behaviour.step_response(params, ratio, step_s, cycles, folder, code)
 
 
-def correction(params, ratio, offset_s, cycles, folder, code=None):
+def correction(params, ratio, offset_s, cycles, folder, code=None, drift=None):
     """Offsets (s) at `cycles` reference edges of the behavioural deck run in folder, started
     in lock with the feedback offset_s late, at divide ratio `ratio` on the middle band
-    unless code is given."""
+    unless code is given, with the dividers' delay drift when given."""
     from model import behaviour
-    return behaviour.correction(params, ratio, offset_s, cycles, folder, code)
+    return behaviour.correction(params, ratio, offset_s, cycles, folder, code, drift)

@@ -3,8 +3,8 @@ Behavioural PLL loop, N = $ratio, band $code
 * voltages on nodes named for them where a filter acts on them. Node sum reads the
 * summing current in A on its 1 ohm sense, and node ring reads it after the ring's lag.
 
-* REFERENCE, advanced by $step_s s at $step_at s
-bref ref 0 v = $vlv * 0.5 * (1 + tanh($sharpness * sin(2 * pi * ($first + $f_ref * time + $step_cycles * u(time - $step_at)))))
+* REFERENCE, its phase moved by $shift_about
+bref ref 0 v = $vlv * 0.5 * (1 + tanh($sharpness * sin(2 * pi * ($first + $f_ref * time + $shift))))
 
 * DETECTOR, two flip-flops reset together after $reset_s s
 aref [ref fb] [refd fbd] edge

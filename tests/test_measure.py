@@ -247,3 +247,30 @@ def test_correction_error_rejects_bad_input():
     with pytest.raises(measure.MeasureError):
         measure.correction_error([1e-12, 2e-12], [5e-12, 5e-12])
 
+
+
+def test_divider_drift_known_answer_and_sign():
+    ring = numpy.arange(200) * 320e-12
+    wanted = numpy.array([0.0, 28e-12, 36e-12, -10e-12])
+    fb = ring[5 + 20 * numpy.arange(4)] + 90e-12 + wanted
+    assert measure.divider_drift(ring, fb, 20) == pytest.approx(wanted, abs=1e-15)
+
+
+def test_divider_drift_keeps_the_count_across_a_ring_edge():
+    # A delay of nearly one ring cycle that grows past it is still one count.
+    ring = numpy.arange(100) * 400e-12
+    fb = ring[[3, 19, 35]] + numpy.array([395e-12, 420e-12, 430e-12])
+    assert measure.divider_drift(ring, fb, 16) == pytest.approx([0.0, 25e-12, 35e-12], abs=1e-15)
+
+
+def test_divider_drift_fails_on_a_miscount_or_garbled_edges():
+    ring = numpy.arange(200) * 320e-12
+    short = ring[[5, 24, 44]] + 90e-12
+    with pytest.raises(measure.MeasureError):
+        measure.divider_drift(ring, short, 20)
+    with pytest.raises(measure.MeasureError):
+        measure.divider_drift(ring, short[::-1], 20)
+    with pytest.raises(measure.MeasureError):
+        measure.divider_drift(ring[:30], ring[[5, 25, 45]], 20)
+    with pytest.raises(measure.MeasureError):
+        measure.divider_drift(ring, [ring[0] - 1e-12, ring[20]], 20)

@@ -305,3 +305,26 @@ def test_ripple_deck_takes_the_lock_point_from_the_fit():
     assert ".include header.spice" in text and "tran 6p 10n" not in text and "RIPPLE RUN" in text
     with pytest.raises(Exception):
         bench.ripple_deck("title\nno sections here\n", params)
+
+
+def shift_at(expression, time):
+    values = [float(value) for value in expression[len("pwl(time, "):-1].split(",")]
+    return float(numpy.interp(time, values[0::2], values[1::2]))
+
+
+def test_reference_shift_moves_each_edge_by_its_advance():
+    period = 1 / F_REF
+    expression, _ = behaviour.reference_shift(advances=[28e-12, -10e-12])
+    edges = [(edge + 0.25) * period for edge in range(4)]
+    shifts = [shift_at(expression, time) / F_REF for time in edges]
+    assert shifts == pytest.approx([0.0, 28e-12, -10e-12, -10e-12], abs=1e-16)
+    # Flat from just before each rising edge until past its falling edge
+    for edge in edges[1:]:
+        assert shift_at(expression, edge - period / 8) == pytest.approx(shift_at(expression, edge + period * 0.6))
+
+
+def test_reference_shift_step_and_bad_input():
+    expression, _ = behaviour.reference_shift(step_s=400e-12, step_at=25.6e-9)
+    assert expression.startswith(f"{400e-12 * F_REF:.8e} * u(time - 2.56")
+    with pytest.raises(FitError):
+        behaviour.reference_shift(step_s=400e-12, advances=[1e-12])
