@@ -27,13 +27,16 @@ KICK = "pulse(0 200u 20p 20p 20p 60p)"
 # A stop time on that grid can end the run with a rounding step of about 1e-20 s, on
 # which the HBT model fails to converge ("timestep too small"), so every stop time is
 # moved 3 ps off the grid.
-STEPS_PER_CYCLE = 50      # of the ring at the target, for frequency
+# The trapezoidal rule lengthens the ring's period by about (2 pi f h)^2 / 12, 0.3% at
+# 3.125 GHz with a 10 ps step. Every run of the core takes the same step, so that the
+# free runs that set the lock point and the runs from it agree.
+MAX_STEP = 10e-12
 STOP_OFF_GRID = 3e-12
 EDGE = 50e-12  # reference and control edges
 # The core's operating point misses the bandgap's state on some bands by the luck of the
-# solver's path. Another linear solver or a small conductance on every node usually
-# converges, so a failed operating point is retried with these.
-SOLVERS = ("", "klu rshunt=1e12", "rshunt=1e12", "klu rshunt=1e11")
+# solver's path. A small conductance on every node usually converges, and a failed
+# operating point is retried with the others.
+SOLVERS = ("rshunt=1e12", "", "klu rshunt=1e12", "klu rshunt=1e11")
 # PRESET
 V_MID = 0.82
 V_STEP = 0.1
@@ -136,10 +139,8 @@ def stop_off_grid(stop):
     return stop + STOP_OFF_GRID
 
 
-def tran_line(stop, ratio):
-    """The transient of a core run, its step limited to a fiftieth of the ring's period."""
-    step = round(PERIOD / ratio / STEPS_PER_CYCLE * 1e13) / 10
-    return f"tran 1p {stop:.9e} 0 {step:.1f}p"
+def tran_line(stop):
+    return f"tran 1p {stop:.9e} 0 {MAX_STEP * 1e12:.3g}p"
 
 
 class Core:
@@ -242,10 +243,10 @@ class Core:
             lines.append(".include nodeset.spice")
         lines += [f".option method=trap {self.options}".rstrip(), "", ".control"]
         if raw:
-            lines += [tran_line(stop, ratio), "set filetype=ascii", f"write {name}.raw"]
+            lines += [tran_line(stop), "set filetype=ascii", f"write {name}.raw"]
         else:
             lines += [f"save {' '.join(SAVED)}",
-                      tran_line(stop, ratio),
+                      tran_line(stop),
                       f"wrdata {name}.txt {' '.join(SAVED)}"]
         lines += ["quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
@@ -270,7 +271,9 @@ class Core:
               f"{'' if '.include nodeset' in text else ' without nodeset'}: "
               f"{time.monotonic() - started:.0f} s wall", file=sys.stderr)
         if failed:
-            raise SimulationError(f"{name}: ngspice failed, see {log}")
+            kept = log.with_suffix(".failed.log")
+            kept.write_text(body)
+            raise SimulationError(f"{name}: ngspice failed, see {kept}")
         return body
 
     def simulate_settled(self, name, text):

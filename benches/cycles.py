@@ -48,7 +48,11 @@ def offset_run(core_run, name, ratio, band, vc, start, offset):
     counts = measure.cycles_per_period(ring_edges, fb_window)
     means = measure.window_means(time, waves["isum"], ref_edges)
     power = measure.mean_power(time, waves["pin"], -waves["current"], ref_edges[0], ref_edges[-1])
-    return {"offsets": offsets, "counts": counts, "means": means, "power": power, "ref_edges": ref_edges}
+    drift = None
+    if offsets is not None and numpy.all(counts == ratio):
+        drift = measure.divider_drift(ring_edges, ref_edges + offsets, ratio)
+    return {"offsets": offsets, "counts": counts, "means": means, "power": power, "ref_edges": ref_edges,
+            "drift": drift}
 
 
 def run_ratio(header, netlist, vdd, vlv, folder, ratio, line, measured, offsets, guide):
@@ -86,23 +90,27 @@ def model_params(header, netlist, folder, vdd, vlv):
 def model_corrections(params, results, folder):
     """Worst difference of the transistors' correction from the model's, over every run.
 
-    The model's ring is a line through the lock point with the slope of the free runs. The
-    transistors' offsets are taken from the run without offset, and each model run starts
-    from the first of them.
+    The model's ring is a line through the lock point with the slope of the free runs. Each
+    model run carries the dividers' delay drift of its transistor run, and the offsets of
+    both are read against their own run without offset.
     """
     worst = 0.0
     for ratio, result in results.items():
         tuned = behaviour.local_tuning(params, result["band"], result["vc"], result["frequency"], result["slope_v"])
+        lock = result["lock"]
+        if lock["offsets"] is None or lock["drift"] is None:
+            raise measure.MeasureError(f"N = {ratio}: the run without offset gives no offsets or drift")
+        cycles = len(lock["offsets"])
+        model_lock = numpy.asarray(fit.correction(tuned, ratio, float(lock["offsets"][0]), cycles,
+                                                  folder / f"n{ratio}_0", code=result["band"], drift=lock["drift"]))
         for offset, run in result["runs"].items():
-            if run["offsets"] is None:
-                raise measure.MeasureError(f"N = {ratio}, {offset * 1e12:+.0f} ps: no offsets to compare")
             tag = f"n{ratio}_{'p' if offset > 0 else 'm'}"
-            if result["lock"]["offsets"] is None:
-                raise measure.MeasureError(f"N = {ratio}: the run without offset gives no offsets")
-            relative = run["offsets"] - result["lock"]["offsets"]
-            model = fit.correction(tuned, ratio, float(relative[0]), len(relative), folder / tag, code=result["band"])
-            run["model"] = numpy.asarray(model)
-            error = measure.correction_error(relative, run["model"])
+            if run["offsets"] is None or run["drift"] is None:
+                raise measure.MeasureError(f"N = {ratio}, {offset * 1e12:+.0f} ps: no offsets or drift to compare")
+            model = numpy.asarray(fit.correction(tuned, ratio, float(run["offsets"][0]), cycles, folder / tag,
+                                                 code=result["band"], drift=run["drift"]))
+            run["model"] = model - model_lock
+            error = measure.correction_error(run["offsets"] - lock["offsets"], run["model"])
             print(f"correction_error_{tag}_pct = {error * 100:.1f}")
             worst = max(worst, error)
     return worst
@@ -170,6 +178,8 @@ def main():
             if run["offsets"] is not None:
                 print(f"first_offset_{tag}_ps = {run['offsets'][0] * 1e12:.1f}")
                 print(f"last_offset_{tag}_ps = {run['offsets'][-1] * 1e12:.1f}")
+            if run["drift"] is not None:
+                print(f"divider_drift_{tag}_ps = {run['drift'][-1] * 1e12:.1f}")
     power = numpy.mean([run["power"] for run in results[20]["runs"].values()])
     print(f"count_errors = {count_errors}")
     print(f"sign_errors = {sign_errors}")
@@ -178,10 +188,13 @@ def main():
         print(f"correction_error_pct = {agreement * 100:.2f}")
     summary = {str(ratio): {"band": result["band"], "vc": result["vc"],
                             "lock": {"offsets": None if result["lock"]["offsets"] is None
-                                     else result["lock"]["offsets"].tolist(), "means": result["lock"]["means"].tolist()},
+                                     else result["lock"]["offsets"].tolist(), "means": result["lock"]["means"].tolist(),
+                                     "drift": None if result["lock"]["drift"] is None
+                                     else result["lock"]["drift"].tolist()},
                             "runs": {f"{offset:.3e}": {"offsets": None if run["offsets"] is None else run["offsets"].tolist(),
                                                         "ref_edges": run["ref_edges"].tolist(),
                                                         "means": run["means"].tolist(),
+                                                        "drift": None if run["drift"] is None else run["drift"].tolist(),
                                                         "model": run["model"].tolist() if "model" in run else None}
                                      for offset, run in result["runs"].items()}}
                for ratio, result in results.items()}

@@ -83,7 +83,7 @@ class SettlingCore(core.Core):
     def deck(self, name, band, vc, stop, ratio=20, ref_first=None, enable_at=None, kick=None, raw=False):
         text = super().deck(name, band, vc, stop, ratio, ref_first, enable_at, None, raw)
         text = text.replace(" v(xcore.o1p) v(xcore.o1n)", " v(xcore.isum_ring)")
-        text = text.replace(core.tran_line(stop, ratio), f"tran 10p {stop:.9e} 0 {MAX_STEP:.3g}")
+        text = text.replace(core.tran_line(stop), f"tran 10p {stop:.9e} 0 {MAX_STEP:.3g}")
         return text.replace(".control\n", f".control\npre_osdi {OSDI}\n", 1)
 
     def summing_current(self, band, vc, ratio=20):

@@ -1,7 +1,7 @@
 .subckt lf_int vdda vss vc iout clamp_lo clamp_hi
 
 * INTEGRAL CAPACITOR
-xcint vc vss cap_cmim w=91.3u l=91.3u  ; 12.5 pF at 1.5 fF/um^2
+xcint vc vss cap_cmim w=83.7u l=83.7u  ; 10.5 pF at 1.5 fF/um^2, takes back the damping that the faster ripple pole adds at tt
 Cwvc vc vss 20f  ; wire
 Cwout iout vss 20f  ; wire
 
@@ -55,10 +55,10 @@ xthn th hi vref vss sg13_hv_nmos w=1u l=0.45u ng=1  ; drives only a gate
 xthp th hib vref vdda sg13_hv_pmos w=1u l=0.45u ng=1  ; drives only a gate
 
 * CLAMP BUFFER
-xcs cs nb vss vss sg13_lv_nmos w=2u l=2u ng=1 m=6  ; 30 uA slews 12.5 pF at 2.4 V/us
+xcs cs nb vss vss sg13_lv_nmos w=2u l=2u ng=1 m=6  ; 30 uA slews 10.5 pF at 2.9 V/us
 xenl ct lo cs vss sg13_hv_nmos w=2u l=0.45u ng=1  ; tail switch
 xenh ct hi cs vss sg13_hv_nmos w=2u l=0.45u ng=1  ; tail switch
-xca pg vref ct vss sg13_lv_nmos w=10u l=1u ng=2  ; weak inversion, 0.3 mS gives 40 ns on Cint
+xca pg vref ct vss sg13_lv_nmos w=10u l=1u ng=2  ; weak inversion, 0.3 mS gives 35 ns on Cint
 xcb vc vc ct vss sg13_lv_nmos w=10u l=1u ng=2  ; matches xca
 xcla pg pg vdda vdda sg13_hv_pmos w=20u l=0.5u ng=2  ; wide for low Vsg, keeps xca saturated at Vh
 xclb vc pg vdda vdda sg13_hv_pmos w=20u l=0.5u ng=2  ; hv, vc can sit 1.4 V below vdda

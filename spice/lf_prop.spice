@@ -8,7 +8,7 @@ Cwpre ipre vss 15f  ; wire
 
 * RIPPLE FILTER
 xrp iin g vss rppd w=1u l=30u  ; 7.8 kohm, in series with the diode 1/gm
-xcp g vdda cap_cmim w=18u l=18u  ; 0.49 pF, referred to vdda like the gates
+xcp g vdda cap_cmim w=13u l=13u  ; 0.25 pF to vdda like the gates, pole near 20 MHz at slow leaves phase for the ring's lag
 
 * OUTPUT
 xo1 iout g vdda vdda sg13_hv_pmos w=20u l=0.5u ng=4  ; unit, equal to xd

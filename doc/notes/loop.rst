@@ -33,10 +33,11 @@ Three runs then start from the same operating point with the pumps on, their ref
 
 - ``count_errors``, feedback periods of all three runs that do not hold exactly N cycles of the first ring stage. The periods are counted between points half a ring cycle from the phase at which the divider places its edges, so that the divider's first edge from its initial state, which can fall a picosecond before a ring edge, cannot gain a count;
 - ``sign_errors``, cycles of the offset runs whose mean summing-node voltage, less that of the run with no offset, moves with the sign that widens the offset (offset differences under 5 ps carry no sign). A run whose feedback edges cannot be matched one to one with the reference edges counts all ten cycles as sign errors;
-- ``correction_error_pct``, the largest difference between the transistors' correction (the change of the offset from its first value) and the model's over the same cycles, as a share of the model's largest correction, worst of both signs and both ratios. The model (``model/fit.py`` without its ring runs) takes its ring as a line through the lock point with the slope of the bench's own free runs, and each model run starts from the offset the transistors show at the first edge;
+- ``correction_error_pct``, the largest difference between the transistors' correction (the change of the offset from its first value) and the model's over the same cycles, as a share of the model's largest correction, worst of both signs and both ratios. The model (``model/fit.py`` without its ring runs) takes its ring as a line through the lock point with the slope of the bench's own free runs. Each model run starts from the offset the transistors show at the first edge and carries the dividers' delay drift of its transistor run, as reference edges moved the other way. The model's offsets are read against its own run with no offset, as the transistors' are;
+- ``divider_drift_*_ps``, the change of the dividers' delay (feedback edge less the ring edge that the count assigns to it) from the first feedback edge to the last, which the model takes edge by edge;
 - ``power_mw``, the mean power from the pin at N = 20 over the ten cycles of the offset runs, with 200 fF on each output.
 
-The time step is held to a fiftieth of the ring's period at the target (8 ps at N = 16, 6.4 ps at N = 20).
+Every run of the core takes the same 10 ps limit on its time step. The trapezoidal rule then lengthens the ring's period by about 0.3% at 3.125 GHz and 0.2% at 2.5 GHz, which the free runs see alike, so the preset absorbs it.
 
 Results
 -------

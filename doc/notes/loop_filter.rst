@@ -4,7 +4,7 @@ Loop filter blocks
 Design
 ------
 
-``lf_int`` holds the integral capacitor (12.5 pF cap_cmim) and turns its voltage into
+``lf_int`` holds the integral capacitor (10.5 pF cap_cmim) and turns its voltage into
 a current for the summing node. An amplifier with a matched lv NMOS input pair forces
 the top of Ri (10 kohm rppd) to follow vc, and a wide lv PMOS supplies the current
 that Ri needs. A fixed current I0 of 40 uA from a PMOS mirror also flows into Ri, so
@@ -22,7 +22,7 @@ enters the block.
 ``lf_prop`` is a PMOS mirror. The diode takes the pre-bias current through a short rppd
 strap from ipre plus whatever the proportional pump sinks or sources at iin. Four
 output units, each equal to the diode, copy the filtered gate voltage. Rp (7.8 kohm)
-and Cp (0.49 pF to vdda) between the diode gate and the output gates set the ripple
+and Cp (0.25 pF to vdda) between the diode gate and the output gates set the ripple
 pole together with the diode 1/gm. All mirror devices are hv, which keeps the diode
 and output drain voltages close and the gain near 4.0.
 
@@ -67,7 +67,7 @@ Vh (V)                              0.942   0.892   0.994
 iout(Vh) - iout(Vl) (uA)            25.8    21.7    30.8
 window left below Vl (V)            0.342   0.337   0.338
 window left above Vh (V)            0.410   0.341   0.489
-clamp settling to 2.5 mV (ns)       268     454     181
+clamp settling to 2.5 mV (ns)       240     380     149
 leakage at vc = 0.8 V (nA)          0.19    1.8     0.01
 vdda current at vc = 0.8 V (uA)     155     140     173
 ==================================  ======  ======  ======
@@ -80,17 +80,21 @@ lf_prop                             tt      slow    fast
 ==================================  ======  ======  ======
 iout over diode current at DC       4.01    4.00    4.04
 small-signal gain                   3.99    3.98    4.01
-ripple pole (MHz)                   15.9    13.0    19.3
+ripple pole (MHz)                   24.5    20.4    29.1
 iin at 11.25 uA (V)                 0.963   0.893   1.059
 vdda current (uA)                   56.4    56.2    56.7
-least diode current, 7.5 uA (uA)    5.65    5.99    5.34
-least diode current, 12 uA (uA)     8.31    8.77    7.89
+least diode current, 7.5 uA (uA)    5.09    5.42    4.82
+least diode current, 12 uA (uA)     7.52    7.93    7.17
 ==================================  ======  ======  ======
 
 The two last rows come from pulses of 1 ns and 10 ns of both signs, at 7.5 uA on an
 11.25 uA pre-bias and at 12 uA on the 18 uA pre-bias of the largest band. The 10 ns
-pulses change iout by -17.8 and +19.0 uA at tt, and the 1 ns pulses by about 2.7 uA.
+pulses change iout by -22.0 and +23.9 uA at tt, and the 1 ns pulses by about 3.9 uA.
 With a steady 7.5 uA sourced into iin the diode keeps 3.75 uA at every corner.
+
+The pole above is the mirror's own. The model fits the pole of the whole path from a
+step of the proportional pump, which adds the pump's edge, and finds 18.5, 15.0 and
+22.9 MHz at tt, slow and fast (model bench).
 
 Control range
 -------------
@@ -154,6 +158,11 @@ Design failures
 - The first ``lf_prop`` sizing put the pole at 9.7 MHz because the diode 1/gm, about
   10 kohm at 11 uA, adds to Rp. Wider and shorter units near weak inversion and a
   smaller Cp brought it to 16 MHz.
+- With Cp at 0.49 pF the loop's damping at slow fell to 0.74 (model, 0.8 needed). The
+  pole of the whole path, 10.7 MHz there, sat just above the 8.8 MHz bandwidth and
+  took the phase together with the ring's lag. We cut Cp to 0.25 pF, which moves the
+  path's pole to 15.0 MHz at slow, and took Cint from 12.5 to 10.5 pF, so the damping
+  that the higher pole adds at tt stays under 1.3.
 
 Limitations
 -----------

@@ -33,8 +33,9 @@ Damping (``damping_min``)
 1. Pumps as fractions of the DAC current. Damping 0.88 at tt and 0.75 at fast from the plan's formula (first loop review, R2).
 2. Pumps as copies of the ring's tail current (0.047 and 0.028 of isum). The plan's formula with the pump currents alone gives 0.88 to 0.94 at tt, 1.00 to 1.08 at slow and 0.76 to 0.84 at fast. With the detector's measured charge against error, whose slope across zero is 1.3 to 2.4 times the pump current, the formula gives 1.42 to 1.52 at tt, 1.63 to 1.76 at slow and 1.09 to 1.20 at fast, over the 1.3 row at tt and slow.
 3. No design change. The model now carries the ring's measured lag (4.00 ns with a 4.40 ns delay at slow) and takes the damping from the closed loop's peaking: 1.139 to 1.211 at tt, 0.741 to 0.781 at slow and 0.971 to 1.066 at fast (model bench in the clean-clone CI run). The maximum is met, and the minimum misses at slow.
+4. Cp of ``lf_prop`` cut from 0.49 to 0.25 pF and Cint from 12.5 to 10.5 pF. The pole of the proportional path, as the model fits it from a pump step, moves from 10.7 to 15.0 MHz at slow and from 13.4 to 18.5 MHz at tt, and the smaller Cint takes back the damping that the higher pole adds at tt. Damping 1.129 to 1.216 at tt, 0.963 to 1.089 at slow and 0.912 to 1.007 at fast, with bandwidths of 8.0 to 8.4, 9.4 to 9.6 and 5.3 to 5.8 MHz (model bench, hand runs at each corner). Both damping rows are met. The random-jitter estimate moves to 6.00, 5.80 and 7.52 ps and the reference spur to -60.1, -50.0 and -48.9 dBc (``pfdcp`` deck, nominal runs).
 
-At slow the ring's lag and the 10.7 MHz ripple pole together take the phase margin, while the detector's gain near zero, 1.6 times larger at slow than at fast, widens the loop to 8.8 MHz. The next attempt works on that gain in the detector and pumps (``pfd_gain_near_zero``), which would narrow the loop at slow and move it away from the ring's lag.
+At slow the ring's lag and the 10.7 MHz pole together took the phase margin, while the detector's gain near zero, 1.6 times larger at slow than at fast, widened the loop to 8.8 MHz. With the pole moved the damping spans 0.91 to 1.22 over the three corners. That spread still comes from the detector's gain (``pfd_gain_near_zero``). The change narrows the fast corner's loop from 5.4 to 5.3 MHz, which costs 0.2 ps of random jitter there, and widens the loop at slow, which saves 0.5 ps.
 
 Ten-cycle agreement with the model (``lock_cycles_agreement``)
 ---------------------------------------------------------------
