@@ -27,10 +27,10 @@ KICK = "pulse(0 200u 20p 20p 20p 60p)"
 # A stop time on that grid can end the run with a rounding step of about 1e-20 s, on
 # which the HBT model fails to converge ("timestep too small"), so every stop time is
 # moved 3 ps off the grid.
-# The trapezoidal rule lengthens the ring's period by about (2 pi f h)^2 / 12, 0.3% at
-# 3.125 GHz with a 10 ps step. Every run of the core takes the same step, so that the
+# The trapezoidal rule lengthens the ring's period by about (2 pi f h)^2 / 12, 0.5% at
+# 3.125 GHz with a 12.5 ps step. Every run of the core takes the same step, so that the
 # free runs that set the lock point and the runs from it agree.
-MAX_STEP = 10e-12
+MAX_STEP = 12.5e-12
 STOP_OFF_GRID = 3e-12
 EDGE = 50e-12  # reference and control edges
 # The core's operating point misses the bandgap's state on some bands by the luck of the
@@ -104,15 +104,6 @@ def read_raw_voltages(path):
         if kind == "voltage":
             voltages[name[2:-1] if name.startswith("v(") else name] = float(value)
     return voltages
-
-
-PUMP_NODES = ("xcore.xcpi.", "xcore.xcpp.")
-
-
-def without_pumps(nodeset):
-    """A nodeset without the pumps' inner nodes, which differ between pumps on and off."""
-    return "".join(line for line in nodeset.splitlines(keepends=True)
-                   if not any(f"v({prefix}" in line for prefix in PUMP_NODES))
 
 
 def nodeset_lines(voltages):
@@ -313,7 +304,7 @@ class Core:
         previous = nodeset.read_text() if nodeset.exists() else None
         nearest = sorted(self.solved, key=lambda point: (point[0] != (enable_at is False), abs(point[1] - band),
                                                          abs(point[2] - vc)))
-        guides = [point[3] if point[0] == (enable_at is False) else without_pumps(point[3]) for point in nearest[:1]]
+        guides = [point[3] for point in nearest[:1]]
         if previous and previous not in guides:
             guides.append(previous)
         guides += [None, "bandgap", "typical"]
@@ -384,16 +375,32 @@ class Core:
         self.cpu += typical.cpu
         return nodeset_lines(read_raw_voltages(typical.folder / "op.raw"))
 
-    def free_run(self, name, band, vc, stop, ratio=20, settle=FIT_SETTLE, ref_first=None):
+    def free_run(self, name, band, vc, stop, ratio=20, settle=FIT_SETTLE, ref_first=None, solve=True):
         """Pumps off: ring frequency and feedback edges at a fixed control voltage.
 
         With the reference held low the detector holds dn from the first feedback edge,
         and the disabled pumps still share some charge with vc, so a run that must match
         the later closed runs lets the reference toggle from ref_first.
+
+        solve=False leads the run's own operating point by the nearest point solved with the
+        pumps off, and solves this point first only when that fails. Every operating point
+        of the core takes 20 to 60 s of gmin stepping, even from its own solution.
         """
-        self.operating_point(band, vc, ratio, enable_at=False)
-        self.simulate_settled(name, self.deck(name, band, vc, stop_off_grid(stop), ratio=ratio,
-                                              ref_first=ref_first, enable_at=False, kick=True))
+        # The deck includes the nodeset only when its file exists as the deck is written.
+        deck = lambda: self.deck(name, band, vc, stop_off_grid(stop), ratio=ratio, ref_first=ref_first,
+                                 enable_at=False, kick=True)
+        nearest = [point for point in self.solved if point[0]]
+        if solve or not nearest:
+            self.operating_point(band, vc, ratio, enable_at=False)
+            self.simulate_settled(name, deck())
+        else:
+            closest = min(nearest, key=lambda point: (abs(point[1] - band), abs(point[2] - vc)))
+            (self.folder / "nodeset.spice").write_text(closest[3])
+            try:
+                self.simulate(name, deck())
+            except SimulationError:
+                self.operating_point(band, vc, ratio, enable_at=False)
+                self.simulate_settled(name, deck())
         time, waves = self.waveforms(name)
         ring_edges = measure.crossings(time, waves["o1p"] - waves["o1n"], 0.0)
         ring_edges = ring_edges[ring_edges > settle]
@@ -422,8 +429,8 @@ def fit_line(x, y):
 def band_line(core_run):
     """Ring frequency against band code at V_MID, from two free runs."""
     points = []
-    for band in FIT_BANDS:
-        frequency, _ = core_run.free_run(f"fit{band}", band, V_MID, FIT_RUN)
+    for index, band in enumerate(FIT_BANDS):
+        frequency, _ = core_run.free_run(f"fit{band}", band, V_MID, FIT_RUN, solve=index == 0)
         points.append(frequency)
     return fit_line(FIT_BANDS, points), dict(zip(FIT_BANDS, points))
 
@@ -438,8 +445,8 @@ def preset(core_run, ratio, line, measured):
     for _ in range(3):
         f_mid = measured.get(band)
         if f_mid is None:
-            f_mid, _ = core_run.free_run(f"mid{band}", band, V_MID, FIT_RUN, ratio)
-        f_high, _ = core_run.free_run(f"high{band}", band, V_MID + V_STEP, FIT_RUN, ratio)
+            f_mid, _ = core_run.free_run(f"mid{band}", band, V_MID, FIT_RUN, ratio, solve=False)
+        f_high, _ = core_run.free_run(f"high{band}", band, V_MID + V_STEP, FIT_RUN, ratio, solve=False)
         slope_v = (f_high - f_mid) / V_STEP
         if slope_v <= 0:
             raise BenchError(f"frequency does not rise with the control voltage ({slope_v:.3g} Hz/V)")

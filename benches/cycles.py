@@ -75,10 +75,14 @@ def run_ratio(header, netlist, vdd, vlv, folder, ratio, line, measured, offsets,
                           if node.startswith(DIVIDERS) and "#" not in node}}
     results = {"band": band, "vc": vc, "frequency": frequency, "slope_v": slope_v, "runs": {}}
     core_run.operating_point(band, vc, ratio)
-    results["lock"] = offset_run(core_run, "offset0", ratio, band, vc, start, 0.0)
-    for offset in offsets:
-        name = f"offset{'p' if offset > 0 else 'm'}{abs(offset) * 1e12:.0f}"
-        results["runs"][offset] = offset_run(core_run, name, ratio, band, vc, start, offset)
+    names = {offset: f"offset{'p' if offset > 0 else 'm'}{abs(offset) * 1e12:.0f}" for offset in offsets}
+    names[0.0] = "offset0"
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as pool:
+        jobs = {offset: pool.submit(offset_run, core_run, name, ratio, band, vc, start, offset)
+                for offset, name in names.items()}
+        done = {offset: job.result() for offset, job in jobs.items()}
+    results["lock"] = done.pop(0.0)
+    results["runs"] = done
     return results
 
 

@@ -81,7 +81,7 @@ Second reading of the plan
    * - 2
      - A ring 20% slow after extraction needs 375 uA at 3.125 GHz, so the reach beyond a clamp sized for 300 uA runs out as temperature and supply drift after calibration.
      - serious
-     - gmi is 100 uS and Cint 12.5 pF, scaled together so the bandwidth stays, and the clamp points leave at least 0.3 V (30 uA) of linear range beyond each of them.
+     - gmi is 100 uS and Cint 10.5 pF (12.5 pF until the ripple pole was raised for the damping at slow), and the clamp points leave at least 0.3 V (30 uA) of linear range beyond each of them.
      - ``benches/lf_int.spice`` at tt, slow and fast measures the linear range left beyond Vl and Vh (0.34 V or more). The compliance row, with the target at the band's edge in both ramp directions and at both pin extremes, leaves 14.7, 9.9 and 16.4% of isum (model).
    * - 3
      - Stopping the feedback counter for each window lets synchroniser errors of one count add up into a false loss of lock.

@@ -322,6 +322,26 @@ def _table(points, current):
     return ", ".join(f"{x:.5g}, {y:.5g}" for x, y in pairs)
 
 
+def detector_tables(params):
+    """pwl tables of the detector's slope for each pump and sign, each over the current
+    that the deck multiplies it by, taken at the detector run's summing current.
+
+    The measured charge already holds the difference between a pump's up and down
+    currents, so each sign is normalised by its own pump line; a common mean would count
+    that difference twice (4 % each way for the proportional pump at tt)."""
+    detector = params["detector"]
+    at = detector["isum"]
+    tables = {}
+    for key, path, pump in [("lead_table", "integral", "icpi_up"), ("lag_table", "integral", "icpi_dn"),
+                            ("lead_table_p", "proportional", "icpp_up"), ("lag_table_p", "proportional", "icpp_dn")]:
+        current = fitting.pump_current(params, pump, at)
+        if current <= 0:
+            raise FitError(f"{pump} carries no current at the detector run's {at * 1e6:.1f} uA")
+        side = detector[path]["lead" if key.startswith("lead") else "lag"]
+        tables[key] = _table(side, current)
+    return tables
+
+
 def reference_shift(step_s=0.0, step_at=0.0, advances=None):
     """The reference's phase shift in cycles, as an expression of time, and its description.
 
@@ -354,10 +374,7 @@ def deck(params, ratio, name, stop, step_s=0.0, step_at=0.0, phase0=FIRST_EDGE, 
         "half": f"{params['vlv'] / 2:.4g}", "sharpness": SHARPNESS, "f_ref": f"{F_REF:.8e}", "first": FIRST_EDGE,
         "shift": shift, "shift_about": about,
         "reset_s": f"{RESET_S:.3g}",
-        "lead_table": _table(detector["integral"]["lead"], detector["icpi"]),
-        "lag_table": _table(detector["integral"]["lag"], detector["icpi"]),
-        "lead_table_p": _table(detector["proportional"]["lead"], detector["icpp"]),
-        "lag_table_p": _table(detector["proportional"]["lag"], detector["icpp"]),
+        **detector_tables(params),
         "cint": f"{params['cint']:.5e}", "vl": f"{params['vl']:.4f}", "vh": f"{params['vh']:.4f}",
         "v_top": f"{params['v_top']:.4f}", "v_top_near": f"{params['v_top'] - 0.05:.4f}",
         "v_bottom": f"{params['v_bottom']:.4f}", "v_bottom_near": f"{params['v_bottom'] + 0.05:.4f}",

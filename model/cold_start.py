@@ -215,23 +215,13 @@ def bias_deck(header, netlist, vdd, vlv):
     return "\n".join(lines) + "\n"
 
 
-def _slope_table(points, current):
-    pairs = [] if points[0][0] <= 0 else [(0.0, points[0][1] / current)]
-    pairs += [(length * 1e9, slope / current) for length, slope in points]
-    pairs.append((LEAD_FAR_NS, points[-1][1] / current))
-    return ", ".join(f"{x:.5g}, {y:.5g}" for x, y in pairs)
-
-
 def detector_tables(params):
     """Normalised slope tables of the detector, or gain 1 when its characteristic is unusable."""
     detector = params.get("detector", {})
     if "error" in detector or "integral" not in detector:
         flat = f"0, 1, {LEAD_FAR_NS:g}, 1"
         return {"lead_table": flat, "lag_table": flat, "lead_table_p": flat, "lag_table_p": flat}, False
-    return {"lead_table": _slope_table(detector["integral"]["lead"], detector["icpi"]),
-            "lag_table": _slope_table(detector["integral"]["lag"], detector["icpi"]),
-            "lead_table_p": _slope_table(detector["proportional"]["lead"], detector["icpp"]),
-            "lag_table_p": _slope_table(detector["proportional"]["lag"], detector["icpp"])}, True
+    return behaviour.detector_tables(params), True
 
 
 def _edge_window(cycle):

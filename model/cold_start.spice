@@ -62,11 +62,12 @@ cpre pre 0 $c_dac
 bband 0 sum i = 1e-6 * v(band)
 
 * PROPORTIONAL PUMP, Kmir mirror with its pre-bias and ripple pole
-bdiode diode 0 v = max(1e-6 * v(pre) + v(cp_en) * (($icpp_up_slope * v(sum) + $icpp_up_0) * v(source_p)
-+ - ($icpp_dn_slope * v(sum) + $icpp_dn_0) * v(sink_p)), 0)
+* The mirror's input stops at zero current only after the ripple pole, as in the loop's deck.
+bdiode diode 0 v = 1e-6 * v(pre) + v(cp_en) * (($icpp_up_slope * v(sum) + $icpp_up_0) * v(source_p)
++ - ($icpp_dn_slope * v(sum) + $icpp_dn_0) * v(sink_p))
 rripple diode gate 1k
 cripple gate 0 $c_ripple
-bmirror 0 sum i = $kmir * v(gate)
+bmirror 0 sum i = $kmir * max(v(gate), 0)
 
 * OSCILLATOR AND DIVIDERS, 1 ohm sense from sum to ground
 vdda vdda 0 $vdda

@@ -187,6 +187,57 @@ def fit_lag(time, value, start):
     return {"tau": float(tau), "delay": float(delay), "base": base, "step": step, "residual": residual * abs(step)}
 
 
+def first_order(time, value, taus):
+    """value through first-order low-passes of each time constant in taus, from rest, with
+    value taken as linear between samples. One row per time constant."""
+    taus = numpy.asarray(taus, dtype=float)[:, None]
+    out = numpy.zeros((taus.shape[0], len(time)))
+    state = numpy.zeros(taus.shape[0])
+    for index in range(1, len(time)):
+        step = time[index] - time[index - 1]
+        # expm1 keeps the share taken in by very short steps exact
+        taken = -numpy.expm1(-step / taus[:, 0])
+        slope = (value[index] - value[index - 1]) / step
+        state = (1 - taken) * state + value[index] - (1 - taken) * value[index - 1] - slope * taus[:, 0] * taken
+        out[:, index] = state
+    return out
+
+
+PULSED_TAUS = numpy.geomspace(1e-9, 100e-9, 81)
+PULSED_RESIDUAL = 0.15  # rms share of the response's span
+
+
+def fit_pulsed_gain(time, drive, response, start):
+    """Gain and time constant of a first-order path from a record of the current pulses
+    that drive it and the current it returns: response - its mean before start = gain x
+    the drive through a pole. Returns gain, tau and the rms residual."""
+    time, drive, response = _clean(time, drive, response, least=20)
+    if numpy.any(numpy.diff(time) <= 0):
+        raise FitError("time does not increase")
+    before = time < start
+    if before.sum() < 2 or (~before).sum() < 10:
+        raise FitError("the record needs samples on both sides of its start")
+    change = response - float(numpy.mean(response[before]))
+    span = float(numpy.ptp(change))
+    if not numpy.any(drive != 0) or span <= 0:
+        raise FitError("no drive or no response in the record")
+    filtered = first_order(time, drive, PULSED_TAUS)
+    weights = numpy.gradient(time)
+    power = (filtered ** 2 * weights).sum(axis=1)
+    if not numpy.all(power > 0):
+        raise FitError("the drive leaves no trace through the pole")
+    gains = (filtered * change * weights).sum(axis=1) / power
+    residuals = numpy.sqrt(((gains[:, None] * filtered - change) ** 2 * weights).sum(axis=1) / weights.sum())
+    best = int(numpy.argmin(residuals))
+    if best in (0, len(PULSED_TAUS) - 1):
+        raise FitError(f"the time constant runs to the end of its range at {PULSED_TAUS[best]:.3g} s")
+    if gains[best] <= 0:
+        raise FitError(f"gain {gains[best]:.3g} is not positive")
+    if residuals[best] > PULSED_RESIDUAL * span:
+        raise FitError(f"a first-order path leaves {residuals[best] / span:.0%} of the response rms")
+    return {"gain": float(gains[best]), "tau": float(PULSED_TAUS[best]), "residual": float(residuals[best])}
+
+
 def fit_detector(errors, charges):
     """Net charge per cycle against phase error: offset, slopes near zero and at large error,
     and the slope as a table of the pulse length for each sign."""
@@ -500,6 +551,10 @@ DETECTOR_LEAD = 2  # cycles at zero error after the start
 DETECTOR_SETTLE = 1  # cycles at each error before the one measured
 DETECTOR_FIRST = 2e-9
 DETECTOR_EDGE = 50e-12
+# Each cycle's net charge is a small difference of pump currents that switch within tens
+# of ps. At 50 ps steps it came out up to 10 % low and uneven from one error to the next,
+# and at 10 ps it is within 3 aF of the 5 ps run.
+DETECTOR_STEP = 10e-12
 
 
 def detector_schedule():
@@ -541,7 +596,7 @@ def detector_deck(header, netlist, core, vdd, vlv, isum, ipre, bias, vc, nodeset
     lines += ["* START", start_lines(netlist, vdd, vlv, nodeset, dividers=False).rstrip(),
               f".nodeset v(vtail)={bias[0]:.5g} v(vload)={bias[1]:.5g}", f".ic v(vc)={vc:.4f}"]
     lines += [".option method=trap", "", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {stop:.6e} 0 50p"]
+              f"tran 1p {stop:.6e} 0 {DETECTOR_STEP:.3g}"]
     lines += [f"let m_{key} = {expression}" for key, expression in DETECTOR_SAVES.items()]
     lines += ["wrdata detector.txt " + " ".join(f"m_{key}" for key in DETECTOR_SAVES), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", edges
@@ -834,7 +889,8 @@ def detector_parameters(table, edges, params):
     """Net charge of each pump per cycle against phase error, each from the last cycle at
     its error, after the transient of the step from the previous error has died. The charge
     is the pump's output current integrated from half a period before the reference edge to
-    half a period after it, so the tail that follows each pulse for most of a cycle is in it."""
+    half a period after it, so the tail that follows each pulse for most of a cycle is in it.
+    Also the proportional mirror's gain and pole under these pulses, over the whole run."""
     errors, integral, proportional = [], [], []
     time = table["time"]
 
@@ -858,6 +914,8 @@ def detector_parameters(table, edges, params):
         # The proportional pump is wired with up and dn swapped, so its charge falls with the error.
         result.update({"integral": fit_detector(errors, integral),
                        "proportional": fit_detector(errors, [-charge for charge in proportional])})
+        # The mirror's input takes the pump's current as a sink, hence the sign.
+        result["mirror"] = fit_pulsed_gain(time, -table["icpp"], table["iprop"], DETECTOR_FIRST)
     except FitError as error:
         # kept with its data, so that the bench can print the rest before it fails
         result["error"] = str(error)
@@ -958,6 +1016,12 @@ def fit(header, netlist, folder, vdd, vlv, detector=True, ring=True):
         sim.run_solvers(folder / "detector", "detector", text, cpu)
         params["detector"] = detector_parameters(_table(folder / "detector/detector.txt"), edges, params)
         params["detector"]["code"] = code
+        if "mirror" in params["detector"]:
+            # The loop drives the mirror with short pulses a few percent of its input, while
+            # the search's holds move its input by half and VDDA with it, so the model takes
+            # the gain under pulses.
+            params["kmir_held"] = params["kmir"]
+            params["kmir"] = params["detector"]["mirror"]["gain"]
         parts["detector"] = cpu[0] - sum(parts.values())
     params.update({"vdd": vdd, "vlv": vlv, "cpu_s": cpu[0], "cpu_parts": parts})
     return params

@@ -44,11 +44,13 @@ vclamp_hi clamp_hi 0 0
 bgm 0 sum i = pwl(v(vc), $gm_table)
 
 * PROPORTIONAL PUMP, Kmir mirror with its pre-bias and ripple pole
-bdiode diode 0 v = max($ipre + ($icpp_up_slope * v(ring) + $icpp_up_0) * v(source_p)
-+ - ($icpp_dn_slope * v(ring) + $icpp_dn_0) * v(sink_p), 0)
+* The mirror's input stops at zero current only after the ripple pole. A pulse above the
+* pre-bias charges the diode node and leaves through the diode later, so it is not lost.
+bdiode diode 0 v = $ipre + ($icpp_up_slope * v(ring) + $icpp_up_0) * v(source_p)
++ - ($icpp_dn_slope * v(ring) + $icpp_dn_0) * v(sink_p)
 rripple diode gate 1k
 cripple gate 0 $c_ripple
-bmirror 0 sum i = $kmir * v(gate)
+bmirror 0 sum i = $kmir * max(v(gate), 0)
 
 * BAND CURRENT
 bband 0 sum i = $i_band

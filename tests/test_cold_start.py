@@ -197,10 +197,10 @@ def test_deck_takes_detector_gain_one_when_its_fit_failed():
 
 
 def test_slope_table_starts_once_at_zero_length():
-    table = cold_start._slope_table([(0.0, 2e-6), (65e-12, 3e-6)], 1e-6)
+    table = behaviour._table([(0.0, 2e-6), (65e-12, 3e-6)], 1e-6)
     lengths = [float(word) for word in table.split(",")[0::2]]
     assert lengths == [0.0, 0.065, cold_start.LEAD_FAR_NS]
-    assert cold_start._slope_table([(65e-12, 3e-6)], 1e-6).startswith("0, 3, 0.065, 3")
+    assert behaviour._table([(65e-12, 3e-6)], 1e-6).startswith("0, 3, 0.065, 3")
 
 
 def test_deck_rejects_a_short_band_table():

@@ -94,6 +94,47 @@ def test_pole_rejects_flat_or_short_record():
         fit.fit_pole(time[::-1], time, 20e-9)
 
 
+def pulse_train(gain, tau):
+    """Pump pulses of both signs every reference period, and a mirror behind a pole."""
+    time = numpy.linspace(0, 200e-9, 20001)
+    drive = numpy.zeros_like(time)
+    for cycle in range(1, 31):
+        start = 2e-9 + cycle * fit.PERIOD
+        width = (60e-12 + 5e-12 * cycle) if cycle < 16 else 150e-12
+        drive[(time >= start) & (time < start + width)] = 6e-6 * (1 if cycle % 5 else -1)
+    response = 30e-6 + gain * fit.first_order(time, drive, [tau])[0]
+    return time, drive, response
+
+
+def test_pulsed_gain_known_answer_and_doubled():
+    time, drive, response = pulse_train(4.0, 12e-9)
+    result = fit.fit_pulsed_gain(time, drive, response, 2e-9)
+    assert result["gain"] == pytest.approx(4.0, rel=0.03)
+    assert result["tau"] == pytest.approx(12e-9, rel=0.06)
+    doubled = fit.fit_pulsed_gain(*pulse_train(8.0, 12e-9), 2e-9)
+    assert doubled["gain"] == pytest.approx(2 * result["gain"], rel=0.01)
+    slower = fit.fit_pulsed_gain(*pulse_train(4.0, 24e-9), 2e-9)
+    assert slower["tau"] == pytest.approx(24e-9, rel=0.06)
+
+
+def test_pulsed_gain_rejects_inverted_flat_or_garbled():
+    time, drive, response = pulse_train(4.0, 12e-9)
+    with pytest.raises(FitError):
+        fit.fit_pulsed_gain(time, drive, 2 * response[0] - response, 2e-9)
+    with pytest.raises(FitError):
+        fit.fit_pulsed_gain(time, drive, numpy.full_like(time, 30e-6), 2e-9)
+    with pytest.raises(FitError):
+        fit.fit_pulsed_gain(time, numpy.zeros_like(time), response, 2e-9)
+    garbled = response.copy()
+    garbled[100] = numpy.nan
+    with pytest.raises(FitError):
+        fit.fit_pulsed_gain(time, drive, garbled, 2e-9)
+    with pytest.raises(FitError):
+        fit.fit_pulsed_gain(time, drive[:-1], response, 2e-9)
+    with pytest.raises(FitError):
+        fit.fit_pulsed_gain(time, drive, response + 20e-6 * numpy.sin(time / 3e-9), 2e-9)
+
+
 # RING LAG
 
 LAG_START = fit.RING_SETTLE + fit.RING_RUN
@@ -311,7 +352,8 @@ def test_detector_charge_per_cycle_from_the_pump_current():
         icpp[(time >= start) & (time < stop)] -= 5e-6 * numpy.sign(error)
         icpi[(time >= ref + 1e-9) & (time < ref + 2e-9)] += 3e-6
         icpi[(time >= ref + 2e-9) & (time < ref + 3e-9)] -= 3e-6
-    table = {"time": time, "icpi": icpi, "icpp": icpp, "isum": numpy.full_like(time, 300e-6)}
+    iprop = 37e-6 + 4.0 * fit.first_order(time, -icpp, [12e-9])[0]
+    table = {"time": time, "icpi": icpi, "icpp": icpp, "isum": numpy.full_like(time, 300e-6), "iprop": iprop}
     params = {"pumps": {"icpi_up": (0.0, 10e-6), "icpi_dn": (0.0, 10e-6), "icpp_up": (0.0, 5e-6),
                         "icpp_dn": (0.0, 5e-6)}}
     result = fit.detector_parameters(table, edges, params)
@@ -320,6 +362,7 @@ def test_detector_charge_per_cycle_from_the_pump_current():
     assert numpy.allclose(result["q_integral"], 10e-6 * errors, atol=2e-17)
     assert result["integral"]["slope_small"] == pytest.approx(10e-6, rel=0.03)
     assert result["proportional"]["slope_small"] == pytest.approx(5e-6, rel=0.03)
+    assert result["mirror"]["gain"] == pytest.approx(4.0, rel=0.03)
     table["icpi"] = -icpi
     assert "error" in fit.detector_parameters(table, edges, params)
     table["time"] = time[: len(time) // 2]

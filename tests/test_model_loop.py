@@ -1,5 +1,6 @@
 import copy
 import math
+import re
 import pathlib
 import sys
 
@@ -166,6 +167,31 @@ def test_ripple_jitter_known_answer():
     assert bench.ripple_jitter(640, values) == pytest.approx(2 * pp, rel=1e-9)
     with pytest.raises(FitError):
         bench.ripple_jitter(-1, values)
+
+
+# DETECTOR TABLES
+
+def test_each_sign_is_normalised_by_its_own_pump():
+    params = model_params.synthetic()
+    # up pump 20 % above the down pump at the detector run's current
+    params["pumps"]["icpi_up"] = (1.2 / 23, 0.0)
+    params["pumps"]["icpp_dn"] = (0.5 / 40, 0.0)
+    tables = behaviour.detector_tables(params)
+    first = lambda key: float(tables[key].split(", ")[1])
+    assert first("lead_table") == pytest.approx(1 / 1.2, rel=1e-3)
+    assert first("lag_table") == pytest.approx(1.0, rel=1e-3)
+    assert first("lead_table_p") == pytest.approx(1.0, rel=1e-3)
+    assert first("lag_table_p") == pytest.approx(2.0, rel=1e-3)
+    params["pumps"]["icpp_dn"] = (0.0, -1e-6)
+    with pytest.raises(FitError):
+        behaviour.detector_tables(params)
+
+
+def test_deck_limits_the_mirror_after_its_ripple_pole():
+    text, _ = behaviour.deck(synthetic(), 20, "step", 1e-8)
+    diode = re.search(r"^bdiode .*?(?=^r)", text, re.MULTILINE | re.DOTALL).group(0)
+    assert "max(" not in diode
+    assert re.search(r"^bmirror 0 sum i = \S+ \* max\(v\(gate\), 0\)$", text, re.MULTILINE)
 
 
 # DECK

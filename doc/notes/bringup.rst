@@ -94,8 +94,8 @@ cml2cmos       0 to vlv, about 30 ps edges
 tspc_div45     divide by 5 with nsel high, by 4 otherwise
 pfd            up and dn flip-flops, reset 150 ps after both are high
 cp             bias diode 0.5 V plus 10 kohm below vcp, source on upb, sink on dn
-lf_int         12.5 pF, 100 uS above 0.35 V, clamps to 0.70 V and 0.95 V
-lf_prop        diode 0.5 V plus 20 kohm below vdda, 4 times its current, 16 MHz
+lf_int         10.5 pF, 100 uS above 0.35 V, clamps to 0.70 V and 0.95 V
+lf_prop        diode 0.5 V plus 20 kohm below vdda, 4 times its current, 25 MHz
 =============  ==================================================================
 
 The ring, divider, converter and detector stand-ins draw no supply current,

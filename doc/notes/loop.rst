@@ -27,9 +27,9 @@ The run applies a 400 ps phase step and prints:
 Ten cycles on transistors
 -------------------------
 
-The bench first finds the band and control voltage with the pumps held off from the operating point on. Two free runs at bands 8 and 24 give the frequency against the code, one run at the chosen band with the control 0.1 V higher gives the slope, and a start run at the preset measures the ring and times its first feedback edges. The start run is repeated once with the control corrected when the ring is more than 0.05% off the target. Each free run is 8 ns long and its frequency is read from 4 ns on, since the ring settles within about 4 ns of its start.
+The bench first finds the band and control voltage with the pumps held off from the operating point on. Two free runs at bands 8 and 24 give the frequency against the code, one run at the chosen band with the control 0.1 V higher gives the slope, and a start run at the preset measures the ring and times its first feedback edges. The start run is repeated once with the control corrected when the ring is more than 0.05% off the target. Each free run is 8 ns long and its frequency is read from 4 ns on, since the ring settles within about 4 ns of its start. Every operating point of the core needs 20 to 60 s of gmin stepping, even when it is led by its own solution, so the second band run and the preset's runs are led by the nearest point already solved and solve their own point only when that fails. The start run solves its point first, because the offset runs take the dividers' state from it.
 
-Three runs then start from the same operating point with the pumps on, their reference timed from the start run's first feedback edge: one with the feedback on the reference, one with it 150 ps late and one 150 ps early. The run with no offset is the reference for the other two. All three start the detector and the pumps from a DC operating point, and the first edges' charge moves the summing node alike in each of them. Taken alone, that start moves the feedback by up to 64 ps over the ten cycles (tt), which is as large as the correction itself. The offsets and the summing-node moves of the two offset runs are therefore taken from the run with no offset, cycle by cycle. Over ten reference cycles the bench prints:
+Three runs, in parallel, then start from the same operating point with the pumps on, their reference timed from the start run's first feedback edge: one with the feedback on the reference, one with it 150 ps late and one 150 ps early. The run with no offset is the reference for the other two. All three start the detector and the pumps from a DC operating point, and the first edges' charge moves the summing node alike in each of them. Taken alone, that start moves the feedback by up to 64 ps over the ten cycles (tt), which is as large as the correction itself. The offsets and the summing-node moves of the two offset runs are therefore taken from the run with no offset, cycle by cycle. Over ten reference cycles the bench prints:
 
 - ``count_errors``, feedback periods of all three runs that do not hold exactly N cycles of the first ring stage. The periods are counted between points half a ring cycle from the phase at which the divider places its edges, so that the divider's first edge from its initial state, which can fall a picosecond before a ring edge, cannot gain a count;
 - ``sign_errors``, cycles of the offset runs whose mean summing-node voltage, less that of the run with no offset, moves with the sign that widens the offset (offset differences under 5 ps carry no sign). A run whose feedback edges cannot be matched one to one with the reference edges counts all ten cycles as sign errors;
@@ -37,7 +37,7 @@ Three runs then start from the same operating point with the pumps on, their ref
 - ``divider_drift_*_ps``, the change of the dividers' delay (feedback edge less the ring edge that the count assigns to it) from the first feedback edge to the last, which the model takes edge by edge;
 - ``power_mw``, the mean power from the pin at N = 20 over the ten cycles of the offset runs, with 200 fF on each output.
 
-Every run of the core takes the same 10 ps limit on its time step. The trapezoidal rule then lengthens the ring's period by about 0.3% at 3.125 GHz and 0.2% at 2.5 GHz, which the free runs see alike, so the preset absorbs it.
+Every run of the core takes the same 12.5 ps limit on its time step. The trapezoidal rule then lengthens the ring's period by about 0.5% at 3.125 GHz and 0.3% at 2.5 GHz, which the free runs see alike, so the preset absorbs it.
 
 Results
 -------

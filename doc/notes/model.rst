@@ -45,12 +45,16 @@ The deck reads like the equations:
 - the time for which one output is high alone is integrated on node ``lead`` (1 V per
   ns), and each pump delivers its tail-following current times the measured slope of
   net charge at that pulse length, so the net charge per cycle follows the measured
-  characteristic of each sign, with the slope across zero at a pulse length of zero
+  characteristic of each sign, with the slope across zero at a pulse length of zero.
+  The slopes of each sign are taken over that sign's own pump line at the detector
+  run's summing current, since the measured charge already holds the difference
+  between the up and down currents
 - the integral pump charges Cint within its measured compliance, and ``clamp_lo`` and
   ``clamp_hi`` pull vc to Vl and Vh
 - the gm stage is the measured current against vc
 - the proportional pump moves the mirror's input current about its pre-bias, and the
-  output is Kmir times that current through the measured ripple pole
+  output is Kmir times that current through the measured ripple pole, held at zero or
+  above after the pole
 - the band current, the gm stage and the mirror add at ``sum`` (a 1 ohm sense), which
   reaches node ``ring`` through the ring's delay (a matched transmission line) and its
   lag (an RC), and a B-source copies ``ring`` into pll_osc's 1 ohm sense
@@ -110,8 +114,10 @@ band currents, Vl, Vh         search transient: every block but the ring, divide
                               detector; codes 0, 1, 3, 7, 15, 31 and 16 at the low clamp
                               with the pumps idle, code 16 at the high clamp
 pump currents against isum    same run, each pump held on at codes 0 and 31
-Kmir                          same run, mirror output against the proportional pump current
-ripple pole tau_p             same run, 63 % time of the mirror output after a pump step
+Kmir                          detector run, mirror output against the proportional pump's
+                              pulses through one pole (see the mirror under pulses)
+ripple pole tau_p             search transient, 63 % time of the mirror output after a pump
+                              step
 gm table, Cint, compliance    same run, the integral pump ramping vc up and down at code 31
 f0, k1, k2 and supply draw    the ring with its bias, buffer and divider chain on the
                               regulator, free running at three summing currents spread over
@@ -120,7 +126,7 @@ ring lag and delay            the same deck at the middle current, stepped by 5 
                               and run for 18 ns more (see the ring's lag)
 detector characteristic       detector and both pumps into the loop filter at the lock
                               current of the middle band, the feedback edge moved from
-                              -300 to 300 ps every three cycles
+                              -300 to 300 ps every two cycles, time steps of 10 ps at most
 drift for the compliance      DAC, lf_int, lf_prop and ring_bias on the regulator at -40 and
                               105 C, vc swept at both pin extremes; one ring run at each end
 supply ripple                 the ripple bench's deck (regulator with its load, ring and its
@@ -170,15 +176,24 @@ mirror output, whose mean carries the pre-bias's standing current of about 17 fC
 cycle, and ran at code 0, where the pumps carry 4.5 uA and the tails were as large as
 the signal. Both characteristics then failed to rise with the error.
 
+The run takes time steps of at most 10 ps. Each cycle's net charge is a small
+difference of pump currents of 10 to 27 uA that switch within tens of ps, and at the
+earlier 50 ps steps it came out uneven from one error to the next and up to 10 % low
+between 100 and 300 ps (1.40 and 3.67 fC on the integral pump at +100 and +300 ps at tt,
+against 1.49 and 3.85 fC at 10 ps). Runs at 5 and 2.5 ps gave the 10 ps figures to
+within 3 aF, and 20 ps steps moved the charge at 30 ps by 3 %. The 10 ps run took 42 to
+60 s of CPU at tt on a loaded machine, against 17 s at 50 ps.
+
 The net charge per cycle, in fC, against the phase error in ps (feedback late
 positive), with the pump currents (integral, proportional) of 11.0 and 6.1 uA at tt,
-12.3 and 7.2 uA at slow and 9.5 and 5.1 uA at fast:
+12.3 and 7.2 uA at slow and 9.5 and 5.1 uA at fast. The slow and fast rows are from
+runs at 50 ps steps and have not been repeated:
 
 ===================  ======  ======  ======  ======  ======  ======
 Pump, corner         -300    -100    -30     30      100     300
 ===================  ======  ======  ======  ======  ======  ======
-integral, tt         -3.51   -1.28   -0.55   0.56    1.39    3.60
-proportional, tt     2.39    1.14    0.45    -0.31   -0.63   -2.00
+integral, tt         -3.57   -1.43   -0.57   0.47    1.49    3.85
+proportional, tt     2.35    1.00    0.40    -0.25   -0.77   -2.03
 integral, slow       -5.06   -2.61   -1.54   0.03    1.47    4.47
 proportional, slow   2.63    0.89    0.03    -0.99   -1.73   -3.24
 integral, fast       -2.96   -1.03   -0.41   0.33    1.12    3.06
@@ -187,9 +202,24 @@ proportional, fast   2.15    1.10    0.62    0.13    -0.20   -1.27
 
 Both rise with the error (the proportional one falls, as its pump is wired swapped) at
 every corner. The slope across zero is 1.3 to 2.1 times the integral pump current and
-1.6 to 2.4 times the proportional one, against about 1.1 to 1.2 at large errors. At
+1.6 to 2.4 times the proportional one, against about 1.1 to 1.2 at large errors. At tt
+with 10 ps steps it is 1.56 and 1.75 times, against 1.69 and 1.98 at 50 ps. At
 slow the integral pump's charge crosses zero near +30 ps, its static phase error, and
 at fast the proportional one's between +30 and +100 ps.
+
+The mirror under pulses
+-----------------------
+
+The loop drives the mirror with pulses of a few fC a cycle on a pre-bias of 6 to 15 uA.
+The search instead holds each pump on for 100 ns, which moves the mirror's input by half
+or more and, at code 31, VDDA by 70 mV, and the line through those holds gives 3.96 at
+tt. Kmir is therefore taken from the detector run. The mirror's output current, less its
+mean before the first edge, is fitted by least squares as Kmir times the proportional
+pump's current through a first-order pole, over 81 time constants from 1 to 100 ns. The
+fit fails when the best time constant is at either end, when the gain is not positive or
+when the rms residual exceeds 15 % of the response. At tt it gives 4.17 with a pole of
+11.9 ns, the same as the step's. The core's ten-cycle runs show 4.10 to 4.29 at both
+ratios. The figure from the holds is kept as ``kmir_held``.
 
 The ring's lag
 --------------
@@ -266,6 +296,51 @@ to 2.4 times the pump current near zero to 1.1 to 1.2 times at large errors. Eve
 65 ps, is below the equations' slope, and the adc_bridge resolves each edge to one
 5 ps step.
 
+Correction against the core
+---------------------------
+
+The ten-cycle bench compares the core's phase correction with the deck's, both taken
+from the run without offset and each deck run moved by its own run's divider drift. At
+tt the core corrected about 20 % faster than the deck. We reran the core's decks with the
+pump, mirror, summing and ring tail currents saved and set them cycle by cycle against
+the deck's for the same runs. Three causes came out:
+
+- At 50 ps steps the detector run read the net charge between 100 and 200 ps of error
+  10 to 13 % below the core's on both pumps (see the detector characteristic).
+- The mirror's gain under the loop's pulses is 4.10 to 4.29 in the core and 4.17 in the
+  detector run, against 3.96 from the search's holds (see the mirror under pulses).
+- The deck held the mirror's input at zero or above before the ripple pole. At N = 16 the
+  pre-bias is 5.9 uA, while the proportional pump's current times the detector's gain
+  across zero reaches 8.3 uA, so up to 15 % of each cycle's charge of the early sign was
+  dropped. The limit now acts after the pole.
+
+The deck also takes each sign's slopes over that sign's own pump line, which moves the
+figures below by up to 3 points.
+
+Correction error (%) at tt, from the model against the schematic runs of the cycles bench,
+with ``fit(..., ring=False)`` at tt for the parameters:
+
+====================================  =========  =========  =========  =========
+Model                                 N16 late   N16 early  N20 late   N20 early
+====================================  =========  =========  =========  =========
+before                                23.3       14.1       15.8       6.7
+deck fixed, parameters as before      26.7       6.6        19.3       4.0
+deck fixed, detector at 10 ps         6.6        11.5       1.5        7.1
+deck fixed, both measurements         3.2        7.5        4.5        3.5
+====================================  =========  =========  =========  =========
+
+The bench itself runs the deck without the drift against the difference of the core's
+runs. On the same runs that figure falls from 20.4 % to 10.3 % at worst.
+
+The ring's gain in the core's runs is 11.5 to 11.7 MHz/uA at N = 20 and 12.2 to 12.4
+MHz/uA at N = 16, 4 to 6 % above the line that ``local_tuning`` puts through the free
+runs. The gm table reads 2.5 % high, because VDDA falls by 30 mV along the rising ramp
+and the gm stage's output moves by 30 uS with VDDA, and over an 80 ns record the ring's
+gain 10 to 20 ns after a step is 2 % above its settled value (11.70 against 11.45
+MHz/uA at 258 uA). Neither is carried yet. The core's ring also runs 1 to 5 MHz slow in
+the first two cycles after its kick, which the run without offset takes out only as far
+as the loop is linear.
+
 Results
 -------
 
@@ -306,6 +381,12 @@ random jitter estimate (ps)     6.01              6.31              7.32
 CPU of the fit (s)              124               118               180
 CPU of the bench (s)            434               448               526
 ==============================  ================  ================  ==================
+
+The table predates the detector run at 10 ps steps and Kmir from its pulses. With them, a
+hand run of the tt bench gave damping 1.094 to 1.174, bandwidth 7.08 to 7.33 MHz, Kmir
+4.20, detector gains 1.56 and 1.76, step check 6.8 and 19.2 %, ripple jitter 2.56 ps,
+compliance margin 14.7 %, lock time 55.2 us, random jitter 6.35 ps and 549 s of CPU (the
+detector run then at 5 ps steps, 101 s). The random jitter rises with the narrower loop.
 
 The Icpi and Icpp rows include the detector's gain, and "damping, pumps alone" is the
 plan's formula with the pump currents alone. The plan's formula fails its upper row at tt
@@ -385,6 +466,12 @@ Failures met
 - The pump's compliance, judged at 90 % of its largest current on a ramp, read 0.85 V
   at the bottom at tt because the pump follows the summing current down the ramp. It is
   now judged against the pump's line at the summing current of each moment.
+- The ten-cycle runs of the core corrected a phase offset about 20 % faster than the
+  deck (23.3 % correction error at N = 16, feedback late, at tt). The detector run's 50 ps
+  steps under-read the net charge, Kmir came from 100 ns holds instead of pulses, and
+  the deck dropped charge at the mirror's zero-current limit. The detector run now takes
+  10 ps steps, Kmir comes from its pulses and the limit acts after the ripple pole (see
+  the correction against the core).
 
 Not built
 ---------
@@ -394,3 +481,6 @@ Not built
 - The ring's lag is a first-order fit with a delay to a response that overshoots by about
   4 % at slow, and the cold start's deck does not carry the lag.
 - The pump's compliance is measured at the corner's own temperature alone.
+- The gm table carries the ramp's VDDA sag, and the ring's gain to fast changes of the
+  summing current is taken as its settled gain.
+- The cold start's deck still holds the mirror's input at zero before the ripple pole.

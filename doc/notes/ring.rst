@@ -113,7 +113,8 @@ The pump sinks set Icpi and Icpp as fixed fractions of isum, so K_ICO Icp / N
 becomes (K isum / f) times that fraction times fref. We size them for the
 loop's start values (zeta 1.07, -3 dB bandwidth 3.0 MHz, Kmir = 4) with gmi =
 102 uS and Cint = 12.5 pF from the ``lf_int`` testbench at tt, and K isum / f
-of 0.885 (the mean of the two lock points at tt):
+of 0.885 (the mean of the two lock points at tt). Cint has since gone to 10.5 pF
+with a faster ripple pole, for the damping at slow (loop filter note):
 
 - a_i = 0.0414, so Icpi = 0.047 isum
 - a_p = 0.0249, so Icpp = 0.028 isum
