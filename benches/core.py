@@ -106,6 +106,18 @@ def read_raw_voltages(path):
     return voltages
 
 
+DIVIDERS = ("xcore.xdiv4.", "xcore.xconv.", "xcore.xdiv45.", "xcore.d4")
+
+
+def divider_state(path):
+    """The dividers' node voltages in an operating point's rawfile, to hold in later runs.
+
+    The dividers have more than one DC state, and the solver can find another with the
+    pumps on, so runs from the same start hold them as the free run found them."""
+    return {node: value for node, value in read_raw_voltages(path).items()
+            if node.startswith(DIVIDERS) and "#" not in node}
+
+
 def nodeset_lines(voltages):
     return "\n".join(f".nodeset v({name})={value:.6g}" for name, value in voltages.items()
                      if "#" not in name and name != "pin" and name != "xcore.vc") + "\n"

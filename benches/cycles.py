@@ -20,7 +20,6 @@ RATIOS = (16, 20)
 OFFSET_S = 150e-12
 CYCLES = 10
 SIGN_FLOOR = 5e-12        # offset changes smaller than this carry no sign
-DIVIDERS = ("xcore.xdiv4.", "xcore.xconv.", "xcore.xdiv45.", "xcore.d4")
 
 
 def offset_run(core_run, name, ratio, band, vc, start, offset):
@@ -67,12 +66,7 @@ def run_ratio(header, netlist, vdd, vlv, folder, ratio, line, measured, offsets,
     core_run.solved = list(guide.solved)
     band, vc, slope_v = core.preset(core_run, ratio, line, measured)
     vc, frequency, fb_edges = core.start_point(core_run, ratio, band, vc, slope_v)
-    # The dividers have more than one DC state, and the solver can find another with the
-    # pumps on, so the offset runs hold them as the start run found them.
-    state = core.read_raw_voltages(core_run.folder / "op.raw")
-    start = {"fb_first": fb_edges[0],
-             "dividers": {node: value for node, value in state.items()
-                          if node.startswith(DIVIDERS) and "#" not in node}}
+    start = {"fb_first": fb_edges[0], "dividers": core.divider_state(core_run.folder / "op.raw")}
     results = {"band": band, "vc": vc, "frequency": frequency, "slope_v": slope_v, "runs": {}}
     core_run.operating_point(band, vc, ratio)
     names = {offset: f"offset{'p' if offset > 0 else 'm'}{abs(offset) * 1e12:.0f}" for offset in offsets}

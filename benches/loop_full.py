@@ -11,7 +11,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import core  # noqa: E402
 import measure  # noqa: E402
 
-SETTLED_AFTER = 15e-9
 
 
 def main():
@@ -36,21 +35,18 @@ def main():
         print(f"vc_preset_v = {vc:.4f}")
         print(f"kvco_mhz_per_v = {slope_v / 1e6:.1f}")
 
-        settled = numpy.nonzero(fb_edges > SETTLED_AFTER)[0]
-        if len(settled) == 0:
-            raise core.BenchError("no feedback edge in the free run after the dividers settle")
-        start = int(settled[0])
-        # The first reference edge falls just ahead of the first feedback edge, so the
-        # detector pairs the edges one to one from the start; the pumps start half a
-        # period ahead of the stepped edge.
-        ref_first = fb_edges[start] - step - start * core.PERIOD
-        ref_start = ref_first + start * core.PERIOD
-        stop = ref_start + args.cycles * core.PERIOD + core.PERIOD / 4
+        # Pumps on from the operating point, as in the ten-cycle runs: turned on later they
+        # take about 50 ns to charge their gate lines. The dividers are held at the start
+        # run's state, and the first feedback edge lags the reference by the step.
+        dividers = core.divider_state(bench.folder / "op.raw")
+        bench.operating_point(band, vc, args.ratio)
+        ref_first = fb_edges[0] - step
+        stop = ref_first + args.cycles * core.PERIOD + core.PERIOD / 4
         bench.simulate_settled("closed", bench.deck("closed", band, vc, core.stop_off_grid(stop), ratio=args.ratio,
-                                            ref_first=ref_first, enable_at=ref_start - core.PERIOD / 2, kick=True))
+                                                    ref_first=ref_first, kick=True, held=dividers))
         time, waves = bench.waveforms("closed")
         ref_edges = measure.crossings(time, waves["ref"], vlv / 2)
-        ref_edges = ref_edges[ref_edges > ref_start - core.PERIOD / 4]
+        ref_edges = ref_edges[ref_edges > ref_first - core.PERIOD / 4]
         fb_all = measure.crossings(time, waves["fb"], vlv / 2)
         offsets = measure.paired_offsets(ref_edges, fb_all, core.PERIOD)
         numpy.savetxt(folder / "phase_error.csv", numpy.column_stack([ref_edges, offsets]),

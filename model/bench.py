@@ -2,6 +2,7 @@
 """Loop model at one corner: damping, bandwidth, ripple jitter, compliance margin and the
 random-jitter estimate, from gains measured on the blocks."""
 import argparse
+import concurrent.futures
 import json
 import math
 import os
@@ -117,6 +118,88 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
 
 
+# PARTS AFTER THE FIT, each returning its printed lines and an error or None
+
+def step_part(header, netlist, folder, params, detector, vdd, vlv):
+    """Deck against the loop equations at N = 20 on the middle band."""
+    lines = []
+    try:
+        if not detector:
+            raise FitError("the deck needs the detector characteristic")
+        point = behaviour.operating_point(params, 20)
+        values = behaviour.gains(params, 20, point["code"])
+        for name, step in [("step_check_pct", STEP_S), ("step_check_large_pct", LARGE_STEP_S)]:
+            lines.append(f"{name} = {step_difference(params, values, step, folder / 'step'):.2f}")
+    except (SimulationError, FitError, measure.MeasureError) as error:
+        return lines, f"step response: {error}"
+    return lines, None
+
+
+def ripple_part(header, netlist, folder, params, detector, vdd, vlv):
+    """Ripple jitter, worst of both ratios on the middle band."""
+    lines = []
+    try:
+        deviation = ripple_deviation(header, netlist, folder / "ripple", params)
+        lines.append(f"ripple_dev_ppm = {deviation:.2f}")
+        worst = max(ripple_jitter(deviation, behaviour.gains(params, ratio, behaviour.operating_point(params, ratio)["code"],
+                                                              detector)) for ratio in behaviour.RATIOS)
+        lines.append(f"ripple_pp_ps = {worst * 1e12:.3f}")
+    except Exception:  # the ripple deck and its reader are other modules; any failure fails the bench
+        return lines, "ripple jitter failed:\n" + traceback.format_exc()
+    return lines, None
+
+
+def compliance_part(header, netlist, folder, params, detector, vdd, vlv):
+    """Calibrated at one temperature end and carried to the other."""
+    lines = []
+    try:
+        point = behaviour.operating_point(params, 20)
+        ends = fit.drift(header, netlist, folder / "drift", vlv, point["isum"], point["code"], [0.0], params)
+        case = behaviour.compliance_margin(params, ends)
+        for (temp, pin), end in sorted(ends.items()):
+            lines.append(f"ring at {temp:g} C, {pin:g} V: {end['ring_f'] / 1e9:.4f} GHz at {end['ring_isum'] * 1e6:.1f} uA")
+        lines.append(f"compliance: least reach N {case['ratio']} band {case['code']} from {case['from']:g} C to "
+                     f"{case['to']:g} C at {case['pin']:g} V, target at {case['edge']}")
+        lines.append(f"compliance_margin_pct = {case['margin'] * 100:.2f}")
+    except (SimulationError, FitError, measure.MeasureError) as error:
+        return lines, f"compliance: {error}"
+    return lines, None
+
+
+def lock_time_part(header, netlist, folder, params, detector, vdd, vlv):
+    """Cold start with the logic through d_cosim at both ratios."""
+    lines = []
+    try:
+        cold = cold_start.lock_time(header, netlist, params, folder / "cold_start", vdd, vlv)
+        lines.append(f"lock_band_n16 = {cold['band_n16']}")
+        lines.append(f"lock_band_n20 = {cold['band_n20']}")
+        lines.append(f"lock_time_n16_us = {cold['n16_us']:.2f}")
+        lines.append(f"lock_time_n20_us = {cold['n20_us']:.2f}")
+        lines.append(f"lock_time_us = {cold['lock_time_us']:.2f}")
+    except (SimulationError, FitError, cold_start.ColdStartError) as error:
+        return lines, f"cold start: {error}"
+    return lines, None
+
+
+def jitter_part(header, netlist, folder, params, detector, vdd, vlv):
+    """Random jitter at 3.125 GHz on the middle band."""
+    lines = []
+    try:
+        from model import jitter
+        middle = behaviour.gains(params, 20, behaviour.operating_point(params, 20)["code"], detector)
+        result = jitter.estimate(header, netlist, folder / "jitter", vdd, vlv,
+                                 zeta=middle["zeta"], bandwidth_hz=middle["bandwidth"])
+        rj = float(result["rj_ps"])
+        if not math.isfinite(rj) or rj <= 0:
+            raise ValueError(f"estimate returned {rj}")
+        lines.append(f"rj_ps = {rj:.3f}")
+        for name, value in result["sources"].items():
+            lines.append(f"rj_{name}_ps = {float(value):.3f}")
+    except Exception:  # the estimate is another module; any failure of it must fail the bench
+        return lines, "random-jitter estimate failed:\n" + traceback.format_exc()
+    return lines, None
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -150,7 +233,6 @@ def main():
     print(f"cpu_fit_s = {cpu_seconds() - spent:.0f}")
     for name, value in params.get("cpu_parts", {}).items():
         print(f"cpu_fit_{name}_s = {value:.0f}")
-    spent = cpu_seconds()
 
     # LOOP DYNAMICS
     for row in rows:
@@ -178,77 +260,20 @@ def main():
         print(f"detector_gain_integral = {behaviour.detector_gain(params, 'integral'):.3f}")
         print(f"detector_gain_proportional = {behaviour.detector_gain(params, 'proportional'):.3f}")
 
-    # STEP CHECK, deck against the loop equations at N = 20 on the middle band
-    try:
-        if not detector:
-            raise FitError("the deck needs the detector characteristic")
-        point = behaviour.operating_point(params, 20)
-        values = behaviour.gains(params, 20, point["code"])
-        for name, step in [("step_check_pct", STEP_S), ("step_check_large_pct", LARGE_STEP_S)]:
-            print(f"{name} = {step_difference(params, values, step, folder / 'step'):.2f}")
-    except (SimulationError, FitError, measure.MeasureError) as error:
-        print(f"model: step response: {error}", file=sys.stderr)
-        failed.append("step")
-
-    # RIPPLE JITTER, worst of both ratios on the middle band
-    try:
-        deviation = ripple_deviation(header, netlist, folder / "ripple", params)
-        print(f"ripple_dev_ppm = {deviation:.2f}")
-        worst = max(ripple_jitter(deviation, behaviour.gains(params, ratio, behaviour.operating_point(params, ratio)["code"],
-                                                              detector)) for ratio in behaviour.RATIOS)
-        print(f"ripple_pp_ps = {worst * 1e12:.3f}")
-    except Exception:  # the ripple deck and its reader are other modules; any failure fails the bench
-        print("model: ripple jitter failed:\n" + traceback.format_exc(), file=sys.stderr)
-        failed.append("ripple")
-    print(f"cpu_step_ripple_s = {cpu_seconds() - spent:.0f}")
-    spent = cpu_seconds()
-
-    # COMPLIANCE, calibrated at one temperature end and carried to the other
-    try:
-        point = behaviour.operating_point(params, 20)
-        ends = fit.drift(header, netlist, folder / "drift", vlv, point["isum"], point["code"], [0.0], params)
-        case = behaviour.compliance_margin(params, ends)
-        for (temp, pin), end in sorted(ends.items()):
-            print(f"ring at {temp:g} C, {pin:g} V: {end['ring_f'] / 1e9:.4f} GHz at {end['ring_isum'] * 1e6:.1f} uA")
-        print(f"compliance: least reach N {case['ratio']} band {case['code']} from {case['from']:g} C to "
-              f"{case['to']:g} C at {case['pin']:g} V, target at {case['edge']}")
-        print(f"compliance_margin_pct = {case['margin'] * 100:.2f}")
-    except (SimulationError, FitError, measure.MeasureError) as error:
-        print(f"model: compliance: {error}", file=sys.stderr)
-        failed.append("compliance")
-    print(f"cpu_compliance_s = {cpu_seconds() - spent:.0f}")
-    spent = cpu_seconds()
-
-    # LOCK TIME, cold start with the logic through d_cosim at both ratios
-    try:
-        cold = cold_start.lock_time(header, netlist, params, folder / "cold_start", vdd, vlv)
-        print(f"lock_band_n16 = {cold['band_n16']}")
-        print(f"lock_band_n20 = {cold['band_n20']}")
-        print(f"lock_time_n16_us = {cold['n16_us']:.2f}")
-        print(f"lock_time_n20_us = {cold['n20_us']:.2f}")
-        print(f"lock_time_us = {cold['lock_time_us']:.2f}")
-    except (SimulationError, FitError, cold_start.ColdStartError) as error:
-        print(f"model: cold start: {error}", file=sys.stderr)
-        failed.append("lock_time")
-    print(f"cpu_lock_time_s = {cpu_seconds() - spent:.0f}")
-    spent = cpu_seconds()
-
-    # RANDOM JITTER, at 3.125 GHz on the middle band
-    try:
-        from model import jitter
-        middle = behaviour.gains(params, 20, behaviour.operating_point(params, 20)["code"], detector)
-        result = jitter.estimate(header, netlist, folder / "jitter", vdd, vlv,
-                                 zeta=middle["zeta"], bandwidth_hz=middle["bandwidth"])
-        rj = float(result["rj_ps"])
-        if not math.isfinite(rj) or rj <= 0:
-            raise ValueError(f"estimate returned {rj}")
-        print(f"rj_ps = {rj:.3f}")
-        for name, value in result["sources"].items():
-            print(f"rj_{name}_ps = {float(value):.3f}")
-    except Exception:  # the estimate is another module; any failure of it must fail the bench
-        print("model: random-jitter estimate failed:\n" + traceback.format_exc(), file=sys.stderr)
-        failed.append("rj")
-    print(f"cpu_jitter_s = {cpu_seconds() - spent:.0f}")
+    # The five parts below share only the parameters, so they run side by side and print
+    # in this order.
+    parts = [("step", step_part), ("ripple", ripple_part), ("compliance", compliance_part),
+             ("lock_time", lock_time_part), ("rj", jitter_part)]
+    inputs = (header, netlist, folder, params, detector, vdd, vlv)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        jobs = [(name, pool.submit(part, *inputs)) for name, part in parts]
+        for name, job in jobs:
+            lines, error = job.result()
+            for line in lines:
+                print(line)
+            if error:
+                print(f"model: {error}", file=sys.stderr)
+                failed.append(name)
 
     print(f"cpu_s = {cpu_seconds():.0f}")
     if failed:

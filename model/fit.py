@@ -1,7 +1,9 @@
 """Loop model parameters measured on the blocks at one corner, and the fits behind them."""
+import concurrent.futures
 import math
 import pathlib
 import re
+import resource
 import sys
 
 import numpy
@@ -992,21 +994,28 @@ def fit(header, netlist, folder, vdd, vlv, detector=True, ring=True):
     params = search_parameters(_table(folder / "search/search.txt"), segments, start["vdda"])
     parts["search"] = cpu[0]
 
+    # The ring runs and the lag run are independent, so they run side by side, and their
+    # CPU is taken over the whole group (it also holds any other thread's runs that end
+    # meanwhile, as in the ten-cycle bench).
     currents = ring_currents(params)
-    if ring:
-        tables = []
-        for index, isum in enumerate(currents):
-            text = ring_deck(header, netlist, core, vdd, vlv, isum, ring_bias_at(params, isum), nodeset)
-            sim.run_solvers(folder / f"ring{index}", "ring", text, cpu)
-            tables.append(_table(folder / f"ring{index}/ring.txt"))
-        params.update(ring_parameters(tables))
-        parts["ring"] = cpu[0] - sum(parts.values())
 
-    isum = currents[RING_LAG_INDEX]
-    text = ring_deck(header, netlist, core, vdd, vlv, isum, ring_bias_at(params, isum), nodeset, RING_LAG_SHARE)
-    sim.run_solvers(folder / "lag", "ring", text, cpu)
-    params.update(ring_lag(_table(folder / "lag/ring.txt"), RING_LAG_SHARE))
-    parts["lag"] = cpu[0] - sum(parts.values())
+    def ring_run(run_folder, isum, step=0.0):
+        text = ring_deck(header, netlist, core, vdd, vlv, isum, ring_bias_at(params, isum), nodeset, step)
+        sim.run_solvers(run_folder, "ring", text, [0.0])
+        return _table(run_folder / "ring.txt")
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(currents) + 1) as pool:
+        rings = [pool.submit(ring_run, folder / f"ring{index}", isum) for index, isum in enumerate(currents)] if ring else []
+        lag = pool.submit(ring_run, folder / "lag", currents[RING_LAG_INDEX], RING_LAG_SHARE)
+        tables = [job.result() for job in rings]
+        lag_table = lag.result()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu[0] += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if ring:
+        params.update(ring_parameters(tables))
+    params.update(ring_lag(lag_table, RING_LAG_SHARE))
+    parts["ring_and_lag"] = cpu[0] - sum(parts.values())
 
     if detector:
         isum, code = detector_point(params)

@@ -431,7 +431,7 @@ jitter estimate                 92        138       142
 whole bench                     434       448       400
 ==============================  ========  ========  ========
 
-The lag run alone took 30 to 44 s at tt, and the bench prints it as ``cpu_fit_lag_s``.
+The lag run alone took 30 to 44 s at tt, and the bench prints it with the ring runs as ``cpu_fit_ring_and_lag_s``.
 The slow bench took 365 s in an earlier run of the same work and 448 s in the final one.
 ``fit(...)`` is the first three rows (124 s at tt against a budget of 150 s).
 ``fit(..., ring=False)`` is the search, the lag run and the detector run, 67 s at tt in a
