@@ -46,15 +46,15 @@ bgr         ib1 to ib4 10.01 uA, ib0 13.02 uA with +0.063 %/K for the DAC       
 idac        53.4 to 289.9 uA over codes 0 to 31, pre-bias 0.0523 of the band          ``benches/idac.spice``
 ring        3.81 GHz at isum 300 uA, K isum / f 0.87, 12.7 ppm/mV of VDDA              ``benches/ring.spice``
 cml_div4    counts right at N = 16 and 20 from 1.14 to 4.22 GHz, 10.9 fF input       ``benches/divider.py``
-pfd, cp     static phase 0.17 ps, spur -64.2 dBc, pump matching within 0.36%         ``benches/pfdcp.spice``, ``benches/cp.spice``
+pfd, cp     static phase 0.18 ps, spur -60.1 dBc, pump matching within 0.36%         ``benches/pfdcp.spice``, ``benches/cp.spice``
 lf_int      gm 102 uS at 0.8 V, reach 34 and 38 uA beyond the clamps                 ``benches/lf_int.spice``
-lf_prop     gain 4.01                                                               ``benches/lf_prop.spice``
+lf_prop     gain 4.01, ripple pole 24.5 MHz                                         ``benches/lf_prop.spice``
 cml_buf     398 mV per side into 200 fF at 3.125 GHz                                ``benches/cml_buf.spice``
 ==========  ======================================================================  ==========================
 
 Closed loop
 -----------
 
-The settling run (``benches/loop.py``) replaces the ring and the dividers by the behavioural oscillator of ``model/pll_osc.va`` and keeps every other block on transistors. After a 400 ps step at N = 20 it locks within 19.5 ps at tt, 16.0 ps at slow and 13.1 ps at fast over the last 20 of 200 reference cycles, and its phase error follows the model's within 5.3 to 9.4% of the step. Ten reference cycles with every block on transistors (``benches/cycles.py``) hold exactly N ring cycles in every feedback period and correct with the right sign in every cycle at N = 16 and 20 at the three corners, and draw 18.6 mW from the pin at tt and N = 20.
+The settling run (``benches/loop.py``) replaces the ring and the dividers by the behavioural oscillator of ``model/pll_osc.va`` and keeps every other block on transistors. After a 400 ps step at N = 20 it locks within 18.7 ps at tt, 15.6 ps at slow and 8.6 ps at fast over the last 20 of 200 reference cycles, and its phase error follows the model's within 5.0 to 10.3% of the step. Ten reference cycles with every block on transistors (``benches/cycles.py``) hold exactly N ring cycles in every feedback period, correct with the right sign in every cycle at N = 16 and 20 at the three corners, follow the model's correction within 8.1 to 9.8%, and draw 18.7 mW from the pin at tt and N = 20. The whole settle on transistors (``make loop-full``, by hand) locks within 3.1 ps at tt and 3.6 ps at slow.
 
-The behavioural model (``model/``) gives damping 1.139 to 1.211 at tt, 0.741 to 0.781 at slow and 0.971 to 1.066 at fast with the ring's measured lag, and locks from power-up in 46 to 70 us with the logic attached. Random jitter is estimated at 6.0 to 7.3 ps against the 6 ps row (``doc/notes/jitter.rst``). The damping at slow, the jitter and the ten-cycle agreement with the model stand in ``signoff/pending``. Figures are from the clean-clone CI run.
+The behavioural model (``model/``) gives damping 1.058 to 1.141 at tt, 1.023 to 1.169 at slow and 0.936 to 1.033 at fast with the ring's measured lag, and locks from power-up in 46 to 72 us with the logic attached. Random jitter is estimated at 6.41, 5.84 and 7.10 ps against the 6 ps row (``doc/notes/jitter.rst``), which stands in ``signoff/pending``. Figures are from the clean-clone CI run.

@@ -34,7 +34,7 @@ First review
      - With Ipre below Icpp the proportional mirror cuts off on pulses of one sign, damping falls to 0.57 for that sign.
      - serious
      - Ipre is 1.5 Icpp and is a copy of the DAC current.
-     - ``benches/lf_prop.spice`` at tt with pump pulses of both signs, and the model's Kmir fit at every corner. Written as one device, the mirror takes ``damping_min`` to 0.23 to 0.29 (planted fault). The row already fails at slow without it, so the catch is listed until the row passes.
+     - ``benches/lf_prop.spice`` at tt with pump pulses of both signs, and the model's Kmir fit at every corner. Written as one device, the mirror takes ``damping_min`` to 0.21, 0.32 and 0.26 at tt, slow and fast, and the planted fault is caught (clean-clone CI run).
    * - 5
      - Calibrated at one temperature end, the loop runs out of pump compliance at the other.
      - serious
@@ -44,7 +44,7 @@ First review
      - Damping and bandwidth spread past the rows when K_ICO, Cint and gmi move independently.
      - serious
      - Both pumps are fixed fractions of the ring's tail current (R2) and the pre-bias a fraction of the DAC current, so K_ICO Icp / N reduces to a fref.
-     - The model's damping over N = 16 and 20 and every band the search can choose: ``damping_min`` 1.087 or more at every corner. ``damping_max`` is 1.52 at tt and 1.76 at slow against 1.3, through the detector's gain near zero (R7), and stays listed.
+     - The model's damping over N = 16 and 20 and every band the search can choose, from the closed loop with the ring's lag and the ripple pole: 1.058 to 1.141 at tt, 1.023 to 1.169 at slow and 0.936 to 1.033 at fast, so both damping rows are met (clean-clone CI run).
    * - 7
      - Current noise at the summing node gave about 13 ps against the 6 ps row.
      - serious
@@ -110,7 +110,7 @@ Review of the first loop
      - Ring nodes swung 136 to 195 mV against 300 mV, so f = f0 + K isum with K isum / f of 0.63 to 0.74, and the pumps followed the DAC current, so zeta was 0.88 at tt and 0.75 at fast.
      - serious
      - Ring loads of 12 um hv PMOS with 6.2 kohm rppd in parallel settle within a half period. Both pumps are copies of the tail current (0.047 and 0.028 isum), sized by the measured K isum / f (0.81 to 0.90).
-     - ``benches/ring.spice`` at tt, slow and fast, and the model's damping rows: ``damping_min`` met at every corner, ``damping_max`` not at tt and slow (R7, listed).
+     - ``benches/ring.spice`` at tt, slow and fast, and the model's damping rows, both met at every corner (0.936 to 1.169, clean-clone CI run).
    * - R3
      - The ring drifted about +-10% with temperature at fixed current.
      - serious
@@ -150,7 +150,7 @@ Review of the first loop
      - The transistor loop took 40 to 56 minutes a corner and CI 61 minutes.
      - serious
      - The settling run with the behavioural oscillator (``benches/loop.py``) and ten cycles on transistors (``benches/cycles.py``). The whole settle is ``make loop-full``.
-     - Every bench prints its CPU time. The ten-cycle bench takes 26 to 43 CPU minutes a corner, so CI is still over its 30-minute aim (listed under ``ci_time``).
+     - Every bench prints its CPU time. The ten-cycle bench takes 14 to 27 CPU minutes a corner, and the clean-clone CI run took 29.4 minutes on 8 cores and 160.5 CPU minutes, within the aim.
    * - Lesser
      - Thin-oxide devices saw 1.34 to 1.46 V at fast in ``ring_bias``, ``lf_int``, ``cp`` and ``bgr``.
      - moderate
@@ -198,12 +198,12 @@ Review of the changed plan
      - A settling run with the behavioural ring cannot see the transistor ring's gain.
      - serious
      - Ten transistor cycles at N = 16 and 20 with offsets of both signs check the count and the sign, and the behavioural blocks draw the measured supply current.
-     - ``lock_cycles_count`` and ``lock_cycles_sign``, 0 and 0 at every corner. ``lock_cycles_agreement`` misses with 20.4, 31.2 and 20.2% at tt, slow and fast (listed, attempts in ``doc/notes/unmet.rst``).
+     - ``lock_cycles_count`` and ``lock_cycles_sign``, 0 and 0 at every corner. ``lock_cycles_agreement`` is met with 8.1, 8.9 and 9.8% at tt, slow and fast, once each model run carries its transistor run's divider drift and the model's detector and Kmir are measured under pulses (clean-clone CI run, attempts in ``doc/notes/unmet.rst``).
    * - F5
      - The CI budget did not fit as planned.
      - serious
-     - Settling run with the time step lifted (50 ps) and 200 reference cycles, ``loop`` and ``cycles`` run in parallel, range from an operating-point sweep plus five ring points, mismatch from the open-loop charge balance in one transient per sample (14 to 23 CPU s, every one of the 30 samples converging), the model's search as one short transient, the ten-cycle time step at a fiftieth of the ring's period.
-     - Printed CPU of each bench. The ten-cycle bench still takes 26 to 43 CPU minutes a corner, and the clean-clone CI run took 43 minutes on 8 cores and 210 CPU minutes, over the aim (listed under ``ci_time``).
+     - Settling run with the time step lifted (50 ps) and 200 reference cycles, ``loop`` and ``cycles`` run in parallel, range from an operating-point sweep plus five ring points, mismatch from the open-loop charge balance in one transient per sample (14 to 23 CPU s, every one of the 30 samples converging), the model's search as one short transient, the model's ring runs and its parts after the fit side by side, the ten-cycle runs at one 12.5 ps step with their three offset runs side by side.
+     - Printed CPU of each bench. The ten-cycle bench takes 14 to 27 CPU minutes a corner, and the clean-clone CI run took 29.4 minutes on 8 cores and 160.5 CPU minutes, within the aim of 30 minutes and 180 CPU minutes.
 
 Review of the repairs
 ---------------------
@@ -238,6 +238,11 @@ The repairs above changed the pumps' bias source, the DAC's temperature coeffici
      - The model's damping comes from the plan's formula, without the ripple pole or the ring's delay. At slow the ring answers an isum step after about 7.5 ns, and with the 11 MHz ripple pole the closed loop peaks 1.5 dB, a second-order damping of 0.87 where the formula gives about 1.07.
      - minor
      - A stepped ring run in the fit measures the ring's delay and lag (3.28 and 2.46 ns at tt, 4.40 and 4.00 ns at slow). The model's deck carries them ahead of the oscillator and in the pumps' bias, the open loop carries them, and the damping is that of the second-order loop with the same closed-loop peaking, with the formula's value printed beside it.
-     - Model bench at tt and slow: damping 1.139 to 1.211 and 0.741 to 0.781, where the formula gives 1.419 to 1.522 and 1.626 to 1.761. ``damping_min`` is now missed at slow (listed). The ten-cycle bench compares its correction with the model's (``lock_cycles_agreement``). Tests of the lag fit and of the peaking in ``tests/test_model_fit.py`` and ``tests/test_model_loop.py``.
+     - Model bench at tt and slow: damping 1.139 to 1.211 and 0.741 to 0.781, where the formula gives 1.419 to 1.522 and 1.626 to 1.761, so ``damping_min`` was missed at slow. With Cp of ``lf_prop`` at 0.25 pF and Cint at 10.5 pF the damping is 1.058 to 1.141 and 1.023 to 1.169 (clean-clone CI run). The ten-cycle bench compares its correction with the model's (``lock_cycles_agreement``). Tests of the lag fit and of the peaking in ``tests/test_model_fit.py`` and ``tests/test_model_loop.py``.
+   * - G5
+     - The ten-cycle runs of the core corrected an offset about 20% faster than the model (up to 31% at slow). The detector run's 50 ps steps read the net charge 10 to 13% low between 100 and 200 ps, Kmir came from 100 ns holds (3.96) where the loop's pulses see 4.17 to 4.29, the deck dropped charge at the mirror's zero-current limit ahead of the ripple pole, and the model's runs did not see the dividers' start (40 to 77 ps of drift) that moves the core's runs through the detector's steep region.
+     - moderate
+     - The detector run takes 10 ps steps, Kmir is fitted from the mirror under its pulses, the deck limits the mirror after the pole, and each model run carries the measured divider drift of its transistor run, read against a model run with no offset.
+     - ``lock_cycles_agreement`` 8.1, 8.9 and 9.8% at tt, slow and fast (clean-clone CI run). ``tests/test_measure.py`` (divider drift), ``tests/test_model_fit.py`` (pulsed gain) and ``tests/test_model_loop.py`` (reference shift, clip after the pole).
 
 Checked and held: the pump copies stay at 0.044 to 0.049 and 0.027 to 0.029 of isum from 100 to 530 uA at slow and fast, in saturation; there is no DC loop through the tail copy; the reach beyond the clamps (30 to 36 uA) covers the drift after calibrating at one temperature end (5 to 6% of isum); the LDO's start-up and load steps of band and clamp changes move the ring by at most about 0.05%; with no ring signal the AC-coupled divider stages oscillate on their own but ``cml2cmos`` passes only 17 to 75 mV of it, so the feedback clock stays static at slow and fast and the dead-count check still works (tt was not checked).

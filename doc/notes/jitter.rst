@@ -118,6 +118,12 @@ BGR, both loop-filter blocks and every section of ``ring_bias``. Dividers, the
 detector and the reference buffer are not estimated (next section), so the total
 leaves out the 1.0 ps that the plan budgets for them.
 
+The model bench (``model/bench.py``) calls the same estimate with the damping and
+bandwidth of the measured loop on the middle band at N = 20, 7.4 MHz at tt, 9.2 MHz at
+slow and 6.4 MHz at fast, and gives 6.41, 5.84 and 7.10 ps (clean-clone CI run). The
+wider loop suppresses more of the ring's noise than the plan's 3 MHz, and slow meets the
+6 ps row while tt and fast do not (listed).
+
 With the earlier ``ring_bias``, whose swing reference was the tap of a 71 / 109 kohm
 divider with a capacitor to VDDA, the same script gave 1.7 ps (tt) and 3.1 ps (slow)
 for the swing reference alone. Filtered at 6 kHz it gives 0.22 to 0.26 ps.

@@ -5,7 +5,7 @@ A closed-loop settle with every block on transistors takes 40 to 60 minutes of C
 
 - ``benches/loop.py`` (bench ``loop``) is the settling run. The ring and the three dividers are replaced by ``model/pll_osc.va``, whose tuning curve and supply draw are fitted at the same corner by ``model/fit.py``. Every other block stays on transistors: LDO, shunt regulator, bandgap, DAC, ring bias, detector, both pumps, both loop-filter paths and the output buffer.
 - ``benches/cycles.py`` (bench ``cycles``) runs ten reference cycles with every block on transistors, at N = 16 and at N = 20, started in lock with the feedback 150 ps late and 150 ps early.
-- ``benches/loop_full.py`` (``make loop-full CORNER=...``) is the whole transistor settle, 200 reference cycles after a 400 ps step. It is run by hand and its figures are recorded in the README.
+- ``benches/loop_full.py`` (``make loop-full CORNER=...``) is the whole transistor settle, 200 reference cycles after a 400 ps step. Like the ten-cycle runs it keeps the pumps on from its operating point and holds the dividers at the start run's state, with the first feedback edge 400 ps after the first reference edge. It is run by hand and its figures are recorded in the README.
 
 The three share ``benches/core.py``, which writes the core's decks and runs ngspice.
 
@@ -45,18 +45,19 @@ Results
 ====================================  ==============  ==============  ==============
 Figure                                tt              slow            fast
 ====================================  ==============  ==============  ==============
-settling run, lock phase              19.5 ps         16.0 ps         13.1 ps
-settling run, drift over 20 edges     0.36 ps         0.14 ps         5.1 ps
-settling run against the model        5.8%            9.4%            5.3%
-settling run, CPU                     461 s           476 s           551 s
+settling run, lock phase              18.7 ps         15.6 ps         8.6 ps
+settling run, drift over 20 edges     0.41 ps         0.17 ps         0.30 ps
+settling run against the model        5.6%            10.3%           5.0%
+settling run, CPU                     368 s           412 s           414 s
 ten cycles, count errors              0               0               0
 ten cycles, sign errors               0               0               0
-ten cycles, correction against model  20.4%           31.2%           20.2%
-ten cycles, power at N = 20           18.6 mW         15.9 mW         22.5 mW
-ten cycles, CPU                       1588 s          2196 s          2601 s
+ten cycles, correction against model  8.1%            8.9%            9.8%
+ten cycles, dividers' drift           38 to 43 ps     49 to 77 ps     31 to 34 ps
+ten cycles, power at N = 20           18.7 mW         15.9 mW         22.5 mW
+ten cycles, CPU                       866 s           1389 s          1618 s
 ====================================  ==============  ==============  ==============
 
-All come from the whole CI run in a clean clone, on the schematic, with the model's oscillator fitted at each corner. At fast the offset of the settling run stepped by 4.5 ps near cycle 185, so it moved 5.1 ps over the last 20 cycles (listed). In the ten cycles the runs with the feedback late agree with the model within 2.8 to 22.5%, and the runs with the feedback early correct faster than the model from the fourth cycle on, up to 31.2% at slow and N = 16 (listed).
+All come from the whole CI run in a clean clone, on the schematic, with the model's oscillator fitted at each corner. The settling run now settles at every corner, the fast corner too, since the ripple pole was raised and Cint reduced (loop filter note). The ten-cycle runs agree with the model within 2.1 to 9.8% over both signs and both ratios. The operating points of the core with the pumps on still fail once or twice with the first solver option at tt and fast, and at fast the preset's point at band 4 and the pumps' point at N = 16 each failed eight times before the bandgap's own start-up led them, so 727 s of the fast run's CPU went to failed operating points.
 
 Design failures
 ---------------
@@ -66,6 +67,8 @@ Design failures
 - Turned on after an operating point with them off, the pumps take about 50 ns to charge their gate lines from the bias diode, so in ten cycles they hardly pump. This is why the offset runs keep the pumps on from the operating point. In the product ``cp_en`` rises at the end of the search, and the 50 ns add to the acquisition.
 - With the pumps on, the operating point at fast and N = 20 found another state of the dividers, whose first feedback edge came 1.1 ns earlier than in the free run, so the reference missed the feedback by a nanosecond and the first period counted 19. The offset runs now hold every node of the three dividers at the free run's operating point.
 - The dividers' delay from a ring edge to the feedback edge settles over the first five feedback periods (197 to 272 ps at slow, N = 20), so the feedback runs up to 75 ps late against a reference placed on its first edge, whatever the offset. Together with the start of the detector and the pumps, this moves the run with no offset by up to 80 ps over the ten cycles, as much as the correction itself. The offset runs are therefore read against the run with no offset.
+- Compared with the model, the ten-cycle runs of the last CI corrected an offset up to 31% faster than the deck. The run with no offset moves by 40 to 65 ps with the dividers' start, so the runs with the feedback early pass through small errors, where the detector's gain is highest, and the model's runs did not. Each model run now carries the dividers' drift of its transistor run and is read against a model run with no offset that carries its own. The rest of the gap was in the model's measurements (model note, correction against the core).
+- The offset runs' own operating points were first led by a nodeset without the pumps' nodes, on the idea that they differ between pumps on and off. At fast that failed eight times in a row and cost 1113 s of CPU, so the nodeset is now the whole point solved with the pumps off.
 - The first count of the ring cycles in a feedback period took the edges from one feedback edge to the next. The divider's first edge from its initial state can fall a picosecond ahead of a ring edge, and that period then counted 17 at N = 16 (tt). Periods are now counted between points half a ring cycle from the divider's usual phase.
 - The core's operating point misses the bandgap's state on some bands and control voltages (``timestep too small`` in the bandgap's npn), and misses at control voltages far from the last point solved. The bench leads the solver with the solved point nearest in band and control voltage, then the last one, then none, the bandgap's own start-up and the typical corner's, each under four solver options.
 - The ring was started by offsetting its first stage's nodes in the operating point. At bands 24 and above the solver then failed to find the initial point. A 200 uA, 60 ps current pulse into the first stage starts the ring at every band tried.

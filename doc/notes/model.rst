@@ -345,64 +345,59 @@ Results
 -------
 
 The figures come from the model, with gains measured on the schematic with estimated
-wire loads. The tt and slow columns are from ``python3 model/bench.py --corner C`` with
-the block netlists of ``spice/`` and the header of each corner, after the ring's lag was
-added. The fast column is from the clean-clone CI run (``signoff run``), whose tt and
-slow figures agree with these; its fit figures and its K come from the run before the
-lag where the CI log does not print them.
+wire loads, in the clean-clone CI run (``signoff run``).
 
 ==============================  ================  ================  ==================
 Figure                          tt                slow              fast
 ==============================  ================  ================  ==================
 bands chosen, N = 16            6 to 8            11 to 13          2 to 4
 bands chosen, N = 20            11 to 14          19 to 22          7 to 9
-damping (closed loop)           1.139 to 1.211    0.741 to 0.781    0.971 to 1.066
-damping, plan's formula         1.419 to 1.522    1.626 to 1.761    1.087 to 1.196
-closed-loop peaking (dB)        0.92 to 1.02      1.81 to 1.95      1.13 to 1.31
-bandwidth (MHz)                 7.93 to 8.21      8.76 to 8.80      5.36 to 5.89
-ring lag tau_r (ns)             2.46              4.00              1.90
-ring delay Td (ns)              3.28              4.40              2.55
+damping (closed loop)           1.058 to 1.141    1.023 to 1.169    0.936 to 1.033
+damping, plan's formula         1.224 to 1.316    1.518 to 1.715    1.040 to 1.149
+closed-loop peaking (dB)        1.02 to 1.15      0.98 to 1.21      1.19 to 1.38
+bandwidth (MHz)                 7.06 to 7.36      9.06 to 9.17      5.82 to 6.41
+ring lag tau_r (ns)             2.43              4.00              1.86
+ring delay Td (ns)              3.29              4.36              2.55
 damping, pumps alone            0.88 to 0.94      1.00 to 1.08      0.76 to 0.84
-K at 3.125 GHz (MHz/uA)         11.36             9.37              13.03
-K isum / f at 3.125 GHz         0.864             0.818             0.872
-Icpi at 3.125 GHz (uA)          18.4              26.0              12.4
-Icpp at 3.125 GHz (uA)          12.7              17.0              8.4
-Kmir                            3.96              3.86              4.04
-Cint (pF)                       12.56             13.79             11.34
-ripple pole (MHz)               13.4              10.7              16.8
-detector gain, integral         1.67              2.12              1.28
-detector gain, proportional     2.08              2.37              1.61
-step check, 30 ps (%)           8.6               8.9               6.5
-step check, 400 ps (%)          29.6              30.5              16.2
-ripple deviation (ppm)          143               223               107
-ripple jitter (ps p-p)          2.60              3.90              1.92
+K at 3.125 GHz (MHz/uA)         11.37             9.36              13.03
+K isum / f at 3.125 GHz         0.865             0.817             0.872
+Icpi at 3.125 GHz (uA)          17.3              24.6              13.8
+Icpp at 3.125 GHz (uA)          10.8              15.6              8.7
+Kmir                            4.23              4.16              4.29
+Cint (pF)                       10.56             11.60             9.54
+ripple pole (MHz)               18.5              15.0              22.9
+detector gain, integral         1.57              2.00              1.43
+detector gain, proportional     1.77              2.18              1.67
+step check, 30 ps (%)           8.3               8.1               8.1
+step check, 400 ps (%)          18.5              28.5              16.0
+ripple deviation (ppm)          142               223               107
+ripple jitter (ps p-p)          2.63              4.05              1.97
 compliance margin (% of isum)   14.7              9.9               16.4
-random jitter estimate (ps)     6.01              6.31              7.32
-CPU of the fit (s)              124               118               180
-CPU of the bench (s)            434               448               526
+random jitter estimate (ps)     6.41              5.84              7.10
+CPU of the fit (s)              137               121               143
+CPU of the bench (s)            420               399               425
 ==============================  ================  ================  ==================
 
-The table predates the detector run at 10 ps steps and Kmir from its pulses. With them, a
-hand run of the tt bench gave damping 1.094 to 1.174, bandwidth 7.08 to 7.33 MHz, Kmir
-4.20, detector gains 1.56 and 1.76, step check 6.8 and 19.2 %, ripple jitter 2.56 ps,
-compliance margin 14.7 %, lock time 55.2 us, random jitter 6.35 ps and 549 s of CPU (the
-detector run then at 5 ps steps, 101 s). The random jitter rises with the narrower loop.
+The table comes from the clean-clone CI run, with Cp of ``lf_prop`` at 0.25 pF, Cint at
+10.5 pF, the detector run at 10 ps steps and Kmir from its pulses. "damping, pumps alone"
+is from the earlier design and was not rerun. The random jitter rose at tt with the
+narrower loop that the corrected detector gain and Kmir give.
 
 The Icpi and Icpp rows include the detector's gain, and "damping, pumps alone" is the
 plan's formula with the pump currents alone. The plan's formula fails its upper row at tt
 and slow because of the detector's gain across zero. The closed loop with the ring's lag
-and the ripple pole peaks by about 1 dB at tt and 2 dB at slow, which gives a damping
-below the formula's by a fifth at tt and by more than half at slow, so the reported
-damping now meets its upper row at tt and slow and falls below its lower row at slow. The
-lag raises the -3 dB bandwidth by the same peaking, and the bandwidth (a stretch row) is
-over 3.5 MHz at every corner.
+and the ripple pole peaks by 1.0 to 1.4 dB, which gives a damping below the formula's by
+a seventh at tt and by a third at slow. Both damping rows are met at every corner. With
+the ripple pole at 10.7 MHz and Cint at 12.5 pF the loop peaked by 2 dB at slow and the
+damping fell to 0.741 there (loop filter note). The lag raises the -3 dB bandwidth by the
+same peaking, and the bandwidth (a stretch row) is over 3.5 MHz at every corner.
 
 At N = 20 on the middle band, the deck started with the feedback 150 ps late corrects
 1.8 ps in the first reference cycle at tt with the lag and 6.9 ps without it, and then
 7.2, 10.9 and 12.9 ps against 10.6, 12.6 and 13.3 ps. At slow it corrects 0.7 ps in the
 first cycle against 7.9 ps, then 6.1, 11.4 and 15.1 ps against 12.8, 15.5 and 16.7 ps.
 These come from ``fit.correction`` on the parameters of the two bench runs, with the lag
-set to zero for the runs without it.
+set to zero for the runs without it, before the loop filter and the detector run changed.
 
 The least compliance margin comes from calibrating hot with the target at Vl and
 cooling, at tt and slow, where the ring speeds up by 8 to 10 % at a fixed summing

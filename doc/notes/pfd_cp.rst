@@ -152,29 +152,30 @@ The charge is read from a current-controlled meter on a 1 fF capacitor (1 V
 per fC) at the cycle boundaries. The spur is the fundamental of the control
 current over the last cycle, with its mean taken off first.
 
-Schematic, one ``signoff sim`` of the bench at the three corners with its
-samples (copy of ``signoff/pll.toml``, two runs at a time), nominal runs:
+Schematic, the clean-clone CI run with Cp of ``lf_prop`` at 0.25 pF, nominal runs
+(the ring gain, isum and CPU rows are from an earlier run of the bench with Cp at
+0.49 pF, which the ring does not see):
 
 =======================  ==========  ==========  ==========
 Figure                   tt          slow        fast
 =======================  ==========  ==========  ==========
-static phase             0.17 ps     25.2 ps     6.0 ps
-reference spur           -64.2 dBc   -53.5 dBc   -52.3 dBc
+static phase             0.18 ps     25.2 ps     6.0 ps
+reference spur           -60.1 dBc   -50.0 dBc   -48.9 dBc
 ring gain at isum        9.85 MHz/uA 6.87 MHz/uA 12.4 MHz/uA
 isum at 3.125 GHz        255 uA      316 uA      224 uA
 CPU time                 13.7 s      14.0 s      16.0 s
 =======================  ==========  ==========  ==========
 
-Ten fixed-seed mismatch samples at each corner (same run), all of which
-converge:
+Ten fixed-seed mismatch samples at each corner (same CI run), all of which
+converge (CPU row from the earlier run):
 
 =======================  ==========  ==========  ==========
 Figure                   tt          slow        fast
 =======================  ==========  ==========  ==========
-static phase, worst      18.9 ps     42.4 ps     24.3 ps
+static phase, worst      19.0 ps     42.5 ps     24.5 ps
 worst sample             7           9           7
-static phase, range      0.3-18.9 ps 4.6-42.4 ps 2.1-24.3 ps
-reference spur, worst    -57.8 dBc   -48.0 dBc   -50.0 dBc
+static phase, range      0.3-19.0 ps 4.6-42.5 ps 2.1-24.5 ps
+reference spur, worst    -54.6 dBc   -44.6 dBc   -46.7 dBc
 CPU time per run         15-21 s     15-20 s     17-23 s
 =======================  ==========  ==========  ==========
 

@@ -18,7 +18,9 @@ Lowest divider input (``divider_low``)
 1. One CML divide-by-4 driven straight from the ring. It divided by 5.4 below 2.3 GHz (first loop review, R1).
 2. Two HBT gain stages ahead of the switch gates, the present design. The chain counts right at N = 16 and 20 from the ring's lowest frequency with 50 mV of swing, which is 0.93 GHz at slow but 1.14 and 1.44 GHz at tt and fast, where the ring stops swinging below an isum of 42 uA.
 
-The limit is now the ring's lowest current, not the divider.
+3. No design change. A hand run of the divider bench with its 50 mV floor on the ring's swing lowered to 20 mV, so that the ring's lowest calibration point (30 uA) drives the chain: at tt the ring runs 0.999 GHz with 23 mV, and the chain counts right at N = 16 and 20 from both start states, with the switch gates swinging 328 mV against the 0.35 V that steers the tails fully. At fast the ring at 30 uA runs 1.25 GHz with 39 mV and the chain counts right with 383 mV on the gates. The bench keeps its 50 mV floor, so its figures stay 1.14 GHz at tt and 1.44 GHz at fast.
+
+The limit is the ring's lowest current, not the divider: the schematic ring cannot run below about 1.0 GHz at tt and 1.25 GHz at fast with any swing, and below 1.14 and 1.44 GHz with 50 mV. The drawn ring runs at 0.45 to 0.8 of the schematic's frequency, so the row is judged again on the extracted ring.
 
 Random jitter (``random_jitter``)
 ---------------------------------
@@ -26,7 +28,7 @@ Random jitter (``random_jitter``)
 1. First plan: summing-node noise alone gave about 13 ps against 6 ps (first review, 7).
 2. isum of 300 uA with 90 uA V of degeneration and 10 kHz filters on the bias lines, swing reference filtered at 6 kHz (R8). The estimate with the plan's 3.3 MHz bandwidth was 9.65 to 10.11 ps (``model/jitter.py``).
 3. No design change. With the gains the model now measures, among them the detector's gain near zero error and the ring's lag, the bandwidth is 5.4 to 8.8 MHz, and the estimate falls to 6.01, 6.31 and 7.32 ps at tt, slow and fast (model bench in the clean-clone CI run), led by the ring's loads, pairs and ``ring_bias`` at 2.7 to 2.9 ps each at tt.
-4. Ripple pole raised and Cint reduced for the damping at slow (see below), with the detector and Kmir measured under the loop's pulses (model note, correction against the core). The bandwidth is then 7.1 to 7.4 MHz at tt, 9.1 to 9.2 MHz at slow and 5.8 to 6.4 MHz at fast, and the estimate is 6.41, 5.84 and 7.10 ps (model bench, hand runs at each corner). Slow is met. At tt the loop is narrower than the earlier gains made it, and fast keeps the narrowest loop of the three.
+4. Ripple pole raised and Cint reduced for the damping at slow (see below), with the detector and Kmir measured under the loop's pulses (model note, correction against the core). The bandwidth is then 7.1 to 7.4 MHz at tt, 9.1 to 9.2 MHz at slow and 5.8 to 6.4 MHz at fast, and the estimate is 6.41, 5.84 and 7.10 ps (clean-clone CI run). Slow is met. At tt the loop is narrower than the earlier gains made it, and fast keeps the narrowest loop of the three.
 
 Rows met after several attempts
 -------------------------------
@@ -41,7 +43,7 @@ Damping (``damping_min``)
 3. No design change. The model now carries the ring's measured lag (4.00 ns with a 4.40 ns delay at slow) and takes the damping from the closed loop's peaking: 1.139 to 1.211 at tt, 0.741 to 0.781 at slow and 0.971 to 1.066 at fast (model bench in the clean-clone CI run). The maximum is met, and the minimum misses at slow.
 4. Cp of ``lf_prop`` cut from 0.49 to 0.25 pF and Cint from 12.5 to 10.5 pF. The pole of the proportional path, as the model fits it from a pump step, moves from 10.7 to 15.0 MHz at slow and from 13.4 to 18.5 MHz at tt, and the smaller Cint takes back the damping that the higher pole adds at tt. Damping 1.129 to 1.216 at tt, 0.963 to 1.089 at slow and 0.912 to 1.007 at fast, with bandwidths of 8.0 to 8.4, 9.4 to 9.6 and 5.3 to 5.8 MHz (model bench, hand runs at each corner). Both damping rows are met. The random-jitter estimate moves to 6.00, 5.80 and 7.52 ps and the reference spur to -60.1, -50.0 and -48.9 dBc (``pfdcp`` deck, nominal runs).
 
-With the detector and Kmir then measured under the loop's pulses the damping is 1.058 to 1.141 at tt, 1.023 to 1.169 at slow and 0.936 to 1.033 at fast (model bench, hand runs at each corner), and the planted single-device mirror is caught by this row.
+With the detector and Kmir then measured under the loop's pulses the damping is 1.058 to 1.141 at tt, 1.023 to 1.169 at slow and 0.936 to 1.033 at fast (clean-clone CI run), and the planted single-device mirror is caught by this row (0.21 to 0.32).
 
 At slow the ring's lag and the 10.7 MHz pole together took the phase margin, while the detector's gain near zero, 1.6 times larger at slow than at fast, widened the loop to 8.8 MHz. With the pole moved the damping spans 0.91 to 1.22 over the three corners. That spread still comes from the detector's gain (``pfd_gain_near_zero``). The change narrows the fast corner's loop from 5.4 to 5.3 MHz, which costs 0.2 ps of random jitter there, and widens the loop at slow, which saves 0.5 ps.
 
@@ -51,6 +53,6 @@ Ten-cycle agreement with the model (``lock_cycles_agreement``)
 1. Model without the ring's lag, offsets read against the run with no offset: 19.3% at tt, 26.1% at slow and 18.7% at fast (hand runs of ``benches/cycles.py``). The transistors corrected 0.5 ps in the first cycle where the model corrected 6 ps.
 2. Model with the ring's measured lag: 20.4% at tt, 31.2% at slow and 20.2% at fast (clean-clone CI run). The runs with the feedback late now agree within 2.8 to 22.5%, and the first cycles agree, but the runs with the feedback early correct faster than the model from the fourth cycle on.
 3. The dividers' delay drift (37 to 76 ps over the ten cycles, most of it in the first) is measured in each transistor run and carried by the model run as reference edges moved the other way, and the model's offsets are read against its own run with no offset. With the new ripple pole and Cint: 18.0% at tt, 13.5% at slow and 19.4% at fast (whole signoff run). The transistors still corrected about 20% faster than the model at tt.
-4. The model's measurements mended: the detector run takes 10 ps steps (at 50 ps it read the charge 10 to 13% low between 100 and 200 ps), Kmir comes from the mirror under the detector run's pulses (4.17 to 4.29 against 3.96 from 100 ns holds), and the deck limits the mirror's input at zero after the ripple pole instead of before it (model note, correction against the core).
+4. The model's measurements mended: the detector run takes 10 ps steps (at 50 ps it read the charge 10 to 13% low between 100 and 200 ps), Kmir comes from the mirror under the detector run's pulses (4.17 to 4.29 against 3.96 from 100 ns holds), and the deck limits the mirror's input at zero after the ripple pole instead of before it (model note, correction against the core). With the core's runs at one 12.5 ps step: 8.1% at tt, 8.9% at slow and 9.8% at fast (clean-clone CI run), so the row is met.
 
 The early runs pass through small errors, where the detector's gain is highest, because the run with no offset itself moves by 40 to 65 ps with the dividers' start. Carrying the drift gives the model the same errors.

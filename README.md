@@ -50,17 +50,19 @@ Every figure comes from the schematic with estimated wire loads (no block is dra
 
 The project's own rows add the LDO's rejection at 20 MHz (27 to 32 dB against 20 dB) and its phase margin at 4.5 and 6.5 mA (88 to 99 degrees against 45), the divider's swing margin (1.10 to 1.14) and ring load (9.8 to 12.1 fF against 15 fF), all met, and the fixed-code drift of the lowest, middle and top bands from -40 to 105 C, which misses +-1.5% (down to -5.3%, -1.6% and -2.6%). The three planted faults are caught: the band search stepping on the wrong sign by `logic_bench`, a pump's matching amplifier with its inputs swapped by `static_phase_error`, and the proportional mirror written as one device by `damping_min` (0.21, 0.32 and 0.26 at tt, slow and fast).
 
-The settling run keeps every block but the ring and the dividers on transistors, and its behavioural oscillator draws the supply current that the model's fit measures at the same corner. The ten-cycle bench runs every block on transistors, three runs at each ratio from the same start (no offset, 150 ps late, 150 ps early), and reads the two offset runs against the one without offset, while each model run carries the dividers' delay drift of its transistor run (`doc/notes/loop.rst`). The model carries the ring's measured lag, its detector and Kmir are measured under the loop's pulses, and its damping is that of the closed loop with the lag and the ripple pole. Run C took 41.8 minutes on 8 cores and 181 CPU minutes, with three hand runs of `make loop-full` beside it, against the aim of 30 minutes and 180 CPU minutes (listed under `ci_time`).
+The settling run keeps every block but the ring and the dividers on transistors, and its behavioural oscillator draws the supply current that the model's fit measures at the same corner. The ten-cycle bench runs every block on transistors, three runs at each ratio from the same start (no offset, 150 ps late, 150 ps early), and reads the two offset runs against the one without offset, while each model run carries the dividers' delay drift of its transistor run (`doc/notes/loop.rst`). The model carries the ring's measured lag, its detector and Kmir are measured under the loop's pulses, and its damping is that of the closed loop with the lag and the ripple pole. Run C took 29.4 minutes on 8 cores and 160.5 CPU minutes, within the aim of 30 minutes and 180 CPU minutes, with little to spare on the wall time: the ten-cycle bench at fast alone took 17 minutes, of which about 12 minutes of its operating points failed and were retried. Each bench prints its CPU time.
 
 The whole transistor settle (`make loop-full`, every block on transistors, N = 20, 400 ps step, 200 reference cycles) was run by hand once at each corner with the present design:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lock phase, last 20 edges | 3.10 ps | 3.57 ps | FAST_LOCK |
-| drift over the last 20 edges | 0.28 ps | 0.70 ps | FAST_DRIFT |
-| settling to 50 ps | 314 ns | 179 ns | FAST_SETTLE |
-| power from the pin | 18.75 mW | 15.93 mW | FAST_POWER |
-| CPU | 1631 s | 1733 s | FAST_CPU |
+| lock phase, last 20 edges | 3.10 ps | 3.57 ps | 3.50 ps |
+| drift over the last 20 edges | 0.28 ps | 0.70 ps | 2.43 ps |
+| settling to 50 ps | 314 ns | 179 ns | 307 ns |
+| power from the pin | 18.75 mW | 15.93 mW | 22.67 mW |
+| CPU | 1631 s | 1733 s | 2363 s |
+
+The drift is the change of the offset from the 20th-last edge to the last. At fast it is 2.43 ps, more than the 2 ps that the settling run takes as settled, so the fast settle had not quite ended after 200 cycles. These runs shared the machine with a CI run.
 
 ![Phase error of the settling run at tt](doc/lock_transient.png)
 
