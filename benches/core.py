@@ -303,6 +303,10 @@ class Core:
         time, columns = measure.read_table(self.folder / f"{name}.txt", len(SAVED))
         return time, dict(zip(["ref", "fb", "pin", "current", "vc", "isum", "o1p", "o1n"], columns))
 
+    def nearest(self, band, vc, pumps_off):
+        """Solved points, those in the same pump state first, then by band and control voltage."""
+        return sorted(self.solved, key=lambda point: (point[0] != pumps_off, abs(point[1] - band), abs(point[2] - vc)))
+
     def operating_point(self, band, vc, ratio=20, enable_at=None):
         """Solve the operating point and keep every node voltage as a nodeset for later runs.
 
@@ -314,9 +318,7 @@ class Core:
         nodeset = self.folder / "nodeset.spice"
         deck = lambda: self.deck("op", band, vc, 2e-12, ratio=ratio, enable_at=enable_at, raw=True)
         previous = nodeset.read_text() if nodeset.exists() else None
-        nearest = sorted(self.solved, key=lambda point: (point[0] != (enable_at is False), abs(point[1] - band),
-                                                         abs(point[2] - vc)))
-        guides = [point[3] for point in nearest[:1]]
+        guides = [point[3] for point in self.nearest(band, vc, enable_at is False)[:1]]
         if previous and previous not in guides:
             guides.append(previous)
         guides += [None, "bandgap", "typical"]
@@ -401,13 +403,12 @@ class Core:
         # The deck includes the nodeset only when its file exists as the deck is written.
         deck = lambda: self.deck(name, band, vc, stop_off_grid(stop), ratio=ratio, ref_first=ref_first,
                                  enable_at=False, kick=True)
-        nearest = [point for point in self.solved if point[0]]
+        nearest = [point for point in self.nearest(band, vc, True) if point[0]]
         if solve or not nearest:
             self.operating_point(band, vc, ratio, enable_at=False)
             self.simulate_settled(name, deck())
         else:
-            closest = min(nearest, key=lambda point: (abs(point[1] - band), abs(point[2] - vc)))
-            (self.folder / "nodeset.spice").write_text(closest[3])
+            (self.folder / "nodeset.spice").write_text(nearest[0][3])
             try:
                 self.simulate(name, deck())
             except SimulationError:
