@@ -69,6 +69,7 @@ Design failures
 - The dividers' delay from a ring edge to the feedback edge settles over the first five feedback periods (197 to 272 ps at slow, N = 20), so the feedback runs up to 75 ps late against a reference placed on its first edge, whatever the offset. Together with the start of the detector and the pumps, this moves the run with no offset by up to 80 ps over the ten cycles, as much as the correction itself. The offset runs are therefore read against the run with no offset.
 - Compared with the model, the ten-cycle runs of the last CI corrected an offset up to 31% faster than the deck. The run with no offset moves by 40 to 65 ps with the dividers' start, so the runs with the feedback early pass through small errors, where the detector's gain is highest, and the model's runs did not. Each model run now carries the dividers' drift of its transistor run and is read against a model run with no offset that carries its own. The rest of the gap was in the model's measurements (model note, correction against the core).
 - The offset runs' own operating points were first led by a nodeset without the pumps' nodes, on the idea that they differ between pumps on and off. At fast that failed eight times in a row and cost 1113 s of CPU, so the nodeset is now the whole point solved with the pumps off.
+- When the free runs were first led by the nearest solved point, the deck was written before that point's nodeset was, so it did not include it, and the runs solved their operating points from scratch (31 to 46 s against 13 to 19 s at tt). The deck is now written after the nodeset.
 - The first count of the ring cycles in a feedback period took the edges from one feedback edge to the next. The divider's first edge from its initial state can fall a picosecond ahead of a ring edge, and that period then counted 17 at N = 16 (tt). Periods are now counted between points half a ring cycle from the divider's usual phase.
 - The core's operating point misses the bandgap's state on some bands and control voltages (``timestep too small`` in the bandgap's npn), and misses at control voltages far from the last point solved. The bench leads the solver with the solved point nearest in band and control voltage, then the last one, then none, the bandgap's own start-up and the typical corner's, each under four solver options.
 - The ring was started by offsetting its first stage's nodes in the operating point. At bands 24 and above the solver then failed to find the initial point. A 200 uA, 60 ps current pulse into the first stage starts the ring at every band tried.
