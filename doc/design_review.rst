@@ -150,7 +150,7 @@ Review of the first loop
      - The transistor loop took 40 to 56 minutes a corner and CI 61 minutes.
      - serious
      - The settling run with the behavioural oscillator (``benches/loop.py``) and ten cycles on transistors (``benches/cycles.py``). The whole settle is ``make loop-full``.
-     - Every bench prints its CPU time. The ten-cycle bench takes 14 to 27 CPU minutes a corner, and the clean-clone CI run took 28.2 to 29.4 minutes on 8 cores and 151 to 161 CPU minutes in two runs, within the aim.
+     - Every bench prints its CPU time. The ten-cycle bench takes 14 to 27 CPU minutes a corner, and the clean-clone CI run took 28.2 to 32.4 minutes on 8 cores and 151 to 171 CPU minutes in three runs, so the wall time still straddles its 30-minute aim (listed under ``ci_time``).
    * - Lesser
      - Thin-oxide devices saw 1.34 to 1.46 V at fast in ``ring_bias``, ``lf_int``, ``cp`` and ``bgr``.
      - moderate
@@ -203,7 +203,7 @@ Review of the changed plan
      - The CI budget did not fit as planned.
      - serious
      - Settling run with the time step lifted (50 ps) and 200 reference cycles, ``loop`` and ``cycles`` run in parallel, range from an operating-point sweep plus five ring points, mismatch from the open-loop charge balance in one transient per sample (14 to 23 CPU s, every one of the 30 samples converging), the model's search as one short transient, the model's ring runs and its parts after the fit side by side, the ten-cycle runs at one 12.5 ps step with their three offset runs side by side.
-     - Printed CPU of each bench. The ten-cycle bench takes 14 to 27 CPU minutes a corner, and the clean-clone CI run took 28.2 to 29.4 minutes on 8 cores and 151 to 161 CPU minutes in two runs, within the aim of 30 minutes and 180 CPU minutes.
+     - Printed CPU of each bench. The ten-cycle bench takes 14 to 27 CPU minutes a corner, and the clean-clone CI run took 28.2 to 32.4 minutes on 8 cores and 151 to 171 CPU minutes in three runs, so the wall time still straddles its 30-minute aim (listed under ``ci_time``).
 
 Review of the repairs
 ---------------------
