@@ -48,7 +48,7 @@ Every figure comes from the schematic with estimated wire loads (no block is dra
 | logic bench failures, reset unknowns | 0 | 0, 0 | | | 0 | `logic_bench`, `logic_reset`, C | met |
 | flow slack and routing, C bring-up | | | | |  | | not built yet, listed |
 
-The project's own rows add the LDO's rejection at 20 MHz (27 to 32 dB against 20 dB) and its phase margin at 4.5 and 6.5 mA (88 to 99 degrees against 45), the divider's swing margin (1.10 to 1.14) and ring load (9.8 to 12.1 fF against 15 fF), all met, and the fixed-code drift of the lowest, middle and top bands from -40 to 105 C, which misses +-1.5% (down to -5.3%, -1.6% and -2.6%). The three planted faults are caught: the band search stepping on the wrong sign by `logic_bench`, a pump's matching amplifier with its inputs swapped by `static_phase_error`, and the proportional mirror written as one device by `damping_min` (0.21, 0.32 and 0.26 at tt, slow and fast).
+The project's own rows add the LDO's rejection at 20 MHz (27 to 32 dB against 20 dB) and its phase margin at 4.5 and 6.5 mA (88 to 99 degrees against 45), the divider's swing margin (1.10 to 1.14) and ring load (9.8 to 12.1 fF against 15 fF), all met, and the fixed-code drift of the lowest, middle and top bands from -40 to 105 C, which misses +-1.5% (down to -5.3%, -1.6% and -2.6%). The three planted faults are caught: the band search stepping on the wrong sign by `logic_bench`, a pump's matching amplifier with its inputs swapped by `static_phase_error`, and the proportional mirror written as one device by `damping_min` (0.26, 0.32 and 0.21 at tt, slow and fast).
 
 The settling run keeps every block but the ring and the dividers on transistors, and its behavioural oscillator draws the supply current that the model's fit measures at the same corner. The ten-cycle bench runs every block on transistors, three runs at each ratio from the same start (no offset, 150 ps late, 150 ps early), and reads the two offset runs against the one without offset, while each model run carries the dividers' delay drift of its transistor run (`doc/notes/loop.rst`). The model carries the ring's measured lag, its detector and Kmir are measured under the loop's pulses, and its damping is that of the closed loop with the lag and the ripple pole. Run C took 29.4 minutes on 8 cores and 160.5 CPU minutes. Two later clean-clone runs with the same figures took 28.2 minutes and 151.3 CPU minutes, and 32.4 minutes and 171.3 CPU minutes. So the CPU stays within the aim of 180 minutes, but the wall time straddles the aim of 30 minutes (listed under `ci_time`): the ten-cycle bench at fast alone took 17 minutes, of which about 12 minutes of its operating points failed and were retried. Each bench prints its CPU time.
 
