@@ -182,19 +182,25 @@ def lock_time_part(header, netlist, folder, params, detector, vdd, vlv):
 
 
 def jitter_part(header, netlist, folder, params, detector, vdd, vlv):
-    """Random jitter at 3.125 GHz on the middle band."""
+    """Random jitter at 3.125 GHz, every source shaped by the model's loop on the middle band."""
     lines = []
     try:
         from model import jitter
         middle = behaviour.gains(params, 20, behaviour.operating_point(params, 20)["code"], detector)
-        result = jitter.estimate(header, netlist, folder / "jitter", vdd, vlv,
-                                 zeta=middle["zeta"], bandwidth_hz=middle["bandwidth"])
+        result = jitter.estimate(header, netlist, folder / "jitter", vdd, vlv, middle)
         rj = float(result["rj_ps"])
         if not math.isfinite(rj) or rj <= 0:
             raise ValueError(f"estimate returned {rj}")
+        jitter.write_phase_noise(result, folder / "jitter/phase_noise.json",
+                                 f"model loop on band {middle['code']} at N = 20, run {folder}")
         lines.append(f"rj_ps = {rj:.3f}")
         for name, value in result["sources"].items():
             lines.append(f"rj_{name}_ps = {float(value):.3f}")
+        for name in result["held_at_budget"]:
+            lines.append(f"rj_{name}_ps is the budget, not an estimate")
+        lines.append(f"rj_pulse_up_ps = {result['pulse_ps'][0]:.1f}")
+        lines.append(f"rj_pulse_dn_ps = {result['pulse_ps'][1]:.1f}")
+        lines.append(f"cpu_rj_s = {result['cpu_s']:.0f}")
     except Exception:  # the estimate is another module; any failure of it must fail the bench
         return lines, "random-jitter estimate failed:\n" + traceback.format_exc()
     return lines, None

@@ -2,6 +2,7 @@
 """Random jitter at 3.125 GHz, 10 kHz to 78 MHz: an estimate from .noise densities and the ring's impulse sensitivity."""
 import argparse
 import hashlib
+import json
 import math
 import os
 import pathlib
@@ -13,18 +14,18 @@ import sys
 import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import behaviour  # noqa: E402
 
 F_OUT = 3.125e9
 F_REF = 156.25e6
-RATIO = 20
+PERIOD = 1 / F_REF
 BAND_HZ = (1e4, 78e6)
-ZETA = 1.07
-BANDWIDTH_HZ = 3e6
-# In-lock reset pulse of the detector, longest of the three corners (pfd testbench notes).
-# Both pumps conduct for this time in every reference cycle.
-PULSE_S = 200e-12
+# Dividers, detector and reference buffer are not simulated for noise; they stand at the
+# plan's budget and count in the total.
+HELD_AT_BUDGET = {"dividers_detector_buffer": 1.0}
 
-CELLS = ["ldo", "bgr", "idac", "ring_bias", "ring_core", "lf_int", "lf_prop", "cp"]
+CELLS = ["ldo", "bgr", "idac", "ring_bias", "ring_core", "lf_int", "lf_prop", "cp", "pfd"]
 
 # ring testbench: ring_core with its bias lines held settles within 2 ns of the start
 CORE_SETTLE_S = 3e-9
@@ -35,6 +36,14 @@ LOCK_TOLERANCE = 1e-2
 OPTIONS = ".option rshunt=1e10"
 RING_STEP_S = 1.6e-12  # 200 steps a cycle at 3.125 GHz
 DELTA_V = {"vtail": 5e-3, "vload": 5e-3, "vdda": 10e-3}
+# The ring's own bias lines (a cascode gate) are stepped by a current, a share of isum,
+# which moves them by 5 to 20 mV.
+BIAS_LINE_STEP = 2e-3
+BIAS_LINE_LEAST_V = 1e-3
+
+# detector pulse in lock
+PULSE_EDGE_S = 50e-12
+PULSE_RANGE_S = (20e-12, 2e-9)
 
 # impulse sensitivity
 PHASES = 16
@@ -51,9 +60,10 @@ RING_NOISE_POINTS = "dec 4 1e4 1e9 1"
 # budget rows of the plan
 GROUPS = {
     "summing": ["idac", "bgr", "lf_int", "lf_prop"],
-    "ring": ["ring_pairs", "ring_loads", "ring_tails"],
-    "pumps": ["pump_int", "pump_prop", "vcp_filter"],
+    "ring": ["ring_pairs", "ring_loads", "ring_tails", "ring_cascode_bias"],
+    "pumps": ["pump_int", "pump_prop", "pump_bias_int", "pump_bias_prop", "vcp_filter"],
     "ldo": ["ldo"],
+    "dividers_detector_buffer": ["dividers_detector_buffer"],
 }
 
 
@@ -63,34 +73,50 @@ class JitterError(RuntimeError):
 
 # LOOP SHAPING
 
-def natural_frequency(zeta, bandwidth_hz):
-    """fn of a second-order type-II loop from its -3 dB bandwidth."""
-    a = 1 + 2 * zeta ** 2
-    return bandwidth_hz / math.sqrt(a + math.sqrt(a * a + 1))
+LOOP_KEYS = ("ratio", "k", "gm", "cint", "icpi", "icpp", "kmir", "tau_p", "ring_lag", "ring_delay")
 
 
-def _denominator(f, zeta, fn):
-    s = 2j * math.pi * numpy.asarray(f, dtype=float)
-    wn = 2 * math.pi * fn
-    return s, wn, s * s + 2 * zeta * wn * s + wn * wn
+def _loop(values, f):
+    """s, the model's open loop G and the ring's response to the summing current."""
+    missing = [key for key in LOOP_KEYS if key not in values]
+    if missing:
+        raise JitterError(f"the loop lacks {' '.join(missing)}")
+    for key in LOOP_KEYS:
+        value = values[key]
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise JitterError(f"loop value {key} = {value!r} is not a non-negative number")
+        if value == 0 and key not in ("tau_p", "ring_lag", "ring_delay"):
+            raise JitterError(f"loop value {key} is zero")
+    f = numpy.asarray(f, dtype=float)
+    s = 2j * math.pi * f
+    ring = numpy.exp(-s * values["ring_delay"]) / (1 + s * values["ring_lag"])
+    return s, behaviour.open_loop(values, f), ring
 
 
-def high_pass(f, zeta, fn):
-    """|1 - H|^2, which shapes noise entering at the oscillator."""
-    s, wn, d = _denominator(f, zeta, fn)
-    return numpy.abs(s * s / d) ** 2
+def oscillator_path(values, f):
+    """|1 / (1 + G)|^2, the high pass seen by phase noise of the ring and its summing node."""
+    _, gain, _ = _loop(values, f)
+    return numpy.abs(1 / (1 + gain)) ** 2
 
 
-def integral_path(f, zeta, fn):
-    """|wn^2 / D|^2, the low pass seen by a source in the integral pump."""
-    s, wn, d = _denominator(f, zeta, fn)
-    return numpy.abs(wn * wn / d) ** 2
+def reference_path(values, f):
+    """|N G / (1 + G)|^2, output phase over phase noise on the reference side of the detector."""
+    _, gain, _ = _loop(values, f)
+    return numpy.abs(values["ratio"] * gain / (1 + gain)) ** 2
 
 
-def proportional_path(f, zeta, fn):
-    """|2 zeta wn s / D|^2, the band pass seen by a source in the proportional pump."""
-    s, wn, d = _denominator(f, zeta, fn)
-    return numpy.abs(2 * zeta * wn * s / d) ** 2
+def pump_path(values, f, path):
+    """|output phase / noise current|^2 (rad^2/A^2) of a current into the integral pump's
+    output (Cint and the gm stage) or the proportional pump's output (the Kmir mirror)."""
+    s, gain, ring = _loop(values, f)
+    tune = 2 * math.pi * values["k"] * ring / s
+    if path == "int":
+        forward = tune * values["gm"] / (values["cint"] * s)
+    elif path == "prop":
+        forward = tune * values["kmir"] / (1 + s * values["tau_p"])
+    else:
+        raise JitterError(f"no pump path {path!r}")
+    return numpy.abs(forward / (1 + gain)) ** 2
 
 
 # INTEGRATION AND UNITS
@@ -128,10 +154,9 @@ def phase_from_fractional_frequency(f, fractional, f_out=F_OUT):
     return (f_out / f) ** 2 * numpy.asarray(fractional, dtype=float)
 
 
-def phase_from_pump(f, current_density, pump_current, zeta, fn, path, ratio=RATIO):
-    """Output phase noise of a pump's current noise, referred to the detector by its own current."""
-    shape = integral_path if path == "int" else proportional_path
-    return ratio ** 2 * (2 * math.pi / pump_current) ** 2 * numpy.asarray(current_density) * shape(f, zeta, fn)
+def phase_from_pump(f, current_density, values, path):
+    """Output phase noise (rad^2/Hz) of a pump's output noise current (A^2/Hz)."""
+    return numpy.asarray(current_density, dtype=float) * pump_path(values, f, path)
 
 
 # IMPULSE SENSITIVITY
@@ -469,8 +494,8 @@ class Budget:
                   instance("xrbias", "ring_bias", self.ports["ring_bias"],
                            nets(isum="isumr", vtail="vtail", vload="vload", icpi="icpi", icpp="icpp",
                                 settle="settle")),
-                  instance("xring", "ring_core", self.ports["ring_core"],
-                           nets(vtail="vtail", vload="vload", **{f"o{k}{s}": f"o{k}{s}" for k in range(1, 5) for s in "pn"})),
+                  self.probe_instance(nets(vtail="vtail", vload="vload",
+                                           **{f"o{k}{s}": f"o{k}{s}" for k in range(1, 5) for s in "pn"})),
                   instance("xlfi", "lf_int", self.ports["lf_int"],
                            nets(vc="vc", iout="isum", clamp_lo="clamp_lo", clamp_hi="clamp_hi")),
                   instance("xlfp", "lf_prop", self.ports["lf_prop"], nets(iin="vprop", iout="isum", ipre="ipre")),
@@ -480,7 +505,9 @@ class Budget:
                   "xtbci vcp tbci 0 rppd w=0.5u l=115u",
                   "xtbcp vcp tbcp 0 rppd w=0.5u l=115u",
                   "vtbbi tbci icpi 0",
-                  "vtbbp tbcp icpp 0", "",
+                  "vtbbp tbcp icpp 0",
+                  "htbni tbni 0 vtbbi 1",
+                  "htbnp tbnp 0 vtbbp 1", "",
                   "* LOADS OF THE OTHER BIAS LINES AND RING OUTPUTS"]
         lines += [f"xtbl{k} ib{k} 0 0 rppd w=0.5u l=96u" for k in range(1, 5)]
         lines += [f"ctbo{k}{s} o{k}{s} 0 10f" for k in (1, 3) for s in "pn"]
@@ -490,8 +517,8 @@ class Budget:
                   "itbvc 0 vc dc 0 ac 1"]
         if gains:
             lines += ["", "* FRACTIONAL FREQUENCY SENSE",
-                      f"etbsense sense 0 poly(3) vtail 0 vload 0 vdda 0 0 {gains['vtail']:.6e} "
-                      f"{gains['vload']:.6e} {gains['vdda']:.6e}"]
+                      f"etbsense sense 0 poly({len(gains)}) {' '.join(f'{node} 0' for node in gains)} 0 "
+                      + " ".join(f"{value:.6e}" for value in gains.values())]
         if (self.run.folder / "nodeset.spice").exists():
             lines.append(".include nodeset.spice")
         lines += ["", ".control", "set filetype=ascii", *control, "quit", ".endc", ".end"]
@@ -671,9 +698,25 @@ class Budget:
         held -= internal
         self.bias_nets = sorted(held)
         self.wave_nets = ["o1p", "o1n", "o4p", "o4n", "tail1"] + self.bias_nets
-        self.probe_text = "\n".join([f".subckt ring_core_probe {' '.join(ports)} {tail}", *lines,
+        self.probe_ports = ports + [tail] + self.bias_nets
+        self.probe_text = "\n".join([f".subckt ring_core_probe {' '.join(self.probe_ports)}", *lines,
                                      ".ends ring_core_probe"])
+
+        # sections that drive a bias line are its generator
+        self.bias_sections = set()
+        for name, nodes, rest, section in elements:
+            model = rest[0].lower() if rest else ""
+            control = 1 if model.startswith(("npn", "sg13")) else None
+            if name[0] != "c" and any(node in held and k != control for k, node in enumerate(nodes)):
+                self.bias_sections.add(section)
+        if any(element[3] in self.bias_sections for element in stage):
+            raise JitterError("ring_core: a bias line's generator shares a section with the first stage")
         return "ring_core_probe", tail, stage
+
+    def probe_instance(self, nets):
+        """ring_core with its first tail on tail1 and each bias line on b_<line>."""
+        nets = {**nets, self.tail_net: "tail1", **{net: f"b_{net}" for net in self.bias_nets}}
+        return instance("xring", self.probe_cell, self.probe_ports, nets)
 
     def ring_deck(self, title, bias, control, kicks=None):
         ports = self.ports["ring_core"]
@@ -684,8 +727,9 @@ class Budget:
                  f"vtbdd tbdd 0 {bias['vdda']:.6f}", "rtbdd tbdd vdda 1",
                  f"vtbtail tbtail 0 {bias['vtail']:.6f}", "rtbtail tbtail vtail 1k",
                  f"vtbload tbload 0 {bias['vload']:.6f}", "rtbload tbload vload 100", "",
-                 "* RING, FIRST TAIL BROUGHT OUT",
-                 f"xring {' '.join(nets[p] for p in ports)} tail1 {self.probe_cell}", ""]
+                 "* RING, FIRST TAIL AND BIAS LINES BROUGHT OUT",
+                 self.probe_instance(nets)]
+        lines += [f"itbb_{net} 0 b_{net} dc 0" for net in self.bias_nets] + [""]
         lines += [f"ctbo{k}{s} o{k}{s} 0 10f" for k in (1, 3) for s in "pn"]
         for node, pwl in (kicks or {}).items():
             lines.append(f"itbkick{node} 0 {node} pwl({pwl})")
@@ -694,7 +738,7 @@ class Budget:
 
     def ring_waveform_cmd(self, name, stop):
         saved = " ".join(f"v({net})" for net in self.wave_nets[:5]) + "".join(
-            f" v(xring.{net})" for net in self.bias_nets)
+            f" v(b_{net})" for net in self.bias_nets)
         return [f"tran {RING_STEP_S / 4:.3e} {stop:.4e} 0 {RING_STEP_S:.3e}", f"wrdata {name}.txt {saved}"]
 
     def read_wave(self, name):
@@ -713,26 +757,34 @@ class Budget:
             raise JitterError("the ring does not oscillate")
         return (len(edges) - 1) / (edges[-1] - edges[0]), edges
 
-    def sensitivities(self, bias):
+    def sensitivities(self, bias, isum):
+        """Fractional frequency change per volt of vtail, vload, VDDA and each bias line inside
+        ring_core, each with the others held.
+
+        A bias line moves with vtail and VDDA through its generator, so its share is taken out
+        of their steps, and the sense of the bias deck adds it back through the line itself."""
         stop = CORE_SETTLE_S + CORE_MEASURE_S
-        cases = [("nominal", None)] + [(key, key) for key in DELTA_V]
+        lines = [f"b_{net}" for net in self.bias_nets]
+        cases = [("nominal", None)] + [(key, key) for key in DELTA_V] + [(line, line) for line in lines]
+        source = {"vdda": "vtbdd", "vtail": "vtbtail", "vload": "vtbload"}
         control = []
         for name, key in cases:
             values = dict(bias)
-            if key:
+            if key in DELTA_V:
                 values[key] += DELTA_V[key]
-            source = {"vdda": "vtbdd", "vtail": "vtbtail", "vload": "vtbload"}
             for k, src in source.items():
                 control.append(f"alter {src} dc = {values[k]:.6f}")
+            for line in lines:
+                control.append(f"alter itb{line} dc = {BIAS_LINE_STEP * isum if line == key else 0:.6e}")
             control += self.ring_waveform_cmd(f"ring_{name}", stop)
         self.run.simulate("sensitivity", self.ring_deck("jitter: ring sensitivity", bias, control))
-        freq = {}
+        freq, level = {}, {}
         for name, _ in cases:
             time, wave = self.read_wave(f"ring_{name}")
             freq[name], _ = self.ring_frequency(time, wave, CORE_SETTLE_S)
-        f0 = freq["nominal"]
-        gains = {key: (freq[key] - f0) / DELTA_V[key] / f0 for key in DELTA_V}
-        return f0, gains
+            settled = time > CORE_SETTLE_S
+            level[name] = {f"b_{net}": float(numpy.mean(wave[net][settled])) for net in self.bias_nets}
+        return bias_line_gains(freq, level, DELTA_V)
 
     def isf(self, bias, f0):
         period = 1 / f0
@@ -858,24 +910,41 @@ class Budget:
             lock = {"icpi": abs(plot["i(vtbbi)"][0]), "icpp": abs(plot["i(vtbbp)"][0]), "vprop": plot["v(vprop)"][0]}
         except KeyError as error:
             raise JitterError(f"op_lock.raw lacks {error}") from error
-        lines = [f"noise v(sense) vtbpin {NOISE_POINTS}", "setplot noise1", "write noise_sense.raw all"]
+        lines = [f"noise v(sense) vtbpin {NOISE_POINTS}", "setplot noise1", "write noise_sense.raw all",
+                 f"noise v(tbni) vtbpin {NOISE_POINTS}", "setplot noise3", "write noise_bias_int.raw all",
+                 f"noise v(tbnp) vtbpin {NOISE_POINTS}", "setplot noise5", "write noise_bias_prop.raw all"]
         self.run.simulate("noise_sense", self.bias_deck("jitter: noise of the frequency sense", code, vc, lines,
                                                         gains=gains))
         return lock
 
-    def pump_deck(self, title, vc, lock, on, control, nodeset=True):
+    def pump_deck(self, title, vc, lock, on, control, nodeset=True, detector=False):
         nets = lambda bias, out: {"vcp": "vcp", "vss": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
                                   "ibias": bias, "out": out, "en": "cp_en"}
         swapped = lambda bias, out: {**nets(bias, out), "up": "dn", "upb": "dnb", "dn": "up", "dnb": "upb"}
         lines = [title, ".include header.spice", ".include cells.spice", OPTIONS, "",
                  "* PIN AND VCP FILTER",
                  "vtbpin tbpin 0 {vdd}", "rtbpin tbpin vdd18 0.2",
-                 "xrcp vdd18 vcp 0 rppd w=4u l=1.5u", "xccp vcp 0 cap_cmim w=163u l=163u", "",
-                 "* DETECTOR OUTPUTS AT VCP LEVELS, ENABLE AT 1.2 V",
-                 f"vtbpfd tbup 0 {'{vdd}' if on else '0'}", "vtbref tbref 0 {vdd}", "etbupb tbupb 0 tbref tbup 1",
-                 "rtbup tbup up 1k noisy=0", "rtbdn tbup dn 1k noisy=0",
-                 "rtbupb tbupb upb 1k noisy=0", "rtbdnb tbupb dnb 1k noisy=0",
-                 "vtben tben 0 {vlv}", "rtben tben cp_en 1k noisy=0", "",
+                 "xrcp vdd18 vcp 0 rppd w=4u l=1.5u", "xccp vcp 0 cap_cmim w=163u l=163u", ""]
+        if detector:
+            clock = (f"pulse(0 {{vlv}} {1e-9 - PULSE_EDGE_S / 2:.4e} {PULSE_EDGE_S:.3g} {PULSE_EDGE_S:.3g} "
+                     f"{PERIOD / 2 - PULSE_EDGE_S:.6e} {PERIOD:.6e})")
+            lines += ["* DETECTOR, REFERENCE AND FEEDBACK EDGES TOGETHER, 1.2 V CMOS THROUGH 50 OHM",
+                      "vtbvlv tbvlv 0 {vlv}", "rtbvlv tbvlv vlv 2",
+                      f"vtbclkr tbclkr 0 {clock}", "rtbclkr tbclkr ref 50",
+                      f"vtbclkf tbclkf 0 {clock}", "rtbclkf tbclkf fb 50", "ctbfb fb 0 10f",
+                      instance("xpfd", "pfd", self.ports["pfd"], {"vcp": "vcp", "vlv": "vlv", "vss": "0", "ref": "ref",
+                                                                  "fb": "fb", "up": "up", "upb": "upb", "dn": "dn",
+                                                                  "dnb": "dnb"})]
+            body = "\n".join(subckt(self.netlist, "pfd")[1])
+            # the reset loop has two DC states, so its dynamic nodes start precharged
+            held = {"rst": "0", "rx": "{vlv}", "fx": "{vlv}"}
+            lines += [f".ic v(xpfd.{node})={level}" for node, level in held.items() if re.search(rf"\b{node}\b", body)]
+        else:
+            lines += ["* DETECTOR OUTPUTS AT VCP LEVELS",
+                      f"vtbpfd tbup 0 {'{vdd}' if on else '0'}", "vtbref tbref 0 {vdd}", "etbupb tbupb 0 tbref tbup 1",
+                      "rtbup tbup up 1k noisy=0", "rtbdn tbup dn 1k noisy=0",
+                      "rtbupb tbupb upb 1k noisy=0", "rtbdnb tbupb dnb 1k noisy=0"]
+        lines += ["", "* ENABLE AT 1.2 V", "vtben tben 0 {vlv}", "rtben tben cp_en 1k noisy=0", "",
                  "* BIAS SINKS FROM THE LOCK POINT",
                  f"itbbi cpibias 0 {lock['icpi']:.6e}", "rtbbi cpibias 0 1meg noisy=0",
                  f"itbbp cppbias 0 {lock['icpp']:.6e}", "rtbbp cppbias 0 1meg noisy=0", "",
@@ -903,11 +972,51 @@ class Budget:
         self.keep_nodeset(read_raw(self.run.folder / "pump_start.raw")[0], -1)
         control = [f"noise v(vc) itbvc {NOISE_POINTS}", "setplot noise1", "write noise_vc_on.raw all",
                    f"noise v(vprop) itbprop {NOISE_POINTS}", "setplot noise3", "write noise_prop_on.raw all",
+                   f"noise v(vc) itbbi {NOISE_POINTS}", "setplot noise5", "write noise_vc_bias.raw all",
+                   f"noise v(vprop) itbbp {NOISE_POINTS}", "setplot noise7", "write noise_prop_bias.raw all",
                    f"dc vtbpfd {self.vdd:.3f} 0 -0.05", "write pumps_off.raw all"]
         self.run.simulate("pump_noise_on", self.pump_deck("jitter: pump noise, both sides on", vc, lock, True, control))
         self.keep_nodeset(read_raw(self.run.folder / "pumps_off.raw")[0], -1)
         control = [f"noise v(vc) itbvc {NOISE_POINTS}", "setplot noise1", "write noise_vc_off.raw all"]
         self.run.simulate("pump_noise_off", self.pump_deck("jitter: pump noise, off", vc, lock, False, control))
+
+    def pulse(self, vc, lock):
+        """Width of up and dn in lock at half of VCP: the detector on both pumps at the lock
+        point, reference and feedback edges together, read in the second cycle."""
+        self.keep_nodeset(read_raw(self.run.folder / "pump_start.raw")[0], -1)
+        start = 1e-9 + PERIOD / 2
+        control = [f"tran 1p {1e-9 + 2 * PERIOD:.6e} 0 10p", "let vhalf = 0.5 * v(vcp)[0]"]
+        for name, node, kind in [("uprise", "up", "rise"), ("upfall", "up", "fall"),
+                                 ("dnrise", "dn", "rise"), ("dnfall", "dn", "fall")]:
+            control.append(f"meas tran {name} when v({node})=vhalf {kind}=1 from={start:.6e}")
+        control += ["let up_ps = 1e12 * (upfall - uprise)", "let dn_ps = 1e12 * (dnfall - dnrise)",
+                    'echo "up_ps = $&up_ps"', 'echo "dn_ps = $&dn_ps"']
+        log = self.run.simulate("pulse", self.pump_deck("jitter: detector pulse in lock", vc, lock, True, control,
+                                                        detector=True))
+        widths = [scalar(log, "up_ps") * 1e-12, scalar(log, "dn_ps") * 1e-12]
+        if not all(PULSE_RANGE_S[0] < width < PULSE_RANGE_S[1] for width in widths):
+            raise JitterError(f"detector pulses of {widths[0] * 1e12:.0f} and {widths[1] * 1e12:.0f} ps in lock")
+        return widths
+
+
+def bias_line_gains(freq, level, steps):
+    """f0 and the fractional frequency gain per volt of each line, from the nominal run, a
+    run per stepped port (by steps) and a run per bias line (a current into it); level holds
+    each bias line's mean voltage in each run. The ports' gains hold the bias lines."""
+    f0 = freq["nominal"]
+    lines = sorted(level["nominal"])
+    gains = {}
+    for line in lines:
+        moved = level[line][line] - level["nominal"][line]
+        if not abs(moved) >= BIAS_LINE_LEAST_V:
+            raise JitterError(f"bias line {line} moved {moved * 1e3:.3g} mV, too little to read its gain")
+        gains[line] = (freq[line] - f0) / f0 / moved
+    for key, step in steps.items():
+        total = (freq[key] - f0) / f0 / step
+        gains[key] = total - sum(gains[line] * (level[key][line] - level["nominal"][line]) / step for line in lines)
+    if not all(math.isfinite(value) for value in gains.values()):
+        raise JitterError("a ring sensitivity is not a number")
+    return f0, {key: gains[key] for key in [*steps, *lines]}
 
 
 def group_of(device, section_maps):
@@ -924,6 +1033,9 @@ def group_of(device, section_maps):
     blocks = {"xldo": "ldo", "xbgr": "bgr", "xdac": "idac", "xlfi": "lf_int", "xlfp": "lf_prop",
               "xcpi": "pump_int", "xcpp": "pump_prop", "xrcp": "vcp_filter", "xccp": "vcp_filter",
               "xring": "ring_core"}
+    if top == "xring":
+        section = section_maps.get("ring_core", {}).get(path[1]) if len(path) > 1 else None
+        return "ring_" + re.sub(r"[^a-z0-9]+", "_", section).strip("_") if section else "ring_core"
     if top == "xrbias":
         section = section_maps["ring_bias"].get(path[1], "main") if len(path) > 1 else "main"
         return "ring_bias_" + re.sub(r"[^a-z0-9]+", "_", section).strip("_")
@@ -934,11 +1046,12 @@ def group_of(device, section_maps):
     raise JitterError(f"no source for device {device}")
 
 
-def estimate(header_text, netlist_text, folder, vdd, vlv, zeta=ZETA, bandwidth_hz=BANDWIDTH_HZ, ratio=RATIO,
-             pulse_s=PULSE_S):
-    """Estimate of the random jitter at F_OUT over BAND_HZ; rj_ps, sources (name to ps) and the run's figures."""
+def estimate(header_text, netlist_text, folder, vdd, vlv, loop):
+    """Estimate of the random jitter at F_OUT over BAND_HZ, every source shaped by the model's
+    loop, whose gains (behaviour.gains) are given; rj_ps, sources (name to ps), the phase
+    noise of each source and the run's figures."""
+    _loop(loop, [BAND_HZ[0]])
     budget = Budget(header_text, netlist_text, folder, vdd, vlv)
-    fn = natural_frequency(zeta, bandwidth_hz)
 
     # lock point
     code = budget.band_search(0.8)
@@ -950,45 +1063,57 @@ def estimate(header_text, netlist_text, folder, vdd, vlv, zeta=ZETA, bandwidth_h
     budget.settle_off(code, vc_lock)
 
     # ring
-    f0, gains = budget.sensitivities(bias)
+    f0, gains = budget.sensitivities(bias, isum_lock)
     isf, time, wave, first = budget.isf(bias, f0)
     f_ring, ring_shares, _ = budget.cycle_noise(bias, isf, time, wave, first, f0)
 
-    # bias, summing node, LDO and pumps
+    # bias, summing node, LDO, pumps and the detector's pulse
     lock = budget.bias_noise(code, vc_lock, gains)
     icpi, icpp = lock["icpi"], lock["icpp"]
     if icpi < 1e-7 or icpp < 1e-7:
         raise JitterError(f"pump currents {icpi:.3g} and {icpp:.3g} A are too small")
     budget.pump_noise(vc_lock, lock)
-    section_maps = {"ring_bias": sections(netlist_text, "ring_bias")}
+    widths = budget.pulse(vc_lock, lock)
+    pulse_s = sum(widths) / len(widths)
+
+    section_maps = {"ring_bias": sections(netlist_text, "ring_bias"),
+                    "ring_core": {name: section for name, section in sections(netlist_text, "ring_core").items()
+                                  if section in budget.bias_sections}}
     folder = pathlib.Path(folder)
     f, _, devices, _ = noise_plot(folder / "noise_sense.raw", "fractional frequency")
+    high_pass = oscillator_path(loop, f)
     phase = {}
     for device, density in device_totals(devices).items():
         source = group_of(device, section_maps)
-        if source in ("ring_core", "testbench", "thermal_shunt"):
+        if source in ("ring_core", "testbench", "thermal_shunt", "ring_bias_pump_bias"):
             continue
-        if source == "ring_bias_pump_bias":
-            continue
-        shaped = phase_from_fractional_frequency(f, density) * high_pass(f, zeta, fn)
+        shaped = phase_from_fractional_frequency(f, density) * high_pass
         phase[source] = phase.get(source, 0) + shaped
 
     duty = pulse_s * F_REF
-    pump_sets = [("pump_int", "noise_vc_on.raw", "noise_vc_off.raw", icpi, "int", ("xcpi",)),
-                 ("pump_prop", "noise_prop_on.raw", None, icpp, "prop", ("xcpp",))]
-    for name, on_file, off_file, current, path, tops in pump_sets:
-        density = pump_current_density(folder / on_file, tops, section_maps) * duty
+    pump_sets = [("pump_int", "noise_vc_on.raw", "noise_vc_off.raw", "int", ("xcpi",)),
+                 ("pump_prop", "noise_prop_on.raw", None, "prop", ("xcpp",))]
+    for name, on_file, off_file, path, tops in pump_sets:
+        density = pump_current_density(folder / on_file, tops, section_maps, f) * duty
         if off_file:
-            density = density + pump_current_density(folder / off_file, tops, section_maps) * (1 - duty)
-        phase[name] = phase_from_pump(f, density, current, zeta, fn, path, ratio)
+            density = density + pump_current_density(folder / off_file, tops, section_maps, f) * (1 - duty)
+        phase[name] = phase_from_pump(f, density, loop, path)
+
+    # A pump passes its bias line's noise only while it conducts, and then only what its
+    # source and sink do not share.
+    line_sets = [("pump_bias_int", "noise_bias_int.raw", "noise_vc_bias.raw", "noise_vc_on.raw", "int"),
+                 ("pump_bias_prop", "noise_bias_prop.raw", "noise_prop_bias.raw", "noise_prop_on.raw", "prop")]
+    for name, line_file, bias_file, output_file, path in line_sets:
+        density = bias_line_density(folder / line_file, section_maps, f)
+        passed = current_gain(folder / bias_file, folder / output_file, f)
+        phase[name] = phase_from_pump(f, density * passed * duty, loop, path)
 
     for kind, density in ring_shares.items():
         free = numpy.exp(numpy.interp(numpy.log(f), numpy.log(f_ring), numpy.log(density)))
-        phase[kind] = free * high_pass(f, zeta, fn)
+        phase[kind] = free * high_pass
 
-    sources = {}
-    for name, density in sorted(phase.items()):
-        sources[name] = rms_seconds(integrate(f, density)) * 1e12
+    sources = {name: rms_seconds(integrate(f, density)) * 1e12 for name, density in sorted(phase.items())}
+    sources.update(HELD_AT_BUDGET)
     total = math.sqrt(sum(value ** 2 for value in sources.values()))
     groups = {}
     for group, members in GROUPS.items():
@@ -996,15 +1121,23 @@ def estimate(header_text, netlist_text, folder, vdd, vlv, zeta=ZETA, bandwidth_h
     groups["summing"] = math.sqrt(groups["summing"] ** 2 + sum(v ** 2 for k, v in sources.items()
                                                                if k.startswith("ring_bias_")))
     return {"rj_ps": total, "sources": sources, "groups": groups, "band": code, "vc_v": vc_lock,
-            "vc_window_v": (low, high),
+            "vc_window_v": (low, high), "held_at_budget": sorted(HELD_AT_BUDGET),
             "isum_ua": isum_lock * 1e6, "f_ring_ghz": f0 / 1e9, "gains_per_v": gains, "icpi_ua": icpi * 1e6,
-            "icpp_ua": icpp * 1e6, "fn_hz": fn, "cpu_s": budget.run.cpu,
+            "icpp_ua": icpp * 1e6, "pulse_ps": [width * 1e12 for width in widths],
+            "bandwidth_mhz": loop.get("bandwidth", float("nan")) / 1e6,
+            "phase_noise": {"f_hz": f, "sources": phase}, "cpu_s": budget.run.cpu,
             "cpu_by_run": budget.run.cpu_by_run}
 
 
-def pump_current_density(path, tops, section_maps):
-    """Noise current density into a pump output from the pump and its bias, A^2/Hz."""
+def same_frequencies(path, f, wanted):
+    if wanted is not None and (len(f) != len(wanted) or numpy.any(numpy.abs(f / wanted - 1) > 1e-6)):
+        raise JitterError(f"{path}: frequencies differ from the frequency sense's")
+
+
+def pump_current_density(path, tops, section_maps, wanted=None):
+    """Noise current density into a pump output from the pump and its VCP filter, A^2/Hz."""
     f, total, devices, gain = noise_plot(path, "pump output")
+    same_frequencies(path, f, wanted)
     if gain is None or not numpy.all(numpy.isfinite(gain)) or numpy.any(gain <= 0):
         raise JitterError(f"{path}: no input-referred gain")
     density = numpy.zeros(len(f))
@@ -1014,6 +1147,54 @@ def pump_current_density(path, tops, section_maps):
         if top in tops or source in ("ring_bias_pump_bias", "vcp_filter"):
             density += value / gain
     return density
+
+
+def bias_line_density(path, section_maps, wanted=None):
+    """Noise current density of a pump's bias line in the bias deck (1 V/A sense), A^2/Hz."""
+    f, _, devices, _ = noise_plot(path, "pump bias line")
+    same_frequencies(path, f, wanted)
+    density = numpy.zeros(len(f))
+    for device, value in device_totals(devices).items():
+        if group_of(device, section_maps) not in ("testbench", "thermal_shunt"):
+            density += value
+    return density
+
+
+def current_gain(bias_path, output_path, wanted=None):
+    """|output current / bias current|^2 of a pump, from two .noise runs of the same output
+    referred to its bias sink and to a current into the output."""
+    gains = []
+    for path in (bias_path, output_path):
+        f, _, _, gain = noise_plot(path, "pump output")
+        same_frequencies(path, f, wanted)
+        if gain is None or not numpy.all(numpy.isfinite(gain)) or numpy.any(gain <= 0):
+            raise JitterError(f"{path}: no input-referred gain")
+        gains.append(gain)
+    if len(gains[0]) != len(gains[1]):
+        raise JitterError(f"{bias_path} and {output_path} hold different frequencies")
+    return gains[0] / gains[1]
+
+
+def write_phase_noise(result, path, about):
+    """The phase noise of each source and the total as JSON, in dBc/Hz against offset."""
+    curves = result["phase_noise"]
+    f = numpy.asarray(curves["f_hz"], dtype=float)
+    total = sum(numpy.asarray(density, dtype=float) for density in curves["sources"].values())
+    dbc = lambda density: [round(float(10 * math.log10(max(value, 1e-300) / 2)), 3) for value in density]
+    data = {"about": about, "offset_hz": [float(x) for x in f],
+            "sources_dbc_hz": {name: dbc(density) for name, density in sorted(curves["sources"].items())},
+            "total_dbc_hz": dbc(total), "rj_ps": round(result["rj_ps"], 4),
+            "sources_ps": {name: round(value, 4) for name, value in result["sources"].items()},
+            "held_at_budget": result["held_at_budget"]}
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
+def loop_from_params(params, ratio=20):
+    """The model's gains on the middle band, as the model bench takes them."""
+    detector = "error" not in params["detector"]
+    return behaviour.gains(params, ratio, behaviour.operating_point(params, ratio)["code"], detector)
 
 
 def crossing_value(x, y, target):
@@ -1031,8 +1212,7 @@ def crossing_value(x, y, target):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=["tt", "slow", "fast"])
-    parser.add_argument("--zeta", type=float, default=ZETA)
-    parser.add_argument("--bandwidth", type=float, default=BANDWIDTH_HZ, help="closed-loop -3 dB bandwidth in Hz")
+    parser.add_argument("--params", required=True, help="params.json of a model run at the same corner")
     parser.add_argument("--folder")
     args = parser.parse_args()
 
@@ -1054,7 +1234,13 @@ def main():
     digest = hashlib.sha1(netlist.encode()).hexdigest()[:12]
 
     try:
-        result = estimate(header, netlist, folder, vdd, vlv, args.zeta, args.bandwidth)
+        try:
+            params = json.loads(pathlib.Path(args.params).read_text())
+            loop = loop_from_params(params)
+        except (OSError, ValueError, KeyError) as error:
+            raise JitterError(f"no loop from {args.params}: {error}") from error
+        result = estimate(header, netlist, folder, vdd, vlv, loop)
+        write_phase_noise(result, folder / "phase_noise.json", f"model loop, {args.corner}, netlist sha1 {digest}")
     except JitterError as error:
         print(f"jitter: {error}", file=sys.stderr)
         return 1
@@ -1069,8 +1255,13 @@ def main():
     print(f"vc_window_v = {result['vc_window_v'][0]:.4f} {result['vc_window_v'][1]:.4f}", file=sys.stderr)
     print(f"isum_ua = {result['isum_ua']:.2f}")
     print(f"f_ring_ghz = {result['f_ring_ghz']:.4f}")
+    print(f"pulse_up_ps = {result['pulse_ps'][0]:.1f}")
+    print(f"pulse_dn_ps = {result['pulse_ps'][1]:.1f}")
+    print(f"loop_bandwidth_mhz = {result['bandwidth_mhz']:.3f}")
     print(f"cpu_s = {result['cpu_s']:.0f}")
     print(f"netlist sha1 {digest}", file=sys.stderr)
+    for name, value in result["gains_per_v"].items():
+        print(f"gain {name}: {value:.4g} /V", file=sys.stderr)
     for name, value in result["cpu_by_run"].items():
         print(f"cpu {name}: {value:.1f} s", file=sys.stderr)
     return 0

@@ -1,6 +1,8 @@
+import json
 import math
 import pathlib
 import sys
+import types
 
 import numpy
 import pytest
@@ -11,35 +13,94 @@ import jitter  # noqa: E402
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 ZETA = 1.07
 FN = 1.2e6
+RATIO = 20
+
+
+def ideal_loop(zeta=ZETA, fn=FN, ratio=RATIO, **changes):
+    """Gains whose open loop is the ideal type-II (wn^2 + 2 zeta wn s) / s^2: no lag, delay or ripple pole."""
+    wn = 2 * math.pi * fn
+    values = {"ratio": ratio, "k": 1e12, "gm": 2e-4, "cint": 100e-12, "kmir": 3.0, "tau_p": 0.0,
+              "ring_lag": 0.0, "ring_delay": 0.0}
+    values["icpi"] = wn ** 2 * ratio * values["cint"] / (values["k"] * values["gm"])
+    values["icpp"] = 2 * zeta * wn * ratio / (values["k"] * values["kmir"])
+    values.update(changes)
+    return values
+
+
+def second_order(f, zeta=ZETA, fn=FN):
+    s = 2j * math.pi * numpy.asarray(f, dtype=float)
+    wn = 2 * math.pi * fn
+    return s, wn, s * s + 2 * zeta * wn * s + wn * wn
 
 
 # LOOP SHAPING
 
-def test_natural_frequency_puts_the_3db_point_at_the_bandwidth():
-    fn = jitter.natural_frequency(ZETA, 3e6)
-    s = 2j * math.pi * 3e6
-    wn = 2 * math.pi * fn
-    closed = (2 * ZETA * wn * s + wn ** 2) / (s ** 2 + 2 * ZETA * wn * s + wn ** 2)
-    assert abs(closed) ** 2 == pytest.approx(0.5, rel=1e-9)
-    assert fn == pytest.approx(1.157e6, rel=1e-3)
+def test_an_ideal_type_ii_open_loop_gives_the_closed_forms():
+    f = numpy.geomspace(1e3, 1e9, 61)
+    loop = ideal_loop()
+    s, wn, d = second_order(f)
+    assert jitter.oscillator_path(loop, f) == pytest.approx(numpy.abs(s * s / d) ** 2, rel=1e-9)
+    assert jitter.reference_path(loop, f) == pytest.approx(
+        RATIO ** 2 * numpy.abs((2 * ZETA * wn * s + wn * wn) / d) ** 2, rel=1e-9)
+    integral = (2 * math.pi * RATIO / loop["icpi"]) ** 2 * numpy.abs(wn * wn / d) ** 2
+    proportional = (2 * math.pi * RATIO / loop["icpp"]) ** 2 * numpy.abs(2 * ZETA * wn * s / d) ** 2
+    assert jitter.pump_path(loop, f, "int") == pytest.approx(integral, rel=1e-9)
+    assert jitter.pump_path(loop, f, "prop") == pytest.approx(proportional, rel=1e-9)
 
 
-def test_paths_add_up_to_the_closed_loop_and_have_the_right_ends():
-    f = numpy.array([1e3, 1e9])
-    assert jitter.high_pass(f, ZETA, FN) == pytest.approx([(1e3 / FN) ** 4, 1.0], rel=1e-2)
-    assert jitter.integral_path(f, ZETA, FN)[0] == pytest.approx(1.0, rel=1e-3)
-    assert jitter.proportional_path(f, ZETA, FN)[1] == pytest.approx((2 * ZETA * FN / 1e9) ** 2, rel=1e-3)
-    # H and 1 - H are complementary, so |H|^2 + |1 - H|^2 is 1 only where one of them vanishes
-    assert jitter.integral_path(f, ZETA, FN)[1] < 1e-11
+def test_the_high_pass_fails_with_a_swapped_sign_or_twice_the_gain():
+    f = numpy.array([0.3 * FN, FN, 3 * FN])
+    s, _, d = second_order(f)
+    good = numpy.abs(s * s / d) ** 2
+    assert jitter.oscillator_path(ideal_loop(), f) == pytest.approx(good, rel=1e-9)
+    doubled = ideal_loop()
+    doubled["k"] *= 2
+    assert not numpy.allclose(jitter.oscillator_path(doubled, f), good, rtol=0.1)
+    # 1 / (1 - G) in place of 1 / (1 + G) peaks many times higher near fn
+    gain = ideal_loop()
+    open_loop = jitter.behaviour.open_loop(gain, f)
+    assert not numpy.allclose(numpy.abs(1 / (1 - open_loop)) ** 2, good, rtol=0.1)
+
+
+def test_the_ring_lag_and_ripple_pole_add_peaking_and_pass_more_noise():
+    f = numpy.geomspace(1e4, 78e6, 400)
+    ideal = jitter.oscillator_path(ideal_loop(), f)
+    lagged = jitter.oscillator_path(ideal_loop(ring_lag=15e-9, ring_delay=3e-9, tau_p=5e-9), f)
+    assert ideal.max() < 1.1
+    assert lagged.max() > 1.3
+    assert numpy.trapezoid(lagged / f ** 2, f) > 1.2 * numpy.trapezoid(ideal / f ** 2, f)
+
+
+def test_pump_paths_at_low_frequency_refer_by_the_effective_pump_current():
+    f = numpy.array([1e2])
+    loop = ideal_loop()
+    assert jitter.pump_path(loop, f, "int")[0] == pytest.approx((2 * math.pi * RATIO / loop["icpi"]) ** 2, rel=1e-3)
+    twice = ideal_loop(icpi=2 * loop["icpi"])
+    assert jitter.pump_path(twice, f, "int")[0] == pytest.approx(jitter.pump_path(loop, f, "int")[0] / 4, rel=1e-3)
+    assert jitter.pump_path(loop, f, "prop")[0] < 1e-6 * jitter.pump_path(loop, f, "int")[0]
+
+
+def test_a_missing_or_garbled_loop_fails():
+    f = numpy.array([1e6])
+    for key in ("k", "ring_lag", "ratio"):
+        loop = ideal_loop()
+        del loop[key]
+        with pytest.raises(jitter.JitterError):
+            jitter.oscillator_path(loop, f)
+    for key, value in (("gm", 0.0), ("cint", float("nan")), ("tau_p", -1e-9), ("k", "1e12")):
+        with pytest.raises(jitter.JitterError):
+            jitter.oscillator_path(ideal_loop(**{key: value}), f)
+    with pytest.raises(jitter.JitterError):
+        jitter.pump_path(ideal_loop(), f, "integral")
 
 
 # INTEGRATION AND UNITS
 
-def white_fm_jitter(density):
+def white_fm_jitter(density, loop=None, low=1.0, high=1e11):
     """rms jitter of white frequency noise through the loop's high pass, by the budget's own steps."""
-    f = numpy.geomspace(1.0, 1e11, 400)
-    phase = jitter.phase_from_fractional_frequency(f, numpy.full_like(f, density)) * jitter.high_pass(f, ZETA, FN)
-    return jitter.rms_seconds(jitter.integrate(f, phase, 1.0, 1e11))
+    f = numpy.geomspace(low, high, 400)
+    shaped = jitter.phase_from_fractional_frequency(f, numpy.full_like(f, density))
+    return jitter.rms_seconds(jitter.integrate(f, shaped * jitter.oscillator_path(loop or ideal_loop(), f), low, high))
 
 
 def test_white_frequency_noise_through_the_high_pass_matches_the_closed_form():
@@ -47,6 +108,18 @@ def test_white_frequency_noise_through_the_high_pass_matches_the_closed_form():
     # sigma_t^2 = S_y / (16 pi zeta fn)
     expected = math.sqrt(density / (16 * math.pi * ZETA * FN))
     assert white_fm_jitter(density) == pytest.approx(expected, rel=2e-3)
+
+
+def test_white_frequency_noise_through_a_first_order_high_pass():
+    # proportional path alone: G = fc / (j f), so sigma_t^2 = S_y / (8 pi fc)
+    fc = 2e6
+    loop = ideal_loop(icpi=1e-30)
+    loop["icpp"] = 2 * math.pi * fc * RATIO / (loop["k"] * loop["kmir"])
+    density = 1e-15
+    expected = math.sqrt(density / (8 * math.pi * fc))
+    assert white_fm_jitter(density, loop, 1e-2, 1e13) == pytest.approx(expected, rel=2e-3)
+    loop["icpp"] *= 2
+    assert white_fm_jitter(density, loop, 1e-2, 1e13) == pytest.approx(expected / math.sqrt(2), rel=2e-3)
 
 
 def test_twice_the_density_gives_root_two_the_jitter():
@@ -67,12 +140,13 @@ def test_rms_seconds_of_a_known_phase():
     assert jitter.rms_seconds(sigma_phase ** 2, 1.5625e9) == pytest.approx(2e-12, rel=1e-12)
 
 
-def test_pump_noise_is_referred_by_its_own_current_and_multiplied_by_n():
-    f = numpy.array([1e3])
-    one = jitter.phase_from_pump(f, 1e-24, 10e-6, ZETA, FN, "int", ratio=20)
-    assert one[0] == pytest.approx(400 * (2 * math.pi / 10e-6) ** 2 * 1e-24, rel=1e-3)
-    assert jitter.phase_from_pump(f, 1e-24, 20e-6, ZETA, FN, "int", ratio=20)[0] == pytest.approx(one[0] / 4, rel=1e-9)
-    assert jitter.phase_from_pump(f, 1e-24, 10e-6, ZETA, FN, "prop", ratio=20)[0] < one[0] * 1e-3
+def test_pump_noise_takes_its_own_path():
+    f = numpy.array([1e3, 1e6, 1e8])
+    loop = ideal_loop()
+    phase = jitter.phase_from_pump(f, numpy.full(3, 1e-24), loop, "int")
+    assert phase == pytest.approx(1e-24 * jitter.pump_path(loop, f, "int"), rel=1e-12)
+    assert jitter.phase_from_pump(f, numpy.full(3, 2e-24), loop, "prop") == pytest.approx(
+        2e-24 * jitter.pump_path(loop, f, "prop"), rel=1e-12)
 
 
 def test_integration_rejects_bad_input():
@@ -240,3 +314,155 @@ def test_sections_follow_the_capital_comments():
                                                 "cw": "swing reference"}
     with pytest.raises(jitter.JitterError):
         jitter.sections(netlist, "other")
+
+
+# RING BIAS LINES
+
+def test_bias_line_gains_take_the_line_out_of_the_ports_it_follows():
+    f0 = 3.0e9
+    line_gain, tail_gain = 0.02, 0.5  # per volt
+    nominal = {"b_vcas": 1.0}
+    freq = {"nominal": f0, "vtail": f0 * (1 + tail_gain * 5e-3 + line_gain * 2e-3),
+            "vdda": f0 * (1 - 0.1 * 10e-3 + line_gain * 6e-3), "b_vcas": f0 * (1 + line_gain * 8e-3)}
+    level = {"nominal": nominal, "vtail": {"b_vcas": 1.002}, "vdda": {"b_vcas": 1.006},
+             "b_vcas": {"b_vcas": 1.008}}
+    found_f0, gains = jitter.bias_line_gains(freq, level, {"vtail": 5e-3, "vdda": 10e-3})
+    assert found_f0 == f0
+    assert list(gains) == ["vtail", "vdda", "b_vcas"]
+    assert gains["b_vcas"] == pytest.approx(line_gain, rel=1e-6)
+    assert gains["vtail"] == pytest.approx(tail_gain, rel=1e-6)
+    assert gains["vdda"] == pytest.approx(-0.1, rel=1e-6)
+    # a line pushed the other way gives the same gain
+    level["b_vcas"] = {"b_vcas": 0.992}
+    freq["b_vcas"] = f0 * (1 - line_gain * 8e-3)
+    assert jitter.bias_line_gains(freq, level, {"vtail": 5e-3, "vdda": 10e-3})[1]["b_vcas"] == pytest.approx(
+        line_gain, rel=1e-6)
+
+
+def test_bias_line_gains_fail_on_a_line_that_does_not_move_or_a_missing_run():
+    freq = {"nominal": 3e9, "vtail": 3.001e9, "b_vcas": 3.0001e9}
+    level = {"nominal": {"b_vcas": 1.0}, "vtail": {"b_vcas": 1.0}, "b_vcas": {"b_vcas": 1.0002}}
+    with pytest.raises(jitter.JitterError):
+        jitter.bias_line_gains(freq, level, {"vtail": 5e-3})
+    level["b_vcas"] = {"b_vcas": 1.01}
+    del freq["vtail"]
+    with pytest.raises(KeyError):
+        jitter.bias_line_gains(freq, level, {"vtail": 5e-3})
+
+
+RING = """.subckt ring_core vdda vss vtail vload o1p o1n o2p o2n
+
+* STAGE 1
+xq1a o1n o2n e1 vss npn13G2 Nx=1
+xq1b o1p o2p e1 vss npn13G2 Nx=1
+xp1a o1n vload vdda vdda sg13_hv_pmos w=12u l=0.4u ng=2
+xp1b o1p vload vdda vdda sg13_hv_pmos w=12u l=0.4u ng=2
+xc1 e1 vcas t1 vss sg13_lv_nmos w=20u l=0.5u ng=2
+xn1 t1 vtail vss vss sg13_lv_nmos w=80u l=1u ng=8
+
+* STAGE 2
+xq2a o2n o1p e2 vss npn13G2 Nx=1
+xq2b o2p o1n e2 vss npn13G2 Nx=1
+xp2a o2n vload vdda vdda sg13_hv_pmos w=12u l=0.4u ng=2
+xp2b o2p vload vdda vdda sg13_hv_pmos w=12u l=0.4u ng=2
+xc2 e2 vcas t2 vss sg13_lv_nmos w=20u l=0.5u ng=2
+xn2 t2 vtail vss vss sg13_lv_nmos w=80u l=1u ng=8
+
+* CASCODE BIAS
+xbm vcas bp vdda vdda sg13_hv_pmos w=20u l=2u ng=2
+xbp bp bp vdda vdda sg13_hv_pmos w=20u l=2u ng=2
+xbn bp vtail vss vss sg13_lv_nmos w=10u l=1u ng=1
+xbd vcas vcas vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+cwcas vcas vss 50f
+.ends ring_core
+"""
+
+
+def test_the_probe_finds_the_cascode_line_and_its_generator():
+    probe = types.SimpleNamespace(netlist=RING)
+    cell, tail, stage = jitter.Budget.ring_probe(probe)
+    assert (cell, tail) == ("ring_core_probe", "e1")
+    assert probe.bias_nets == ["vcas"]
+    assert probe.bias_sections == {"cascode bias"}
+    assert probe.probe_ports[-2:] == ["e1", "vcas"]
+    assert sorted(name for name, *_ in stage) == ["xc1", "xn1", "xp1a", "xp1b", "xq1a", "xq1b"]
+    probe.probe_cell, probe.tail_net = cell, tail
+    line = jitter.Budget.probe_instance(probe, {port: port for port in ["vdda", "vss", "vtail", "vload", "o1p", "o1n",
+                                                                       "o2p", "o2n"]})
+    assert line.endswith("tail1 b_vcas ring_core_probe")
+    # the same ring with the cascode gates tied to vdda has no bias line
+    probe = types.SimpleNamespace(netlist=RING.replace("e1 vcas t1", "e1 vdda t1").replace("e2 vcas t2", "e2 vdda t2"))
+    jitter.Budget.ring_probe(probe)
+    assert probe.bias_nets == [] and probe.bias_sections == set()
+
+
+def test_sources_of_the_bias_deck_by_block_and_section():
+    maps = {"ring_bias": {"xnd": "summing diode", "xpb": "pump bias"},
+            "ring_core": {"xbd": "cascode bias", "xbdr": "cascode bias"}}
+    assert jitter.group_of("m.xring.xbd.nsg13_lv_nmos", maps) == "ring_cascode_bias"
+    assert jitter.group_of("r.xring.xbdr.rr1", maps) == "ring_cascode_bias"
+    assert jitter.group_of("m.xring.xn1.nsg13_lv_nmos", maps) == "ring_core"
+    assert jitter.group_of("m.xrbias.xnd.nsg13_lv_nmos", maps) == "ring_bias_summing_diode"
+    assert jitter.group_of("m.xrbias.xpb.nsg13_lv_nmos", maps) == "ring_bias_pump_bias"
+    assert jitter.group_of("m.xdac.xo.nsg13_lv_nmos", maps) == "idac"
+    assert jitter.group_of("r.xbgr.xq1.rt", maps) == "thermal_shunt"
+    with pytest.raises(jitter.JitterError):
+        jitter.group_of("m.xmystery.xo.nsg13_lv_nmos", maps)
+
+
+# PUMP BIAS LINES
+
+def noise_raw(path, f, inoise, devices):
+    """An ngspice .noise density plot: inoise, onoise and one part per device (densities in per root Hz)."""
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum"] + [f"onoise_{name}" for name in devices]
+    total = numpy.sqrt(sum(numpy.asarray(value) ** 2 for value in devices.values()))
+    columns = [f, inoise, total] + list(devices.values())
+    lines = ["Title: case", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(f)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for row in range(len(f)):
+        lines.append(f" {row}\t{columns[0][row]:.10e}")
+        lines += [f"\t{column[row]:.10e}" for column in columns[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+F_CASE = numpy.geomspace(1e4, 1e8, 5)
+
+
+def test_current_gain_is_the_ratio_of_the_two_referred_gains_in_both_orders(tmp_path):
+    out = numpy.full(5, 2e-6)
+    # onoise 2 uV; referred to the output current by 1 kohm, to the bias by 4 kohm
+    by_output = noise_raw(tmp_path / "out.raw", F_CASE, out / 1e3, {"m.xcpi.xsrc.m": out})
+    by_bias = noise_raw(tmp_path / "bias.raw", F_CASE, out / 4e3, {"m.xcpi.xsrc.m": out})
+    assert jitter.current_gain(by_bias, by_output, F_CASE) == pytest.approx(numpy.full(5, 16.0), rel=1e-6)
+    assert jitter.current_gain(by_output, by_bias, F_CASE) == pytest.approx(numpy.full(5, 1 / 16.0), rel=1e-6)
+    with pytest.raises(jitter.JitterError):
+        jitter.current_gain(by_bias, by_output, F_CASE * 2)
+    with pytest.raises(jitter.JitterError):
+        jitter.current_gain(tmp_path / "absent.raw", by_output, F_CASE)
+
+
+def test_bias_line_density_adds_every_block_and_leaves_out_the_testbench(tmp_path):
+    parts = {"m.xrbias.xpb.m": numpy.full(5, 3e-12), "m.xdac.xo.m": numpy.full(5, 4e-12),
+             "r.xtbci.rr1": numpy.full(5, 12e-12), "r.xbgr.xq.rt": numpy.full(5, 1e-12)}
+    path = noise_raw(tmp_path / "line.raw", F_CASE, numpy.full(5, 1e-9), parts)
+    maps = {"ring_bias": {"xpb": "pump bias"}}
+    assert jitter.bias_line_density(path, maps, F_CASE) == pytest.approx(numpy.full(5, 25e-24), rel=1e-6)
+
+
+# PHASE NOISE FILE
+
+def test_phase_noise_file_holds_each_source_and_the_total_in_dbc(tmp_path):
+    result = {"phase_noise": {"f_hz": F_CASE, "sources": {"ring_pairs": numpy.full(5, 2e-10),
+                                                          "idac": numpy.full(5, 2e-11)}},
+              "rj_ps": 5.0, "sources": {"ring_pairs": 4.0, "idac": 3.0}, "held_at_budget": []}
+    path = tmp_path / "run/phase_noise.json"
+    jitter.write_phase_noise(result, path, "case")
+    data = json.loads(path.read_text())
+    assert data["offset_hz"] == pytest.approx(list(F_CASE))
+    assert data["sources_dbc_hz"]["ring_pairs"] == pytest.approx([-100.0] * 5)
+    assert data["sources_dbc_hz"]["idac"] == pytest.approx([-110.0] * 5)
+    assert data["total_dbc_hz"] == pytest.approx([10 * math.log10(1.1e-10)] * 5, abs=1e-3)
+    assert data["rj_ps"] == 5.0
