@@ -946,8 +946,8 @@ class Budget:
                       "rtbupb tbupb upb 1k noisy=0", "rtbdnb tbupb dnb 1k noisy=0"]
         lines += ["", "* ENABLE AT 1.2 V", "vtben tben 0 {vlv}", "rtben tben cp_en 1k noisy=0", "",
                  "* BIAS SINKS FROM THE LOCK POINT",
-                 f"itbbi cpibias 0 {lock['icpi']:.6e}", "rtbbi cpibias 0 1meg noisy=0",
-                 f"itbbp cppbias 0 {lock['icpp']:.6e}", "rtbbp cppbias 0 1meg noisy=0", "",
+                 f"itbbi cpibias 0 dc {lock['icpi']:.6e} ac 0", "rtbbi cpibias 0 1meg noisy=0",
+                 f"itbbp cppbias 0 dc {lock['icpp']:.6e} ac 0", "rtbbp cppbias 0 1meg noisy=0", "",
                  "* PUMPS, OUTPUTS HELD NOISELESS AT THE LOCK",
                  instance("xcpi", "cp", self.ports["cp"], nets("cpibias", "vc")),
                  # the proportional mirror input is a PMOS diode, so its pump has up and dn exchanged
@@ -970,11 +970,13 @@ class Budget:
         self.run.simulate("pump_start", self.pump_deck("jitter: pumps from zero", vc, lock, True, control,
                                                        nodeset=False))
         self.keep_nodeset(read_raw(self.run.folder / "pump_start.raw")[0], -1)
-        control = [f"noise v(vc) itbvc {NOISE_POINTS}", "setplot noise1", "write noise_vc_on.raw all",
-                   f"noise v(vprop) itbprop {NOISE_POINTS}", "setplot noise3", "write noise_prop_on.raw all",
-                   f"noise v(vc) itbbi {NOISE_POINTS}", "setplot noise5", "write noise_vc_bias.raw all",
-                   f"noise v(vprop) itbbp {NOISE_POINTS}", "setplot noise7", "write noise_prop_bias.raw all",
-                   f"dc vtbpfd {self.vdd:.3f} 0 -0.05", "write pumps_off.raw all"]
+        # a noise run's input needs an ac value, and ngspice takes the gain from that source alone
+        control = []
+        runs = [("vc", "itbvc", "noise_vc_on"), ("vprop", "itbprop", "noise_prop_on"),
+                ("vc", "itbbi", "noise_vc_bias"), ("vprop", "itbbp", "noise_prop_bias")]
+        for k, (node, source, name) in enumerate(runs):
+            control += [f"noise v({node}) {source} {NOISE_POINTS}", f"setplot noise{2 * k + 1}", f"write {name}.raw all"]
+        control += [f"dc vtbpfd {self.vdd:.3f} 0 -0.05", "write pumps_off.raw all"]
         self.run.simulate("pump_noise_on", self.pump_deck("jitter: pump noise, both sides on", vc, lock, True, control))
         self.keep_nodeset(read_raw(self.run.folder / "pumps_off.raw")[0], -1)
         control = [f"noise v(vc) itbvc {NOISE_POINTS}", "setplot noise1", "write noise_vc_off.raw all"]
