@@ -10,7 +10,8 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
 import jitter  # noqa: E402
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
 ZETA = 1.07
 FN = 1.2e6
 RATIO = 20
@@ -466,3 +467,54 @@ def test_phase_noise_file_holds_each_source_and_the_total_in_dbc(tmp_path):
     assert data["sources_dbc_hz"]["idac"] == pytest.approx([-110.0] * 5)
     assert data["total_dbc_hz"] == pytest.approx([10 * math.log10(1.1e-10)] * 5, abs=1e-3)
     assert data["rj_ps"] == 5.0
+
+
+# MODEL BENCH
+
+def fake_result(rj_ps=9.5):
+    f = numpy.geomspace(1e4, 1e8, 5)
+    return {"rj_ps": rj_ps, "sources": {"ring_pairs": 4.0, "dividers_detector_buffer": 1.0},
+            "held_at_budget": ["dividers_detector_buffer"], "pulse_ps": [260.0, 259.0], "cpu_s": 170.0,
+            "phase_noise": {"f_hz": f, "sources": {"ring_pairs": numpy.full(5, 2e-10)}}}
+
+
+def test_the_model_bench_shapes_by_its_own_loop_and_prints_each_share(tmp_path, monkeypatch):
+    sys.path.insert(0, str(ROOT))
+    sys.path.insert(0, str(CASES))
+    from model import bench, behaviour, jitter as bench_jitter
+    import model_params
+    params = model_params.synthetic()
+    params.update({"ring_lag_s": 2e-9, "ring_delay_s": 3e-9})
+    seen = {}
+
+    def estimate(header, netlist, folder, vdd, vlv, loop):
+        seen["loop"] = loop
+        return fake_result()
+    monkeypatch.setattr(bench_jitter, "estimate", estimate)
+    lines, error = bench.jitter_part("", "", tmp_path, params, True, 1.8, 1.2)
+    assert error is None
+    middle = behaviour.gains(params, 20, behaviour.operating_point(params, 20)["code"])
+    assert seen["loop"]["ring_lag"] == 2e-9 and seen["loop"]["bandwidth"] == pytest.approx(middle["bandwidth"])
+    assert "rj_ps = 9.500" in lines and "rj_ring_pairs_ps = 4.000" in lines
+    assert "rj_dividers_detector_buffer_ps = 1.000" in lines
+    assert "rj_pulse_up_ps = 260.0" in lines
+    data = json.loads((tmp_path / "jitter/phase_noise.json").read_text())
+    assert data["sources_dbc_hz"]["ring_pairs"] == pytest.approx([-100.0] * 5)
+
+
+def test_the_model_bench_fails_when_the_estimate_fails_or_returns_nonsense(tmp_path, monkeypatch):
+    sys.path.insert(0, str(ROOT))
+    sys.path.insert(0, str(CASES))
+    from model import bench, jitter as bench_jitter
+    import model_params
+    params = model_params.synthetic()
+    params.update({"ring_lag_s": 2e-9, "ring_delay_s": 3e-9})
+
+    def failing(*args):
+        raise bench_jitter.JitterError("noise_sense.raw: no plot")
+    monkeypatch.setattr(bench_jitter, "estimate", failing)
+    lines, error = bench.jitter_part("", "", tmp_path, params, True, 1.8, 1.2)
+    assert error and "no plot" in error and not any(line.startswith("rj_ps") for line in lines)
+    monkeypatch.setattr(bench_jitter, "estimate", lambda *args: fake_result(float("nan")))
+    lines, error = bench.jitter_part("", "", tmp_path, params, True, 1.8, 1.2)
+    assert error and not lines
