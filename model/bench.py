@@ -198,6 +198,9 @@ def jitter_part(header, netlist, folder, params, detector, vdd, vlv):
             lines.append(f"rj_{name}_ps = {float(value):.3f}")
         for name in result["held_at_budget"]:
             lines.append(f"rj_{name}_ps is the budget, not an estimate")
+        lines.append(f"rj_band = {result['band']}")
+        lines.append(f"rj_vc_v = {result['vc_v']:.4f}")
+        lines.append(f"rj_isum_ua = {result['isum_ua']:.1f}")
         lines.append(f"rj_pulse_up_ps = {result['pulse_ps'][0]:.1f}")
         lines.append(f"rj_pulse_dn_ps = {result['pulse_ps'][1]:.1f}")
         lines.append(f"cpu_rj_s = {result['cpu_s']:.0f}")

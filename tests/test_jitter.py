@@ -475,6 +475,7 @@ def fake_result(rj_ps=9.5):
     f = numpy.geomspace(1e4, 1e8, 5)
     return {"rj_ps": rj_ps, "sources": {"ring_pairs": 4.0, "dividers_detector_buffer": 1.0},
             "held_at_budget": ["dividers_detector_buffer"], "pulse_ps": [260.0, 259.0], "cpu_s": 170.0,
+            "band": 15, "vc_v": 0.792, "isum_ua": 250.0,
             "phase_noise": {"f_hz": f, "sources": {"ring_pairs": numpy.full(5, 2e-10)}}}
 
 
