@@ -5,7 +5,9 @@ Random jitter budget
 from 10 kHz to 78 MHz, at one corner. ngspice has no periodic noise analysis and its
 devices are silent in transient, so the figure is an estimate built from simulated
 sensitivities and device noise on the schematic. It is never the jitter of a
-transient run.
+transient run. Every source is shaped by the model's own closed loop, the same open
+loop that gives the model's damping and bandwidth (detector gain, ring lag and delay,
+ripple pole), on the middle band at N = 20.
 
 Method
 ------
@@ -23,14 +25,21 @@ We first find the lock point on the transistors.
   bias lines against vc, and ``ring_core`` is run at points of the sweep until it is
   within 1% of 3.125 GHz (secant method).
 
-Then three kinds of source are found and shaped by the loop.
+Then each kind of source is simulated.
 
 - Bias and summing node. In the bias deck a sense output holds the fractional
-  frequency change, ``Kt v(vtail) + Kl v(vload) + Kd v(vdda)``. Kt, Kl and Kd come
-  from four short transients of ``ring_core`` with its bias lines held at the lock
-  values and stepped by 5, 5 and 10 mV. One ``.noise`` run of that output gives the
-  fractional frequency noise of every device of the LDO, BGR, DAC, ring bias and both
-  loop-filter blocks. This phase noise, ``(f0/f)^2 Sy``, is high-passed by ``|1 - H|^2``.
+  frequency change, ``Kt v(vtail) + Kl v(vload) + Kd v(vdda) + Kc v(vcas)``. The gains
+  come from short transients of ``ring_core`` with its bias lines held at the lock
+  values, vtail and vload stepped by 5 mV and VDDA by 10 mV. One ``.noise`` run of that
+  output gives the fractional frequency noise of every device of the LDO, BGR, DAC,
+  ring bias and both loop-filter blocks.
+- Ring cascode bias. A net of ``ring_core`` that reaches the first stage only through
+  a gate (vcas today) is a bias line. The probe copy of ``ring_core`` brings it out as
+  a port, and the sections that drive it are its generator. A current of 0.2% of isum
+  into the line moves it by about 12 mV at tt and gives Kc. The line follows vtail and
+  VDDA through its generator, so its share is taken out of Kt and Kd, and the sense
+  adds it back through the line. The generator's devices are the source
+  ``ring_cascode_bias``. A ring without such a net has no bias line and no source.
 - Ring. Forty-eight charge kicks of 0.1 fC, of alternating sign, on o1p, o1n and the
   first stage's tail at sixteen phases of the cycle, three cycles apart, in one
   transient give the impulse sensitivity of each node. The step each kick leaves is
@@ -41,18 +50,47 @@ Then three kinds of source are found and shaped by the loop.
   of the ISF-weighted sum of the held currents gives each device's weighted noise.
   The white part is the cycle mean, the flicker part takes the upper bound
   (mean of the amplitude squared), and the sum is multiplied by the four stages.
-  The ring's phase noise is high-passed by ``|1 - H|^2``.
 - Pumps. Both pumps are simulated in a deck of their own, with their outputs held at
   the lock voltages and their bias sinks at the lock currents. The noise current into
-  each output with both sides on is weighted by the in-lock duty (200 ps in 6.4 ns)
-  and referred to the detector by the pump's own current. The integral pump passes
-  ``N^2 |wn^2 / D|^2`` and the proportional pump ``N^2 |2 zeta wn s / D|^2``. The
-  leakage noise of the integral pump while off is added for the rest of the cycle.
+  each output with both sides on is weighted by the in-lock duty, and the leakage
+  noise of the integral pump while off is added for the rest of the cycle.
+- Pump bias lines. The bias deck also senses the current of each pump bias line
+  (``icpi``, ``icpp``) through 1 V/A, and its ``.noise`` gives the line's noise from
+  every block. In the pump deck two more ``.noise`` runs refer the same output to the
+  bias sink and to a current into the output, and the ratio of their gains is the
+  share of the bias current that reaches the output with both sides on. The source
+  and sink share their bias, so that share is 2e-8 at 10 kHz and 1e-2 at 100 MHz at
+  tt. It is weighted by the in-lock duty.
+- Detector pulse. The detector drives both pumps at the lock point with reference
+  and feedback edges together (1.2 V through 50 ohm, 50 ps edges), and the widths of
+  up and dn at half of VCP in the second cycle set the duty. The estimate fails on a
+  pulse outside 20 ps to 2 ns.
 
-The loop is second-order type II, ``H = (2 zeta wn s + wn^2) / D`` with
-``D = s^2 + 2 zeta wn s + wn^2``, N = 20, and fn found from the -3 dB bandwidth.
-Each source's phase noise is integrated from 10 kHz to 78 MHz, and the total is the
-root sum of squares.
+Each source is shaped by the model's loop. G is the open loop of
+``behaviour.open_loop`` with the gains of ``behaviour.gains``, and s = j 2 pi f.
+
+=============================================  =================================================
+Source                                         Output phase noise
+=============================================  =================================================
+ring, summing node, ring bias, LDO, cascode    free-running phase noise times ``|1 / (1 + G)|^2``
+integral pump, its bias line                   ``Si |2 pi K ring gm / (Cint s^2) / (1 + G)|^2``
+proportional pump, its bias line               ``Si |2 pi K ring Kmir / (s (1 + s tau_p)) / (1 + G)|^2``
+reference side (not yet estimated)             phase noise times ``|N G / (1 + G)|^2``
+=============================================  =================================================
+
+K is the ring's gain in Hz/A, ring is the ring's lag and delay
+``exp(-s td) / (1 + s tau)``, and Si the duty-weighted current density into the pump's
+output. The ring's lag is left out of the summing-node path because the bias deck's
+``.noise`` already carries the bias network's own response. Each source's phase noise
+is integrated from 10 kHz to 78 MHz and the total is the root sum of squares. The
+dividers, the detector and the reference buffer are held at their 1.0 ps budget and
+counted in the total.
+
+Against the ideal second-order loop with the same zeta and -3 dB bandwidth, the
+model's loop passes 2.2 to 2.4 times the variance of the summing node and the ring
+at tt (1.5 to 7.5 times for the smaller sources). Its ``1 / (1 + G)`` peaks by
+2.6 dB at 9.3 MHz at tt and 4.0 dB at 8.4 MHz at slow, where the ideal loop with the
+same zeta (above 0.71) has no peak at all.
 
 Interface
 ---------
@@ -60,73 +98,91 @@ Interface
 =====================================================================  ==========================================
 Call                                                                   Returns
 =====================================================================  ==========================================
-``estimate(header_text, netlist_text, folder, vdd, vlv, zeta,``        dict: ``rj_ps``, ``sources`` (name to ps),
-``bandwidth_hz)``                                                      ``groups`` (budget rows), ``band``, ``vc_v``,
-                                                                       ``isum_ua``, ``f_ring_ghz``, ``gains_per_v``,
-                                                                       ``icpi_ua``, ``icpp_ua``, ``fn_hz``, ``cpu_s``
-``python3 model/jitter.py [--corner tt|slow|fast] [--zeta Z]``         ``rj_ps``, ``rj_<source>_ps``,
-``[--bandwidth HZ]``                                                   ``rj_group_<row>_ps``, ``cpu_s``
+``estimate(header_text, netlist_text, folder, vdd, vlv, loop)``        dict: ``rj_ps``, ``sources`` (name to ps),
+                                                                       ``groups`` (budget rows), ``phase_noise``,
+                                                                       ``held_at_budget``, ``band``, ``vc_v``,
+                                                                       ``isum_ua``, ``pulse_ps``, ``cpu_s``
+``write_phase_noise(result, path, about)``                             JSON of L(f) of each source and the total
+``python3 model/jitter.py --params P [--corner tt|slow|fast]``         ``rj_ps``, ``rj_<source>_ps``,
+                                                                       ``rj_group_<row>_ps``, ``cpu_s``
+``python3 model/plot_phase_noise.py [JSON] [PNG]``                     the phase noise plot
 =====================================================================  ==========================================
 
-The command reads ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``, ``$SIGNOFF_VDD``,
+``loop`` is the dict of ``behaviour.gains`` (the model bench passes the middle band at
+N = 20). The command takes it from a ``params.json`` of a model run at the same
+corner, and reads ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``, ``$SIGNOFF_VDD``,
 ``$SIGNOFF_VLV`` and ``$SIGNOFF_DIR`` when they are set. The header must define the
-parameters ``vdd`` and ``vlv``. Defaults are zeta 1.07 and 3 MHz. Any failed
-simulation or unread output raises ``JitterError``, and the command then exits
-with 1. A block that gains a port fails the wiring until the deck is updated.
+parameters ``vdd`` and ``vlv``. Any failed simulation, unread output or missing loop
+value raises ``JitterError``, and the command then exits with 1. A block that gains a
+port fails the wiring until the deck is updated.
+
+The model bench prints ``rj_ps``, one ``rj_<source>_ps`` per source, the pulse widths
+(``rj_pulse_up_ps``, ``rj_pulse_dn_ps``), the lock point (``rj_band``, ``rj_vc_v``,
+``rj_isum_ua``) and ``cpu_rj_s``, and says which sources stand at their budget. It
+writes ``jitter/phase_noise.json`` in its run folder, from which
+``model/plot_phase_noise.py`` draws the plot below.
 
 Results
 -------
 
-The figures below are estimates on the schematic at 3.125 GHz, zeta 1.07 and
-3 MHz. Each comes from ``python3 model/jitter.py --corner C --folder build/h_jitter/C``
-on the netlists in ``spice/`` as they stood at 01:20 UTC on 21 December 2026 (sha1 of
-the eight cells joined, baa68a6aec3c, printed by the command).
+The figures are estimates on the schematic (netlists of commit 860d041, sha1 of the
+fourteen cells joined 0d6cafc38750). Each comes from the model bench's jitter part,
+run alone through a driver at one corner with the parameters of a fit at the same
+corner (runs D-tt, D-slow and D-fast, folders ``build/drive/CORNER``). The fit and
+the estimate ran one ngspice process at a time.
 
 ======================================  ========  ========  ========  ========
 Source (ps unless noted)                Budget    tt        slow      fast
 ======================================  ========  ========  ========  ========
-summing node, with ring_bias            2.8       6.33      5.77      6.81
-- idac                                            2.39      2.15      2.56
-- bgr                                             0.60      0.50      0.67
-- lf_int                                          3.18      2.63      3.76
-- lf_prop                                         3.31      3.00      3.49
-- ring_bias summing diode                         1.77      1.57      1.94
-- ring_bias replica                               2.48      2.16      2.56
-- ring_bias amplifier                             1.38      1.68      1.27
-- ring_bias swing reference                       0.22      0.22      0.26
-- ring_bias cascode bias                          1.31      1.59      1.07
-- ring_bias settle bypass                         < 0.01    < 0.01    < 0.01
-ring                                    2.0       7.48      7.69      7.41
-- pairs                                           4.34      4.95      4.08
-- loads                                           4.71      4.82      4.49
-- tails and cascodes                              3.86      3.37      4.26
-pumps                                   1.0       0.95      0.92      0.97
-- integral                                        0.35      0.33      0.36
-- proportional                                    0.89      0.86      0.90
-LDO                                     1.0       0.23      0.10      0.12
-dividers, detector, reference buffer    1.0       not est.  not est.  not est.
-total, root sum of squares              3.9       9.85      9.66      10.11
-band at the lock                                  15        21        10
-vc at the lock (V)                                0.793     0.800     0.842
-isum at the lock (uA)                             250       282       227
-CPU time, ngspice (s)                             99        124       156
+summing node, with ring_bias            2.8       6.26      6.12      FAST_SUM
+- idac                                            2.20      2.02      FAST_IDAC
+- bgr                                             0.35      0.27      FAST_BGR
+- lf_int                                          2.91      2.40      FAST_LFI
+- lf_prop                                         3.11      2.88      FAST_LFP
+- ring_bias summing diode                         1.66      1.50      FAST_SD
+- ring_bias replica                               2.27      1.98      FAST_REP
+- ring_bias amplifier                             2.54      3.23      FAST_AMP
+- ring_bias swing reference                       0.13      0.12      FAST_SW
+- ring_bias cascode bias                          1.30      1.60      FAST_RBC
+- ring_bias settle bypass                         < 0.01    < 0.01    FAST_SB
+ring                                    2.0       6.97      7.33      FAST_RING
+- pairs                                           4.06      4.75      FAST_PAIRS
+- loads                                           4.35      4.53      FAST_LOADS
+- tails and cascodes                              3.61      3.22      FAST_TAILS
+- cascode bias line (vcas)                        0.39      0.53      FAST_VCAS
+pumps                                   1.0       1.08      1.14      FAST_PUMPS
+- integral                                        0.30      0.25      FAST_PI
+- proportional                                    1.04      1.12      FAST_PP
+- integral bias line                              < 0.01    < 0.01    FAST_BI
+- proportional bias line                          < 0.01    0.01      FAST_BP
+LDO                                     1.0       0.11      0.05      FAST_LDO
+dividers, detector, reference buffer    1.0       1.0       1.0       1.0
+                                                  (budget)  (budget)  (budget)
+total, root sum of squares              3.9       9.48      9.67      FAST_TOTAL
+loop on the middle band (MHz, zeta)               7.35,     9.17,     FAST_LOOP
+                                                  1.13      1.05      FAST_ZETA
+detector pulse in lock, up / dn (ps)              261 / 260 397 / 397 FAST_PULSE
+band at the lock                                  15        21        FAST_BAND
+vc at the lock (V)                                0.792     0.796     FAST_VC
+isum at the lock (uA)                             250       282       FAST_ISUM
+CPU time, ngspice (s)                             170       214       FAST_CPU
 ======================================  ========  ========  ========  ========
 
-The worst corner is fast, at 10.1 ps against the specification's 6 ps. The ring and
-the summing node each exceed the whole limit. The summing-node row holds the DAC, the
-BGR, both loop-filter blocks and every section of ``ring_bias``. Dividers, the
-detector and the reference buffer are not estimated (next section), so the total
-leaves out the 1.0 ps that the plan budgets for them.
+The estimate at every corner is about 9.5 to 10 ps against the specification's 6 ps.
+The same runs shaped by the ideal loop would give 6.2 ps at tt (summing node, ring
+and LDO), which is where the earlier figures of 6.41, 5.84 and 7.10 ps came from
+(clean-clone CI run). The ring and the summing node each exceed the whole limit, and
+only a wider ring, its bias and the isum path bring them down.
 
-The model bench (``model/bench.py``) calls the same estimate with the damping and
-bandwidth of the measured loop on the middle band at N = 20, 7.4 MHz at tt, 9.2 MHz at
-slow and 6.4 MHz at fast, and gives 6.41, 5.84 and 7.10 ps (clean-clone CI run). The
-wider loop suppresses more of the ring's noise than the plan's 3 MHz, and slow meets the
-6 ps row while tt and fast do not (listed).
+The ring's cascode bias line adds 0.4 to 0.5 ps, and the pumps' bias lines add
+nothing measurable because source and sink share them. The detector's pulse is 261 ps
+at tt (the detector bench measures 259 ps) and 397 ps at slow, against the 200 ps the
+estimate used to take at every corner.
 
-With the earlier ``ring_bias``, whose swing reference was the tap of a 71 / 109 kohm
-divider with a capacitor to VDDA, the same script gave 1.7 ps (tt) and 3.1 ps (slow)
-for the swing reference alone. Filtered at 6 kHz it gives 0.22 to 0.26 ps.
+.. image:: ../phase_noise.png
+
+The plot shows the tt run (D-tt). Sources whose phase noise stays more than 50 dB
+under the total's peak are not drawn. The pumps' flicker sets the total below 30 kHz.
 
 The white part of the ring's noise is the cycle mean, so it depends on the impulse
 sensitivity's shape. In a tt run on the previous ``ring_core`` the o1n sensitivity
@@ -138,20 +194,14 @@ What the estimate leaves out
 ----------------------------
 
 - The dividers, the detector and the reference buffer. Their jitter needs the noise
-  at each switching threshold over the slew there, which this script does not
-  simulate yet. Their budget row stays open.
+  at each switching threshold over the slew there, which is not simulated yet. They
+  stand at their 1.0 ps budget in the total and are printed as such.
 - Base current noise of the ring pairs into the previous stage. It is under 1/beta
   of the collector noise. Base resistance noise is included, as collector current.
-- The cascode bias line inside ``ring_core`` (vcas) is not a port, so the frequency
-  sense does not see it and the noise of its generator is not counted. It is held at
-  its transient value in the ring's own noise.
 - Kickback between the ring and its bias lines is left to the bias deck, where the
   ring sits at its balanced operating point.
-- The pump bias lines are driven by noiseless sinks in the pump deck. Their noise,
-  from the pump-bias mirrors of ``ring_bias``, reaches the pumps only while they
-  conduct.
-- The pump pulse is the longest measured in lock (about 200 ps at slow, from the
-  detector notes), so the pump share is on the high side at tt and fast.
+- The correlation between a device's two paths (the summing node and a pump's bias
+  line) is not kept. The bias-line path is under 0.02 ps.
 
 Problems met
 ------------
