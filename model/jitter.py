@@ -21,8 +21,8 @@ F_OUT = 3.125e9
 F_REF = 156.25e6
 PERIOD = 1 / F_REF
 BAND_HZ = (1e4, 78e6)
-# Dividers, detector and reference buffer are not simulated for noise; they stand at the
-# plan's budget and count in the total.
+# Dividers, detector and reference buffer have no noise runs yet. They stand at the plan's
+# budget and count in the total.
 HELD_AT_BUDGET = {"dividers_detector_buffer": 1.0}
 
 CELLS = ["ldo", "bgr", "idac", "ring_bias", "ring_core", "lf_int", "lf_prop", "cp", "pfd"]
