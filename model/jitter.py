@@ -542,8 +542,9 @@ class Budget:
         except KeyError as error:
             raise JitterError(f"lf_int has no clamp tap {error}") from error
 
-    def keep_nodeset(self, plot, index, skip=()):
-        """Node voltages of one solved point, as the nodeset of the next deck."""
+    def keep_nodeset(self, plot, index, skip=(), card=".nodeset"):
+        """Node voltages of one solved point, as the nodeset (or with card .ic, the initial
+        state) of the next deck."""
         lines = []
         for name, value in plot.items():
             if not name.startswith("v("):
@@ -551,7 +552,7 @@ class Budget:
             node = name[2:-1]
             if "#" in node or node.startswith("tb") or node in skip or node == "v-sweep":
                 continue
-            lines.append(f".nodeset v({node})={value[index]:.6g}")
+            lines.append(f"{card} v({node})={value[index]:.6g}")
         if len(lines) < 20:
             raise JitterError("too few node voltages for a nodeset")
         (self.run.folder / "nodeset.spice").write_text("\n".join(lines) + "\n")
@@ -938,6 +939,7 @@ class Budget:
             body = "\n".join(subckt(self.netlist, "pfd")[1])
             # the reset loop has two DC states, so its dynamic nodes start precharged
             held = {"rst": "0", "rx": "{vlv}", "fx": "{vlv}"}
+            lines += [".ic v(vlv)={vlv}"]
             lines += [f".ic v(xpfd.{node})={level}" for node, level in held.items() if re.search(rf"\b{node}\b", body)]
         else:
             lines += ["* DETECTOR OUTPUTS AT VCP LEVELS",
@@ -984,8 +986,11 @@ class Budget:
 
     def pulse(self, vc, lock):
         """Width of up and dn in lock at half of VCP: the detector on both pumps at the lock
-        point, reference and feedback edges together, read in the second cycle."""
-        self.keep_nodeset(read_raw(self.run.folder / "pump_start.raw")[0], -1)
+        point, reference and feedback edges together, read in the second cycle.
+
+        With the detector in, the operating point fails at the fast corner, so the run starts
+        without one from the pumps' off state, with the detector's dynamic nodes precharged."""
+        self.keep_nodeset(read_raw(self.run.folder / "pumps_off.raw")[0], -1, card=".ic")
         start = 1e-9 + PERIOD / 2
         control = [f"tran 1p {1e-9 + 2 * PERIOD:.6e} 0 10p", "let vhalf = 0.5 * v(vcp)[0]"]
         for name, node, kind in [("uprise", "up", "rise"), ("upfall", "up", "fall"),
