@@ -62,9 +62,9 @@ Then each kind of source is simulated.
   and sink share their bias, so that share is 2e-8 at 10 kHz and 1e-2 at 100 MHz at
   tt. It is weighted by the in-lock duty.
 - Detector pulse. The detector drives both pumps at the lock point with reference
-  and feedback edges together (1.2 V through 50 ohm, 50 ps edges), and the widths of
-  up and dn at half of VCP in the second cycle set the duty. The estimate fails on a
-  pulse outside 20 ps to 2 ns.
+  and feedback edges together (1.2 V through 50 ohm, 50 ps edges), and the mean width
+  of up and dn at half of VCP in the second cycle sets the duty. The estimate fails on
+  a pulse outside 20 ps to 2 ns.
 
 Each source is shaped by the model's loop. G is the open loop of
 ``behaviour.open_loop`` with the gains of ``behaviour.gains``, and s = j 2 pi f.
@@ -247,3 +247,8 @@ Problems met
 - The filtered swing reference also needs ``.option rshunt=1e10`` for the bias
   deck's operating points. ngspice adds the shunt to the matrix only, so it brings no
   noise (the device parts still add up to the total).
+- With the detector on the pumps, the operating point failed at fast from the nodeset
+  of the pumps' start (gmin and source stepping both failed). The run now holds the
+  pumps' off state as its initial point (``.ic``), so the operating point solves the
+  detector's nodes alone. A start from that state with ``uic`` stopped at 10 fs on a
+  time step too small at VCP.
