@@ -134,50 +134,52 @@ the estimate ran one ngspice process at a time.
 ======================================  ========  ========  ========  ========
 Source (ps unless noted)                Budget    tt        slow      fast
 ======================================  ========  ========  ========  ========
-summing node, with ring_bias            2.8       6.26      6.12      FAST_SUM
-- idac                                            2.20      2.02      FAST_IDAC
-- bgr                                             0.35      0.27      FAST_BGR
-- lf_int                                          2.91      2.40      FAST_LFI
-- lf_prop                                         3.11      2.88      FAST_LFP
-- ring_bias summing diode                         1.66      1.50      FAST_SD
-- ring_bias replica                               2.27      1.98      FAST_REP
-- ring_bias amplifier                             2.54      3.23      FAST_AMP
-- ring_bias swing reference                       0.13      0.12      FAST_SW
-- ring_bias cascode bias                          1.30      1.60      FAST_RBC
-- ring_bias settle bypass                         < 0.01    < 0.01    FAST_SB
-ring                                    2.0       6.97      7.33      FAST_RING
-- pairs                                           4.06      4.75      FAST_PAIRS
-- loads                                           4.35      4.53      FAST_LOADS
-- tails and cascodes                              3.61      3.22      FAST_TAILS
-- cascode bias line (vcas)                        0.39      0.53      FAST_VCAS
-pumps                                   1.0       1.08      1.14      FAST_PUMPS
-- integral                                        0.30      0.25      FAST_PI
-- proportional                                    1.04      1.12      FAST_PP
-- integral bias line                              < 0.01    < 0.01    FAST_BI
-- proportional bias line                          < 0.01    0.01      FAST_BP
-LDO                                     1.0       0.11      0.05      FAST_LDO
+summing node, with ring_bias            2.8       6.26      6.12      6.56
+- idac                                            2.20      2.02      2.38
+- bgr                                             0.35      0.27      0.41
+- lf_int                                          2.91      2.40      3.33
+- lf_prop                                         3.11      2.88      3.34
+- ring_bias summing diode                         1.66      1.50      1.79
+- ring_bias replica                               2.27      1.98      2.33
+- ring_bias amplifier                             2.54      3.23      2.27
+- ring_bias swing reference                       0.13      0.12      0.15
+- ring_bias cascode bias                          1.30      1.60      1.05
+- ring_bias settle bypass                         < 0.01    < 0.01    < 0.01
+ring                                    2.0       6.97      7.33      6.83
+- pairs                                           4.06      4.75      3.77
+- loads                                           4.35      4.53      4.10
+- tails and cascodes                              3.61      3.22      3.93
+- cascode bias line (vcas)                        0.39      0.53      0.34
+pumps                                   1.0       1.08      1.14      0.98
+- integral                                        0.30      0.25      0.31
+- proportional                                    1.04      1.12      0.93
+- integral bias line                              < 0.01    < 0.01    < 0.01
+- proportional bias line                          < 0.01    0.01      < 0.01
+LDO                                     1.0       0.11      0.05      0.03
 dividers, detector, reference buffer    1.0       1.0       1.0       1.0
                                                   (budget)  (budget)  (budget)
-total, root sum of squares              3.9       9.48      9.67      FAST_TOTAL
-loop on the middle band (MHz, zeta)               7.35,     9.17,     FAST_LOOP
-                                                  1.13      1.05      FAST_ZETA
-detector pulse in lock, up / dn (ps)              261 / 260 397 / 397 FAST_PULSE
-band at the lock                                  15        21        FAST_BAND
-vc at the lock (V)                                0.792     0.796     FAST_VC
-isum at the lock (uA)                             250       282       FAST_ISUM
-CPU time, ngspice (s)                             170       214       FAST_CPU
+total, root sum of squares              3.9       9.48      9.67      9.57
+loop bandwidth, middle band (MHz)                 7.35      9.17      6.40
+loop zeta, middle band                            1.13      1.05      1.02
+detector pulse in lock, up / dn (ps)              261 / 260 397 / 397 174 / 172
+band at the lock                                  15        21        11
+vc at the lock (V)                                0.792     0.796     0.754
+isum at the lock (uA)                             250       282       227
+CPU time, ngspice (s)                             170       214       201
 ======================================  ========  ========  ========  ========
 
-The estimate at every corner is about 9.5 to 10 ps against the specification's 6 ps.
-The same runs shaped by the ideal loop would give 6.2 ps at tt (summing node, ring
-and LDO), which is where the earlier figures of 6.41, 5.84 and 7.10 ps came from
-(clean-clone CI run). The ring and the summing node each exceed the whole limit, and
-only a wider ring, its bias and the isum path bring them down.
+The estimate is 9.48 to 9.67 ps over the three corners, against the specification's
+6 ps, and slow is now the worst corner. The same tt run shaped by the ideal
+second-order loop with the same zeta and bandwidth gives 6.2 ps for the summing
+node, the ring and the LDO, near the earlier 6.41 ps (clean-clone CI run, 5.84 and
+7.10 ps at slow and fast). The ring and the summing node each exceed the whole limit,
+and only a wider ring, its bias and the isum path bring them down.
 
-The ring's cascode bias line adds 0.4 to 0.5 ps, and the pumps' bias lines add
+The ring's cascode bias line adds 0.3 to 0.5 ps, and the pumps' bias lines add
 nothing measurable because source and sink share them. The detector's pulse is 261 ps
-at tt (the detector bench measures 259 ps) and 397 ps at slow, against the 200 ps the
-estimate used to take at every corner.
+at tt (the detector bench measures 259 ps), 397 ps at slow and 174 ps at fast,
+against the 200 ps the estimate used to take at every corner. The budget's 1.0 ps for
+the dividers, the detector and the reference buffer adds 0.05 ps to each total.
 
 .. image:: ../phase_noise.png
 
