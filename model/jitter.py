@@ -1000,10 +1000,15 @@ class Budget:
                     'echo "up_ps = $&up_ps"', 'echo "dn_ps = $&dn_ps"']
         log = self.run.simulate("pulse", self.pump_deck("jitter: detector pulse in lock", vc, lock, True, control,
                                                         detector=True))
-        widths = [scalar(log, "up_ps") * 1e-12, scalar(log, "dn_ps") * 1e-12]
-        if not all(PULSE_RANGE_S[0] < width < PULSE_RANGE_S[1] for width in widths):
-            raise JitterError(f"detector pulses of {widths[0] * 1e12:.0f} and {widths[1] * 1e12:.0f} ps in lock")
-        return widths
+        return pulse_widths(log)
+
+
+def pulse_widths(log):
+    """Widths of up and dn (s) printed by the pulse run, each within PULSE_RANGE_S."""
+    widths = [scalar(log, "up_ps") * 1e-12, scalar(log, "dn_ps") * 1e-12]
+    if not all(PULSE_RANGE_S[0] < width < PULSE_RANGE_S[1] for width in widths):
+        raise JitterError(f"detector pulses of {widths[0] * 1e12:.0f} and {widths[1] * 1e12:.0f} ps in lock")
+    return widths
 
 
 def bias_line_gains(freq, level, steps):

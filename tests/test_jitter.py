@@ -411,6 +411,21 @@ def test_sources_of_the_bias_deck_by_block_and_section():
         jitter.group_of("m.xmystery.xo.nsg13_lv_nmos", maps)
 
 
+# DETECTOR PULSE
+
+def test_pulse_widths_are_read_and_checked():
+    assert jitter.pulse_widths("up_ps = 260.8\ndn_ps = 259.9\n") == pytest.approx([260.8e-12, 259.9e-12])
+    # a failed measure leaves the value empty
+    with pytest.raises(jitter.JitterError):
+        jitter.pulse_widths("up_ps = \ndn_ps = 259.9\n")
+    with pytest.raises(jitter.JitterError):
+        jitter.pulse_widths("up_ps = 260.8\n")
+    with pytest.raises(jitter.JitterError):
+        jitter.pulse_widths("up_ps = 260.8\ndn_ps = -3e9\n")
+    with pytest.raises(jitter.JitterError):
+        jitter.pulse_widths("up_ps = 5\ndn_ps = 5\n")
+
+
 # PUMP BIAS LINES
 
 def noise_raw(path, f, inoise, devices):
