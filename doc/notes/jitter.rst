@@ -129,7 +129,10 @@ The figures are estimates on the schematic (netlists of commit 860d041, sha1 of 
 fourteen cells joined 0d6cafc38750). Each comes from the model bench's jitter part,
 run alone through a driver at one corner with the parameters of a fit at the same
 corner (runs D-tt, D-slow and D-fast, folders ``build/drive/CORNER``). The fit and
-the estimate ran one ngspice process at a time.
+the estimate ran one ngspice process at a time. D-tt and D-slow started the pulse run
+from the pumps' nodeset, before the change described under problems met. Rerun from
+the held off state, it gives the same widths within 0.1 ps. The whole model bench
+(``signoff sim``) was not run.
 
 ======================================  ========  ========  ========  ========
 Source (ps unless noted)                Budget    tt        slow      fast
@@ -180,6 +183,10 @@ nothing measurable because source and sink share them. The detector's pulse is 2
 at tt (the detector bench measures 259 ps), 397 ps at slow and 174 ps at fast,
 against the 200 ps the estimate used to take at every corner. The budget's 1.0 ps for
 the dividers, the detector and the reference buffer adds 0.05 ps to each total.
+
+The runs added for the cascode line, the pump bias lines and the pulse cost about
+15 to 20 s of CPU a corner (the fifth ring transient about 6 s, the four extra
+``.noise`` runs about 4 s, the pulse run 5 to 7 s).
 
 .. image:: ../phase_noise.png
 
