@@ -59,8 +59,8 @@ Then each kind of source is simulated.
   every block. In the pump deck two more ``.noise`` runs refer the same output to the
   bias sink and to a current into the output, and the ratio of their gains is the
   share of the bias current that reaches the output with both sides on. The source
-  and sink share their bias, so that share is 2e-8 at 10 kHz and 1e-2 at 100 MHz at
-  tt. It is weighted by the in-lock duty.
+  and sink share their bias, so that share of the noise power is 2e-8 to 2e-7 at
+  10 kHz and about 1e-2 at 100 MHz at tt. It is weighted by the in-lock duty.
 - Detector pulse. The detector drives both pumps at the lock point with reference
   and feedback edges together (1.2 V through 50 ohm, 50 ps edges), and the mean width
   of up and dn at half of VCP in the second cycle sets the duty. The estimate fails on
@@ -186,7 +186,7 @@ the dividers, the detector and the reference buffer adds 0.05 ps to each total.
 
 The runs added for the cascode line, the pump bias lines and the pulse cost about
 15 to 20 s of CPU a corner (the fifth ring transient about 6 s, the four extra
-``.noise`` runs about 4 s, the pulse run 5 to 7 s).
+``.noise`` runs about 4 s, the pulse run 4 to 7 s).
 
 .. image:: ../phase_noise.png
 
