@@ -99,12 +99,6 @@ def oscillator_path(values, f):
     return numpy.abs(1 / (1 + gain)) ** 2
 
 
-def reference_path(values, f):
-    """|N G / (1 + G)|^2, output phase over phase noise on the reference side of the detector."""
-    _, gain, _ = _loop(values, f)
-    return numpy.abs(values["ratio"] * gain / (1 + gain)) ** 2
-
-
 def pump_path(values, f, path):
     """|output phase / noise current|^2 (rad^2/A^2) of a current into the integral pump's
     output (Cint and the gm stage) or the proportional pump's output (the Kmir mirror)."""

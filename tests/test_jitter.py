@@ -41,8 +41,6 @@ def test_an_ideal_type_ii_open_loop_gives_the_closed_forms():
     loop = ideal_loop()
     s, wn, d = second_order(f)
     assert jitter.oscillator_path(loop, f) == pytest.approx(numpy.abs(s * s / d) ** 2, rel=1e-9)
-    assert jitter.reference_path(loop, f) == pytest.approx(
-        RATIO ** 2 * numpy.abs((2 * ZETA * wn * s + wn * wn) / d) ** 2, rel=1e-9)
     integral = (2 * math.pi * RATIO / loop["icpi"]) ** 2 * numpy.abs(wn * wn / d) ** 2
     proportional = (2 * math.pi * RATIO / loop["icpp"]) ** 2 * numpy.abs(2 * ZETA * wn * s / d) ** 2
     assert jitter.pump_path(loop, f, "int") == pytest.approx(integral, rel=1e-9)

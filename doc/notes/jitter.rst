@@ -75,7 +75,7 @@ Source                                         Output phase noise
 ring, summing node, ring bias, LDO, cascode    free-running phase noise times ``|1 / (1 + G)|^2``
 integral pump, its bias line                   ``Si |2 pi K ring gm / (Cint s^2) / (1 + G)|^2``
 proportional pump, its bias line               ``Si |2 pi K ring Kmir / (s (1 + s tau_p)) / (1 + G)|^2``
-reference side (not yet estimated)             phase noise times ``|N G / (1 + G)|^2``
+dividers, detector, reference buffer           held at the 1.0 ps budget (no noise runs yet)
 =============================================  =================================================
 
 K is the ring's gain in Hz/A, ring is the ring's lag and delay
