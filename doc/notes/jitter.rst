@@ -82,9 +82,8 @@ K is the ring's gain in Hz/A, ring is the ring's lag and delay
 ``exp(-s td) / (1 + s tau)``, and Si the duty-weighted current density into the pump's
 output. The ring's lag is left out of the summing-node path because the bias deck's
 ``.noise`` already carries the bias network's own response. Each source's phase noise
-is integrated from 10 kHz to 78 MHz and the total is the root sum of squares. The
-dividers, the detector and the reference buffer are held at their 1.0 ps budget and
-counted in the total.
+is integrated from 10 kHz to 78 MHz and the total is the root sum of squares, the
+budget of the dividers, detector and reference buffer included.
 
 Against the ideal second-order loop with the same zeta and -3 dB bandwidth, the
 model's loop passes 2.2 to 2.4 times the variance of the summing node and the ring
