@@ -130,8 +130,9 @@ run alone through a driver at one corner with the parameters of a fit at the sam
 corner (runs D-tt, D-slow and D-fast, folders ``build/drive/CORNER``). The fit and
 the estimate ran one ngspice process at a time. D-tt and D-slow started the pulse run
 from the pumps' nodeset, before the change described under problems met. Rerun from
-the held off state, it gives the same widths within 0.1 ps. The whole model bench
-(``signoff sim``) was not run.
+the held off state, it gives the same widths within 0.1 ps. The command
+(``python3 model/jitter.py --params build/drive/tt/params.json``, run C-tt, 164 s of
+CPU) repeats every tt figure. The whole model bench (``signoff sim``) was not run.
 
 ======================================  ========  ========  ========  ========
 Source (ps unless noted)                Budget    tt        slow      fast
