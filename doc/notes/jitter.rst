@@ -54,9 +54,11 @@ Then each kind of source is simulated.
   the lock voltages and their bias sinks at the lock currents. The noise current into
   each output with both sides on is weighted by the in-lock duty, and the leakage
   noise of the integral pump while off is added for the rest of the cycle.
-- Pump bias lines. The bias deck also senses the current of each pump bias line
-  (``icpi``, ``icpp``) through 1 V/A, and its ``.noise`` gives the line's noise from
-  every block. In the pump deck two more ``.noise`` runs refer the same output to the
+- Pump bias lines. The source and sink gate lines of ``cp`` are made inside the pump
+  from its bias current, so their devices are in the pump's own share. The bias
+  current itself comes from ``ring_bias``. The bias deck senses the current of each
+  pump bias line (``icpi``, ``icpp``) through 1 V/A, and its ``.noise`` gives the
+  line's noise from every block. In the pump deck two more ``.noise`` runs refer the same output to the
   bias sink and to a current into the output, and the ratio of their gains is the
   share of the bias current that reaches the output with both sides on. The source
   and sink share their bias, so that share of the noise power is 2e-8 to 2e-7 at
