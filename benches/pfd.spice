@@ -1,9 +1,6 @@
 pfd net pump charge against phase error, pulse widths and supply current
 * cells: pfd cp ring_bias
 
-.include header.spice
-.include cells.spice
-
 .option method=trap
 
 * SUPPLIES
@@ -86,8 +83,13 @@ foreach err -500 -400 -300 -200 -150 -100 -70 -50 -30 -20 -10 0 10 20 30 50 70 1
   let up_ps = 1e12 * (upfall - uprise)
   let dn_ps = 1e12 * (dnfall - dnrise)
   let ivcp_ua = -1e6 * ipin
-  echo "pfd_table = $err $&qi_fc $&qp_fc $&up_ps $&dn_ps $&ivcp_ua"
+  echo "pfd_point $err $&qi_fc $&qp_fc $&up_ps $&dn_ps $&ivcp_ua"
 end
+
+* CPU TIME
+* ngspice's own analysis time is wall time, so the process's user and system time is read
+* from /proc instead, through the shell that ngspice starts.
+shell python3 -c "import os;r=lambda q:open('/proc/'+str(q)+'/stat').read().rsplit(')',1);p=os.getppid();p=p if r(p)[0].endswith('(ngspice') else int(r(p)[1].split()[1]);f=r(p)[1].split();print('ngspice CPU seconds:',(int(f[11])+int(f[12]))/os.sysconf('SC_CLK_TCK'))"
 .endc
 
 .end

@@ -129,9 +129,7 @@ set kring = "$&kring"
 set isumop = "$&isumop"
 
 * OPERATING POINT
-* The circuit is loaded again with the detector and pumps in place of the rings. A reset
-* clears the time count, so it is printed first.
-rusage time
+* The circuit is loaded again with the detector and pumps in place of the rings.
 alterparam ringon = 0
 reset
 
@@ -272,7 +270,11 @@ let ripple_na = 1e9 * ripple
 echo "ripple_na = $&ripple_na"
 echo "static_phase_ps = $&static_phase_ps"
 echo "spur_dbc = $&spur_dbc"
-rusage time
+
+* CPU TIME
+* ngspice's own analysis time is wall time, so the process's user and system time is read
+* from /proc instead, through the shell that ngspice starts. The count runs on across the reset.
+shell python3 -c "import os;r=lambda q:open('/proc/'+str(q)+'/stat').read().rsplit(')',1);p=os.getppid();p=p if r(p)[0].endswith('(ngspice') else int(r(p)[1].split()[1]);f=r(p)[1].split();print('ngspice CPU seconds:',(int(f[11])+int(f[12]))/os.sysconf('SC_CLK_TCK'))"
 .endc
 
 .end

@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
-"""CPU time of the pfdcp deck, read from its ngspice log."""
+"""CPU time of an ngspice deck, read from its log."""
 import math
 import os
 import pathlib
 import re
 import sys
 
-CPU_LINE = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.MULTILINE)
-RESET_LINE = re.compile(r"^Reset re-loads circuit.*$", re.MULTILINE)
+# The deck prints the user and system time of its ngspice process from /proc as its last
+# step. ngspice's own 'Total analysis time' is wall time and is not read.
+CPU_LINE = re.compile(r"^ngspice CPU seconds:\s*(\S*)\s*$", re.MULTILINE)
 
 
 class MeasureError(ValueError):
@@ -15,30 +16,20 @@ class MeasureError(ValueError):
 
 
 def cpu_seconds(log_text):
-    """Sum over the circuit resets of the last 'Total analysis time' that 'rusage time' wrote.
-
-    A reset starts the count again, so the deck prints the time before each reset and at
-    its end.
-    """
-    total = 0.0
-    counted = False
-    for segment in RESET_LINE.split(log_text):
-        found = CPU_LINE.findall(segment)
-        if not found:
-            continue
-        try:
-            value = float(found[-1])
-        except ValueError:
-            raise MeasureError(f"unreadable CPU time '{found[-1]}'") from None
-        if not math.isfinite(value) or value < 0:
-            raise MeasureError(f"CPU time {value} is not a number of seconds")
-        total += value
-        counted = True
-    if not counted:
-        raise MeasureError("the log holds no 'Total analysis time' line; the deck must end with 'rusage time'")
-    if total <= 0:
+    """The last CPU time that the deck printed. The count is the process's own, so it
+    runs on across circuit resets."""
+    found = CPU_LINE.findall(log_text)
+    if not found:
+        raise MeasureError("the log holds no 'ngspice CPU seconds:' line")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise MeasureError(f"unreadable CPU time '{found[-1]}'") from None
+    if not math.isfinite(value) or value < 0:
+        raise MeasureError(f"CPU time {value} is not a number of seconds")
+    if value == 0:
         raise MeasureError("the CPU time is zero")
-    return total
+    return value
 
 
 def main():

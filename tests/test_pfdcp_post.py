@@ -9,32 +9,21 @@ sys.path.insert(0, str(ROOT / "benches"))
 import pfdcp_post  # noqa: E402
 
 CASE = ROOT / "tests/cases/pfdcp_run.log"
-TWO_LOADS = ROOT / "tests/cases/pfdcp_two_loads.log"
 
 
-def test_counts_before_and_after_reset():
-    assert pfdcp_post.cpu_seconds(CASE.read_text()) == pytest.approx(77.0)
+def test_reads_process_time_not_analysis_time():
+    assert pfdcp_post.cpu_seconds(CASE.read_text()) == pytest.approx(24.31)
 
 
-def test_counts_both_loads_with_paused_run():
-    assert pfdcp_post.cpu_seconds(TWO_LOADS.read_text()) == pytest.approx(2.54504 + 11.1282)
-
-
-def test_single_count():
-    text = "Total analysis time (seconds) = 12.25\n"
-    assert pfdcp_post.cpu_seconds(text) == pytest.approx(12.25)
-
-
-def test_counts_without_reset_take_the_last():
-    text = "Total analysis time (seconds) = 10\nTotal analysis time (seconds) = 25\n"
-    assert pfdcp_post.cpu_seconds(text) == pytest.approx(25)
+def test_wall_time_alone_fails():
+    with pytest.raises(pfdcp_post.MeasureError):
+        pfdcp_post.cpu_seconds("Total analysis time (seconds) = 18.5\n")
 
 
 @pytest.mark.parametrize("first, second", [(25, 10), (10, 25)])
-def test_counts_across_a_reset_add(first, second):
-    text = (f"Total analysis time (seconds) = {first}\nReset re-loads circuit * run\n"
-            f"Total analysis time (seconds) = {second}\n")
-    assert pfdcp_post.cpu_seconds(text) == pytest.approx(35)
+def test_takes_the_last_count(first, second):
+    text = f"ngspice CPU seconds: {first}\nspur_dbc = -60\nngspice CPU seconds: {second}\n"
+    assert pfdcp_post.cpu_seconds(text) == pytest.approx(second)
 
 
 def test_missing_line_fails():
@@ -42,14 +31,15 @@ def test_missing_line_fails():
         pfdcp_post.cpu_seconds("static_phase_ps = 0.37\n")
 
 
-def test_garbled_value_fails():
+@pytest.mark.parametrize("value", ["1.2.3", "", "nan", "-4"])
+def test_garbled_value_fails(value):
     with pytest.raises(pfdcp_post.MeasureError):
-        pfdcp_post.cpu_seconds("Total analysis time (seconds) = 1.2.3\n")
+        pfdcp_post.cpu_seconds(f"ngspice CPU seconds: {value}\n")
 
 
 def test_zero_fails():
     with pytest.raises(pfdcp_post.MeasureError):
-        pfdcp_post.cpu_seconds("Total analysis time (seconds) = 0\n")
+        pfdcp_post.cpu_seconds("ngspice CPU seconds: 0\n")
 
 
 def test_command_prints_figure(tmp_path):
@@ -57,7 +47,7 @@ def test_command_prints_figure(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "benches/pfdcp_post.py"), str(tmp_path)],
                             capture_output=True, text=True)
     assert result.returncode == 0
-    assert result.stdout.strip() == "cpu_s = 77.00"
+    assert result.stdout.strip() == "cpu_s = 24.31"
 
 
 def test_command_fails_without_log(tmp_path):
