@@ -63,12 +63,13 @@ echo "icpp_ua = $&icpp_ua"
 * Steps of at most 4 ps: with 10 ps the charges scatter by about 0.08 fC from one error to
 * the next, which moves the slope within +-50 ps by up to 10%. At 4 ps they are within
 * 0.015 fC of a run with 2 ps steps.
-* A run that stopped at 12.81 or 12.802 ns ended on a step of 5e-24 s at some errors, on
-* which the solver gives up, so it runs on to 13 ns.
+* The edges fall on multiples of 10 ps and the quiet steps on a 4 ps grid after them, so a
+* stop time on an even picosecond can leave a last step of 5e-24 s, on which the solver
+* gives up. The run stops at 12.8013 ns, off that grid.
 foreach err -500 -200 -50 -30 -20 -10 0 10 20 30 50 200 500
   let fbstart = 1e-9 + $err * 1e-12
   alter @vfb[pulse] = [ 0 $vlvlevel $&fbstart 50e-12 50e-12 3.15e-9 6.4e-9 ]
-  tran 4p 13n 0 4p
+  tran 4p 12.8013n 0 4p
   let tstart = 6.4e-9
   let tstop = tstart + 6.4e-9
   let vhalf = 0.5 * v(vcp)[0]

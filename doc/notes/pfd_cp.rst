@@ -12,8 +12,9 @@ Phase-frequency detector
   on vcp driven at 1.2 V is already a level shifter with only leakage through
   its PMOS. The latch was removed.
 - With two delay inverters after the reset NOR the reset pulse was about
-  300 ps. The NOR alone closes the loop now, and the strength of its series
-  pull-up sets the width.
+  300 ps. The NOR alone closed the loop after that, with the strength of its
+  series pull-up setting the width, until the linearity work below put two
+  slow inverters back.
 - At a 150 ps internal pulse the outputs did not reach full swing because the
   thick-oxide drivers loaded the dynamic node directly. The pulse node now goes
   through a small inverter and a fanout-of-three buffer. The complement takes
@@ -44,8 +45,9 @@ Phase-frequency detector
   with the input order swapped, each device 0.3 um wide.
 - With the wider pump switches (below) the 4 um output drivers no longer
   reached full swing within the reset pulse, and the detector had a dead zone
-  of about +-25 ps at tt. The drivers are 8 um, and the buffer before them
-  (10 um and 5 um) and the pass gate were scaled up with them.
+  of about +-25 ps at tt. The drivers became 8 um, and the buffer before them
+  (10 um and 5 um) and the pass gate were scaled up with them (the drivers
+  are now 6 um and 9 um, see below).
 - The net charge still rose 1.45 to 1.87 times as steeply within +-50 ps as at
   large errors (see the detector characteristic below). Two causes were found
   in waveforms at tt (hand runs of ``benches/pfd.spice`` with 2 ps steps):
@@ -68,18 +70,22 @@ Phase-frequency detector
 - The output NMOS is 9 um against a 6 um PMOS and the pass gate is 1.5 um and
   3 um, so up lags upb by 12 to 16 ps at both edges (tt). Larger drivers
   (8 and 12 um, 11 and 16 um) gave a steeper slope near zero at fast.
-- Things tried that did not help, each at fast with 4 ps steps: a 3 pF dump
+- Things tried that did not help, each in hand runs of ``benches/pfd.spice``
+  at fast with 4 ps steps and nine errors: a 3 pF dump
   capacitor, 0.5 pF from each pump bias line to its rail, an ideal vcp, pass
   gates of 1 and 2.5 um, sink switches of 4 and 6 um, a keeper on each
   dynamic node, and a reset taken from a NAND of the buffered pulse nodes.
   The last two made the slope near zero 2 to 4% steeper.
-- The remaining slope near zero is 6 to 8% above the large-signal slope at
-  every corner, about 0.75 fC/ns in both pumps although their currents differ
+- The remaining slope near zero is 5 to 9% above the large-signal slope at
+  every corner, 0.5 to 0.8 fC/ns in both pumps although their currents differ
   (13 and 8 uA), so an edge charge that depends on the order of the up and dn
-  edges is left. The integral pump alone, with the proportional pump removed,
-  gives 1.04 at fast, so about half of it comes from the second pump on the
-  same detector lines. The pulse widths themselves differ by the error within
-  1 ps.
+  edges is left. With the earlier 8 um and 12 um drivers the integral pump
+  gave 1.07 at fast with both pumps and 1.04 with the proportional pump
+  removed, so part of it comes from the second pump on the same detector
+  lines. The pulse widths themselves differ by the error within 1 ps. A
+  reset shorter by about 240 ps at slow (delay inverters of 0.3 um length)
+  took the ratio there from 1.07 to 1.16, and one longer by 360 ps at fast
+  (1 um length) left it at 1.07, so the pulse length is not the lever left.
 
 Charge pump
 -----------
@@ -194,23 +200,27 @@ The phase margin of the matching loop comes from the impedance at the replica
 node with the loop closed and with the sink gate held by 1 F (Blackman), at
 out = 0.8 V.
 
-=============================  ==========  ==========  ==========
-Figure                         tt          slow        fast
-=============================  ==========  ==========  ==========
-matching at 7 uA               0.22%       0.21%       0.19%
-matching at 13 uA              0.21%       0.28%       0.18%
-matching at 24 uA              0.26%       0.98%       0.19%
-matching at 30 uA              0.36%       1.74%       0.20%
-matching loop gain at dc       46 to 48 dB 48 to 49 dB 46 to 48 dB
-matching loop phase margin     57 to 61    61 to 64    52 to 56
-crossover, 7 to 30 uA          14-30 MHz   10-21 MHz   20-41 MHz
-=============================  ==========  ==========  ==========
+=============================  ============  ============  ============
+Figure                         tt            slow          fast
+=============================  ============  ============  ============
+matching at 7 uA               0.22%         0.21%         0.19%
+matching at 13 uA              0.21%         0.28%         0.18%
+matching at 24 uA              0.26%         0.98%         0.19%
+matching at 30 uA              0.36%         1.74%         0.20%
+matching loop gain at dc       46 to 48 dB   48 to 49 dB   46 to 48 dB
+matching loop phase margin     57 to 61      61 to 64      52 to 56
+crossover, 7 to 30 uA          14-30 MHz     10-21 MHz     20-41 MHz
+=============================  ============  ============  ============
 
 At 30 uA and slow the sink cascode was first left in triode at out = 0.35 V
 (2.2%). The triode device of the sink cascode bias is now shorter (1.5 um),
 which lowers the sink drain to about 0.15 to 0.2 V. The source side is the next
 limit: at out = 1.3 V the source, its cascode and a 6 um switch need about
 0.4 V, and the slow rail leaves 0.39 V.
+
+These figures are from the pump before the dump buffer's cascodes and 1 pF
+capacitor were added and were not run again. The matching is measured with the
+switches static, where the dump buffer carries no current.
 
 Static phase error and spur
 ---------------------------
@@ -239,17 +249,17 @@ Schematic, the ``pfdcp`` bench (``signoff sim``) at each corner with the
 detector and pumps of this note, nominal runs. The first-detector row is the
 clean-clone CI run before the reset delay and the dump buffer change:
 
-==========================  ==========  ==========  ==========
-Figure                      tt          slow        fast
-==========================  ==========  ==========  ==========
-static phase, first         0.18 ps     25.2 ps     6.0 ps
-static phase                6.58 ps     6.80 ps     FSP
-offset charge Q0            0.087 fC    0.095 fC    FQ0
-reference spur              -52.5 dBc   -57.6 dBc   FSPUR
-ring gain at isum           9.85 MHz/uA 6.87 MHz/uA FK
-isum at 3.125 GHz           255 uA      316 uA      FISUM
-CPU time                    25.3 s      20.6 s      FCPU
-==========================  ==========  ==========  ==========
+==========================  ============  ============  ============
+Figure                      tt            slow          fast
+==========================  ============  ============  ============
+static phase, first         0.18 ps       25.2 ps       6.0 ps
+static phase                6.58 ps       6.80 ps       1.93 ps
+offset charge Q0            0.087 fC      0.095 fC      0.042 fC
+reference spur              -52.5 dBc     -57.6 dBc     -47.0 dBc
+ring gain at isum           9.85 MHz/uA   6.87 MHz/uA   12.4 MHz/uA
+isum at 3.125 GHz           255 uA        316 uA        224 uA
+CPU time                    25.3 s        20.6 s        27.3 s
+==========================  ============  ============  ============
 
 Q0 is the integral pump's net charge at zero error from the ``pfd`` bench. The
 static phase error now follows from it at the linear slope, where the first
@@ -258,16 +268,16 @@ detector divided its Q0 by a slope 1.5 to 1.9 times steeper.
 Ten fixed-seed mismatch samples at each corner (same runs), all of which
 converge:
 
-==========================  ==========  ==========  ==========
-Figure                      tt          slow        fast
-==========================  ==========  ==========  ==========
-static phase, worst, first  19.0 ps     42.5 ps     24.5 ps
-static phase, worst         46.2 ps     46.5 ps     FWORST
-worst sample                4           4           FWS
-static phase, range         0.6-46.2 ps 2.7-46.5 ps FRANGE
-reference spur, worst       -48.8 dBc   -52.4 dBc   FSPW
-CPU time per run            18.6-24.0 s 18.5-32.3 s FCPR
-==========================  ==========  ==========  ==========
+==========================  ============  ============  ============
+Figure                      tt            slow          fast
+==========================  ============  ============  ============
+static phase, worst, first  19.0 ps       42.5 ps       24.5 ps
+static phase, worst         46.2 ps       46.5 ps       42.6 ps
+worst sample                4             4             5
+static phase, range         0.6-46.2 ps   2.7-46.5 ps   1.6-42.6 ps
+reference spur, worst       -48.8 dBc     -52.4 dBc     -44.4 dBc
+CPU time per run            18.6-24.0 s   18.5-32.3 s   24.8-34.7 s
+==========================  ============  ============  ============
 
 At tt, sample 4 leaves +0.17 fC at -30 ps and +0.92 fC at +30 ps, which puts
 its zero at -43.8 ps, about 0.55 fC of offset charge, above the 0.5 fC that the
@@ -341,17 +351,17 @@ script.
 
 Schematic, the ``pfd`` bench (``signoff sim``) at each corner:
 
-=============================  ==========  ==========  ==========
-Slope within +-50 ps / large   tt          slow        fast
-=============================  ==========  ==========  ==========
-integral, first detector       1.55        1.87        1.45
-proportional, first detector   1.59        1.83        1.57
-integral                       TTI         SLI         FAI
-proportional                   TTP         SLP         FAP
-integral, fC/ns near / large   TTIS        SLIS        FAIS
-pulse in lock                  TTW         SLW         FAW
-CPU time                       TTC         SLC         FAC
-=============================  ==========  ==========  ==========
+==============================  ===========  ===========  ===========
+Slope within +-50 ps / large    tt           slow         fast
+==============================  ===========  ===========  ===========
+integral, first detector        1.55         1.87         1.45
+proportional, first detector    1.59         1.83         1.57
+integral                        1.063        1.066        1.054
+proportional                    1.075        1.073        1.085
+integral near, large (fC/ns)    13.8, 13.0   13.0, 12.2   14.1, 13.4
+pulse in lock                   559 ps       814 ps       390 ps
+CPU time                        TTC          241 s        242 s
+==============================  ===========  ===========  ===========
 
 The first-detector rows come from the earlier bench with 10 ps steps and 23
 errors, so their scatter is several percent. Typical corner, a subset of the
@@ -360,7 +370,15 @@ table:
 ========  ========  =========  ======  ======
 Error ps  QINT fC   QPROP fC   UP ps   DN ps
 ========  ========  =========  ======  ======
-TABLE
+-500      -6.490    4.011      549     1050
+-200      -2.579    1.646      549     749
+-50       -0.596    0.438      549     600
+-20       -0.194    0.189      551     572
+0         0.087     0.017      559     559
+20        0.367     -0.155     572     551
+50        0.774     -0.405     600     549
+200       2.763     -1.627     749     549
+500       6.645     -3.998     1050    549
 ========  ========  =========  ======  ======
 
 Thin-oxide devices
