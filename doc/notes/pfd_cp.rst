@@ -360,11 +360,12 @@ integral                        1.063        1.066        1.054
 proportional                    1.075        1.073        1.085
 integral near, large (fC/ns)    13.8, 13.0   13.0, 12.2   14.1, 13.4
 pulse in lock                   559 ps       814 ps       390 ps
-CPU time                        TTC          241 s        242 s
+CPU time                        246 s        241 s        242 s
 ==============================  ===========  ===========  ===========
 
 The first-detector rows come from the earlier bench with 10 ps steps and 23
-errors, so their scatter is several percent. Typical corner, a subset of the
+errors, so their scatter is several percent. The bench costs about 4 CPU
+minutes a corner. Typical corner, a subset of the
 table:
 
 ========  ========  =========  ======  ======
