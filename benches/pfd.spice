@@ -1,9 +1,6 @@
 pfd net pump charge against phase error, pulse widths and supply current
 * cells: pfd cp ring_bias
 
-.include header.spice
-.include cells.spice
-
 .option method=trap
 
 * SUPPLIES
@@ -63,10 +60,16 @@ echo "icpp_ua = $&icpp_ua"
 * CHARGE AND PULSES AGAINST ERROR
 * The error is the fb edge minus the ref edge. Charge is the net charge per reference
 * cycle into each held output over the second cycle, positive when sourced.
-foreach err -500 -400 -300 -200 -150 -100 -70 -50 -30 -20 -10 0 10 20 30 50 70 100 150 200 300 400 500
+* Steps of at most 4 ps: with 10 ps the charges scatter by about 0.08 fC from one error to
+* the next, which moves the slope within +-50 ps by up to 10%. At 4 ps they are within
+* 0.015 fC of a run with 2 ps steps.
+* The edges fall on multiples of 10 ps and the quiet steps on a 4 ps grid after them, so a
+* stop time on an even picosecond can leave a last step of 5e-24 s, on which the solver
+* gives up. The run stops at 12.8013 ns, off that grid.
+foreach err -500 -200 -50 -30 -20 -10 0 10 20 30 50 200 500
   let fbstart = 1e-9 + $err * 1e-12
   alter @vfb[pulse] = [ 0 $vlvlevel $&fbstart 50e-12 50e-12 3.15e-9 6.4e-9 ]
-  tran 1p 14n 0 10p
+  tran 4p 12.8013n 0 4p
   let tstart = 6.4e-9
   let tstop = tstart + 6.4e-9
   let vhalf = 0.5 * v(vcp)[0]
@@ -86,8 +89,13 @@ foreach err -500 -400 -300 -200 -150 -100 -70 -50 -30 -20 -10 0 10 20 30 50 70 1
   let up_ps = 1e12 * (upfall - uprise)
   let dn_ps = 1e12 * (dnfall - dnrise)
   let ivcp_ua = -1e6 * ipin
-  echo "pfd_table = $err $&qi_fc $&qp_fc $&up_ps $&dn_ps $&ivcp_ua"
+  echo "pfd_point $err $&qi_fc $&qp_fc $&up_ps $&dn_ps $&ivcp_ua"
 end
+
+* CPU TIME
+* ngspice's own analysis time is wall time, so the process's user and system time is read
+* from /proc instead, through the shell that ngspice starts.
+shell python3 -c "import os;r=lambda q:open('/proc/'+str(q)+'/stat').read().rsplit(')',1);p=os.getppid();p=p if r(p)[0].endswith('(ngspice') else int(r(p)[1].split()[1]);f=r(p)[1].split();print('ngspice CPU seconds:',(int(f[11])+int(f[12]))/os.sysconf('SC_CLK_TCK'))"
 .endc
 
 .end
