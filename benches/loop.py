@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Settling run of the closed loop: behavioural ring and dividers, every other block on transistors."""
 import argparse
+import json
 import os
-import re
 import pathlib
 import subprocess
 import sys
@@ -14,11 +14,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import core  # noqa: E402
 import measure  # noqa: E402
+from model import behaviour, fit, sim  # noqa: E402
 
 OSDI = ROOT / "build/model/pll_osc.osdi"
 R_SENSE = 1.0
-STEP_S = 400e-12
-CYCLES = 200             # under 2 ps of drift over the last 20 after 150 at every corner
+STEPS_S = (400e-12, 50e-12)  # the large step, then one within the detector's linear range
+CYCLES = (220, 140)      # reference cycles after each step
 SETTLE_WINDOW = 20
 SETTLED_DRIFT = 2e-12
 MAX_STEP = 50e-12        # no ring in the deck, so the step is set by the detector's edges
@@ -71,19 +72,49 @@ def settling_core(core_text):
     return "\n".join(lines) + "\n"
 
 
+def reference_source(edges, vlv, edge=core.EDGE):
+    """pwl of a 1.2 V clock whose rising edges are centred on the times given, each
+    falling edge half a period after its rising one."""
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        fall = rise + core.PERIOD / 2
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vlv), (fall - edge / 2, vlv), (fall + edge / 2, 0.0)]
+    if points[1][0] <= 0 or any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+        raise core.BenchError("reference edges must be increasing and start after the first edge time")
+    return "pwl(" + " ".join(f"{time:.6e} {value:.4g}" for time, value in points) + ")"
+
+
+def reference_edges(first, steps, cycles):
+    """Rising reference edges from the first, every period, with the reference advanced by
+    each further step after its own count of cycles."""
+    edges, shift, time = [], 0.0, first
+    for index, count in enumerate(cycles):
+        if index > 0:
+            shift += steps[index]
+        edges += [time + cycle * core.PERIOD - shift for cycle in range(count)]
+        time += count * core.PERIOD
+    return edges
+
+
 class SettlingCore(core.Core):
     def __init__(self, folder, header, netlist, vdd, vlv, params, ratio):
-        from model import fit
         cells = core.drop_subckts(netlist, list(REPLACED))
         cells += settling_core((ROOT / "spice/pll_core.spice").read_text())
-        cells += fit.osc_model_card(params, ratio, FIRST_FB_PHASE, "pll_osc_fit") + "\n"
+        cells += behaviour.osc_model_card(params, ratio, FIRST_FB_PHASE, "pll_osc_fit", lag=True) + "\n"
         super().__init__(folder, header, netlist, vdd, vlv, cells=cells)
         self.params = params
+        self.max_step = MAX_STEP
 
-    def deck(self, name, band, vc, stop, ratio=20, ref_first=None, enable_at=None, kick=None, raw=False):
+    def deck(self, name, band, vc, stop, ratio=20, ref_first=None, enable_at=None, kick=None, raw=False,
+             reference=None):
         text = super().deck(name, band, vc, stop, ratio, ref_first, enable_at, None, raw)
+        if reference is not None:
+            lines = [line for line in text.splitlines() if line.startswith("vclock ")]
+            if len(lines) != 1:
+                raise core.BenchError("the core's deck has no single reference source")
+            text = text.replace(lines[0], f"vclock refsrc 0 {reference}")
         text = text.replace(" v(xcore.o1p) v(xcore.o1n)", " v(xcore.isum_ring)")
-        text = text.replace(core.tran_line(stop), f"tran 10p {stop:.9e} 0 {MAX_STEP:.3g}")
+        text = text.replace(core.tran_line(stop), f"tran 10p {stop:.9e} 0 {self.max_step:.3g}")
         return text.replace(".control\n", f".control\npre_osdi {OSDI}\n", 1)
 
     def summing_current(self, band, vc, ratio=20):
@@ -130,64 +161,67 @@ def preset(bench, ratio):
     raise core.BenchError(f"no band gives {wanted * 1e6:.1f} uA within {V_REACH} V of {V_MID} V")
 
 
-def settle(bench, band, vc, ratio, step, cycles):
-    """Phase step of the reference from lock, run for `cycles` reference cycles."""
+def settle(bench, band, vc, ratio, steps, cycles):
+    """Phase steps of the reference from lock, each followed by its count of reference
+    cycles, in one run: the offset at every reference edge."""
     f_start = frequency_at(bench.params, bench.summing_current(band, vc, ratio)) / ratio
     fb_first = -FIRST_FB_PHASE / f_start
-    ref_first = fb_first - step
-    stop = ref_first + cycles * core.PERIOD + core.PERIOD / 4
-    bench.simulate("settle", bench.deck("settle", band, vc, core.stop_off_grid(stop), ratio=ratio, ref_first=ref_first))
+    edges = reference_edges(fb_first - steps[0], steps, cycles)
+    stop = edges[-1] + core.PERIOD / 4
+    reference = reference_source(edges, bench.vlv)
+    bench.simulate("settle", bench.deck("settle", band, vc, core.stop_off_grid(stop), ratio=ratio,
+                                        ref_first=edges[0], reference=reference))
     time, columns = measure.read_table(bench.folder / "settle.txt", 7)
     ref, fb = columns[0], columns[1]
     ref_edges = measure.crossings(time, ref, bench.vlv / 2)
     fb_edges = measure.crossings(time, fb, bench.vlv / 2)
+    if len(ref_edges) != sum(cycles):
+        raise measure.MeasureError(f"{len(ref_edges)} reference edges against {sum(cycles)} applied")
     return ref_edges, measure.paired_offsets(ref_edges, fb_edges, core.PERIOD)
 
 
-def ring_parameters(header, netlist, folder, vdd, vlv):
-    """Tuning curve from the range bench's ring runs, for when the model's own fit cannot run.
-
-    The ring is timed with its real bias and loads at five currents across the band
-    plan, and a quadratic is fitted. These runs give no supply current of the ring and
-    dividers, so the oscillator then draws none.
-    """
-    import range as range_bench
-    match = re.search(r"^\s*\.temp\s+(\S+)", header, re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise core.BenchError("the header sets no temperature")
-    temp = float(match.group(1))
-    bench = range_bench.Bench(pathlib.Path(folder), header, netlist, vdd, vlv)
-    isum_lo, isum_hi, bias = bench.sweep(temp, range_bench.SWEEP_CODES)
-    lowest, highest = min(isum_lo.min(), isum_hi.min()), max(isum_lo.max(), isum_hi.max())
-    ring_isum, ring_f = bench.ring(temp, numpy.linspace(lowest, highest, range_bench.RING_POINTS), bias)
-    k2, k1, f0 = numpy.polyfit(ring_isum, ring_f, 2)
-    return {"f0": float(f0), "k1": float(k1), "k2": float(k2), "i_vdda0": 0.0, "i_vdda_per_isum": 0.0, "i_vlv": 0.0}
+def about_lock(offsets, window=SETTLE_WINDOW):
+    """A response less its own lock point, the mean of its last `window` offsets."""
+    offsets = numpy.asarray(offsets, dtype=float)
+    if len(offsets) < 2 * window or not numpy.all(numpy.isfinite(offsets)):
+        raise measure.MeasureError(f"a response of {len(offsets)} edges cannot be read about its lock point")
+    return offsets - numpy.mean(offsets[-window:])
 
 
-def model_response(params, folder, ratio, step, cycles):
-    """The behavioural model's offsets after the same step, or the reason it gave none."""
-    from model import fit, sim
-    try:
-        return fit.step_response(params, ratio, step, cycles, folder), None
-    except (fit.FitError, sim.SimulationError) as error:
-        return None, str(error)
-
-
-def step_error(ref_edges, offsets, model_edges, model_offsets, step):
-    """Largest difference of two phase-error responses, edge by edge from the step, as a share of it."""
+def step_error(offsets, model_offsets, step):
+    """Largest difference of two phase-error responses to the same step, each read about its
+    own lock point, edge by edge from the step, as a share of the step."""
     count = min(len(offsets), len(model_offsets))
-    if count < SETTLE_WINDOW:
+    if count < 2 * SETTLE_WINDOW or step <= 0:
         raise measure.MeasureError(f"only {count} edges to compare")
-    return float(numpy.max(numpy.abs(numpy.asarray(offsets[:count]) - numpy.asarray(model_offsets[:count]))) / step)
+    transistors = about_lock(offsets[:count])
+    model = about_lock(model_offsets[:count])
+    return float(numpy.max(numpy.abs(transistors - model)) / step)
+
+
+def split(offsets, cycles):
+    """The offsets of one run cut into the responses to each step."""
+    if len(offsets) != sum(cycles):
+        raise measure.MeasureError(f"{len(offsets)} offsets against {sum(cycles)} cycles")
+    bounds = numpy.cumsum((0,) + tuple(cycles))
+    return [numpy.asarray(offsets[start:stop]) for start, stop in zip(bounds[:-1], bounds[1:])]
+
+
+def model_responses(params, folder, ratio, steps, cycles):
+    """The behavioural model's offsets after each step, each from lock in its own run."""
+    return [behaviour.step_response(params, ratio, step, count, pathlib.Path(folder) / f"step{index}")[1]
+            for index, (step, count) in enumerate(zip(steps, cycles))]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--ratio", type=int, default=20, choices=(16, 20))
-    parser.add_argument("--cycles", type=int, default=CYCLES)
-    parser.add_argument("--step-ps", type=float, default=STEP_S * 1e12)
+    parser.add_argument("--cycles", type=int, nargs=2, default=CYCLES)
+    parser.add_argument("--steps-ps", type=float, nargs=2, default=[step * 1e12 for step in STEPS_S])
+    parser.add_argument("--max-step-ps", type=float, default=MAX_STEP * 1e12)
     parser.add_argument("--folder")
+    parser.add_argument("--params", help="reuse parameters written by an earlier fit (hand runs only)")
     parser.add_argument("--spice", help="another folder of block netlists, for a hand run")
     args = parser.parse_args()
 
@@ -196,54 +230,58 @@ def main():
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "loop"
     else:
         folder = pathlib.Path(args.folder) if args.folder else ROOT / "build/loop" / f"{args.corner}_n{args.ratio}"
-    step = args.step_ps * 1e-12
+    steps = tuple(step * 1e-12 for step in args.steps_ps)
+    cycles = tuple(args.cycles)
     try:
         build_osc()
-        from model import fit, sim
-        import range as range_bench
         try:
-            params = fit.fit(header, netlist, folder / "fit", vdd, vlv)
-            source = "model"
+            if args.params:
+                params = json.loads(pathlib.Path(args.params).read_text())
+            else:
+                params = fit.fit(header, netlist, folder / "fit", vdd, vlv)
+                folder.mkdir(parents=True, exist_ok=True)
+                (folder / "params.json").write_text(json.dumps(params, indent=1))
         except (fit.FitError, sim.SimulationError) as error:
-            print(f"loop: the model's fit failed, the ring is fitted on the range runs: {error}", file=sys.stderr)
-            try:
-                params = ring_parameters(header, netlist, folder / "ring", vdd, vlv)
-            except (range_bench.SimulationError, measure.MeasureError) as ring_error:
-                raise core.SimulationError(f"ring fit: {ring_error}") from ring_error
-            source = "range"
+            # No other oscillator stands in: without the fit there is no settling run.
+            raise core.SimulationError(f"the model's fit failed: {error}") from error
         bench = SettlingCore(folder / "settle", header, netlist, vdd, vlv, params, args.ratio)
+        bench.max_step = args.max_step_ps * 1e-12
         band, vc, wanted = preset(bench, args.ratio)
-        ref_edges, offsets = settle(bench, band, vc, args.ratio, step, args.cycles)
+        ref_edges, offsets = settle(bench, band, vc, args.ratio, steps, cycles)
         numpy.savetxt(folder / "phase_error.csv", numpy.column_stack([ref_edges, offsets]),
                       delimiter=",", header="ref_edge_s,fb_minus_ref_s", comments="")
-        lock_phase = measure.worst_offset(offsets[-SETTLE_WINDOW:])
-        drift = float(numpy.ptp(offsets[-SETTLE_WINDOW:]))
-        if source == "model":
-            response, reason = model_response(params, folder / "model", args.ratio, step, args.cycles)
-        else:
-            response, reason = None, "the model's fit failed at this corner"
-        agreement = None if response is None else step_error(ref_edges, offsets, *response, step)
-    except (core.SimulationError, core.BenchError, measure.MeasureError) as error:
+        responses = split(offsets, cycles)
+        models = model_responses(params, folder / "model", args.ratio, steps, cycles)
+        errors = [step_error(response, model, step) for response, model, step in zip(responses, models, steps)]
+        locks = [measure.worst_offset(response[-SETTLE_WINDOW:]) for response in responses]
+        model_locks = [float(numpy.mean(model[-SETTLE_WINDOW:])) for model in models]
+        drifts = [float(numpy.ptp(response[-SETTLE_WINDOW:])) for response in responses]
+    except (core.SimulationError, core.BenchError, measure.MeasureError, fit.FitError, sim.SimulationError) as error:
         print(f"loop: {error}", file=sys.stderr)
+        print(f"cpu_s = {core.cpu_seconds():.0f}")
         return 1
 
-    print(f"oscillator_from_model = {int(source == 'model')}")
     print(f"band = {band}")
     print(f"vc_preset_v = {vc:.4f}")
     print(f"isum_preset_ua = {wanted * 1e6:.2f}")
+    print(f"ring_lag_ns = {params['ring_lag_s'] * 1e9:.3f}")
+    print(f"ring_delay_ns = {params['ring_delay_s'] * 1e9:.3f}")
     print(f"initial_phase_ps = {offsets[0] * 1e12:.1f}")
-    settled_at = measure.settle_time(ref_edges, offsets, 50e-12)
-    if numpy.isfinite(settled_at):
-        print(f"settle_ns = {(settled_at - ref_edges[0]) * 1e9:.1f}")
-    print(f"drift_last{SETTLE_WINDOW}_ps = {drift * 1e12:.2f}")
-    print(f"settled = {int(drift < SETTLED_DRIFT)}")
-    print(f"lock_phase_ps = {abs(lock_phase) * 1e12:.2f}")
-    print(f"lock_phase_signed_ps = {lock_phase * 1e12:.2f}")
-    if agreement is None:
-        # The comparison row then has no figure and fails.
-        print(f"loop: no model response to compare: {reason}", file=sys.stderr)
-    else:
-        print(f"step_error_pct = {agreement * 100:.2f}")
+    for step, response, error, lock, model_lock, drift in zip(steps, responses, errors, locks, model_locks, drifts):
+        tag = f"{step * 1e12:.0f}ps"
+        settled_at = measure.settle_time(numpy.arange(len(response)), response - response[-1], 0.1 * step)
+        if numpy.isfinite(settled_at):
+            print(f"settle_cycles_{tag} = {settled_at:.0f}")
+        print(f"lock_phase_{tag}_ps = {lock * 1e12:.2f}")
+        print(f"model_lock_phase_{tag}_ps = {model_lock * 1e12:.2f}")
+        print(f"drift_last{SETTLE_WINDOW}_{tag}_ps = {drift * 1e12:.2f}")
+        print(f"step_error_{tag}_pct = {error * 100:.2f}")
+    worst = max(locks, key=abs)
+    print(f"drift_last{SETTLE_WINDOW}_ps = {max(drifts) * 1e12:.2f}")
+    print(f"settled = {int(max(drifts) < SETTLED_DRIFT)}")
+    print(f"lock_phase_ps = {abs(worst) * 1e12:.2f}")
+    print(f"lock_phase_signed_ps = {worst * 1e12:.2f}")
+    print(f"step_error_pct = {max(errors) * 100:.2f}")
     print(f"cpu_s = {core.cpu_seconds():.0f}")
     return 0
 

@@ -27,49 +27,11 @@ TEMPLATE = pathlib.Path(__file__).resolve().parent / "loop.spice"
 
 # OPERATING POINT
 
-def band_window(params, code):
-    """Frequencies of one band at its low and high clamp points."""
-    band = params["bands"][code]
-    return (fitting.tuning_frequency(params, band["isum_lo"]), fitting.tuning_frequency(params, band["isum_hi"]))
-
-
-def choosable_bands(params, ratio):
-    """Bands whose clamp window holds ratio times the reference."""
-    target = ratio * F_REF
-    codes = []
-    for code in range(len(params["bands"])):
-        low, high = band_window(params, code)
-        if low <= target <= high:
-            codes.append(code)
-    return codes
-
-
-def band_current(params, code):
-    band = params["bands"][code]
-    return band["isum_lo"] - band["iint_lo"] - band["iprop"]
-
-
-def control_voltage(params, code, isum):
-    """vc at which the band, the gm stage and the mirror's standing current add to isum."""
-    band = params["bands"][code]
-    table = numpy.array(params["iint_table"])
-    wanted = isum - band_current(params, code) - band["iprop"]
-    if numpy.any(numpy.diff(table[:, 1]) <= 0):
-        raise FitError("gm stage current does not rise with vc")
-    if not table[0, 1] <= wanted <= table[-1, 1]:
-        raise FitError(f"band {code} cannot reach {isum * 1e6:.1f} uA within the gm stage's range")
-    return float(numpy.interp(wanted, table[:, 1], table[:, 0]))
-
-
-def operating_point(params, ratio, code=None):
-    """Band (the middle choosable one unless given), lock current and control voltage."""
-    if code is None:
-        codes = choosable_bands(params, ratio)
-        if not codes:
-            raise FitError(f"no band holds N = {ratio} at this corner")
-        code = codes[len(codes) // 2]
-    isum = fitting.tuning_current(params, ratio * F_REF)
-    return {"code": code, "isum": isum, "vc": control_voltage(params, code, isum)}
+band_window = fitting.band_window
+choosable_bands = fitting.choosable_bands
+band_current = fitting.band_current
+control_voltage = fitting.control_voltage
+operating_point = fitting.operating_point
 
 
 def local_tuning(params, code, vc, frequency, slope_hz_per_v):
@@ -211,16 +173,40 @@ def gains(params, ratio, code, detector=True):
     values["bandwidth"] = bandwidth(values)
     values["peaking_db"] = peaking_db(values)
     values["zeta"] = damping_for_peaking(values["peaking_db"])
+    values["undershoot"] = step_undershoot(values)
+    values["zeta_step"] = damping_for_undershoot(values["undershoot"])
+    values["phase_margin"] = phase_margin(values)
     return values
+
+
+def _filter(values, s):
+    """Both paths of the loop filter as one current per unit of phase error times s^2."""
+    return values["icpi"] * values["gm"] / values["cint"] + values["kmir"] * values["icpp"] * s / (1 + s * values["tau_p"])
 
 
 def open_loop(values, freq):
     """Open-loop gain with the ripple pole and the ring's lag and delay."""
     s = 2j * math.pi * numpy.asarray(freq, dtype=float)
-    integral = values["icpi"] * values["gm"] / (values["cint"] * s ** 2)
-    proportional = values["kmir"] * values["icpp"] / (s * (1 + s * values["tau_p"]))
     ring = numpy.exp(-s * values["ring_delay"]) / (1 + s * values["ring_lag"])
-    return values["k"] * ring / values["ratio"] * (integral + proportional)
+    return values["k"] * ring / values["ratio"] * _filter(values, s) / s ** 2
+
+
+def phase_margin(values):
+    """Least phase margin in degrees over the open loop's unity-gain crossings."""
+    freq = LOOP_FREQ
+    level = numpy.log(numpy.abs(open_loop(values, freq)))
+    crossings = numpy.nonzero((level[:-1] >= 0) & (level[1:] < 0))[0]
+    if len(crossings) == 0:
+        raise FitError("the open loop does not cross unity gain within the sweep")
+    margins = []
+    for index in crossings:
+        share = level[index] / (level[index] - level[index + 1])
+        f = freq[index] * (freq[index + 1] / freq[index]) ** share
+        omega = 2 * math.pi * f
+        # the double integrator's -180 degrees is taken out before the angle is read
+        lead = numpy.angle(_filter(values, 1j * omega))
+        margins.append(math.degrees(lead - omega * values["ring_delay"] - math.atan(omega * values["ring_lag"])))
+    return float(min(margins))
 
 
 LOOP_FREQ = numpy.logspace(4, 9, 2001)
@@ -270,6 +256,120 @@ def damping_for_peaking(peak_db, low=0.05, high=20.0):
     return math.sqrt(low * high)
 
 
+# SMALL-STEP DAMPING
+
+def error_step(values, duration, dt):
+    """Phase error after a unit reference step, from the loop equations in the time domain
+    with the ring's delay taken exactly: times and errors every dt. Zero lag, delay or
+    ripple pole leaves that element out."""
+    scale = values["k"] / values["ratio"] / F_REF
+    integral = values["icpi"] * values["gm"] * F_REF / values["cint"]
+    proportional = values["kmir"] * values["icpp"] * F_REF
+    tau_p, lag, delay = values["tau_p"], values["ring_lag"], values["ring_delay"]
+    if min(tau_p, lag, delay) < 0 or dt <= 0 or duration <= dt:
+        raise FitError("time constants must not be negative and the run must hold steps")
+    shift = round(delay / dt)
+    if 0 < shift < 2:
+        raise FitError(f"time step {dt:.3g} s is too long for the ring's delay of {delay:.3g} s")
+    history = []
+
+    def delayed(index, fraction):
+        if shift == 0:
+            return None
+        back = index - shift
+        if back < 0:
+            return 0.0
+        if fraction == 0:
+            return history[back]
+        if back + 1 < 0:
+            return 0.0
+        return history[back] + fraction * (history[back + 1] - history[back])
+
+    def slope(state, late):
+        error, inner, prop, ring = state
+        prop_now = prop if tau_p > 0 else proportional * error
+        control = inner + prop_now
+        ring_in = control if late is None else late
+        ring_now = ring if lag > 0 else ring_in
+        return (-scale * ring_now, integral * error,
+                (proportional * error - prop) / tau_p if tau_p > 0 else 0.0,
+                (ring_in - ring) / lag if lag > 0 else 0.0)
+
+    def control(state):
+        return state[1] + (state[2] if tau_p > 0 else proportional * state[0])
+
+    state = (1.0, 0.0, 0.0, 0.0)
+    count = int(math.ceil(duration / dt))
+    errors = [1.0]
+    for index in range(count):
+        history.append(control(state))
+        now, half, full = delayed(index, 0), delayed(index, 0.5), delayed(index, 1.0)
+        k1 = slope(state, now)
+        k2 = slope(tuple(x + dt / 2 * d for x, d in zip(state, k1)), half)
+        k3 = slope(tuple(x + dt / 2 * d for x, d in zip(state, k2)), half)
+        k4 = slope(tuple(x + dt * d for x, d in zip(state, k3)), full)
+        state = tuple(x + dt / 6 * (a + 2 * b + 2 * c + d) for x, a, b, c, d in zip(state, k1, k2, k3, k4))
+        errors.append(state[0])
+    return numpy.arange(count + 1) * dt, numpy.array(errors)
+
+
+STEP_SPAN = 40  # natural periods of the plan's formula in the small-step run
+STEP_POINTS = 200  # time steps per natural period
+
+
+def step_undershoot(values):
+    """How far the phase error swings past zero after a small reference step, as a share of
+    the step. The loop is linear here, with the detector's slope near zero, so the share
+    holds for any step within the detector's linear range."""
+    period = 2 * math.pi / values["wn"]
+    shortest = [period / STEP_POINTS] + [value / 8 for value in (values["ring_lag"], values["tau_p"]) if value > 0]
+    dt = min(shortest)
+    if values["ring_delay"] > 0:
+        dt = values["ring_delay"] / max(2, math.ceil(values["ring_delay"] / dt))
+    _, errors = error_step(values, STEP_SPAN * period / (2 * math.pi), dt)
+    if abs(errors[-1]) > 0.02:
+        raise FitError(f"the small step leaves {errors[-1]:.1%} of itself after {STEP_SPAN} / wn")
+    return float(max(-errors.min(), 0.0))
+
+
+def second_order_undershoot(zeta):
+    """Undershoot of the phase error of (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2)
+    after a step, as a share of the step: the least of s / (s^2 + 2 zeta s + 1) in time."""
+    t = numpy.linspace(0, 10 / min(zeta, 1) + 4 * zeta, 20001)
+    if zeta < 1:
+        wd = math.sqrt(1 - zeta ** 2)
+        error = numpy.exp(-zeta * t) * (numpy.cos(wd * t) - zeta / wd * numpy.sin(wd * t))
+    elif zeta == 1:
+        error = (1 - t) * numpy.exp(-t)
+    else:
+        root = math.sqrt(zeta ** 2 - 1)
+        fast, slow = -zeta - root, -zeta + root
+        error = (fast * numpy.exp(fast * t) - slow * numpy.exp(slow * t)) / (fast - slow)
+    return float(-error.min())
+
+
+def damping_for_undershoot(undershoot, low=0.05, high=20.0):
+    """zeta of the type-II loop whose small-step phase error undershoots by the same share."""
+    if not second_order_undershoot(high) <= undershoot <= second_order_undershoot(low):
+        raise FitError(f"an undershoot of {undershoot:.3g} is beyond a type-II loop's range")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if second_order_undershoot(middle) > undershoot:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def damping_span(rows):
+    """Lesser and greater damping over the rows, each row read both from its small-step
+    undershoot and from its closed-loop peaking."""
+    if not rows:
+        raise FitError("no loop to read the damping of")
+    readings = [value for row in rows for value in (row["zeta_step"], row["zeta"])]
+    return min(readings), max(readings)
+
+
 def linear_step(values, step, cycles, steps_per_cycle=50):
     """Feedback-minus-reference offset at each reference edge after a reference phase step,
     from the continuous loop equations (positive: feedback late). The ring's delay enters
@@ -306,12 +406,15 @@ def linear_step(values, step, cycles, steps_per_cycle=50):
 
 # DECK
 
-def osc_model_card(params, ratio, phase0=0.0, name="osc"):
-    """The .model line of pll_osc fitted at this corner, its phase kept relative to ratio x fref."""
+def osc_model_card(params, ratio, phase0=0.0, name="osc", lag=False):
+    """The .model line of pll_osc fitted at this corner, its phase kept relative to ratio x fref.
+    lag=True gives the oscillator the ring's own delay and lag; the deck of this module
+    carries them outside the oscillator instead."""
+    delay, tau = ring_lag(params) if lag else (0.0, 0.0)
     return (f".model {name} pll_osc f0={params['f0']:.6e} k1={params['k1']:.6e} k2={params['k2']:.6e} "
             f"f_nominal={ratio * F_REF:.6e} r_sense=1 i_vdda0={params['i_vdda0']:.6e} "
             f"i_vdda_per_isum={params['i_vdda_per_isum']:.6e} i_vlv={params['i_vlv']:.6e} "
-            f"sharpness={SHARPNESS} phase0={phase0:.6f}")
+            f"ring_delay={delay:.4e} ring_lag={tau:.4e} sharpness={SHARPNESS} phase0={phase0:.6f}")
 
 
 def _table(points, current):

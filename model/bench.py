@@ -16,7 +16,7 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from model import behaviour, cold_start, fit  # noqa: E402
+from model import behaviour, cold_start, fit, sim  # noqa: E402
 from model.fit import FitError, SimulationError  # noqa: E402
 import measure  # noqa: E402
 
@@ -49,6 +49,19 @@ def loop_table(params, detector=True):
             raise FitError(f"no band holds N = {ratio} between its clamp points")
         rows += [behaviour.gains(params, ratio, code, detector) for code in codes]
     return rows
+
+
+BANDWIDTH_MIDDLE = 3.0e6
+
+
+def bandwidth_span(rows, middle=BANDWIDTH_MIDDLE):
+    """Lowest and highest -3 dB bandwidth over the rows, and of the two the one farther from
+    the middle of the bandwidth's window."""
+    if not rows:
+        raise FitError("no loop to read the bandwidth of")
+    widths = [row["bandwidth"] for row in rows]
+    low, high = min(widths), max(widths)
+    return low, high, low if middle - low > high - middle else high
 
 
 def ripple_jitter(dev_ppm, values, freq=RIPPLE_HZ):
@@ -236,23 +249,30 @@ def main():
 
     # LOOP DYNAMICS
     for row in rows:
-        print(f"N {row['ratio']} band {row['code']}: zeta {row['zeta']:.3f} (formula {row['zeta_formula']:.3f}, "
-              f"peaking {row['peaking_db']:.2f} dB) bw {row['bandwidth'] / 1e6:.3f} MHz "
+        print(f"N {row['ratio']} band {row['code']}: zeta {row['zeta_step']:.3f} from a small step "
+              f"({row['undershoot'] * 100:.1f}% undershoot), {row['zeta']:.3f} from peaking "
+              f"({row['peaking_db']:.2f} dB), formula {row['zeta_formula']:.3f}, phase margin "
+              f"{row['phase_margin']:.1f} deg, bw {row['bandwidth'] / 1e6:.3f} MHz "
               f"K {row['k'] / 1e12:.3f} MHz/uA Kisum/f {row['k_ratio']:.3f} icpi {row['icpi'] * 1e6:.2f} uA "
               f"icpp {row['icpp'] * 1e6:.2f} uA gm {row['gm'] * 1e6:.1f} uS")
-    zetas = [row["zeta"] for row in rows]
-    formula = [row["zeta_formula"] for row in rows]
-    widths = [row["bandwidth"] / 1e6 for row in rows]
-    peaks = [row["peaking_db"] for row in rows]
+    least, greatest = behaviour.damping_span(rows)
+    low, high, widest = bandwidth_span(rows)
     print(f"ring_lag_ns = {params['ring_lag_s'] * 1e9:.3f}")
     print(f"ring_delay_ns = {params['ring_delay_s'] * 1e9:.3f}")
-    print(f"damping_min = {min(zetas):.4f}")
-    print(f"damping_max = {max(zetas):.4f}")
-    print(f"damping_formula_min = {min(formula):.4f}")
-    print(f"damping_formula_max = {max(formula):.4f}")
-    print(f"peaking_db = {max(peaks):.3f}")
-    print(f"bandwidth_mhz = {min(widths):.4f}")
-    print(f"bandwidth_mhz = {max(widths):.4f}")
+    print(f"damping_min = {least:.4f}")
+    print(f"damping_max = {greatest:.4f}")
+    print(f"damping_step_min = {min(row['zeta_step'] for row in rows):.4f}")
+    print(f"damping_step_max = {max(row['zeta_step'] for row in rows):.4f}")
+    print(f"damping_peaking_min = {min(row['zeta'] for row in rows):.4f}")
+    print(f"damping_peaking_max = {max(row['zeta'] for row in rows):.4f}")
+    print(f"damping_formula_min = {min(row['zeta_formula'] for row in rows):.4f}")
+    print(f"damping_formula_max = {max(row['zeta_formula'] for row in rows):.4f}")
+    print(f"undershoot_max_pct = {max(row['undershoot'] for row in rows) * 100:.2f}")
+    print(f"phase_margin_deg = {min(row['phase_margin'] for row in rows):.2f}")
+    print(f"peaking_db = {max(row['peaking_db'] for row in rows):.3f}")
+    print(f"bandwidth_mhz = {widest / 1e6:.4f}")
+    print(f"bandwidth_low_mhz = {low / 1e6:.4f}")
+    print(f"bandwidth_high_mhz = {high / 1e6:.4f}")
     print(f"kmir = {params['kmir']:.4f}")
     print(f"cint_pf = {params['cint'] * 1e12:.3f}")
     print(f"ripple_pole_mhz = {1 / (2 * math.pi * params['tau_p']) / 1e6:.2f}")
@@ -265,7 +285,7 @@ def main():
     parts = [("step", step_part), ("ripple", ripple_part), ("compliance", compliance_part),
              ("lock_time", lock_time_part), ("rj", jitter_part)]
     inputs = (header, netlist, folder, params, detector, vdd, vlv)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(parts)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(parts), sim.JOBS)) as pool:
         jobs = [(name, pool.submit(part, *inputs)) for name, part in parts]
         for name, job in jobs:
             lines, error = job.result()

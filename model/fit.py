@@ -865,12 +865,58 @@ def search_parameters(table, segments, vdda_dc):
             "iint_table": gm_table}
 
 
+# LOCK POINT
+
+def band_window(params, code):
+    """Frequencies of one band at its low and high clamp points."""
+    band = params["bands"][code]
+    return (tuning_frequency(params, band["isum_lo"]), tuning_frequency(params, band["isum_hi"]))
+
+
+def choosable_bands(params, ratio):
+    """Bands whose clamp window holds ratio times the reference."""
+    target = ratio * F_REF
+    codes = []
+    for code in range(len(params["bands"])):
+        low, high = band_window(params, code)
+        if low <= target <= high:
+            codes.append(code)
+    return codes
+
+
+def band_current(params, code):
+    band = params["bands"][code]
+    return band["isum_lo"] - band["iint_lo"] - band["iprop"]
+
+
+def control_voltage(params, code, isum):
+    """vc at which the band, the gm stage and the mirror's standing current add to isum."""
+    band = params["bands"][code]
+    table = numpy.array(params["iint_table"])
+    wanted = isum - band_current(params, code) - band["iprop"]
+    if numpy.any(numpy.diff(table[:, 1]) <= 0):
+        raise FitError("gm stage current does not rise with vc")
+    if not table[0, 1] <= wanted <= table[-1, 1]:
+        raise FitError(f"band {code} cannot reach {isum * 1e6:.1f} uA within the gm stage's range")
+    return float(numpy.interp(wanted, table[:, 1], table[:, 0]))
+
+
+def operating_point(params, ratio, code=None):
+    """Band (the middle choosable one unless given), lock current and control voltage."""
+    if code is None:
+        codes = choosable_bands(params, ratio)
+        if not codes:
+            raise FitError(f"no band holds N = {ratio} at this corner")
+        code = codes[len(codes) // 2]
+    isum = tuning_current(params, ratio * F_REF)
+    return {"code": code, "isum": isum, "vc": control_voltage(params, code, isum)}
+
+
 def detector_point(params):
     """Summing current and band of the detector run: the lock point of the middle band at
     N = 20 when the tuning curve is known, else the middle of the span at the low clamp."""
     if "k1" in params:
-        from model import behaviour
-        point = behaviour.operating_point(params, 20)
+        point = operating_point(params, 20)
         return point["isum"], point["code"]
     code = CODES // 2
     return params["bands"][code]["isum_lo"], code
@@ -1005,7 +1051,7 @@ def fit(header, netlist, folder, vdd, vlv, detector=True, ring=True):
         return _table(run_folder / "ring.txt")
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(currents) + 1) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(currents) + 1, sim.JOBS)) as pool:
         rings = [pool.submit(ring_run, folder / f"ring{index}", isum) for index, isum in enumerate(currents)] if ring else []
         lag = pool.submit(ring_run, folder / "lag", currents[RING_LAG_INDEX], RING_LAG_SHARE)
         tables = [job.result() for job in rings]
@@ -1034,29 +1080,3 @@ def fit(header, netlist, folder, vdd, vlv, detector=True, ring=True):
         parts["detector"] = cpu[0] - sum(parts.values())
     params.update({"vdd": vdd, "vlv": vlv, "cpu_s": cpu[0], "cpu_parts": parts})
     return params
-
-
-# CLOSED-LOOP API
-
-def osc_model_card(params, ratio, phase0=-0.25, name="osc"):
-    """The .model line of pll_osc with the tuning curve and supply draw in params, for divide
-    ratio 16 or 20; phase0 is the oscillator's starting phase in cycles and name the model's."""
-    from model import behaviour
-    return behaviour.osc_model_card(params, ratio, phase0, name)
-
-
-def step_response(params, ratio, step_s, cycles, folder, code=None):
-    """Reference edges and feedback-minus-reference offsets (s) over `cycles` reference cycles
-    after the reference is advanced by step_s from lock, from the behavioural deck run in
-    folder at divide ratio `ratio`, on the middle band the search can choose unless code
-    is given. Raises FitError when the detector characteristic is unusable."""
-    from model import behaviour
-    return behaviour.step_response(params, ratio, step_s, cycles, folder, code)
-
-
-def correction(params, ratio, offset_s, cycles, folder, code=None, drift=None):
-    """Offsets (s) at `cycles` reference edges of the behavioural deck run in folder, started
-    in lock with the feedback offset_s late, at divide ratio `ratio` on the middle band
-    unless code is given, with the dividers' delay drift when given."""
-    from model import behaviour
-    return behaviour.correction(params, ratio, offset_s, cycles, folder, code, drift)

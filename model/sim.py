@@ -7,6 +7,9 @@ import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+# Most ngspice runs that one bench starts side by side; hand runs on a shared machine set
+# MODEL_JOBS lower.
+JOBS = max(1, int(os.environ.get("MODEL_JOBS", "5")))
 
 
 class SimulationError(RuntimeError):
