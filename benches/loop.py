@@ -4,7 +4,6 @@ import argparse
 import json
 import os
 import pathlib
-import subprocess
 import sys
 
 import numpy
@@ -16,7 +15,6 @@ import core  # noqa: E402
 import measure  # noqa: E402
 from model import behaviour, fit, sim  # noqa: E402
 
-OSDI = ROOT / "build/model/pll_osc.osdi"
 R_SENSE = 1.0
 STEPS_S = (400e-12, 50e-12)  # the large step, then one within the detector's linear range
 CYCLES = (220, 140)      # reference cycles after each step
@@ -29,17 +27,6 @@ V_MID = 0.82
 V_STEP = 0.1
 V_REACH = 0.3
 REPLACED = ("ring_core", "cml_div4", "cml2cmos", "tspc_div45")
-
-
-def build_osc():
-    """Compile the behavioural oscillator when its build is missing or older than its source."""
-    source = ROOT / "model/pll_osc.va"
-    if OSDI.exists() and OSDI.stat().st_mtime >= source.stat().st_mtime:
-        return
-    OSDI.parent.mkdir(parents=True, exist_ok=True)
-    result = subprocess.run(["openvaf", str(source), "-o", str(OSDI)], capture_output=True, text=True)
-    if result.returncode != 0 or not OSDI.exists():
-        raise core.SimulationError(f"openvaf failed: {result.stdout}{result.stderr}")
 
 
 def settling_core(core_text):
@@ -104,6 +91,8 @@ class SettlingCore(core.Core):
         super().__init__(folder, header, netlist, vdd, vlv, cells=cells)
         self.params = params
         self.max_step = MAX_STEP
+        # each run folder compiles its own, since corners run side by side
+        self.osdi = sim.compile_osc(self.folder)
 
     def deck(self, name, band, vc, stop, ratio=20, ref_first=None, enable_at=None, kick=None, raw=False,
              reference=None):
@@ -115,7 +104,7 @@ class SettlingCore(core.Core):
             text = text.replace(lines[0], f"vclock refsrc 0 {reference}")
         text = text.replace(" v(xcore.o1p) v(xcore.o1n)", " v(xcore.isum_ring)")
         text = text.replace(core.tran_line(stop), f"tran 10p {stop:.9e} 0 {self.max_step:.3g}")
-        return text.replace(".control\n", f".control\npre_osdi {OSDI}\n", 1)
+        return text.replace(".control\n", f".control\npre_osdi {self.osdi}\n", 1)
 
     def summing_current(self, band, vc, ratio=20):
         """isum through the oscillator's sense at a band and control voltage, from the operating point."""
@@ -233,7 +222,6 @@ def main():
     steps = tuple(step * 1e-12 for step in args.steps_ps)
     cycles = tuple(args.cycles)
     try:
-        build_osc()
         try:
             if args.params:
                 params = json.loads(pathlib.Path(args.params).read_text())

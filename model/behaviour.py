@@ -269,8 +269,8 @@ def error_step(values, duration, dt):
     if min(tau_p, lag, delay) < 0 or dt <= 0 or duration <= dt:
         raise FitError("time constants must not be negative and the run must hold steps")
     shift = round(delay / dt)
-    if 0 < shift < 2:
-        raise FitError(f"time step {dt:.3g} s is too long for the ring's delay of {delay:.3g} s")
+    if delay > 0 and (shift < 2 or abs(shift * dt - delay) > 0.01 * dt):
+        raise FitError(f"the ring's delay of {delay:.3g} s must be two or more whole time steps of {dt:.3g} s")
     history = []
 
     def delayed(index, fraction):
@@ -313,8 +313,8 @@ def error_step(values, duration, dt):
     return numpy.arange(count + 1) * dt, numpy.array(errors)
 
 
-STEP_SPAN = 40  # natural periods of the plan's formula in the small-step run
-STEP_POINTS = 200  # time steps per natural period
+STEP_SPAN = 40  # over wn, the length of the small-step run
+STEP_POINTS = 200  # least time steps per natural period
 
 
 def step_undershoot(values):
@@ -322,12 +322,15 @@ def step_undershoot(values):
     the step. The loop is linear here, with the detector's slope near zero, so the share
     holds for any step within the detector's linear range."""
     period = 2 * math.pi / values["wn"]
-    shortest = [period / STEP_POINTS] + [value / 8 for value in (values["ring_lag"], values["tau_p"]) if value > 0]
-    dt = min(shortest)
-    if values["ring_delay"] > 0:
-        dt = values["ring_delay"] / max(2, math.ceil(values["ring_delay"] / dt))
-    _, errors = error_step(values, STEP_SPAN * period / (2 * math.pi), dt)
-    if abs(errors[-1]) > 0.02:
+    # a time constant under a two-thousandth of the natural period changes nothing here
+    loop = {key: (0.0 if 0 <= values[key] < period / 2000 else values[key])
+            for key in ("ring_lag", "tau_p", "ring_delay")}
+    loop = {**values, **loop}
+    dt = min([period / STEP_POINTS] + [loop[key] / 8 for key in ("ring_lag", "tau_p") if loop[key] > 0])
+    if loop["ring_delay"] > 0:
+        dt = loop["ring_delay"] / max(2, math.ceil(loop["ring_delay"] / dt))
+    _, errors = error_step(loop, STEP_SPAN / values["wn"], dt)
+    if not numpy.all(numpy.isfinite(errors)) or abs(errors[-1]) > 0.02:
         raise FitError(f"the small step leaves {errors[-1]:.1%} of itself after {STEP_SPAN} / wn")
     return float(max(-errors.min(), 0.0))
 

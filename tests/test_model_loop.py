@@ -10,8 +10,12 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests/cases"))
+sys.path.insert(0, str(ROOT / "benches"))
 from model import behaviour, bench  # noqa: E402
 from model.fit import FitError  # noqa: E402
+import core  # noqa: E402
+import loop  # noqa: E402
+import measure  # noqa: E402
 import model_params  # noqa: E402
 
 F_REF = 156.25e6
@@ -148,6 +152,121 @@ def test_gains_fail_without_the_ring_lag():
     params = synthetic(lag=-1e-9)
     with pytest.raises(FitError):
         behaviour.gains(params, 20, 9)
+
+
+# SMALL-STEP DAMPING
+
+def ideal_loop(zeta, wn=2 * math.pi * 1e6, lag=0.0, delay=0.0, tau_p=0.0):
+    values = known_loop(wn, zeta, lag, delay)
+    values.update({"tau_p": tau_p, "wn": wn})
+    return values
+
+
+def test_second_order_undershoot_known_answer():
+    assert behaviour.second_order_undershoot(1.0) == pytest.approx(math.exp(-2), rel=1e-4)
+    assert behaviour.second_order_undershoot(0.78) == pytest.approx(0.185, abs=0.002)
+    assert behaviour.damping_for_undershoot(math.exp(-2)) == pytest.approx(1.0, rel=1e-3)
+    for bad in (-0.1, 0.0, 0.99, float("nan")):
+        with pytest.raises(FitError):
+            behaviour.damping_for_undershoot(bad)
+
+
+@pytest.mark.parametrize("zeta", [0.6, 0.8, 1.07, 1.3, 2.0])
+def test_small_step_gives_back_the_damping_of_an_ideal_loop(zeta):
+    values = ideal_loop(zeta)
+    assert behaviour.damping_for_undershoot(behaviour.step_undershoot(values)) == pytest.approx(zeta, rel=0.02)
+
+
+def test_small_step_catches_a_doubled_gain():
+    base = ideal_loop(1.0)
+    doubled = dict(base, k=2.0, wn=base["wn"] * math.sqrt(2))
+    reading = behaviour.damping_for_undershoot(behaviour.step_undershoot(doubled))
+    assert reading == pytest.approx(math.sqrt(2), rel=0.02)
+    halved = dict(base, icpp=base["icpp"] / 2)
+    assert behaviour.damping_for_undershoot(behaviour.step_undershoot(halved)) == pytest.approx(0.5, rel=0.02)
+
+
+def test_small_step_error_falls_with_the_right_sign():
+    values = ideal_loop(1.0)
+    time, errors = behaviour.error_step(values, 10 / values["wn"], 1e-9)
+    assert errors[0] == 1.0
+    assert errors[10] < 1.0
+    # the error of a type-II loop with zeta 1 crosses zero at t = 1 / wn
+    crossing = time[numpy.nonzero(errors < 0)[0][0]]
+    assert crossing == pytest.approx(1 / values["wn"], rel=0.01)
+
+
+def test_ring_delay_and_lag_deepen_the_undershoot():
+    plain = behaviour.step_undershoot(ideal_loop(1.0))
+    for extra in ({"lag": 20e-9}, {"delay": 20e-9}, {"tau_p": 20e-9}):
+        assert behaviour.step_undershoot(ideal_loop(1.0, **extra)) > plain + 0.005
+
+
+def test_error_step_rejects_bad_input():
+    values = ideal_loop(1.0, delay=3e-9)
+    with pytest.raises(FitError):
+        behaviour.error_step(values, 1e-6, 2e-9)
+    with pytest.raises(FitError):
+        behaviour.error_step(dict(values, ring_lag=-1e-9), 1e-6, 1e-10)
+    with pytest.raises(FitError):
+        behaviour.error_step(values, 1e-6, 0.0)
+
+
+def ideal_margin(zeta):
+    crossing = math.sqrt(2 * zeta ** 2 + math.sqrt(4 * zeta ** 4 + 1))
+    return math.degrees(math.atan(2 * zeta * crossing))
+
+
+@pytest.mark.parametrize("zeta", [0.707, 1.0, 1.3])
+def test_phase_margin_of_an_ideal_loop(zeta):
+    assert behaviour.phase_margin(ideal_loop(zeta)) == pytest.approx(ideal_margin(zeta), abs=0.3)
+
+
+def test_phase_margin_loses_the_delay_at_crossover():
+    wn, delay = 2 * math.pi * 1e6, 10e-9
+    crossing = wn * math.sqrt(2 + math.sqrt(5))
+    delayed = behaviour.phase_margin(ideal_loop(1.0, wn, delay=delay))
+    assert delayed == pytest.approx(ideal_margin(1.0) - math.degrees(crossing * delay), abs=0.3)
+
+
+def test_phase_margin_fails_without_a_crossing():
+    values = ideal_loop(1.0)
+    values["k"] = 1e-30
+    with pytest.raises(FitError):
+        behaviour.phase_margin(values)
+
+
+def test_damping_span_picks_the_lesser_and_greater_reading():
+    rows = [{"zeta_step": 0.9, "zeta": 1.1}, {"zeta_step": 1.2, "zeta": 0.85}]
+    assert behaviour.damping_span(rows) == (0.85, 1.2)
+    assert behaviour.damping_span(rows[::-1]) == (0.85, 1.2)
+    rows = [{"zeta_step": 0.7, "zeta": 1.3}]
+    assert behaviour.damping_span(rows) == (0.7, 1.3)
+    swapped = [{"zeta_step": 1.3, "zeta": 0.7}]
+    assert behaviour.damping_span(swapped) == (0.7, 1.3)
+    with pytest.raises(FitError):
+        behaviour.damping_span([])
+
+
+def test_bandwidth_span_prints_the_end_farther_from_the_middle():
+    rows = [{"bandwidth": 2.6e6}, {"bandwidth": 3.2e6}]
+    assert bench.bandwidth_span(rows) == (2.6e6, 3.2e6, 2.6e6)
+    assert bench.bandwidth_span(rows[::-1]) == (2.6e6, 3.2e6, 2.6e6)
+    rows = [{"bandwidth": 2.9e6}, {"bandwidth": 3.6e6}]
+    assert bench.bandwidth_span(rows)[2] == 3.6e6
+    assert bench.bandwidth_span(rows[::-1])[2] == 3.6e6
+    with pytest.raises(FitError):
+        bench.bandwidth_span([])
+
+
+def test_gains_carry_both_readings_and_the_margin():
+    values = behaviour.gains(synthetic(lag=4e-9, delay=3e-9), 20, 9)
+    assert 0 < values["undershoot"] < 0.3
+    assert values["zeta_step"] == pytest.approx(behaviour.damping_for_undershoot(values["undershoot"]))
+    assert 30 < values["phase_margin"] < 90
+    plain = behaviour.gains(synthetic(), 20, 9)
+    assert values["zeta_step"] < plain["zeta_step"]
+    assert values["phase_margin"] < plain["phase_margin"]
 
 
 def test_linear_step_settles_with_the_right_sign():
@@ -354,3 +473,144 @@ def test_reference_shift_step_and_bad_input():
     assert expression.startswith(f"{400e-12 * F_REF:.8e} * u(time - 2.56")
     with pytest.raises(FitError):
         behaviour.reference_shift(step_s=400e-12, advances=[1e-12])
+
+
+# OSCILLATOR LAG
+
+def osc_edges(folder, card):
+    """Feedback edges of pll_osc alone, its summing current stepped from 300 to 330 uA at 20 ns."""
+    from model import sim
+    osdi = sim.compile_osc(folder)
+    deck = "\n".join([
+        "pll_osc with a step of its summing current",
+        "vdda vdda 0 1.65", "vlv vlv 0 1.2", "vnsel nsel 0 1.2",
+        "isum 0 sense pwl(0 300u 20n 300u 20.05n 330u)",
+        "nosc vdda vlv 0 sense 0 nsel fb osc", card,
+        ".option method=trap", ".control", f"pre_osdi {osdi}", "tran 5p 120n 0 5p",
+        "wrdata osc.txt v(fb)", "quit", ".endc", ".end"])
+    sim.run(folder, "osc", deck + "\n", [0.0])
+    time, (fb,) = measure.read_table(folder / "osc.txt", 1)
+    return measure.crossings(time, fb, 0.6)
+
+
+def test_oscillator_lag_delays_the_phase_by_delay_and_lag(tmp_path):
+    params = synthetic(lag=2.5e-9, delay=3.3e-9)
+    plain = osc_edges(tmp_path / "plain", behaviour.osc_model_card(params, 20))
+    lagged = osc_edges(tmp_path / "lagged", behaviour.osc_model_card(params, 20, lag=True))
+    assert len(plain) == len(lagged)
+    before = plain < 20e-9
+    assert numpy.max(numpy.abs(lagged[before] - plain[before])) < 1e-13
+    # after the step the lagged ring loses (delay + lag) x the frequency step of phase
+    f_after = params["f0"] + params["k1"] * 330e-6
+    expected = 5.8e-9 * params["k1"] * 30e-6 / f_after
+    assert lagged[-1] - plain[-1] == pytest.approx(expected, rel=0.03)
+
+
+def test_osc_model_card_carries_the_lag_only_when_asked():
+    params = synthetic(lag=2.5e-9, delay=3.3e-9)
+    assert "ring_delay=0.0000e+00 ring_lag=0.0000e+00" in behaviour.osc_model_card(params, 20)
+    assert "ring_delay=3.3000e-09 ring_lag=2.5000e-09" in behaviour.osc_model_card(params, 20, lag=True)
+    del params["ring_lag_s"]
+    with pytest.raises(FitError):
+        behaviour.osc_model_card(params, 20, lag=True)
+
+
+# SETTLING RUN
+
+def test_reference_edges_take_each_step_after_its_cycles():
+    period = 1 / F_REF
+    edges = numpy.array(loop.reference_edges(1e-9, (400e-12, 50e-12), (3, 2)))
+    expected = 1e-9 + period * numpy.arange(5) - numpy.array([0, 0, 0, 50e-12, 50e-12])
+    assert edges == pytest.approx(expected, abs=1e-15)
+    three = numpy.array(loop.reference_edges(1e-9, (400e-12, 50e-12, -20e-12), (2, 2, 2)))
+    assert three[-1] - (1e-9 + 5 * period) == pytest.approx(-30e-12, abs=1e-15)
+
+
+def test_reference_source_centres_each_edge(tmp_path):
+    period = 1 / F_REF
+    text = loop.reference_source([1e-9, 1e-9 + period - 50e-12], 1.2)
+    numbers = [float(word) for word in text[4:-1].split()]
+    time, value = numpy.array(numbers[0::2]), numpy.array(numbers[1::2])
+    rises = measure.crossings(time, value, 0.6)
+    falls = measure.crossings(time, value, 0.6, rising=False)
+    assert rises == pytest.approx([1e-9, 1e-9 + period - 50e-12], abs=1e-15)
+    assert falls == pytest.approx(rises + period / 2, abs=1e-15)
+    with pytest.raises(core.BenchError):
+        loop.reference_source([2e-9, 1e-9], 1.2)
+    with pytest.raises(core.BenchError):
+        loop.reference_source([1e-12], 1.2)
+
+
+def decay(step, count, lock=0.0, rate=0.1):
+    return lock + step * numpy.exp(-rate * numpy.arange(count)) * numpy.cos(0.2 * numpy.arange(count))
+
+
+def test_step_error_reads_each_response_about_its_own_lock_point():
+    model = decay(50e-12, 120, lock=1e-12)
+    shifted = decay(50e-12, 120, lock=18e-12)
+    assert loop.step_error(shifted, model, 50e-12) == pytest.approx(0.0, abs=1e-9)
+    assert loop.step_error(model, shifted, 50e-12) == pytest.approx(0.0, abs=1e-9)
+    doubled = decay(100e-12, 120, lock=1e-12)
+    assert loop.step_error(doubled, model, 50e-12) == pytest.approx(1.0, rel=0.01)
+    assert loop.step_error(model, doubled, 50e-12) == pytest.approx(1.0, rel=0.01)
+    slower = decay(50e-12, 120, rate=0.05)
+    assert 0.1 < loop.step_error(slower, model, 50e-12) < 0.9
+
+
+def test_step_error_rejects_short_or_garbled_responses():
+    model = decay(50e-12, 120)
+    with pytest.raises(measure.MeasureError):
+        loop.step_error(model[:30], model, 50e-12)
+    garbled = model.copy()
+    garbled[-3] = numpy.nan
+    with pytest.raises(measure.MeasureError):
+        loop.step_error(garbled, model, 50e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.step_error(model, model, 0.0)
+
+
+def test_split_cuts_one_run_into_its_steps():
+    offsets = numpy.arange(7.0)
+    first, second = loop.split(offsets, (4, 3))
+    assert list(first) == [0, 1, 2, 3] and list(second) == [4, 5, 6]
+    with pytest.raises(measure.MeasureError):
+        loop.split(offsets, (4, 4))
+
+
+def test_failed_fit_fails_the_settling_run(monkeypatch, tmp_path, capsys):
+    def failed(*args, **kwargs):
+        raise FitError("the ring stopped in the lag run")
+
+    def no_bench(*args, **kwargs):
+        raise AssertionError("the settling run went on without the fit")
+
+    monkeypatch.setattr(loop.fit, "fit", failed)
+    monkeypatch.setattr(loop, "SettlingCore", no_bench)
+    monkeypatch.setattr(loop.core, "corner_inputs", lambda corner, spice=None: ("", "", 1.8, 1.2))
+    monkeypatch.setattr(sys, "argv", ["loop.py", "--folder", str(tmp_path)])
+    assert loop.main() == 1
+    out = capsys.readouterr()
+    assert "lock_phase_ps" not in out.out and "step_error_pct" not in out.out
+    assert "fit failed" in out.err
+
+
+def test_failed_model_run_fails_the_settling_run(monkeypatch, tmp_path, capsys):
+    class Settled:
+        def __init__(self, *args, **kwargs):
+            self.params = {}
+            self.max_step = None
+
+    monkeypatch.setattr(loop.fit, "fit", lambda *args, **kwargs: {"ring_lag_s": 1e-9, "ring_delay_s": 1e-9})
+    monkeypatch.setattr(loop, "SettlingCore", Settled)
+    monkeypatch.setattr(loop, "preset", lambda bench, ratio: (12, 0.8, 300e-6))
+    monkeypatch.setattr(loop, "settle", lambda *args: (numpy.arange(360) / F_REF, decay(400e-12, 360)))
+
+    def no_model(*args, **kwargs):
+        raise loop.sim.SimulationError("step run gave 3 reference edges, 220 expected")
+
+    monkeypatch.setattr(loop.behaviour, "step_response", no_model)
+    monkeypatch.setattr(loop.core, "corner_inputs", lambda corner, spice=None: ("", "", 1.8, 1.2))
+    monkeypatch.setattr(sys, "argv", ["loop.py", "--folder", str(tmp_path)])
+    assert loop.main() == 1
+    out = capsys.readouterr()
+    assert "lock_phase_ps" not in out.out and "step_error_pct" not in out.out
