@@ -2,6 +2,7 @@
 """Settling run of the closed loop: behavioural ring and dividers, every other block on transistors."""
 import argparse
 import json
+import math
 import os
 import pathlib
 import sys
@@ -21,6 +22,14 @@ CYCLES = (220, 140)      # reference cycles after each step
 SETTLE_WINDOW = 20
 SETTLED_DRIFT = 2e-12
 MAX_STEP = 50e-12        # no ring in the deck, so the step is set by the detector's edges
+# The feedback edge takes the reference's slope at its middle (50 ps from rail to rail), as
+# in the fit's detector run. The oscillator's own edge (112 ps from 10 to 90 %) made the
+# detector fire later on the feedback than on the reference, and the loop locked 19 to
+# 24 ps early at tt.
+FB_SHARPNESS = 1 / (math.pi * core.EDGE * core.F_REF)
+# Corners on the reference's low level before each edge restart the solver's step there,
+# so that a feedback edge that comes early is resolved as well as one that comes late.
+LEADS = (150e-12, 125e-12, 100e-12, 75e-12, 50e-12)
 FIRST_FB_PHASE = -0.25   # feedback cycles at t = 0: the first rising edge comes a quarter period in
 OP_BANDS = (8, 24)
 V_MID = 0.82
@@ -59,12 +68,15 @@ def settling_core(core_text):
     return "\n".join(lines) + "\n"
 
 
-def reference_source(edges, vlv, edge=core.EDGE):
+def reference_source(edges, vlv, edge=core.EDGE, leads=()):
     """pwl of a 1.2 V clock whose rising edges are centred on the times given, each
-    falling edge half a period after its rising one."""
+    falling edge half a period after its rising one. leads adds corners on the low level
+    those times before each rising edge."""
     points = [(0.0, 0.0)]
+    early = sorted((lead for lead in leads if lead > edge / 2), reverse=True)
     for rise in edges:
         fall = rise + core.PERIOD / 2
+        points += [(rise - lead, 0.0) for lead in early]
         points += [(rise - edge / 2, 0.0), (rise + edge / 2, vlv), (fall - edge / 2, vlv), (fall + edge / 2, 0.0)]
     if points[1][0] <= 0 or any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
         raise core.BenchError("reference edges must be increasing and start after the first edge time")
@@ -87,7 +99,8 @@ class SettlingCore(core.Core):
     def __init__(self, folder, header, netlist, vdd, vlv, params, ratio):
         cells = core.drop_subckts(netlist, list(REPLACED))
         cells += settling_core((ROOT / "spice/pll_core.spice").read_text())
-        cells += behaviour.osc_model_card(params, ratio, FIRST_FB_PHASE, "pll_osc_fit", lag=True) + "\n"
+        cells += behaviour.osc_model_card(params, ratio, FIRST_FB_PHASE, "pll_osc_fit", lag=True,
+                                          sharpness=FB_SHARPNESS) + "\n"
         super().__init__(folder, header, netlist, vdd, vlv, cells=cells)
         self.params = params
         self.max_step = MAX_STEP
@@ -157,7 +170,7 @@ def settle(bench, band, vc, ratio, steps, cycles):
     fb_first = -FIRST_FB_PHASE / f_start
     edges = reference_edges(fb_first - steps[0], steps, cycles)
     stop = edges[-1] + core.PERIOD / 4
-    reference = reference_source(edges, bench.vlv)
+    reference = reference_source(edges, bench.vlv, leads=LEADS)
     bench.simulate("settle", bench.deck("settle", band, vc, core.stop_off_grid(stop), ratio=ratio,
                                         ref_first=edges[0], reference=reference))
     time, columns = measure.read_table(bench.folder / "settle.txt", 7)

@@ -409,15 +409,15 @@ def linear_step(values, step, cycles, steps_per_cycle=50):
 
 # DECK
 
-def osc_model_card(params, ratio, phase0=0.0, name="osc", lag=False):
+def osc_model_card(params, ratio, phase0=0.0, name="osc", lag=False, sharpness=SHARPNESS):
     """The .model line of pll_osc fitted at this corner, its phase kept relative to ratio x fref.
     lag=True gives the oscillator the ring's own delay and lag; the deck of this module
-    carries them outside the oscillator instead."""
+    carries them outside the oscillator instead. sharpness sets the feedback edge."""
     delay, tau = ring_lag(params) if lag else (0.0, 0.0)
     return (f".model {name} pll_osc f0={params['f0']:.6e} k1={params['k1']:.6e} k2={params['k2']:.6e} "
             f"f_nominal={ratio * F_REF:.6e} r_sense=1 i_vdda0={params['i_vdda0']:.6e} "
             f"i_vdda_per_isum={params['i_vdda_per_isum']:.6e} i_vlv={params['i_vlv']:.6e} "
-            f"ring_delay={delay:.4e} ring_lag={tau:.4e} sharpness={SHARPNESS} phase0={phase0:.6f}")
+            f"ring_delay={delay:.4e} ring_lag={tau:.4e} sharpness={sharpness:.4g} phase0={phase0:.6f}")
 
 
 def _table(points, current):

@@ -526,7 +526,7 @@ def test_reference_edges_take_each_step_after_its_cycles():
     assert three[-1] - (1e-9 + 5 * period) == pytest.approx(-30e-12, abs=1e-15)
 
 
-def test_reference_source_centres_each_edge(tmp_path):
+def test_reference_source_centres_each_edge():
     period = 1 / F_REF
     text = loop.reference_source([1e-9, 1e-9 + period - 50e-12], 1.2)
     numbers = [float(word) for word in text[4:-1].split()]
@@ -535,6 +535,12 @@ def test_reference_source_centres_each_edge(tmp_path):
     falls = measure.crossings(time, value, 0.6, rising=False)
     assert rises == pytest.approx([1e-9, 1e-9 + period - 50e-12], abs=1e-15)
     assert falls == pytest.approx(rises + period / 2, abs=1e-15)
+    led = loop.reference_source([1e-9, 1e-9 + period], 1.2, leads=(100e-12, 150e-12))
+    numbers = [float(word) for word in led[4:-1].split()]
+    time, value = numpy.array(numbers[0::2]), numpy.array(numbers[1::2])
+    assert measure.crossings(time, value, 0.6) == pytest.approx([1e-9, 1e-9 + period], abs=1e-15)
+    assert list(time[1:4]) == pytest.approx([0.85e-9, 0.9e-9, 0.975e-9], abs=1e-15)
+    assert numpy.all(value[1:4] == 0)
     with pytest.raises(core.BenchError):
         loop.reference_source([2e-9, 1e-9], 1.2)
     with pytest.raises(core.BenchError):

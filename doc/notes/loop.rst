@@ -12,17 +12,19 @@ The three share ``benches/core.py``, which writes the core's decks and runs ngsp
 Settling run
 ------------
 
-The behavioural oscillator senses the summing current through a 1 ohm branch placed in series with ``ring_bias``'s input, so the DAC, the gm stage and the proportional mirror drive it exactly as they drive the ring. It emits the divided clock directly, and it draws from VDDA and VLV the current that the ring and dividers draw at that corner. The buffer's inputs are held at the ring's common mode by resistors and sinks in the bench's copy of the core.
+The behavioural oscillator senses the summing current through a 1 ohm branch placed in series with ``ring_bias``'s input, so the DAC, the gm stage and the proportional mirror drive it exactly as they drive the ring. It follows that current through the ring's fitted delay and lag, integrates its phase and emits the divided clock directly, and it draws from VDDA and VLV the current that the ring and dividers draw at that corner. The buffer's inputs are held at the ring's common mode by resistors and sinks in the bench's copy of the core.
 
-The tuning curve and supply draw come from the model's fit (``model/fit.py``). Should that fit stop, the ring is fitted with a quadratic on the range bench's five ring points (``benches/range.py``, real bias and loads), and the oscillator then draws no supply current, since those runs do not measure it. In the CI run the model's fit served at every corner.
+The tuning curve, supply draw, delay and lag come from the model's fit (``model/fit.py``). When that fit fails the bench fails: no other oscillator stands in and no lock figure is printed.
 
-The band and control voltage come from operating points of that core (the summing current at two bands and two control voltages), solved for the current at which the fitted oscillator runs at N times the reference. With no ring in the deck the time step is limited to 50 ps, set by the detector's edges, and 200 reference cycles take about 6 minutes of CPU at tt, the model's fit included.
+The band and control voltage come from operating points of that core (the summing current at two bands and two control voltages), solved for the current at which the fitted oscillator runs at N times the reference. With no ring in the deck the time step is limited to 50 ps, set by the detector's edges.
 
-The run applies a 400 ps phase step and prints:
+The reference is a piecewise-linear clock through 50 ohm with 50 ps edges. It starts 400 ps ahead of the first feedback edge, and after the first 220 reference cycles it is advanced by a further 50 ps, within the detector's linear range, for 140 more cycles. The run prints, for each step:
 
-- ``lock_phase_ps``, the worst offset over the last 20 reference edges, edges matched one to one;
-- ``drift_last20_ps`` and ``settled``, the spread of the offset over the same 20 edges against 2 ps;
-- ``step_error_pct``, the largest difference between its phase-error response and the behavioural model's (``model/fit.py``) after the same step, edge by edge, as a share of the step. When the model cannot give a response the figure is not printed and the row fails.
+- ``lock_phase_400ps_ps`` and ``lock_phase_50ps_ps``, the worst offset over the last 20 reference edges before the next step or the end, edges matched one to one, with the model's own lock point beside it;
+- ``drift_last20_400ps_ps`` and ``drift_last20_50ps_ps``, the spread of the offset over the same 20 edges;
+- ``step_error_400ps_pct`` and ``step_error_50ps_pct``, the largest difference between its phase-error response and the behavioural model's after the same step from lock, edge by edge, as a share of the step. Each response is read about its own lock point (the mean of its last 20 offsets), so that a fixed offset between the two does not count against a small step.
+
+The rows read ``lock_phase_ps``, the worse of the two lock phases, and ``step_error_pct``, the worse of the two step errors. ``settled`` is 1 when both spreads are under 2 ps. When the model cannot give a response, or either response cannot be read, the bench fails.
 
 Ten cycles on transistors
 -------------------------

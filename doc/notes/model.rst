@@ -3,10 +3,11 @@ Behavioural loop model
 
 The model is the loop of the plan written as an ngspice deck (``model/loop.spice``),
 with every gain taken from transistor simulations of the blocks at the same corner.
-``model/fit.py`` runs those simulations through the signoff header and netlist,
-``model/behaviour.py`` holds the loop equations and fills the deck, and
-``model/bench.py`` is the bench ``model``. The deck is behavioural by design and
-says so in its title.
+``model/fit.py`` runs those simulations through the signoff header and netlist and
+returns the parameters, ``model/behaviour.py`` holds the loop equations and fills the
+deck from those parameters, and ``model/bench.py`` is the bench ``model``. The fit
+imports nothing from the loop, so the parameters flow one way. The deck is behavioural
+by design and says so in its title.
 
 Loop equations
 --------------
@@ -21,12 +22,29 @@ mirror gain and N the divide ratio, we use the plan's formulas:
   G(s) = K L(s) / N (Icpi gm / (Cint s^2) + Kmir Icpp / (s (1 + s tau_p)))
 - L(s) = exp(-s Td) / (1 + s tau_r) is the ring's lag behind the summing current
 
-The damping that the bench reports (``damping_min`` and ``damping_max``) is taken from
-the closed loop G / (1 + G) with the ring's lag and the ripple pole. It is the damping of
-the second-order loop (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2) that has the same
-closed-loop peaking. The plan's formula above is printed beside it as
-``damping_formula_min`` and ``damping_formula_max``, and the peaking itself as
-``peaking_db``.
+Damping is read in two ways on every loop, and the bench reports the lesser of all
+readings as ``damping_min`` and the greater as ``damping_max``:
+
+- from a small step. The loop equations above, with the detector's slope across zero, the
+  ring's lag with its delay taken exactly and the ripple pole, are stepped in time after
+  a reference step (``behaviour.error_step``). The phase error swings past zero by a share
+  of the step, and the reading is the zeta of the ideal type-II loop whose error swings by
+  the same share (13.5 % at zeta 1, 18.5 % at 0.78). The loop is linear here, so the share
+  is that of any step within the detector's linear range (20 to 50 ps)
+- from the peaking. The closed loop G / (1 + G) peaks by some dB, and the reading is the
+  zeta of the second-order loop (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2) with the
+  same peaking
+
+Across the whole 0.8 to 1.3 window the second-order peaking moves from 1.75 to 0.82 dB,
+while the undershoot moves from 18.0 % to 9.4 %, so the step reading is the finer of the two. Both readings are
+printed alone (``damping_step_min`` and ``_max``, ``damping_peaking_min`` and ``_max``),
+as are the least phase margin of the open loop (``phase_margin_deg``), the largest
+undershoot (``undershoot_max_pct``) and the plan's formula (``damping_formula_min`` and
+``_max``).
+
+The bandwidth row holds the -3 dB bandwidth between 2.5 and 3.5 MHz over every loop.
+``bandwidth_mhz`` is the end of the span farther from 3.0 MHz, so that one figure judges
+both limits, and ``bandwidth_low_mhz`` and ``bandwidth_high_mhz`` give both ends.
 
 Each quantity is taken at the lock point of a band, where the fitted ring runs at
 N x 156.25 MHz. Icpi and Icpp are the pump currents at that summing current,
@@ -69,23 +87,26 @@ maximum step.
 Interface
 ---------
 
-The closed-loop benches import ``model.fit`` and ``model.behaviour``. Times are in
-seconds and offsets are the feedback edge minus the reference edge, positive when the
-feedback is late.
+The closed-loop benches import ``model.fit`` for the parameters and ``model.behaviour``
+for the deck. Times are in seconds and offsets are the feedback edge minus the reference
+edge, positive when the feedback is late.
 
-===================================================================  ===========================================
-Call                                                                 Returns
-===================================================================  ===========================================
-``fit(header, netlist, folder, vdd, vlv, detector=True, ring=True)``  every parameter, as a dictionary
-``oscillator(header, netlist, folder, vdd, vlv)``                    the same without the detector run
-``osc_model_card(params, ratio)``                                    the ``.model`` line of pll_osc
-``step_response(params, ratio, step_s, cycles, folder, code=None)``  reference edges and offsets after the
-                                                                     reference is advanced by step_s from lock
-``correction(params, ratio, offset_s, cycles, folder, code=None)``   offsets over cycles started in lock with
-                                                                     the feedback offset_s late
-``behaviour.local_tuning(params, code, vc, frequency,                the parameters with the tuning a line
-slope_hz_per_v)``                                                    through one measured lock point
-===================================================================  ===========================================
+=====================================================================  ===========================================
+Call                                                                   Returns
+=====================================================================  ===========================================
+``fit.fit(header, netlist, folder, vdd, vlv, detector=True,            every parameter, as a dictionary
+ring=True)``
+``fit.oscillator(header, netlist, folder, vdd, vlv)``                  the same without the detector run
+``fit.operating_point(params, ratio, code=None)``                      band, lock current and vc
+``behaviour.osc_model_card(params, ratio, phase0, name, lag=False)``   the ``.model`` line of pll_osc, with the
+                                                                       ring's delay and lag when lag is set
+``behaviour.step_response(params, ratio, step_s, cycles, folder,       reference edges and offsets after the
+code=None)``                                                           reference is advanced by step_s from lock
+``behaviour.correction(params, ratio, offset_s, cycles, folder,        offsets over cycles started in lock with
+code=None, drift=None)``                                               the feedback offset_s late
+``behaviour.local_tuning(params, code, vc, frequency,                  the parameters with the tuning a line
+slope_hz_per_v)``                                                      through one measured lock point
+=====================================================================  ===========================================
 
 With ``ring=False`` the fit leaves out the ring runs but the lag run, and with them the
 keys ``f0``, ``k1``, ``k2``, ``i_vdda0``, ``i_vdda_per_isum`` and ``i_vlv``. The ten-cycle bench then sets
