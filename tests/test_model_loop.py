@@ -620,3 +620,10 @@ def test_failed_model_run_fails_the_settling_run(monkeypatch, tmp_path, capsys):
     assert loop.main() == 1
     out = capsys.readouterr()
     assert "lock_phase_ps" not in out.out and "step_error_pct" not in out.out
+
+
+def test_feedback_edge_has_the_reference_slope_at_its_middle():
+    vlv = 1.2
+    feedback = 0.5 * vlv * loop.FB_SHARPNESS * 2 * math.pi * F_REF
+    assert feedback == pytest.approx(vlv / core.EDGE, rel=1e-6)
+    assert "sharpness=40.74" in behaviour.osc_model_card(synthetic(), 20, sharpness=loop.FB_SHARPNESS)
