@@ -13,7 +13,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("csv")
     parser.add_argument("png")
-    parser.add_argument("--title", default="Settling run at tt, N = 20, behavioural ring and dividers, other blocks on transistors")
+    parser.add_argument("--title", default="Settling run at tt, N = 20, 400 ps then 50 ps steps, behavioural ring and dividers")
     args = parser.parse_args()
 
     data = numpy.loadtxt(args.csv, delimiter=",", skiprows=1, ndmin=2)
@@ -23,7 +23,7 @@ def main():
     figure, axis = plt.subplots(figsize=(6.4, 3.4), dpi=100)
     axis.plot(time_ns, error_ps, ".-", markersize=3, linewidth=0.8)
     axis.axhspan(-50, 50, color="0.9", zorder=0, label="lock row, 50 ps")
-    axis.set_xlabel("time after the phase step (ns)")
+    axis.set_xlabel("time after the first phase step (ns)")
     axis.set_ylabel("feedback minus reference (ps)")
     axis.set_title(args.title, fontsize=9)
     axis.grid(True, linewidth=0.3)
