@@ -266,6 +266,14 @@ step gain 25 % above the tuning curve's slope. Taking the settled tail as the fi
 gives 4.0 ns, and on one longer record at slow (35 ns) 3.2 ns, so the 18 ns record errs on
 the long side, which is the pessimistic side for the damping.
 
+The deck carries the lag on a matched line and an RC. The behavioural oscillator of the
+settling run carries the same delay and lag inside ``model/pll_osc.va``, since OpenVAF
+compiles no absdelay: the delay is two first-order Pade sections in series, each an
+all-pass with a time constant of a quarter of the delay, and the lag is a first-order
+pole. At the loop's frequencies (omega Td under 0.3) the sections' phase is within 0.1 degree
+of the exact delay, and a test steps the oscillator's current and finds the phase it
+loses equal to the delay plus the lag times the frequency step, within 3 %.
+
 The lag run takes time steps of up to 10 ps where the other ring runs take 5 ps, which
 cuts its CPU time from about 70 s to 44 s at tt. On the same deck at tt the 10 ps run gave
 tau_r = 2.46 ns and Td = 3.55 ns against 2.48 and 3.53 ns at 5 ps. Its frequency is 0.2 %
@@ -365,8 +373,32 @@ as the loop is linear.
 Results
 -------
 
-The figures come from the model, with gains measured on the schematic with estimated
-wire loads, in the clean-clone CI run (``signoff run``).
+The damping readings below come from the model with gains measured on the schematic
+(estimated wire loads): the tt column from ``signoff sim signoff/pll.toml model --corner tt``
+on this code, and the slow and fast columns from the same loop table computed on a fit
+alone at each corner (``fit.fit`` by hand, no bench run). All are over N = 16 and 20 and
+every band the search can choose.
+
+================================  ================  ================  ================
+Figure                            tt                slow              fast
+================================  ================  ================  ================
+damping, small step               0.985 to 1.053    0.749 to 0.836         0.913 to 1.008
+undershoot of the small step (%)  12.6 to 13.8      17.0 to 19.4        13.4 to 15.2
+damping, peaking                  1.058 to 1.141    1.023 to 1.169         0.936 to 1.033
+phase margin, least (deg)         60.3              52.2           63.0
+bandwidth (MHz)                   7.06 to 7.36      9.06 to 9.17           5.82 to 6.41
+================================  ================  ================  ================
+
+``damping_min`` and ``damping_max`` read 0.985 and 1.141 at tt, 0.749 and 1.169 at slow
+and 0.913 and 1.033 at fast. On every loop the small step gives the lesser reading and the
+peaking the greater, since the ring's lag and delay and the ripple pole deepen the undershoot
+more than they raise the peaking. At slow the damping fails its row (0.8) on every
+band but the lowest of each ratio, as the review of the corners found (C3). The
+bandwidth row fails at every corner on the detector's gain across zero (pending list).
+
+The table that follows comes from the model, with gains measured on the schematic with
+estimated wire loads, in the clean-clone CI run (``signoff run``) before the readings
+above were added.
 
 ==============================  ================  ================  ==================
 Figure                          tt                slow              fast
@@ -473,6 +505,11 @@ Failures met
 - The ring's operating point at codes other than 0 failed on most bands at fast, so the
   ring is now fed at the summing node by a current, as in the range bench.
 - The detector characteristic did not rise with the error at any corner (see above).
+- Damping read from the closed loop's peaking alone gave 1.023 to 1.169 at slow, a met row,
+  for a loop whose small step undershoots by 17.0 to 19.4 % (zeta 0.749 to 0.836) with a
+  phase margin of 52 degrees. Over the whole 0.8 to 1.3 window the peaking moves by less
+  than 1 dB, so it cannot judge the row. The bench now reads both and reports the lesser
+  and the greater, and ``damping_min`` fails at slow with the present detector and pumps.
 - The first lag run at tt ended at 22.2025 ns with a time step too small in
   cml2cmos's npn at the last point, under all three solver options. The same deck ran to
   22.3 ns. The lag run now stops 0.1 ns after the end of its record.
@@ -495,7 +532,8 @@ Not built
 - Lock time with the logic through d_cosim is built apart, in the cold start.
 - The drift at 1.89 V takes the ring's frequency drift from 1.71 V.
 - The ring's lag is a first-order fit with a delay to a response that overshoots by about
-  4 % at slow, and the cold start's deck does not carry the lag.
+  4 % at slow, and the cold start's deck does not carry the lag (the settling run's
+  oscillator does).
 - The pump's compliance is measured at the corner's own temperature alone.
 - The gm table carries the ramp's VDDA sag, and the ring's gain to fast changes of the
   summing current is taken as its settled gain.
