@@ -27,9 +27,6 @@ MAX_STEP = 50e-12        # no ring in the deck, so the step is set by the detect
 # detector fire later on the feedback than on the reference, and the loop locked 19 to
 # 24 ps early at tt.
 FB_SHARPNESS = 1 / (math.pi * core.EDGE * core.F_REF)
-# Corners on the reference's low level before each edge restart the solver's step there,
-# so that a feedback edge that comes early is resolved as well as one that comes late.
-LEADS = (150e-12, 125e-12, 100e-12, 75e-12, 50e-12)
 FIRST_FB_PHASE = -0.25   # feedback cycles at t = 0: the first rising edge comes a quarter period in
 OP_BANDS = (8, 24)
 V_MID = 0.82
@@ -68,15 +65,12 @@ def settling_core(core_text):
     return "\n".join(lines) + "\n"
 
 
-def reference_source(edges, vlv, edge=core.EDGE, leads=()):
+def reference_source(edges, vlv, edge=core.EDGE):
     """pwl of a 1.2 V clock whose rising edges are centred on the times given, each
-    falling edge half a period after its rising one. leads adds corners on the low level
-    those times before each rising edge."""
+    falling edge half a period after its rising one."""
     points = [(0.0, 0.0)]
-    early = sorted((lead for lead in leads if lead > edge / 2), reverse=True)
     for rise in edges:
         fall = rise + core.PERIOD / 2
-        points += [(rise - lead, 0.0) for lead in early]
         points += [(rise - edge / 2, 0.0), (rise + edge / 2, vlv), (fall - edge / 2, vlv), (fall + edge / 2, 0.0)]
     if points[1][0] <= 0 or any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
         raise core.BenchError("reference edges must be increasing and start after the first edge time")
@@ -170,7 +164,7 @@ def settle(bench, band, vc, ratio, steps, cycles):
     fb_first = -FIRST_FB_PHASE / f_start
     edges = reference_edges(fb_first - steps[0], steps, cycles)
     stop = edges[-1] + core.PERIOD / 4
-    reference = reference_source(edges, bench.vlv, leads=LEADS)
+    reference = reference_source(edges, bench.vlv)
     bench.simulate("settle", bench.deck("settle", band, vc, core.stop_off_grid(stop), ratio=ratio,
                                         ref_first=edges[0], reference=reference))
     time, columns = measure.read_table(bench.folder / "settle.txt", 7)

@@ -535,12 +535,6 @@ def test_reference_source_centres_each_edge():
     falls = measure.crossings(time, value, 0.6, rising=False)
     assert rises == pytest.approx([1e-9, 1e-9 + period - 50e-12], abs=1e-15)
     assert falls == pytest.approx(rises + period / 2, abs=1e-15)
-    led = loop.reference_source([1e-9, 1e-9 + period], 1.2, leads=(100e-12, 150e-12))
-    numbers = [float(word) for word in led[4:-1].split()]
-    time, value = numpy.array(numbers[0::2]), numpy.array(numbers[1::2])
-    assert measure.crossings(time, value, 0.6) == pytest.approx([1e-9, 1e-9 + period], abs=1e-15)
-    assert list(time[1:4]) == pytest.approx([0.85e-9, 0.9e-9, 0.975e-9], abs=1e-15)
-    assert numpy.all(value[1:4] == 0)
     with pytest.raises(core.BenchError):
         loop.reference_source([2e-9, 1e-9], 1.2)
     with pytest.raises(core.BenchError):

@@ -449,7 +449,7 @@ At N = 20 on the middle band, the deck started with the feedback 150 ps late cor
 1.8 ps in the first reference cycle at tt with the lag and 6.9 ps without it, and then
 7.2, 10.9 and 12.9 ps against 10.6, 12.6 and 13.3 ps. At slow it corrects 0.7 ps in the
 first cycle against 7.9 ps, then 6.1, 11.4 and 15.1 ps against 12.8, 15.5 and 16.7 ps.
-These come from ``fit.correction`` on the parameters of the two bench runs, with the lag
+These come from ``behaviour.correction`` on the parameters of the two bench runs, with the lag
 set to zero for the runs without it, before the loop filter and the detector run changed.
 
 The least compliance margin comes from calibrating hot with the target at Vl and
