@@ -59,10 +59,46 @@ ten cycles, power at N = 20           18.7 mW         15.9 mW         22.5 mW
 ten cycles, CPU                       866 s           1389 s          1618 s
 ====================================  ==============  ==============  ==============
 
-All come from the whole CI run in a clean clone, on the schematic, with the model's oscillator fitted at each corner. The settling run now settles at every corner, the fast corner too, since the ripple pole was raised and Cint reduced (loop filter note). The ten-cycle runs agree with the model within 2.1 to 9.8% over both signs and both ratios. The operating points of the core with the pumps on still fail once or twice with the first solver option at tt and fast, and at fast the preset's point at band 4 and the pumps' point at N = 16 each failed eight times before the bandgap's own start-up led them, so 727 s of the fast run's CPU went to failed operating points.
+All come from the whole CI run in a clean clone, on the schematic, with the model's oscillator fitted at each corner, before the settling run took its second step and the ring's lag (below). The settling run now settles at every corner, the fast corner too, since the ripple pole was raised and Cint reduced (loop filter note). The ten-cycle runs agree with the model within 2.1 to 9.8% over both signs and both ratios. The operating points of the core with the pumps on still fail once or twice with the first solver option at tt and fast, and at fast the preset's point at band 4 and the pumps' point at N = 16 each failed eight times before the bandgap's own start-up led them, so 727 s of the fast run's CPU went to failed operating points.
+
+The settling run as it stands (both steps in one run, the ring's lag in the oscillator, the feedback edge with the reference's slope) was run at tt alone, by ``signoff sim signoff/pll.toml loop --corner tt``, on the schematic:
+
+====================================  ==============
+Figure                                tt
+====================================  ==============
+lock phase after the 400 ps step      FINAL_L400
+lock phase after the 50 ps step       FINAL_L50
+model's lock point                    FINAL_ML
+drift over 20 edges, worse            FINAL_DRIFT
+step error, 400 ps                    FINAL_E400
+step error, 50 ps                     FINAL_E50
+CPU, fit included                     FINAL_CPU
+====================================  ==============
+
+The slow and fast corners were not run. The CPU was taken with the fit's runs one at a time on a machine shared with four other jobs, where the same settling transient takes about twice its CPU on an idle one (2.4 against 1.2 s a reference cycle).
+
+Hand runs at tt on one fit (``benches/loop.py --params``, 150 cycles after the 400 ps step and 100 after the 50 ps one) traced the settling run's lock offset:
+
+==========================================  ===========  ===========  ===========
+Feedback edge, time step                    lock (ps)    error 50 ps  error 400 ps
+==========================================  ===========  ===========  ===========
+112 ps (10 to 90 %), 50 ps                  -23.8        15.9 %       7.0 %
+112 ps, 12.5 ps                             -23.7        9.3 %        7.8 %
+22 ps, 50 ps, solver corner 200 ps ahead    +10.3        11.3 %       5.4 %
+55 ps, 50 ps, corners 150 to 50 ps ahead    +3.5         28.5 %       4.3 %
+55 ps, 50 ps, corner 200 ps ahead           -9.3         7.7 %        5.2 %
+55 ps, 50 ps                                -4.9         17.5 %       5.2 %
+==========================================  ===========  ===========  ===========
 
 Design failures
 ---------------
+
+- The settling run locked 17.5 to 18.7 ps early at tt (15.6 and 8.6 ps at slow and fast in the CI run), where the model locks within 4 ps and the whole transistor settle within 3.1 ps. The behavioural feedback edge was the cause. Its tanh of sharpness 20 rises from 10 to 90 % in 112 ps, against 40 ps for the reference's linear edge, and the detector's feedback input fires above the middle of the swing, so the loop placed the feedback's 0.6 V crossing early. A 12.5 ps time step left the offset as it was, and a 22 ps edge turned it to +10 ps (table above). The feedback edge now has the reference's slope at its middle, 50 ps from rail to rail as in the fit's detector run and the ``pfdcp`` bench, and the run locks within 5 ps of the reference.
+- Solver corners placed on the reference's low level 150 to 50 ps ahead of each edge, to resolve an early feedback edge, left the lock wandering between -12 and +4 ps with plateaus near -6 ps that repeated from run to run, and the 50 ps step's error rose to 28.5 to 31.1 %. The wander moved with the corners (one corner 200 ps ahead gave -9.3 ps and 6.2 ps of drift), so it belongs to the time grid rather than to the circuit, and the corners were removed.
+- The 50 ps step's error depends on the time step by several points: 15.9 % at 50 ps and 9.3 % at 12.5 ps with the old edge. The 12.5 ps step costs 2.7 times the CPU of the settling transient, beyond the bench's budget, so the run keeps 50 ps.
+- When the model's fit failed, the bench fitted the ring on the range bench's runs, drew no supply current and still printed the lock phase. The fallback is removed: a failed fit, or a model that gives no response, fails the bench, which prints no lock figure (unit tests on both paths).
+- The settling run compared its response with the model's only after a 400 ps step, which exercises the large-signal loop, and read both from the step's start, so its fixed lock offset dominated any small step (35.4 % at 50 ps at tt in the review of the corners). Each response is now read about its own lock point, and a 50 ps step follows the 400 ps one in the same run.
+- After the first step the loop follows a slow drift of the core for about 800 ns: VDDA dips by 0.25 mV after the detector and pumps start and recovers over several hundred ns, and vc moves by 4 mV with it (hand run at tt). The 50 ps step therefore comes after 220 cycles.
 
 - The first closed benches copied the feedback onto the reference through an ideal source until the step. They now drive the reference from a pulse source through 50 ohm from the start, with its first edge on the first feedback edge, so the detector pairs the edges one to one.
 - The ten-cycle runs of the last CI ran the free runs and the ring's start with the pumps enabled in the operating point and disabled 60 ps in. Disabled that way, the proportional pump's nodes discharge into the mirror, and the summing current falls by about 3% over the next 15 ns (tt, band 8). The free runs then measured a ring that was still slowing, the presets were off by 0.2 to 0.4%, and the offset runs, whose pumps were turned on again half a period ahead of the window, drifted late by 7 to 11 ps a cycle with either sign of offset, which gave 11 to 25 sign errors. We had put this down to the ring settling from its start, but a free run with the pumps held off from the operating point on holds its frequency within 0.02% from 4 ns on. Free runs now hold the pumps off from the operating point on, and the offset runs keep them on from it.
