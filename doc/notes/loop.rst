@@ -3,7 +3,7 @@ Closed-loop benches
 
 A closed-loop settle with every block on transistors takes 40 to 60 minutes of CPU a corner, so the lock rows are judged on the two runs that the specification allows in its place. Both benches run at every corner and do their own fits.
 
-- ``benches/loop.py`` (bench ``loop``) is the settling run. The ring and the three dividers are replaced by ``model/pll_osc.va``, whose tuning curve and supply draw are fitted at the same corner by ``model/fit.py``. Every other block stays on transistors: LDO, shunt regulator, bandgap, DAC, ring bias, detector, both pumps, both loop-filter paths and the output buffer.
+- ``benches/loop.py`` (bench ``loop``) is the settling run. The ring and the three dividers are replaced by ``model/pll_osc.va``, whose tuning curve, supply draw and lag behind the summing current are fitted at the same corner by ``model/fit.py``. Every other block stays on transistors: LDO, shunt regulator, bandgap, DAC, ring bias, detector, both pumps, both loop-filter paths and the output buffer.
 - ``benches/cycles.py`` (bench ``cycles``) runs ten reference cycles with every block on transistors, at N = 16 and at N = 20, started in lock with the feedback 150 ps late and 150 ps early.
 - ``benches/loop_full.py`` (``make loop-full CORNER=...``) is the whole transistor settle, 200 reference cycles after a 400 ps step. Like the ten-cycle runs it keeps the pumps on from its operating point and holds the dividers at the start run's state, with the first feedback edge 400 ps after the first reference edge. It is run by hand and its figures are recorded in the README.
 

@@ -228,6 +228,12 @@ with 10 ps steps it is 1.56 and 1.75 times, against 1.69 and 1.98 at 50 ps. At
 slow the integral pump's charge crosses zero near +30 ps, its static phase error, and
 at fast the proportional one's between +30 and +100 ps.
 
+A hand run of the detector deck at tt with errors of -10, -3, +3 and +10 ps added gave
+slopes across zero of 1.60 and 1.70 times the integral and proportional pump currents
+between -3 and +3 ps, against 1.57 and 1.77 between -30 and +30 ps, so at tt the
+characteristic is straight within 30 ps of zero and the run keeps its six errors. The
+integral charge crosses zero at +3 ps there.
+
 The mirror under pulses
 -----------------------
 
