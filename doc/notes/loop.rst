@@ -66,16 +66,16 @@ The settling run as it stands (both steps in one run, the ring's lag in the osci
 ====================================  ==============
 Figure                                tt
 ====================================  ==============
-lock phase after the 400 ps step      FINAL_L400
-lock phase after the 50 ps step       FINAL_L50
-model's lock point                    FINAL_ML
-drift over 20 edges, worse            FINAL_DRIFT
-step error, 400 ps                    FINAL_E400
-step error, 50 ps                     FINAL_E50
-CPU, fit included                     FINAL_CPU
+lock phase after the 400 ps step      -2.34 ps
+lock phase after the 50 ps step       -2.30 ps
+model's lock point                    -3.0 ps
+drift over 20 edges, worse            0.60 ps
+step error, 400 ps                    4.78%
+step error, 50 ps                     8.13%
+CPU, fit included                     1013 s (fit 233 s)
 ====================================  ==============
 
-The slow and fast corners were not run. The CPU was taken with the fit's runs one at a time on a machine shared with four other jobs, where the same settling transient takes about twice its CPU on an idle one (2.4 against 1.2 s a reference cycle).
+The run settles within 0.6 ps over both windows (35 cycles after the 400 ps step and 18 after the 50 ps one to within a tenth of the step), and the lock phase of 2.3 ps sits within 0.7 ps of the model's. The slow and fast corners were not run. The CPU was taken with at most two ngspice runs at a time on a machine shared with four other jobs. There the settling transient took about 2.2 s of CPU a reference cycle, against 1.2 s in the CI run, so on an idle machine the whole bench should take about 10 to 11 minutes of CPU a corner.
 
 Hand runs at tt on one fit (``benches/loop.py --params``, 150 cycles after the 400 ps step and 100 after the 50 ps one) traced the settling run's lock offset:
 
@@ -93,7 +93,7 @@ Feedback edge, time step                    lock (ps)    error 50 ps  error 400 
 Design failures
 ---------------
 
-- The settling run locked 17.5 to 18.7 ps early at tt (15.6 and 8.6 ps at slow and fast in the CI run), where the model locks within 4 ps and the whole transistor settle within 3.1 ps. The behavioural feedback edge was the cause. Its tanh of sharpness 20 rises from 10 to 90 % in 112 ps, against 40 ps for the reference's linear edge, and the detector's feedback input fires above the middle of the swing, so the loop placed the feedback's 0.6 V crossing early. A 12.5 ps time step left the offset as it was, and a 22 ps edge turned it to +10 ps (table above). The feedback edge now has the reference's slope at its middle, 50 ps from rail to rail as in the fit's detector run and the ``pfdcp`` bench, and the run locks within 5 ps of the reference.
+- The settling run locked 17.5 to 18.7 ps early at tt (15.6 and 8.6 ps at slow and fast in the CI run), where the model locks within 4 ps and the whole transistor settle within 3.1 ps. The behavioural feedback edge was the cause. Its tanh of sharpness 20 rises from 10 to 90 % in 112 ps, against 40 ps for the reference's linear edge, and the detector's feedback input fires above the middle of the swing, so the loop placed the feedback's 0.6 V crossing early. A 12.5 ps time step left the offset as it was, and a 22 ps edge turned it to +10 ps (table above). The feedback edge now has the reference's slope at its middle, 50 ps from rail to rail as in the fit's detector run and the ``pfdcp`` bench, and the run locks within 2.4 ps at tt (table above).
 - Solver corners placed on the reference's low level 150 to 50 ps ahead of each edge, to resolve an early feedback edge, left the lock wandering between -12 and +4 ps with plateaus near -6 ps that repeated from run to run, and the 50 ps step's error rose to 28.5 to 31.1 %. The wander moved with the corners (one corner 200 ps ahead gave -9.3 ps and 6.2 ps of drift), so it belongs to the time grid rather than to the circuit, and the corners were removed.
 - The 50 ps step's error depends on the time step by several points: 15.9 % at 50 ps and 9.3 % at 12.5 ps with the old edge. The 12.5 ps step costs 2.7 times the CPU of the settling transient, beyond the bench's budget, so the run keeps 50 ps.
 - When the model's fit failed, the bench fitted the ring on the range bench's runs, drew no supply current and still printed the lock phase. The fallback is removed: a failed fit, or a model that gives no response, fails the bench, which prints no lock figure (unit tests on both paths).
