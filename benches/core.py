@@ -1,4 +1,5 @@
 """Decks of the whole PLL core on transistors, and the runs that the closed-loop benches share."""
+import copy
 import os
 import pathlib
 import re
@@ -384,7 +385,14 @@ class Core:
         return nodeset_lines(inner)
 
     def typical_nodeset(self, band, vc, ratio, enable_at):
-        typical = Core(self.folder / "typical", runner.header("tt"), "", 1.8, 1.2, cells=self.cells)
+        # A copy of this core, so that a subclass's deck (the settling run's oscillator) is kept
+        typical = copy.copy(self)
+        typical.folder = self.folder / "typical"
+        typical.folder.mkdir(parents=True, exist_ok=True)
+        (typical.folder / ".spiceinit").write_text(runner.spiceinit())
+        (typical.folder / "header.spice").write_text(runner.header("tt"))
+        (typical.folder / "cells.spice").write_text(self.cells)
+        typical.vdd, typical.vlv, typical.cpu, typical.solved = 1.8, 1.2, 0.0, []
         typical.simulate("op", typical.deck("op", band, vc, 2e-12, ratio=ratio, enable_at=enable_at, raw=True))
         self.cpu += typical.cpu
         return nodeset_lines(read_raw_voltages(typical.folder / "op.raw"))

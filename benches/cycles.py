@@ -99,13 +99,13 @@ def model_corrections(params, results, folder):
         if lock["offsets"] is None or lock["drift"] is None:
             raise measure.MeasureError(f"N = {ratio}: the run without offset gives no offsets or drift")
         cycles = len(lock["offsets"])
-        model_lock = numpy.asarray(fit.correction(tuned, ratio, float(lock["offsets"][0]), cycles,
+        model_lock = numpy.asarray(behaviour.correction(tuned, ratio, float(lock["offsets"][0]), cycles,
                                                   folder / f"n{ratio}_0", code=result["band"], drift=lock["drift"]))
         for offset, run in result["runs"].items():
             tag = f"n{ratio}_{'p' if offset > 0 else 'm'}"
             if run["offsets"] is None or run["drift"] is None:
                 raise measure.MeasureError(f"N = {ratio}, {offset * 1e12:+.0f} ps: no offsets or drift to compare")
-            model = numpy.asarray(fit.correction(tuned, ratio, float(run["offsets"][0]), cycles, folder / tag,
+            model = numpy.asarray(behaviour.correction(tuned, ratio, float(run["offsets"][0]), cycles, folder / tag,
                                                  code=result["band"], drift=run["drift"]))
             run["model"] = model - model_lock
             error = measure.correction_error(run["offsets"] - lock["offsets"], run["model"])
