@@ -1,0 +1,104 @@
+import pathlib
+import sys
+
+import numpy
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import stress  # noqa: E402
+
+CASES = ROOT / "tests/cases/stress"
+
+
+def two_devices():
+    return stress.devices((CASES / "two_devices.spice").read_text())
+
+
+# NETLIST
+
+def test_devices_maps_ports_and_skips_other_kit_cells():
+    found = two_devices()
+    assert found == {"xblock.xn": ("lv", ("b", "a", "0", "0")),
+                     "xblock.xp": ("hv", ("b", "a", "xblock.mid", "top"))}
+
+
+def test_devices_fails_on_a_wrong_count_of_nodes():
+    text = ".subckt pair vdd vss\nXn vdd vss vss sg13_lv_nmos w=1u\n.ends\nxblock top 0 extra pair\n"
+    with pytest.raises(stress.StressError):
+        stress.devices(text)
+
+
+def test_devices_fails_without_a_kit_mosfet():
+    with pytest.raises(stress.StressError):
+        stress.devices("r1 a 0 1k\n")
+
+
+# RAWFILE
+
+def test_read_raw_keeps_every_point_of_the_voltages():
+    voltages = stress.read_raw(CASES / "sweep.raw")
+    assert "vsup" not in voltages and "i(vsup)" not in voltages
+    assert voltages["a"] == pytest.approx([0.0, 1.4])
+    assert voltages["xblock.mid"] == pytest.approx([0.0, 1.0])
+
+
+@pytest.mark.parametrize("name", ["sweep_garbled.raw", "sweep_short.raw", "absent.raw"])
+def test_read_raw_fails_on_a_garbled_short_or_missing_file(name):
+    with pytest.raises(stress.StressError):
+        stress.read_raw(CASES / name)
+
+
+# STRESS
+
+def test_known_voltages_give_the_known_margins():
+    worst = stress.least_margins(two_devices(), stress.read_raw(CASES / "sweep.raw"))
+    margin, name, volts, pair, point = worst["lv"]
+    assert (name, pair, point) == ("xblock.xn", ("gate", "source"), 1)
+    assert volts == pytest.approx(1.4) and margin == pytest.approx(-0.08)
+    margin, name, volts, pair, point = worst["hv"]
+    assert (name, pair, point) == ("xblock.xp", ("bulk", "drain"), 1)
+    assert volts == pytest.approx(1.7) and margin == pytest.approx(1.93)
+
+
+@pytest.mark.parametrize("order", [("m1", "m2"), ("m2", "m1")])
+@pytest.mark.parametrize("high", ["m1", "m2"])
+def test_the_larger_voltage_is_the_worst_in_either_order(order, high):
+    terminals = {"m1": ("d1", "g1", "0", "0"), "m2": ("d2", "g2", "0", "0")}
+    found = {name: ("lv", terminals[name]) for name in order}
+    voltages = {"d1": numpy.array([0.2, 0.3]), "d2": numpy.array([0.2, 0.3])}
+    voltages["g1"] = numpy.array([1.0, 1.5 if high == "m1" else 1.1])
+    voltages["g2"] = numpy.array([1.0, 1.5 if high == "m2" else 1.1])
+    margin, name, volts, _, _ = stress.least_margins(found, voltages)["lv"]
+    assert name == high
+    assert volts == pytest.approx(1.5) and margin == pytest.approx(-0.18)
+
+
+def test_a_device_with_a_missing_voltage_fails():
+    voltages = stress.read_raw(CASES / "sweep.raw")
+    del voltages["xblock.mid"]
+    with pytest.raises(stress.StressError):
+        stress.least_margins(two_devices(), voltages)
+
+
+def test_a_device_with_no_finite_voltage_fails():
+    voltages = stress.read_raw(CASES / "sweep.raw")
+    voltages["a"] = numpy.array([0.0, numpy.nan])
+    with pytest.raises(stress.StressError):
+        stress.least_margins(two_devices(), voltages)
+
+
+# DECKS
+
+def test_sweep_deck_drops_the_start_and_sweeps_the_pin():
+    deck = ("t\nvpin pin 0 {vdd}\n.ic v(xcore.vc)=0.8\n.include nodeset.spice\n.option method=trap\n"
+            ".control\ntran 1p 2p\nwrite op.raw\nquit\n.endc\n.end\n")
+    text = stress.sweep_deck(deck, 1.89, {"xcore.vc": ("0", 0.5)})
+    assert ".ic" not in text and "nodeset" not in text and "tran" not in text
+    assert "vhold0 xcore.vc 0 0.5\n" in text
+    assert "dc vpin 0 1.8900 0.05250" in text
+
+
+def test_sweep_deck_fails_without_a_control_block():
+    with pytest.raises(stress.StressError):
+        stress.sweep_deck("t\nvpin pin 0 1.8\n.end\n", 1.8, {})
