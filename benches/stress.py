@@ -19,12 +19,12 @@ MODELS = {"sg13_lv_nmos": "lv", "sg13_lv_pmos": "lv", "sg13_hv_nmos": "hv", "sg1
 TERMINALS = ("drain", "gate", "source", "bulk")
 
 RATIO = 20
-SWEEP_POINTS = 37
+RUN = 6e-9                # a reference cycle less its edges, every divider stage switching
 RAMP = 1e-6
 RAMP_RUN = 3e-6
 RAMP_STEP = 5e-9
 # RC-filtered lines that lag the supply at power-up, each with the node its capacitor
-# returns to. vc is held too, because with the pumps off nothing else sets it in DC.
+# returns to, as named in the core. vc is held with them.
 FILTERED = {"xcore.xbgr.pgf": "xcore.vdda", "xcore.xbgr.ppf": "xcore.vdda", "xcore.xdac.preff": "xcore.vdda",
             "xcore.xrbias.vref": "xcore.vdda", "xcore.vc": "0"}
 
@@ -192,25 +192,21 @@ def describe(entry):
 
 # DECKS
 
+def local(node):
+    """A node of the core as named in the bias deck."""
+    return node[len("xcore."):] if node.startswith("xcore.") else node
+
+
 def hold_lines(held):
     return [f"vhold{index} {node} {reference} {value:.6g}"
             for index, (node, (reference, value)) in enumerate(sorted(held.items()))]
 
 
-def sweep_deck(text, vdd, held):
-    """A lock deck of the core turned into a DC sweep of the pin from 0 V with lines held."""
-    text = re.sub(r"(?m)^\.ic .*\n|^\.include nodeset\.spice\n|^ikick .*\n", "", text)
-    control = (f"{chr(10).join(hold_lines(held))}\n.control\ndc vpin 0 {vdd:.4f} {vdd / (SWEEP_POINTS - 1):.5f}\n"
-               "set filetype=ascii\nwrite sweep.raw\nquit\n.endc\n")
-    text, count = re.subn(r"(?ms)^\.control\n.*?^\.endc\n", lambda _: control, text)
-    if count != 1:
-        raise StressError("the core deck has no control block")
-    return text
+def bias_deck(vdd, held=None, name="ramp"):
+    """The bias blocks alone, the pin ramped from 0 V, the pumps off and both loop inputs low.
 
-
-def bias_deck(vdd, vlv):
-    """The bias blocks alone, the pin ramped from 0 V, the pumps off and both loop inputs low."""
-    lines = ["bias blocks, pin ramp", ".include header.spice", ".include cells.spice", "",
+    held: {node in the core: (node it is held against, volts)}."""
+    lines = [f"bias blocks, pin ramp, {name}", ".include header.spice", ".include cells.spice", "",
              "* PIN AND PACKAGE",
              f"vpin pin 0 pwl(0 0 {RAMP:.3e} {vdd:.4f})",
              "rpkg pin pinl 0.2",
@@ -235,10 +231,15 @@ def bias_deck(vdd, vlv):
               "* BIAS INPUTS of the dividers and the output buffer, as drawn in those blocks",
               "xdiv4bias ib2 ib2 0 0 sg13_lv_nmos w=2u l=1u ng=1",
               "xconvbias ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u ng=1",
-              "xbufbias ib4 ib4 0 0 sg13_hv_nmos w=10u l=1u ng=2", "",
-              ".option method=gear", ".control",
-              f"tran {RAMP_STEP:.3e} {RAMP_RUN:.3e} 0 {RAMP_STEP:.3e}",
-              "set filetype=ascii", "write ramp.raw", "quit", ".endc", ".end"]
+              "xbufbias ib4 ib4 0 0 sg13_hv_nmos w=10u l=1u ng=2", ""]
+    if held:
+        outside = {local(node): (local(reference), value) for node, (reference, value) in held.items()}
+        lines += ["* HELD LINES"] + hold_lines(outside) + [""]
+    # Every ramp starts from 0 V on every node, as at power-up. An operating point with the
+    # lines held at their lock values and no supply does not converge.
+    lines += [".option method=gear", ".control",
+              f"tran {RAMP_STEP:.3e} {RAMP_RUN:.3e} 0 {RAMP_STEP:.3e} uic",
+              "set filetype=ascii", f"write {name}.raw", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -247,10 +248,17 @@ def full_text(folder, deck_text):
     return deck_text.replace(".include cells.spice", (folder / "cells.spice").read_text())
 
 
+def terminal_nodes(found):
+    return sorted({node for _, terminals in found.values() for node in terminals if node != "0"})
+
+
 # STATES
 
 def lock_states(run):
     """Operating points at the preset for N = 20, with the pumps on and off."""
+    # The bandgap's own start-up leads the first operating point, which otherwise takes
+    # several solvers at fast.
+    (run.folder / "nodeset.spice").write_text(run.bandgap_nodeset())
     line, measured = core.band_line(run)
     band, vc, _ = core.preset(run, RATIO, line, measured)
     states = {}
@@ -262,34 +270,49 @@ def lock_states(run):
     return band, vc, states
 
 
-def sweep_states(run, band, vc, settled):
-    """DC sweeps of the pin with the filtered lines held across their capacitors at 0 V, at 0 V
-    and at their lock values."""
-    found = devices(full_text(run.folder, run.deck("sweep", band, vc, 2e-12, ratio=RATIO, enable_at=False)))
-    nodes = {node for _, terminals in found.values() for node in terminals}
-    missing = [node for node in FILTERED if node not in nodes]
-    if missing:
-        raise StressError(f"no device on the filtered lines {' '.join(missing)}")
-    holds = {"tracking": {node: (reference, 0.0) for node, reference in FILTERED.items()},
-             "grounded": {node: ("0", 0.0) for node in FILTERED},
-             "settled": {node: ("0", settled[node][0]) for node in FILTERED}}
-    states = {}
-    for mode, held in holds.items():
-        deck = run.deck(f"sweep_{mode}", band, vc, 2e-12, ratio=RATIO, enable_at=False)
-        run.simulate(f"sweep_{mode}", sweep_deck(deck, run.vdd, held))
-        voltages = read_raw(run.folder / "sweep.raw")
-        (run.folder / "sweep.raw").rename(run.folder / f"sweep_{mode}.raw")
-        states[f"sweep_{mode}"] = (found, voltages)
-    return states
+def running_state(run, band, vc, found):
+    """A reference cycle from the lock point with the pumps on and the ring kicked, every
+    terminal saved.
+
+    The operating point leaves the dividers' clocked nodes at rest, so only a run shows
+    their peaks."""
+    nodes = terminal_nodes(found)
+    saves = [f"save {' '.join(f'v({node})' for node in nodes[index:index + 40])}"
+             for index in range(0, len(nodes), 40)]
+    run.operating_point(band, vc, RATIO)
+    deck = run.deck("running", band, vc, core.stop_off_grid(RUN), ratio=RATIO, kick=True, raw=True)
+    deck, count = re.subn(r"(?m)^tran ", lambda _: "\n".join(saves) + "\ntran ", deck)
+    if count != 1:
+        raise StressError("the core deck has no tran line")
+    run.simulate_settled("running", deck)
+    voltages = read_raw(run.folder / "running.raw")
+    (run.folder / "running.raw").unlink()
+    return found, voltages
 
 
-def ramp_state(run):
+def ramp_states(run, settled):
+    """Pin ramps of the bias blocks with the filtered lines free, held at 0 V across their
+    capacitors, held at 0 V and held at their lock values."""
     folder = run.folder / "ramp"
     ramp = core.Core(folder, (run.folder / "header.spice").read_text(), "", run.vdd, run.vlv, cells=run.cells)
-    deck = bias_deck(run.vdd, run.vlv)
-    ramp.simulate("ramp", deck)
+    holds = {"free": None,
+             "tracking": {node: (reference, 0.0) for node, reference in FILTERED.items()},
+             "grounded": {node: ("0", 0.0) for node in FILTERED},
+             "settled": {node: ("0", float(settled[node][-1])) for node in FILTERED}}
+    states = {}
+    for mode, held in holds.items():
+        name = f"ramp_{mode}"
+        deck = bias_deck(run.vdd, held, name)
+        found = devices(full_text(folder, deck))
+        nodes = set(terminal_nodes(found))
+        missing = [local(node) for node in held or {} if local(node) not in nodes]
+        if missing:
+            raise StressError(f"no device on the held lines {' '.join(missing)}")
+        ramp.simulate(name, deck)
+        states[name] = (found, read_raw(folder / f"{name}.raw"))
+        (folder / f"{name}.raw").unlink()
     run.cpu += ramp.cpu
-    return devices(full_text(folder, deck)), read_raw(folder / "ramp.raw")
+    return states
 
 
 def main():
@@ -307,8 +330,8 @@ def main():
     try:
         run = core.Core(folder, header, netlist, vdd, vlv)
         band, vc, states = lock_states(run)
-        states.update(sweep_states(run, band, vc, states["lock"][1]))
-        states["ramp"] = ramp_state(run)
+        states["running"] = running_state(run, band, vc, states["lock"][0])
+        states.update(ramp_states(run, states["lock"][1]))
         results = {state: least_margins(found, voltages) for state, (found, voltages) in states.items()}
     except (core.SimulationError, core.BenchError, core.measure.MeasureError, StressError) as error:
         print(f"stress: {error}", file=sys.stderr)
@@ -321,8 +344,8 @@ def main():
     # FIGURES
     print(f"band = {band}")
     print(f"vc_v = {vc:.4f}")
-    groups = {"lock": ["lock"], "disabled": ["disabled"],
-              "powerup": [state for state in results if state.startswith(("sweep", "ramp"))]}
+    groups = {"lock": ["lock"], "running": ["running"], "disabled": ["disabled"],
+              "powerup": [state for state in results if state.startswith("ramp")]}
     for kind in RATINGS:
         for state, result in results.items():
             print(f"{kind} worst in {state}: {describe(result[kind])}", file=sys.stderr)
