@@ -261,8 +261,10 @@ def lock_states(run):
     (run.folder / "nodeset.spice").write_text(run.bandgap_nodeset())
     line, measured = core.band_line(run)
     band, vc, _ = core.preset(run, RATIO, line, measured)
+    # The point with the pumps off is solved first, because it leads the solver to the
+    # point with them on better than any other.
     states = {}
-    for state, enable_at in (("lock", None), ("disabled", False)):
+    for state, enable_at in (("disabled", False), ("lock", None)):
         run.operating_point(band, vc, RATIO, enable_at=enable_at)
         text = full_text(run.folder, (run.folder / "op.spice").read_text())
         voltages = {node: values[-1:] for node, values in read_raw(run.folder / "op.raw").items()}
@@ -271,15 +273,14 @@ def lock_states(run):
 
 
 def running_state(run, band, vc, found):
-    """A reference cycle from the lock point with the pumps on and the ring kicked, every
-    terminal saved.
+    """A reference cycle from the lock point, solved last, with the pumps on and the ring
+    kicked, every terminal saved.
 
     The operating point leaves the dividers' clocked nodes at rest, so only a run shows
     their peaks."""
     nodes = terminal_nodes(found)
     saves = [f"save {' '.join(f'v({node})' for node in nodes[index:index + 40])}"
              for index in range(0, len(nodes), 40)]
-    run.operating_point(band, vc, RATIO)
     deck = run.deck("running", band, vc, core.stop_off_grid(RUN), ratio=RATIO, kick=True, raw=True)
     deck, count = re.subn(r"(?m)^tran ", lambda _: "\n".join(saves) + "\ntran ", deck)
     if count != 1:

@@ -90,15 +90,12 @@ def test_a_device_with_no_finite_voltage_fails():
 
 # DECKS
 
-def test_sweep_deck_drops_the_start_and_sweeps_the_pin():
-    deck = ("t\nvpin pin 0 {vdd}\n.ic v(xcore.vc)=0.8\n.include nodeset.spice\n.option method=trap\n"
-            ".control\ntran 1p 2p\nwrite op.raw\nquit\n.endc\n.end\n")
-    text = stress.sweep_deck(deck, 1.89, {"xcore.vc": ("0", 0.5)})
-    assert ".ic" not in text and "nodeset" not in text and "tran" not in text
-    assert "vhold0 xcore.vc 0 0.5\n" in text
-    assert "dc vpin 0 1.8900 0.05250" in text
+def test_bias_deck_holds_the_lines_by_their_names_outside_the_core():
+    held = {"xcore.xbgr.pgf": ("xcore.vdda", 0.0), "xcore.vc": ("0", 0.5)}
+    text = stress.bias_deck(1.89, held, "ramp_test")
+    assert "vhold0 vc 0 0.5\n" in text and "vhold1 xbgr.pgf vdda 0\n" in text
+    assert "pwl(0 0 1.000e-06 1.8900)" in text and "write ramp_test.raw" in text
 
 
-def test_sweep_deck_fails_without_a_control_block():
-    with pytest.raises(stress.StressError):
-        stress.sweep_deck("t\nvpin pin 0 1.8\n.end\n", 1.8, {})
+def test_bias_deck_without_held_lines_has_no_holds():
+    assert "vhold" not in stress.bias_deck(1.8)
