@@ -176,41 +176,38 @@ device group over the run of start a at the fast corner with isum at
 first 3 ns. They come from the divider testbench's deck run by hand on the
 schematic, so the rails are the bench's ideal 1.77 V and 1.26 V.
 
-========================================  ========  ========  ===================
-Devices                                    Before    After     Terminals
-========================================  ========  ========  ===================
-cml_div4 stage 2 switches (Xm2sh, Xs2st)   1.455 V   0.858 V   gate to bulk, now gate to source
-cml_div4 stage 1 switches                  1.384 V   0.840 V   gate to bulk, now gate to source
+========================================  ========  ========  ================
+Devices                                    Before    Now       Terminals
+========================================  ========  ========  ================
 cml2cmos VDDA copies (Xpma, Xpmb)          1.404 V   1.097 V   source to drain
 cml2cmos output inverter (Xn2)             1.288 V   1.283 V   drain to source
-tspc_div45 Xf3po, Xf1pb (q3)               1.683 V   1.682 V   q3 at -0.42 V
-tspc_div45 Xf2pc (f2p1)                    1.528 V   1.528 V   f2p1 at 1.53 V
-tspc_div45 Xi1n, Xf1no (q1)                1.477 V   1.477 V   q1 at 1.48 V
-========================================  ========  ========  ===================
+cml_div4 stage 2 switches (Xm2sh, Xs2st)   1.455 V   1.455 V   gate to bulk
+cml_div4 stage 1 switches                  1.384 V   1.384 V   gate to bulk
+tspc_div45 Xf3po, Xf1pb (q3)               1.683 V   1.682 V   source to drain
+tspc_div45 Xf2pc (f2p1)                    1.528 V   1.528 V   source to drain
+tspc_div45 Xi1n, Xf1no (q1)                1.477 V   1.477 V   gate to source
+========================================  ========  ========  ================
 
-- The switch gates of ``cml_div4`` sit on the replica level (1.19 V at
-  fast) and swing about 0.26 V above it, so they reached 1.46 V to the
-  substrate while the oxide of a conducting switch sees only 0.9 V. Each
-  switch pair now sits in an isolated p-well tied to its tail node (the
-  process provides isolated NMOS in both oxides), and the replica Xcm in
-  one tied to vcmlo so that it keeps tracking the switches. The oxide then
-  sees the gate to source voltage alone. The wells' junctions are carried
-  as 8 to 10 fF on each tail node.
 - In ``cml2cmos`` the copy on the side that the input pair has turned off
-  carries no current, and in the core's operating point with the pumps off
-  its drain fell to 0.12 V with 1.65 V across its channel. Thick-oxide
+  carries no current. In the core's operating point with the pumps off at
+  fast its drain fell to 0.12 V with 1.65 V across its channel. Thick-oxide
   PMOS cascodes with grounded gates (Xkma, Xkmb) now hold the copies'
-  drains a threshold above vss. The worst copy reads 1.10 V while running.
+  drains a threshold above vss, and the copies stay under 1.22 V in that
+  state and under 1.10 V while running.
 - The output inverter of ``cml2cmos`` overshoots the 1.26 V rail to 1.33 V
   in the first nanosecond after the start and to 1.28 V while running.
+- The switch gates of ``cml_div4`` sit on the replica level (1.19 V at
+  fast) and swing about 0.26 V above it, so they reach 1.46 V to the
+  substrate while the oxide of a conducting switch sees only 0.9 V. This is
+  not repaired. Switch pairs in isolated p-wells tied to their tails (the
+  process provides isolated NMOS) took the worst switch to 0.86 V and kept
+  the divider rows at fast, but with them the core's operating point at tt
+  no longer converged with any solver option, which stops the ten-cycle
+  and stress benches.
 - The dynamic nodes of ``tspc_div45`` are pushed 0.2 to 0.4 V beyond both
   rails by the clock's charge injection into floating nodes (q3 to
-  -0.42 V, f2p1 to 1.53 V, q1 to 1.48 V), so twenty of its devices are
-  over the rating. This is not repaired yet.
-
-With both repairs the divider bench at fast gives ``f_in_max_ghz`` 3.96,
-``swing_margin`` 1.115 and ``cin_ff`` 9.84 with no wrong count (signoff
-sim of the divider bench at fast, schematic).
+  -0.42 V, f2p1 to 1.53 V, q1 to 1.48 V), so about twenty of its devices
+  are over the rating. This is not repaired.
 
 Design problems met
 -------------------

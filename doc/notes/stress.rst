@@ -62,11 +62,73 @@ converge. The ring and the dividers are not in any power-up state.
 Results
 -------
 
-RESULTS
+Bench run at tt (1.8 V pin, 27 C), schematic, ``python3 benches/stress.py
+--corner tt`` with ``cml2cmos`` repaired and the other blocks as they
+stand. Preset band 14, vc 0.770 V, 411 CPU s.
+
+===============  ==========  ==========================================  ==========
+State            lv margin   Worst sg13_lv device                        hv margin
+===============  ==========  ==========================================  ==========
+lock             -0.366 V    lf_int xca, 1.686 V drain to bulk           1.832 V
+running          -0.366 V    lf_int xca, 1.686 V drain to bulk           1.648 V
+disabled         -0.460 V    cp xaout, 1.780 V source to drain           1.832 V
+power-up ramps   -0.480 V    cp xaout, 1.800 V source to drain           1.830 V
+===============  ==========  ==========================================  ==========
+
+In lock at tt the devices over the rating are lf_int xca (1.686 V), the
+amplifier output xaout of both pumps (1.536 and 1.514 V) and their input
+pairs xainp and xainn (1.35 to 1.38 V). The least hv margin is cp xdnoff
+with 1.982 V gate to bulk while running.
+
+Figures at fast (1.89 V pin, -40 C), schematic, from parts of the bench run
+by hand. The operating point with the pumps off came from a run in which
+``cml_div4`` had its switches in isolated wells (see
+``doc/notes/divider.rst``), which does not change the other blocks.
+
+=====================  ==========  =================================  =========================================
+State                  lv margin   Worst sg13_lv device               Run
+=====================  ==========  =================================  =========================================
+disabled               -0.550 V    cp xaout, 1.870 V source to drain  core operating point, band 9, cp_en low
+ramp_free              -0.569 V    cp xaout, 1.889 V source to drain  bias-block ramp by hand, lines free
+ramp_tracking          -0.569 V    cp xaout, 1.889 V source to drain  bias-block ramp by hand, lines at VDDA
+=====================  ==========  =================================  =========================================
+
+The least sg13_hv margin is 1.74 V in each of these states (ldo xmdetect
+and cp xenn at the full pin voltage). The complete bench at fast did not
+finish: the core's operating point with the pumps on failed with every
+solver option and guide in two runs (20 CPU minutes each).
+
+Every sg13_lv device over its rating at fast, from the same runs:
+
+==========  =============================================  ==========  ======================
+Block       Devices                                        Disabled    Power-up ramp (worst)
+==========  =============================================  ==========  ======================
+cp          xaout (both pumps)                             1.870 V     1.889 V
+cp          xainp, xainn                                   1.743 V     1.733 V
+cp          xpcs                                           1.462 V     1.709 V
+cp          xbinp                                          1.341 V     1.710 V
+lf_int      xca, xcb                                       1.772 V     1.739 V
+lf_int      xm3, xm2, xi0                                  under       1.626 V, 1.364 V
+bgr         xm1c to xm4c, xm0c                             1.373 V     1.739 V
+idac        xnsc, xnbc, xnhc                               1.409 V     1.679 V
+idac        cell switches and cascodes (xt*q, xc*, xe*)    under       1.437 to 1.551 V
+ring_bias   xnr, xncp, xnci                                under       1.706, 1.494, 1.474 V
+==========  =============================================  ==========  ======================
+
+The dividers are covered in ``doc/notes/divider.rst``. In the core's
+operating point with the pumps off at fast, the ``cml2cmos`` copy that the
+pair turns off had 1.649 V source to drain before its cascode (first run of
+the bench, original dividers) and is under 1.22 V with it.
 
 Design problems met
 -------------------
 
-- The first operating point of the core at fast fails with one to three of
-  the four solver options before one converges, 20 to 120 s each. A nodeset
-  from the bandgap's own start-up did not remove the failures.
+- The first operating point of the core fails with one to three of the
+  four solver options before one converges, 20 to 120 s each, and the
+  point with the pumps on can fail with all of them. A nodeset from the
+  bandgap's own start-up did not remove the failures. The point with the
+  pumps off is solved first and leads the one with them on.
+- A DC sweep of the pin does not converge in reasonable time (see above),
+  so the power-up states are ramps.
+- A ramp with the lines held at their lock values fails in its initial
+  operating point at 0 V of supply. The ramps start from 0 V on every node.
