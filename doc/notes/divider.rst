@@ -209,6 +209,17 @@ tspc_div45 Xi1n, Xf1no (q1)                1.477 V   1.477 V   gate to source
   -0.42 V, f2p1 to 1.53 V, q1 to 1.48 V), so about twenty of its devices
   are over the rating. This is not repaired.
 
+With the converter's cascodes, ``signoff sim`` of the divider bench on the
+schematic counts right at every point and corner:
+
+======  =============  =============  ============  ========
+Corner  f_in_max GHz   f_in_min GHz   swing_margin  cin fF
+======  =============  =============  ============  ========
+tt      4.22           1.14           1.136         10.86
+slow    4.41           0.93           1.144         12.08
+fast    3.96           1.44           1.101         9.82
+======  =============  =============  ============  ========
+
 Design problems met
 -------------------
 
