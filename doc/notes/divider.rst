@@ -207,7 +207,9 @@ tspc_div45 Xi1n, Xf1no (q1)                1.477 V   1.477 V   gate to source
 - The dynamic nodes of ``tspc_div45`` are pushed 0.2 to 0.4 V beyond both
   rails by the clock's charge injection into floating nodes (q3 to
   -0.42 V, f2p1 to 1.53 V, q1 to 1.48 V), so about twenty of its devices
-  are over the rating. This is not repaired.
+  are over the rating. This is not repaired. With 2 fF on every stack node
+  and 3 fF on every other dynamic node the worst device still read 1.620 V
+  (same run by hand), so added capacitance alone is no repair.
 
 With the converter's cascodes, ``signoff sim`` of the divider bench on the
 schematic counts right at every point and corner:
