@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 OSDI := build/model/pll_osc.osdi
 
-.PHONY: all model logic loop loop-full cycles test unit signoff bench clean
+.PHONY: all model logic loop loop-full cycles stress test unit signoff bench clean
 
 all: model loop
 
@@ -29,6 +29,10 @@ loop-full:
 # Ten reference cycles on transistors at N = 16 and 20
 cycles:
 	$(PYTHON) benches/cycles.py --corner $(CORNER)
+
+# Worst terminal voltage of every kit MOSFET in lock, pumps off and power-up, at one corner
+stress:
+	$(PYTHON) benches/stress.py --corner $(CORNER)
 
 # One block bench by hand: make bench DECK=benches/ring.spice CORNER=tt
 bench:

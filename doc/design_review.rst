@@ -246,3 +246,108 @@ The repairs above changed the pumps' bias source, the DAC's temperature coeffici
      - ``lock_cycles_agreement`` 8.1, 8.9 and 9.8% at tt, slow and fast (clean-clone CI run). ``tests/test_measure.py`` (divider drift), ``tests/test_model_fit.py`` (pulsed gain) and ``tests/test_model_loop.py`` (reference shift, clip after the pole).
 
 Checked and held: the pump copies stay at 0.044 to 0.049 and 0.027 to 0.029 of isum from 100 to 530 uA at slow and fast, in saturation; there is no DC loop through the tail copy; the reach beyond the clamps (30 to 36 uA) covers the drift after calibrating at one temperature end (5 to 6% of isum); the LDO's start-up and load steps of band and clamp changes move the ring by at most about 0.05%; with no ring signal the AC-coupled divider stages oscillate on their own but ``cml2cmos`` passes only 17 to 75 mV of it, so the feedback clock stays static at slow and fast and the dead-count check still works (tt was not checked).
+
+Review of the corners
+---------------------
+
+The corners' landing was read again on its netlists, benches and model, with reruns of the ripple deck, the settling run and the loop arithmetic. The plan was changed for each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The random-jitter estimate shaped every source with an ideal second-order loop, which passes 1.8 to 2.9 times less 1/f^2 noise than the model's own loop and misses its 2 to 4 dB of peaking. The ring's cascode line and the pumps' bias lines were not counted, and the detector pulse was a 200 ps constant.
+     - serious
+     - ``model/jitter.py`` shapes the ring, summing node and supply by 1/(1 + G) of the model's open loop and each pump through its own path, senses the ring's cascode line and the pumps' bias currents, and measures the detector pulse in lock (261, 397 and 174 ps at tt, slow and fast). The dividers, detector and reference buffer stay at their 1.0 ps budget.
+     - ``random_jitter``: 9.48, 9.67 and 9.57 ps with the 6 to 9 MHz loop (jitter part of the model bench, run by hand at each corner), missed and listed. ``tests/test_jitter.py`` (shaping by a known loop, each share, failures).
+   * - C2
+     - The detector and pumps deliver 1.4 to 2.2 times their current near zero error, so the loop runs at 6 to 9 MHz.
+     - serious
+     - The ``pfd`` bench gives the net charge from -500 to +500 ps at every corner and the project row ``detector_slope`` holds the slope within +-50 ps to 0.95 to 1.05 of the large-signal slope. A detector with a longer reset and matched drivers reached 1.054 to 1.085, but its pump buffer stops the operating point of the core's decks at fast, so it is not in the netlist (``doc/notes/pfd_cp.rst``). With the detector as it stands no setting of the copies meets bandwidth and damping at the three corners at once (the model's loop table, scaled by hand, puts the fast corner below 2.5 MHz or below zeta 0.8 whenever slow stays under 3.5 MHz and 1.3), so the copies are unchanged and the loop still runs at 6 to 9 MHz.
+     - ``detector_slope`` 1.60, 1.87 and 1.45 at tt, slow and fast (``pfd`` bench), missed and listed. ``loop_bandwidth`` on the model bench, missed and listed.
+   * - C3
+     - Damping read from peaking hid a loop at slow whose small step undershoots like zeta 0.78.
+     - serious
+     - The model reads zeta from the undershoot of a small step of its linear loop and from the peaking, takes the lesser for ``damping_min`` and the greater for ``damping_max``, and prints the least phase margin.
+     - ``damping_min`` and ``damping_max`` on the model bench. With the 6 to 9 MHz loop the step reading gave 0.749 at slow (hand fit), the case found in review. ``tests/test_model_loop.py`` (an ideal loop gives back its zeta within 2%, a factor of 2 in gain caught, the picking in both orders).
+   * - C4
+     - The settling run locked 17 to 19 ps away from the model and the whole transistor settle, and agreed with the model only on the 400 ps step.
+     - serious
+     - The cause was the behavioural feedback edge, which rose in 112 ps against the reference's 40 ps. It now has the reference's slope. The oscillator carries the ring's fitted lag and delay, and one settling run takes a 400 ps and then a 50 ps step, each read about its own lock point.
+     - ``model_agreement`` as the worse of both steps, and ``lock``: at tt 2.34 ps of lock phase, 4.78% at 400 ps and 8.13% at 50 ps with the 6 to 9 MHz loop (``signoff sim`` of the settling run). ``tests/test_model_loop.py``.
+   * - C5
+     - The ripple deck fed isum from an ideal mirror and halved the deviation.
+     - serious
+     - A deck with ``ldo``, ``bgr``, ``idac``, ``lf_int``, ``lf_prop``, both pumps on their VCP filter and the ring with its loads, searching band and vc for 3.125 GHz, read 201 ppm at tt and 296 ppm at slow with 222 and 271 uA/V of isum coupling, 215 and 295 of it from the DAC. It costs 10 to 12 CPU minutes a run against about 2, so it is not in the configuration yet, and the DAC's coupling is cut only in the wider ring's DAC, which is not in the netlist either.
+     - Not covered in CI yet. Listed as ``ripple_deck``.
+   * - C6
+     - The top band at its high clamp reaches 4.0 GHz at slow and 105 C on the schematic, which leaves no room for the drawn ring.
+     - serious
+     - A ring at five times the current with loads sized for the top band reaches 5.16 GHz there (``range`` bench, schematic), but waits for the loop filter scaled with it.
+     - Not covered yet. Listed as ``ring_current``.
+   * - C7
+     - Thin-oxide devices stand beyond their rating in lock and at power-up.
+     - serious
+     - ``benches/stress.py`` prints every kit MOSFET's least margin in lock, running, with the pumps off and over pin ramps of the bias blocks, against the rating in the SG13G2 Process Specification (section 1). At tt the least sg13_lv margin is -0.48 V (a pump's amplifier output with the pumps off). The repairs are not in the netlist.
+     - ``make stress CORNER=tt``. Not in the configuration, because at fast the core's operating point with the pumps on does not converge within the bench's time. Listed as ``stress``.
+   * - C8
+     - The ring spends 0.9 mW and sets the jitter.
+     - serious
+     - The ring, its bias and the DAC were designed at X = 5.2 (isum 1.22 mA at 3.125 GHz at tt), but are not in the netlist yet.
+     - Listed as ``ring_current``.
+   * - C9
+     - The drift figures mixed a fit and a direct run.
+     - moderate
+     - Both ends from direct ring runs, in the wider ring's range bench, not in the netlist yet.
+     - Listed under the drift rows.
+   * - C10
+     - The settling run fell back to a refitted oscillator when the fit failed and still printed the lock figure.
+     - moderate
+     - The fallback is removed, so a failed fit fails the bench.
+     - ``tests/test_model_loop.py`` (two cases of the failure path).
+
+The lesser points: the detector pulse is measured (C1), ``pfdcp`` and ``pfd`` print the process's CPU time rather than ngspice's analysis time, the README gives the damping fault's figures in corner order, ``.ci/run`` checks that yosys has ``read_slang`` and that ngspice's ``vlnggen`` script is there, and ``model/fit.py`` no longer imports ``model/behaviour.py``.
+
+Review of the plan changed after the corners
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - A linear detector turns the pumps' offset charge into twice the static phase error.
+     - serious
+     - With the linear detector tried, static phase was 6.6, 6.8 and 1.9 ps and the worst mismatch sample 46.2, 46.5 and 42.6 ps, about 0.55 fC at tt against 0.5 fC. The same detector with the old pump buffer gave 66.5 ps. A narrower loop must therefore come from Cint or the proportional copy, not from the integral pump's current.
+     - ``static_phase_error`` and ``static_phase_error_mismatch`` (``pfdcp`` bench). Listed as ``pump_offset_charge``.
+   * - D2
+     - With damping read both ways and the bandwidth at 3 MHz, the corners leave no room for Ri Cint spread.
+     - serious
+     - Not mended: with the detector's gain still 1.4 to 2.2 times its large-signal value and different at each corner, no setting of the copies meets damping and bandwidth at all three corners. The crossings and Cint segments wait for the linear detector.
+     - ``damping_min``, ``damping_max``, ``loop_bandwidth`` on the model bench.
+   * - D3
+     - A regulator resized for the wider ring fails the ripple rows.
+     - serious
+     - The regulator for 15 mA (pass device, 7 nF, gate-to-pin capacitance and bleed scaled by 2.3) kept dropout at 112 to 120 mV, 27 to 32 dB at 20 MHz and 87 to 94 degrees (``ldo`` bench), with the wider ring, not in the netlist yet.
+     - Listed as ``ring_current``.
+   * - D4
+     - A factor in widths is not the same factor in current.
+     - serious
+     - The wider ring takes X from isum at 3.125 GHz (5.16, 5.29 and 5.22), with the HBTs at Nx = 9 and the loads at seven times, and the DAC re-centred so the lowest band at fast and 105 C is 2.19 GHz.
+     - Listed as ``ring_current``.
+   * - D5
+     - The new benches overrun the CI budget.
+     - serious
+     - Both steps in one settling run. The stress bench takes its in-lock point from the ten-cycle bench's core and power-up from pin ramps of the bias blocks (a DC sweep of the pin did not converge). The ripple deck with the real blocks is not in CI until its cost falls.
+     - The printed CPU of each bench and ``ci_time``.

@@ -13,8 +13,8 @@ Xrbufp rxd rxb vlv vlv sg13_lv_pmos w=10u l=0.13u ng=1 $ drives the wide output 
 Xrbufn rxd rxb vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ drives the wide output stage
 Xrcmpp rxe rxd vlv vlv sg13_lv_pmos w=5u l=0.13u ng=1 $ same as the true path so the complements line up
 Xrcmpn rxe rxd vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 $ same as the true path so the complements line up
-Xrtgn rxd vlv rxg vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ always-on pass gate, sized so up lags upb by 12 to 16 ps at the outputs
-Xrtgp rxd vss rxg vlv sg13_lv_pmos w=3u l=0.13u ng=1 $ as xrtgn
+Xrtgn rxd vlv rxg vss sg13_lv_nmos w=4u l=0.13u ng=1 $ always-on pass gate, matches the extra inverter of the complement
+Xrtgp rxd vss rxg vlv sg13_lv_pmos w=8u l=0.13u ng=1 $ always-on pass gate, matches the extra inverter of the complement
 
 * FB SIDE
 Xfarm1 fa1 fb vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1 $ arms while fb is low
@@ -29,41 +29,34 @@ Xfbufp fxd fxb vlv vlv sg13_lv_pmos w=10u l=0.13u ng=1 $ drives the wide output 
 Xfbufn fxd fxb vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ drives the wide output stage
 Xfcmpp fxe fxd vlv vlv sg13_lv_pmos w=5u l=0.13u ng=1 $ same as the true path so the complements line up
 Xfcmpn fxe fxd vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 $ same as the true path so the complements line up
-Xftgn fxd vlv fxg vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xrtgn
-Xftgp fxd vss fxg vlv sg13_lv_pmos w=3u l=0.13u ng=1 $ as xrtgn
+Xftgn fxd vlv fxg vss sg13_lv_nmos w=4u l=0.13u ng=1 $ always-on pass gate, matches the extra inverter of the complement
+Xftgp fxd vss fxg vlv sg13_lv_pmos w=8u l=0.13u ng=1 $ always-on pass gate, matches the extra inverter of the complement
 
 * RESET
-* Two slow inverters after the NOR hold the reset until the lagging output and its pump
-* have settled (pulses of 390 to 815 ps in lock). A reset that cut the lagging pulse short
-* made the net charge rise 1.5 to 1.9 times as steeply near zero error as at large errors.
-* The NOR pull-up is two series stacks in the two input orders, so the reset delay does
-* not depend on which edge came last.
+* The NOR alone closes the loop. Its delay plus the disarm and precharge
+* sets the overlap of up and dn in lock (about 150 ps at the outputs).
+* The pull-up is two series stacks in the two input orders, so the reset
+* delay does not depend on which edge came last.
 Xnorp1 no1 rx vlv vlv sg13_lv_pmos w=0.3u l=0.13u ng=1 ; rx on top, half width of a single stack
-Xnorp2 nor fx no1 vlv sg13_lv_pmos w=0.3u l=0.13u ng=1 ; rx on top, half width of a single stack
+Xnorp2 rst fx no1 vlv sg13_lv_pmos w=0.3u l=0.13u ng=1 ; rx on top, half width of a single stack
 Xnorp3 no2 fx vlv vlv sg13_lv_pmos w=0.3u l=0.13u ng=1 ; fx on top, as xnorp1
-Xnorp4 nor rx no2 vlv sg13_lv_pmos w=0.3u l=0.13u ng=1 ; fx on top, as xnorp2
-Xnorn1 nor rx vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ; light load on the dynamic node
-Xnorn2 nor fx vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ; light load on the dynamic node
-Xdl1p rsd nor vlv vlv sg13_lv_pmos w=0.5u l=0.5u ng=1 $ long channel for delay
-Xdl1n rsd nor vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ long channel for delay
-Xdl2p rst rsd vlv vlv sg13_lv_pmos w=0.5u l=0.5u ng=1 $ as xdl1p
-Xdl2n rst rsd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ as xdl1n
+Xnorp4 rst rx no2 vlv sg13_lv_pmos w=0.3u l=0.13u ng=1 ; fx on top, as xnorp2
+Xnorn1 rst rx vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ; light load on the dynamic node
+Xnorn2 rst fx vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ; light load on the dynamic node
 
 * UP SHIFT AND DRIVE
 * The thick-oxide inverters on vcp take the 1.2 V levels directly. A high input leaves
 * their PMOS at about 0.6 V gate drive, below its threshold, so no latch is needed.
-* The NMOS is half as wide again as the PMOS, which has the full vcp of gate drive, so the
-* rising and falling edges take about the same time and each switch pair crosses together.
-Xupp up rxg vcp vcp sg13_hv_pmos w=6u l=0.45u ng=1 $ full swing on a 6u and a 2u pump switch in about 100 ps
-Xupn up rxg vss vss sg13_hv_nmos w=9u l=0.45u ng=1 $ edge matched to xupp at 1.2 V gate drive
-Xupbp upb rxe vcp vcp sg13_hv_pmos w=6u l=0.45u ng=1 $ as xupp
-Xupbn upb rxe vss vss sg13_hv_nmos w=9u l=0.45u ng=1 $ as xupn
+Xupp up rxg vcp vcp sg13_hv_pmos w=8u l=0.45u ng=1 $ full swing on the 6u and 2u pump switches within the reset pulse
+Xupn up rxg vss vss sg13_hv_nmos w=8u l=0.45u ng=1 $ as wide as the PMOS for only 1.2 V gate drive
+Xupbp upb rxe vcp vcp sg13_hv_pmos w=8u l=0.45u ng=1 $ as xupp
+Xupbn upb rxe vss vss sg13_hv_nmos w=8u l=0.45u ng=1 $ as wide as the PMOS for only 1.2 V gate drive
 
 * DN SHIFT AND DRIVE
-Xdnp dn fxg vcp vcp sg13_hv_pmos w=6u l=0.45u ng=1 $ as xupp
-Xdnn dn fxg vss vss sg13_hv_nmos w=9u l=0.45u ng=1 $ as xupn
-Xdnbp dnb fxe vcp vcp sg13_hv_pmos w=6u l=0.45u ng=1 $ as xupp
-Xdnbn dnb fxe vss vss sg13_hv_nmos w=9u l=0.45u ng=1 $ as xupn
+Xdnp dn fxg vcp vcp sg13_hv_pmos w=8u l=0.45u ng=1 $ as xupp
+Xdnn dn fxg vss vss sg13_hv_nmos w=8u l=0.45u ng=1 $ as wide as the PMOS for only 1.2 V gate drive
+Xdnbp dnb fxe vcp vcp sg13_hv_pmos w=8u l=0.45u ng=1 $ as xupp
+Xdnbn dnb fxe vss vss sg13_hv_nmos w=8u l=0.45u ng=1 $ as wide as the PMOS for only 1.2 V gate drive
 
 Cwup up vss 5f $ wire
 Cwupb upb vss 5f $ wire

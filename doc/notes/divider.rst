@@ -24,9 +24,8 @@ latches:
   0.4 V loads.
 
 The tails add up to 2.2 mA from VDDA. The switch gates see 0.36 to 0.52 V peak
-to peak over every corner and point of the testbench. The converter's VDDA copies work
-behind thick-oxide cascodes, and the TSPC divider is unchanged from the
-first loop.
+to peak over every corner and point of the testbench. The converter and the
+TSPC divider are unchanged from the first loop.
 
 Testbench
 ---------
@@ -169,58 +168,95 @@ the first loop's ring, whose swing was 68 to 200 mV. That ring reaches
 Thin-oxide devices at the fast corner
 -------------------------------------
 
-Every sg13_lv device is held to 1.32 V across any two terminals (see
-``doc/notes/stress.rst``). The figures below are the worst voltage of each
-device group over the run of start a at the fast corner with isum at
-300 uA (about 3.4 GHz) and N = 20, read from every terminal after the
-first 3 ns. They come from the divider testbench's deck run by hand on the
-schematic, so the rails are the bench's ideal 1.77 V and 1.26 V.
+The table gives the largest magnitude of each terminal difference, read
+from the waveforms of start a at the fast corner (four points, after the
+first 2 ns). The switch gates of ``cml_div4`` reach 1.47 V to the substrate
+while the channel is on, when the oxide sees only Vgs (0.92 V). The dynamic
+nodes of ``tspc_div45`` are pushed beyond the 1.26 V rail by the clock,
+so several of its devices see 1.4 to 1.8 V. In ``cml2cmos`` the VDDA mirror
+copies see up to 1.46 V drain to source and the output inverters 1.29 V.
+These are above the 1.2 V rating of the thin oxide and are not yet
+addressed.
 
-========================================  ========  ========  ================
-Devices                                    Before    Now       Terminals
-========================================  ========  ========  ================
-cml2cmos VDDA copies (Xpma, Xpmb)          1.404 V   1.097 V   source to drain
-cml2cmos output inverter (Xn2)             1.288 V   1.283 V   drain to source
-cml_div4 stage 2 switches (Xm2sh, Xs2st)   1.455 V   1.455 V   gate to bulk
-cml_div4 stage 1 switches                  1.384 V   1.384 V   gate to bulk
-tspc_div45 Xf3po, Xf1pb (q3)               1.683 V   1.682 V   source to drain
-tspc_div45 Xf2pc (f2p1)                    1.528 V   1.528 V   source to drain
-tspc_div45 Xi1n, Xf1no (q1)                1.477 V   1.477 V   gate to source
-========================================  ========  ========  ================
-
-- In ``cml2cmos`` the copy on the side that the input pair has turned off
-  carries no current. In the core's operating point with the pumps off at
-  fast its drain fell to 0.12 V with 1.65 V across its channel. Thick-oxide
-  PMOS cascodes with grounded gates (Xkma, Xkmb) now hold the copies'
-  drains a threshold above vss, and the copies stay under 1.22 V in that
-  state and under 1.10 V while running.
-- The output inverter of ``cml2cmos`` overshoots the 1.26 V rail to 1.33 V
-  in the first nanosecond after the start and to 1.28 V while running.
-- The switch gates of ``cml_div4`` sit on the replica level (1.19 V at
-  fast) and swing about 0.26 V above it, so they reach 1.46 V to the
-  substrate while the oxide of a conducting switch sees only 0.9 V. This is
-  not repaired. Switch pairs in isolated p-wells tied to their tails (the
-  process provides isolated NMOS) took the worst switch to 0.86 V and kept
-  the divider rows at fast, but with them the core's operating point at tt
-  no longer converged with any solver option, which stops the ten-cycle
-  and stress benches.
-- The dynamic nodes of ``tspc_div45`` are pushed 0.2 to 0.4 V beyond both
-  rails by the clock's charge injection into floating nodes (q3 to
-  -0.42 V, f2p1 to 1.53 V, q1 to 1.48 V), so about twenty of its devices
-  are over the rating. This is not repaired. With 2 fF on every stack node
-  and 3 fF on every other dynamic node the worst device still read 1.620 V
-  (same run by hand), so added capacitance alone is no repair.
-
-With the converter's cascodes, ``signoff sim`` of the divider bench on the
-schematic counts right at every point and corner:
-
-======  =============  =============  ============  ========
-Corner  f_in_max GHz   f_in_min GHz   swing_margin  cin fF
-======  =============  =============  ============  ========
-tt      4.22           1.14           1.136         10.86
-slow    4.41           0.93           1.144         12.08
-fast    3.96           1.44           1.101         9.82
-======  =============  =============  ============  ========
+========================  =====  =====  =====  =====
+Device                      Vgs    Vgd    Vgb    Vds
+========================  =====  =====  =====  =====
+cml_div4 Xbias             0.40   0.00   0.40   0.40
+cml_div4 Xref              0.40   0.79   0.40   1.18
+cml_div4 Xpref             0.60   0.00   0.60   0.60
+cml_div4 Xpcm              0.60   0.02   0.60   0.59
+cml_div4 Xcm               0.70   0.00   1.19   0.70
+cml_div4 Xcmlo             0.49   0.00   0.49   0.49
+cml_div4 Xint              0.40   0.48   0.40   0.88
+cml_div4 Xprt              0.40   0.48   0.40   0.87
+cml_div4 Xm1st             0.92   0.57   1.39   0.49
+cml_div4 Xm1sh             0.91   0.55   1.38   0.50
+cml_div4 Xm1tail           0.40   0.11   0.40   0.50
+cml_div4 Xs1st             0.91   0.55   1.38   0.50
+cml_div4 Xs1sh             0.92   0.57   1.39   0.49
+cml_div4 Xs1tail           0.40   0.11   0.40   0.50
+cml_div4 Xm2st             0.88   0.54   1.39   0.55
+cml_div4 Xm2sh             0.92   0.61   1.47   0.50
+cml_div4 Xm2tail           0.40   0.19   0.40   0.59
+cml_div4 Xs2st             0.92   0.61   1.47   0.50
+cml_div4 Xs2sh             0.88   0.54   1.39   0.55
+cml_div4 Xs2tail           0.40   0.19   0.40   0.59
+cml2cmos Xbias             0.40   0.00   0.40   0.40
+cml2cmos Xtail             0.40   0.54   0.40   0.94
+cml2cmos Xpa               0.59   0.00   0.59   0.59
+cml2cmos Xpb               0.59   0.00   0.59   0.59
+cml2cmos Xpma              0.59   1.14   0.59   1.46
+cml2cmos Xpmb              0.59   1.14   0.59   1.46
+cml2cmos Xna               0.68   0.00   0.68   0.68
+cml2cmos Xnb               0.67   0.00   0.67   0.67
+cml2cmos Xnma              0.68   0.54   0.68   0.86
+cml2cmos Xnmb              0.67   0.95   0.67   1.27
+cml2cmos Xpup              0.70   0.00   0.70   0.70
+cml2cmos Xpout             0.70   0.86   0.70   1.26
+cml2cmos Xn1               1.27   1.26   1.27   1.29
+cml2cmos Xp1               1.26   1.26   1.26   1.28
+cml2cmos Xn2               1.29   1.29   1.29   1.29
+cml2cmos Xp2               1.28   1.29   1.28   1.28
+tspc_div45 Xseln           1.27   1.33   1.27   1.27
+tspc_div45 Xselp           1.26   1.33   1.26   1.33
+tspc_div45 Xf1pa           1.34   1.34   1.34   0.85
+tspc_div45 Xf1pb           1.39   1.39   1.69   1.06
+tspc_div45 Xf1pc           1.28   1.35   1.28   1.41
+tspc_div45 Xf1na           1.40   1.40   1.40   1.39
+tspc_div45 Xf1nb           1.45   1.42   1.45   1.39
+tspc_div45 Xf1pp           1.28   1.40   1.28   1.43
+tspc_div45 Xf1ne           1.09   1.47   1.39   1.48
+tspc_div45 Xf1nc           1.29   1.29   1.29   1.05
+tspc_div45 Xf1po           1.43   1.42   1.43   1.40
+tspc_div45 Xf1no           1.29   1.44   1.29   1.47
+tspc_div45 Xf1nd           1.37   1.36   1.37   0.88
+tspc_div45 Xi1n            1.48   1.48   1.48   1.34
+tspc_div45 Xi1p            1.40   1.48   1.40   1.32
+tspc_div45 Xf2pa           1.32   1.32   1.32   0.88
+tspc_div45 Xf2pc           1.28   1.41   1.28   1.53
+tspc_div45 Xf2na           1.34   1.35   1.34   1.35
+tspc_div45 Xf2pp           1.28   1.29   1.28   1.31
+tspc_div45 Xf2ne           0.95   1.52   1.35   1.48
+tspc_div45 Xf2nc           1.29   1.29   1.29   1.04
+tspc_div45 Xf2po           1.31   1.37   1.31   1.34
+tspc_div45 Xf2no           1.29   1.38   1.29   1.38
+tspc_div45 Xf2nd           1.37   1.37   1.37   0.88
+tspc_div45 Xi2n            1.40   1.39   1.40   1.31
+tspc_div45 Xi2p            1.34   1.39   1.34   1.30
+tspc_div45 Xf3pa           1.30   1.30   1.30   0.82
+tspc_div45 Xf3pb           1.39   1.62   1.33   1.80
+tspc_div45 Xf3pc           1.28   1.37   1.28   1.43
+tspc_div45 Xf3na           1.31   1.38   1.31   1.38
+tspc_div45 Xf3nb           1.27   1.37   1.27   1.38
+tspc_div45 Xf3pp           1.28   1.41   1.28   1.45
+tspc_div45 Xf3ne           1.08   1.48   1.38   1.48
+tspc_div45 Xf3nc           1.29   1.29   1.29   1.04
+tspc_div45 Xf3po           1.45   1.69   1.45   1.69
+tspc_div45 Xf3no           1.29   1.37   1.29   1.43
+tspc_div45 Xf3nd           1.39   1.38   1.39   0.87
+tspc_div45 Xbn             1.31   1.31   1.31   1.31
+tspc_div45 Xbp             1.30   1.31   1.30   1.30
+========================  =====  =====  =====  =====
 
 Design problems met
 -------------------
@@ -292,3 +328,24 @@ Design problems met
 - The converter's pull-up path has one mirror more than its pull-down path,
   which gave a duty cycle of 47 to 48 %. The pull-up copy is 1.25 times the
   pull-down copy.
+
+Thin-oxide repairs tried
+------------------------
+
+Two repairs of the devices above were tried on the divider bench and on the
+core's operating point, and neither is in the netlist yet:
+
+- ``cml2cmos`` with thick-oxide PMOS cascodes (gates at vss) between the VDDA
+  copies and the NMOS diodes took the copy that the pair turns off from 1.40 V
+  to 1.10 V running at fast, and the divider rows held (4.22 / 4.41 / 3.96 GHz,
+  swing margin 1.136 / 1.144 / 1.101, 10.9 / 12.1 / 9.8 fF at tt / slow /
+  fast). The model fit's ring run at fast, which holds the dividers, then
+  failed its operating point, so the change waits until that deck solves it.
+- ``cml_div4`` with its switch pairs in isolated p-wells tied to their tails took
+  the worst switch from 1.455 V to 0.858 V and kept the rows met at fast, but
+  the core's first operating point at tt failed with every option.
+
+The TSPC divider's dynamic nodes are pushed 0.2 to 0.4 V past both rails by the
+clock's charge injection, and 2 to 3 fF more on every node only brought the
+worst device from 1.683 V to 1.620 V, so it needs static flip-flops. The
+``stress`` bench (``doc/notes/stress.rst``) lists these devices.

@@ -531,6 +531,12 @@ Failures met
   the deck dropped charge at the mirror's zero-current limit. The detector run now takes
   10 ps steps, Kmir comes from its pulses and the limit acts after the ripple pole (see
   the correction against the core).
+- Cint of 35 pF (3.3 times) with the proportional copy at 0.44 times, the setting that
+  the loop table gave for 2.6 to 3.4 MHz at tt and slow, stopped the fit at tt: the ramps
+  of vc (0.9 and 1.3 us) ended before the integral pump left its compliance, and with
+  ramps of 3.0 and 4.3 us the high clamp did not raise the summing current within the
+  search's holds. The search's schedule assumes a Cint near 10 pF, so a larger Cint
+  needs its holds and ramps scaled with it. Cint stays at 10.5 pF.
 
 Not built
 ---------

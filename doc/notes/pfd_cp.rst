@@ -12,15 +12,13 @@ Phase-frequency detector
   on vcp driven at 1.2 V is already a level shifter with only leakage through
   its PMOS. The latch was removed.
 - With two delay inverters after the reset NOR the reset pulse was about
-  300 ps. The NOR alone closed the loop after that, with the strength of its
-  series pull-up setting the width, until the linearity work below put two
-  slow inverters back.
+  300 ps. The NOR alone closes the loop now, and the strength of its series
+  pull-up sets the width.
 - At a 150 ps internal pulse the outputs did not reach full swing because the
   thick-oxide drivers loaded the dynamic node directly. The pulse node now goes
   through a small inverter and a fanout-of-three buffer. The complement takes
-  one more inverter, so the true path gets an always-on pass gate. The pass
-  gate is now sized against the output edges rather than the 1.2 V nodes (see
-  the last bullets).
+  one more inverter, so the true path gets an always-on pass gate of about the
+  same delay, which keeps up and upb within about 15 ps of each other.
 - Skewing the drivers (fast fall, slow rise for up and upb) made both PMOS
   steering switches overlap at each edge and cut the source-node bump in the
   pump from 140 mV to 40 mV. The weak pull-up left up below mid-rail in lock,
@@ -45,47 +43,15 @@ Phase-frequency detector
   with the input order swapped, each device 0.3 um wide.
 - With the wider pump switches (below) the 4 um output drivers no longer
   reached full swing within the reset pulse, and the detector had a dead zone
-  of about +-25 ps at tt. The drivers became 8 um, and the buffer before them
-  (10 um and 5 um) and the pass gate were scaled up with them (the drivers
-  are now 6 um and 9 um, see below).
-- The net charge still rose 1.45 to 1.87 times as steeply within +-50 ps as at
-  large errors (see the detector characteristic below). Two causes were found
-  in waveforms at tt (hand runs of ``benches/pfd.spice`` with 2 ps steps):
-
-  - The reset came about 250 ps after the lagging edge, before the lagging
-    chain and its pump had settled. A chain that had been on longer released
-    up to 12 ps later on the same reset, and the source and sink nodes of the
-    pumps relax with a time constant of a few hundred ps after each edge, so
-    the lagging pulse carried less charge per ps than the leading one.
-  - The thick-oxide drivers rose in about 100 ps (PMOS with the full vcp of
-    gate drive) and fell in about 130 ps (NMOS with 1.2 V), and the
-    complement ran 23 to 30 ps behind the true output at 1.2 V. At the start
-    of each pulse upb fell 40 ps after up rose, so both source switches were
-    off together and the source node jumped by 120 mV.
-
-- Two slow inverters after the NOR now delay the reset, so every pulse is 390
-  to 815 ps long in lock (fast to slow) and both chains and both pumps have
-  settled before the reset. The end of the leading and the lagging pulse now
-  agree within 1 ps at every error.
-- The output NMOS is 9 um against a 6 um PMOS and the pass gate is 1.5 um and
-  3 um, so up lags upb by 12 to 16 ps at both edges (tt). Larger drivers
-  (8 and 12 um, 11 and 16 um) gave a steeper slope near zero at fast.
-- Things tried that did not help, each in hand runs of ``benches/pfd.spice``
-  at fast with 4 ps steps and nine errors: a 3 pF dump
-  capacitor, 0.5 pF from each pump bias line to its rail, an ideal vcp, pass
-  gates of 1 and 2.5 um, sink switches of 4 and 6 um, a keeper on each
-  dynamic node, and a reset taken from a NAND of the buffered pulse nodes.
-  The last two made the slope near zero 2 to 4% steeper.
-- The remaining slope near zero is 5 to 9% above the large-signal slope at
-  every corner, 0.5 to 0.8 fC/ns in both pumps although their currents differ
-  (13 and 8 uA), so an edge charge that depends on the order of the up and dn
-  edges is left. With the earlier 8 um and 12 um drivers the integral pump
-  gave 1.07 at fast with both pumps and 1.04 with the proportional pump
-  removed, so part of it comes from the second pump on the same detector
-  lines. The pulse widths themselves differ by the error within 1 ps. A
-  reset shorter by about 240 ps at slow (delay inverters of 0.3 um length)
-  took the ratio there from 1.07 to 1.16, and one longer by 360 ps at fast
-  (1 um length) left it at 1.07, so the pulse length is not the lever left.
+  of about +-25 ps at tt. The drivers are 8 um, and the buffer before them
+  (10 um and 5 um) and the pass gate were scaled up with them.
+- The net charge still rises about 1.6 times as steeply within +-30 ps as at
+  large errors (about 22 fC/ns against 13.7 fC/ns for a 13.4 uA pump at tt).
+  The lagging pulse is narrowed by the finite edge rate of the output chain, so
+  the model takes the measured characteristic rather than a linear gain.
+- In lock the up and dn pulses are about 260 ps wide at half of vcp at tt,
+  longer than the 150 ps first planned, because the reset must hold until the
+  8 um drivers have reached full swing.
 
 Charge pump
 -----------
@@ -126,15 +92,6 @@ Charge pump
   included).
 - With up or dn held static, the dump buffer sources or sinks the idle
   current, so the supply figure with a switch closed is higher than in lock.
-- The dump buffer's input pair had its diode-side drain near 1.1 V and its
-  feedback drain at dump, and the thin-oxide pair's drain-induced threshold
-  shift held dump 12 mV above out at tt (operating point, pump alone). The
-  sink switches sit in triode, so their node followed dump and each cycle
-  moved 0.24 fC into out once the pulses were long enough to settle. Both
-  pair drains now sit behind wide cascodes whose gates follow dump, which
-  brings the offset to 0.9 mV at out = 0.8 V, 2.3 mV at 0.35 V and -2.4 mV
-  at 1.3 V. The dump capacitor is 1 pF (it was 0.3 pF), which took about 3%
-  off the slope near zero at tt.
 
 Pump bias
 ---------
@@ -143,52 +100,6 @@ Both pumps take their bias from ``ring_bias`` (icpi and icpp, NMOS sinks that
 copy the tail current). In the core the integral pump drives vc of ``lf_int``,
 and the proportional pump runs with up and dn exchanged into the PMOS diode of
 ``lf_prop``, so each detector output carries one PMOS and one NMOS switch gate.
-
-Each pump's bias enters at ``ibias``, the drain of its PMOS diode (``icpi`` or
-``icpp`` in the core), and reaches the source through a pass switch. The gate
-lines that set the pump currents, and whose noise belongs in the pump's share of
-the jitter budget, are these (instance names as in the core, ``xcpi`` for the
-integral pump and ``xcpp`` for the proportional pump):
-
-==============================  ===================  ====================================
-Line                            Node                 Devices it drives
-==============================  ===================  ====================================
-source gate                     ``xcpi.vbp``         source, replica source, sink base,
-                                                     sink cascode bias
-source gate, diode side         ``xcpi.ibias``       tail reference of the amplifiers
-source cascode gate             ``xcpi.vpc``         source cascode and its replica
-sink gate                       ``xcpi.vbn``         sink, replica sink, source cascode
-                                                     bias
-sink cascode gate               ``xcpi.vnc``         sink cascode and its replica
-==============================  ===================  ====================================
-
-The proportional pump has the same nodes under ``xcpp``. The sink gate is held
-by the diode ``xndio`` and the matching amplifier together, so its noise
-includes the amplifier's.
-
-Scaling the pumps
------------------
-
-The pump currents are to grow about five times with the ring. Every device of
-``cp`` that carries a part of the pump current (bias diode, source, sink, their
-cascodes, replicas, cascode bias devices, the amplifier and buffer tails) scales
-by its ``m`` together with ``ibias``, which keeps every current density and so
-every node voltage. Points that need care:
-
-- The steering switches scale by five as well, so each detector output drives
-  five times the gate load. The thick-oxide drivers and the buffer before them
-  must grow with it, and the pass gate is then sized again against the output
-  edges, since the alignment of up and upb is set by sizes, not by topology.
-- The reset delay must still exceed the settling of the wider chain.
-- The dump capacitor (1 pF) and the replica capacitor (0.5 pF) scale by five
-  to keep the dump node's excursion and the matching loop's pole where they
-  are. The dump buffer's own devices scale by ``m`` with the tail.
-- The pumps draw about 44 uA each from vcp today, which would become about
-  0.45 mA in all. Through the 100 ohm vcp filter that is 45 mV of extra drop,
-  against a source side that already has only 0.39 V at slow and out = 1.3 V,
-  so the filter resistor must fall in proportion.
-- Edge charges scale with the switches, so the static phase error in ps stays
-  the same while the charge in fC grows five times.
 
 Figures
 -------
@@ -200,27 +111,23 @@ The phase margin of the matching loop comes from the impedance at the replica
 node with the loop closed and with the sink gate held by 1 F (Blackman), at
 out = 0.8 V.
 
-=============================  ============  ============  ============
-Figure                         tt            slow          fast
-=============================  ============  ============  ============
-matching at 7 uA               0.22%         0.21%         0.19%
-matching at 13 uA              0.21%         0.28%         0.18%
-matching at 24 uA              0.26%         0.98%         0.19%
-matching at 30 uA              0.36%         1.74%         0.20%
-matching loop gain at dc       46 to 48 dB   48 to 49 dB   46 to 48 dB
-matching loop phase margin     57 to 61      61 to 64      52 to 56
-crossover, 7 to 30 uA          14-30 MHz     10-21 MHz     20-41 MHz
-=============================  ============  ============  ============
+=============================  ==========  ==========  ==========
+Figure                         tt          slow        fast
+=============================  ==========  ==========  ==========
+matching at 7 uA               0.22%       0.21%       0.19%
+matching at 13 uA              0.21%       0.28%       0.18%
+matching at 24 uA              0.26%       0.98%       0.19%
+matching at 30 uA              0.36%       1.74%       0.20%
+matching loop gain at dc       46 to 48 dB 48 to 49 dB 46 to 48 dB
+matching loop phase margin     57 to 61    61 to 64    52 to 56
+crossover, 7 to 30 uA          14-30 MHz   10-21 MHz   20-41 MHz
+=============================  ==========  ==========  ==========
 
 At 30 uA and slow the sink cascode was first left in triode at out = 0.35 V
 (2.2%). The triode device of the sink cascode bias is now shorter (1.5 um),
 which lowers the sink drain to about 0.15 to 0.2 V. The source side is the next
 limit: at out = 1.3 V the source, its cascode and a 6 um switch need about
 0.4 V, and the slow rail leaves 0.39 V.
-
-These figures are from the pump before the dump buffer's cascodes and 1 pF
-capacitor were added and were not run again. The matching is measured with the
-switches static, where the dump buffer carries no current.
 
 Static phase error and spur
 ---------------------------
@@ -245,48 +152,36 @@ The charge is read from a current-controlled meter on a 1 fF capacitor (1 V
 per fC) at the cycle boundaries. The spur is the fundamental of the control
 current over the last cycle, with its mean taken off first.
 
-Schematic, the ``pfdcp`` bench (``signoff sim``) at each corner with the
-detector and pumps of this note, nominal runs. The first-detector row is the
-clean-clone CI run before the reset delay and the dump buffer change:
+Schematic, the clean-clone CI run with Cp of ``lf_prop`` at 0.25 pF, nominal runs
+(the ring gain, isum and CPU rows are from an earlier run of the bench with Cp at
+0.49 pF, which the ring does not see):
 
-==========================  ============  ============  ============
-Figure                      tt            slow          fast
-==========================  ============  ============  ============
-static phase, first         0.18 ps       25.2 ps       6.0 ps
-static phase                6.58 ps       6.80 ps       1.93 ps
-offset charge Q0            0.087 fC      0.095 fC      0.042 fC
-reference spur              -52.5 dBc     -57.6 dBc     -47.0 dBc
-ring gain at isum           9.85 MHz/uA   6.87 MHz/uA   12.4 MHz/uA
-isum at 3.125 GHz           255 uA        316 uA        224 uA
-CPU time                    25.3 s        20.6 s        27.3 s
-==========================  ============  ============  ============
+=======================  ==========  ==========  ==========
+Figure                   tt          slow        fast
+=======================  ==========  ==========  ==========
+static phase             0.18 ps     25.2 ps     6.0 ps
+reference spur           -60.1 dBc   -50.0 dBc   -48.9 dBc
+ring gain at isum        9.85 MHz/uA 6.87 MHz/uA 12.4 MHz/uA
+isum at 3.125 GHz        255 uA      316 uA      224 uA
+CPU time                 13.7 s      14.0 s      16.0 s
+=======================  ==========  ==========  ==========
 
-Q0 is the integral pump's net charge at zero error from the ``pfd`` bench. The
-static phase error now follows from it at the linear slope, where the first
-detector divided its Q0 by a slope 1.5 to 1.9 times steeper.
+Ten fixed-seed mismatch samples at each corner (same CI run), all of which
+converge (CPU row from the earlier run):
 
-Ten fixed-seed mismatch samples at each corner (same runs), all of which
-converge:
+=======================  ==========  ==========  ==========
+Figure                   tt          slow        fast
+=======================  ==========  ==========  ==========
+static phase, worst      19.0 ps     42.5 ps     24.5 ps
+worst sample             7           9           7
+static phase, range      0.3-19.0 ps 4.6-42.5 ps 2.1-24.5 ps
+reference spur, worst    -54.6 dBc   -44.6 dBc   -46.7 dBc
+CPU time per run         15-21 s     15-20 s     17-23 s
+=======================  ==========  ==========  ==========
 
-==========================  ============  ============  ============
-Figure                      tt            slow          fast
-==========================  ============  ============  ============
-static phase, worst, first  19.0 ps       42.5 ps       24.5 ps
-static phase, worst         46.2 ps       46.5 ps       42.6 ps
-worst sample                4             4             5
-static phase, range         0.6-46.2 ps   2.7-46.5 ps   1.6-42.6 ps
-reference spur, worst       -48.8 dBc     -52.4 dBc     -44.4 dBc
-CPU time per run            18.6-24.0 s   18.5-32.3 s   24.8-34.7 s
-==========================  ============  ============  ============
-
-At tt, sample 4 leaves +0.17 fC at -30 ps and +0.92 fC at +30 ps, which puts
-its zero at -43.8 ps, about 0.55 fC of offset charge, above the 0.5 fC that the
-plan holds with mismatch. The share of that sample's offset that comes from
-the longer overlap (current mismatch times 390 to 815 ps) against the
-detector's own timing mismatch has not been separated yet. The CPU figures
-are the user and system time of the ngspice process, read from ``/proc`` at
-the end of the run. The earlier figures were ngspice's analysis time, which is
-wall time.
+The CPU rows above are ngspice's analysis time, which is wall time. The decks
+now print the process's user and system time, read from ``/proc`` at the end of
+the run, and ``pfdcp_post.py`` reports that as ``cpu_s``.
 
 A sample is drawn in the order in which the devices are loaded, so these are
 not the same draws as those of the earlier single-load deck.
@@ -338,9 +233,9 @@ ERROR_PS is the fb edge minus the ref edge, at 0, +-10, +-20, +-30, +-50,
 +-200 and +-500 ps. QINT_FC and QPROP_FC are the net charge per reference cycle
 into each output over the second cycle, positive when sourced. UP_PS and DN_PS
 are the output pulse widths at half of vcp, and IVCP_UA is the mean pin
-current. ``icpi_ua`` and ``icpp_ua`` give the static currents. Steps are at
-most 4 ps. With 10 ps steps the charges scatter by about 0.08 fC from one error
-to the next, which moves a slope over +-50 ps by up to 10%.
+current. Steps are at most 4 ps. With 10 ps steps the charges scatter by about
+0.08 fC from one error to the next, which moves a slope over +-50 ps by up to
+10%.
 
 ``benches/pfd_post.py`` fits the charge from -50 to +50 ps and divides it by
 the mean of the slopes from 200 to 500 ps on each side. It prints that ratio
@@ -349,38 +244,66 @@ project row ``detector_slope`` holds within 0.95 to 1.05. A large-signal slope
 of the wrong sign for either pump, a missing table or a garbled line fails the
 script.
 
-Schematic, the ``pfd`` bench (``signoff sim``) at each corner:
+Schematic, the ``pfd`` bench (``signoff sim``) at each corner with the detector
+and pumps in the netlist:
 
 ==============================  ===========  ===========  ===========
 Slope within +-50 ps / large    tt           slow         fast
 ==============================  ===========  ===========  ===========
-integral, first detector        1.55         1.87         1.45
-proportional, first detector    1.59         1.83         1.57
-integral                        1.063        1.066        1.054
-proportional                    1.075        1.073        1.085
-integral near, large (fC/ns)    13.8, 13.0   13.0, 12.2   14.1, 13.4
-pulse in lock                   559 ps       814 ps       390 ps
-CPU time                        246 s        241 s        242 s
+integral                        1.550        1.866        1.399
+proportional                    1.596        1.820        1.447
+integral near, large (fC/ns)    20.7, 13.3   24.2, 13.0   18.9, 13.5
+CPU time                        191 s        193 s        192 s
 ==============================  ===========  ===========  ===========
 
-The first-detector rows come from the earlier bench with 10 ps steps and 23
-errors, so their scatter is several percent. The bench costs about 4 CPU
-minutes a corner. Typical corner, a subset of the
-table:
+The row misses at every corner and is listed in ``signoff/pending``.
 
-========  ========  =========  ======  ======
-Error ps  QINT fC   QPROP fC   UP ps   DN ps
-========  ========  =========  ======  ======
--500      -6.490    4.011      549     1050
--200      -2.579    1.646      549     749
--50       -0.596    0.438      549     600
--20       -0.194    0.189      551     572
-0         0.087     0.017      559     559
-20        0.367     -0.155     572     551
-50        0.774     -0.405     600     549
-200       2.763     -1.627     749     549
-500       6.645     -3.998     1050    549
-========  ========  =========  ======  ======
+Linear detector, not in the netlist
+-----------------------------------
+
+Waveforms at tt (hand runs of ``benches/pfd.spice`` with 2 ps steps) show two
+causes of the steep slope near zero:
+
+- The reset comes about 250 ps after the lagging edge, before the lagging
+  chain and its pump have settled. A chain that had been on longer releases up
+  to 12 ps later on the same reset, and the pumps' source and sink nodes relax
+  over a few hundred ps after each edge, so the lagging pulse carries less
+  charge per ps than the leading one.
+- The thick-oxide drivers rise in about 100 ps and fall in about 130 ps, and
+  the complement runs 23 to 30 ps behind the true output at 1.2 V. At the start
+  of each pulse upb falls 40 ps after up rises, so both source switches are off
+  together and the source node jumps by 120 mV.
+
+A detector with two slow inverters after the NOR (pulses of 390 to 815 ps in
+lock), drivers of 6 um (PMOS) and 9 um (NMOS) and a 1.5 and 3 um pass gate
+brought the ratio to 1.054 to 1.085 at the three corners (``pfd`` bench).
+With the longer overlap the dump buffer's offset mattered: its input pair had
+its diode-side drain near 1.1 V and its feedback drain at dump, which held dump
+12 mV above out and moved 0.24 fC a cycle into out. With both pair drains behind
+cascodes whose gates follow dump, static phase was 6.6, 6.8 and 1.9 ps and the
+worst of ten mismatch samples 46.2, 46.5 and 42.6 ps (``pfdcp`` bench), about
+0.55 fC of offset charge at tt against the 0.5 fC the plan allows.
+
+It is not in the netlist, because the cascoded dump buffer stops the operating
+point of the model fit's search deck at fast. Gmin and source stepping fail with
+every solver option (``rshunt`` 1e10 to 1e12, KLU, more iterations, a smaller
+gmin), with cascodes of 8 um, with cascode gates on out, with a symmetric buffer
+whose pair drains sit on two PMOS diodes, and with nodesets from the old
+buffer's solution, while the old buffer converges (also with a 1 pF dump
+capacitor and an added dummy device). The new detector with the old buffer
+gives 24.6 ps of static phase and 66.5 ps for the worst mismatch sample at tt
+(``pfdcp`` bench), over the 50 ps row. The next step is a dump buffer whose
+operating point is found from scratch at fast in every deck of the core.
+
+Pump bias lines
+---------------
+
+Each pump's bias enters at ``ibias``, the drain of its PMOS diode (``icpi`` or
+``icpp`` in the core). The gate lines whose noise belongs in the pump's share
+of the jitter budget are ``vbp`` (source gate), ``vpc`` (source cascode gate),
+``vbn`` (sink gate, held by the diode ``xndio`` and the matching amplifier, so
+its noise includes the amplifier's) and ``vnc`` (sink cascode gate), under
+``xcpi`` for the integral pump and ``xcpp`` for the proportional pump.
 
 Thin-oxide devices
 ------------------
@@ -396,16 +319,10 @@ xaout       1.88     disabled, sink gate parked at vss
 xainp       1.75     disabled, replica parked at vss
 xpcs        1.47     disabled
 xainn       1.39     enabled, out = 0.35 V
+xbinp       1.23     enabled, out = 0.35 V
 xsnkc       1.23     disabled, out = 1.3 V
-xbcp        1.16     enabled, out = 0.35 V, 13.5 uA
 others      <= 0.9
 ==========  =======  ===========================================
-
-The dump buffer's cascodes take the drop that its input pair had: at out =
-0.35 V the input pair now keeps 0.13 V across it and ``xbcp`` 1.16 V, where
-``xbinp`` had 1.23 V (operating point of the pump alone at fast, 13.5 uA from
-``ring_bias``, out = 0.35 and 1.3 V). The other rows are from the earlier pump
-and were not run again.
 
 The disabled cases exceed the thin-oxide rating and need a park level above
 vss for the sink gate and the replica. In ``pfd`` the thin-oxide devices sit on

@@ -63,8 +63,9 @@ Results
 -------
 
 Bench run at tt (1.8 V pin, 27 C), schematic, ``python3 benches/stress.py
---corner tt`` with ``cml2cmos`` repaired and the other blocks as they
-stand. Preset band 14, vc 0.770 V, 411 CPU s.
+--corner tt`` with ``cml2cmos`` behind thick-oxide cascodes, a repair that
+is not in the netlist (see ``doc/notes/divider.rst``), and the other blocks as
+they stand. Preset band 14, vc 0.770 V, 411 CPU s.
 
 ===============  ==========  ==========================================  ==========
 State            lv margin   Worst sg13_lv device                        hv margin
@@ -117,8 +118,8 @@ ring_bias   xnr, xncp, xnci                                under       1.706, 1.
 
 The dividers are covered in ``doc/notes/divider.rst``. In the core's
 operating point with the pumps off at fast, the ``cml2cmos`` copy that the
-pair turns off had 1.649 V source to drain before its cascode (first run of
-the bench, original dividers) and is under 1.22 V with it.
+pair turns off has 1.649 V source to drain (first run of the bench, the
+dividers in the netlist), and under 1.22 V behind the cascode that was tried.
 
 Design problems met
 -------------------

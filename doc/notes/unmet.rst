@@ -30,6 +30,17 @@ Random jitter (``random_jitter``)
 3. No design change. With the gains the model now measures, among them the detector's gain near zero error and the ring's lag, the bandwidth is 5.4 to 8.8 MHz, and the estimate falls to 6.01, 6.31 and 7.32 ps at tt, slow and fast (model bench in the clean-clone CI run), led by the ring's loads, pairs and ``ring_bias`` at 2.7 to 2.9 ps each at tt.
 4. Ripple pole raised and Cint reduced for the damping at slow (see below), with the detector and Kmir measured under the loop's pulses (model note, correction against the core). The bandwidth is then 7.1 to 7.4 MHz at tt, 9.1 to 9.2 MHz at slow and 5.8 to 6.4 MHz at fast, and the estimate is 6.41, 5.84 and 7.10 ps (clean-clone CI run). Slow is met. At tt the loop is narrower than the earlier gains made it, and fast keeps the narrowest loop of the three.
 
+5. No design change. Every source shaped by the model's own loop (1/(1 + G) with the detector's gain, the ring's lag and the ripple pole) instead of an ideal second-order loop, the ring's cascode line and the pumps' bias lines counted, and the detector pulse measured: 9.48, 9.67 and 9.57 ps at tt, slow and fast (jitter part of the model bench, run by hand at each corner). The ring (6.97 ps at tt) and the summing node (6.26 ps) each exceed 6 ps. A ring, bias and DAC at five times the current at the same frequency were designed on their block benches (``ring_current`` in ``signoff/pending``), but are not in the netlist, because the loop filter must be scaled with them.
+
+Damping (``damping_min``)
+-------------------------
+
+The row is read now as the lesser of the small step's zeta and the peaking's. With the present detector the step reading gives 0.749 to 0.836 at slow, where peaking gave 1.023 to 1.169 (model fit by hand at slow). The attempts before this reading are kept under the rows met below.
+
+5. A linear detector (slope ratio 1.054 to 1.085 at the three corners, ``pfd`` bench), which would let the copies set the loop at 3 MHz with nominal zeta near 1.1. Its pump buffer stops the operating point of the model fit's search deck at fast under every solver option, so it is not in the netlist (``doc/notes/pfd_cp.rst``).
+6. No design change. The model's loop table with the pump currents scaled by hand at tt, slow and fast: with the present detector no pair of scale factors holds zeta at 0.8 to 1.3 and the bandwidth at 2.5 to 3.5 MHz at all three corners, since the detector's gain near zero is 1.57, 2.00 and 1.43 times the pump current. The best pair (integral 0.30, proportional 0.44) leaves fast at zeta 0.79 and 2.34 MHz.
+7. Cint of 35 pF with the proportional copy at 0.44 times, for that pair without raising the integral pump's offset in ps. The model's fit then stopped at tt, because its search schedule assumes a Cint near 10 pF (``doc/notes/model.rst``). Cint stays at 10.5 pF.
+
 Rows met after several attempts
 -------------------------------
 
