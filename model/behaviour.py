@@ -243,17 +243,22 @@ def second_order_peaking_db(zeta):
     return float(10 * numpy.log10(numpy.max((1 + d2) / ((1 - x2) ** 2 + d2))))
 
 
-def damping_for_peaking(peak_db, low=0.05, high=20.0):
-    """zeta of the second-order loop whose closed-loop peaking is peak_db."""
-    if not second_order_peaking_db(high) <= peak_db <= second_order_peaking_db(low):
-        raise FitError(f"closed-loop peaking of {peak_db:.3g} dB is beyond a second-order loop's range")
+def _zeta_for(reading, value, low, high, what):
+    """zeta at which a reading that falls with zeta takes the given value, by bisection."""
+    if not reading(high) <= value <= reading(low):
+        raise FitError(f"{what} of {value:.3g} is beyond the loop's range")
     for _ in range(60):
         middle = math.sqrt(low * high)
-        if second_order_peaking_db(middle) > peak_db:
+        if reading(middle) > value:
             low = middle
         else:
             high = middle
     return math.sqrt(low * high)
+
+
+def damping_for_peaking(peak_db, low=0.05, high=20.0):
+    """zeta of the second-order loop whose closed-loop peaking is peak_db."""
+    return _zeta_for(second_order_peaking_db, peak_db, low, high, "a closed-loop peaking in dB")
 
 
 # SMALL-STEP DAMPING
@@ -353,15 +358,7 @@ def second_order_undershoot(zeta):
 
 def damping_for_undershoot(undershoot, low=0.05, high=20.0):
     """zeta of the type-II loop whose small-step phase error undershoots by the same share."""
-    if not second_order_undershoot(high) <= undershoot <= second_order_undershoot(low):
-        raise FitError(f"an undershoot of {undershoot:.3g} is beyond a type-II loop's range")
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        if second_order_undershoot(middle) > undershoot:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
+    return _zeta_for(second_order_undershoot, undershoot, low, high, "a small-step undershoot")
 
 
 def damping_span(rows):
