@@ -403,10 +403,26 @@ def parse_instances(lines):
     return elements
 
 
+def labelled_instances(netlist, cell):
+    """parse_instances of one subcircuit. The netlists that signoff writes carry no comments,
+    so where the given one has no section labels they come from the block's own file,
+    provided it holds the same elements."""
+    _, lines = subckt(netlist, cell)
+    elements = parse_instances(lines)
+    if any(section != "main" for _, _, _, section in elements):
+        return elements
+    own = ROOT / "spice" / f"{cell}.spice"
+    if not own.exists():
+        return elements
+    labels = {name: section for name, _, _, section in parse_instances(subckt(own.read_text(), cell)[1])}
+    if set(labels) != {name for name, _, _, _ in elements}:
+        return elements
+    return [(name, nodes, rest, labels[name]) for name, nodes, rest, _ in elements]
+
+
 def sections(netlist, cell):
     """Section label of each element of a subcircuit."""
-    _, lines = subckt(netlist, cell)
-    return {name: section for name, _, _, section in parse_instances(lines)}
+    return {name: section for name, _, _, section in labelled_instances(netlist, cell)}
 
 
 # SIMULATION
@@ -652,7 +668,7 @@ class Budget:
     def ring_probe(self):
         """ring_core with the first stage's tail net brought out as a port."""
         ports, lines = subckt(self.netlist, "ring_core")
-        elements = parse_instances(lines)
+        elements = labelled_instances(self.netlist, "ring_core")
         tail = None
         for name, nodes, rest, _ in elements:
             model = rest[0].lower() if rest else ""

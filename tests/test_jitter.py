@@ -532,3 +532,21 @@ def test_the_model_bench_fails_when_the_estimate_fails_or_returns_nonsense(tmp_p
     monkeypatch.setattr(bench_jitter, "estimate", lambda *args: fake_result(float("nan")))
     lines, error = bench.jitter_part("", "", tmp_path, params, True, 1.8, 1.2)
     assert error and not lines
+
+
+def strip_comments(text):
+    return "\n".join(line.split(";")[0].split("$")[0].rstrip() for line in text.splitlines()
+                     if not line.lstrip().startswith("*"))
+
+
+def test_a_netlist_without_comments_takes_its_sections_from_the_block_file():
+    own = (ROOT / "spice/ring_core.spice").read_text()
+    labelled = jitter.sections(own, "ring_core")
+    assert len(set(labelled.values())) > 1
+    assert jitter.sections(strip_comments(own), "ring_core") == labelled
+
+
+def test_a_netlist_of_other_elements_keeps_its_own_single_section():
+    own = strip_comments((ROOT / "spice/ring_core.spice").read_text())
+    other = own.replace("xq1a ", "xq1z ", 1)
+    assert set(jitter.sections(other, "ring_core").values()) == {"main"}
