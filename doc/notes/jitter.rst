@@ -263,3 +263,10 @@ Problems met
   pumps' off state as its initial point (``.ic``), so the operating point solves the
   detector's nodes alone. A start from that state with ``uic`` stopped at 10 fs on a
   time step too small at VCP.
+- Under signoff the model bench failed at every corner with "a bias line's generator
+  shares a section with the first stage". Signoff's netlists carry no comments, so every
+  element of ``ring_core`` fell in one section and the cascode line's generator seemed to
+  share it with the first stage. Where a netlist has no section labels they are now taken
+  from the block's own file when it holds the same elements. With signoff's netlist at
+  tt the estimate is again 9.484 ps with the same shares (hand run of the bench's jitter
+  part on the clean-clone CI run's netlist and parameters).
