@@ -295,6 +295,90 @@ gives 24.6 ps of static phase and 66.5 ps for the worst mismatch sample at tt
 (``pfdcp`` bench), over the 50 ps row. The next step is a dump buffer whose
 operating point is found from scratch at fast in every deck of the core.
 
+Reset delay near zero error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The linear detector's lagging pulse still grows as the error falls. Hand runs at tt
+with 1 ps steps (``benches/pfd.spice`` wiring, the pumps' old dump buffer, first
+reference cycle after the operating point) time every node from the later input edge.
+Only the reset gate's delay moves with the error. The evaluation, the precharge and
+the output edges stay within 1 ps. The delay is from the later edge to the midpoint
+of the gate's output:
+
+===============================================  ========  ========  ========
+Reset gate                                       -100 ps   -50 ps    0 ps
+===============================================  ========  ========  ========
+NOR, two 0.3 um series stacks (as listed)        118.8     118.7     128.3
+NAND of rxb and fxb, three slow inverters        295.0     297.3     309.4
+NOR pulled up by one 0.3/1 um PMOS, always on    363.1     364.5     388.6
+same, pull-up enabled by either input            91.3      94.8      125.3
+as listed, with dummy devices on rxb and fxb     131.2     126.0     134.5
+===============================================  ========  ========  ========
+
+With 1 um series stacks the lagging pulse in the ``pfd`` deck (hand run, tt) is
+502.4 ps at -50 ps and 511.5 ps at zero error, so the 9 to 10 ps step stays. Since
+the parallel pull-down alone shows it too, the order of a stack is not the cause. We
+read it as the two input edges coupling into the slow output node together near zero
+error, while far from zero the first one has long settled. The gate's own slowness
+scales the step, so a weaker gate makes it worse. The dummy devices, driven by the
+complements about 15 ps later, only move the step around.
+
+The step makes the up and dn width difference rise 1.04 times as fast within 10 ps
+of zero as at large errors, about half of the excess slope. The other half is the
+charge per ps of each pump edge. With the cascoded dump buffer the hand run of the
+``pfd`` deck at tt gives 1.0625 (integral) and 1.0746 (proportional), 284 CPU s.
+
+Dump buffer offset
+~~~~~~~~~~~~~~~~~~
+
+Dump minus out in mV, ``cp`` alone at 13 uA, enabled and idle, dc sweeps of out
+(schematic, hand runs):
+
+===============================================  ======  ======  ======
+Buffer at tt                                     0.35 V  0.8 V   1.3 V
+===============================================  ======  ======  ======
+as listed                                        24.2    11.9    -10.4
+pair drains behind cascodes, gates on dump       2.3     0.9     -2.2
+pair 8/2 um instead of 4/1 um                    19.8    9.7     -9.0
+===============================================  ======  ======  ======
+
+A longer pair hardly helps, so the offset follows the pair's drain voltages (the
+diode side near 1.4 V, the feedback side at dump) more than its length. Thick-oxide
+PMOS for the mirror diode and output (to bring the diode side down to about 0.9 V)
+leave the output out of saturation above out = 0.6 to 0.9 V at every corner.
+
+Operating point of the search deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model fit's search deck solves its operating point from the bandgap's own
+start-up with the pumps disabled. Hand runs of that deck's operating point alone at
+fast, sparse solver with ``rshunt`` = 1e12 (schematic):
+
+===========================================================  ======================
+Dump buffers (integral pump, proportional pump)              Result
+===========================================================  ======================
+as listed, as listed                                         converges, 6 s
+cascoded (gates on dump), cascoded                           fails, also with KLU
+cascoded with gates on out, cascoded with gates on out       fails
+pair 8/2 um, pair 8/2 um                                     fails
+cascoded, as listed                                          converges, 12 s
+as listed, cascoded                                          fails
+as listed, pair 8/2 um                                       fails
+as listed, cascoded with 150 kohm from dump to out           fails
+cascoded both, every node of the listed circuit's point      converges, 1 s
+cascoded both, only the pump nodes (or all others) given     fails
+===========================================================  ======================
+
+Each failing run takes 100 to 220 s before ngspice gives up. Every run, converging or
+not, reports a NaN temperature in an HBT at the first iteration, and after a failure
+every node is NaN. The proportional pump is the one that breaks: even a pair of
+another size in its buffer, with no other change, stops the point, while the
+integral pump takes the cascoded buffer. Its output is the diode of ``lf_prop``. So
+the listed circuit converges on a narrow path, and the cascodes are not the cause by
+themselves. The next step is to find what in the proportional pump's disabled state
+(its output on the diode, the parked gate lines, the floating source and sink nodes)
+leaves the path, before the buffer changes again.
+
 Pump bias lines
 ---------------
 
