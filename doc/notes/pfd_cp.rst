@@ -379,6 +379,11 @@ themselves. The next step is to find what in the proportional pump's disabled st
 (its output on the diode, the parked gate lines, the floating source and sink nodes)
 leaves the path, before the buffer changes again.
 
+With the listed pumps, the core's operating point at fast with the pumps on
+(``benches/core.py``, N = 20, vc = 0.82 V) is found at the first try at band 8 from
+scratch and at bands 4 and 24 from band 8's point, 41 to 52 s each and 141 CPU s in
+all (schematic, hand run). The same runs with other pump buffers were not made.
+
 Pump bias lines
 ---------------
 
