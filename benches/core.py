@@ -38,6 +38,10 @@ EDGE = 50e-12  # reference and control edges
 # solver's path. A small conductance on every node usually converges, and a failed
 # operating point is retried with the others.
 SOLVERS = ("rshunt=1e12", "", "klu rshunt=1e12", "klu rshunt=1e11")
+# A failed first Newton step of the core's operating point takes an npn's self-heating node
+# to NaN, and every later method fails from there. The same point solved with self-heating
+# off converges far more often, and leads the real point within a few seconds.
+COOL_SOLVERS = ("klu rshunt=1e12", "klu rshunt=1e9")
 # PRESET
 V_MID = 0.82
 V_STEP = 0.1
@@ -119,6 +123,15 @@ def divider_state(path):
             if node.startswith(DIVIDERS) and "#" not in node}
 
 
+def without_self_heating(cells):
+    """The netlist with selft=0 on every npn13G2 instance."""
+    text, count = re.subn(r"^(\s*x\S+(?:\s+\S+){4}\s+npn13g2)(?=\s|$)", r"\1 selft=0", cells,
+                          flags=re.MULTILINE | re.IGNORECASE)
+    if not count:
+        raise SimulationError("the netlist has no npn13G2 instance")
+    return text
+
+
 def nodeset_lines(voltages):
     return "\n".join(f".nodeset v({name})={value:.6g}" for name, value in voltages.items()
                      if "#" not in name and name != "pin" and name != "xcore.vc") + "\n"
@@ -160,7 +173,7 @@ class Core:
         self.cpu = 0.0
         self.fb_first = None
         self.options = SOLVERS[0]
-        self.solved = []          # (pumps off, band, vc, nodeset) of every operating point solved
+        self.solved = []          # (pumps off, band, vc, nodeset, ratio) of every operating point solved
         if cells is None:
             missing = [name for name in BLOCKS if name not in subckt_names(netlist)]
             if missing:
@@ -270,7 +283,7 @@ class Core:
         failed = result.returncode != 0 or re.search(r"simulation interrupted|timestep too small|aborted|^error", body,
                                                      re.IGNORECASE | re.MULTILINE)
         options = re.search(r"^\.option method=trap(.*)$", text, re.MULTILINE)
-        print(f"{self.folder.name}/{name}{' failed' if failed else ''}"
+        print(f"{getattr(self, 'label', self.folder.name)}/{name}{' failed' if failed else ''}"
               f"{' with' + options.group(1) if options and options.group(1) else ''}"
               f"{'' if '.include nodeset' in text else ' without nodeset'}: "
               f"{time.monotonic() - started:.0f} s wall", file=sys.stderr)
@@ -304,29 +317,38 @@ class Core:
         time, columns = measure.read_table(self.folder / f"{name}.txt", len(SAVED))
         return time, dict(zip(["ref", "fb", "pin", "current", "vc", "isum", "o1p", "o1n"], columns))
 
-    def nearest(self, band, vc, pumps_off):
-        """Solved points, those in the same pump state first, then by band and control voltage."""
-        return sorted(self.solved, key=lambda point: (point[0] != pumps_off, abs(point[1] - band), abs(point[2] - vc)))
+    def nearest(self, band, vc, pumps_off, ratio=20):
+        """Solved points, those in the same pump state first, then by band, ratio and control voltage."""
+        return sorted(self.solved, key=lambda point: (point[0] != pumps_off, abs(point[1] - band), point[4] != ratio,
+                                                      abs(point[2] - vc)))
 
     def operating_point(self, band, vc, ratio=20, enable_at=None):
         """Solve the operating point and keep every node voltage as a nodeset for later runs.
 
-        The bandgap's operating point is hard to find from scratch away from tt, and the
-        core's is hard to find far from the last one solved, so the solver is led first by
-        the solved point nearest in band and control voltage, then by the last one, then by
-        none, by the bandgap's own start-up and by the typical corner's.
+        A point solved at the same band, ratio and pump state leads the solver first. Then
+        come the same point with the npns' self-heating off, the bandgap's own start-up, the
+        last point solved, none and the typical corner's point, each under every solver
+        option in turn.
         """
         nodeset = self.folder / "nodeset.spice"
+        pumps_off = enable_at is not None
         deck = lambda: self.deck("op", band, vc, 2e-12, ratio=ratio, enable_at=enable_at, raw=True)
         previous = nodeset.read_text() if nodeset.exists() else None
-        guides = [point[3] for point in self.nearest(band, vc, enable_at is False)[:1]]
+        guides = [point[3] for point in self.nearest(band, vc, pumps_off, ratio)[:1]
+                  if point[0] == pumps_off and point[1] == band and point[4] == ratio]
+        guides += ["cool", "bandgap"]
         if previous and previous not in guides:
             guides.append(previous)
-        guides += [None, "bandgap", "typical"]
+        guides += [None, "typical"]
         solved = False
         for guide in guides:
             if guide is None:
                 nodeset.unlink(missing_ok=True)
+            elif guide == "cool":
+                lines = self.cool_nodeset(band, vc, ratio, enable_at)
+                if lines is None:
+                    continue
+                nodeset.write_text(lines)
             elif guide == "bandgap":
                 nodeset.write_text(self.bandgap_nodeset())
             elif guide == "typical":
@@ -347,8 +369,35 @@ class Core:
             raise SimulationError(f"op: no operating point at band {band}, vc {vc:.3f} V, see {self.folder}")
         voltages = read_raw_voltages(self.folder / "op.raw")
         nodeset.write_text(nodeset_lines(voltages))
-        self.solved.append((enable_at is False, band, vc, nodeset.read_text()))
+        self.solved.append((pumps_off, band, vc, nodeset.read_text(), ratio))
         return voltages
+
+    def cool_nodeset(self, band, vc, ratio, enable_at):
+        """The point solved from scratch with every npn's self-heating off, or None."""
+        cool = copy.copy(self)
+        cool.folder = self.folder / "cool"
+        cool.label = f"{self.folder.name}/cool"
+        cool.folder.mkdir(parents=True, exist_ok=True)
+        (cool.folder / ".spiceinit").write_text(runner.spiceinit())
+        (cool.folder / "header.spice").write_text((self.folder / "header.spice").read_text())
+        (cool.folder / "nodeset.spice").unlink(missing_ok=True)
+        try:
+            cool.cells = without_self_heating(self.cells)
+        except SimulationError:
+            return None
+        (cool.folder / "cells.spice").write_text(cool.cells)
+        cool.cpu, cool.solved = 0.0, []
+        try:
+            for options in COOL_SOLVERS:
+                cool.options = options
+                try:
+                    cool.simulate("op", cool.deck("op", band, vc, 2e-12, ratio=ratio, enable_at=enable_at, raw=True))
+                    return nodeset_lines(read_raw_voltages(cool.folder / "op.raw"))
+                except SimulationError:
+                    continue
+            return None
+        finally:
+            self.cpu += cool.cpu
 
     def bandgap_nodeset(self):
         """The bandgap's nodes after its own start-up, for the core's operating point.
@@ -404,14 +453,15 @@ class Core:
         and the disabled pumps still share some charge with vc, so a run that must match
         the later closed runs lets the reference toggle from ref_first.
 
-        solve=False leads the run's own operating point by the nearest point solved with the
-        pumps off, and solves this point first only when that fails. Every operating point
-        of the core takes 20 to 60 s of gmin stepping, even from its own solution.
+        solve=False leads the run's own operating point by a point solved with the pumps off
+        at the same band and ratio, and solves this point first when there is none or when
+        that fails.
         """
         # The deck includes the nodeset only when its file exists as the deck is written.
         deck = lambda: self.deck(name, band, vc, stop_off_grid(stop), ratio=ratio, ref_first=ref_first,
                                  enable_at=False, kick=True)
-        nearest = [point for point in self.nearest(band, vc, True) if point[0]]
+        nearest = [point for point in self.nearest(band, vc, True, ratio)
+                   if point[0] and point[1] == band and point[4] == ratio]
         if solve or not nearest:
             self.operating_point(band, vc, ratio, enable_at=False)
             self.simulate_settled(name, deck())

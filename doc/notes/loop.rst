@@ -110,12 +110,13 @@ Design failures
 - When the free runs were first led by the nearest solved point, the deck was written before that point's nodeset was, so it did not include it, and the runs solved their operating points from scratch (31 to 46 s against 13 to 19 s at tt). The deck is now written after the nodeset.
 - The first count of the ring cycles in a feedback period took the edges from one feedback edge to the next. The divider's first edge from its initial state can fall a picosecond ahead of a ring edge, and that period then counted 17 at N = 16 (tt). Periods are now counted between points half a ring cycle from the divider's usual phase.
 - The core's operating point misses the bandgap's state on some bands and control voltages (``timestep too small`` in the bandgap's npn), and misses at control voltages far from the last point solved. The bench leads the solver with the solved point nearest in band and control voltage, then the last one, then none, the bandgap's own start-up and the typical corner's, each under four solver options.
-- The failed operating points at fast were traced in hand runs of the core's op deck (fast, -40 C, bands 4 and 9, N = 16 and 20, pumps on and off). Every failure starts the same way: the first Newton step reports a singular matrix at nodes that only cut-off devices touch (the dump node of the integral pump, the cascode gate of the DAC), and an npn's self-heating node goes to NaN ("The temperature limiting function received NaN"). From then on gmin stepping, source stepping and the transient operating point all fail, so the retries of one guide cost 30 to 90 s each with the default solver and 10 to 16 s with KLU. Three repairs were tried and none is kept:
+- The failed operating points at fast were traced in hand runs of the core's op deck (fast, -40 C, bands 4 to 24, N = 16 and 20, pumps on and off). Every failure starts the same way: the first Newton step reports a singular matrix at nodes that only cut-off devices touch (the dump node of the integral pump, the cascode gate of the DAC), and an npn's self-heating node goes to NaN ("The temperature limiting function received NaN"). From then on gmin stepping, source stepping and the transient operating point all fail, so each retry costs 30 to 90 s with the default solver and 10 to 16 s with KLU. We tried three repairs:
 
-  - Continuation from the nearest solved point, moving the band bits, ``nsel``, ``cp_en`` and vc in four equal steps, each solved from the last: the first step converged in 3 to 4 s, but the second (control ports at half of vlv, where the enable shifter and the DAC switches sit at their thresholds) failed in all three cases tried.
-  - A guide solved with the npn self-heating off (``selft=0`` on a copy of the netlist), whose solution leads the real point: 5 of 9 cases converged, none of the three fast cases with the bandgap's start-up as well.
-  - The bandgap's start-up with KLU and ``rshunt`` 1e12 as the first guide, which had ended both of the fast run's long retry chains: 3 of 9 cases converged (tt, slow and fast, bands 4 to 24).
+  - Continuation from the nearest solved point, moving the band bits, ``nsel``, ``cp_en`` and vc in four equal steps, each solved from the last. The first step converged in 3 to 4 s, but the second (control ports at half of vlv, where the enable shifter and the DAC switches sit at their thresholds) failed in all three cases tried. Not kept.
+  - The bandgap's start-up with KLU and ``rshunt`` 1e12 as the first guide, which had ended both of the fast run's long retry chains: 3 of 9 cases converged (tt, slow and fast, bands 4 to 24). Not kept as the first guide.
+  - The same point solved with the npns' self-heating off (``selft=0`` on a copy of the netlist), with KLU and ``rshunt`` of 1e12, then 1e9: one of the two converged in 9 of the 11 cases tried, and the real point then converged from it in 2 to 5 s at tt and fast (about 45 s at slow). This guide is kept. It is only a starting point, and the point itself is always solved with self-heating on.
 
-  The guide order is unchanged, and the CPU of the failed tries is counted in the CI time.
+  The bench now leads a point by one solved at the same band, ratio and pump state, then by this guide, the bandgap's start-up, the last point, none and the typical corner's point. Two hand runs of the ten-cycle bench at fast before and after (same figures, count and sign errors 0, 22.46 mW) spent 826 s in 23 failed tries and 389 s in 11 (of which the self-heating-off guide's own misses take 130 s), and 2469 and 2374 CPU s in all, on a machine shared with other runs. The point at band 4, N = 16 with the pumps off still failed with every guide until the bandgap's start-up.
+
 - The ring was started by offsetting its first stage's nodes in the operating point. At bands 24 and above the solver then failed to find the initial point. A 200 uA, 60 ps current pulse into the first stage starts the ring at every band tried.
 - The ``ratio`` option of the first loop bench set the target but left ``nsel`` at 1. Every deck now sets ``nsel`` from the ratio.
