@@ -114,7 +114,7 @@ Design failures
 
   - Continuation from the nearest solved point, moving the band bits, ``nsel``, ``cp_en`` and vc in four equal steps, each solved from the last. The first step converged in 3 to 4 s, but the second (control ports at half of vlv, where the enable shifter and the DAC switches sit at their thresholds) failed in all three cases tried. Not kept.
   - The bandgap's start-up with KLU and ``rshunt`` 1e12 as the first guide, which had ended both of the fast run's long retry chains: 3 of 9 cases converged (tt, slow and fast, bands 4 to 24). Not kept as the first guide.
-  - The same point solved with the npns' self-heating off (``selft=0`` on a copy of the netlist), with KLU and ``rshunt`` of 1e12, then 1e9: one of the two converged in 9 of the 11 cases tried, and the real point then converged from it in 2 to 5 s at tt and fast (about 45 s at slow). This guide is kept. It is only a starting point, and the point itself is always solved with self-heating on.
+  - The same point solved with the npns' self-heating off (``selft=0`` on a copy of the netlist), with KLU and ``rshunt`` of 1e12, then 1e9: one of the two converged in 8 of the 11 cases tried (two of the misses with one option only), and the real point then converged from it in 2 to 5 s at tt and fast (about 45 s at slow). This guide is kept. It is only a starting point, and the point itself is always solved with self-heating on.
 
   The bench now leads a point by one solved at the same band, ratio and pump state, then by this guide, the bandgap's start-up, the last point, none and the typical corner's point. Two hand runs of the ten-cycle bench at fast before and after (same figures, count and sign errors 0, 22.46 mW) spent 826 s in 23 failed tries and 389 s in 11 (of which the self-heating-off guide's own misses take 130 s), and 2469 and 2374 CPU s in all, on a machine shared with other runs. The point at band 4, N = 16 with the pumps off still failed with every guide until the bandgap's start-up.
 
