@@ -99,6 +99,13 @@ and cp xenn at the full pin voltage). The complete bench at fast did not
 finish: the core's operating point with the pumps on failed with every
 solver option and guide in two runs (20 CPU minutes each).
 
+With the core's points now led by the same point solved with self-heating off
+(``doc/notes/loop.rst``), a later run of the whole bench at fast (``python3
+benches/stress.py --corner fast``, 8.7 CPU minutes) solved the lock, running and
+disabled states, and the first three pin ramps. The ramp with the filtered lines
+held at their lock values stopped at 1.35 us, when an npn's self-heating node went
+to NaN, so the bench printed no figure. That ramp has not been looked into yet.
+
 Every sg13_lv device over its rating at fast, from the same runs:
 
 ==========  =============================================  ==========  ======================
