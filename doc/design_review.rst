@@ -295,7 +295,7 @@ The corners' landing was read again on its netlists, benches and model, with rer
      - Thin-oxide devices stand beyond their rating in lock and at power-up.
      - serious
      - ``benches/stress.py`` prints every kit MOSFET's least margin in lock, running, with the pumps off and over pin ramps of the bias blocks, against the rating in the SG13G2 Process Specification (section 1). At tt the least sg13_lv margin is -0.48 V (a pump's amplifier output with the pumps off). The repairs are not in the netlist.
-     - ``make stress CORNER=tt``. Not in the configuration, because at fast the core's operating point with the pumps on does not converge within the bench's time. Listed as ``stress``.
+     - ``make stress CORNER=tt``. Not in the configuration. At fast the core's points now converge (led by the same point solved with the npns' self-heating off), but the pin ramp with the filtered lines held at their lock values stops on an npn's self-heating NaN. Listed as ``stress``.
    * - C8
      - The ring spends 0.9 mW and sets the jitter.
      - serious
@@ -304,8 +304,8 @@ The corners' landing was read again on its netlists, benches and model, with rer
    * - C9
      - The drift figures mixed a fit and a direct run.
      - moderate
-     - Both ends from direct ring runs, in the wider ring's range bench, not in the netlist yet.
-     - Listed under the drift rows.
+     - The range bench takes both ends from ring runs at the current that the DAC and the loop filter give at each end, so both temperature runs of a corner print the same drift (-4.03, -0.91 and -1.62% for the lowest, middle and top band at tt, ``signoff sim`` of ``range``).
+     - ``range_drift_low``, ``range_drift_mid``, ``range_drift_top`` on the range bench, listed while missed.
    * - C10
      - The settling run fell back to a refitted oscillator when the fit failed and still printed the lock figure.
      - moderate
