@@ -401,10 +401,10 @@ def main():
             print(f"ring_f{index}_ghz = {value / 1e9:.4f}")
         f_low, f_high, overlap = band_figures(SWEEP_CODES, isum_lo, isum_hi, frequency)
 
-        # Fixed-code drift, with the control midway between the clamps: ring runs at
-        # exactly the current that the DAC and the loop filter give at each end.
+        # Fixed-code drift, with the control midway between the clamps: the fit at this
+        # temperature against ring points at exactly those currents at the other end.
         drift_codes = [SWEEP_CODES.index(code) for code in DRIFT_CODES]
-        at = {temp: bench.ring(temp, (isum_lo[drift_codes] + isum_hi[drift_codes]) / 2, bias)[1]}
+        at = {temp: frequency((isum_lo[drift_codes] + isum_hi[drift_codes]) / 2)}
         for end in TEMP_ENDS:
             if end != temp:
                 end_lo, end_hi, end_bias = bench.sweep(end, DRIFT_CODES)
