@@ -304,8 +304,8 @@ The corners' landing was read again on its netlists, benches and model, with rer
    * - C9
      - The drift figures mixed a fit and a direct run.
      - moderate
-     - The range bench takes both ends from ring runs at the current that the DAC and the loop filter give at each end, so both temperature runs of a corner print the same drift (-4.03, -0.91 and -1.62% for the lowest, middle and top band at tt, ``signoff sim`` of ``range``).
-     - ``range_drift_low``, ``range_drift_mid``, ``range_drift_top`` on the range bench, listed while missed.
+     - Both ends from direct ring runs at the current that the DAC and the loop filter give at each end: at tt this gave -4.03, -0.91 and -1.62% for the lowest, middle and top band, and -5.14, -1.40 and -2.49% at slow (hand ``signoff sim`` runs of ``range``), but at fast and -40 C the ring run at the lowest band's current stopped with every solver option (an npn's self-heating node went to NaN), so the range bench still takes the corner's own end from its fit (``doc/notes/bias.rst``).
+     - Listed under the drift rows.
    * - C10
      - The settling run fell back to a refitted oscillator when the fit failed and still printed the lock figure.
      - moderate

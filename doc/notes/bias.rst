@@ -138,6 +138,14 @@ reference. The ring's own drift at fixed current also differs between the
 corners (about -0.06 %/K at fast, more at slow), so one coefficient on the
 reference cannot null all three bands at every corner.
 
+Taking the corner's own end from ring runs as well, at exactly the current that the
+sweep gives there, makes both temperature runs of a corner print the same drift:
+-4.03, -0.91 and -1.62 % at tt and -5.14, -1.40 and -2.49 % at slow (lowest, middle
+and top band, hand ``signoff sim`` runs of ``range``; 250 to 273 CPU s a run against
+137 to 153). At fast and -40 C the ring run at the lowest band's current stopped in
+its first time point with all three solver options, an npn's self-heating node at
+NaN (``trouble with xrbias.xqr``), so the bench keeps the fit at its own end.
+
 Thin-oxide devices
 ------------------
 
