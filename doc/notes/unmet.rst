@@ -31,6 +31,7 @@ Random jitter (``random_jitter``)
 4. Ripple pole raised and Cint reduced for the damping at slow (see below), with the detector and Kmir measured under the loop's pulses (model note, correction against the core). The bandwidth is then 7.1 to 7.4 MHz at tt, 9.1 to 9.2 MHz at slow and 5.8 to 6.4 MHz at fast, and the estimate is 6.41, 5.84 and 7.10 ps (clean-clone CI run). Slow is met. At tt the loop is narrower than the earlier gains made it, and fast keeps the narrowest loop of the three.
 
 5. No design change. Every source shaped by the model's own loop (1/(1 + G) with the detector's gain, the ring's lag and the ripple pole) instead of an ideal second-order loop, the ring's cascode line and the pumps' bias lines counted, and the detector pulse measured: 9.48, 9.67 and 9.57 ps at tt, slow and fast (jitter part of the model bench, run by hand at each corner). The ring (6.97 ps at tt) and the summing node (6.26 ps) each exceed 6 ps. A ring, bias and DAC at five times the current at the same frequency were designed on their block benches (``ring_current`` in ``signoff/pending``), but are not in the netlist, because the loop filter must be scaled with them.
+6. The ring, ``ring_bias``, the DAC and the LDO at five times the current, with ``lf_int`` (gm times 5.25, Ri 1.9 kohm) and ``lf_prop`` (Kmir 21, ripple capacitor 135 fF) scaled with them, on a working branch that is not in the netlist. The range and LDO rows hold at every corner. The model bench ran at tt and slow (bandwidth 7.76 and 9.57 MHz, damping 1.029 to 1.148 and 0.881 to 1.255) and gave 16.2 and 7.3 ps, but the jitter part's 0.1 fC kicks are too small for the wider ring: its phase shifts of 0.1 to 0.5 ps did not change sign with the kick. A hand run of the same estimate with 0.5 fC kicks at tt gave 6.74 ps, 3.68 ps of it from the ring's pairs. At fast the fit's first ring run found no operating point with any solver option. The kick charge has to follow the ring's charge swing before this attempt can be judged.
 
 Damping (``damping_min``)
 -------------------------
