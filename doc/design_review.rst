@@ -150,7 +150,7 @@ Review of the first loop
      - The transistor loop took 40 to 56 minutes a corner and CI 61 minutes.
      - serious
      - The settling run with the behavioural oscillator (``benches/loop.py``) and ten cycles on transistors (``benches/cycles.py``). The whole settle is ``make loop-full``.
-     - Every bench prints its CPU time. The ten-cycle bench takes 14 to 27 CPU minutes a corner, and the clean-clone CI run took 28.2 to 32.4 minutes on 8 cores and 151 to 171 CPU minutes in three runs, so the wall time still straddles its 30-minute aim (listed under ``ci_time``).
+     - Every bench prints its CPU time. The ten-cycle bench takes 31 to 48 CPU minutes a corner, and the clean-clone CI run D took 53.9 minutes on 8 cores and 351 CPU minutes, over both aims (listed under ``ci_time``).
    * - Lesser
      - Thin-oxide devices saw 1.34 to 1.46 V at fast in ``ring_bias``, ``lf_int``, ``cp`` and ``bgr``.
      - moderate
@@ -203,7 +203,7 @@ Review of the changed plan
      - The CI budget did not fit as planned.
      - serious
      - Settling run with the time step lifted (50 ps) and 200 reference cycles, ``loop`` and ``cycles`` run in parallel, range from an operating-point sweep plus five ring points, mismatch from the open-loop charge balance in one transient per sample (14 to 23 CPU s, every one of the 30 samples converging), the model's search as one short transient, the model's ring runs and its parts after the fit side by side, the ten-cycle runs at one 12.5 ps step with their three offset runs side by side.
-     - Printed CPU of each bench. The ten-cycle bench takes 14 to 27 CPU minutes a corner, and the clean-clone CI run took 28.2 to 32.4 minutes on 8 cores and 151 to 171 CPU minutes in three runs, so the wall time still straddles its 30-minute aim (listed under ``ci_time``).
+     - Printed CPU of each bench. The ten-cycle bench takes 31 to 48 CPU minutes a corner, and the clean-clone CI run D took 53.9 minutes on 8 cores and 351 CPU minutes, over both aims (listed under ``ci_time``).
 
 Review of the repairs
 ---------------------
@@ -311,6 +311,8 @@ The corners' landing was read again on its netlists, benches and model, with rer
      - moderate
      - The fallback is removed, so a failed fit fails the bench.
      - ``tests/test_model_loop.py`` (two cases of the failure path).
+
+The ten-cycle bench's retried operating points at fast were traced to a singular first Newton step that takes an npn's self-heating node to NaN, after which every method fails. Each point without a solved neighbour at its own band and pump state is now led by the same point solved with the npns' self-heating off (``tests/test_core.py`` holds the guide order and the netlist change). The fast ten-cycle run logged 6 failed tries in CI run D against 23 in a hand run before; the rest stays under ``ci_time``.
 
 The lesser points: the detector pulse is measured (C1), ``pfdcp`` and ``pfd`` print the process's CPU time rather than ngspice's analysis time, the README gives the damping fault's figures in corner order, ``.ci/run`` checks that yosys has ``read_slang`` and that ngspice's ``vlnggen`` script is there, and ``model/fit.py`` no longer imports ``model/behaviour.py``.
 

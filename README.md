@@ -18,39 +18,60 @@ This IP makes the 2.5 or 3.125 GHz transmit clock of a 5 or 6.25 Gb/s serial lin
 
 ## Results
 
-Every figure comes from the schematic with estimated wire loads (no block is drawn yet) or from the behavioural model where the row says so. Run C is the whole `.ci/run` in a clean clone of the code as committed (`signoff run signoff/pll.toml`), which ended SIGNOFF OPEN with every failing item in `signoff/pending`. tt is 1.8 V and 27 C, slow is ss with wcs passives at 1.71 V and 105 C, fast is ff with bcs passives at 1.89 V and -40 C.
+Every figure comes from the schematic with estimated wire loads (no block is drawn yet) or from the behavioural model where the row says so. Run D is the whole `.ci/run` in a clean clone of the code as committed (`signoff run signoff/pll.toml`), which ended SIGNOFF OPEN with every failing item in `signoff/pending`. tt is 1.8 V and 27 C, slow is ss with wcs passives at 1.71 V and 105 C, fast is ff with bcs passives at 1.89 V and -40 C.
 
 | Row | Limit | tt | slow | fast | Worst margin | Source, run | State |
 |---|---|---|---|---|---|---|---|
-| lowest band at its low clamp, -40 / 105 C | at most 2.4 GHz | 1.73 / 1.52 GHz | 1.46 / 1.26 GHz | 2.08 / 1.88 GHz | 0.32 GHz | schematic, `range`, C | met |
-| highest band at its high clamp, -40 / 105 C | at least 3.3 GHz | 5.06 / 4.88 GHz | 4.21 / 4.00 GHz | 6.12 / 6.09 GHz | 0.70 GHz | schematic, `range`, C | met |
-| least band overlap, -40 / 105 C | at least 25% | 187 / 158% | 176 / 153% | 192 / 154% | 128 points | schematic, `range`, C | met |
-| ring deviation, 20 mV at 20 MHz on the pin | at most 320 ppm | 127 ppm | 291 ppm | 91 ppm | 29 ppm | schematic, `ripple`, C | met |
-| the same with 50 mV (stretch) | at most 320 ppm | 392 ppm | 790 ppm | 313 ppm | -470 ppm | schematic, `ripple`, C | missed at tt and slow |
-| LDO dropout at 6.5 mA | at most 150 mV | 115 mV | 110 mV | 118 mV | 32 mV | schematic, `ldo`, C | met |
-| ripple jitter, N = 16 and 20 | at most 6 ps | 2.63 ps | 4.05 ps | 1.97 ps | 1.95 ps | model, `model`, C | met |
-| random jitter, 10 kHz to 78 MHz | at most 6 ps | 6.41 ps | 5.84 ps | 7.10 ps | -1.10 ps | estimate, `model`, C | missed at tt and fast, listed |
-| reference spur | at most -35 dBc | -60.1 dBc | -50.0 dBc | -48.9 dBc | 13.9 dB | schematic, `pfdcp`, C | met |
-| static phase error | at most 50 ps | 0.18 ps | 25.2 ps | 6.0 ps | 24.8 ps | schematic, `pfdcp`, C | met |
-| static phase error, 10 mismatch samples | at most 50 ps | at most 19.0 ps | at most 42.5 ps | at most 24.5 ps | 7.5 ps | schematic, `pfdcp`, C | met |
-| damping, N = 16 and 20, every band | 0.8 to 1.3 | 1.058 to 1.141 | 1.023 to 1.169 | 0.936 to 1.033 | 0.131 | model with the ring's lag, `model`, C | met |
-| bandwidth (stretch) | 2.5 to 3.5 MHz | 7.06 to 7.36 MHz | 9.06 to 9.17 MHz | 5.82 to 6.41 MHz | -5.7 MHz | model, `model`, C | missed |
-| compliance left after a temperature ramp | at least 0% | 14.7% | 9.9% | 16.4% | 9.9 points | model, `model`, C | met |
-| lock time from power-up, N = 16 and 20 | at most 200 us | 55.2 us | 71.8 us | 46.0 us | 128 us | model with the logic through d_cosim, `model`, C | met |
-| divider, highest input | at least 3.3 GHz | 4.22 GHz | 4.41 GHz | 3.96 GHz | 0.66 GHz | schematic, `divider`, C | met |
-| divider, lowest input | at most 1.0 GHz | 1.14 GHz | 0.93 GHz | 1.44 GHz | -0.44 GHz | schematic, `divider`, C | missed, ring stops below 42 uA |
-| lock phase after a 400 ps step, last 20 edges | at most 50 ps | 18.7 ps | 15.6 ps | 8.6 ps | 31.3 ps | settling run, `loop`, C | met |
-| settling run against the model on the same step | at most 20% | 5.6% | 10.3% | 5.0% | 9.7 points | settling run and model, `loop`, C | met |
-| feedback periods not holding N ring cycles | 0 | 0 | 0 | 0 | 0 | schematic, `cycles`, C | met |
-| cycles correcting with the wrong sign | 0 | 0 | 0 | 0 | 0 | schematic, `cycles`, C | met |
-| ten-cycle correction against the model's | at most 20% | 8.1% | 8.9% | 9.8% | 10.2 points | schematic and model, `cycles`, C | met |
-| power from the pin, N = 20, 200 fF per side | at most 45 mW | 18.7 mW | 15.9 mW | 22.5 mW | 26.3 mW at tt | schematic, `cycles`, C | met |
-| logic bench failures, reset unknowns | 0 | 0, 0 | | | 0 | `logic_bench`, `logic_reset`, C | met |
+| lowest band at its low clamp, -40 / 105 C | at most 2.4 GHz | 1.73 / 1.52 GHz | 1.46 / 1.26 GHz | 2.08 / 1.88 GHz | 0.32 GHz | schematic, `range`, D | met |
+| highest band at its high clamp, -40 / 105 C | at least 3.3 GHz | 5.06 / 4.88 GHz | 4.21 / 4.00 GHz | 6.12 / 6.09 GHz | 0.70 GHz | schematic, `range`, D | met |
+| least band overlap, -40 / 105 C | at least 25% | 187 / 158% | 176 / 153% | 192 / 154% | 128 points | schematic, `range`, D | met |
+| fixed-code drift, lowest / middle / top band | within 1.5% | -4.49 / -1.12 / -1.70% | -5.27 / -1.62 / -2.60% | -3.46 / 0.68 / -0.32% | -3.77 points | schematic, `range`, D | missed, listed |
+| ring deviation, 20 mV at 20 MHz on the pin | at most 320 ppm | 127 ppm | 291 ppm | 91 ppm | 29 ppm | schematic, `ripple`, D | met on a deck with an ideal isum mirror, listed (`ripple_deck`) |
+| the same with 50 mV (stretch) | at most 320 ppm | 392 ppm | 790 ppm | 313 ppm | -470 ppm | schematic, `ripple`, D | missed at tt and slow |
+| LDO dropout at 6.5 mA | at most 150 mV | 115 mV | 110 mV | 118 mV | 32 mV | schematic, `ldo`, D | met |
+| ripple jitter, N = 16 and 20 | at most 6 ps | 2.63 ps | 4.05 ps | 1.97 ps | 1.95 ps | model, `model`, D | met |
+| random jitter, 10 kHz to 78 MHz | at most 6 ps | 9.48 ps | 9.67 ps | 9.57 ps | -3.67 ps | estimate, every source shaped by the model's loop, `model`, D | missed, listed |
+| reference spur | at most -35 dBc | -60.1 dBc | -50.0 dBc | -48.9 dBc | 13.9 dB | schematic, `pfdcp`, D | met |
+| static phase error | at most 50 ps | 0.18 ps | 25.2 ps | 6.0 ps | 24.8 ps | schematic, `pfdcp`, D | met |
+| static phase error, 10 mismatch samples | at most 50 ps | at most 19.0 ps | at most 42.5 ps | at most 24.5 ps | 7.5 ps | schematic, `pfdcp`, D | met |
+| detector slope within +-50 ps over the large-signal slope (project row) | 0.95 to 1.05 | 1.596 | 1.866 | 1.447 | -0.816 | schematic, `pfd`, D | missed, listed |
+| damping, least of small-step overshoot and peaking | at least 0.8 | 0.985 | 0.749 | 0.914 | -0.051 | model with the ring's lag, `model`, D | missed at slow, listed |
+| damping, greatest of the two readings | at most 1.3 | 1.141 | 1.169 | 1.033 | 0.131 | model with the ring's lag, `model`, D | met |
+| phase margin, least over bands and ratios | | 60.3 deg | 52.2 deg | 63.0 deg | | model, `model`, D | printed |
+| closed-loop -3 dB bandwidth | 2.5 to 3.5 MHz | 7.06 to 7.36 MHz | 9.06 to 9.17 MHz | 5.82 to 6.41 MHz | -5.67 MHz | model, `model`, D | missed, listed |
+| compliance left after a temperature ramp | at least 0% | 14.7% | 9.9% | 16.4% | 9.9 points | model, `model`, D | met |
+| lock time from power-up, N = 16 and 20 | at most 200 us | 55.2 us | 71.8 us | 46.0 us | 128 us | model with the logic through d_cosim, `model`, D | met |
+| divider, highest input | at least 3.3 GHz | 4.22 GHz | 4.41 GHz | 3.96 GHz | 0.66 GHz | schematic, `divider`, D | met |
+| divider, lowest input | at most 1.0 GHz | 1.14 GHz | 0.93 GHz | 1.44 GHz | -0.44 GHz | schematic, `divider`, D | missed, ring stops below 42 uA |
+| lock phase, last 20 edges, worse of both steps | at most 50 ps | 2.42 ps | 1.99 ps | 5.86 ps | 44.1 ps | settling run, `loop`, D | met |
+| settling run against the model, worse of a 400 ps and a 50 ps step | at most 20% | 6.46% | 11.04% | 19.62% | 0.38 points | settling run and model, `loop`, D | met |
+| feedback periods not holding N ring cycles | 0 | 0 | 0 | 0 | 0 | schematic, `cycles`, D | met |
+| cycles correcting with the wrong sign | 0 | 0 | 0 | 0 | 0 | schematic, `cycles`, D | met |
+| ten-cycle correction against the model's | at most 20% | 8.1% | 8.9% | 9.0% | 11.0 points | schematic and model, `cycles`, D | met |
+| power from the pin, N = 20, 200 fF per side | at most 45 mW | 18.7 mW | 15.9 mW | 22.5 mW | 26.3 mW at tt | schematic, `cycles`, D | met |
+| logic bench failures, reset unknowns | 0 | 0, 0 | | | 0 | `logic_bench`, `logic_reset`, D | met |
 | flow slack and routing, C bring-up | | | | |  | | not built yet, listed |
 
-The project's own rows add the LDO's rejection at 20 MHz (27 to 32 dB against 20 dB) and its phase margin at 4.5 and 6.5 mA (88 to 99 degrees against 45), the divider's swing margin (1.10 to 1.14) and ring load (9.8 to 12.1 fF against 15 fF), all met, and the fixed-code drift of the lowest, middle and top bands from -40 to 105 C, which misses +-1.5% (down to -5.3%, -1.6% and -2.6%). The three planted faults are caught: the band search stepping on the wrong sign by `logic_bench`, a pump's matching amplifier with its inputs swapped by `static_phase_error`, and the proportional mirror written as one device by `damping_min` (0.26, 0.32 and 0.21 at tt, slow and fast).
+The project's own rows add the LDO's rejection at 20 MHz (27 to 32 dB against 20 dB) and its phase margin at 4.5 and 6.5 mA (88 to 99 degrees against 45), the divider's swing margin (1.10 to 1.14) and ring load (9.8 to 12.1 fF against 15 fF), all met, and the detector slope above. Two planted faults are caught: the band search stepping on the wrong sign by `logic_bench`, and a pump's matching amplifier with its inputs swapped by `static_phase_error`. The third, the proportional mirror written as one device, is judged on `damping_min`, which already misses at slow without it, so signoff cannot count it and it stands in `signoff/pending` (in run C it took damping_min to 0.26, 0.32 and 0.21 at tt, slow and fast).
 
-The settling run keeps every block but the ring and the dividers on transistors, and its behavioural oscillator draws the supply current that the model's fit measures at the same corner. The ten-cycle bench runs every block on transistors, three runs at each ratio from the same start (no offset, 150 ps late, 150 ps early), and reads the two offset runs against the one without offset, while each model run carries the dividers' delay drift of its transistor run (`doc/notes/loop.rst`). The model carries the ring's measured lag, its detector and Kmir are measured under the loop's pulses, and its damping is that of the closed loop with the lag and the ripple pole. Run C took 29.4 minutes on 8 cores and 160.5 CPU minutes. Two later clean-clone runs with the same figures took 28.2 minutes and 151.3 CPU minutes, and 32.4 minutes and 171.3 CPU minutes. So the CPU stays within the aim of 180 minutes, but the wall time straddles the aim of 30 minutes (listed under `ci_time`): the ten-cycle bench at fast alone took 17 minutes, of which about 12 minutes of its operating points failed and were retried. Each bench prints its CPU time.
+The settling run keeps every block but the ring and the dividers on transistors, and its behavioural oscillator draws the supply current that the model's fit measures at the same corner. It takes a 400 ps step and then a 50 ps step in one run, and each response is read about its own lock point. The ten-cycle bench runs every block on transistors, three runs at each ratio from the same start (no offset, 150 ps late, 150 ps early), and reads the two offset runs against the one without offset, while each model run carries the dividers' delay drift of its transistor run (`doc/notes/loop.rst`). The model carries the ring's measured lag, its detector and Kmir are measured under the loop's pulses, and damping is read both from a small step's overshoot and from the closed loop's peaking. Its bandwidth and damping miss because the detector and pumps deliver 1.4 to 1.9 times their large-signal gain near zero error (the `pfd` bench), differently at each corner.
+
+Run D took 53.9 minutes on 8 cores, and its benches printed 351 CPU minutes in all, against the aims of 30 minutes and 180 CPU minutes (listed under `ci_time`):
+
+| Bench | CPU, three corners | Runs |
+|---|---|---|
+| `cycles` | 7429 s | tt 1877, slow 2869, fast 2683 s |
+| `loop` | 3838 s | 1254 to 1298 s a corner |
+| `model` | 2669 s | 878 to 906 s a corner |
+| `range` | 1273 s | six runs, two temperatures a corner |
+| `pfdcp` | 986 s | nominal and ten mismatch samples a corner |
+| `ripple` | 960 s | 20 and 50 mV a corner |
+| `pfd` | 885 s | one run a corner |
+| `divider` | 809 s | one run a corner |
+| `ldo`, `logic_bench`, `logic_reset` | 73 s | |
+| planted faults | 2164 s | 2017 s of it the model bench under the mirror fault |
+
+The same ten-cycle bench took 1363 s at tt and 2002 s at slow in an earlier clean-clone run on another machine, so part of the rise against run C is the machine, and the rest is the jitter estimate's added sources, the settling run's second step and the `pfd` bench. The core's operating points that failed and were retried at fast are now led by the same point solved with the npns' self-heating off (`doc/notes/loop.rst`): the fast ten-cycle bench logged 6 failed tries in run D, against 23 in a hand run before the change.
 
 The whole transistor settle (`make loop-full`, every block on transistors, N = 20, 400 ps step, 200 reference cycles) was run by hand once at each corner with the present design:
 
@@ -80,10 +101,11 @@ The project needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$
 | `make test` | the CI check: unit tests of the measurements and fits, then `signoff run signoff/pll.toml`, then the pending list |
 | `make cycles CORNER=slow` | ten reference cycles on transistors at one corner |
 | `make loop-full CORNER=tt` | the whole transistor settle at one corner, about an hour |
+| `make stress CORNER=tt` | least margin of every kit MOSFET to its rating in lock, with the pumps off and over pin ramps (not in CI, `doc/notes/stress.rst`) |
 | `make logic` | the logic bench and the reset test |
 | `make bench DECK=benches/ring.spice CORNER=fast` | one hand block testbench at one corner |
 
-`.ci/run` installs what the checks use and calls `make test`. Signoff decks (`benches/ldo.spice`, `ripple.spice`, `pfdcp.spice`) carry no includes and run with `signoff sim signoff/pll.toml BENCH --corner C`.
+`.ci/run` installs what the checks use and calls `make test`. Signoff decks (`benches/ldo.spice`, `ripple.spice`, `pfdcp.spice`, `pfd.spice`) carry no includes and run with `signoff sim signoff/pll.toml BENCH --corner C`.
 
 ## Layout of the repository
 
