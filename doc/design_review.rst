@@ -34,7 +34,7 @@ First review
      - With Ipre below Icpp the proportional mirror cuts off on pulses of one sign, damping falls to 0.57 for that sign.
      - serious
      - Ipre is 1.5 Icpp and is a copy of the DAC current.
-     - ``benches/lf_prop.spice`` at tt with pump pulses of both signs, and the model's Kmir fit at every corner. Written as one device, the mirror takes ``damping_min`` to 0.26, 0.32 and 0.21 at tt, slow and fast, and the planted fault is caught (clean-clone CI run).
+     - ``benches/lf_prop.spice`` at tt with pump pulses of both signs, and the model's Kmir fit at every corner. Written as one device, the mirror takes ``damping_min`` to 0.25, 0.30 and 0.20 at tt, slow and fast (clean-clone CI run D), but the row already misses at slow without the fault, so signoff cannot count it and the fault stands in ``signoff/pending``.
    * - 5
      - Calibrated at one temperature end, the loop runs out of pump compliance at the other.
      - serious

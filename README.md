@@ -52,7 +52,7 @@ Every figure comes from the schematic with estimated wire loads (no block is dra
 | logic bench failures, reset unknowns | 0 | 0, 0 | | | 0 | `logic_bench`, `logic_reset`, D | met |
 | flow slack and routing, C bring-up | | | | |  | | not built yet, listed |
 
-The project's own rows add the LDO's rejection at 20 MHz (27 to 32 dB against 20 dB) and its phase margin at 4.5 and 6.5 mA (88 to 99 degrees against 45), the divider's swing margin (1.10 to 1.14) and ring load (9.8 to 12.1 fF against 15 fF), all met, and the detector slope above. Two planted faults are caught: the band search stepping on the wrong sign by `logic_bench`, and a pump's matching amplifier with its inputs swapped by `static_phase_error`. The third, the proportional mirror written as one device, is judged on `damping_min`, which already misses at slow without it, so signoff cannot count it and it stands in `signoff/pending` (in run C it took damping_min to 0.26, 0.32 and 0.21 at tt, slow and fast).
+The project's own rows add the LDO's rejection at 20 MHz (27 to 32 dB against 20 dB) and its phase margin at 4.5 and 6.5 mA (88 to 99 degrees against 45), the divider's swing margin (1.10 to 1.14) and ring load (9.8 to 12.1 fF against 15 fF), all met, and the detector slope above. Two planted faults are caught: the band search stepping on the wrong sign by `logic_bench`, and a pump's matching amplifier with its inputs swapped by `static_phase_error`. The third, the proportional mirror written as one device, is judged on `damping_min`, which already misses at slow without it, so signoff cannot count it and it stands in `signoff/pending` (it took damping_min to 0.25, 0.30 and 0.20 at tt, slow and fast in run D).
 
 The settling run keeps every block but the ring and the dividers on transistors, and its behavioural oscillator draws the supply current that the model's fit measures at the same corner. It takes a 400 ps step and then a 50 ps step in one run, and each response is read about its own lock point. The ten-cycle bench runs every block on transistors, three runs at each ratio from the same start (no offset, 150 ps late, 150 ps early), and reads the two offset runs against the one without offset, while each model run carries the dividers' delay drift of its transistor run (`doc/notes/loop.rst`). The model carries the ring's measured lag, its detector and Kmir are measured under the loop's pulses, and damping is read both from a small step's overshoot and from the closed loop's peaking. Its bandwidth and damping miss because the detector and pumps deliver 1.4 to 1.9 times their large-signal gain near zero error (the `pfd` bench), differently at each corner.
 
