@@ -32,6 +32,11 @@ RING_FROM = 2.5e-9
 RING_OPTIONS = ("rshunt=1e12", "rshunt=1e12 noopiter", "rshunt=1e10")
 FIT_ORDER = 3
 FIT_TOLERANCE = 0.01
+# A drift point must run within this share of the current that the sweep gives its code.
+DRIFT_CURRENT_TOLERANCE = 0.003
+# lf_int still carries the currents of the first ring. Its copies in parallel on vc give
+# the gm stage and clamp span of a loop filter scaled with the ring current.
+LF_INT_COPIES = 5
 
 
 class SimulationError(RuntimeError):
@@ -97,6 +102,27 @@ def drift_pct(f_cold, f_hot):
     if not (numpy.isfinite(f_cold) and numpy.isfinite(f_hot)) or f_cold <= 0 or f_hot <= 0:
         raise measure.MeasureError("drift needs two positive frequencies")
     return float(100 * (f_hot - f_cold) / (f_hot + f_cold))
+
+
+def drift_points(requested, measured, freq, tolerance=DRIFT_CURRENT_TOLERANCE):
+    """Frequencies of direct ring runs at the drift codes, checked against the currents asked for."""
+    requested = numpy.asarray(requested, dtype=float)
+    measured = numpy.asarray(measured, dtype=float)
+    freq = numpy.asarray(freq, dtype=float)
+    if requested.shape != (len(DRIFT_CODES),) or measured.shape != requested.shape or freq.shape != requested.shape:
+        raise measure.MeasureError(f"drift needs {len(DRIFT_CODES)} ring runs, each with its current and frequency")
+    values = numpy.concatenate([requested, measured, freq])
+    if not numpy.all(numpy.isfinite(values)) or numpy.any(values <= 0):
+        raise measure.MeasureError("drift points that are not positive numbers")
+    error = numpy.abs(measured / requested - 1)
+    if error.max() > tolerance:
+        raise measure.MeasureError(f"a drift run is {100 * error.max():.2f}% off the current of its code")
+    return freq
+
+
+def drift_figures(cold, hot):
+    """Drift of each drift code from the direct runs at the cold and the hot end."""
+    return [drift_pct(f_cold, f_hot) for f_cold, f_hot in zip(drift_points(*cold), drift_points(*hot))]
 
 
 def worst(values):
@@ -203,7 +229,7 @@ def sweep_deck(temp, vlv, codes, rbias):
               "xd3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u",
               "xd4 ib4 ib4 0 0 sg13_hv_nmos w=10u l=1u ng=2", "",
               "* LOOP FILTER, PUMPS IDLE",
-              "xlfi vdda 0 vc isum clamp_lo clamp_hi lf_int",
+              *[f"xlfi{copy} vdda 0 vc isum clamp_lo clamp_hi lf_int" for copy in range(LF_INT_COPIES)],
               "xlfp vdda 0 vprop isum ipre lf_prop",
               "* the idle integral pump leaks about as much as this",
               "rvc vc 0 100g", "",
@@ -249,8 +275,8 @@ def ring_deck(temp, current, vtail, vload, options, rbias):
              f".nodeset v(vtail)={vtail:.6g} v(vload)={vload:.6g}",
              "xpi icpi icpi vdda vdda sg13_hv_pmos w=6u l=2u m=8",
              "xpp icpp icpp vdda vdda sg13_hv_pmos w=6u l=2u m=8",
-             "* start kick, 20 uA for 200 ps",
-             "ikick 0 o1p pwl(0 0 100p 0 110p 20u 310p 20u 320p 0)", "",
+             "* start kick, 100 uA for 200 ps",
+             "ikick 0 o1p pwl(0 0 100p 0 110p 100u 310p 100u 320p 0)", "",
              "* BUFFER AND DIVIDER ON O1 AND O3, BIASED BY THE BGR",
              "xbgr vdda 0 settle ib0 ib1 ib2 ib3 ib4 bgr",
              "xd0 ib0 ib0 0 0 sg13_lv_nmos w=2u l=1u",
@@ -344,14 +370,14 @@ class Bench:
         order = numpy.argsort(bias_isum)
         return isum_lo, isum_hi, (bias_isum[order], vtail[order], vload[order])
 
-    def ring(self, temp, currents, bias):
+    def ring(self, temp, currents, bias, tag="ring"):
         """Frequency of the ring at each isum, started from the sweep's bias at that isum."""
         folder = self.prepare(temp)
         ring_isum, ring_f = [], []
         for index, current in enumerate(currents):
             vtail = numpy.interp(current, bias[0], bias[1])
             vload = numpy.interp(current, bias[0], bias[2])
-            point = folder / f"ring{index}"
+            point = folder / f"{tag}{index}"
             point.mkdir(exist_ok=True)
             for name in (".spiceinit", "cells.spice", "header.spice"):
                 (point / name).write_text((folder / name).read_text())
@@ -401,15 +427,18 @@ def main():
             print(f"ring_f{index}_ghz = {value / 1e9:.4f}")
         f_low, f_high, overlap = band_figures(SWEEP_CODES, isum_lo, isum_hi, frequency)
 
-        # Fixed-code drift, with the control midway between the clamps: the fit at this
-        # temperature against ring points at exactly those currents at the other end.
+        # Fixed-code drift, with the control midway between the clamps: direct ring runs at
+        # both ends, each at the current that the sweep at that end gives the code.
         drift_codes = [SWEEP_CODES.index(code) for code in DRIFT_CODES]
-        at = {temp: frequency((isum_lo[drift_codes] + isum_hi[drift_codes]) / 2)}
+        at = {}
         for end in TEMP_ENDS:
-            if end != temp:
+            if end == temp:
+                end_lo, end_hi, end_bias = isum_lo[drift_codes], isum_hi[drift_codes], bias
+            else:
                 end_lo, end_hi, end_bias = bench.sweep(end, DRIFT_CODES)
-                at[end] = bench.ring(end, (end_lo + end_hi) / 2, end_bias)[1]
-        drifts = [drift_pct(cold, hot) for cold, hot in zip(at[TEMP_ENDS[0]], at[TEMP_ENDS[1]])]
+            requested = (end_lo + end_hi) / 2
+            at[end] = (requested, *bench.ring(end, requested, end_bias, tag="drift"))
+        drifts = drift_figures(at[TEMP_ENDS[0]], at[TEMP_ENDS[1]])
     except (SimulationError, measure.MeasureError) as error:
         print(f"range: {error}", file=sys.stderr)
         return 1
@@ -423,6 +452,10 @@ def main():
     print(f"overlap_min_pct = {overlap:.1f}")
     for label, value in zip(("low", "mid", "top"), drifts):
         print(f"drift_{label}_pct = {value:.2f}")
+    for end in TEMP_ENDS:
+        for label, current, value in zip(("low", "mid", "top"), at[end][1], at[end][2]):
+            print(f"drift_{label}_isum_ua_t{end:g} = {current * 1e6:.1f}")
+            print(f"drift_{label}_f_ghz_t{end:g} = {value / 1e9:.4f}")
     print(f"cpu_s = {bench.cpu:.1f}")
     return 0
 

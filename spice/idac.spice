@@ -4,28 +4,28 @@
 XRn iref ug vss rppd w=0.5u l=39u                        ; 0.2 V at 10 uA sets the cascode margin
 XNrc ug iref xr vss sg13_lv_nmos w=1u l=1u m=43          ; cascode of the input diode
 XNr xr ug vss vss sg13_lv_nmos w=0.5u l=4u m=43          ; 43 units carry the 10 uA input
-XNs xs ug vss vss sg13_lv_nmos w=0.5u l=4u m=80          ; 80/43 of iref, 16 cells of reference
-XNsc pref iref xs vss sg13_lv_nmos w=1u l=1u m=80        ; cascode, same density as XNrc
-XNb xb ug vss vss sg13_lv_nmos w=0.5u l=4u m=40          ; 40/43 of iref, 8 cells for the cascode bias
-XNbc pcas iref xb vss sg13_lv_nmos w=1u l=1u m=40        ; cascode
-XNh xh ug vss vss sg13_lv_nmos w=0.5u l=4u m=5           ; 5/43 of iref for the off level
-XNhc pch iref xh vss sg13_lv_nmos w=1u l=1u m=5          ; cascode
+XNs xs ug vss vss sg13_lv_nmos w=0.5u l=4u m=106         ; 106/43 of iref, two cells of reference
+XNsc pref iref xs vss sg13_lv_nmos w=1u l=1u m=106       ; cascode, same density as XNrc
+XNb xb ug vss vss sg13_lv_nmos w=0.5u l=4u m=160         ; 160/43 of iref, 48 uA pulls pcas back after a band change
+XNbc pcas iref xb vss sg13_lv_nmos w=1u l=1u m=160       ; cascode
+XNh xh ug vss vss sg13_lv_nmos w=0.5u l=4u m=20          ; 20/43 of iref for the off level
+XNhc pch iref xh vss sg13_lv_nmos w=1u l=1u m=20         ; cascode
 
 * REFERENCE CELLS
-XRr rr vdda vss rppd w=0.5u l=500u m=16                  ; 16 DAC cells, 0.3 V at 1.16 uA each
-XMr mr pref rr rr sg13_lv_pmos w=1u l=0.5u m=16          ; same device as the DAC cells
-XMrc pref pcas mr mr sg13_lv_pmos w=2u l=0.5u m=16       ; cascoded diode keeps the cell Vsd equal
+XRr rr vdda vdda rppd w=1u l=55.7u m=2                   ; two DAC cells, 0.25 V at 16 uA each, body on the vdda well
+XMr mr pref rr rr sg13_lv_pmos w=5u l=0.3u m=2           ; same device as the DAC cells
+XMrc pref pcas mr mr sg13_lv_pmos w=16u l=0.5u m=2       ; cascoded diode keeps the cell Vsd equal
 
 * CASCODE BIAS
-XRb rb vdda vss rppd w=0.5u l=500u m=8                   ; cell degeneration, 8 cells
-XMb pcas pcas rb vdda sg13_lv_pmos w=1u l=1u m=8         ; longer than a cascode, leaves about 0.2 V on the cell
+XRb rb vdda vdda rppd w=1u l=74u m=4                     ; 0.25 V at 48 uA, as a cell
+XMb pcas pcas rb vdda sg13_lv_pmos w=2u l=1u m=8         ; narrower than a cascode, leaves about 0.2 V on the cell
 XCp pcas vdda cap_cmim w=30u l=30u m=3                   ; 4 pF absorbs the cascode gate charge on a band change
-XMh pch pch vdda vdda sg13_lv_pmos w=8u l=0.5u           ; wide, pch sits about 0.4 V below vdda
+XMh pch pch vdda vdda sg13_lv_pmos w=8u l=0.5u m=4       ; wide, pch sits about 0.4 V below vdda
 XCh pch vdda cap_cmim w=30u l=30u                        ; 1.4 pF
 
 * REFERENCE FILTER
-XRf pref preff vss rhigh w=0.5u l=288u                   ; 850 kohm, with XCf and the cell gates about 6 kHz
-XCf preff vdda cap_cmim w=58u l=58u m=6                  ; 30 pF to vdda, cells off while vdda ramps
+XRf pref preff vss rhigh w=0.5u l=169u                   ; 500 kohm, with XCf and the cell gates about 6 kHz
+XCf preff vdda cap_cmim w=58u l=58u m=10                 ; 50 pF to vdda, cells off while vdda ramps
 XSw pref setn preff vdda sg13_lv_pmos w=2u l=0.13u       ; a few kohm, settles 30 pF well under 1 us
 
 * LEVEL SHIFT
@@ -84,68 +84,70 @@ XT4n e4 n4 pcas vss sg13_hv_nmos w=4u l=0.45u            ; as XT0n
 XT4q e4 h4 pcas e4 sg13_lv_pmos w=2u l=0.13u             ; as XT0q
 XT4p e4 n4 pch vdda sg13_hv_pmos w=1u l=0.45u            ; as XT0p
 
-* BAND DAC, 1.5 uA CELLS AT 27 C
-XRo so vdda vss rppd w=0.5u l=500u m=35                  ; 53 uA offset, lowest band near 2 GHz at fast
-XMo do preff so so sg13_lv_pmos w=1u l=0.5u m=35         ; small gate, low gate leakage
-XCo isum pcas do do sg13_lv_pmos w=2u l=0.5u m=35        ; weak inversion cascode, 0.1 V Vdsat
-XR0 s0 vdda vss rppd w=0.5u l=500u m=5                   ; 7.6 uA, 5 x 2^0 cells
-XM0 d0 preff s0 s0 sg13_lv_pmos w=1u l=0.5u m=5          ; small gate, low gate leakage
-XC0 isum c0 d0 d0 sg13_lv_pmos w=2u l=0.5u m=5           ; weak inversion cascode, 0.1 V Vdsat
-XE0 dump e0 d0 d0 sg13_lv_pmos w=2u l=0.5u m=5           ; steers the cells off to the dump
-XR1 s1 vdda vss rppd w=0.5u l=500u m=10                  ; 15 uA, 5 x 2^1 cells
-XM1 d1 preff s1 s1 sg13_lv_pmos w=1u l=0.5u m=10         ; small gate, low gate leakage
-XC1 isum c1 d1 d1 sg13_lv_pmos w=2u l=0.5u m=10          ; weak inversion cascode, 0.1 V Vdsat
-XE1 dump e1 d1 d1 sg13_lv_pmos w=2u l=0.5u m=10          ; steers the cells off to the dump
-XR2 s2 vdda vss rppd w=0.5u l=500u m=20                  ; 30 uA, 5 x 2^2 cells
-XM2 d2 preff s2 s2 sg13_lv_pmos w=1u l=0.5u m=20         ; small gate, low gate leakage
-XC2 isum c2 d2 d2 sg13_lv_pmos w=2u l=0.5u m=20          ; weak inversion cascode, 0.1 V Vdsat
-XE2 dump e2 d2 d2 sg13_lv_pmos w=2u l=0.5u m=20          ; steers the cells off to the dump
-XR3 s3 vdda vss rppd w=0.5u l=500u m=40                  ; 61 uA, 5 x 2^3 cells
-XM3 d3 preff s3 s3 sg13_lv_pmos w=1u l=0.5u m=40         ; small gate, low gate leakage
-XC3 isum c3 d3 d3 sg13_lv_pmos w=2u l=0.5u m=40          ; weak inversion cascode, 0.1 V Vdsat
-XE3 dump e3 d3 d3 sg13_lv_pmos w=2u l=0.5u m=40          ; steers the cells off to the dump
-XR4 s4 vdda vss rppd w=0.5u l=500u m=80                  ; 121 uA, 5 x 2^4 cells
-XM4 d4 preff s4 s4 sg13_lv_pmos w=1u l=0.5u m=80         ; small gate, low gate leakage
-XC4 isum c4 d4 d4 sg13_lv_pmos w=2u l=0.5u m=80          ; weak inversion cascode, 0.1 V Vdsat
-XE4 dump e4 d4 d4 sg13_lv_pmos w=2u l=0.5u m=80          ; steers the cells off to the dump
+* BAND DAC, 16 UA CELLS AT 27 C
+* Every resistor lies over an n-well tied to vdda (its body), so the ripple on vdda
+* does not reach the cell currents through the resistor's capacitance.
+XRo so vdda vdda rppd w=1u l=55.7u m=36                   ; 0.57 mA offset, lowest band near 2.2 GHz at fast
+XMo do preff so so sg13_lv_pmos w=5u l=0.3u m=36         ; short, small gate leakage on the filtered line
+XCo isum pcas do do sg13_lv_pmos w=16u l=0.5u m=36       ; weak inversion cascode, 0.1 V Vdsat
+XR0 s0 vdda vdda rppd w=1u l=55.7u m=4                   ; 4 cells
+XM0 d0 preff s0 s0 sg13_lv_pmos w=5u l=0.3u m=4       ; as XMo
+XC0 isum c0 d0 d0 sg13_lv_pmos w=16u l=0.5u m=4     ; as XCo
+XE0 dump e0 d0 d0 sg13_lv_pmos w=16u l=0.5u m=4     ; steers the cells off to the dump
+XR1 s1 vdda vdda rppd w=1u l=55.7u m=8                   ; 8 cells
+XM1 d1 preff s1 s1 sg13_lv_pmos w=5u l=0.3u m=8       ; as XMo
+XC1 isum c1 d1 d1 sg13_lv_pmos w=16u l=0.5u m=8     ; as XCo
+XE1 dump e1 d1 d1 sg13_lv_pmos w=16u l=0.5u m=8     ; steers the cells off to the dump
+XR2 s2 vdda vdda rppd w=1u l=55.7u m=16                  ; 16 cells
+XM2 d2 preff s2 s2 sg13_lv_pmos w=5u l=0.3u m=16      ; as XMo
+XC2 isum c2 d2 d2 sg13_lv_pmos w=16u l=0.5u m=16    ; as XCo
+XE2 dump e2 d2 d2 sg13_lv_pmos w=16u l=0.5u m=16    ; steers the cells off to the dump
+XR3 s3 vdda vdda rppd w=1u l=55.7u m=32                  ; 32 cells
+XM3 d3 preff s3 s3 sg13_lv_pmos w=5u l=0.3u m=32      ; as XMo
+XC3 isum c3 d3 d3 sg13_lv_pmos w=16u l=0.5u m=32    ; as XCo
+XE3 dump e3 d3 d3 sg13_lv_pmos w=16u l=0.5u m=32    ; steers the cells off to the dump
+XR4 s4 vdda vdda rppd w=1u l=55.7u m=64                  ; 64 cells
+XM4 d4 preff s4 s4 sg13_lv_pmos w=5u l=0.3u m=64      ; as XMo
+XC4 isum c4 d4 d4 sg13_lv_pmos w=16u l=0.5u m=64    ; as XCo
+XE4 dump e4 d4 d4 sg13_lv_pmos w=16u l=0.5u m=64    ; steers the cells off to the dump
 
-* FIFTH COPY
-XRqo sqo vdda vss rppd w=0.5u l=500u m=7                 ; a fifth of the offset
-XMqo dqo preff sqo sqo sg13_lv_pmos w=1u l=0.5u m=7      ; small gate, low gate leakage
-XCqo q pcas dqo dqo sg13_lv_pmos w=2u l=0.5u m=7         ; weak inversion cascode, 0.1 V Vdsat
-XRq0 sq0 vdda vss rppd w=0.5u l=500u m=1                 ; a fifth of XR0
-XMq0 dq0 preff sq0 sq0 sg13_lv_pmos w=1u l=0.5u m=1      ; small gate, low gate leakage
-XCq0 q c0 dq0 dq0 sg13_lv_pmos w=2u l=0.5u m=1           ; weak inversion cascode, 0.1 V Vdsat
-XEq0 dump e0 dq0 dq0 sg13_lv_pmos w=2u l=0.5u m=1        ; steers the cells off to the dump
-XRq1 sq1 vdda vss rppd w=0.5u l=500u m=2                 ; a fifth of XR1
-XMq1 dq1 preff sq1 sq1 sg13_lv_pmos w=1u l=0.5u m=2      ; small gate, low gate leakage
-XCq1 q c1 dq1 dq1 sg13_lv_pmos w=2u l=0.5u m=2           ; weak inversion cascode, 0.1 V Vdsat
-XEq1 dump e1 dq1 dq1 sg13_lv_pmos w=2u l=0.5u m=2        ; steers the cells off to the dump
-XRq2 sq2 vdda vss rppd w=0.5u l=500u m=4                 ; a fifth of XR2
-XMq2 dq2 preff sq2 sq2 sg13_lv_pmos w=1u l=0.5u m=4      ; small gate, low gate leakage
-XCq2 q c2 dq2 dq2 sg13_lv_pmos w=2u l=0.5u m=4           ; weak inversion cascode, 0.1 V Vdsat
-XEq2 dump e2 dq2 dq2 sg13_lv_pmos w=2u l=0.5u m=4        ; steers the cells off to the dump
-XRq3 sq3 vdda vss rppd w=0.5u l=500u m=8                 ; a fifth of XR3
-XMq3 dq3 preff sq3 sq3 sg13_lv_pmos w=1u l=0.5u m=8      ; small gate, low gate leakage
-XCq3 q c3 dq3 dq3 sg13_lv_pmos w=2u l=0.5u m=8           ; weak inversion cascode, 0.1 V Vdsat
-XEq3 dump e3 dq3 dq3 sg13_lv_pmos w=2u l=0.5u m=8        ; steers the cells off to the dump
-XRq4 sq4 vdda vss rppd w=0.5u l=500u m=16                ; a fifth of XR4
-XMq4 dq4 preff sq4 sq4 sg13_lv_pmos w=1u l=0.5u m=16     ; small gate, low gate leakage
-XCq4 q c4 dq4 dq4 sg13_lv_pmos w=2u l=0.5u m=16          ; weak inversion cascode, 0.1 V Vdsat
-XEq4 dump e4 dq4 dq4 sg13_lv_pmos w=2u l=0.5u m=16       ; steers the cells off to the dump
+* QUARTER COPY
+XRqo sqo vdda vdda rppd w=1u l=55.7u m=9                 ; a quarter of the offset
+XMqo dqo preff sqo sqo sg13_lv_pmos w=5u l=0.3u m=9      ; as XMo
+XCqo q pcas dqo dqo sg13_lv_pmos w=16u l=0.5u m=9        ; as XCo
+XRq0 sq0 vdda vdda rppd w=1u l=55.7u m=1                ; a quarter of XR0
+XMq0 dq0 preff sq0 sq0 sg13_lv_pmos w=5u l=0.3u m=1    ; as XMo
+XCq0 q c0 dq0 dq0 sg13_lv_pmos w=16u l=0.5u m=1    ; as XCo
+XEq0 dump e0 dq0 dq0 sg13_lv_pmos w=16u l=0.5u m=1 ; steers the cells off to the dump
+XRq1 sq1 vdda vdda rppd w=1u l=55.7u m=2                ; a quarter of XR1
+XMq1 dq1 preff sq1 sq1 sg13_lv_pmos w=5u l=0.3u m=2    ; as XMo
+XCq1 q c1 dq1 dq1 sg13_lv_pmos w=16u l=0.5u m=2    ; as XCo
+XEq1 dump e1 dq1 dq1 sg13_lv_pmos w=16u l=0.5u m=2 ; steers the cells off to the dump
+XRq2 sq2 vdda vdda rppd w=1u l=55.7u m=4                ; a quarter of XR2
+XMq2 dq2 preff sq2 sq2 sg13_lv_pmos w=5u l=0.3u m=4    ; as XMo
+XCq2 q c2 dq2 dq2 sg13_lv_pmos w=16u l=0.5u m=4    ; as XCo
+XEq2 dump e2 dq2 dq2 sg13_lv_pmos w=16u l=0.5u m=4 ; steers the cells off to the dump
+XRq3 sq3 vdda vdda rppd w=1u l=55.7u m=8                ; a quarter of XR3
+XMq3 dq3 preff sq3 sq3 sg13_lv_pmos w=5u l=0.3u m=8    ; as XMo
+XCq3 q c3 dq3 dq3 sg13_lv_pmos w=16u l=0.5u m=8    ; as XCo
+XEq3 dump e3 dq3 dq3 sg13_lv_pmos w=16u l=0.5u m=8 ; steers the cells off to the dump
+XRq4 sq4 vdda vdda rppd w=1u l=55.7u m=16               ; a quarter of XR4
+XMq4 dq4 preff sq4 sq4 sg13_lv_pmos w=5u l=0.3u m=16   ; as XMo
+XCq4 q c4 dq4 dq4 sg13_lv_pmos w=16u l=0.5u m=16   ; as XCo
+XEq4 dump e4 dq4 dq4 sg13_lv_pmos w=16u l=0.5u m=16; steers the cells off to the dump
 
 * DUMP
-XRk sk vdda vss rppd w=0.5u l=500u m=4                   ; 4 cells, 0.3 V degeneration
-XMk dk preff sk sk sg13_lv_pmos w=1u l=0.5u m=4          ; as the DAC cells
-XCk dump pcas dk dk sg13_lv_pmos w=2u l=0.5u m=4         ; 4.65 uA holds the dump near 0.2 V at code 31
-XNd dump dump vss vss sg13_lv_nmos w=20u l=0.5u          ; 0.45 V at 290 uA, off cascodes see under 1.3 V
+XRk sk vdda vdda rppd w=1u l=55.7u m=4                   ; 4 cells
+XMk dk preff sk sk sg13_lv_pmos w=5u l=0.3u m=4          ; as the DAC cells
+XCk dump pcas dk dk sg13_lv_pmos w=16u l=0.5u m=4        ; 64 uA holds the dump near 0.2 V at code 31
+XNd dump dump vss vss sg13_lv_nmos w=140u l=0.5u ng=14   ; 0.45 V at 2 mA, off cascodes see under 1.3 V
 
 * PRE-BIAS SINK
-XNqc q iref xq vss sg13_lv_nmos w=2u l=0.5u m=100        ; cascodes share the input diode gate
-XNq xq q vss vss sg13_lv_nmos w=0.5u l=8u m=100          ; 0.2 I_dac over 100 units
-XNec ipre iref xe vss sg13_lv_nmos w=2u l=0.5u m=26      ; cascode
-XNe xe q vss vss sg13_lv_nmos w=0.5u l=8u m=26           ; 26 units, 0.052 I_dac
-Cwi isum vss 50f                                         ; wire
+XNqc q iref xq vss sg13_lv_nmos w=2u l=0.5u m=300        ; cascodes share the input diode gate
+XNq xq q vss vss sg13_lv_nmos w=0.5u l=8u m=300          ; 0.25 I_dac over 300 units
+XNec ipre iref xe vss sg13_lv_nmos w=2u l=0.5u m=10      ; cascode
+XNe xe q vss vss sg13_lv_nmos w=0.5u l=8u m=10           ; 10 units, 0.0083 I_dac
+Cwi isum vss 100f                                        ; wire
 Cwe ipre vss 30f                                         ; wire
 
 .ends idac

@@ -188,3 +188,48 @@ def test_operating_points_from_the_log():
 def test_operating_points_missing_from_the_log_fail():
     with pytest.raises(measure.MeasureError):
         band_range.parse_sweep("sweep 0 lo 1.8e-4\nsweep 16 lo 3.4e-4\nsweep 16 hi 3.65e-4\n", (0, 16))
+
+
+# DRIFT FROM DIRECT RUNS
+
+REQUESTED = numpy.array([0.7e-3, 1.6e-3, 2.6e-3])
+
+
+def end(freq, offset=0.0):
+    return REQUESTED, REQUESTED * (1 + offset), numpy.asarray(freq, dtype=float)
+
+
+def test_drift_figures_take_each_code_from_its_own_runs():
+    cold = end([2.0e9, 3.5e9, 5.0e9])
+    hot = end([2.04e9, 3.5e9, 4.9e9])
+    drifts = band_range.drift_figures(cold, hot)
+    assert drifts[0] == pytest.approx(100 * 0.04 / 4.04)
+    assert drifts[1] == pytest.approx(0.0)
+    assert drifts[2] == pytest.approx(-100 * 0.1 / 9.9)
+
+
+def test_drift_figures_change_sign_with_the_ends_swapped():
+    cold = end([2.0e9, 3.5e9, 5.0e9])
+    hot = end([2.04e9, 3.5e9, 4.9e9])
+    assert band_range.drift_figures(hot, cold)[0] == pytest.approx(-band_range.drift_figures(cold, hot)[0])
+
+
+def test_drift_accepts_a_run_close_to_its_current():
+    assert list(band_range.drift_points(*end([2e9, 3e9, 4e9], offset=0.002))) == [2e9, 3e9, 4e9]
+
+
+@pytest.mark.parametrize("offset", [0.01, -0.01])
+def test_drift_rejects_a_run_away_from_its_current(offset):
+    with pytest.raises(measure.MeasureError):
+        band_range.drift_points(*end([2e9, 3e9, 4e9], offset=offset))
+
+
+@pytest.mark.parametrize("point", [
+    (REQUESTED, REQUESTED, numpy.array([2e9, 3e9])),
+    (REQUESTED, REQUESTED, numpy.array([2e9, numpy.nan, 4e9])),
+    (REQUESTED, REQUESTED, numpy.array([2e9, 0.0, 4e9])),
+    (REQUESTED[:2], REQUESTED[:2], numpy.array([2e9, 3e9])),
+])
+def test_drift_rejects_garbled_runs(point):
+    with pytest.raises(measure.MeasureError):
+        band_range.drift_points(*point)
