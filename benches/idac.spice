@@ -4,7 +4,7 @@ idac: band current at codes 0, 16 and 31, step, pre-bias ratio, headroom and ban
 .include cells.spice
 
 * SUPPLY
-Vpin vpin 0 {vdd-0.12}
+Vpin vpin 0 dc {vdd-0.12} ac 1
 Rsup vpin vdda 1
 Vlv lvref 0 {vlv}
 
@@ -82,6 +82,12 @@ let idac16 = i(vsum)*1e6
 let ratio_pre = -i(vpre)/i(vsum)
 echo "idac_code16_ua = $&idac16"
 echo "ratio_pre = $&ratio_pre"
+
+* SUPPLY COUPLING AT 20 MHZ, CODE 16
+* Ripple on vdda reaches the band current through the bgr, the DAC and the summing node.
+ac lin 1 20meg 20meg
+let coupling = mag(i(vsum))/mag(v(vdda))*1e6
+echo "isum_coupling_20mhz_ua_per_v = $&coupling"
 
 * band change from code 7 to 24 at 1 us, bits 3 and 4 on while bits 0 to 2 go off
 alter @vb4[pwl] = [ 0 0 1u 0 1.00005u $vl ]

@@ -9,10 +9,10 @@ lpkg pinl vdd18 0.5n
 xldo vdd18 vdda 0 ldo
 
 * LOAD
-* The analog load of the core is 4.5 to 6.5 mA. An hv NMOS mirror of 1:100 draws it,
+* The analog load of the core is 8 to 15 mA. An hv NMOS mirror of 1:100 draws it,
 * so the sink leaves saturation by itself while vdda ramps up.
-* In the transient the load steps to 4.5 mA at 60 us and back to 6.5 mA at 90 us, 100 ns edges.
-iref 0 loadgate dc 65u pwl(0 65u 60u 65u 60.1u 45u 90u 45u 90.1u 65u)
+* In the transient the load steps to 8 mA at 60 us and back to 15 mA at 90 us, 100 ns edges.
+iref 0 loadgate dc 150u pwl(0 150u 60u 150u 60.1u 80u 90u 80u 90.1u 150u)
 xmloadref loadgate loadgate 0 0 sg13_hv_nmos w=10u l=1u
 xmload vdda loadgate 0 0 sg13_hv_nmos w=10u l=1u m=100
 cwire vdda 0 2p ; wire
@@ -36,7 +36,7 @@ echo "vdda_v = $&v(vdda)"
 * REJECTION AT 20 MHZ, FULL AND LIGHT LOAD
 ac lin 1 20meg 20meg
 let psrr_full = -db(v(vdda)/v(pin))
-alter iref dc=45u
+alter iref dc=80u
 ac lin 1 20meg 20meg
 let psrr_light = -db(v(vdda)/v(pin))
 let psrr_20mhz_db = min(ac1.psrr_full, psrr_light)
@@ -46,7 +46,7 @@ echo "psrr_20mhz_db = $&psrr_20mhz_db"
 
 * LOOP GAIN, LIGHT LOAD
 alter vpin acmag=0
-alter iref dc=45u
+alter iref dc=80u
 alter iprobe acmag=1
 alter vinj acmag=0
 alter cbreak 1e-18
@@ -70,7 +70,7 @@ echo "crossover_light_khz = $&crossover_light_khz"
 echo "loop_dc_light_db = $&loop_dc_db"
 
 * LOOP GAIN, FULL LOAD
-alter iref dc=65u
+alter iref dc=150u
 alter iprobe acmag=1
 alter vinj acmag=0
 alter cbreak 1e-18
@@ -100,7 +100,7 @@ let iq_ua = -1e6*i(vpin)
 echo "iq_ua = $&iq_ua"
 
 * START-UP AND LOAD STEPS
-alter iref dc=65u
+alter iref dc=150u
 alter vinj acmag=0
 alter cbreak 1e-18
 tran 5n 120u 0 20n

@@ -452,10 +452,10 @@ def main():
     print(f"overlap_min_pct = {overlap:.1f}")
     for label, value in zip(("low", "mid", "top"), drifts):
         print(f"drift_{label}_pct = {value:.2f}")
-    for end in TEMP_ENDS:
+    for end, side in zip(TEMP_ENDS, ("cold", "hot")):
         for label, current, value in zip(("low", "mid", "top"), at[end][1], at[end][2]):
-            print(f"drift_{label}_isum_ua_t{end:g} = {current * 1e6:.1f}")
-            print(f"drift_{label}_f_ghz_t{end:g} = {value / 1e9:.4f}")
+            print(f"drift_{label}_isum_ua_{side} = {current * 1e6:.1f}")
+            print(f"drift_{label}_f_ghz_{side} = {value / 1e9:.4f}")
     print(f"cpu_s = {bench.cpu:.1f}")
     return 0
 

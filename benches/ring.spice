@@ -17,11 +17,11 @@ vring vdda vddr 0
 xrvcp vdd18 vcp 0 rppd w=4u l=1.5u
 
 * BAND DAC AND PRE-BIAS
-* The DAC output and its pre-bias copy (0.0525 of the DAC current, as in idac) are
+* The DAC output and its pre-bias copy (0.0083 of the DAC current, as in idac) are
 * current sources with 1 Mohm and their wire capacitance.
-idac vdda isum 250u
+idac vdda isum 1.2m
 rdac vdda isum 1meg
-ipre ipre 0 13u
+ipre ipre 0 10u
 rpre ipre 0 1meg
 cpre ipre 0 30f
 
@@ -46,11 +46,11 @@ xdcp icpp_m icpp_m vcp vcp sg13_hv_pmos w=6u l=2u ng=1 m=8
 * BIAS COPY FOR NOISE
 * .noise cannot use the ring, whose operating point is its unstable balance, so a second
 * bias drives capacitors equal to the ring's gate loads.
-inoise vdda isumn dc 300u ac 1
+inoise vdda isumn dc 1.5m ac 1
 rnoise vdda isumn 1meg
 xnoise vdda 0 isumn vtailn vloadn icpin icppn 0 ring_bias
-ctailn vtailn 0 2p
-cloadn vloadn 0 0.2p
+ctailn vtailn 0 8p
+cloadn vloadn 0 1.5p
 vcpin icpin 0 1
 vcppn icppn 0 1
 
@@ -65,27 +65,27 @@ cdivp d4p 0 10f
 cdivn d4n 0 10f
 
 * START-UP KICK
-ikick o1p 0 pulse(0 50u 0.1n 20p 20p 100p 1)
+ikick o1p 0 pulse(0 250u 0.1n 20p 20p 100p 1)
 
 .control
 set noaskquit
-let pre = 0.0525
+let pre = 0.0083
 let temp_corner = $temp
-let gain = 1.21
+let gain = 1.03
 
 * RUN PLAN
 * Modes: 0 nominal, 1 VDDA 10 mV up, 2 at -40 C, 3 at 105 C. Points 4 and 5 are set
 * once the first three are known. The temperature points come last.
 let plan_ua = vector(8)
 let plan_mode = vector(8)*0
-let plan_ua[0] = 180
-let plan_ua[1] = 300
-let plan_ua[2] = 530
-let plan_ua[3] = 300
+let plan_ua[0] = 900
+let plan_ua[1] = 1500
+let plan_ua[2] = 2650
+let plan_ua[3] = 1500
 let plan_mode[3] = 1
-let plan_ua[6] = 300
+let plan_ua[6] = 1500
 let plan_mode[6] = 2
-let plan_ua[7] = 300
+let plan_ua[7] = 1500
 let plan_mode[7] = 3
 let res_f = vector(8)*0
 let res_i = vector(8)*0
@@ -178,13 +178,13 @@ while n < 8
   * RUN
   * About 50 steps a cycle at the fastest corner of each current range
   if skip = 0
-    if target > 400e-6
+    if target > 2e-3
       tran 3p 15n 0 3p
     else
-      if target > 250e-6
+      if target > 1.25e-3
         tran 4p 16n 0 4p
       else
-        tran 5p 17n 0 5p
+        tran 5p 18.5n 0 5p
       end
     end
     meas tran ta when v(o1p)=v(o1n) rise=1 td=12n
@@ -235,7 +235,7 @@ end
 
 * RESULTS
 * K isum / f is the slope of ln f against ln isum, from the quadratic through the points
-* at 2.5 GHz, 3.125 GHz and 300 uA.
+* at 2.5 GHz, 3.125 GHz and 1.5 mA.
 let x0 = ln(res_i[4])
 let x1 = ln(res_i[5])
 let x2 = ln(res_i[1])

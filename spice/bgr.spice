@@ -53,8 +53,8 @@ XSp pp sb ppf vdda sg13_lv_pmos w=2u l=0.13u         ; as XSw, across XRpf
 
 * OUTPUTS
 * ib0 feeds the band DAC with a fifth PTAT current, which cancels the ring drift
-XM0 n0 pgf vdda vdda sg13_lv_pmos w=1u l=1u          ; flat part, as XMa
-XP0 n0 ppf vdda vdda sg13_lv_pmos w=1u l=1.3u        ; PTAT part, about 0.75 of XMpd
+XM0 n0 pgf vdda vdda sg13_lv_pmos w=1u l=1.23u       ; flat part, 0.81 of XMa
+XP0 n0 ppf vdda vdda sg13_lv_pmos w=1.26u l=1u       ; PTAT part, 1.26 of XMpd
 XM0c ib0 pc n0 vdda sg13_lv_pmos w=2u l=1u           ; as XMac
 XM1 n1 pgf vdda vdda sg13_lv_pmos w=1u l=1u          ; as XMa
 XM1c ib1 pc n1 vdda sg13_lv_pmos w=2u l=1u           ; as XMac

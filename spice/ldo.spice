@@ -36,20 +36,20 @@ Xmload2 gate mirror vdd18 vdd18 sg13_hv_pmos w=160u l=2u ng=16  ; as Xmload1
 * times that to vdda, and no compensation capacitor is placed from gate to vdda.
 * The kit model puts a fixed gate resistance on each instance whatever its finger count,
 * so the pass device and the decoupling are written with m=, one unit per 100 um.
-Xmpass vdda gate vdd18 vdd18 sg13_hv_pmos w=100u l=0.45u ng=10 m=320  ; 32 mm, near saturation at 6.5 mA, 3 to 11 mS of gds
-Xcgate gate vdd18 cap_cmim w=75u l=75u m=24              ; 200 pF, holds the gate on the pin above the loop bandwidth
-Xrzero gate zero vss rppd w=2u l=40u                     ; 5.2 kohm, zero near the output pole at light load
-Xczero zero vdd18 cap_cmim w=75u l=75u m=36              ; 300 pF, dominant pole at the gate
+Xmpass vdda gate vdd18 vdd18 sg13_hv_pmos w=100u l=0.45u ng=10 m=740  ; 74 mm, near saturation at 15 mA
+Xcgate gate vdd18 cap_cmim w=75u l=75u m=55              ; 460 pF, holds the gate on the pin above the loop bandwidth
+Xrzero gate zero vss rppd w=2u l=16u                     ; 2.25 kohm, zero near the output pole at light load
+Xczero zero vdd18 cap_cmim w=75u l=75u m=83              ; 690 pF, dominant pole at the gate
 
 * START-UP
 * While vdda is more than a threshold below the pin, the detector pulls the pass gate
 * down beside the amplifier, so vdda is not left waiting on the amplifier's slew.
 Xmdetect kick vdda vdd18 vdd18 sg13_hv_pmos w=2u l=1u    ; on while vdda is below the pin by more than |Vtp|
 Xrkick kick vss vss rhigh w=1u l=355u                    ; 500 kohm, holds the helper off in regulation
-Xmhelp gate kick vss vss sg13_hv_nmos w=6u l=2u          ; 0.15 to 0.33 mA from the pass gate, off in regulation
+Xmhelp gate kick vss vss sg13_hv_nmos w=14u l=2u         ; 0.35 to 0.75 mA from the pass gate, off in regulation
 
 * LOAD AND DECOUPLING
-Xrbleed vdda vss vss rppd w=2u l=43u                     ; 5.6 kohm, 0.3 mA holds the output pole up at light load
-Xcdec vss vdda vss vss sg13_hv_nmos w=20u l=10u ng=4 m=3600  ; 3 nF, 380 mS at 20 MHz against 11 mS of gds at slow
+Xrbleed vdda vss vss rppd w=2u l=17u                     ; 2.4 kohm, 0.7 mA holds the output pole up at light load
+Xcdec vss vdda vss vss sg13_hv_nmos w=20u l=10u ng=4 m=8400  ; 7 nF, 880 mS at 20 MHz against the wider pass device's gds
 
 .ends ldo

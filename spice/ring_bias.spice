@@ -2,7 +2,7 @@
 
 * SUMMING DIODE
 xnd isum isum sd vss sg13_lv_nmos w=800u l=1u ng=80  ; wide, so isum stays near 1.0 V at 2.9 mA, slow
-xrd sd vss vss rppd w=10u l=5.1u  ; 150 ohm, 0.2 V at 1.3 mA for noise and 0.45 V on the top band
+xrd sd vss vss rppd w=10u l=3.76u  ; 112 ohm, 0.15 V at 1.3 mA for noise and 0.3 V on the top band
 cwisum isum vss 10f  ; wire
 cwtail vtail vss 40f  ; wire
 xrf isum vtail vss rppd w=5u l=1u  ; 70 ohm, keeps the tail gate pole far above the loop bandwidth
@@ -10,7 +10,7 @@ xrf isum vtail vss rppd w=5u l=1u  ; 70 ohm, keeps the tail gate pole far above 
 * SWING REFERENCE
 xqr vdda vdda vbe vss npn13G2 Nx=1  ; one Vbe below vdda, Nx=1 at isum/40
 xnr vbe vtail sr vss sg13_lv_nmos w=20u l=1u ng=2  ; isum/40, 1/40 of xnd
-xrr sr vss vss rppd w=1u l=21.1u  ; 40 times xrd
+xrr sr vss vss rppd w=1u l=15.8u  ; 40 times xrd
 xr1 vdda vtap vss rhigh w=0.5u l=33.5u  ; 0.55 of the Vbe, 410 mV
 xr2 vtap vbe vss rhigh w=0.5u l=27.5u  ; rest of the divider, 5 uA
 xrfl vtap vref vss rhigh w=0.5u l=880u  ; 2.6 Mohm
@@ -26,26 +26,26 @@ xsw vtap setn vref vdda sg13_hv_pmos w=2u l=0.45u  ; a few kohm, settles xcfl in
 * REPLICA
 * One ring stage's load and tail, with its pair fully switched.
 xpl rep vload vdda vdda sg13_hv_pmos w=84u l=0.4u ng=14  ; same as a ring load
-xfl vdda rep vss rppd w=1u l=4.8u  ; same as a ring load resistor
+xfl vdda rep vss rppd w=1u l=6.9u  ; same as a ring load resistor
 xql rep vdda el vss npn13G2 Nx=9  ; fully on, as a switched ring pair
 xcr el vcas ct vss sg13_lv_nmos w=100u l=0.5u ng=10  ; as a ring cascode
 xnl ct vtail sl vss sg13_lv_nmos w=400u l=1u ng=40  ; as a ring tail, 0.5 isum
-xrl sl vss vss rppd w=5u l=5.1u  ; 300 ohm, as a ring tail
+xrl sl vss vss rppd w=5u l=3.8u  ; 225 ohm, as a ring tail
 
 * CASCODE BIAS
 xbn bp vtail bs vss sg13_lv_nmos w=10u l=1u ng=1  ; isum/80, as in the ring core
-xbr bs vss vss rppd w=1u l=42.4u  ; 80 times xrd
+xbr bs vss vss rppd w=1u l=32u  ; 80 times xrd
 xbp bp bp vdda vdda sg13_hv_pmos w=20u l=2u ng=2  ; long, low output conductance
 xbm vcas bp vdda vdda sg13_hv_pmos w=20u l=2u ng=2  ; as xbp
-xbd vcas vcas bd vss sg13_lv_nmos w=1u l=0.5u ng=1  ; 2.5 times the cascode density
-xbdr bd vss vss rppd w=1u l=42.4u  ; same drop as a tail degeneration
+xbd vcas vcas bd vss sg13_lv_nmos w=0.7u l=0.5u ng=1  ; as in the ring core
+xbdr bd vss vss rppd w=1u l=32u  ; same drop as a tail degeneration
 
 * AMPLIFIER
 * The thick-oxide pair takes inputs near vdda - 0.4 V.
 xna1 da vref ea vss sg13_hv_nmos w=400u l=0.5u ng=40  ; 0.26 mA each at 1.3 mA, small gate on rep keeps its pole high
 xna2 db rep ea vss sg13_hv_nmos w=400u l=0.5u ng=40  ; as xna1
 xnat ea vtail sa vss sg13_lv_nmos w=320u l=1u ng=32  ; 0.4 isum
-xrat sa vss vss rppd w=2u l=2.4u  ; 370 ohm, same drop as xrd
+xrat sa vss vss rppd w=2u l=1.76u  ; 280 ohm, same drop as xrd
 xpa da da vdda vdda sg13_lv_pmos w=50u l=1u ng=10  ; thin oxide, low drop keeps the pair in saturation
 xpb db db vdda vdda sg13_lv_pmos w=50u l=1u ng=10  ; as xpa
 xpc kc db vdda vdda sg13_lv_pmos w=12.5u l=1u ng=5  ; quarter mirror sets the loop bandwidth
@@ -59,10 +59,10 @@ xrz vz vload vss rppd w=2u l=3.1u  ; 470 ohm, zero near the crossover at the top
 
 * PUMP BIAS
 * The pumps follow the tail current, so the loop gain K_ICO Icp / N stays a multiple of fref.
-xnci icpi isum sci vss sg13_lv_nmos w=6.86u l=1u ng=1  ; PLACEHOLDER
-xrci sci vss vss rppd w=1u l=84u  ; PLACEHOLDER
-xncp icpp isum scp vss sg13_lv_nmos w=4.23u l=1u ng=1  ; PLACEHOLDER
-xrcp scp vss vss rppd w=1u l=136u  ; PLACEHOLDER
+xnci icpi isum sci vss sg13_lv_nmos w=6.64u l=1u ng=1  ; 0.0091 isum, the first ring's 0.047 over X = 5.16
+xrci sci vss vss rppd w=1u l=48.1u  ; same drop as xrd
+xncp icpp isum scp vss sg13_lv_nmos w=3.94u l=1u ng=1  ; 0.0054 isum, the first ring's 0.028 over X
+xrcp scp vss vss rppd w=1u l=81.2u  ; same drop as xrd
 cwci icpi vss 30f  ; wire
 cwcp icpp vss 30f  ; wire
 
