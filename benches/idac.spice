@@ -3,6 +3,9 @@ idac: band current at codes 0, 16 and 31, step, pre-bias ratio, headroom and ban
 .include header.spice
 .include cells.spice
 
+* A 10 Gohm shunt on every node lets each operating point converge.
+.option rshunt=1e10
+
 * SUPPLY
 Vpin vpin 0 dc {vdd-0.12} ac 1
 Rsup vpin vdda 1
