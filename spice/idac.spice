@@ -13,12 +13,12 @@ XNhc pch iref xh vss sg13_lv_nmos w=1u l=1u m=20         ; cascode
 
 * REFERENCE CELLS
 XRr rr vdda vdda rppd w=1u l=55.7u m=2                   ; two DAC cells, 0.25 V at 16 uA each, body on the vdda well
-XMr mr pref rr vdda sg13_lv_pmos w=5u l=0.3u m=2           ; same device as the DAC cells
-XMrc pref pcas mr mr sg13_lv_pmos w=2u l=0.5u m=2       ; cascoded diode keeps the cell Vsd equal
+XMr mr pref rr vdda sg13_lv_pmos w=5u l=0.3u m=2         ; same device as the DAC cells
+XMrc pref pcas mr mr sg13_lv_pmos w=2u l=0.5u m=2        ; cascoded diode keeps the cell Vsd equal
 
 * CASCODE BIAS
-XRb rb vdda vdda rppd w=1u l=74u m=4                     ; 0.25 V at 48 uA, as a cell
-XMb pcas pcas rb vdda sg13_lv_pmos w=2u l=1u m=2         ; narrower than a cascode, leaves about 0.2 V on the cell
+XRb rb vdda vdda rppd w=1u l=74u m=4                     ; 0.25 V at 48 uA, as the cells
+XMb pcas pcas rb vdda sg13_lv_pmos w=2u l=1u m=2         ; dense, leaves about 0.28 V on the cell at code 31, slow
 XCp pcas vdda cap_cmim w=30u l=30u m=22                  ; 30 pF, pcas follows vdda at 20 MHz against the cascode gates
 XMh pch pch vdda vdda sg13_lv_pmos w=8u l=0.5u m=4       ; wide, pch sits about 0.4 V below vdda
 XCh pch vdda cap_cmim w=30u l=30u                        ; 1.4 pF
@@ -85,61 +85,63 @@ XT4q e4 h4 pcas e4 sg13_lv_pmos w=2u l=0.13u             ; as XT0q
 XT4p e4 n4 pch vdda sg13_hv_pmos w=1u l=0.45u            ; as XT0p
 
 * BAND DAC, 16 UA CELLS AT 27 C
-* Every resistor lies over an n-well tied to vdda (its body), so the ripple on vdda
-* does not reach the cell currents through the resistor's capacitance.
-XRo so vdda vdda rppd w=1u l=55.7u m=36                   ; 0.57 mA offset, lowest band near 2.2 GHz at fast
-XMo do preff so vdda sg13_lv_pmos w=5u l=0.3u m=36         ; short, small gate leakage on the filtered line
-XCo isum pcas do do sg13_lv_pmos w=2u l=0.5u m=36       ; weak inversion cascode, 0.1 V Vdsat
+* Ripple on vdda reaches isum through every junction and resistor body that does not
+* follow vdda. The resistor bodies and the cell wells are therefore tied to vdda, pcas is
+* held to vdda, and the cascodes, whose drains sit on isum, are small and carry their own
+* wells on their sources.
+XRo so vdda vdda rppd w=1u l=55.7u m=36                  ; 0.58 mA offset, lowest band near 2.2 GHz at fast
+XMo do preff so vdda sg13_lv_pmos w=5u l=0.3u m=36       ; short, small gate leakage on the filtered line
+XCo isum pcas do do sg13_lv_pmos w=2u l=0.5u m=36        ; small drain on isum, 0.37 V across it at code 31, slow
 XR0 s0 vdda vdda rppd w=1u l=55.7u m=4                   ; 4 cells
-XM0 d0 preff s0 vdda sg13_lv_pmos w=5u l=0.3u m=4       ; as XMo
-XC0 isum c0 d0 d0 sg13_lv_pmos w=2u l=0.5u m=4     ; as XCo
-XE0 dump e0 d0 d0 sg13_lv_pmos w=2u l=0.5u m=4     ; steers the cells off to the dump
+XM0 d0 preff s0 vdda sg13_lv_pmos w=5u l=0.3u m=4        ; as XMo
+XC0 isum c0 d0 d0 sg13_lv_pmos w=2u l=0.5u m=4           ; as XCo
+XE0 dump e0 d0 d0 sg13_lv_pmos w=2u l=0.5u m=4           ; steers the cells off to the dump
 XR1 s1 vdda vdda rppd w=1u l=55.7u m=8                   ; 8 cells
-XM1 d1 preff s1 vdda sg13_lv_pmos w=5u l=0.3u m=8       ; as XMo
-XC1 isum c1 d1 d1 sg13_lv_pmos w=2u l=0.5u m=8     ; as XCo
-XE1 dump e1 d1 d1 sg13_lv_pmos w=2u l=0.5u m=8     ; steers the cells off to the dump
+XM1 d1 preff s1 vdda sg13_lv_pmos w=5u l=0.3u m=8        ; as XMo
+XC1 isum c1 d1 d1 sg13_lv_pmos w=2u l=0.5u m=8           ; as XCo
+XE1 dump e1 d1 d1 sg13_lv_pmos w=2u l=0.5u m=8           ; steers the cells off to the dump
 XR2 s2 vdda vdda rppd w=1u l=55.7u m=16                  ; 16 cells
-XM2 d2 preff s2 vdda sg13_lv_pmos w=5u l=0.3u m=16      ; as XMo
-XC2 isum c2 d2 d2 sg13_lv_pmos w=2u l=0.5u m=16    ; as XCo
-XE2 dump e2 d2 d2 sg13_lv_pmos w=2u l=0.5u m=16    ; steers the cells off to the dump
+XM2 d2 preff s2 vdda sg13_lv_pmos w=5u l=0.3u m=16       ; as XMo
+XC2 isum c2 d2 d2 sg13_lv_pmos w=2u l=0.5u m=16          ; as XCo
+XE2 dump e2 d2 d2 sg13_lv_pmos w=2u l=0.5u m=16          ; steers the cells off to the dump
 XR3 s3 vdda vdda rppd w=1u l=55.7u m=32                  ; 32 cells
-XM3 d3 preff s3 vdda sg13_lv_pmos w=5u l=0.3u m=32      ; as XMo
-XC3 isum c3 d3 d3 sg13_lv_pmos w=2u l=0.5u m=32    ; as XCo
-XE3 dump e3 d3 d3 sg13_lv_pmos w=2u l=0.5u m=32    ; steers the cells off to the dump
+XM3 d3 preff s3 vdda sg13_lv_pmos w=5u l=0.3u m=32       ; as XMo
+XC3 isum c3 d3 d3 sg13_lv_pmos w=2u l=0.5u m=32          ; as XCo
+XE3 dump e3 d3 d3 sg13_lv_pmos w=2u l=0.5u m=32          ; steers the cells off to the dump
 XR4 s4 vdda vdda rppd w=1u l=55.7u m=64                  ; 64 cells
-XM4 d4 preff s4 vdda sg13_lv_pmos w=5u l=0.3u m=64      ; as XMo
-XC4 isum c4 d4 d4 sg13_lv_pmos w=2u l=0.5u m=64    ; as XCo
-XE4 dump e4 d4 d4 sg13_lv_pmos w=2u l=0.5u m=64    ; steers the cells off to the dump
+XM4 d4 preff s4 vdda sg13_lv_pmos w=5u l=0.3u m=64       ; as XMo
+XC4 isum c4 d4 d4 sg13_lv_pmos w=2u l=0.5u m=64          ; as XCo
+XE4 dump e4 d4 d4 sg13_lv_pmos w=2u l=0.5u m=64          ; steers the cells off to the dump
 
 * QUARTER COPY
 XRqo sqo vdda vdda rppd w=1u l=55.7u m=9                 ; a quarter of the offset
-XMqo dqo preff sqo vdda sg13_lv_pmos w=5u l=0.3u m=9      ; as XMo
-XCqo q pcas dqo dqo sg13_lv_pmos w=2u l=0.5u m=9        ; as XCo
-XRq0 sq0 vdda vdda rppd w=1u l=55.7u m=1                ; a quarter of XR0
-XMq0 dq0 preff sq0 vdda sg13_lv_pmos w=5u l=0.3u m=1    ; as XMo
-XCq0 q c0 dq0 dq0 sg13_lv_pmos w=2u l=0.5u m=1    ; as XCo
-XEq0 dump e0 dq0 dq0 sg13_lv_pmos w=2u l=0.5u m=1 ; steers the cells off to the dump
-XRq1 sq1 vdda vdda rppd w=1u l=55.7u m=2                ; a quarter of XR1
-XMq1 dq1 preff sq1 vdda sg13_lv_pmos w=5u l=0.3u m=2    ; as XMo
-XCq1 q c1 dq1 dq1 sg13_lv_pmos w=2u l=0.5u m=2    ; as XCo
-XEq1 dump e1 dq1 dq1 sg13_lv_pmos w=2u l=0.5u m=2 ; steers the cells off to the dump
-XRq2 sq2 vdda vdda rppd w=1u l=55.7u m=4                ; a quarter of XR2
-XMq2 dq2 preff sq2 vdda sg13_lv_pmos w=5u l=0.3u m=4    ; as XMo
-XCq2 q c2 dq2 dq2 sg13_lv_pmos w=2u l=0.5u m=4    ; as XCo
-XEq2 dump e2 dq2 dq2 sg13_lv_pmos w=2u l=0.5u m=4 ; steers the cells off to the dump
-XRq3 sq3 vdda vdda rppd w=1u l=55.7u m=8                ; a quarter of XR3
-XMq3 dq3 preff sq3 vdda sg13_lv_pmos w=5u l=0.3u m=8    ; as XMo
-XCq3 q c3 dq3 dq3 sg13_lv_pmos w=2u l=0.5u m=8    ; as XCo
-XEq3 dump e3 dq3 dq3 sg13_lv_pmos w=2u l=0.5u m=8 ; steers the cells off to the dump
-XRq4 sq4 vdda vdda rppd w=1u l=55.7u m=16               ; a quarter of XR4
-XMq4 dq4 preff sq4 vdda sg13_lv_pmos w=5u l=0.3u m=16   ; as XMo
-XCq4 q c4 dq4 dq4 sg13_lv_pmos w=2u l=0.5u m=16   ; as XCo
-XEq4 dump e4 dq4 dq4 sg13_lv_pmos w=2u l=0.5u m=16; steers the cells off to the dump
+XMqo dqo preff sqo vdda sg13_lv_pmos w=5u l=0.3u m=9     ; as XMo
+XCqo q pcas dqo dqo sg13_lv_pmos w=2u l=0.5u m=9         ; as XCo
+XRq0 sq0 vdda vdda rppd w=1u l=55.7u m=1                 ; a quarter of XR0
+XMq0 dq0 preff sq0 vdda sg13_lv_pmos w=5u l=0.3u m=1     ; as XMo
+XCq0 q c0 dq0 dq0 sg13_lv_pmos w=2u l=0.5u m=1           ; as XCo
+XEq0 dump e0 dq0 dq0 sg13_lv_pmos w=2u l=0.5u m=1        ; steers the cells off to the dump
+XRq1 sq1 vdda vdda rppd w=1u l=55.7u m=2                 ; a quarter of XR1
+XMq1 dq1 preff sq1 vdda sg13_lv_pmos w=5u l=0.3u m=2     ; as XMo
+XCq1 q c1 dq1 dq1 sg13_lv_pmos w=2u l=0.5u m=2           ; as XCo
+XEq1 dump e1 dq1 dq1 sg13_lv_pmos w=2u l=0.5u m=2        ; steers the cells off to the dump
+XRq2 sq2 vdda vdda rppd w=1u l=55.7u m=4                 ; a quarter of XR2
+XMq2 dq2 preff sq2 vdda sg13_lv_pmos w=5u l=0.3u m=4     ; as XMo
+XCq2 q c2 dq2 dq2 sg13_lv_pmos w=2u l=0.5u m=4           ; as XCo
+XEq2 dump e2 dq2 dq2 sg13_lv_pmos w=2u l=0.5u m=4        ; steers the cells off to the dump
+XRq3 sq3 vdda vdda rppd w=1u l=55.7u m=8                 ; a quarter of XR3
+XMq3 dq3 preff sq3 vdda sg13_lv_pmos w=5u l=0.3u m=8     ; as XMo
+XCq3 q c3 dq3 dq3 sg13_lv_pmos w=2u l=0.5u m=8           ; as XCo
+XEq3 dump e3 dq3 dq3 sg13_lv_pmos w=2u l=0.5u m=8        ; steers the cells off to the dump
+XRq4 sq4 vdda vdda rppd w=1u l=55.7u m=16                ; a quarter of XR4
+XMq4 dq4 preff sq4 vdda sg13_lv_pmos w=5u l=0.3u m=16    ; as XMo
+XCq4 q c4 dq4 dq4 sg13_lv_pmos w=2u l=0.5u m=16          ; as XCo
+XEq4 dump e4 dq4 dq4 sg13_lv_pmos w=2u l=0.5u m=16       ; steers the cells off to the dump
 
 * DUMP
 XRk sk vdda vdda rppd w=1u l=55.7u m=4                   ; 4 cells
-XMk dk preff sk vdda sg13_lv_pmos w=5u l=0.3u m=4          ; as the DAC cells
-XCk dump pcas dk dk sg13_lv_pmos w=2u l=0.5u m=4        ; 64 uA holds the dump near 0.2 V at code 31
+XMk dk preff sk vdda sg13_lv_pmos w=5u l=0.3u m=4        ; as the DAC cells
+XCk dump pcas dk dk sg13_lv_pmos w=2u l=0.5u m=4         ; 64 uA holds the dump near 0.2 V at code 31
 XNd dump dump vss vss sg13_lv_nmos w=140u l=0.5u ng=14   ; 0.45 V at 2 mA, off cascodes see under 1.3 V
 
 * PRE-BIAS SINK

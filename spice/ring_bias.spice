@@ -1,7 +1,7 @@
 .subckt ring_bias vdda vss isum vtail vload icpi icpp settle
 
 * SUMMING DIODE
-xnd isum isum sd vss sg13_lv_nmos w=800u l=1u ng=80  ; wide, so isum stays near 1.0 V at 2.9 mA, slow
+xnd isum isum sd vss sg13_lv_nmos w=800u l=1u ng=80  ; wide, so isum stays under 0.8 V on the top band at slow
 xrd sd vss vss rppd w=10u l=3.76u  ; 112 ohm, 0.15 V at 1.3 mA for noise and 0.3 V on the top band
 cwisum isum vss 10f  ; wire
 cwtail vtail vss 40f  ; wire
@@ -54,7 +54,7 @@ xpd kd da vdda vdda sg13_lv_pmos w=12.5u l=1u ng=5  ; as xpc
 xkd dm vss kd vdda sg13_hv_pmos w=20u l=0.45u ng=5  ; as xkc
 xnm dm dm vss vss sg13_hv_nmos w=100u l=4u ng=5  ; long, the output conductance sets the supply rejection
 xno vload dm vss vss sg13_hv_nmos w=100u l=4u ng=5  ; as xnm
-xcc vdda vz cap_cmim w=45u l=45u  ; 2.5 pF dominant pole
+xcc vdda vz cap_cmim w=45u l=45u  ; 3 pF dominant pole
 xrz vz vload vss rppd w=2u l=3.1u  ; 470 ohm, zero near the crossover at the top band, 65 degrees or more
 
 * PUMP BIAS

@@ -3,7 +3,7 @@
 * STAGE 1
 xq1a o1n o4n e1 vss npn13G2 Nx=9  ; 0.4 to 1.5 mA, below the fT peak
 xq1b o1p o4p e1 vss npn13G2 Nx=9  ; as xq1a
-xp1a o1n vload vdda vdda sg13_hv_pmos w=84u l=0.4u ng=14  ; triode, vload stays near 0.4 V at slow on the top band
+xp1a o1n vload vdda vdda sg13_hv_pmos w=84u l=0.4u ng=14  ; triode, vload stays above 0.3 V at slow on the top band
 xp1b o1p vload vdda vdda sg13_hv_pmos w=84u l=0.4u ng=14  ; as xp1a
 xf1a vdda o1n vss rppd w=1u l=6.9u  ; 2 kohm linear part of the load, keeps the PMOS on down to isum 0.5 mA at fast
 xf1b vdda o1p vss rppd w=1u l=6.9u  ; as xf1a
