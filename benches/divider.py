@@ -20,8 +20,8 @@ BLOCKS = ["ring_bias", "ring_core", "cml_buf", "cml_div4", "cml2cmos", "tspc_div
 NEEDED_SWING = 0.35       # switch-gate swing that steers the latch tails fully, V
 KICK_END = 0.5e-9         # the start kick on the ring has let go
 F_POINTS = [0.93e9, 2.0e9, 3.4e9, 4.0e9]
-ISUM_MAX = 900e-6
-CALIBRATION_ISUM = [30e-6, 42e-6, 60e-6, 130e-6, 300e-6, 900e-6]
+ISUM_MAX = 4.5e-3
+CALIBRATION_ISUM = [150e-6, 210e-6, 300e-6, 650e-6, 1.5e-3, 4.5e-3]
 CALIBRATION_STOP = 6e-9
 STEPS = [("5p", "10p"), ("1p", "5p")]
 DELAY_MAX = 3e-9          # longest chain delay tried, ring edge to feedback edge
@@ -243,9 +243,9 @@ def kick():
 
 def isum_source():
     return ["* SUMMING CURRENT through a thick-oxide PMOS mirror",
-            "iref rref 0 100u",
-            "xpref rref rref vdda vdda sg13_hv_pmos w=20u l=1u ng=2",
-            "xpout isum rref vdda vdda sg13_hv_pmos w=20u l=1u ng=2",
+            "iref rref 0 500u",
+            "xpref rref rref vdda vdda sg13_hv_pmos w=100u l=1u ng=10",
+            "xpout isum rref vdda vdda sg13_hv_pmos w=100u l=1u ng=10",
             ""]
 
 

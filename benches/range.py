@@ -29,7 +29,7 @@ RING_STOP = 6.5e-9
 RING_FROM = 2.5e-9
 # The operating point of the ring bias can fail to converge when cold. Each ring point
 # is tried with these solver options in turn, and fails only when all of them do.
-RING_OPTIONS = ("rshunt=1e12", "rshunt=1e12 noopiter", "rshunt=1e10")
+RING_OPTIONS = ("rshunt=1e12", "rshunt=1e12 noopiter", "rshunt=1e10", "rshunt=1e9")
 FIT_ORDER = 3
 FIT_TOLERANCE = 0.01
 # A drift point must run within this share of the current that the sweep gives its code.
@@ -256,7 +256,12 @@ def sweep_deck(temp, vlv, codes, rbias):
     return "\n".join(lines) + "\n"
 
 
-def ring_deck(temp, current, vtail, vload, options, rbias):
+def vbe_estimate(temp):
+    """A start value for the swing reference's Vbe, about 0.85 V at 27 C falling 1.7 mV/K."""
+    return 0.85 - 1.7e-3 * (temp - 27)
+
+
+def ring_deck(temp, current, vtail, vload, options, rbias, vdda):
     lines = [f"ring point at {temp:g} C", ".include header.spice", ".include cells.spice",
              f".option method=trap {options}", "",
              "* SUPPLIES",
@@ -271,8 +276,9 @@ def ring_deck(temp, current, vtail, vload, options, rbias):
              "* RING AND ITS BIAS",
              rbias,
              "xring vdda 0 vtail vload o1p o1n o2p o2n o3p o3n o4p o4n ring_core",
-             "* the sweep's bias at this isum leads the solver to the operating point",
-             f".nodeset v(vtail)={vtail:.6g} v(vload)={vload:.6g}",
+             "* the sweep's bias at this isum leads the solver to the operating point, and the",
+             "* swing reference starts one Vbe below vdda",
+             f".nodeset v(vtail)={vtail:.6g} v(vload)={vload:.6g} v(xrbias.vbe)={vdda - vbe_estimate(temp):.4g}",
              "xpi icpi icpi vdda vdda sg13_hv_pmos w=6u l=2u m=8",
              "xpp icpp icpp vdda vdda sg13_hv_pmos w=6u l=2u m=8",
              "* start kick, 100 uA for 200 ps",
@@ -384,7 +390,7 @@ class Bench:
             (point / "ring.txt").unlink(missing_ok=True)
             for attempt, options in enumerate(RING_OPTIONS):
                 try:
-                    log = self.ngspice(point, "ring", ring_deck(temp, current, vtail, vload, options, self.rbias))
+                    log = self.ngspice(point, "ring", ring_deck(temp, current, vtail, vload, options, self.rbias, self.vdd - 0.12))
                     break
                 except SimulationError:
                     if attempt == len(RING_OPTIONS) - 1:

@@ -14,19 +14,35 @@ temperature and cancels the ring's drift at fixed current, while the other
 lines stay flat. Both gate lines are RC-filtered near 6 kHz, and settle shorts
 both filter resistors during start-up.
 
-``idac`` mirrors ib0 into 16 reference cells that set the gate line of the DAC
-cells (filtered near 6 kHz, shorted by settle). The band current is an offset
-of 35 cells plus binary groups of 5, 10, 20, 40 and 80 cells, each steered
-either to isum or to a dump diode so that no cell ever changes state. A fifth
+``idac`` mirrors ib0 into two reference cells that set the gate line of the DAC
+cells (filtered near 6 kHz, shorted by settle). Each cell is a 15.6 kohm rppd, a
+short thin-oxide PMOS (5 um by 0.3 um) and a small cascode (2 um by 0.5 um), and
+carries 16 uA at 27 C with 0.25 V of degeneration. The band current is an
+offset of 28 cells plus binary groups of 4, 8, 16, 32 and 64 cells, each steered
+either to isum or to a dump diode so that no cell ever changes state. A quarter
 copy of every group feeds a cascoded NMOS sink whose output is the pre-bias
-ipre of the proportional mirror, 0.052 of the band current. The pumps no
-longer take their bias here; ``ring_bias`` copies them from the tail current.
+ipre of the proportional mirror, 0.0084 of the band current. The pumps take
+their bias from ``ring_bias``, which copies them from the tail current.
+
+Ripple on vdda reaches isum through every junction and resistor body that does
+not follow vdda. Every DAC resistor lies over an n-well tied to vdda (rppd's
+third terminal is its body), the cell wells are tied to vdda, the cascode gate
+line pcas is held to vdda by 30 pF, and the cascodes, whose drains sit on
+isum, are small and carry their wells on their own sources. The coupling from
+vdda into the band current at 20 MHz is then 23 to 25 uA/V (Results), against
+about 225 uA/V for the first DAC.
+
+The DAC currents are about ten times the first DAC's, five for the ring's
+current factor and two for a wider band range. lf_int and lf_prop still
+carry the currents of the first ring, so the pre-bias ratio is divided by the
+same factor (0.052 before): ipre stays at its first absolute value for the
+same band frequency until the loop filter is scaled.
 
 The PTAT share of ib0 is set by the width-to-length ratios of XM0 (flat) and XP0
 (PTAT). It was sized to the ring measured on the schematic at the time (see
 Range below): a ring that drifts -0.14 %/K at fixed current needed about
-+0.2 %/K of isum, and the ring that replaced it drifts about -0.06 %/K and needs
-about +0.065 %/K.
++0.2 %/K of isum, the second ring about +0.065 %/K, and the present ring, which
+drifts about -0.11 %/K at its middle and top currents, about +0.13 %/K.
 
 Ports
 -----

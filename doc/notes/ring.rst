@@ -4,33 +4,48 @@ Ring oscillator and its bias
 Design
 ------
 
-The ring is four npn13G2 pairs. Each load is a thick-oxide PMOS in triode in
-parallel with a 6.2 kohm rppd resistor, and each tail is a degenerated thin-oxide
-NMOS at 0.5 isum under a thin-oxide cascode. The resistor carries most of the
-current at the low end of the band range, so the load stays close to linear up
-to the full swing, and the PMOS makes up the rest as isum rises.
+The ring is four npn13G2 pairs (Nx=9). Each load is a thick-oxide PMOS in
+triode (84 um by 0.4 um) in parallel with a 2 kohm rppd resistor, and each
+tail is a degenerated thin-oxide NMOS at 0.5 isum under a thin-oxide cascode.
+The resistor carries most of the current at the low end of the band range, so
+the load stays close to linear there, and the PMOS makes up the rest as isum
+rises.
 
-The bias holds the drop across a replica load at the full replica current equal
-to a swing reference 0.39 of one Vbe below vdda (about 300 mV at tt). The
-replica is three ring loads, an npn13G2 (Nx=3) with its base at vdda, a cascode
-and a tail at 1.5 isum. The load resistance therefore scales as 1/isum and the
-ring settles close to the replica swing, so the frequency follows isum.
+The ring, its bias and the summing node carry about five times the current of
+the first ring at the same frequency (X of 5.2 at tt, defined by isum at
+3.125 GHz), because the ring's noise falls as 1/(I Vswing). About 10 fF of
+each node (3 fF of wire and 7 fF of pre-driver input or dummy) does not grow
+with the devices, so the widths did not scale with the current. The HBTs went
+from Nx=1 to Nx=9, the loads from 12 to 84 um and the tails and cascodes by
+five, which puts isum at 3.125 GHz at 1.22 mA at tt.
 
-- Summing diode: 0.3 V of degeneration at 300 uA (90 uA V). The ring tails,
-  the replica tail, the amplifier tail and the pump bias sinks are copies at
-  the same density and the same 0.3 V.
+The bias holds the drop across a replica load at the full tail current equal
+to a swing reference 0.55 of one Vbe below vdda (about 415 mV at tt, against
+0.39 of a Vbe and 300 mV before). The replica is one ring load, an npn13G2
+(Nx=9) with its base at vdda, a cascode and a tail at 0.5 isum, so it is an
+exact copy of one switched stage. The load resistance therefore scales as
+1/isum and the frequency follows isum.
+
+- Summing diode: 800 um with 112 ohm, 0.15 V of degeneration at 1.3 mA
+  (195 uA V) and 0.3 V on the top band. The ring tails (0.5 isum at 0.15 V,
+  97 uA V at 3.125 GHz), the replica tail and the amplifier tail are copies
+  at the same density and the same drop. The drop was halved against the first
+  ring's 0.3 V, because the top band now reaches 2.8 mA at slow and the
+  degeneration at that current would leave no room for the DAC.
 - Cascodes: the tail drains sit on the common emitters, which follow vdda. A
-  cascode gate one Vgs above a drop equal to the tail degeneration keeps about
-  0.1 V across each tail from 180 to 530 uA. The ring core makes its own
-  cascode gate from vtail, because its ports carry only vtail and vload.
+  cascode gate one Vgs above a drop equal to the tail degeneration, from a
+  branch at isum/80, leaves 0.1 to 0.25 V across each tail. The emitters are
+  lowest at -40 C, where the Vbe is largest, so the cascode bias device is
+  sized for that end (0.12 to 0.2 V left on the cascode at slow, 2.7 mA).
 - Swing reference: the divider tap is filtered by 2.6 Mohm (rhigh) and 10 pF
   (cap_cmim) returned to vdda, about 6 kHz. While settle is high a
   thick-oxide switch shorts the resistor, because its 26 us time constant
   exceeds the 20 us start-up wait.
-- Amplifier: a thick-oxide NMOS pair (inputs near vdda - 0.3 V), thin-oxide
-  PMOS diode loads and quarter mirrors whose drains thick-oxide cascodes hold
-  near 1.1 V, and a long thick-oxide NMOS output mirror that pulls vload down
-  to about 0.17 V. A 0.1 pF capacitor from vload to vdda sets the dominant pole.
+- Amplifier: a thick-oxide NMOS pair (400 um, inputs near vdda - 0.4 V) at
+  0.4 isum, thin-oxide PMOS diode loads and quarter mirrors whose drains
+  thick-oxide cascodes hold near 1.1 V, and a long thick-oxide NMOS output
+  mirror. The dominant pole is 3 pF from vload to vdda in series with 470 ohm,
+  whose zero sits near the crossover at the top band.
 - Pump bias: two NMOS sinks mirror the summing diode into the bias diodes of
   the pumps, so Icpi and Icpp follow the tail current.
 
@@ -45,8 +60,8 @@ vss        ground
 isum       summing node, DAC, gm stage and Kmir mirror currents in
 vtail      tail gate line to the ring core
 vload      load gate line to the ring core
-icpi       integral pump bias, sinks 0.047 isum
-icpp       proportional pump bias, sinks 0.028 isum
+icpi       integral pump bias, sinks 0.0091 isum
+icpp       proportional pump bias, sinks 0.0054 isum
 settle     1.2 V logic, high during the start-up wait, bypasses the
            swing reference filter
 =========  ==========================================================
