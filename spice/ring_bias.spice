@@ -59,10 +59,10 @@ xrz vz vload vss rppd w=2u l=3.1u  ; 470 ohm, zero near the crossover at the top
 
 * PUMP BIAS
 * The pumps follow the tail current, so the loop gain K_ICO Icp / N stays a multiple of fref.
-xnci icpi isum sci vss sg13_lv_nmos w=6.64u l=1u ng=1  ; 0.0091 isum, the first ring's 0.047 over X = 5.16
-xrci sci vss vss rppd w=1u l=48.1u  ; same drop as xrd
-xncp icpp isum scp vss sg13_lv_nmos w=3.94u l=1u ng=1  ; 0.0054 isum, the first ring's 0.028 over X
-xrcp scp vss vss rppd w=1u l=81.2u  ; same drop as xrd
+xnci icpi isum sci vss sg13_lv_nmos w=6.84u l=1u ng=1  ; 0.0090 isum at 3.125 GHz, the first ring's 10.9 uA there
+xrci sci vss vss rppd w=1u l=46.7u  ; same drop as xrd
+xncp icpp isum scp vss sg13_lv_nmos w=4.26u l=1u ng=1  ; 0.0053 isum at 3.125 GHz, the first ring's 6.5 uA there
+xrcp scp vss vss rppd w=1u l=75.1u  ; same drop as xrd
 cwci icpi vss 30f  ; wire
 cwcp icpp vss 30f  ; wire
 

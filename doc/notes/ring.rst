@@ -60,8 +60,8 @@ vss        ground
 isum       summing node, DAC, gm stage and Kmir mirror currents in
 vtail      tail gate line to the ring core
 vload      load gate line to the ring core
-icpi       integral pump bias, sinks 0.0091 isum
-icpp       proportional pump bias, sinks 0.0054 isum
+icpi       integral pump bias, sinks 0.0090 isum
+icpp       proportional pump bias, sinks 0.0053 isum
 settle     1.2 V logic, high during the start-up wait, bypasses the
            swing reference filter
 =========  ==========================================================
@@ -75,77 +75,97 @@ All figures are from the schematic with estimated wire loads, simulated by
 ``make bench DECK=benches/ring.spice CORNER=tt|slow|fast``. The testbench
 loads o1 with the real ``cml_buf`` input and o3 with the real ``cml_div4``
 input, attaches ``lf_prop`` to the summing node with its pre-bias drawn as
-the DAC's copy (0.0525 of the DAC current), and loads icpi and icpp with the
+the DAC's copy (0.0083 of the DAC current), and loads icpi and icpp with the
 pumps' PMOS bias diodes on VCP. isum is the current in the summing diode,
 the DAC current plus the mirror's 4 Ipre, trimmed to the target in an
 operating point before each run except the two lock points. The frequency is
-taken over ten periods from 12 ns. The temperature points keep the corner's
-process and supply, and the point at the corner's own temperature repeats
-the 300 uA run.
+taken over ten periods from 12 ns. The band points are five times the first
+ring's (0.9, 1.5 and 2.65 mA against 180, 300 and 530 uA). The temperature
+points keep the corner's process and supply, and the point at the corner's
+own temperature repeats the 1.5 mA run.
 
 ========================================  =======  =======  =======
 Figure                                         tt     slow     fast
 ========================================  =======  =======  =======
-f at isum 180 uA (GHz)                      2.447    2.197    2.725
-f at isum 300 uA (GHz)                      3.812    3.353    4.322
-f at isum 530 uA (GHz)                      5.804    4.603    6.949
-f at 300 uA, -40 C (GHz)                    4.006    3.717    4.322
-f at 300 uA, 105 C (GHz)                    3.642    3.353    3.961
-swing at 180 uA (mV pp)                       218      188      249
-swing at 300 uA (mV pp)                       215      197      228
-swing at 530 uA (mV pp)                       246      237      239
-replica drop at 300 uA (mV)                   302      272      327
-replica drop at 530 uA (mV)                   310      299      332
-isum at 2.5 GHz (uA)                          186      206      167
-K isum / f near 2.5 GHz                      0.90     0.84     0.87
-isum at 3.125 GHz (uA)                        237      271      210
-K isum / f near 3.125 GHz                    0.87     0.81     0.89
-supply sensitivity (ppm/mV)                  12.7     18.4      8.7
-ring core current at 530 uA (mA)             1.12     1.00     1.15
-bias current at 530 uA (mA)                  1.16     1.03     1.19
-icpi / isum at 300 uA                      0.0457   0.0449   0.0467
-icpp / isum at 300 uA                      0.0276   0.0271   0.0282
-replica noise at 1 MHz (nV/rtHz)             13.5     17.7     10.5
-analysis CPU (s)                              145      126      140
+f at isum 0.9 mA (GHz)                      2.262    2.035     2.459
+f at isum 1.5 mA (GHz)                      3.823    3.248     4.437
+f at isum 2.65 mA (GHz)                     6.338    5.124     7.725
+f at 1.5 mA, -40 C (GHz)                    4.132    3.841     4.437
+f at 1.5 mA, 105 C (GHz)                    3.539    3.248     3.860
+swing at 0.9 mA (mV pp)                       247      216       286
+swing at 1.5 mA (mV pp)                       215      211       219
+swing at 2.65 mA (mV pp)                      225      242       211
+replica drop at 1.5 mA (mV)                   420      378       455
+replica drop at 2.65 mA (mV)                  430      394       462
+isum at 2.5 GHz (mA)                        0.988    1.118     0.914
+K isum / f near 2.5 GHz                      1.07     0.92      1.18
+isum at 3.125 GHz (mA)                      1.222    1.434     1.096
+K isum / f near 3.125 GHz                    1.02     0.88      1.16
+current factor X at 3.125 GHz                5.16     5.29      5.22
+supply sensitivity (ppm/mV)                  27.3     28.2      22.0
+ring core current at 2.65 mA (mA)            5.22     5.22      5.22
+bias current at 2.65 mA (mA)                 2.70     2.58      2.73
+icpi / isum at 0.9 mA                      0.0089   0.0088    0.0090
+icpi / isum at 1.5 mA                      0.0086   0.0084    0.0088
+icpp / isum at 0.9 mA                      0.0050   0.0049    0.0050
+icpp / isum at 1.5 mA                      0.0049   0.0048    0.0050
+replica noise at 1 MHz (nV/rtHz)              7.8     10.0       6.3
+analysis CPU (s)                              264      246       266
 ========================================  =======  =======  =======
 
-K isum / f is the slope of ln f against ln isum at the two lock points, from
-a quadratic through the runs at 2.5 GHz, 3.125 GHz and 300 uA. The bench
-finds the currents for the lock points from the band points, so they land
-within 3% of the named frequency. The supply sensitivity is the frequency
-change for a 10 mV step of VDDA at 300 uA, with the buffer on the pin. The
-supply and temperature points are referred to the current of the 300 uA run
-through the local slope.
+X is isum at 3.125 GHz over the first ring's (237, 271 and 210 uA at tt,
+slow and fast, from the same testbench). K isum / f is the slope of ln f
+against ln isum at the two lock points, from a quadratic through the runs at
+2.5 GHz, 3.125 GHz and 1.5 mA. The supply sensitivity is the frequency change
+for a 10 mV step of VDDA at 1.5 mA, with the buffer on the pin, and stays
+within the 50 ppm/mV of the noise and supply budget. The pump copies in the
+table come from sinks 3 and 8 % narrower than the ones now in ``ring_bias``
+(0.0090 and 0.0053 at 3.125 GHz follow from the same mirror). The table was
+not rerun after that change.
 
-The ring core draws 1.0 to 1.15 mA at the top band, well inside 3 mA. Each
-ring node carries 3 fF of wire and 7 fF of pre-driver input (or the equal
-dummy), 10 fF outside the ring against the 15 fF allowed.
+The ring core draws 5.2 mA at 2.65 mA of isum, against 1.0 to 1.15 mA for the
+first ring at 530 uA. Each ring node still carries 3 fF of wire and 7 fF of
+pre-driver input (or the equal dummy), 10 fF outside the ring against the
+15 fF allowed.
+
+Noise indicator
+---------------
+
+The ring's phase noise falls as 1/(I Vswing) at a fixed frequency. At 3.125 GHz,
+from the same runs (swing and currents interpolated between the 0.9 and 1.5 mA
+points):
+
+==========================================  =======  =======  =======
+Figure at 3.125 GHz                              tt     slow     fast
+==========================================  =======  =======  =======
+isum (mA)                                     1.222    1.434     1.096
+swing (mV pp)                                   230      212       264
+ring, bias and isum from VDDA (mW)              8.2      9.1       7.8
+I Vswing over the first ring's                  5.5      5.7       6.0
+==========================================  =======  =======  =======
+
+The first ring's L(1 MHz) was about -77.6 dBc/Hz at tt (review of the corners,
+C8). Scaled by I Vswing, the present ring gives about -85 dBc/Hz at tt. This is a
+scaling of that figure, not a .noise run, and ``model/jitter.py`` holds the
+full budget.
 
 Loop gain
 ---------
 
-The pump sinks set Icpi and Icpp as fixed fractions of isum, so K_ICO Icp / N
-becomes (K isum / f) times that fraction times fref. We size them for the
-loop's start values (zeta 1.07, -3 dB bandwidth 3.0 MHz, Kmir = 4) with gmi =
-102 uS and Cint = 12.5 pF from the ``lf_int`` testbench at tt, and K isum / f
-of 0.885 (the mean of the two lock points at tt). Cint has since gone to 10.5 pF
-with a faster ripple pole, for the damping at slow (loop filter note):
-
-- a_i = 0.0414, so Icpi = 0.047 isum
-- a_p = 0.0249, so Icpp = 0.028 isum
-
-The testbench measures 0.047 and 0.028 at 180 uA and 0.046 and 0.028 at
-300 uA (tt). With the ratios at the lock points the loop has zeta 1.07 and
-3.04 MHz at 2.5 GHz (K isum / f 0.90) and zeta 1.05 and 2.93 MHz at
-3.125 GHz (0.87), both at tt. zeta and wn move with the square root of
-K isum / f, so the slow corner (0.81 to 0.84) lowers them by about 3%.
+The pump sinks set Icpi and Icpp as fixed fractions of isum. With the ring at
+five times the current, the sinks were narrowed so that Icpi and Icpp keep the
+first ring's absolute values at the same frequency (10.9 and 6.5 uA at
+3.125 GHz, tt): 0.0090 and 0.0053 of isum, the first ring's 0.047 and 0.028
+over X. They are to be raised by X together with the pumps and the loop
+filter. K isum / f is now 0.88 to 1.07 at the lock points, against 0.81 to 0.90
+before, so zeta and wn move by up to 5 % with it.
 
 Thin-oxide devices
 ------------------
 
-Every thin-oxide device stays within about 1.1 V between any two terminals at
-the fast corner (VDDA 1.77 V, -40 C). The worst values come from operating
-points at isum 180, 300 and 530 uA.
+The worst voltages below were measured on the first ring. They have not been
+rerun on the wider ring. The summing node at code 31 sits within 0.1 V of its
+first value (DAC testbench), and the replica drop is about 0.12 V larger.
 
 =======================================  ===========  ==================
 Devices                                  Worst pair   Worst voltage (V)
@@ -167,6 +187,42 @@ up to the full VDDA.
 
 Problems met
 ------------
+
+The wider ring (five times the current):
+
+- Widths and current: the first sizing scaled the loads by seven, the HBTs by
+  four and the tails by five and ran 5.29 GHz at 1.3 mA (tt, 8 ns ring run by
+  hand), because the fixed 10 fF per node does not grow. Nx=9 and 84 um loads
+  with the swing reference raised to 0.55 Vbe bring 3.125 GHz to 1.22 mA.
+- A replica HBT of Nx=18 or more stopped the transient on the time step
+  (NaN in the self-heating node). The replica is now one ring stage, an exact
+  copy at 0.5 isum, which also saves one isum of current.
+- The replica loop, with the amplifier scaled by five and 0.5 pF on vload, had
+  6 to 40 degrees of phase margin (loop broken at the amplifier's replica
+  input, ring core attached, 0.9 to 2.6 mA, all corners), and the DAC
+  testbench, which has no ring core on vload, oscillated between 0.34 and
+  0.55 V of vload. A 1000 um input pair put a pole at the replica node. With
+  a 400 um pair and 3 pF plus 470 ohm on vload the margin is 65 to 100
+  degrees at 29 to 154 MHz of crossover, with and without the ring core.
+- With 0.3 V of degeneration at 1.5 mA the tails had only 0.08 to 0.1 V
+  across them at 2.5 to 2.9 mA at slow and fell into triode, so the top band
+  drifted -6 % (range testbench, slow, first sizing). The degeneration is now
+  0.15 V at 1.3 mA, and the cascode bias device is 3.6 times the cascode
+  density, which splits the room under the emitters at -40 C, where it is
+  least.
+- With 1.4 kohm parallel resistors the loads cut off at fast and -40 C below
+  about 0.7 mA (vload at 1.72 V, replica out of regulation, hand run). At
+  2 kohm they regulate down to 0.5 mA there.
+- A ring run at 0.9 mA and slow has too few periods between 12 and 17 ns,
+  so the testbench lost the low band point and, through it, both lock points.
+  The runs below 1.25 mA now stop at 18.5 ns.
+- The ring swings 211 to 286 mV, 0.46 to 0.63 of the replica drop, against
+  0.70 to 0.79 for the first ring. The 84 um loads sit close to saturation
+  near the bottom of the swing, and the node settles slowly there. At half
+  the load width the swing rose from 212 to 263 mV (tt, -40 C, 1.8 mA, hand
+  run), but the top band at slow then runs out of gate drive.
+
+The first and second rings:
 
 - The ring nodes swung 136 to 195 mV against the replica's 300 mV and f was
   f0 + K isum with K isum / f of 0.63 to 0.74. Wide thick-oxide loads (26 um)
@@ -246,17 +302,16 @@ Problems met
 Open items
 ----------
 
-- Replica amplifier noise: 10.5 to 17.7 nV per root hertz at 1 MHz against a
-  few nV.
-- At the slow corner and 530 uA the replica drop is 299 mV against a
-  reference near 275 mV, because the loads run out of gate drive with vload
-  near 0.17 V. The top band there runs about 5% slow.
-- The fast corner (-40 C) runs 2.72 GHz at 180 uA, so the band DAC must reach
-  below 180 uA there for the lowest band. The replica regulates down to about
-  150 uA at fast.
-- Each ring tail carries 0.5 isum at 0.3 V, 45 uA V at 300 uA, against the
-  90 uA V per device of the noise budget. The summing diode (90 uA V) and the
-  replica tail (135 uA V) meet it. More degeneration on the tails leaves no
-  headroom for the cascode at 530 uA at the slow corner.
-- The frequency at fixed current moves +5.0% at -40 C and -4.5% at 105 C at
-  tt, about -0.065 %/K, half of the first ring's -0.14 %/K.
+- The ring's own frequency drift at fixed current depends on the current: at
+  tt about -2 % over -40 to 105 C on the lowest band's current (0.8 mA)
+  and -14 to -17 % at 1.5 to 1.8 mA (range ring runs, ring testbench and hand
+  runs). A single PTAT share in ib0 then cannot null every band (bias note,
+  Range).
+  Neither the swing reference (0.45 against 0.55 Vbe) nor the HBT size
+  (Nx=5 against 9) changes it. Half-width loads take it to -13 %, so loads
+  that stay in triode over the whole swing are the next step.
+- The replica amplifier's input noise is 7.8 to 10.0 nV per root hertz at
+  1 MHz (tt, slow), against a few nV.
+- The thin-oxide worst voltages have not been rerun on the wider ring.
+- The pump copies and the pre-bias are held at the first ring's absolute
+  currents until the pumps and the loop filter are scaled by X.
