@@ -105,10 +105,10 @@ current factor X at 3.125 GHz                5.16     5.29      5.22
 supply sensitivity (ppm/mV)                  27.3     28.2      22.0
 ring core current at 2.65 mA (mA)            5.22     5.22      5.22
 bias current at 2.65 mA (mA)                 2.70     2.58      2.73
-icpi / isum at 0.9 mA                      0.0089   0.0088    0.0090
-icpi / isum at 1.5 mA                      0.0086   0.0084    0.0088
-icpp / isum at 0.9 mA                      0.0050   0.0049    0.0050
-icpp / isum at 1.5 mA                      0.0049   0.0048    0.0050
+icpi / isum at 0.9 mA                      0.0092   0.0088    0.0090
+icpi / isum at 1.5 mA                      0.0089   0.0084    0.0088
+icpp / isum at 0.9 mA                      0.0054   0.0049    0.0050
+icpp / isum at 1.5 mA                      0.0053   0.0048    0.0050
 replica noise at 1 MHz (nV/rtHz)              7.8     10.0       6.3
 analysis CPU (s)                              264      246       266
 ========================================  =======  =======  =======
@@ -118,10 +118,11 @@ slow and fast, from the same testbench). K isum / f is the slope of ln f
 against ln isum at the two lock points, from a quadratic through the runs at
 2.5 GHz, 3.125 GHz and 1.5 mA. The supply sensitivity is the frequency change
 for a 10 mV step of VDDA at 1.5 mA, with the buffer on the pin, and stays
-within the 50 ppm/mV of the noise and supply budget. The pump copies in the
-table come from sinks 3 and 8 % narrower than the ones now in ``ring_bias``
-(0.0090 and 0.0053 at 3.125 GHz follow from the same mirror). The table was
-not rerun after that change.
+within the 50 ppm/mV of the noise and supply budget. The pump copies at tt
+come from a second run with the present sinks (225 s of CPU, every other
+figure the same). The slow and fast columns come from sinks 3 and 8 % narrower,
+and were not rerun. At 1.22 mA the present sinks give 11.0 and 6.6 uA at tt,
+against 10.9 and 6.5 uA for the first ring at 3.125 GHz.
 
 The ring core draws 5.2 mA at 2.65 mA of isum, against 1.0 to 1.15 mA for the
 first ring at 530 uA. Each ring node still carries 3 fF of wire and 7 fF of
