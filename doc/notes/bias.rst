@@ -156,17 +156,17 @@ tt, -40    1.507   7.113   108.4    2.11   5.29   -2.78  -4.45  383
 tt, 105    1.710   6.473   73.3     1.74   5.29   -2.78  -4.45  335
 slow, -40  1.217   5.808   102.8    2.07   5.30   -3.28  -5.64  356
 slow, 105  1.370   5.161   71.6     1.73   5.30   -3.28  -5.64  289
-FASTM40
-FAST105
+fast, -40  1.900   8.846   111.5    2.14   5.71   -1.62  -2.98  331
+fast, 105  2.186   8.293   69.3     1.70   5.71   -1.62  -2.98  279
 =========  ======  ======  =======  =====  =====  =====  =====  =====
 
 Every corner and both temperature ends hold the range rows: the lowest band
-at Vl reaches FASTLOW GHz at worst (fast, 105 C), the highest band at Vh
+at Vl reaches 2.19 GHz at worst (fast, 105 C), the highest band at Vh
 5.16 GHz at worst (slow, 105 C), above the 4.7 GHz aim, and adjacent bands
-overlap by at least OVLMIN % of a step.
+overlap by at least 69 % of a step (the clamps span at least 1.70 band steps).
 
 The drift rows are missed on every band. The middle and top bands fall by
-2.8 to 5.6 % and the lowest band rises by about 5.3 %. The PTAT share of ib0
+1.6 to 5.6 % and the lowest band rises by 5.3 to 5.7 %. The PTAT share of ib0
 now gives +0.10 to +0.12 %/K, which raises isum on every band by 11 to 15 %
 from -40 to 105 C. The ring's own frequency at fixed current falls by about
 2 % over that range at the lowest band's current and by 14 to 17 % at the
