@@ -181,7 +181,8 @@ We hold every thin-oxide device to 1.32 V (the 1.2 V nominal plus 10 %). The
 worst voltage across any two terminals of each thin-oxide device at the fast
 corner (1.89 V pin, VDDA at 1.77 V, -40 C), from the operating points with
 every DAC bit high and every bit low, is listed where it exceeds 1.2 V. No
-device of idac exceeds 1.2 V in either state.
+device of the first idac exceeded 1.2 V in either state. These figures have
+not been rerun for the DAC at ten times the current.
 
 =====  =========================  ======  ============================
 Block  Device                     Volts   Terminals
