@@ -124,6 +124,23 @@ figure the same). The slow and fast columns come from sinks 3 and 8 % narrower,
 and were not rerun. At 1.22 mA the present sinks give 11.0 and 6.6 uA at tt,
 against 10.9 and 6.5 uA for the first ring at 3.125 GHz.
 
+The divider testbench (``signoff sim signoff/pll.toml divider``), which drives
+the whole divider chain from this ring at its own swing, gives:
+
+=====================================  =======  =======  =======
+Row                                         tt     slow     fast
+=====================================  =======  =======  =======
+divider_speed (GHz, at least 3.3)        4.095    4.430    3.990
+divider_low (GHz, at most 1.0)           0.929    0.875    1.064
+divider_swing_margin (at least 1.0)      1.144    1.140    1.097
+divider_ring_load (fF, at most 15)        8.32     8.66     9.10
+CPU (s)                                    183      232      274
+=====================================  =======  =======  =======
+
+divider_low is missed at fast only, against 1.14 to 1.44 GHz for the first
+ring. At fast the ring swings 90 mV at 150 uA (1.065 GHz) and 47 mV at 100 uA
+(0.905 GHz), under the 50 mV that the testbench asks of a working ring.
+
 The ring core draws 5.2 mA at 2.65 mA of isum, against 1.0 to 1.15 mA for the
 first ring at 530 uA. Each ring node still carries 3 fF of wire and 7 fF of
 pre-driver input (or the equal dummy), 10 fF outside the ring against the
@@ -314,5 +331,7 @@ Open items
 - The replica amplifier's input noise is 7.8 to 10.0 nV per root hertz at
   1 MHz (tt, slow), against a few nV.
 - The thin-oxide worst voltages have not been rerun on the wider ring.
+- divider_low reads 1.064 GHz at fast against 1.0 GHz, because the ring stops
+  swinging 50 mV below about 150 uA there.
 - The pump copies and the pre-bias are held at the first ring's absolute
   currents until the pumps and the loop filter are scaled by X.
