@@ -181,8 +181,12 @@ We hold every thin-oxide device to 1.32 V (the 1.2 V nominal plus 10 %). The
 worst voltage across any two terminals of each thin-oxide device at the fast
 corner (1.89 V pin, VDDA at 1.77 V, -40 C), from the operating points with
 every DAC bit high and every bit low, is listed where it exceeds 1.2 V. No
-device of the first idac exceeded 1.2 V in either state. These figures have
-not been rerun for the DAC at ten times the current.
+device of the first idac exceeded 1.2 V in either state. For the present DAC
+the same operating points (solved by hand with ``ring_bias`` and ``ring_core``
+attached) give 1.41 V from drain to bulk on XNhc, whose drain is the off level
+pch at 0.36 V below vdda, and 1.16 V or less on every other idac device. XNhc
+is over the 1.32 V limit and wants a thick-oxide cascode. The table below has
+not been rerun.
 
 =====  =========================  ======  ============================
 Block  Device                     Volts   Terminals

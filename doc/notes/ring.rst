@@ -181,9 +181,12 @@ before, so zeta and wn move by up to 5 % with it.
 Thin-oxide devices
 ------------------
 
-The worst voltages below were measured on the first ring. They have not been
-rerun on the wider ring. The summing node at code 31 sits within 0.1 V of its
-first value (DAC testbench), and the replica drop is about 0.12 V larger.
+For the wider ring we solved the operating point of bgr, idac, ``lf_prop``,
+``ring_bias`` and ``ring_core`` at fast (VDDA 1.77 V, -40 C) at codes 0 and 31
+(isum 0.31 and 0.63 V on the summing node, pump diodes on VDDA), by hand. The
+worst thin-oxide voltage is 1.05 V (xncp drain to bulk, code 0) in
+``ring_bias`` and 0.92 V (cascode gate to bulk) in ``ring_core``. The table
+below holds the first ring's figures, with the pump diodes on VCP.
 
 =======================================  ===========  ==================
 Devices                                  Worst pair   Worst voltage (V)
@@ -330,7 +333,8 @@ Open items
   that stay in triode over the whole swing are the next step.
 - The replica amplifier's input noise is 7.8 to 10.0 nV per root hertz at
   1 MHz (tt, slow), against a few nV.
-- The thin-oxide worst voltages have not been rerun on the wider ring.
+- The thin-oxide worst voltages at power-up and with the pump diodes on VCP
+  have not been rerun on the wider ring.
 - divider_low reads 1.064 GHz at fast against 1.0 GHz, because the ring stops
   swinging 50 mV below about 150 uA there.
 - The pump copies and the pre-bias are held at the first ring's absolute
