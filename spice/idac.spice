@@ -9,7 +9,8 @@ XNsc pref iref xs vss sg13_lv_nmos w=1u l=1u m=106       ; cascode, same density
 XNb xb ug vss vss sg13_lv_nmos w=0.5u l=4u m=160         ; 160/43 of iref, 48 uA pulls pcas back after a band change
 XNbc pcas iref xb vss sg13_lv_nmos w=1u l=1u m=160       ; cascode
 XNh xh ug vss vss sg13_lv_nmos w=0.5u l=4u m=20          ; 20/43 of iref for the off level
-XNhc pch iref xh vss sg13_lv_nmos w=1u l=1u m=20         ; cascode
+XNhc xk iref xh vss sg13_lv_nmos w=1u l=1u m=20          ; cascode
+XNhk pch vdda xk vss sg13_hv_nmos w=2u l=0.45u          ; thick oxide, keeps XNhc about 0.8 V under pch
 
 * REFERENCE CELLS
 XRr rr vdda vdda rppd w=1u l=55.7u m=2                   ; two DAC cells, 0.25 V at 16 uA each, body on the vdda well

@@ -183,10 +183,10 @@ corner (1.89 V pin, VDDA at 1.77 V, -40 C), from the operating points with
 every DAC bit high and every bit low, is listed where it exceeds 1.2 V. No
 device of the first idac exceeded 1.2 V in either state. For the present DAC
 the same operating points (solved by hand with ``ring_bias`` and ``ring_core``
-attached) give 1.41 V from drain to bulk on XNhc, whose drain is the off level
-pch at 0.36 V below vdda, and 1.16 V or less on every other idac device. XNhc
-is over the 1.32 V limit and wants a thick-oxide cascode. The table below has
-not been rerun.
+attached) gave 1.41 V from drain to bulk on XNhc, whose drain was the off level pch
+at 0.36 V below vdda. A thick-oxide NMOS with its gate on vdda (XNhk) now
+sits between them and holds XNhc's drain at 0.93 V. Every other idac device
+stays at 1.16 V or less. The table below has not been rerun.
 
 =====  =========================  ======  ============================
 Block  Device                     Volts   Terminals
