@@ -29,8 +29,8 @@ Results
 -------
 
 Schematic, ``ldo`` testbench, ``signoff sim signoff/pll.toml ldo --corner
-tt,slow,fast``. The testbench load is now 15 mA (full) and 8 mA (light, the
-lowest band at slow and -40 C), drawn by the same hv NMOS mirror. The
+tt,slow,fast``. The testbench load is now 15 mA (full) and 8 mA (light, about
+the load on the lowest band), drawn by the same hv NMOS mirror. The
 transient steps the load from 15 to 8 mA and back with 100 ns edges.
 
 ======================================  ======  ======  ======
@@ -61,7 +61,7 @@ Problems and open points
   The phase margin is unaffected, but start-up from the pin ramp now takes 25
   to 34 us against 22 to 29 us, beyond the sequencer's 20 us wait at every
   corner, as it already was at tt and slow. Doubling the amplifier current
-  would bring the crossover back; we have not run it.
+  would bring the crossover back, but we have not run it.
 - The load step in the testbench is now 7 mA, so the dip is 373 to 443 mV. A
   band change moves the VDDA load by about 0.3 mA, so this step only exercises
   the loop.
