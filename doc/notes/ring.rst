@@ -167,6 +167,19 @@ C8). Scaled by I Vswing, the present ring gives about -85 dBc/Hz at tt. This is 
 scaling of that figure, not a .noise run, and ``model/jitter.py`` holds the
 full budget.
 
+Power
+-----
+
+At 3.125 GHz and tt the ring core draws 2.40 mA, ``ring_bias`` 1.27 mA and the
+summing node 1.22 mA (ring testbench, scaled to 1.22 mA), and the DAC's
+quarter copy, dump and reference branches add about 0.44 mA. That is 5.3 mA
+from VDDA against about 1.3 mA for the first ring and DAC, so VDDA carries
+about 10.5 mA there instead of 6.5 mA. With the LDO's larger bleed (847 against
+392 uA of quiescent current, LDO note) the pin draws about 4.5 mA more, about
+8 mW, which puts the core near 27 mW at tt against the 18.7 mW of the last
+ten-cycle run. Scaling the pumps and the loop filter by X adds about 1 mW. This
+is an estimate from the block testbenches, not a run of the ``cycles`` bench.
+
 Loop gain
 ---------
 
