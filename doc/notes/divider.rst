@@ -328,3 +328,24 @@ Design problems met
 - The converter's pull-up path has one mirror more than its pull-down path,
   which gave a duty cycle of 47 to 48 %. The pull-up copy is 1.25 times the
   pull-down copy.
+
+Thin-oxide repairs tried
+------------------------
+
+Two repairs of the devices above were tried on the divider bench and on the
+core's operating point, and neither is in the netlist yet:
+
+- ``cml2cmos`` with thick-oxide PMOS cascodes (gates at vss) between the VDDA
+  copies and the NMOS diodes took the copy that the pair turns off from 1.40 V
+  to 1.10 V running at fast, and the divider rows held (4.22 / 4.41 / 3.96 GHz,
+  swing margin 1.136 / 1.144 / 1.101, 10.9 / 12.1 / 9.8 fF at tt / slow /
+  fast). The model fit's ring run at fast, which holds the dividers, then
+  failed its operating point, so the change waits until that deck solves it.
+- ``cml_div4`` with its switch pairs in isolated p-wells tied to their tails took
+  the worst switch from 1.455 V to 0.858 V and kept the rows met at fast, but
+  the core's first operating point at tt failed with every option.
+
+The TSPC divider's dynamic nodes are pushed 0.2 to 0.4 V past both rails by the
+clock's charge injection, and 2 to 3 fF more on every node only brought the
+worst device from 1.683 V to 1.620 V, so it needs static flip-flops. The
+``stress`` bench (``doc/notes/stress.rst``) lists these devices.

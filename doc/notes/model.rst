@@ -3,10 +3,11 @@ Behavioural loop model
 
 The model is the loop of the plan written as an ngspice deck (``model/loop.spice``),
 with every gain taken from transistor simulations of the blocks at the same corner.
-``model/fit.py`` runs those simulations through the signoff header and netlist,
-``model/behaviour.py`` holds the loop equations and fills the deck, and
-``model/bench.py`` is the bench ``model``. The deck is behavioural by design and
-says so in its title.
+``model/fit.py`` runs those simulations through the signoff header and netlist and
+returns the parameters, ``model/behaviour.py`` holds the loop equations and fills the
+deck from those parameters, and ``model/bench.py`` is the bench ``model``. The fit
+imports nothing from the loop, so the parameters flow one way. The deck is behavioural
+by design and says so in its title.
 
 Loop equations
 --------------
@@ -21,12 +22,29 @@ mirror gain and N the divide ratio, we use the plan's formulas:
   G(s) = K L(s) / N (Icpi gm / (Cint s^2) + Kmir Icpp / (s (1 + s tau_p)))
 - L(s) = exp(-s Td) / (1 + s tau_r) is the ring's lag behind the summing current
 
-The damping that the bench reports (``damping_min`` and ``damping_max``) is taken from
-the closed loop G / (1 + G) with the ring's lag and the ripple pole. It is the damping of
-the second-order loop (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2) that has the same
-closed-loop peaking. The plan's formula above is printed beside it as
-``damping_formula_min`` and ``damping_formula_max``, and the peaking itself as
-``peaking_db``.
+Damping is read in two ways on every loop, and the bench reports the lesser of all
+readings as ``damping_min`` and the greater as ``damping_max``:
+
+- from a small step. The loop equations above, with the detector's slope across zero, the
+  ring's lag with its delay taken exactly and the ripple pole, are stepped in time after
+  a reference step (``behaviour.error_step``). The phase error swings past zero by a share
+  of the step, and the reading is the zeta of the ideal type-II loop whose error swings by
+  the same share (13.5 % at zeta 1, 18.5 % at 0.78). The loop is linear here, so the share
+  is that of any step within the detector's linear range (20 to 50 ps)
+- from the peaking. The closed loop G / (1 + G) peaks by some dB, and the reading is the
+  zeta of the second-order loop (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2) with the
+  same peaking
+
+Across the whole 0.8 to 1.3 window the second-order peaking moves from 1.75 to 0.82 dB,
+while the undershoot moves from 18.0 % to 9.4 %, so the step reading is the finer of the two. Both readings are
+printed alone (``damping_step_min`` and ``_max``, ``damping_peaking_min`` and ``_max``),
+as are the least phase margin of the open loop (``phase_margin_deg``), the largest
+undershoot (``undershoot_max_pct``) and the plan's formula (``damping_formula_min`` and
+``_max``).
+
+The bandwidth row holds the -3 dB bandwidth between 2.5 and 3.5 MHz over every loop.
+``bandwidth_mhz`` is the end of the span farther from 3.0 MHz, so that one figure judges
+both limits, and ``bandwidth_low_mhz`` and ``bandwidth_high_mhz`` give both ends.
 
 Each quantity is taken at the lock point of a band, where the fitted ring runs at
 N x 156.25 MHz. Icpi and Icpp are the pump currents at that summing current,
@@ -69,23 +87,26 @@ maximum step.
 Interface
 ---------
 
-The closed-loop benches import ``model.fit`` and ``model.behaviour``. Times are in
-seconds and offsets are the feedback edge minus the reference edge, positive when the
-feedback is late.
+The closed-loop benches import ``model.fit`` for the parameters and ``model.behaviour``
+for the deck. Times are in seconds and offsets are the feedback edge minus the reference
+edge, positive when the feedback is late.
 
-===================================================================  ===========================================
-Call                                                                 Returns
-===================================================================  ===========================================
-``fit(header, netlist, folder, vdd, vlv, detector=True, ring=True)``  every parameter, as a dictionary
-``oscillator(header, netlist, folder, vdd, vlv)``                    the same without the detector run
-``osc_model_card(params, ratio)``                                    the ``.model`` line of pll_osc
-``step_response(params, ratio, step_s, cycles, folder, code=None)``  reference edges and offsets after the
-                                                                     reference is advanced by step_s from lock
-``correction(params, ratio, offset_s, cycles, folder, code=None)``   offsets over cycles started in lock with
-                                                                     the feedback offset_s late
-``behaviour.local_tuning(params, code, vc, frequency,                the parameters with the tuning a line
-slope_hz_per_v)``                                                    through one measured lock point
-===================================================================  ===========================================
+=====================================================================  ===========================================
+Call                                                                   Returns
+=====================================================================  ===========================================
+``fit.fit(header, netlist, folder, vdd, vlv, detector=True,            every parameter, as a dictionary
+ring=True)``
+``fit.oscillator(header, netlist, folder, vdd, vlv)``                  the same without the detector run
+``fit.operating_point(params, ratio, code=None)``                      band, lock current and vc
+``behaviour.osc_model_card(params, ratio, phase0, name, lag=False)``   the ``.model`` line of pll_osc, with the
+                                                                       ring's delay and lag when lag is set
+``behaviour.step_response(params, ratio, step_s, cycles, folder,       reference edges and offsets after the
+code=None)``                                                           reference is advanced by step_s from lock
+``behaviour.correction(params, ratio, offset_s, cycles, folder,        offsets over cycles started in lock with
+code=None, drift=None)``                                               the feedback offset_s late
+``behaviour.local_tuning(params, code, vc, frequency,                  the parameters with the tuning a line
+slope_hz_per_v)``                                                      through one measured lock point
+=====================================================================  ===========================================
 
 With ``ring=False`` the fit leaves out the ring runs but the lag run, and with them the
 keys ``f0``, ``k1``, ``k2``, ``i_vdda0``, ``i_vdda_per_isum`` and ``i_vlv``. The ten-cycle bench then sets
@@ -207,6 +228,12 @@ with 10 ps steps it is 1.56 and 1.75 times, against 1.69 and 1.98 at 50 ps. At
 slow the integral pump's charge crosses zero near +30 ps, its static phase error, and
 at fast the proportional one's between +30 and +100 ps.
 
+A hand run of the detector deck at tt with errors of -10, -3, +3 and +10 ps added gave
+slopes across zero of 1.60 and 1.70 times the integral and proportional pump currents
+between -3 and +3 ps, against 1.57 and 1.77 between -30 and +30 ps, so at tt the
+characteristic is straight within 30 ps of zero and the run keeps its six errors. The
+integral charge crosses zero at +3 ps there.
+
 The mirror under pulses
 -----------------------
 
@@ -244,6 +271,14 @@ the fit put the final value beyond the overshoot and gave tau_r = 6.7 ns at slow
 step gain 25 % above the tuning curve's slope. Taking the settled tail as the final value
 gives 4.0 ns, and on one longer record at slow (35 ns) 3.2 ns, so the 18 ns record errs on
 the long side, which is the pessimistic side for the damping.
+
+The deck carries the lag on a matched line and an RC. The behavioural oscillator of the
+settling run carries the same delay and lag inside ``model/pll_osc.va``, since OpenVAF
+compiles no absdelay: the delay is two first-order Pade sections in series, each an
+all-pass with a time constant of a quarter of the delay, and the lag is a first-order
+pole. At the loop's frequencies (omega Td under 0.3) the sections' phase is within 0.1 degree
+of the exact delay, and a test steps the oscillator's current and finds the phase it
+loses equal to the delay plus the lag times the frequency step, within 3 %.
 
 The lag run takes time steps of up to 10 ps where the other ring runs take 5 ps, which
 cuts its CPU time from about 70 s to 44 s at tt. On the same deck at tt the 10 ps run gave
@@ -344,8 +379,32 @@ as the loop is linear.
 Results
 -------
 
-The figures come from the model, with gains measured on the schematic with estimated
-wire loads, in the clean-clone CI run (``signoff run``).
+The damping readings below come from the model with gains measured on the schematic
+(estimated wire loads): the tt column from ``signoff sim signoff/pll.toml model --corner tt``
+on this code, and the slow and fast columns from the same loop table computed on a fit
+alone at each corner (``fit.fit`` by hand, no bench run). All are over N = 16 and 20 and
+every band the search can choose.
+
+================================  ================  ================  ================
+Figure                            tt                slow              fast
+================================  ================  ================  ================
+damping, small step               0.985 to 1.053    0.749 to 0.836         0.913 to 1.008
+undershoot of the small step (%)  12.6 to 13.8      17.0 to 19.4        13.4 to 15.2
+damping, peaking                  1.058 to 1.141    1.023 to 1.169         0.936 to 1.033
+phase margin, least (deg)         60.3              52.2           63.0
+bandwidth (MHz)                   7.06 to 7.36      9.06 to 9.17           5.82 to 6.41
+================================  ================  ================  ================
+
+``damping_min`` and ``damping_max`` read 0.985 and 1.141 at tt, 0.749 and 1.169 at slow
+and 0.913 and 1.033 at fast. On every loop the small step gives the lesser reading and the
+peaking the greater, since the ring's lag and delay and the ripple pole deepen the undershoot
+more than they raise the peaking. At slow the damping fails its row (0.8) on every
+band but the lowest of each ratio, as the review of the corners found (C3). The
+bandwidth row fails at every corner on the detector's gain across zero (pending list).
+
+The table that follows comes from the model, with gains measured on the schematic with
+estimated wire loads, in the clean-clone CI run (``signoff run``) before the readings
+above were added.
 
 ==============================  ================  ================  ==================
 Figure                          tt                slow              fast
@@ -396,7 +455,7 @@ At N = 20 on the middle band, the deck started with the feedback 150 ps late cor
 1.8 ps in the first reference cycle at tt with the lag and 6.9 ps without it, and then
 7.2, 10.9 and 12.9 ps against 10.6, 12.6 and 13.3 ps. At slow it corrects 0.7 ps in the
 first cycle against 7.9 ps, then 6.1, 11.4 and 15.1 ps against 12.8, 15.5 and 16.7 ps.
-These come from ``fit.correction`` on the parameters of the two bench runs, with the lag
+These come from ``behaviour.correction`` on the parameters of the two bench runs, with the lag
 set to zero for the runs without it, before the loop filter and the detector run changed.
 
 The least compliance margin comes from calibrating hot with the target at Vl and
@@ -452,6 +511,11 @@ Failures met
 - The ring's operating point at codes other than 0 failed on most bands at fast, so the
   ring is now fed at the summing node by a current, as in the range bench.
 - The detector characteristic did not rise with the error at any corner (see above).
+- Damping read from the closed loop's peaking alone gave 1.023 to 1.169 at slow, a met row,
+  for a loop whose small step undershoots by 17.0 to 19.4 % (zeta 0.749 to 0.836) with a
+  phase margin of 52 degrees. Over the whole 0.8 to 1.3 window the peaking moves by less
+  than 1 dB, so it cannot judge the row. The bench now reads both and reports the lesser
+  and the greater, and ``damping_min`` fails at slow with the present detector and pumps.
 - The first lag run at tt ended at 22.2025 ns with a time step too small in
   cml2cmos's npn at the last point, under all three solver options. The same deck ran to
   22.3 ns. The lag run now stops 0.1 ns after the end of its record.
@@ -467,6 +531,12 @@ Failures met
   the deck dropped charge at the mirror's zero-current limit. The detector run now takes
   10 ps steps, Kmir comes from its pulses and the limit acts after the ripple pole (see
   the correction against the core).
+- Cint of 35 pF (3.3 times) with the proportional copy at 0.44 times, the setting that
+  the loop table gave for 2.6 to 3.4 MHz at tt and slow, stopped the fit at tt: the ramps
+  of vc (0.9 and 1.3 us) ended before the integral pump left its compliance, and with
+  ramps of 3.0 and 4.3 us the high clamp did not raise the summing current within the
+  search's holds. The search's schedule assumes a Cint near 10 pF, so a larger Cint
+  needs its holds and ramps scaled with it. Cint stays at 10.5 pF.
 
 Not built
 ---------
@@ -474,7 +544,8 @@ Not built
 - Lock time with the logic through d_cosim is built apart, in the cold start.
 - The drift at 1.89 V takes the ring's frequency drift from 1.71 V.
 - The ring's lag is a first-order fit with a delay to a response that overshoots by about
-  4 % at slow, and the cold start's deck does not carry the lag.
+  4 % at slow, and the cold start's deck does not carry the lag (the settling run's
+  oscillator does).
 - The pump's compliance is measured at the corner's own temperature alone.
 - The gm table carries the ramp's VDDA sag, and the ring's gain to fast changes of the
   summing current is taken as its settled gain.

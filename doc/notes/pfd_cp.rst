@@ -179,6 +179,10 @@ reference spur, worst    -54.6 dBc   -44.6 dBc   -46.7 dBc
 CPU time per run         15-21 s     15-20 s     17-23 s
 =======================  ==========  ==========  ==========
 
+The CPU rows above are ngspice's analysis time, which is wall time. The decks
+now print the process's user and system time, read from ``/proc`` at the end of
+the run, and ``pfdcp_post.py`` reports that as ``cpu_s``.
+
 A sample is drawn in the order in which the devices are loaded, so these are
 not the same draws as those of the earlier single-load deck.
 
@@ -217,37 +221,89 @@ Bench history:
 Detector characteristic
 -----------------------
 
-``benches/pfd.spice`` prints one line per phase error::
+``benches/pfd.spice`` (the ``pfd`` bench, run at every corner) drives the
+detector and both pumps, wired as in the core, from a reference and a feedback
+edge that differ by a fixed error. The outputs are held at 0.8 V (integral) and
+1.0 V (proportional) and the pumps are biased by ``ring_bias`` at
+isum = 300 uA. It prints one line per phase error::
 
-    pfd_table = ERROR_PS QINT_FC QPROP_FC UP_PS DN_PS IVCP_UA
+    pfd_point ERROR_PS QINT_FC QPROP_FC UP_PS DN_PS IVCP_UA
 
-ERROR_PS is the fb edge minus the ref edge, from -500 to 500 ps. QINT_FC and
-QPROP_FC are the net charge per reference cycle into the held outputs of the
-integral pump (0.8 V) and of the proportional pump (1.0 V, wired with up and dn
-exchanged as in the core), positive when sourced, taken over the second
-reference cycle. UP_PS and DN_PS are the output pulse widths at half of vcp and
-IVCP_UA the mean pin current. The lines ``icpi_ua`` and ``icpp_ua`` give the
-static up current of the integral pump and dn current of the proportional pump,
-so a charge divided by its current is an equivalent time. The pumps are biased
-by ``ring_bias`` at isum = 300 uA.
+ERROR_PS is the fb edge minus the ref edge, at 0, +-10, +-20, +-30, +-50,
++-200 and +-500 ps. QINT_FC and QPROP_FC are the net charge per reference cycle
+into each output over the second cycle, positive when sourced. UP_PS and DN_PS
+are the output pulse widths at half of vcp, and IVCP_UA is the mean pin
+current. Steps are at most 4 ps. With 10 ps steps the charges scatter by about
+0.08 fC from one error to the next, which moves a slope over +-50 ps by up to
+10%.
 
-Typical corner, a subset of the table (the slow and fast tables have not
-been run yet with this design):
+``benches/pfd_post.py`` fits the charge from -50 to +50 ps and divides it by
+the mean of the slopes from 200 to 500 ps on each side. It prints that ratio
+for each pump and the one farther from 1 as ``slope_ratio_worst``, which the
+project row ``detector_slope`` holds within 0.95 to 1.05. A large-signal slope
+of the wrong sign for either pump, a missing table or a garbled line fails the
+script.
 
-========  ========  =========  =====  =====
-Error ps  QINT fC   QPROP fC   UP ps  DN ps
-========  ========  =========  =====  =====
--500      -6.99     4.64       243    755
--100      -1.69     1.16       244    355
--30       -0.61     0.42       247    283
-0         0.007     -0.009     259    259
-30        0.65      -0.38      283    247
-100       1.88      -1.07      354    244
-500       7.44      -4.30      755    243
-========  ========  =========  =====  =====
+Schematic, the ``pfd`` bench (``signoff sim``) at each corner with the detector
+and pumps in the netlist:
 
-The integral pump sources 12.9 uA here, so the large-signal slope is
-13.2 fC/ns and the slope within +-30 ps is 21 fC/ns.
+==============================  ===========  ===========  ===========
+Slope within +-50 ps / large    tt           slow         fast
+==============================  ===========  ===========  ===========
+integral                        1.550        1.866        1.399
+proportional                    1.596        1.820        1.447
+integral near, large (fC/ns)    20.7, 13.3   24.2, 13.0   18.9, 13.5
+CPU time                        191 s        193 s        192 s
+==============================  ===========  ===========  ===========
+
+The row misses at every corner and is listed in ``signoff/pending``.
+
+Linear detector, not in the netlist
+-----------------------------------
+
+Waveforms at tt (hand runs of ``benches/pfd.spice`` with 2 ps steps) show two
+causes of the steep slope near zero:
+
+- The reset comes about 250 ps after the lagging edge, before the lagging
+  chain and its pump have settled. A chain that had been on longer releases up
+  to 12 ps later on the same reset, and the pumps' source and sink nodes relax
+  over a few hundred ps after each edge, so the lagging pulse carries less
+  charge per ps than the leading one.
+- The thick-oxide drivers rise in about 100 ps and fall in about 130 ps, and
+  the complement runs 23 to 30 ps behind the true output at 1.2 V. At the start
+  of each pulse upb falls 40 ps after up rises, so both source switches are off
+  together and the source node jumps by 120 mV.
+
+A detector with two slow inverters after the NOR (pulses of 390 to 815 ps in
+lock), drivers of 6 um (PMOS) and 9 um (NMOS) and a 1.5 and 3 um pass gate
+brought the ratio to 1.054 to 1.085 at the three corners (``pfd`` bench).
+With the longer overlap the dump buffer's offset mattered: its input pair had
+its diode-side drain near 1.1 V and its feedback drain at dump, which held dump
+12 mV above out and moved 0.24 fC a cycle into out. With both pair drains behind
+cascodes whose gates follow dump, static phase was 6.6, 6.8 and 1.9 ps and the
+worst of ten mismatch samples 46.2, 46.5 and 42.6 ps (``pfdcp`` bench), about
+0.55 fC of offset charge at tt against the 0.5 fC the plan allows.
+
+It is not in the netlist, because the cascoded dump buffer stops the operating
+point of the model fit's search deck at fast. Gmin and source stepping fail with
+every solver option (``rshunt`` 1e10 to 1e12, KLU, more iterations, a smaller
+gmin), with cascodes of 8 um, with cascode gates on out, with a symmetric buffer
+whose pair drains sit on two PMOS diodes, and with nodesets from the old
+buffer's solution, while the old buffer converges (also with a 1 pF dump
+capacitor and an added dummy device). The new detector with the old buffer
+gives 24.6 ps of static phase and 66.5 ps for the worst mismatch sample at tt
+(``pfdcp`` bench), over the 50 ps row. The next step is a dump buffer whose
+operating point is found from scratch at fast in every deck of the core.
+
+Pump bias lines
+---------------
+
+Each pump's bias enters at ``ibias``, the drain of its PMOS diode (``icpi`` or
+``icpp`` in the core). The gate lines whose noise belongs in the pump's share
+of the jitter budget are ``vbp`` (source gate), ``vpc`` (source cascode gate),
+``vbn`` (sink gate, held by the diode ``xndio`` and the matching amplifier, so
+its noise includes the amplifier's) and ``vnc`` (sink cascode gate), under
+``xcpi`` for the integral pump and ``xcpp`` for the proportional pump.
 
 Thin-oxide devices
 ------------------
