@@ -43,7 +43,7 @@ let io_lin = io - gm_us_0p8*1e-6*(v(vc) - 0.8)
 meas dc offset find io_lin at=0.8
 let v0_v = 0.8 - offset/(gm_us_0p8*1e-6)
 echo "v0_v = $&v0_v"
-let ok = (gm >= 90) & (gm <= 110)
+let ok = (gm >= 472) & (gm <= 578)
 let okrel = (gm >= 0.9*gm_us_0p8) & (gm <= 1.1*gm_us_0p8)
 meas dc lin_lo_v when ok=0.5 rise=last to=0.8
 meas dc lin_hi_v when ok=0.5 fall=1 from=0.8

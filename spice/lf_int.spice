@@ -16,24 +16,24 @@ xbn nb nb vss vss sg13_lv_nmos w=2u l=2u ng=1 m=2  ; 5 uA per unit
 * The amplifier forces src to vc, so the current in xri is vc/Ri. I0 supplies V0/Ri of it
 * and xm2 the rest, which xm3 copies to iout. Only the matched input pair sees the body
 * effect, so the gain stays 1/Ri.
-xi0 src pb vdda vdda sg13_lv_pmos w=4u l=2u ng=1 m=4  ; I0 = 40 uA sets V0 near 0.4 V
-xri src vss vss rppd w=2u l=76.9u  ; Ri = 10 kohm
-xtail tail nb vss vss sg13_lv_nmos w=2u l=2u ng=1 m=2  ; 10 uA, more gm loses phase margin
-xma ga vc tail vss sg13_lv_nmos w=10u l=1u ng=2  ; weak inversion, tail above 0.1 V at vc = 0.4 V
-xmb db src tail vss sg13_lv_nmos w=10u l=1u ng=2  ; matches xma
+xi0 src pb vdda vdda sg13_lv_pmos w=4u l=2u ng=1 m=21  ; I0 = 210 uA, 5.25 times the first ring's, holds V0 near 0.35 V on Ri/5.25
+xri src vss vss rppd w=10.5u l=76.9u  ; Ri = 1.9 kohm, 10 kohm over the ring's current factor, so gm x Kvco stays in Hz/V
+xtail tail nb vss vss sg13_lv_nmos w=2u l=2u ng=1 m=10  ; 50 uA, the gm that drives xm2 and xm3 five times wider
+xma ga vc tail vss sg13_lv_nmos w=50u l=1u ng=10  ; weak inversion, tail above 0.1 V at vc = 0.4 V
+xmb db src tail vss sg13_lv_nmos w=50u l=1u ng=10  ; matches xma
 * The hv cascodes keep the input pair below 1.3 V while g2 rises to vdda for vc below V0.
-xka g2 vdda ga vss sg13_hv_nmos w=40u l=0.45u ng=4  ; wide for low Vgs, headroom at vc = 1.3 V, slow
-xkb dm vdda db vss sg13_hv_nmos w=40u l=0.45u ng=4  ; matches xka
-xla dm dm vdda vdda sg13_lv_pmos w=4u l=1u ng=1  ; low Vsg keeps xmb saturated at vc = 1.3 V
-xlb g2 dm vdda vdda sg13_lv_pmos w=4u l=1u ng=1  ; matches xla
-xm2 src g2 vdda vdda sg13_lv_pmos w=80u l=2u ng=8  ; 90 uA at 0.3 V Vsd, long to match xm3
-xm3 iout g2 vdda vdda sg13_lv_pmos w=80u l=2u ng=8  ; copy of xm2
+xka g2 vdda ga vss sg13_hv_nmos w=200u l=0.45u ng=20  ; wide for low Vgs, headroom at vc = 1.3 V, slow
+xkb dm vdda db vss sg13_hv_nmos w=200u l=0.45u ng=20  ; matches xka
+xla dm dm vdda vdda sg13_lv_pmos w=20u l=1u ng=4  ; low Vsg keeps xmb saturated at vc = 1.3 V
+xlb g2 dm vdda vdda sg13_lv_pmos w=20u l=1u ng=4  ; matches xla
+xm2 src g2 vdda vdda sg13_lv_pmos w=420u l=2u ng=42  ; 0.5 mA at 0.3 V Vsd, long to match xm3
+xm3 iout g2 vdda vdda sg13_lv_pmos w=420u l=2u ng=42  ; copy of xm2
 xcc g2 cz cap_cmim w=30u l=30u  ; 1.35 pF Miller, step settles in about 30 ns
 xrz cz src vss rppd w=1u l=20u  ; 5 kohm moves the Miller zero into the left half plane
 
 * CLAMP LEVELS
 xrt vdda th vss rhigh w=1u l=174u  ; divider of about 3 uA
-xrm th tl vss rhigh w=1u l=62u  ; Vh - Vl = 0.15 VDDA, 25 uA of iout
+xrm th tl vss rhigh w=1u l=62u  ; Vh - Vl = 0.15 VDDA, 135 uA of iout
 xrl tl vss vss rhigh w=1u l=160u  ; Vl = 0.41 VDDA
 
 * LEVEL SHIFT
@@ -49,8 +49,10 @@ xnhi hi hib vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  ; minimum inverter
 xph2 hi hib vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1  ; minimum inverter
 
 * REFERENCE SELECT
-xtln tl lo vref vss sg13_hv_nmos w=1u l=0.45u ng=1  ; drives only a gate
-xtlp tl lob vref vdda sg13_hv_pmos w=1u l=0.45u ng=1  ; drives only a gate
+* The low tap is selected whenever clamp_hi is low, so vref never floats up to vdda
+* across the thin gate of xca while both clamps are off.
+xtln tl hib vref vss sg13_hv_nmos w=1u l=0.45u ng=1  ; drives only a gate
+xtlp tl hi vref vdda sg13_hv_pmos w=1u l=0.45u ng=1  ; drives only a gate
 xthn th hi vref vss sg13_hv_nmos w=1u l=0.45u ng=1  ; drives only a gate
 xthp th hib vref vdda sg13_hv_pmos w=1u l=0.45u ng=1  ; drives only a gate
 
@@ -58,7 +60,8 @@ xthp th hib vref vdda sg13_hv_pmos w=1u l=0.45u ng=1  ; drives only a gate
 xcs cs nb vss vss sg13_lv_nmos w=2u l=2u ng=1 m=6  ; 30 uA slews 10.5 pF at 2.9 V/us
 xenl ct lo cs vss sg13_hv_nmos w=2u l=0.45u ng=1  ; tail switch
 xenh ct hi cs vss sg13_hv_nmos w=2u l=0.45u ng=1  ; tail switch
-xca pg vref ct vss sg13_lv_nmos w=10u l=1u ng=2  ; weak inversion, 0.3 mS gives 35 ns on Cint
+xca pc vref ct vss sg13_lv_nmos w=10u l=1u ng=2  ; weak inversion, 0.3 mS gives 35 ns on Cint
+xkc pg vdda pc vss sg13_hv_nmos w=4u l=0.45u ng=1  ; narrow, holds the drain of xca at 1.31 V at fast while xoff pulls pg to vdda
 xcb vc vc ct vss sg13_lv_nmos w=10u l=1u ng=2  ; matches xca
 xcla pg pg vdda vdda sg13_hv_pmos w=20u l=0.5u ng=2  ; wide for low Vsg, keeps xca saturated at Vh
 xclb vc pg vdda vdda sg13_hv_pmos w=20u l=0.5u ng=2  ; hv, vc can sit 1.4 V below vdda
