@@ -1,20 +1,19 @@
 .subckt lf_prop vdda vss iin iout ipre
 
 * INPUT
-xd iin iin vdda vdda sg13_hv_pmos w=20u l=0.5u ng=4  ; 4 to 30 uA near weak inversion for a low diode resistance
+xd iin iin vdda vdda sg13_hv_pmos w=5u l=0.5u ng=1  ; moderate inversion at 4 to 30 uA, 1/gm low enough for the pole while 21 units add little gate
 xstrap iin ipre vss rppd w=2u l=2u  ; pre-bias joins the diode current
 Cwin iin vss 15f  ; wire
 Cwpre ipre vss 15f  ; wire
 
 * RIPPLE FILTER
 xrp iin g vss rppd w=1u l=30u  ; 7.8 kohm, in series with the diode 1/gm
-xcp g vdda cap_cmim w=13u l=13u  ; 0.25 pF to vdda like the gates, pole near 20 MHz at slow leaves phase for the ring's lag
+xcp g vdda cap_cmim w=7u l=7u  ; 75 fF to vdda like the gates, with 21 units the pole stays near 21 MHz at slow
 
 * OUTPUT
-xo1 iout g vdda vdda sg13_hv_pmos w=20u l=0.5u ng=4  ; unit, equal to xd
-xo2 iout g vdda vdda sg13_hv_pmos w=20u l=0.5u ng=4  ; unit, equal to xd
-xo3 iout g vdda vdda sg13_hv_pmos w=20u l=0.5u ng=4  ; unit, equal to xd
-xo4 iout g vdda vdda sg13_hv_pmos w=20u l=0.5u ng=4  ; unit, equal to xd
+* Kmir is 4 times the ring's current factor (5.25), so the proportional path keeps its
+* Hz per amp of pump current while Ipre and the pumps stay at their first values.
+xo iout g vdda vdda sg13_hv_pmos w=5u l=0.5u ng=1 m=21  ; 21 units equal to xd
 Cwout iout vss 20f  ; wire
 
 .ends
