@@ -30,13 +30,13 @@ RING_FROM = 2.5e-9
 # The operating point of the ring bias can fail to converge when cold. Each ring point
 # is tried with these solver options in turn, and fails only when all of them do.
 RING_OPTIONS = ("rshunt=1e12", "rshunt=1e12 noopiter", "rshunt=1e10", "rshunt=1e9")
+# The sweep of the bias chain can lose the bandgap's state on a code when cold, and is
+# retried the same way.
+SWEEP_OPTIONS = ("", "rshunt=1e12", "rshunt=1e10")
 FIT_ORDER = 3
 FIT_TOLERANCE = 0.01
 # A drift point must run within this share of the current that the sweep gives its code.
 DRIFT_CURRENT_TOLERANCE = 0.003
-# lf_int still carries the currents of the first ring. Its copies in parallel on vc give
-# the gm stage and clamp span of a loop filter scaled with the ring current.
-LF_INT_COPIES = 5
 
 
 class SimulationError(RuntimeError):
@@ -205,8 +205,9 @@ def code_source():
     return f"bcode code 0 v = pwl(v(index), {table})"
 
 
-def sweep_deck(temp, vlv, codes, rbias):
+def sweep_deck(temp, vlv, codes, rbias, options=""):
     lines = [f"band DAC and clamps at {temp:g} C", ".include header.spice", ".include cells.spice", "",
+             *([f".option {options}", ""] if options else []),
              "* SUPPLY",
              "* VDDA stands at the pin less the LDO dropout budget.",
              "vdda vdda 0 {vdd-0.12}", "",
@@ -229,7 +230,7 @@ def sweep_deck(temp, vlv, codes, rbias):
               "xd3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u",
               "xd4 ib4 ib4 0 0 sg13_hv_nmos w=10u l=1u ng=2", "",
               "* LOOP FILTER, PUMPS IDLE",
-              *[f"xlfi{copy} vdda 0 vc isum clamp_lo clamp_hi lf_int" for copy in range(LF_INT_COPIES)],
+              "xlfi vdda 0 vc isum clamp_lo clamp_hi lf_int",
               "xlfp vdda 0 vprop isum ipre lf_prop",
               "* the idle integral pump leaks about as much as this",
               "rvc vc 0 100g", "",
@@ -363,7 +364,13 @@ class Bench:
         folder = self.prepare(temp)
         for stale in ("sweep.txt", "bias.txt"):
             (folder / stale).unlink(missing_ok=True)
-        log = self.ngspice(folder, "sweep", sweep_deck(temp, self.vlv, codes, self.rbias))
+        for attempt, options in enumerate(SWEEP_OPTIONS):
+            try:
+                log = self.ngspice(folder, "sweep", sweep_deck(temp, self.vlv, codes, self.rbias, options))
+                break
+            except SimulationError:
+                if attempt == len(SWEEP_OPTIONS) - 1:
+                    raise
         if list(codes) == list(SWEEP_CODES):
             isum_lo, isum_hi = read_sweep(folder / "sweep.txt")
             bias_isum, vtail, vload = read_bias(folder / "bias.txt")

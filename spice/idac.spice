@@ -90,9 +90,9 @@ XT4p e4 n4 pch vdda sg13_hv_pmos w=1u l=0.45u            ; as XT0p
 * follow vdda. The resistor bodies and the cell wells are therefore tied to vdda, pcas is
 * held to vdda, and the cascodes, whose drains sit on isum, are small and carry their own
 * wells on their sources.
-XRo so vdda vdda rppd w=1u l=55.7u m=28                  ; 0.45 mA offset, lowest band near 2.2 GHz at fast, 105 C
-XMo do preff so vdda sg13_lv_pmos w=5u l=0.3u m=28       ; short, small gate leakage on the filtered line
-XCo isum pcas do do sg13_lv_pmos w=2u l=0.5u m=28        ; small drain on isum, 0.37 V across it at code 31, slow
+XRo so vdda vdda rppd w=1u l=55.7u m=24                  ; 0.38 mA offset, lowest band near 2.25 GHz at fast, 105 C
+XMo do preff so vdda sg13_lv_pmos w=5u l=0.3u m=24       ; short, small gate leakage on the filtered line
+XCo isum pcas do do sg13_lv_pmos w=2u l=0.5u m=24        ; small drain on isum, 0.37 V across it at code 31, slow
 XR0 s0 vdda vdda rppd w=1u l=55.7u m=4                   ; 4 cells
 XM0 d0 preff s0 vdda sg13_lv_pmos w=5u l=0.3u m=4        ; as XMo
 XC0 isum c0 d0 d0 sg13_lv_pmos w=2u l=0.5u m=4           ; as XCo
@@ -115,9 +115,9 @@ XC4 isum c4 d4 d4 sg13_lv_pmos w=2u l=0.5u m=64          ; as XCo
 XE4 dump e4 d4 d4 sg13_lv_pmos w=2u l=0.5u m=64          ; steers the cells off to the dump
 
 * QUARTER COPY
-XRqo sqo vdda vdda rppd w=1u l=55.7u m=7                 ; a quarter of the offset
-XMqo dqo preff sqo vdda sg13_lv_pmos w=5u l=0.3u m=7     ; as XMo
-XCqo q pcas dqo dqo sg13_lv_pmos w=2u l=0.5u m=7         ; as XCo
+XRqo sqo vdda vdda rppd w=1u l=55.7u m=6                 ; a quarter of the offset
+XMqo dqo preff sqo vdda sg13_lv_pmos w=5u l=0.3u m=6     ; as XMo
+XCqo q pcas dqo dqo sg13_lv_pmos w=2u l=0.5u m=6         ; as XCo
 XRq0 sq0 vdda vdda rppd w=1u l=55.7u m=1                 ; a quarter of XR0
 XMq0 dq0 preff sq0 vdda sg13_lv_pmos w=5u l=0.3u m=1     ; as XMo
 XCq0 q c0 dq0 dq0 sg13_lv_pmos w=2u l=0.5u m=1           ; as XCo
