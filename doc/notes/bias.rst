@@ -18,7 +18,7 @@ both filter resistors during start-up.
 cells (filtered near 6 kHz, shorted by settle). Each cell is a 15.6 kohm rppd, a
 short thin-oxide PMOS (5 um by 0.3 um) and a small cascode (2 um by 0.5 um), and
 carries 16 uA at 27 C with 0.25 V of degeneration. The band current is an
-offset of 28 cells plus binary groups of 4, 8, 16, 32 and 64 cells, each steered
+offset of 24 cells plus binary groups of 4, 8, 16, 32 and 64 cells, each steered
 either to isum or to a dump diode so that no cell ever changes state. A quarter
 copy of every group feeds a cascoded NMOS sink whose output is the pre-bias
 ipre of the proportional mirror, 0.0084 of the band current. The pumps take
@@ -33,10 +33,11 @@ vdda into the band current at 20 MHz is then 23 to 25 uA/V (Results), against
 about 225 uA/V for the first DAC.
 
 The DAC currents are about ten times the first DAC's, five for the ring's
-current factor and two for a wider band range. lf_int and lf_prop still
-carry the currents of the first ring, so the pre-bias ratio is divided by the
-same factor (0.052 before): ipre stays at its first absolute value for the
-same band frequency until the loop filter is scaled.
+current factor and two for a wider band range. The pumps keep their first
+currents, and lf_int and lf_prop carry the ring's factor in gmi and Kmir
+instead (loop filter note). The pre-bias ratio is therefore divided by the same
+factor (0.052 before), so ipre stays at its first absolute value for the same
+band frequency.
 
 The PTAT share of ib0 is set by the width-to-length ratios of XM0 (flat) and XP0
 (PTAT). It was sized to the ring measured on the schematic at the time (see
@@ -78,18 +79,18 @@ ib0 (uA)                                   13.06      12.22      14.10
 ib0 coefficient, -40 to 105 C (%/K)        0.104      0.096      0.124
 bgr core current (uA)                      39.1       34.6       45.0
 bgr ib0 at 90 % after a 5 us ramp (us)     7.8        8.8        6.9
-band current, code 0 (mA)                  0.459      0.429      0.495
-band current, code 16 (mA)                 1.506      1.410      1.626
-band current, code 31 (mA)                 2.487      2.327      2.685
+band current, code 0 (mA)                  0.393      0.368      0.424
+band current, code 16 (mA)                 1.441      1.348      1.555
+band current, code 31 (mA)                 2.421      2.265      2.614
 band step (uA)                             65.4       61.2       70.6
 ipre over band current                     0.0084     0.0084     0.0084
-isum node at code 31 (V)                   0.649      0.671      0.626
-room to vdda at code 31 (V)                1.024      0.914      1.138
-code 7 to 24, within 1 % (ns)              29         51         176
-vdda to band current, 20 MHz (uA/V)        21.1       22.6       21.1
+isum node at code 31 (V)                   0.689      0.712      0.664
+room to vdda at code 31 (V)                0.984      0.872      1.099
+code 7 to 24, within 1 % (ns)              29         50         246
+vdda to band current, 20 MHz (uA/V)        20.1       21.5       20.3
 start-up error at 20 us, settle high (%)   not rerun  -0.62      not rerun
 bgr testbench CPU (s)                      3.4        3.3        3.1
-idac testbench CPU (s)                     19         21         22
+idac testbench CPU (s)                     12         15         21
 =========================================  =========  =========  =========
 
 Drift is the half spread of the current over -40 to 105 C against its value at
@@ -102,8 +103,15 @@ The coupling row is an AC run at code 16 with 1 V on the testbench's supply
 source, which feeds the bgr, the DAC, ``lf_prop`` and ``ring_bias`` alike, and
 reads the current from the DAC into the summing node. The first DAC gave about
 225 uA/V there (review of the corners, C5). The start-up row comes from
-``benches/bias_startup.spice`` at slow (-0.37 % for the first DAC). The
-testbench times are wall clock, with one ngspice at a time.
+``benches/bias_startup.spice`` at slow (-0.37 % for the first DAC). The bgr
+times are wall clock, with one ngspice at a time, and the idac times are CPU.
+
+The idac rows come from runs with the 24-cell offset and the scaled
+``lf_prop`` (Kmir of 21). The bgr rows and the start-up row were not rerun,
+since neither change reaches them. The summing node sits about 40 mV higher
+at code 31 than with the 4 Ipre of the first mirror, because ``lf_prop`` now
+adds 21 Ipre. The band change at fast settles in 246 ns against 176 ns before,
+and we have not traced which path slowed.
 
 With an earlier ``ring_bias`` the same testbench showed its replica loop,
 loaded there without the ring core, swinging vload between 0.24 and 1.23 V at

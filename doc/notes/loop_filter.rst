@@ -6,8 +6,8 @@ Design
 
 ``lf_int`` holds the integral capacitor (10.5 pF cap_cmim) and turns its voltage into
 a current for the summing node. An amplifier with a matched lv NMOS input pair forces
-the top of Ri (10 kohm rppd) to follow vc, and a wide lv PMOS supplies the current
-that Ri needs. A fixed current I0 of 40 uA from a PMOS mirror also flows into Ri, so
+the top of Ri (1.9 kohm rppd) to follow vc, and a wide lv PMOS supplies the current
+that Ri needs. A fixed current I0 of 210 uA from a PMOS mirror also flows into Ri, so
 the feedback PMOS carries (vc - V0)/Ri with V0 = I0 x Ri, about 0.35 V. An equal PMOS
 copies that current out of iout. I0 comes from a PMOS diode loaded by an rppd resistor,
 so V0 follows the rppd corner and moves only with VDDA and the PMOS threshold.
@@ -15,16 +15,27 @@ so V0 follows the rppd corner and moves only with VDDA and the PMOS threshold.
 The clamp levels Vl and Vh come from an rhigh divider of about 3 uA placed at 0.41 and
 0.56 of VDDA. A unity-gain buffer drives vc to the selected tap. It runs only while
 clamp_lo or clamp_hi is asserted, and two series PMOS switches then hold its mirror
-gate at vdda, so vc floats with only junction leakage. The 1.2 V clamp bits are shifted
-by a ratioed hv stage (strong NMOS against a PMOS of under 1 uA) because no 1.2 V rail
-enters the block.
+gate at vdda, so vc floats with only junction leakage. The buffer input sees the low
+tap whenever clamp_hi is low, and its input device sits under an hv cascode, so
+neither its gate nor its drain follows vdda while the buffer is off. The 1.2 V clamp
+bits are shifted by a ratioed hv stage (strong NMOS against a PMOS of under 1 uA)
+because no 1.2 V rail enters the block.
 
 ``lf_prop`` is a PMOS mirror. The diode takes the pre-bias current through a short rppd
-strap from ipre plus whatever the proportional pump sinks or sources at iin. Four
+strap from ipre plus whatever the proportional pump sinks or sources at iin. 21
 output units, each equal to the diode, copy the filtered gate voltage. Rp (7.8 kohm)
-and Cp (0.25 pF to vdda) between the diode gate and the output gates set the ripple
+and Cp (75 fF to vdda) between the diode gate and the output gates set the ripple
 pole together with the diode 1/gm. All mirror devices are hv, which keeps the diode
-and output drain voltages close and the gain near 4.0.
+and output drain voltages close and the gain near 21.
+
+Both cells carry 5.25 times the first ring's loop-filter gains, which is the ring's
+current factor X (5.16 to 5.29 over the corners, ring note). The ring now needs X
+times the summing current for one hertz, so gmi and Kmir grow by X while the pumps,
+Cint and Ipre keep their values, and the loop gain in Hz per volt of vc and in Hz per
+amp of proportional pump current stays where the first ring had it. gmi is set by Ri
+alone, so Ri was divided by 5.25 (the same length at 5.25 times the width), and I0,
+the feedback and output PMOS and the whole amplifier were widened by the same factor
+at unchanged current densities, which keeps V0, the headroom and the step response.
 
 Ports
 -----
@@ -35,13 +46,13 @@ Block     Port       Use
 lf_int    vdda       analog supply (1.56 to 1.77 V)
 lf_int    vss        ground
 lf_int    vc         integral capacitor node, driven by the integral pump
-lf_int    iout       gmi x (vc - V0) sourced into isum
+lf_int    iout       gmi x (vc - V0) sourced into isum, gmi = 1/Ri
 lf_int    clamp_lo   1.2 V logic, pulls vc to Vl
 lf_int    clamp_hi   1.2 V logic, pulls vc to Vh
 lf_prop   vdda       analog supply
 lf_prop   vss        ground
 lf_prop   iin        mirror input, driven by the proportional pump
-lf_prop   iout       4 x diode current sourced into isum
+lf_prop   iout       21 x diode current sourced into isum
 lf_prop   ipre       pre-bias current sunk by the band DAC
 ========  =========  =====================================================
 
@@ -49,48 +60,57 @@ Results
 -------
 
 Figures come from the schematic, simulated with the lf_int and lf_prop testbenches
-(``benches/lf_int.spice`` and ``benches/lf_prop.spice``) at the corners named in each
-column. The gm window is the range of vc where gm stays within
-10 % of its value at vc = 0.8 V.
+(``make bench DECK=benches/lf_int.spice`` and ``benches/lf_prop.spice``, one corner a
+run) on the scaled cells. The gm window is the range of vc where gm stays within
+10 % of its value at vc = 0.8 V. The absolute window is 472 to 578 uS, the first
+window of 90 to 110 uS times 5.25.
 
 ==================================  ======  ======  ======
 lf_int                              tt      slow    fast
 ==================================  ======  ======  ======
-gm at vc = 0.4 V (uS)               99.0    88.8    110.2
-gm at vc = 0.8 V (uS)               102.1   91.4    114.5
-gm at vc = 1.2 V (uS)               107.4   87.0    120.4
-V0 (V)                              0.350   0.317   0.388
-gm window (V)                       1.005   0.915   1.095
-range within 90 to 110 uS (V)       1.015   0.58    none
-Vl (V)                              0.690   0.655   0.726
-Vh (V)                              0.942   0.892   0.994
-iout(Vh) - iout(Vl) (uA)            25.8    21.7    30.8
-window left below Vl (V)            0.342   0.337   0.338
-window left above Vh (V)            0.410   0.341   0.489
-clamp settling to 2.5 mV (ns)       240     380     149
-leakage at vc = 0.8 V (nA)          0.19    1.8     0.01
-vdda current at vc = 0.8 V (uA)     155     140     173
+gm at vc = 0.4 V (uS)               517.1   464.1   575.0
+gm at vc = 0.8 V (uS)               533.4   477.6   598.2
+gm at vc = 1.2 V (uS)               561.6   455.5   629.3
+V0 (V)                              0.351   0.319   0.390
+gm window (V)                       1.01    0.92    1.10
+range within 472 to 578 uS (V)      1.02    0.525   none
+Vl (V)                              0.683   0.644   0.722
+Vh (V)                              0.934   0.877   0.988
+iout(Vh) - iout(Vl) (uA)            133.8   110.9   160.2
+window left below Vl (V)            0.336   0.327   0.334
+window left above Vh (V)            0.424   0.360   0.499
+clamp settling to 2.5 mV (ns)       258     407     160
+step overshoot, 0.1 V of vc (%)     5.6     1.2     14.5
+step reached at 10 ns (%)           78      54      104
+leakage at vc = 0.8 V (nA)          0.003   0.07    0.01
+vdda current at vc = 0.8 V (uA)     723     658     796
 ==================================  ======  ======  ======
 
-The vdda current includes the 46 uA that leaves through iout. The clamp buffer adds
-30 uA while a clamp is asserted.
+gm is 5.22 to 5.23 times the first cell's at each corner (102.1, 91.4 and 114.5 uS at
+0.8 V). The vdda current includes the 239 uA (tt) that leaves through iout, so the cell
+draws 483 uA of its own at tt against 109 uA before. The clamp buffer adds 30 uA
+while a clamp is asserted. The clamps settle as before, since the buffer and Cint
+did not change. Each run takes about 14 s of CPU.
 
 ==================================  ======  ======  ======
 lf_prop                             tt      slow    fast
 ==================================  ======  ======  ======
-iout over diode current at DC       4.01    4.00    4.04
-small-signal gain                   3.99    3.98    4.01
-ripple pole (MHz)                   24.5    20.4    29.1
-iin at 11.25 uA (V)                 0.963   0.893   1.059
-vdda current (uA)                   56.4    56.2    56.7
-least diode current, 7.5 uA (uA)    5.09    5.42    4.82
-least diode current, 12 uA (uA)     7.52    7.93    7.17
+iout over diode current at DC       20.92   20.82   21.03
+small-signal gain                   20.80   20.66   20.90
+ripple pole (MHz)                   24.5    21.3    27.6
+iin at 11.25 uA (V)                 0.812   0.716   0.928
+vdda current (uA)                   246.6   245.4   247.8
+least diode current, 7.5 uA (uA)    5.37    5.65    5.14
+least diode current, 12 uA (uA)     7.90    8.29    7.59
 ==================================  ======  ======  ======
 
 The two last rows come from pulses of 1 ns and 10 ns of both signs, at 7.5 uA on an
 11.25 uA pre-bias and at 12 uA on the 18 uA pre-bias of the largest band. The 10 ns
-pulses change iout by -22.0 and +23.9 uA at tt, and the 1 ns pulses by about 3.9 uA.
-With a steady 7.5 uA sourced into iin the diode keeps 3.75 uA at every corner.
+pulses change iout by -112.9 and +125.4 uA at tt, and the 1 ns pulses by about
+20 uA, the same shares of 21 x 7.5 uA as the first mirror's. With a steady 7.5 uA
+sourced into iin the diode keeps 3.75 uA at every corner. The diode is denser than
+before, so iin sits 0.15 to 0.18 V lower, inside the pump's compliance of 0.35 to
+1.3 V. Each run takes about 2 s of CPU.
 
 The pole above is the mirror's own. The model fits the pole of the whole path from a
 step of the proportional pump, which adds the pump's edge, and finds 18.5, 15.0 and
@@ -135,6 +155,30 @@ about a third of isum, which weakens the temperature compensation there.
 Design failures
 ---------------
 
+Scaling by the ring's current factor:
+
+- Ri, I0 and the feedback and output PMOS scaled by 5.25 with the first amplifier
+  left as it was put five times the gate capacitance on g2, and only 16 % of a step
+  of vc reached iout within 10 ns at tt (67 % before). A 60 uA tail on the same
+  input pair and cascodes restored the speed but cut the gm window at slow to
+  0.73 V, because the pair's larger Vgs and the cascodes' larger Vgs left the pair
+  out of saturation at high vc. The whole amplifier is now 5.25 times wider at its
+  first current densities (tail 50 uA), which gives back the window and the step.
+- Clamp buffer off, the cascode under xca (xkc) still lets its drain float to
+  1.32 V at fast (operating point by hand, vc = 0.8 V, VDDA 1.77 V, -40 C), because
+  only leakage flows. A 4 um device holds it at 1.31 V, a 10 um one at 1.32 V.
+- Kmir of 21 from 21 units of the first 20 um device put the ripple pole at
+  10.6 MHz at tt, since the output gates grew fivefold while the diode 1/gm did not
+  fall. With 5 um units the diode runs in moderate inversion and the output gates
+  carry about the first mirror's capacitance, so Cp of 75 fF brings the pole to
+  21 to 28 MHz at the three corners.
+- With Kmir of 21 the pre-bias puts 21 Ipre into isum instead of 4 Ipre, about 14 %
+  more current on every code. The lowest band at its low clamp then ran at
+  2.416 GHz at fast and 105 C (range bench), against the 2.4 GHz row. The DAC offset
+  went from 28 to 24 cells (bias note), which gives 2.163 GHz there.
+
+The first cells:
+
 - A plain NMOS follower with Ri in its source gave only 82 uS at tt and 71 uS at the
   slow corner. The body effect scales the follower gain to about 0.8 and the follower
   1/gm adds to Ri at low current. We moved to the amplifier loop, where both input
@@ -167,15 +211,17 @@ Design failures
 Limitations
 -----------
 
-- gmi is 1/Ri, so it follows the rppd corner (about 91 uS slow and 114 uS fast at
-  vc = 0.8 V). The 90 to 110 uS window therefore fails at both outer corners, while
-  the linearity holds.
-- Three thin-oxide groups of ``lf_int`` exceed 1.32 V (the 1.2 V nominal plus 10 %) at
-  the fast corner (VDDA 1.77 V, -40 C). xi0 and xm2 see 1.39 V source to drain when vc
-  sits at V0 (0.35 V). xca, the clamp buffer input, sees 1.67 to 1.72 V gate to bulk
-  while neither clamp is asserted, because the select switches leave vref floating near
-  vdda. The input pair xma and xmb see 1.30 V gate to bulk at vc = 1.3 V. Moving xi0 and
-  xm2 to sg13_hv costs the headroom at vc = 1.3 V described above, and raising V0 to
-  0.45 V would keep them under 1.32 V at the price of 0.1 V of control range.
-- Asserting both clamps together shorts the two taps through the select switches and
-  leaves vc between Vl and Vh. The logic must never assert both.
+- gmi is 1/Ri, so it follows the rppd corner (about 478 uS slow and 598 uS fast at
+  vc = 0.8 V). The 472 to 578 uS window therefore fails at fast and holds over only
+  0.53 V at slow, while the linearity holds.
+- Two thin-oxide groups of ``lf_int`` still exceed 1.32 V (the 1.2 V nominal plus
+  10 %) at the fast corner (VDDA 1.77 V, -40 C). xi0 and xm2 see about 1.39 V source
+  to drain when vc sits at V0 (0.35 V), as before the scaling, and the input pair
+  xma and xmb see 1.30 V gate to bulk at vc = 1.3 V. Moving xi0 and xm2 to sg13_hv
+  costs the headroom at vc = 1.3 V described above, and raising V0 to 0.45 V would
+  keep them under 1.32 V at the price of 0.1 V of control range. xca, which saw 1.69 V
+  drain to bulk in lock at tt (stress bench), now has its gate on the low tap and its
+  drain at 1.31 V at fast with the buffer off (operating point by hand). The stress
+  bench has not been rerun on the new cell.
+- Asserting both clamps together selects the high tap, since the low tap is taken
+  only while clamp_hi is low. Both tail switches are then on, which is harmless.

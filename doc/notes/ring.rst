@@ -177,8 +177,15 @@ from VDDA against about 1.3 mA for the first ring and DAC, so VDDA carries
 about 10.5 mA there instead of 6.5 mA. With the LDO's larger bleed (847 against
 392 uA of quiescent current, LDO note) the pin draws about 4.5 mA more, about
 8 mW, which puts the core near 27 mW at tt against the 18.7 mW of the last
-ten-cycle run. Scaling the pumps and the loop filter by X adds about 1 mW. This
-is an estimate from the block testbenches, not a run of the ``cycles`` bench.
+ten-cycle run.
+
+The scaled loop filter adds 0.37 mA of its own in ``lf_int`` (483 against 109 uA
+at tt, lf_int testbench). The gm stage and the Kmir mirror now supply about
+0.4 mA of isum at the lock (vc near 0.81 V, isum 1.245 mA, model bench at tt),
+so the DAC carries about 0.31 mA less and its quarter copy about 0.08 mA less.
+The pumps did not change. The net is about 0.29 mA, or 0.5 mW at the pin, so the
+core stands near 27.5 mW at tt against the 45 mW row. This is an estimate from
+the block testbenches, not a run of the ``cycles`` bench.
 
 Loop gain
 ---------
@@ -187,9 +194,13 @@ The pump sinks set Icpi and Icpp as fixed fractions of isum. With the ring at
 five times the current, the sinks were narrowed so that Icpi and Icpp keep the
 first ring's absolute values at the same frequency (10.9 and 6.5 uA at
 3.125 GHz, tt): 0.0090 and 0.0053 of isum, the first ring's 0.047 and 0.028
-over X. They are to be raised by X together with the pumps and the loop
-filter. K isum / f is now 0.88 to 1.07 at the lock points, against 0.81 to 0.90
-before, so zeta and wn move by up to 5 % with it.
+over X. The pumps keep those currents, and the loop filter carries X instead:
+gmi and Kmir are 5.25 times the first values (loop filter note), so the loop
+gain in Hz per volt of vc and in Hz per amp of pump current is the first
+ring's. The model bench at tt gives 7.55 to 7.60 MHz of bandwidth and a zeta of
+1.07 to 1.16, against 7.35 MHz and 1.13 for the first ring. K isum / f is now
+0.88 to 1.07 at the lock points, against 0.81 to 0.90 before, so zeta and wn move
+by up to 5 % with it.
 
 Thin-oxide devices
 ------------------
@@ -350,5 +361,13 @@ Open items
   have not been rerun on the wider ring.
 - divider_low reads 1.064 GHz at fast against 1.0 GHz, because the ring stops
   swinging 50 mV below about 150 uA there.
-- The pump copies and the pre-bias are held at the first ring's absolute
-  currents until the pumps and the loop filter are scaled by X.
+- The ring testbench attaches ``lf_prop`` as it stood before the loop filter was
+  scaled (Kmir of 4) and was not rerun with Kmir of 21. isum is trimmed to each
+  target, so only the mirror's capacitance on the summing node differs.
+- The model bench at tt puts the random jitter at 16.0 ps, 13.7 ps of it from the
+  ring pairs (loop filter note). Most of it lies between 1 and 10 MHz of offset,
+  where the closed loop leaves the ring's own noise, and the ring pairs alone
+  stand near -89 dBc/Hz at 10 MHz. That is several dB worse than the -85 dBc/Hz
+  at 1 MHz that the I Vswing scaling above predicts, and the estimate's
+  impulse-sensitivity and ``.noise`` runs on the Nx=9 pairs have not been
+  checked against a transient noise run of the ring.
