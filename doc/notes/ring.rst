@@ -367,7 +367,8 @@ Open items
 - The model bench at tt puts the random jitter at 16.0 ps, 13.7 ps of it from the
   ring pairs (loop filter note). Most of it lies between 1 and 10 MHz of offset,
   where the closed loop leaves the ring's own noise, and the ring pairs alone
-  stand near -89 dBc/Hz at 10 MHz. That is several dB worse than the -85 dBc/Hz
-  at 1 MHz that the I Vswing scaling above predicts, and the estimate's
-  impulse-sensitivity and ``.noise`` runs on the Nx=9 pairs have not been
-  checked against a transient noise run of the ring.
+  stand near -89 dBc/Hz at 10 MHz and fall 20 dB a decade above. That is a free
+  ring near -69 dBc/Hz at 1 MHz from the pairs alone, against the -85 dBc/Hz
+  that the I Vswing scaling above predicts. The estimate's impulse-sensitivity
+  and ``.noise`` runs on the Nx=9 pairs have not been checked against a
+  transient noise run of the ring.
