@@ -136,11 +136,10 @@ sweep holds both ends and both sides of the carries into bits 3 and 4
 1 Mohm in parallel on the summing node, since the sweep has already given the
 isum of every code through the real bias chain.
 
-``lf_int`` still carries the currents of the first ring, so its clamp span is
-about 25 uA of isum against a band step of 61 to 71 uA. Five copies of
-``lf_int`` in parallel on vc stand for the loop filter scaled by X
-(``LF_INT_COPIES`` in the bench). This count must return to one when
-``lf_int`` itself is scaled.
+The bench holds one ``lf_int`` and one ``lf_prop``, both scaled by the ring's
+current factor (loop filter note). The sweep is retried with a 1 Tohm and then
+a 10 Gohm shunt on every node when it fails, because at fast and -40 C it lost
+the bandgap's state at code 23 with the high clamp.
 
 The fixed-code drift compares codes 0, 16 and 31, with the control midway
 between the clamps, from direct ring runs at -40 and at 105 C. Each end runs
@@ -160,23 +159,30 @@ that a drawn ring at 0.7 of the schematic still reaches 3.3 GHz.
 Run        f_low   f_high  overlap  span   drift  drift  drift  CPU
            (GHz)   (GHz)   (%)      steps  low    mid    top    (s)
 =========  ======  ======  =======  =====  =====  =====  =====  =====
-tt, -40    1.507   7.113   108.4    2.11   5.29   -2.78  -4.45  383
-tt, 105    1.710   6.473   73.3     1.74   5.29   -2.78  -4.45  335
-slow, -40  1.217   5.808   102.8    2.07   5.30   -3.28  -5.64  356
-slow, 105  1.370   5.161   71.6     1.73   5.30   -3.28  -5.64  289
-fast, -40  1.900   8.846   111.5    2.14   5.71   -1.62  -2.98  331
-fast, 105  2.186   8.293   69.3     1.70   5.71   -1.62  -2.98  279
+tt, -40    1.496   7.676   91.2     1.93   5.03   -3.24  -5.22  266
+tt, 105    1.690   6.870   56.8     1.58   5.03   -3.24  -5.22  255
+slow, -40  1.211   6.116   84.1     1.89   4.97   -3.84  -6.08  276
+slow, 105  1.353   5.424   55.6     1.56   4.97   -3.84  -6.08  241
+fast, -40  1.887   9.579   93.5     1.95   5.48   -2.02  -3.56  515
+fast, 105  2.163   8.858   53.2     1.54   5.48   -2.02  -3.56  301
 =========  ======  ======  =======  =====  =====  =====  =====  =====
 
-Every corner and both temperature ends hold the range rows: the lowest band
-at Vl reaches 2.19 GHz at worst (fast, 105 C), the highest band at Vh
-5.16 GHz at worst (slow, 105 C), above the 4.7 GHz aim, and adjacent bands
-overlap by at least 69 % of a step (the clamps span at least 1.70 band steps).
+The runs hold the DAC with its 24-cell offset and the scaled loop filter. The
+fast run at -40 C includes a failed sweep and its retry. Every corner and both
+temperature ends hold the range rows: the lowest band at Vl reaches 2.16 GHz
+at worst (fast, 105 C), the highest band at Vh 5.42 GHz at worst (slow,
+105 C), above the 4.7 GHz aim, and adjacent bands overlap by at least 53 % of
+a step (the clamps span at least 1.54 band steps). Before the loop filter was
+scaled (five ``lf_int`` copies, Kmir of 4, 28-cell offset) the same bench gave
+2.19 GHz, 5.16 GHz and 69 %.
 
 The drift rows are missed on every band. The middle and top bands fall by
-1.6 to 5.6 % and the lowest band rises by 5.3 to 5.7 %. The PTAT share of ib0
-now gives +0.10 to +0.12 %/K, which raises isum on every band by 11 to 15 %
-from -40 to 105 C. The ring's own frequency at fixed current falls by about
+2.0 to 6.1 % and the lowest band rises by 5.0 to 5.5 %, against -1.6 to -5.6 %
+and +5.3 to +5.7 % before. The fixed codes now sit at other currents (smaller
+offset, 21 Ipre), and we have not separated that from the other changes.
+
+The PTAT share of ib0 gives +0.10 to +0.12 %/K, which raises isum on every band
+by 11 to 15 % from -40 to 105 C. The ring's own frequency at fixed current falls by about
 2 % over that range at the lowest band's current and by 14 to 17 % at the
 middle and top currents (ring note), so the lowest band is overcompensated
 and the upper bands are not compensated enough. No single coefficient on the
@@ -231,6 +237,12 @@ The DAC for the wider ring:
   fast and 105 C (range testbench), above 2.4 GHz, because the PTAT share of
   ib0 raises the lowest band's current by 11 to 15 % from -40 to 105 C. The offset
   is now 28 cells.
+- With Kmir of 21 the pre-bias adds 21 Ipre to isum instead of 4 Ipre, and the
+  28-cell offset put the lowest band at its low clamp at 2.416 GHz at fast and
+  105 C (range testbench). The offset is now 24 cells, which gives 2.163 GHz.
+- The range sweep at fast and -40 C stopped on the time step at code 23 with
+  the high clamp, in the bandgap's HBT. It is retried with a node shunt, as the
+  ring points already were.
 - The operating point at code 16 in the DAC testbench failed at tt and left
   161 uA in the log. The testbench now puts a 10 Gohm shunt on every node.
 

@@ -50,7 +50,9 @@ CPU (s)                                 3.5     3.7     3.2
 ======================================  ======  ======  ======
 
 Every row holds with margin: dropout at most 150 mV, rejection at least 20 dB
-and phase margin at least 45 degrees. The rejection is within 0.3 dB of the
+and phase margin at least 45 degrees. The three corners were run again after
+the loop filter was scaled and gave the same figures, since the testbench holds
+the ``ldo`` alone on its mirror load. The rejection is within 0.3 dB of the
 first LDO's at each corner, as the scaling intends.
 
 Problems and open points
@@ -65,4 +67,9 @@ Problems and open points
 - The load step in the testbench is now 7 mA, so the dip is 373 to 443 mV. A
   band change moves the VDDA load by about 0.3 mA, so this step only exercises
   the loop.
-- The dropout on the top band at fast (about 18 mA) was not run.
+- The scaled loop filter adds about 0.3 mA to the VDDA load at the lock (ring
+  note, Power), which leaves about 10.8 mA at 3.125 GHz and tt. The top band at
+  fast draws about 18 mA. A hand copy of the testbench with 18.5 mA of full
+  load (``iref`` at 185 uA) gives 121.0 mV of dropout and 30.0 dB of rejection
+  at 20 MHz at fast, and 113.0 mV and 25.3 dB at slow. Its loop-gain part sets
+  its own loads and is not a figure at 18.5 mA.

@@ -113,8 +113,9 @@ before, so iin sits 0.15 to 0.18 V lower, inside the pump's compliance of 0.35 t
 1.3 V. Each run takes about 2 s of CPU.
 
 The pole above is the mirror's own. The model fits the pole of the whole path from a
-step of the proportional pump, which adds the pump's edge, and finds 18.5, 15.0 and
-22.9 MHz at tt, slow and fast (model bench).
+step of the proportional pump, which adds the pump's edge. It found 18.5, 15.0 and
+22.9 MHz at tt, slow and fast for the first mirror, and finds 21.3 MHz at tt for the
+present one (model bench, Loop model below).
 
 Control range
 -------------
@@ -130,25 +131,30 @@ fit of the ``range`` bench.
 ====================================  ======  ======  ======
 Figure                                tt      slow    fast
 ====================================  ======  ======  ======
-clamp span, least (band steps)        2.60    2.57    2.55
-reach below Vl (uA)                   34.0    27.5    37.9
-reach above Vh (uA)                   37.6    30.0    36.1
-isum at 3.125 GHz, largest (uA)       249.5   272.7   228.0
-reach below Vl, share of isum (%)     13.6    10.1    16.6
-reach above Vh, share of isum (%)     15.1    11.0    15.8
+clamp span, least (band steps)        1.58    1.56    1.54
+reach below Vl (uA)                   177.6   140.4   199.8
+reach above Vh (uA)                   195.2   171.9   186.6
+isum at 3.125 GHz, largest (uA)       1306.5  1427.9  1193.3
+reach below Vl, share of isum (%)     13.6    9.8     16.7
+reach above Vh, share of isum (%)     14.9    12.0    15.6
 ====================================  ======  ======  ======
 
 The clamp span is the least of the ``range`` runs at -40 and 105 C of each
 corner, which is the 105 C run because the band step grows with the PTAT part
 of the DAC reference while the span (Vh - Vl)/Ri does not. isum at 3.125 GHz is
 the larger of the two temperature ends. The reach comes from the lf_int
-testbench at the corner's own temperature. All figures are from the schematic
-with the ring of the final ``range`` runs (see the bias notes).
+testbench at the corner's own temperature. All figures are from the schematic,
+with the scaled cells and the ``range`` runs of the bias note.
 
-The reach at the slow corner is just above the 10 % of isum (7 % of the
-frequency) that the plan asks for, and it shrinks further as the gm falls with
-the rppd corner, so the compliance margin that the model reports there is the
-one to watch. The offset of the gm stage (I0 x Ri) is flat with temperature, so
+The clamp span is 1.54 to 1.58 band steps, against 1.70 to 1.74 with the five
+copies of the first ``lf_int`` that the ``range`` bench held before and 2.55 to
+2.60 for the first ring. The band step now carries 21 Ipre on top of the DAC
+cells (about 14 % more), while the span in current grew only from 5 to 5.25
+times the first. The span is below the 1.8 steps that the plan aims at, although
+the least overlap of adjacent bands, 53 %, holds the 25 % row. The reach below Vl at slow is just
+under the 10 % of isum (7 % of the frequency) that the plan asks for, and it
+shrinks further as the gm falls with the rppd corner, so the compliance margin
+that the model reports there is the one to watch. The offset of the gm stage (I0 x Ri) is flat with temperature, so
 it does not carry the coefficient of the DAC reference. At the lowest band it is
 about a third of isum, which weakens the temperature compensation there.
 
