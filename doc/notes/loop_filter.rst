@@ -158,6 +158,65 @@ that the model reports there is the one to watch. The offset of the gm stage (I0
 it does not carry the coefficient of the DAC reference. At the lowest band it is
 about a third of isum, which weakens the temperature compensation there.
 
+Loop model
+----------
+
+The model bench (``signoff sim signoff/pll.toml model --corner tt``) fits the
+blocks on the schematic with the scaled cells and runs the loop model and the
+jitter estimate. At tt it ran through in 670 s of CPU (fit 223 s, jitter 234 s).
+
+====================================  ==========
+Figure at tt                          Value
+====================================  ==========
+bandwidth (MHz)                       7.55 to 7.60
+damping (closed loop)                 1.073 to 1.163
+damping, plan's formula               1.261 to 1.304
+phase margin (deg)                    62.9
+Kmir (fit)                            21.55
+Cint (pF)                             10.76
+ripple pole of the path (MHz)         21.3
+ring lag / delay (ns)                 1.49 / 2.46
+bands chosen, N = 16 / N = 20         3 / 6
+lock time (us)                        44.1
+compliance margin (% of isum)         12.5
+ripple jitter (ps p-p)                3.22
+random jitter estimate (ps)           15.99
+====================================  ==========
+
+The loop is back at the first ring's bandwidth and damping (7.35 MHz and 1.06 to
+1.14 at tt), which the scaling aimed at. The bandwidth row (2.5 to 3.5 MHz)
+fails as it did for the first ring, on the detector's gain across zero
+(pending list). The random jitter row fails by far.
+
+==========================================  ========
+Random jitter source at tt                  ps
+==========================================  ========
+ring pairs                                  13.68
+ring tails and cascodes                     4.96
+ring loads                                  4.60
+ring_bias replica                           2.38
+lf_prop                                     2.16
+lf_int                                      1.90
+idac                                        1.63
+ring_bias cascode bias                      1.21
+proportional pump                           1.14
+ring_bias summing diode                     1.08
+dividers, detector, buffer (budget)         1.00
+ring_bias amplifier                         0.99
+integral pump                               0.30
+ring cascode bias line                      0.29
+bgr                                         0.21
+LDO                                         0.10
+swing reference                             0.08
+total, root sum of squares                  15.99
+==========================================  ========
+
+The summing node as a whole comes to about 4.5 ps against 6.26 ps for the first
+ring, and lf_int and lf_prop give 1.90 and 2.16 ps against 2.91 and 3.11 ps. The
+ring itself comes to about 15.3 ps against 6.97 ps, most of it from the pairs
+between 1 and 10 MHz of offset (11.5 ps of the 13.7 ps), so the ring, not the
+loop filter, holds the total (ring note, Open items).
+
 Design failures
 ---------------
 
