@@ -90,6 +90,11 @@ sensitivity. With the ring blocks before the rework (91 ppm/mV at DC) the same
 testbench gave 160, 200 and 230 ppm at 20 mV and 467, 574 and 533 ppm at 50 mV
 (tt, slow, fast). The 50 mV stretch row is met at fast only.
 
+With the wider ring and the scaled loop filter, the model bench runs the same
+deck at the band current for 3.125 GHz from its fit and gives 170 ppm at 20 mV
+and 3.22 ps of ripple jitter at tt (against 142 ppm and 2.63 ps with the first
+ring). The ``ripple`` testbench itself was not rerun.
+
 LDO design notes
 ----------------
 
