@@ -42,7 +42,7 @@ SOLVERS = ("rshunt=1e12", "", "klu rshunt=1e12", "klu rshunt=1e11")
 V_MID = 0.82
 V_STEP = 0.1
 V_REACH = 0.3             # furthest the preset moves vc from V_MID before it changes band
-FIT_BANDS = (8, 24)
+FIT_BANDS = (2, 12)
 FIT_RUN = 8e-9
 FIT_SETTLE = 4e-9         # the ring's frequency settles within about 4 ns of its start
 START_RUN = 8e-9

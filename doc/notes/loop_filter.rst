@@ -287,6 +287,8 @@ Limitations
   keep them under 1.32 V at the price of 0.1 V of control range. xca, which saw 1.69 V
   drain to bulk in lock at tt (stress bench), now has its gate on the low tap and its
   drain at 1.31 V at fast with the buffer off (operating point by hand). The stress
-  bench has not been rerun on the new cell.
+  bench at tt (``python3 benches/stress.py --corner tt``, 282 s of CPU, band 7,
+  vc 0.767 V) puts the worst ``lf_int`` device in lock at 1.243 V (xm3 source to
+  drain) and xca at 1.229 V drain to bulk. The stress bench was not run at fast.
 - Asserting both clamps together selects the high tap, since the low tap is taken
   only while clamp_hi is low. Both tail switches are then on, which is harmless.
