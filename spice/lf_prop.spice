@@ -8,7 +8,7 @@ Cwpre ipre vss 15f  ; wire
 
 * RIPPLE FILTER
 xrp iin g vss rppd w=1u l=30u  ; 7.8 kohm, in series with the diode 1/gm
-xcp g vdda cap_cmim w=7u l=7u  ; 75 fF to vdda like the gates, with 21 units the pole stays near 21 MHz at slow
+xcp g vdda cap_cmim w=9.5u l=9.5u  ; 135 fF to vdda like the gates, pole near 17.6 MHz at slow gives back the phase the wider ring no longer lags
 
 * OUTPUT
 * Kmir is 4 times the ring's current factor (5.25), so the proportional path keeps its

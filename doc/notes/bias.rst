@@ -167,7 +167,9 @@ fast, -40  1.887   9.579   93.5     1.95   5.48   -2.02  -3.56  515
 fast, 105  2.163   8.858   53.2     1.54   5.48   -2.02  -3.56  301
 =========  ======  ======  =======  =====  =====  =====  =====  =====
 
-The runs hold the DAC with its 24-cell offset and the scaled loop filter. The
+The runs hold the DAC with its 24-cell offset and the scaled loop filter,
+with the ripple capacitor of ``lf_prop`` at 75 fF. Its present 135 fF does not
+move the DC currents. The
 fast run at -40 C includes a failed sweep and its retry. Every corner and both
 temperature ends hold the range rows: the lowest band at Vl reaches 2.16 GHz
 at worst (fast, 105 C), the highest band at Vh 5.42 GHz at worst (slow,

@@ -24,15 +24,18 @@ because no 1.2 V rail enters the block.
 ``lf_prop`` is a PMOS mirror. The diode takes the pre-bias current through a short rppd
 strap from ipre plus whatever the proportional pump sinks or sources at iin. 21
 output units, each equal to the diode, copy the filtered gate voltage. Rp (7.8 kohm)
-and Cp (75 fF to vdda) between the diode gate and the output gates set the ripple
+and Cp (135 fF to vdda) between the diode gate and the output gates set the ripple
 pole together with the diode 1/gm. All mirror devices are hv, which keeps the diode
 and output drain voltages close and the gain near 21.
 
-Both cells carry 5.25 times the first ring's loop-filter gains, which is the ring's
-current factor X (5.16 to 5.29 over the corners, ring note). The ring now needs X
-times the summing current for one hertz, so gmi and Kmir grow by X while the pumps,
-Cint and Ipre keep their values, and the loop gain in Hz per volt of vc and in Hz per
-amp of proportional pump current stays where the first ring had it. gmi is set by Ri
+Both cells carry about 5.25 times the first ring's loop-filter gains, which is the
+ring's current factor X (5.16 to 5.29 over the corners, ring note). The ring now
+needs X times the summing current for one hertz, so gmi and Kmir grow by X while the
+pumps, Cint and Ipre keep their values, and the loop gain in Hz per volt of vc and in
+Hz per amp of proportional pump current stays where the first ring had it. The
+ripple pole sits a little lower than the first mirror's, because the wider ring
+lags less and the loop needs that phase back to hold its damping at slow (Design
+failures). gmi is set by Ri
 alone, so Ri was divided by 5.25 (the same length at 5.25 times the width), and I0,
 the feedback and output PMOS and the whole amplifier were widened by the same factor
 at unchanged current densities, which keeps V0, the headroom and the step response.
@@ -97,17 +100,17 @@ lf_prop                             tt      slow    fast
 ==================================  ======  ======  ======
 iout over diode current at DC       20.92   20.82   21.03
 small-signal gain                   20.80   20.66   20.90
-ripple pole (MHz)                   24.5    21.3    27.6
+ripple pole (MHz)                   20.5    17.6    23.6
 iin at 11.25 uA (V)                 0.812   0.716   0.928
 vdda current (uA)                   246.6   245.4   247.8
-least diode current, 7.5 uA (uA)    5.37    5.65    5.14
-least diode current, 12 uA (uA)     7.90    8.29    7.59
+least diode current, 7.5 uA (uA)    5.65    5.96    5.39
+least diode current, 12 uA (uA)     8.31    8.75    7.94
 ==================================  ======  ======  ======
 
 The two last rows come from pulses of 1 ns and 10 ns of both signs, at 7.5 uA on an
 11.25 uA pre-bias and at 12 uA on the 18 uA pre-bias of the largest band. The 10 ns
-pulses change iout by -112.9 and +125.4 uA at tt, and the 1 ns pulses by about
-20 uA, the same shares of 21 x 7.5 uA as the first mirror's. With a steady 7.5 uA
+pulses change iout by -104.2 and +115.5 uA at tt, and the 1 ns pulses by about
+17 uA, against 22 and 4 uA of 4 x 7.5 uA for the first mirror. With a steady 7.5 uA
 sourced into iin the diode keeps 3.75 uA at every corner. The diode is denser than
 before, so iin sits 0.15 to 0.18 V lower, inside the pump's compliance of 0.35 to
 1.3 V. Each run takes about 2 s of CPU.
@@ -148,15 +151,18 @@ with the scaled cells and the ``range`` runs of the bias note.
 
 The clamp span is 1.54 to 1.58 band steps, against 1.70 to 1.74 with the five
 copies of the first ``lf_int`` that the ``range`` bench held before and 2.55 to
-2.60 for the first ring. The band step now carries 21 Ipre on top of the DAC
-cells (about 14 % more), while the span in current grew only from 5 to 5.25
-times the first. The span is below the 1.8 steps that the plan aims at, although
-the least overlap of adjacent bands, 53 %, holds the 25 % row. The reach below Vl at slow is just
-under the 10 % of isum (7 % of the frequency) that the plan asks for, and it
-shrinks further as the gm falls with the rppd corner, so the compliance margin
-that the model reports there is the one to watch. The offset of the gm stage (I0 x Ri) is flat with temperature, so
-it does not carry the coefficient of the DAC reference. At the lowest band it is
-about a third of isum, which weakens the temperature compensation there.
+2.60 for the first ring. The ``range`` runs had Kmir of 21, so the band step
+carried 21 Ipre on top of the DAC cells (about 14 % more), while the span in
+current grew only from 5 to 5.25 times the first. The span is below the 1.8
+steps that the plan aims at, although the least overlap of adjacent bands,
+53 %, holds the 25 % row.
+
+The reach below Vl at slow is just under the 10 % of isum (7 % of the
+frequency) that the plan asks for, and it shrinks further as the gm falls with
+the rppd corner, so the compliance margin that the model reports there is the
+one to watch. The offset of the gm stage (I0 x Ri) is flat with temperature, so
+it does not carry the coefficient of the DAC reference. At the lowest band it
+is about a third of isum, which weakens the temperature compensation there.
 
 Loop model
 ----------
@@ -235,8 +241,14 @@ Scaling by the ring's current factor:
 - Kmir of 21 from 21 units of the first 20 um device put the ripple pole at
   10.6 MHz at tt, since the output gates grew fivefold while the diode 1/gm did not
   fall. With 5 um units the diode runs in moderate inversion and the output gates
-  carry about the first mirror's capacitance, so Cp of 75 fF brings the pole to
+  carry about the first mirror's capacitance, so Cp of 75 fF brought the pole to
   21 to 28 MHz at the three corners.
+- With that Cp the model gave a damping of 0.98 to 1.34 at slow, over the 1.3
+  row on the peaking reading (0.84 dB of peaking), against 1.02 to 1.17 for the
+  first ring. The wider ring lags 2.9 ns at slow against 4.0 ns, and the path's
+  pole sat at 17.9 MHz against 15.0 MHz, so the loop peaked less. Kmir of 20
+  instead of 21 only brought it to 1.32 (model bench at slow). Cp is now 135 fF,
+  which puts the mirror's pole at 17.6 MHz at slow.
 - With Kmir of 21 the pre-bias puts 21 Ipre into isum instead of 4 Ipre, about 14 %
   more current on every code. The lowest band at its low clamp then ran at
   2.416 GHz at fast and 105 C (range bench), against the 2.4 GHz row. The DAC offset

@@ -195,7 +195,7 @@ five times the current, the sinks were narrowed so that Icpi and Icpp keep the
 first ring's absolute values at the same frequency (10.9 and 6.5 uA at
 3.125 GHz, tt): 0.0090 and 0.0053 of isum, the first ring's 0.047 and 0.028
 over X. The pumps keep those currents, and the loop filter carries X instead:
-gmi and Kmir are 5.25 times the first values (loop filter note), so the loop
+gmi and Kmir are 5.25 times their first values (loop filter note), so the loop
 gain in Hz per volt of vc and in Hz per amp of pump current is the first
 ring's. The model bench at tt gives 7.55 to 7.60 MHz of bandwidth and a zeta of
 1.07 to 1.16, against 7.35 MHz and 1.13 for the first ring. K isum / f is now
@@ -362,13 +362,18 @@ Open items
 - divider_low reads 1.064 GHz at fast against 1.0 GHz, because the ring stops
   swinging 50 mV below about 150 uA there.
 - The ring testbench attaches ``lf_prop`` as it stood before the loop filter was
-  scaled (Kmir of 4) and was not rerun with Kmir of 21. isum is trimmed to each
+  scaled (Kmir of 4) and was not rerun with the scaled mirror. isum is trimmed to each
   target, so only the mirror's capacitance on the summing node differs.
-- The model bench at tt puts the random jitter at 16.0 ps, 13.7 ps of it from the
-  ring pairs (loop filter note). Most of it lies between 1 and 10 MHz of offset,
-  where the closed loop leaves the ring's own noise, and the ring pairs alone
-  stand near -89 dBc/Hz at 10 MHz and fall 20 dB a decade above. That is a free
-  ring near -69 dBc/Hz at 1 MHz from the pairs alone, against the -85 dBc/Hz
-  that the I Vswing scaling above predicts. The estimate's impulse-sensitivity
-  and ``.noise`` runs on the Nx=9 pairs have not been checked against a
-  transient noise run of the ring.
+- The model bench puts the random jitter at 16.0 ps at tt and 7.2 ps at slow,
+  13.7 and 5.0 ps of it from the ring pairs (loop filter note). The tt figure
+  is most likely an artefact of the impulse-sensitivity runs. Their kicks of 0.1 fC were
+  sized for the first ring's node charge, and on the wider ring the step that
+  each kick leaves (0.1 to 0.5 ps) does not change sign with the kick, most
+  likely because the ring's period still drifts through the run (0.042 ps rms from period to
+  period at tt, 0.009 ps at slow). The extracted sensitivity is then 51 rad/pC
+  rms at tt against 19 at slow. A copy of ``model/jitter.py`` with 0.5 fC
+  kicks, run by hand on the parameters of the same tt fit, gives 20 rad/pC rms
+  and 6.74 ps in all (ring pairs 3.68 ps, loads 2.19 ps, tails 2.09 ps, ring
+  4.78 ps, summing node 4.50 ps). The kick charge in the model belongs with the
+  model and was not changed here. At slow the steps also keep one sign, so the
+  7.2 ps there may be high as well.
