@@ -117,8 +117,8 @@ before, so iin sits 0.15 to 0.18 V lower, inside the pump's compliance of 0.35 t
 
 The pole above is the mirror's own. The model fits the pole of the whole path from a
 step of the proportional pump, which adds the pump's edge. It found 18.5, 15.0 and
-22.9 MHz at tt, slow and fast for the first mirror, and finds 21.3 MHz at tt for the
-present one (model bench, Loop model below).
+22.9 MHz at tt, slow and fast for the first mirror, and finds 18.8 and 15.7 MHz at
+tt and slow for the present one (model bench, Loop model below).
 
 Control range
 -------------
@@ -167,61 +167,72 @@ is about a third of isum, which weakens the temperature compensation there.
 Loop model
 ----------
 
-The model bench (``signoff sim signoff/pll.toml model --corner tt``) fits the
-blocks on the schematic with the scaled cells and runs the loop model and the
-jitter estimate. At tt it ran through in 670 s of CPU (fit 223 s, jitter 234 s).
+The model bench (``signoff sim signoff/pll.toml model --corner tt|slow``, one
+corner a run) fits the blocks on the schematic with the present cells and runs the
+loop model and the jitter estimate.
 
-====================================  ==========
-Figure at tt                          Value
-====================================  ==========
-bandwidth (MHz)                       7.55 to 7.60
-damping (closed loop)                 1.073 to 1.163
-damping, plan's formula               1.261 to 1.304
-phase margin (deg)                    62.9
-Kmir (fit)                            21.55
-Cint (pF)                             10.76
-ripple pole of the path (MHz)         21.3
-ring lag / delay (ns)                 1.49 / 2.46
-bands chosen, N = 16 / N = 20         3 / 6
-lock time (us)                        44.1
-compliance margin (% of isum)         12.5
-ripple jitter (ps p-p)                3.22
-random jitter estimate (ps)           15.99
-====================================  ==========
+====================================  ==============  ==============
+Figure                                tt              slow
+====================================  ==============  ==============
+bandwidth (MHz)                       7.70 to 7.76    9.43 to 9.57
+damping (closed loop)                 1.029 to 1.148  0.881 to 1.255
+damping, plan's formula               1.261 to 1.305  1.561 to 1.607
+phase margin (deg)                    61.4            55.3
+Kmir (fit)                            21.56           21.37
+Cint (pF)                             10.76           11.78
+ripple pole of the path (MHz)         18.8            15.7
+ring lag / delay (ns)                 1.49 / 2.46     2.94 / 2.89
+bands chosen, N = 16 / N = 20         3 / 6           6 / 10
+lock time (us)                        44.1            51.5
+compliance margin (% of isum)         12.5            8.2
+ripple deviation (ppm)                170             225
+ripple jitter (ps p-p)                3.20            4.24
+random jitter estimate (ps)           16.19           7.29
+CPU of the bench (s)                  656             641
+====================================  ==============  ==============
 
-The loop is back at the first ring's bandwidth and damping (7.35 MHz and 1.06 to
-1.14 at tt), which the scaling aimed at. The bandwidth row (2.5 to 3.5 MHz)
-fails as it did for the first ring, on the detector's gain across zero
-(pending list). The random jitter row fails by far.
+Every damping row holds at both corners, and the loop stands near the first ring's
+bandwidth (7.06 to 7.36 MHz at tt, 9.06 to 9.17 MHz at slow). The bandwidth row (2.5
+to 3.5 MHz) fails as it did for the first ring, on the detector's gain across zero
+(pending list). The random jitter row fails at both corners.
 
-==========================================  ========
-Random jitter source at tt                  ps
-==========================================  ========
-ring pairs                                  13.68
-ring tails and cascodes                     4.96
-ring loads                                  4.60
-ring_bias replica                           2.38
-lf_prop                                     2.16
-lf_int                                      1.90
-idac                                        1.63
-ring_bias cascode bias                      1.21
-proportional pump                           1.14
-ring_bias summing diode                     1.08
-dividers, detector, buffer (budget)         1.00
-ring_bias amplifier                         0.99
-integral pump                               0.30
-ring cascode bias line                      0.29
-bgr                                         0.21
-LDO                                         0.10
-swing reference                             0.08
-total, root sum of squares                  15.99
-==========================================  ========
+At fast the bench stops in the fit. Its first ring run (0.97 mA on the full core
+deck) reaches no operating point with any of the three solver options, the HBTs
+of the bandgap, the ring and the divider each holding up the step in one of
+them. The same deck by hand at 1.3 mA, and without the nodeset on vtail and
+vload, fails alike. That deck holds none of the blocks changed here, so the
+fast column is missing and the reason lies in the fit's start-up of the core at
+-40 C.
 
-The summing node as a whole comes to about 4.5 ps against 6.26 ps for the first
-ring, and lf_int and lf_prop give 1.90 and 2.16 ps against 2.91 and 3.11 ps. The
-ring itself comes to about 15.3 ps against 6.97 ps, most of it from the pairs
-between 1 and 10 MHz of offset (11.5 ps of the 13.7 ps), so the ring, not the
-loop filter, holds the total (ring note, Open items).
+==========================================  ========  ========
+Random jitter source (ps)                   tt        slow
+==========================================  ========  ========
+ring pairs                                  13.86     5.12
+ring tails and cascodes                     5.03      2.28
+ring loads                                  4.66      2.56
+ring_bias replica                           2.41      1.84
+lf_prop                                     2.15      1.80
+lf_int                                      1.92      1.34
+idac                                        1.62      1.31
+ring_bias cascode bias                      1.23      1.02
+proportional pump                           1.14      1.11
+ring_bias summing diode                     1.09      0.87
+dividers, detector, buffer (budget)         1.00      1.00
+ring_bias amplifier                         1.00      0.97
+integral pump                               0.30      0.24
+ring cascode bias line                      0.30      0.20
+bgr                                         0.21      0.15
+LDO                                         0.10      0.04
+swing reference                             0.08      0.06
+total, root sum of squares                  16.19     7.29
+==========================================  ========  ========
+
+The summing node as a whole comes to about 4.5 ps at tt against 6.26 ps for the
+first ring, and lf_int and lf_prop give 1.92 and 2.15 ps against 2.91 and
+3.11 ps. The ring's share at tt is most likely overstated by the impulse
+sensitivity runs (ring note, Open items). A copy of the estimate with kicks of
+0.5 fC instead of 0.1 fC, run by hand on the parameters of an earlier tt fit
+(ripple capacitor at 75 fF), gave 6.74 ps in all, 3.68 ps from the ring pairs.
 
 Design failures
 ---------------

@@ -197,8 +197,8 @@ first ring's absolute values at the same frequency (10.9 and 6.5 uA at
 over X. The pumps keep those currents, and the loop filter carries X instead:
 gmi and Kmir are 5.25 times their first values (loop filter note), so the loop
 gain in Hz per volt of vc and in Hz per amp of pump current is the first
-ring's. The model bench at tt gives 7.55 to 7.60 MHz of bandwidth and a zeta of
-1.07 to 1.16, against 7.35 MHz and 1.13 for the first ring. K isum / f is now
+ring's. The model bench at tt gives 7.70 to 7.76 MHz of bandwidth and a zeta of
+1.03 to 1.15, against 7.06 to 7.36 MHz and 1.06 to 1.14 for the first ring. K isum / f is now
 0.88 to 1.07 at the lock points, against 0.81 to 0.90 before, so zeta and wn move
 by up to 5 % with it.
 
@@ -364,16 +364,16 @@ Open items
 - The ring testbench attaches ``lf_prop`` as it stood before the loop filter was
   scaled (Kmir of 4) and was not rerun with the scaled mirror. isum is trimmed to each
   target, so only the mirror's capacitance on the summing node differs.
-- The model bench puts the random jitter at 16.0 ps at tt and 7.2 ps at slow,
-  13.7 and 5.0 ps of it from the ring pairs (loop filter note). The tt figure
+- The model bench puts the random jitter at 16.2 ps at tt and 7.3 ps at slow,
+  13.9 and 5.1 ps of it from the ring pairs (loop filter note). The tt figure
   is most likely an artefact of the impulse-sensitivity runs. Their kicks of 0.1 fC were
   sized for the first ring's node charge, and on the wider ring the step that
   each kick leaves (0.1 to 0.5 ps) does not change sign with the kick, most
   likely because the ring's period still drifts through the run (0.042 ps rms from period to
   period at tt, 0.009 ps at slow). The extracted sensitivity is then 51 rad/pC
   rms at tt against 19 at slow. A copy of ``model/jitter.py`` with 0.5 fC
-  kicks, run by hand on the parameters of the same tt fit, gives 20 rad/pC rms
+  kicks, run by hand on the parameters of a tt fit, gives 20 rad/pC rms
   and 6.74 ps in all (ring pairs 3.68 ps, loads 2.19 ps, tails 2.09 ps, ring
   4.78 ps, summing node 4.50 ps). The kick charge in the model belongs with the
   model and was not changed here. At slow the steps also keep one sign, so the
-  7.2 ps there may be high as well.
+  7.3 ps there may be high as well.
