@@ -361,19 +361,20 @@ Open items
   have not been rerun on the wider ring.
 - divider_low reads 1.064 GHz at fast against 1.0 GHz, because the ring stops
   swinging 50 mV below about 150 uA there.
-- The ring testbench attaches ``lf_prop`` as it stood before the loop filter was
-  scaled (Kmir of 4) and was not rerun with the scaled mirror. isum is trimmed to each
-  target, so only the mirror's capacitance on the summing node differs.
+- The ring testbench attaches ``lf_prop`` as it stood before the loop filter
+  was scaled (Kmir of 4) and was not rerun with the scaled mirror. isum is
+  trimmed to each target, so only the mirror's capacitance on the summing node
+  differs.
 - The model bench puts the random jitter at 16.2 ps at tt and 7.3 ps at slow,
   13.9 and 5.1 ps of it from the ring pairs (loop filter note). The tt figure
-  is most likely an artefact of the impulse-sensitivity runs. Their kicks of 0.1 fC were
-  sized for the first ring's node charge, and on the wider ring the step that
-  each kick leaves (0.1 to 0.5 ps) does not change sign with the kick, most
-  likely because the ring's period still drifts through the run (0.042 ps rms from period to
-  period at tt, 0.009 ps at slow). The extracted sensitivity is then 51 rad/pC
-  rms at tt against 19 at slow. A copy of ``model/jitter.py`` with 0.5 fC
-  kicks, run by hand on the parameters of a tt fit, gives 20 rad/pC rms
-  and 6.74 ps in all (ring pairs 3.68 ps, loads 2.19 ps, tails 2.09 ps, ring
-  4.78 ps, summing node 4.50 ps). The kick charge in the model belongs with the
-  model and was not changed here. At slow the steps also keep one sign, so the
-  7.3 ps there may be high as well.
+  is most likely an artefact of the impulse-sensitivity runs. Their kicks of
+  0.1 fC were sized for the first ring's node charge, and on the wider ring
+  the step that each kick leaves (0.1 to 0.5 ps) does not change sign with the
+  kick, most likely because the ring's period still drifts through the run
+  (0.042 ps rms from period to period at tt, 0.009 ps at slow). The extracted
+  sensitivity is then 51 rad/pC rms at tt against 19 at slow. A copy of
+  ``model/jitter.py`` with 0.5 fC kicks, run by hand on the parameters of a tt
+  fit, gives 20 rad/pC rms and 6.74 ps in all (ring pairs 3.68 ps, loads 2.19
+  ps, tails 2.09 ps, ring 4.78 ps, summing node 4.50 ps). The kick charge in
+  the model belongs with the model and was not changed here. At slow the steps
+  also keep one sign, so the 7.3 ps there may be high as well.
