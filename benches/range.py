@@ -29,9 +29,14 @@ RING_STOP = 6.5e-9
 RING_FROM = 2.5e-9
 # The operating point of the ring bias can fail to converge when cold. Each ring point
 # is tried with these solver options in turn, and fails only when all of them do.
-RING_OPTIONS = ("rshunt=1e12", "rshunt=1e12 noopiter", "rshunt=1e10")
+RING_OPTIONS = ("rshunt=1e12", "rshunt=1e12 noopiter", "rshunt=1e10", "rshunt=1e9")
+# The sweep of the bias chain can lose the bandgap's state on a code when cold, and is
+# retried the same way.
+SWEEP_OPTIONS = ("", "rshunt=1e12", "rshunt=1e10")
 FIT_ORDER = 3
 FIT_TOLERANCE = 0.01
+# A drift point must run within this share of the current that the sweep gives its code.
+DRIFT_CURRENT_TOLERANCE = 0.003
 
 
 class SimulationError(RuntimeError):
@@ -97,6 +102,27 @@ def drift_pct(f_cold, f_hot):
     if not (numpy.isfinite(f_cold) and numpy.isfinite(f_hot)) or f_cold <= 0 or f_hot <= 0:
         raise measure.MeasureError("drift needs two positive frequencies")
     return float(100 * (f_hot - f_cold) / (f_hot + f_cold))
+
+
+def drift_points(requested, measured, freq, tolerance=DRIFT_CURRENT_TOLERANCE):
+    """Frequencies of direct ring runs at the drift codes, checked against the currents asked for."""
+    requested = numpy.asarray(requested, dtype=float)
+    measured = numpy.asarray(measured, dtype=float)
+    freq = numpy.asarray(freq, dtype=float)
+    if requested.shape != (len(DRIFT_CODES),) or measured.shape != requested.shape or freq.shape != requested.shape:
+        raise measure.MeasureError(f"drift needs {len(DRIFT_CODES)} ring runs, each with its current and frequency")
+    values = numpy.concatenate([requested, measured, freq])
+    if not numpy.all(numpy.isfinite(values)) or numpy.any(values <= 0):
+        raise measure.MeasureError("drift points that are not positive numbers")
+    error = numpy.abs(measured / requested - 1)
+    if error.max() > tolerance:
+        raise measure.MeasureError(f"a drift run is {100 * error.max():.2f}% off the current of its code")
+    return freq
+
+
+def drift_figures(cold, hot):
+    """Drift of each drift code from the direct runs at the cold and the hot end."""
+    return [drift_pct(f_cold, f_hot) for f_cold, f_hot in zip(drift_points(*cold), drift_points(*hot))]
 
 
 def worst(values):
@@ -179,8 +205,9 @@ def code_source():
     return f"bcode code 0 v = pwl(v(index), {table})"
 
 
-def sweep_deck(temp, vlv, codes, rbias):
+def sweep_deck(temp, vlv, codes, rbias, options=""):
     lines = [f"band DAC and clamps at {temp:g} C", ".include header.spice", ".include cells.spice", "",
+             *([f".option {options}", ""] if options else []),
              "* SUPPLY",
              "* VDDA stands at the pin less the LDO dropout budget.",
              "vdda vdda 0 {vdd-0.12}", "",
@@ -230,7 +257,12 @@ def sweep_deck(temp, vlv, codes, rbias):
     return "\n".join(lines) + "\n"
 
 
-def ring_deck(temp, current, vtail, vload, options, rbias):
+def vbe_estimate(temp):
+    """A start value for the swing reference's Vbe, about 0.85 V at 27 C falling 1.7 mV/K."""
+    return 0.85 - 1.7e-3 * (temp - 27)
+
+
+def ring_deck(temp, current, vtail, vload, options, rbias, vdda):
     lines = [f"ring point at {temp:g} C", ".include header.spice", ".include cells.spice",
              f".option method=trap {options}", "",
              "* SUPPLIES",
@@ -245,12 +277,13 @@ def ring_deck(temp, current, vtail, vload, options, rbias):
              "* RING AND ITS BIAS",
              rbias,
              "xring vdda 0 vtail vload o1p o1n o2p o2n o3p o3n o4p o4n ring_core",
-             "* the sweep's bias at this isum leads the solver to the operating point",
-             f".nodeset v(vtail)={vtail:.6g} v(vload)={vload:.6g}",
+             "* the sweep's bias at this isum leads the solver to the operating point, and the",
+             "* swing reference starts one Vbe below vdda",
+             f".nodeset v(vtail)={vtail:.6g} v(vload)={vload:.6g} v(xrbias.vbe)={vdda - vbe_estimate(temp):.4g}",
              "xpi icpi icpi vdda vdda sg13_hv_pmos w=6u l=2u m=8",
              "xpp icpp icpp vdda vdda sg13_hv_pmos w=6u l=2u m=8",
-             "* start kick, 20 uA for 200 ps",
-             "ikick 0 o1p pwl(0 0 100p 0 110p 20u 310p 20u 320p 0)", "",
+             "* start kick, 100 uA for 200 ps",
+             "ikick 0 o1p pwl(0 0 100p 0 110p 100u 310p 100u 320p 0)", "",
              "* BUFFER AND DIVIDER ON O1 AND O3, BIASED BY THE BGR",
              "xbgr vdda 0 settle ib0 ib1 ib2 ib3 ib4 bgr",
              "xd0 ib0 ib0 0 0 sg13_lv_nmos w=2u l=1u",
@@ -331,7 +364,13 @@ class Bench:
         folder = self.prepare(temp)
         for stale in ("sweep.txt", "bias.txt"):
             (folder / stale).unlink(missing_ok=True)
-        log = self.ngspice(folder, "sweep", sweep_deck(temp, self.vlv, codes, self.rbias))
+        for attempt, options in enumerate(SWEEP_OPTIONS):
+            try:
+                log = self.ngspice(folder, "sweep", sweep_deck(temp, self.vlv, codes, self.rbias, options))
+                break
+            except SimulationError:
+                if attempt == len(SWEEP_OPTIONS) - 1:
+                    raise
         if list(codes) == list(SWEEP_CODES):
             isum_lo, isum_hi = read_sweep(folder / "sweep.txt")
             bias_isum, vtail, vload = read_bias(folder / "bias.txt")
@@ -344,21 +383,21 @@ class Bench:
         order = numpy.argsort(bias_isum)
         return isum_lo, isum_hi, (bias_isum[order], vtail[order], vload[order])
 
-    def ring(self, temp, currents, bias):
+    def ring(self, temp, currents, bias, tag="ring"):
         """Frequency of the ring at each isum, started from the sweep's bias at that isum."""
         folder = self.prepare(temp)
         ring_isum, ring_f = [], []
         for index, current in enumerate(currents):
             vtail = numpy.interp(current, bias[0], bias[1])
             vload = numpy.interp(current, bias[0], bias[2])
-            point = folder / f"ring{index}"
+            point = folder / f"{tag}{index}"
             point.mkdir(exist_ok=True)
             for name in (".spiceinit", "cells.spice", "header.spice"):
                 (point / name).write_text((folder / name).read_text())
             (point / "ring.txt").unlink(missing_ok=True)
             for attempt, options in enumerate(RING_OPTIONS):
                 try:
-                    log = self.ngspice(point, "ring", ring_deck(temp, current, vtail, vload, options, self.rbias))
+                    log = self.ngspice(point, "ring", ring_deck(temp, current, vtail, vload, options, self.rbias, self.vdd - 0.12))
                     break
                 except SimulationError:
                     if attempt == len(RING_OPTIONS) - 1:
@@ -401,15 +440,18 @@ def main():
             print(f"ring_f{index}_ghz = {value / 1e9:.4f}")
         f_low, f_high, overlap = band_figures(SWEEP_CODES, isum_lo, isum_hi, frequency)
 
-        # Fixed-code drift, with the control midway between the clamps: the fit at this
-        # temperature against ring points at exactly those currents at the other end.
+        # Fixed-code drift, with the control midway between the clamps: direct ring runs at
+        # both ends, each at the current that the sweep at that end gives the code.
         drift_codes = [SWEEP_CODES.index(code) for code in DRIFT_CODES]
-        at = {temp: frequency((isum_lo[drift_codes] + isum_hi[drift_codes]) / 2)}
+        at = {}
         for end in TEMP_ENDS:
-            if end != temp:
+            if end == temp:
+                end_lo, end_hi, end_bias = isum_lo[drift_codes], isum_hi[drift_codes], bias
+            else:
                 end_lo, end_hi, end_bias = bench.sweep(end, DRIFT_CODES)
-                at[end] = bench.ring(end, (end_lo + end_hi) / 2, end_bias)[1]
-        drifts = [drift_pct(cold, hot) for cold, hot in zip(at[TEMP_ENDS[0]], at[TEMP_ENDS[1]])]
+            requested = (end_lo + end_hi) / 2
+            at[end] = (requested, *bench.ring(end, requested, end_bias, tag="drift"))
+        drifts = drift_figures(at[TEMP_ENDS[0]], at[TEMP_ENDS[1]])
     except (SimulationError, measure.MeasureError) as error:
         print(f"range: {error}", file=sys.stderr)
         return 1
@@ -423,6 +465,10 @@ def main():
     print(f"overlap_min_pct = {overlap:.1f}")
     for label, value in zip(("low", "mid", "top"), drifts):
         print(f"drift_{label}_pct = {value:.2f}")
+    for end, side in zip(TEMP_ENDS, ("cold", "hot")):
+        for label, current, value in zip(("low", "mid", "top"), at[end][1], at[end][2]):
+            print(f"drift_{label}_isum_ua_{side} = {current * 1e6:.1f}")
+            print(f"drift_{label}_f_ghz_{side} = {value / 1e9:.4f}")
     print(f"cpu_s = {bench.cpu:.1f}")
     return 0
 
