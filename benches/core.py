@@ -12,8 +12,10 @@ import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
 import run as runner  # noqa: E402
+from model import sim as model_sim  # noqa: E402
 
 F_REF = 156.25e6
 PERIOD = 1 / F_REF
@@ -38,10 +40,7 @@ EDGE = 50e-12  # reference and control edges
 # solver's path. A small conductance on every node usually converges, and a failed
 # operating point is retried with the others.
 SOLVERS = ("rshunt=1e12", "", "klu rshunt=1e12", "klu rshunt=1e11")
-# A failed first Newton step of the core's operating point takes an npn's self-heating node
-# to NaN, and every later method fails from there. The same point solved with self-heating
-# off converges far more often, and leads the real point within a few seconds.
-COOL_SOLVERS = ("klu rshunt=1e12", "klu rshunt=1e9")
+COOL_SOLVERS = model_sim.COOL_SOLVERS
 # PRESET
 V_MID = 0.82
 V_STEP = 0.1
@@ -125,11 +124,10 @@ def divider_state(path):
 
 def without_self_heating(cells):
     """The netlist with selft=0 on every npn13G2 instance."""
-    text, count = re.subn(r"^(\s*x\S+(?:\s+\S+){4}\s+npn13g2)(?=\s|$)", r"\1 selft=0", cells,
-                          flags=re.MULTILINE | re.IGNORECASE)
-    if not count:
-        raise SimulationError("the netlist has no npn13G2 instance")
-    return text
+    try:
+        return model_sim.without_self_heating(cells)
+    except model_sim.SimulationError as error:
+        raise SimulationError(str(error)) from error
 
 
 def nodeset_lines(voltages):

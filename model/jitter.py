@@ -48,7 +48,10 @@ PULSE_RANGE_S = (20e-12, 2e-9)
 # impulse sensitivity
 PHASES = 16
 KICK_NODES = 3  # both outputs and the tail of the first stage
-KICK_C = 0.1e-15
+# Each kick is a fixed share of the charge that the summing current moves in half a cycle,
+# so that it stays above the solver's own phase error and within the ring's linear range
+# whatever the ring's current.
+KICK_SHARE = 2.5e-3
 KICK_SPACING = 3  # cycles from one kick to the next
 KICK_EDGE_S = 2e-12
 SETTLE_EDGES = 3  # half periods left out after each kick while the swing recovers
@@ -65,6 +68,13 @@ GROUPS = {
     "ldo": ["ldo"],
     "dividers_detector_buffer": ["dividers_detector_buffer"],
 }
+
+
+def kick_charge(isum, f0):
+    """Charge of each impulse-sensitivity kick."""
+    if not (isum > 0 and f0 > 0):
+        raise JitterError("kick charge needs a positive summing current and frequency")
+    return KICK_SHARE * isum / (2 * f0)
 
 
 class JitterError(RuntimeError):
@@ -797,7 +807,7 @@ class Budget:
             level[name] = {f"b_{net}": float(numpy.mean(wave[net][settled])) for net in self.bias_nets}
         return bias_line_gains(freq, level, DELTA_V)
 
-    def isf(self, bias, f0):
+    def isf(self, bias, f0, charge):
         period = 1 / f0
         nominal_time, nominal = self.read_wave("ring_nominal")
         _, edges = self.ring_frequency(nominal_time, nominal, CORE_SETTLE_S)
@@ -814,7 +824,7 @@ class Budget:
             kicks[node].append((centre, sign))
             times.append((centre, node, sign))
         stop = first + (2 + KICK_SPACING * count) * period
-        peak = KICK_C / KICK_EDGE_S
+        peak = charge / KICK_EDGE_S
         pwl = {}
         for node, items in kicks.items():
             points = ["0 0"]
@@ -835,9 +845,9 @@ class Budget:
         result = {}
         for node in nodes:
             pick = [k for k, (_, n, _) in enumerate(times) if n == node]
-            charge = numpy.array([times[k][2] * KICK_C for k in pick])
+            signed = numpy.array([times[k][2] * charge for k in pick])
             # a later edge is a lost phase
-            result[node] = (phases[pick], -2 * math.pi * shifts[pick] / period / charge)
+            result[node] = (phases[pick], -2 * math.pi * shifts[pick] / period / signed)
         return result, nominal_time, nominal, first
 
     def cycle_noise(self, bias, isf, time, wave, first, f0):
@@ -1086,7 +1096,7 @@ def estimate(header_text, netlist_text, folder, vdd, vlv, loop):
 
     # ring
     f0, gains = budget.sensitivities(bias, isum_lock)
-    isf, time, wave, first = budget.isf(bias, f0)
+    isf, time, wave, first = budget.isf(bias, f0, kick_charge(isum_lock, f0))
     f_ring, ring_shares, _ = budget.cycle_noise(bias, isf, time, wave, first, f0)
 
     # bias, summing node, LDO, pumps and the detector's pulse

@@ -170,7 +170,8 @@ SOLVERS = ["rshunt=1e12", "klu rshunt=1e12", "rshunt=1e11"]
 
 
 def run_solvers(folder, name, text, cpu):
-    """run(), retried with the other solver options of SOLVERS when ngspice fails."""
+    """run(), retried with the other solver options of SOLVERS when ngspice fails, and then
+    once more from the point that the deck has with every npn's self-heating off."""
     if SOLVERS[0] not in text:
         raise SimulationError(f"{name}: deck lacks '.option {SOLVERS[0]}'")
     failures = []
@@ -179,4 +180,69 @@ def run_solvers(folder, name, text, cpu):
             return run(folder, name, text.replace(SOLVERS[0], options), cpu)
         except SimulationError as error:
             failures.append(f"{options}: {error}")
+    guide = cool_nodeset(pathlib.Path(folder) / "cool", name, text, cpu, failures)
+    if guide is not None:
+        try:
+            return run(folder, name, guided(text, guide), cpu)
+        except SimulationError as error:
+            failures.append(f"guided by the cool point: {error}")
     raise SimulationError("; ".join(failures))
+
+
+# SELF-HEATING OFF GUIDE
+# At fast a singular first Newton step can take an npn's thermal node to NaN, after which
+# every homotopy fails. The same point with selft=0 converges, and leads the real one.
+COOL_SOLVERS = ("klu rshunt=1e12", "klu rshunt=1e9")
+NPN_INSTANCE = re.compile(r"^(\s*x\S+(?:\s+\S+){4}\s+npn13g2)(?=\s|$)", re.MULTILINE | re.IGNORECASE)
+
+
+def without_self_heating(text):
+    """The netlist with selft=0 on every npn13G2 instance."""
+    text, count = NPN_INSTANCE.subn(r"\1 selft=0", text)
+    if not count:
+        raise SimulationError("the netlist has no npn13G2 instance")
+    return text
+
+
+def cool_deck(text, options):
+    """The deck as an operating point with self-heating off; its .ic lines become .nodeset."""
+    control = re.search(r"^\.control\b.*?^\.endc\b.*?$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not control:
+        raise SimulationError("deck has no .control block")
+    body = text[:control.start()] + "\n".join([".control", "op", "set filetype=ascii", "write cool.raw all", "quit", ".endc"]) + text[control.end():]
+    body = re.sub(r"^\.ic\b", ".nodeset", body, flags=re.MULTILINE | re.IGNORECASE)
+    return without_self_heating(body).replace(SOLVERS[0], options)
+
+
+def forced_nodes(text):
+    """Nodes that a voltage source holds against ground."""
+    nodes = set()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0][0] in "vV" and words[2] == "0":
+            nodes.add(words[1].lower())
+    return nodes
+
+
+def cool_nodeset(folder, name, text, cpu, failures):
+    """.nodeset lines from the deck's point with self-heating off, or None."""
+    for options in COOL_SOLVERS:
+        try:
+            run(folder, name, cool_deck(text, options), cpu)
+            voltages = read_raw_voltages(folder / "cool.raw")
+        except SimulationError as error:
+            failures.append(f"cool {options}: {error}")
+            continue
+        forced = forced_nodes(text)
+        return "\n".join(f".nodeset v({node})={value:.6g}" for node, value in sorted(voltages.items())
+                         if "#" not in node and node.lower() not in forced and value == value) + "\n"
+    return None
+
+
+def guided(text, nodeset):
+    """The deck with its .nodeset lines replaced by nodeset, ahead of its .control block."""
+    text = re.sub(r"^\.nodeset\b.*\n", "", text, flags=re.MULTILINE | re.IGNORECASE)
+    at = re.search(r"^\.control\b", text, re.MULTILINE | re.IGNORECASE)
+    if not at:
+        raise SimulationError("deck has no .control block")
+    return text[:at.start()] + "* guide: the point with self-heating off\n" + nodeset + text[at.start():]

@@ -550,3 +550,18 @@ def test_a_netlist_of_other_elements_keeps_its_own_single_section():
     own = strip_comments((ROOT / "spice/ring_core.spice").read_text())
     other = own.replace("xq1a ", "xq1z ", 1)
     assert set(jitter.sections(other, "ring_core").values()) == {"main"}
+
+
+# IMPULSE SENSITIVITY KICKS
+
+def test_kick_charge_follows_the_summing_current_per_half_cycle():
+    assert jitter.kick_charge(1.2e-3, 3.125e9) == pytest.approx(0.48e-15, rel=1e-6)
+    assert jitter.kick_charge(2.4e-3, 3.125e9) == pytest.approx(2 * jitter.kick_charge(1.2e-3, 3.125e9))
+    assert jitter.kick_charge(1.2e-3, 2 * 3.125e9) == pytest.approx(jitter.kick_charge(1.2e-3, 3.125e9) / 2)
+
+
+def test_kick_charge_rejects_a_dead_ring():
+    with pytest.raises(jitter.JitterError):
+        jitter.kick_charge(0.0, 3.125e9)
+    with pytest.raises(jitter.JitterError):
+        jitter.kick_charge(1e-3, float("nan"))
