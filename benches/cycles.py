@@ -81,8 +81,8 @@ def run_ratio(header, netlist, vdd, vlv, folder, ratio, line, measured, offsets,
 
 
 def model_params(header, netlist, folder, vdd, vlv):
-    """The loop model's gains at this corner, without its own ring runs."""
-    return fit.fit(header, netlist, folder, vdd, vlv, ring=False)
+    """The loop model's gains at this corner; the model's tuning is replaced by the free runs'."""
+    return fit.shared_fit(header, netlist, folder, vdd, vlv)
 
 
 def model_corrections(params, results, folder):
@@ -167,6 +167,7 @@ def main():
         agreement = None
 
     count_errors, sign_errors = judge(results)
+    print(f"fit_shared = {int(gains.result()['shared'])}")
     for ratio, result in results.items():
         print(f"band_n{ratio} = {result['band']}")
         print(f"vc_n{ratio}_v = {result['vc']:.4f}")

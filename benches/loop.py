@@ -233,7 +233,8 @@ def main():
             if args.params:
                 params = json.loads(pathlib.Path(args.params).read_text())
             else:
-                params = fit.fit(header, netlist, folder / "fit", vdd, vlv)
+                params = fit.shared_fit(header, netlist, folder / "fit", vdd, vlv)
+                print(f"fit_shared = {int(params['shared'])}")
                 folder.mkdir(parents=True, exist_ok=True)
                 (folder / "params.json").write_text(json.dumps(params, indent=1))
         except (fit.FitError, sim.SimulationError) as error:

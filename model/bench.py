@@ -236,7 +236,7 @@ def main():
         if args.params:
             params = json.loads(pathlib.Path(args.params).read_text())
         else:
-            params = fit.fit(header, netlist, folder / "fit", vdd, vlv)
+            params = fit.shared_fit(header, netlist, folder / "fit", vdd, vlv)
             (folder / "params.json").write_text(json.dumps(params, indent=1))
         detector = "error" not in params["detector"]
         if not detector:
@@ -253,8 +253,11 @@ def main():
         print(f"cpu_s = {cpu_seconds():.0f}")
         return 1
     print(f"cpu_fit_s = {cpu_seconds() - spent:.0f}")
-    for name, value in params.get("cpu_parts", {}).items():
-        print(f"cpu_fit_{name}_s = {value:.0f}")
+    if params.get("shared"):
+        print("fit_shared = 1")
+    else:
+        for name, value in params.get("cpu_parts", {}).items():
+            print(f"cpu_fit_{name}_s = {value:.0f}")
 
     # LOOP DYNAMICS
     for row in rows:

@@ -1,5 +1,8 @@
 """Loop model parameters measured on the blocks at one corner, and the fits behind them."""
 import concurrent.futures
+import fcntl
+import hashlib
+import json
 import math
 import pathlib
 import re
@@ -1080,3 +1083,44 @@ def fit(header, netlist, folder, vdd, vlv, detector=True, ring=True):
         parts["detector"] = cpu[0] - sum(parts.values())
     params.update({"vdd": vdd, "vlv": vlv, "cpu_s": cpu[0], "cpu_parts": parts})
     return params
+
+
+# SHARED FIT
+# The model, settling and ten-cycle benches of a corner need the same fit. The first to get
+# here runs it and the others wait on the lock and read its parameters. The key holds every
+# input of the fit, so a changed block, corner or fit reruns it.
+FIT_SOURCES = ("model/fit.py", "model/sim.py", "spice/pll_core.spice")
+
+
+def fit_key(header, netlist, vdd, vlv):
+    digest = hashlib.sha256()
+    for part in [header, netlist, repr((float(vdd), float(vlv)))] + [(sim.ROOT / name).read_text() for name in FIT_SOURCES]:
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:20]
+
+
+def shared_fit(header, netlist, folder, vdd, vlv, store=None):
+    """fit() with its parameters kept under store (build/fits) by fit_key; params["shared"]
+    tells whether they were read from an earlier run rather than made here."""
+    store = pathlib.Path(store) if store else sim.ROOT / "build/fits"
+    store.mkdir(parents=True, exist_ok=True)
+    key = fit_key(header, netlist, vdd, vlv)
+    kept = store / f"{key}.json"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if kept.exists():
+            try:
+                params = json.loads(kept.read_text())
+            except json.JSONDecodeError as error:
+                raise FitError(f"{kept}: unreadable kept fit") from error
+            if not isinstance(params, dict) or "bands" not in params or "cpu_s" not in params:
+                raise FitError(f"{kept}: kept fit lacks its parameters")
+            params["shared"] = True
+            return params
+        params = fit(header, netlist, folder, vdd, vlv)
+        params = json.loads(json.dumps(params))
+        kept.write_text(json.dumps(params, indent=1))
+        params["shared"] = False
+        return params
+

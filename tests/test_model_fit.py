@@ -428,3 +428,52 @@ def test_deck_rejects_missing_instance_or_node():
         deck.probe("xdac", "vtail", "a_tail")
     with pytest.raises(sim.SimulationError):
         sim.core_instances(".subckt other a b\nx1 a b res\n.ends\n")
+
+
+# SHARED FIT
+
+def test_shared_fit_runs_once_and_is_read_after(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_fit(header, netlist, folder, vdd, vlv):
+        calls.append(folder)
+        return {"bands": [{"isum_lo": 1e-4}], "cpu_s": 12.0, "f0": 1.5e9}
+
+    monkeypatch.setattr(fit, "fit", fake_fit)
+    first = fit.shared_fit("* tt", "xnet", tmp_path / "a", 1.8, 1.2, store=tmp_path / "store")
+    second = fit.shared_fit("* tt", "xnet", tmp_path / "b", 1.8, 1.2, store=tmp_path / "store")
+    assert len(calls) == 1
+    assert first["shared"] is False and second["shared"] is True
+    assert second["f0"] == first["f0"] == 1.5e9
+
+
+def test_shared_fit_reruns_for_another_netlist_or_corner(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(fit, "fit", lambda *args: calls.append(args) or {"bands": [], "cpu_s": 1.0})
+    fit.shared_fit("* tt", "xnet", tmp_path, 1.8, 1.2, store=tmp_path / "store")
+    fit.shared_fit("* tt", "xnet changed", tmp_path, 1.8, 1.2, store=tmp_path / "store")
+    fit.shared_fit("* slow", "xnet", tmp_path, 1.8, 1.2, store=tmp_path / "store")
+    fit.shared_fit("* tt", "xnet", tmp_path, 1.71, 1.2, store=tmp_path / "store")
+    assert len(calls) == 4
+
+
+def test_a_failed_fit_is_not_kept(tmp_path, monkeypatch):
+    def failing(*args):
+        raise FitError("no fit")
+
+    monkeypatch.setattr(fit, "fit", failing)
+    with pytest.raises(FitError):
+        fit.shared_fit("* tt", "xnet", tmp_path, 1.8, 1.2, store=tmp_path / "store")
+    assert not list((tmp_path / "store").glob("*.json"))
+
+
+def test_a_garbled_kept_fit_fails(tmp_path):
+    store = tmp_path / "store"
+    store.mkdir()
+    key = fit.fit_key("* tt", "xnet", 1.8, 1.2)
+    (store / f"{key}.json").write_text("{\"bands\": [")
+    with pytest.raises(FitError):
+        fit.shared_fit("* tt", "xnet", tmp_path, 1.8, 1.2, store=store)
+    (store / f"{key}.json").write_text("{\"f0\": 1}")
+    with pytest.raises(FitError):
+        fit.shared_fit("* tt", "xnet", tmp_path, 1.8, 1.2, store=store)
