@@ -170,22 +170,26 @@ SOLVERS = ["rshunt=1e12", "klu rshunt=1e12", "rshunt=1e11"]
 
 
 def run_solvers(folder, name, text, cpu):
-    """run(), retried with the other solver options of SOLVERS when ngspice fails, and then
-    once more from the point that the deck has with every npn's self-heating off."""
+    """run(); when ngspice fails, run again from the point that the deck has with every npn's
+    self-heating off, and then with the other solver options of SOLVERS."""
     if SOLVERS[0] not in text:
         raise SimulationError(f"{name}: deck lacks '.option {SOLVERS[0]}'")
     failures = []
-    for options in SOLVERS:
-        try:
-            return run(folder, name, text.replace(SOLVERS[0], options), cpu)
-        except SimulationError as error:
-            failures.append(f"{options}: {error}")
+    try:
+        return run(folder, name, text, cpu)
+    except SimulationError as error:
+        failures.append(f"{SOLVERS[0]}: {error}")
     guide = cool_nodeset(pathlib.Path(folder) / "cool", name, text, cpu, failures)
     if guide is not None:
         try:
             return run(folder, name, guided(text, guide), cpu)
         except SimulationError as error:
             failures.append(f"guided by the cool point: {error}")
+    for options in SOLVERS[1:]:
+        try:
+            return run(folder, name, text.replace(SOLVERS[0], options), cpu)
+        except SimulationError as error:
+            failures.append(f"{options}: {error}")
     raise SimulationError("; ".join(failures))
 
 

@@ -85,3 +85,34 @@ quit
     assert guide is not None
     assert ".nodeset v(b)=3" in guide
     assert "v(a)" not in guide
+
+
+# SOLVER ORDER
+
+def test_a_failed_deck_is_guided_by_its_cool_point_before_other_options(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(folder, name, text, cpu):
+        kind = "cool" if "write cool.raw" in text else "guided" if "* guide:" in text else \
+            next(option for option in sim.SOLVERS[::-1] if f".option {option}\n" in text)
+        calls.append(kind)
+        if kind == "cool":
+            return ""
+        if kind != "guided":
+            raise sim.SimulationError("no convergence")
+        return "done"
+
+    monkeypatch.setattr(sim, "run", fake_run)
+    monkeypatch.setattr(sim, "read_raw_voltages", lambda path: {"b": 0.7, "c": 1.2})
+    assert sim.run_solvers(tmp_path, "deck", DECK, [0.0]) == "done"
+    assert calls == [sim.SOLVERS[0], "cool", "guided"]
+
+
+def test_every_failure_is_reported(tmp_path, monkeypatch):
+    def fake_run(folder, name, text, cpu):
+        raise sim.SimulationError("no convergence")
+
+    monkeypatch.setattr(sim, "run", fake_run)
+    with pytest.raises(sim.SimulationError) as error:
+        sim.run_solvers(tmp_path, "deck", DECK, [0.0])
+    assert str(error.value).count("no convergence") == len(sim.SOLVERS) + len(sim.COOL_SOLVERS)

@@ -97,6 +97,8 @@ Call                                                                   Returns
 ``fit.fit(header, netlist, folder, vdd, vlv, detector=True,            every parameter, as a dictionary
 ring=True)``
 ``fit.oscillator(header, netlist, folder, vdd, vlv)``                  the same without the detector run
+``fit.shared_fit(header, netlist, folder, vdd, vlv)``                  ``fit()`` run once for the model,
+                                                                       settling and ten-cycle benches of a corner
 ``fit.operating_point(params, ratio, code=None)``                      band, lock current and vc
 ``behaviour.osc_model_card(params, ratio, phase0, name, lag=False)``   the ``.model`` line of pll_osc, with the
                                                                        ring's delay and lag when lag is set
@@ -108,8 +110,15 @@ code=None, drift=None)``                                               the feedb
 slope_hz_per_v)``                                                      through one measured lock point
 =====================================================================  ===========================================
 
+The model, settling and ten-cycle benches take their parameters from ``shared_fit``. It
+keeps the parameters in ``build/fits`` under a hash of the corner's header, the netlist, the
+pin and rail voltages and the fit's own sources, behind a file lock. The first bench of a
+corner to reach it runs the fit and prints its CPU, and the others wait and print
+``fit_shared = 1``. A planted fault in a block changes the netlist, so it gets its own fit.
+This saves two of the three fits a corner, about 7 CPU minutes a corner at tt.
+
 With ``ring=False`` the fit leaves out the ring runs but the lag run, and with them the
-keys ``f0``, ``k1``, ``k2``, ``i_vdda0``, ``i_vdda_per_isum`` and ``i_vlv``. The ten-cycle bench then sets
+keys ``f0``, ``k1``, ``k2``, ``i_vdda0``, ``i_vdda_per_isum`` and ``i_vlv``. The ten-cycle bench sets
 the tuning from its own free runs of the transistor ring with ``local_tuning``, which
 takes the lock current as the band current plus the gm stage's current at vc plus the
 mirror's standing current, sets k1 to the measured df/dvc over the gm stage's slope at
@@ -172,6 +181,15 @@ In the final runs the search, detector and drift decks converged with the first 
 option at every corner. Two ring runs did not (the middle one at fast, and the one at
 -40 C in the tt drift), and converged with the second and third options, which the
 fit keeps as a fallback (``sim.SOLVERS``).
+
+With the ring at five times the current, the first ring run at fast failed with every
+solver option, each try ending in an npn's self-heating node at NaN after a singular first
+Newton step (the cause traced for the core in the loop note). A deck that fails its first
+option is now solved as an operating point with ``selft=0`` on every npn13G2 and its ``.ic``
+lines as nodesets (KLU, ``rshunt`` 1e12, then 1e9), and the real deck is run again with
+that point as its only nodeset, before the other options of ``sim.SOLVERS``. In the model
+bench at fast (hand run) the first ring run converged from that point, after three
+failed tries of about 150 s each with the guide still last.
 
 The regulator settles a load step over several microseconds, with VDDA moving by up to
 220 mV during the search transient at tt while its DC value stays within 1 mV over the
