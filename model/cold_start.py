@@ -209,7 +209,7 @@ def bias_deck(header, netlist, vdd, vlv):
     ]
     lines += [f"xd{k} ib{k} ib{k} 0 0 sg13_lv_nmos w=2u l=1u" for k in range(1, 5)]
     lines += ["vsum vsums 0 0.9", "rsum vsums isum 10", "vpre ipre 0 1.0", "",
-              ".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
+              ".option method=trap", f".option {sim.SOLVERS[0]}", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 10n {stop:.6e} 0 20n", "let m_isum = i(vsum)", "wrdata bias.txt m_isum", "quit",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -306,7 +306,7 @@ def compile_logic(folder, cpu):
 
 def bias_run(header, netlist, folder, vdd, vlv, cpu):
     folder = pathlib.Path(folder)
-    sim.run(folder, "bias", bias_deck(header, netlist, vdd, vlv), cpu)
+    sim.run_solvers(folder, "bias", bias_deck(header, netlist, vdd, vlv), cpu)
     try:
         data = numpy.loadtxt(folder / "bias.txt", skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:

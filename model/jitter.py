@@ -15,7 +15,7 @@ import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import behaviour  # noqa: E402
+from model import behaviour, sim  # noqa: E402
 
 F_OUT = 3.125e9
 F_REF = 156.25e6
@@ -34,6 +34,10 @@ LOCK_TOLERANCE = 1e-2
 # A shunt of 1e10 ohm on every node lets the operating points with the filtered swing
 # reference converge (ngspice adds it to the matrix only, so it is noiseless).
 OPTIONS = ".option rshunt=1e10"
+# At fast the bias deck's point with the bypass still on fails at 1e10 from any start, also
+# from its own solution at 1e8, and converges at 1e8. That sweep only leads the later decks,
+# which all run at 1e10.
+LEAD_OPTIONS = ".option rshunt=1e8"
 RING_STEP_S = 1.6e-12  # 200 steps a cycle at 3.125 GHz
 DELTA_V = {"vtail": 5e-3, "vload": 5e-3, "vdda": 10e-3}
 # The ring's own bias lines (a cascode gate) are stepped by a current, a share of isum,
@@ -447,6 +451,34 @@ class Runner:
         self.cpu_by_run = {}
 
     def simulate(self, name, text):
+        """One run; when it fails, once more from the deck's point with self-heating off."""
+        try:
+            return self.simulate_once(name, text)
+        except JitterError as error:
+            guide = self.cool_guide(name, text)
+            if guide is None:
+                raise
+            try:
+                return self.simulate_once(name, sim.guided(text, guide))
+            except JitterError as again:
+                raise JitterError(f"{error}; guided by the cool point: {again}") from again
+
+    def cool_guide(self, name, text):
+        cells = self.folder / "cells.spice"
+        if ".include cells.spice" not in text or not cells.exists():
+            return None
+        spent = [0.0]
+        failures = []
+        try:
+            return sim.cool_nodeset(self.folder, f"{name}_cool", text.replace(".include cells.spice", cells.read_text()),
+                                    spent, failures)
+        except sim.SimulationError:
+            return None
+        finally:
+            self.cpu += spent[0]
+            self.cpu_by_run[f"{name}_cool"] = spent[0]
+
+    def simulate_once(self, name, text):
         path = self.folder / f"{name}.spice"
         path.write_text(text)
         log = self.folder / f"{name}.log"
@@ -670,7 +702,10 @@ class Budget:
     def settle_off(self, code, vc):
         """The lock point with the filter bypass turned off by a sweep of its control."""
         lines = [f"dc vtbsettle {self.vlv:.3f} 0 -0.05", "write settle.raw all"]
-        self.run.simulate("settle", self.bias_deck("jitter: bypass off", code, vc, lines, settle="{vlv}"))
+        deck = self.bias_deck("jitter: bypass off", code, vc, lines, settle="{vlv}")
+        if OPTIONS not in deck:
+            raise JitterError("the bias deck lacks its shunt option")
+        self.run.simulate("settle", deck.replace(OPTIONS, LEAD_OPTIONS))
         self.keep_nodeset(read_raw(self.run.folder / "settle.raw")[0], -1)
 
     # RING DECKS

@@ -215,7 +215,8 @@ def cool_deck(text, options):
         raise SimulationError("deck has no .control block")
     body = text[:control.start()] + "\n".join([".control", "op", "set filetype=ascii", "write cool.raw all", "quit", ".endc"]) + text[control.end():]
     body = re.sub(r"^\.ic\b", ".nodeset", body, flags=re.MULTILINE | re.IGNORECASE)
-    return without_self_heating(body).replace(SOLVERS[0], options)
+    body = re.sub(r"^\.control\b", f".option {options}\n.control", body, count=1, flags=re.MULTILINE | re.IGNORECASE)
+    return without_self_heating(body)
 
 
 def forced_nodes(text):

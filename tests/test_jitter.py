@@ -565,3 +565,26 @@ def test_kick_charge_rejects_a_dead_ring():
         jitter.kick_charge(0.0, 3.125e9)
     with pytest.raises(jitter.JitterError):
         jitter.kick_charge(1e-3, float("nan"))
+
+
+# FAILED RUNS
+
+def test_a_failed_run_is_retried_from_its_cool_point(tmp_path, monkeypatch):
+    runner = jitter.Runner(tmp_path, "* tt\n")
+    (tmp_path / "cells.spice").write_text("xq1 c b e 0 npn13G2\n")
+    calls = []
+
+    def once(name, text):
+        calls.append("guided" if "* guide:" in text else "plain")
+        if "* guide:" not in text:
+            raise jitter.JitterError(f"{name}: ngspice failed")
+        return "done"
+
+    monkeypatch.setattr(runner, "simulate_once", once)
+    monkeypatch.setattr(jitter.sim, "cool_nodeset", lambda *args: ".nodeset v(b)=0.8\n")
+    text = "deck\n.include cells.spice\n.control\nop\n.endc\n.end\n"
+    assert runner.simulate("op", text) == "done"
+    assert calls == ["plain", "guided"]
+    monkeypatch.setattr(jitter.sim, "cool_nodeset", lambda *args: None)
+    with pytest.raises(jitter.JitterError):
+        runner.simulate("op", text)

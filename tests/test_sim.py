@@ -43,7 +43,7 @@ def test_cool_deck_is_an_operating_point():
     assert "tran" not in text and "wrdata" not in text
     assert "\nop\n" in text and "write cool.raw all" in text
     assert ".nodeset v(c2)=0.5" in text and ".ic" not in text
-    assert ".option klu rshunt=1e9" in text
+    assert ".option klu rshunt=1e9\n.control" in text
     assert text.count("selft=0") == 2
 
 
