@@ -196,7 +196,10 @@ def run_solvers(folder, name, text, cpu):
 # SELF-HEATING OFF GUIDE
 # At fast a singular first Newton step can take an npn's thermal node to NaN, after which
 # every homotopy fails. The same point with selft=0 converges, and leads the real one.
-COOL_SOLVERS = ("klu rshunt=1e12", "klu rshunt=1e9")
+# In the ten-cycle bench at fast (clean-clone CI run D) the cool point missed with 1e12 in
+# four of six tries and converged with 1e9 in three of four. The point is only a guide, so
+# the stronger shunts go first.
+COOL_SOLVERS = ("klu rshunt=1e9", "klu rshunt=1e12", "klu rshunt=1e8")
 NPN_INSTANCE = re.compile(r"^(\s*x\S+(?:\s+\S+){4}\s+npn13g2)(?=\s|$)", re.MULTILINE | re.IGNORECASE)
 
 
