@@ -201,9 +201,12 @@ def phase_steps(rising, falling, kicks, period, settle_edges=SETTLE_EDGES):
     for kick in kicks:
         after = numpy.nonzero(edges > kick)[0][:settle_edges]
         keep[after] = False
-    count = numpy.round((edges - edges[0]) / (period / 2))
-    if numpy.any(numpy.abs(numpy.diff(count)) != 1):
+    # Edges are counted one half period at a time, since the kicks' shifts add up over the
+    # run to more than a quarter period.
+    halves = numpy.round(numpy.diff(edges) / (period / 2))
+    if numpy.any(halves != 1):
         raise JitterError("missing or extra edges in the kicked run")
+    count = numpy.concatenate([[0.0], numpy.cumsum(halves)])
     bounds = numpy.append(kicks, numpy.inf)
     for k in range(len(kicks)):
         if numpy.count_nonzero(keep & (edges > bounds[k]) & (edges < bounds[k + 1])) < 2:

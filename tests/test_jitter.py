@@ -588,3 +588,12 @@ def test_a_failed_run_is_retried_from_its_cool_point(tmp_path, monkeypatch):
     monkeypatch.setattr(jitter.sim, "cool_nodeset", lambda *args: None)
     with pytest.raises(jitter.JitterError):
         runner.simulate("op", text)
+
+
+def test_phase_steps_follow_shifts_that_add_up_past_a_quarter_period():
+    period = 320e-12
+    kicks = 1e-9 + period * (numpy.arange(1, 40, 4) + 0.3)
+    steps = numpy.full(len(kicks), 12e-12)
+    rising, falling = synthetic_edges(period, kicks, steps, 45)
+    found = jitter.phase_steps(rising, falling, kicks, period)
+    assert found == pytest.approx(steps, abs=1e-15)
