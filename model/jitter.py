@@ -220,6 +220,29 @@ def phase_steps(rising, falling, kicks, period, settle_edges=SETTLE_EDGES):
     return solution[4:]
 
 
+GLITCH_SHARE = 1 / 8  # of a period
+
+
+def without_glitches(rising, falling, period):
+    """The edges with each pair that follows within GLITCH_SHARE of a period of the one before
+    taken out: a kick that lands on a crossing can cross back and forth within a few ps."""
+    rising = numpy.asarray(rising, dtype=float)
+    falling = numpy.asarray(falling, dtype=float)
+    edges = numpy.concatenate([rising, falling])
+    is_falling = numpy.concatenate([numpy.zeros(len(rising), bool), numpy.ones(len(falling), bool)])
+    order = numpy.argsort(edges)
+    edges, is_falling = edges[order], is_falling[order]
+    keep = numpy.ones(len(edges), dtype=bool)
+    k = 0
+    while k < len(edges) - 1:
+        if edges[k + 1] - edges[k] < GLITCH_SHARE * period:
+            keep[k] = keep[k + 1] = False
+            k += 2
+        else:
+            k += 1
+    return edges[keep & ~is_falling], edges[keep & is_falling]
+
+
 def kick_phases(rising, kicks, period):
     """Fraction of a period from the preceding rising edge to each kick."""
     rising = numpy.asarray(rising, dtype=float)
@@ -877,6 +900,7 @@ class Budget:
         falling = crossings(time, diff, rising=False)
         rising = rising[rising > first - 3 * period]
         falling = falling[falling > first - 3 * period]
+        rising, falling = without_glitches(rising, falling, period)
         centres = numpy.array([t for t, _, _ in times])
         shifts = phase_steps(rising, falling, centres, period)
         phases = kick_phases(rising, centres, period)

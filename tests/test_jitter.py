@@ -597,3 +597,19 @@ def test_phase_steps_follow_shifts_that_add_up_past_a_quarter_period():
     rising, falling = synthetic_edges(period, kicks, steps, 45)
     found = jitter.phase_steps(rising, falling, kicks, period)
     assert found == pytest.approx(steps, abs=1e-15)
+
+
+def test_a_kick_on_a_crossing_leaves_one_edge():
+    period = 320e-12
+    kicks = 1e-9 + period * (numpy.arange(1, 40, 4) + 0.3)
+    steps = numpy.array([0.4, -0.2, 0.1, 0.0, -0.5, 0.3, 0.25, -0.05, 0.15, -0.35]) * 1e-12
+    rising, falling = synthetic_edges(period, kicks, steps, 45)
+    glitched_rising = numpy.sort(numpy.append(rising, [rising[20] - 7e-12]))
+    glitched_falling = numpy.sort(numpy.append(falling, [rising[20] - 3.5e-12]))
+    clean_rising, clean_falling = jitter.without_glitches(glitched_rising, glitched_falling, period)
+    assert len(clean_rising) == len(rising) and len(clean_falling) == len(falling)
+    assert clean_rising == pytest.approx(rising, abs=1e-18)
+    # a single close pair is a missing edge, and the count must fail
+    lost_rising, lost_falling = jitter.without_glitches(rising, numpy.sort(numpy.append(falling, rising[20] + 3e-12)), period)
+    with pytest.raises(jitter.JitterError):
+        jitter.phase_steps(lost_rising, lost_falling, kicks, period)
