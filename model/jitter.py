@@ -52,10 +52,10 @@ PULSE_RANGE_S = (20e-12, 2e-9)
 # impulse sensitivity
 PHASES = 16
 KICK_NODES = 3  # both outputs and the tail of the first stage
-# Each kick is a fixed share of the charge that the summing current moves in half a cycle,
-# so that it stays above the solver's own phase error and within the ring's linear range
-# whatever the ring's current.
-KICK_SHARE = 2.5e-3
+# Each kick is a fixed share of the charge that the summing current moves in half a cycle.
+# Smaller kicks leave steps that the ring's own period wander swamps, and the estimate
+# grows as the kick shrinks; from 2 to 4 % it stays within 0.1 % (jitter note).
+KICK_SHARE = 2e-2
 KICK_SPACING = 3  # cycles from one kick to the next
 KICK_EDGE_S = 2e-12
 SETTLE_EDGES = 3  # half periods left out after each kick while the swing recovers

@@ -40,7 +40,8 @@ Then each kind of source is simulated.
   VDDA through its generator, so its share is taken out of Kt and Kd, and the sense
   adds it back through the line. The generator's devices are the source
   ``ring_cascode_bias``. A ring without such a net has no bias line and no source.
-- Ring. Forty-eight charge kicks of 0.1 fC, of alternating sign, on o1p, o1n and the
+- Ring. Forty-eight charge kicks of alternating sign, each 2 % of the charge that
+  isum moves in half a cycle (3.8 fC at tt), on o1p, o1n and the
   first stage's tail at sixteen phases of the cycle, three cycles apart, in one
   transient give the impulse sensitivity of each node. The step each kick leaves is
   taken from a least-squares fit of every edge (a slow drift, a rising-to-falling
@@ -270,3 +271,31 @@ Problems met
   from the block's own file when it holds the same elements. With signoff's netlist at
   tt the estimate is again 9.484 ps with the same shares (hand run of the bench's jitter
   part on the clean-clone CI run's netlist and parameters).
+
+Kick size
+---------
+
+The first kicks were a fixed 0.1 fC, sized for the first ring. On the ring at five times
+the current the step each kick leaves was then 0.1 to 0.5 ps, comparable to the ring's
+own period wander in the run, and the fit of the steps read that wander as sensitivity.
+The estimate then grows as the kick shrinks. The kick is now a share of isum times half a
+period. Hand runs of ``python3 model/jitter.py`` at tt on the parameters of one model fit
+(schematic, loop at 7.7 MHz), in ps:
+
+================  ==========  ==========  ==========  ==========
+Kick share        ring pairs  ring loads  ring tails  total
+================  ==========  ==========  ==========  ==========
+0.25 % (0.48 fC)  3.74        2.22        2.12        6.81
+0.5 %             2.48        2.10        1.82        6.07
+1 %               1.95        2.08        1.66        5.82
+2 %               1.76        2.04        1.56        5.72
+4 %               2.02        1.92        1.37        5.71
+================  ==========  ==========  ==========  ==========
+
+From 2 % on the total holds, while the shares of pairs and tails begin to trade, so the
+estimate uses 2 %. At 2 % and above a kick that lands on a crossing can make the
+differential output cross back and forth within 4 ps, and the first larger runs stopped on
+a count of edges. Crossings that follow one another within an eighth of a period are now
+dropped in pairs, and edges are counted a half period at a time. Both edges are among
+those left out after the kick.
+
