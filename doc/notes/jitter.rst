@@ -41,7 +41,7 @@ Then each kind of source is simulated.
   adds it back through the line. The generator's devices are the source
   ``ring_cascode_bias``. A ring without such a net has no bias line and no source.
 - Ring. Forty-eight charge kicks of alternating sign, each 2 % of the charge that
-  isum moves in half a cycle (3.8 fC at tt), on o1p, o1n and the
+  isum moves in half a cycle (4.0 fC at tt), on o1p, o1n and the
   first stage's tail at sixteen phases of the cycle, three cycles apart, in one
   transient give the impulse sensitivity of each node. The step each kick leaves is
   taken from a least-squares fit of every edge (a slow drift, a rising-to-falling
@@ -285,7 +285,7 @@ period. Hand runs of ``python3 model/jitter.py`` at tt on the parameters of one 
 ================  ==========  ==========  ==========  ==========
 Kick share        ring pairs  ring loads  ring tails  total
 ================  ==========  ==========  ==========  ==========
-0.25 % (0.48 fC)  3.74        2.22        2.12        6.81
+0.25 % (0.50 fC)  3.74        2.22        2.12        6.81
 0.5 %             2.48        2.10        1.82        6.07
 1 %               1.95        2.08        1.66        5.82
 2 %               1.76        2.04        1.56        5.72
