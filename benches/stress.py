@@ -185,6 +185,16 @@ def least_margins(found, voltages):
     return worst
 
 
+def over_rating(found, voltages):
+    """[(margin, device, volts, pair)] of every device beyond its rating, worst first."""
+    over = []
+    for name, (kind, terminals) in found.items():
+        volts, pair, _ = device_stress(terminals, voltages)
+        if volts > RATINGS[kind]:
+            over.append((RATINGS[kind] - volts, name, volts, pair))
+    return sorted(over)
+
+
 def describe(entry):
     margin, name, volts, pair, _ = entry
     return f"{name} {volts:.3f} V {pair[0]} to {pair[1]}"
@@ -334,6 +344,7 @@ def main():
         states["running"] = running_state(run, band, vc, states["lock"][0])
         states.update(ramp_states(run, states["lock"][1]))
         results = {state: least_margins(found, voltages) for state, (found, voltages) in states.items()}
+        beyond = {state: over_rating(found, voltages) for state, (found, voltages) in states.items()}
     except (core.SimulationError, core.BenchError, core.measure.MeasureError, StressError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
@@ -341,6 +352,11 @@ def main():
         if any(kind not in result for result in results.values()):
             print(f"stress: a state has no {kind} device", file=sys.stderr)
             return 1
+
+    # DEVICES BEYOND THEIR RATING
+    for state, over in beyond.items():
+        for margin, name, volts, pair in over:
+            print(f"over in {state}: {name} {volts:.3f} V {pair[0]} to {pair[1]}", file=sys.stderr)
 
     # FIGURES
     print(f"band = {band}")

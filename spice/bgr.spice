@@ -2,9 +2,9 @@
 
 * CORE MIRROR
 XMa na pg vdda vdda sg13_lv_pmos w=1u l=1u           ; 10 uA at about 0.3 V overdrive
-XMac a pc na vdda sg13_lv_pmos w=2u l=1u             ; cascode, same Vsd on core and outputs
+XMac a pc na vdda sg13_hv_pmos w=8u l=0.45u          ; thick-oxide cascode, same Vsd on core and outputs
 XMb nb pg vdda vdda sg13_lv_pmos w=1u l=1u           ; as XMa
-XMbc b pc nb vdda sg13_lv_pmos w=2u l=1u             ; as XMac
+XMbc b pc nb vdda sg13_hv_pmos w=8u l=0.45u          ; as XMac
 
 * PTAT AND VBE BRANCHES
 XQa a a vss vss npn13G2 Nx=1                         ; unit diode, about 3.5 uA
@@ -18,7 +18,7 @@ XR1b b vss vss rppd w=0.5u l=230u                    ; as XR1a
 * take its temperature coefficient from it.
 XQp pp a vss vss npn13G2 Nx=1                         ; as XQa, VT ln(8)/XR0
 XMpd np pp vdda vdda sg13_lv_pmos w=1u l=1u          ; PTAT diode, cascoded like the core
-XMpdc pp pc np vdda sg13_lv_pmos w=2u l=1u           ; as XMac
+XMpdc pp pc np vdda sg13_hv_pmos w=8u l=0.45u        ; as XMac
 
 * AMPLIFIER
 XMt tail pg vdda vdda sg13_lv_pmos w=1u l=1u         ; 10 uA tail, tracks the core current
@@ -29,7 +29,9 @@ XNa pg ob vss vss sg13_lv_nmos w=1u l=4u             ; as XNb
 XCc pg vdda cap_cmim w=20u l=20u                     ; 0.6 pF, dominant pole on the gate line
 
 * CASCODE BIAS
-XMcb pc pc vdda vdda sg13_lv_pmos w=0.5u l=4u        ; long, pc about 0.45 V with XRcb
+* The cascodes are thick-oxide because pc sits more than 1.32 V under vdda at fast and
+* their drains reach vss at power-up. Their wide gates keep the mirrors at 0.5 V of Vsd.
+XMcb pc pc vdda vdda sg13_hv_pmos w=0.5u l=4u        ; long, pc about 0.15 V with XRcb
 XRcb pc vss vss rppd w=0.5u l=200u                   ; 103 kohm, about 4 uA
 
 * START-UP
@@ -53,17 +55,17 @@ XSp pp sb ppf vdda sg13_lv_pmos w=2u l=0.13u         ; as XSw, across XRpf
 
 * OUTPUTS
 * ib0 feeds the band DAC with a fifth PTAT current, which cancels the ring drift
-XM0 n0 pgf vdda vdda sg13_lv_pmos w=1u l=1.23u       ; flat part, 0.81 of XMa
-XP0 n0 ppf vdda vdda sg13_lv_pmos w=1.26u l=1u       ; PTAT part, 1.26 of XMpd
-XM0c ib0 pc n0 vdda sg13_lv_pmos w=2u l=1u           ; as XMac
+XM0 n0 pgf vdda vdda sg13_lv_pmos w=1u l=1.19u       ; flat part, 0.84 of XMa
+XP0 n0 ppf vdda vdda sg13_lv_pmos w=1.15u l=1u       ; PTAT part, 1.15 of XMpd
+XM0c ib0 pc n0 vdda sg13_hv_pmos w=8u l=0.45u        ; as XMac
 XM1 n1 pgf vdda vdda sg13_lv_pmos w=1u l=1u          ; as XMa
-XM1c ib1 pc n1 vdda sg13_lv_pmos w=2u l=1u           ; as XMac
+XM1c ib1 pc n1 vdda sg13_hv_pmos w=8u l=0.45u        ; as XMac
 XM2 n2 pgf vdda vdda sg13_lv_pmos w=1u l=1u          ; as XMa
-XM2c ib2 pc n2 vdda sg13_lv_pmos w=2u l=1u           ; as XMac
+XM2c ib2 pc n2 vdda sg13_hv_pmos w=8u l=0.45u        ; as XMac
 XM3 n3 pgf vdda vdda sg13_lv_pmos w=1u l=1u          ; as XMa
-XM3c ib3 pc n3 vdda sg13_lv_pmos w=2u l=1u           ; as XMac
+XM3c ib3 pc n3 vdda sg13_hv_pmos w=8u l=0.45u        ; as XMac
 XM4 n4 pgf vdda vdda sg13_lv_pmos w=1u l=1u          ; as XMa
-XM4c ib4 pc n4 vdda sg13_lv_pmos w=2u l=1u           ; as XMac
+XM4c ib4 pc n4 vdda sg13_hv_pmos w=8u l=0.45u        ; as XMac
 Cw0 ib0 vss 30f                                      ; wire
 Cw1 ib1 vss 30f                                      ; wire
 Cw2 ib2 vss 30f                                      ; wire

@@ -74,6 +74,20 @@ def test_the_larger_voltage_is_the_worst_in_either_order(order, high):
     assert volts == pytest.approx(1.5) and margin == pytest.approx(-0.18)
 
 
+def test_only_the_devices_beyond_their_rating_are_listed():
+    over = stress.over_rating(two_devices(), stress.read_raw(CASES / "sweep.raw"))
+    assert [(name, pair) for _, name, _, pair in over] == [("xblock.xn", ("gate", "source"))]
+    assert over[0][0] == pytest.approx(-0.08) and over[0][2] == pytest.approx(1.4)
+
+
+def test_the_list_beyond_the_rating_runs_worst_first():
+    found = {"m1": ("lv", ("d1", "g", "0", "0")), "m2": ("lv", ("d2", "g", "0", "0"))}
+    voltages = {"g": numpy.array([0.0]), "d1": numpy.array([1.4]), "d2": numpy.array([1.6])}
+    assert [name for _, name, _, _ in stress.over_rating(found, voltages)] == ["m2", "m1"]
+    voltages["d1"], voltages["d2"] = voltages["d2"], voltages["d1"]
+    assert [name for _, name, _, _ in stress.over_rating(found, voltages)] == ["m1", "m2"]
+
+
 def test_a_device_with_a_missing_voltage_fails():
     voltages = stress.read_raw(CASES / "sweep.raw")
     del voltages["xblock.mid"]
