@@ -301,15 +301,30 @@ def running_state(run, band, vc, found):
     return found, voltages
 
 
+def settled_holds(lock):
+    """Each filtered line held at its lock voltage across its own filter capacitor.
+
+    A line held against ground at its lock value while VDDA is still low would forward-bias
+    the wells on that line into VDDA, which stalls the LDO, and no settled filter can do that.
+    """
+    holds = {}
+    for node, reference in FILTERED.items():
+        if node not in lock or (reference != "0" and reference not in lock):
+            raise StressError(f"the lock point lacks {node} or {reference}")
+        base = 0.0 if reference == "0" else float(lock[reference][-1])
+        holds[node] = (reference, float(lock[node][-1]) - base)
+    return holds
+
+
 def ramp_states(run, settled):
     """Pin ramps of the bias blocks with the filtered lines free, held at 0 V across their
-    capacitors, held at 0 V and held at their lock values."""
+    capacitors, held at 0 V and held at their lock values across their capacitors."""
     folder = run.folder / "ramp"
     ramp = core.Core(folder, (run.folder / "header.spice").read_text(), "", run.vdd, run.vlv, cells=run.cells)
     holds = {"free": None,
              "tracking": {node: (reference, 0.0) for node, reference in FILTERED.items()},
              "grounded": {node: ("0", 0.0) for node in FILTERED},
-             "settled": {node: ("0", float(settled[node][-1])) for node in FILTERED}}
+             "settled": settled_holds(settled)}
     states = {}
     for mode, held in holds.items():
         name = f"ramp_{mode}"

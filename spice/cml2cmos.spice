@@ -12,8 +12,13 @@ Xq2 cb inn tail vss npn13G2 Nx=1  $ switches 100 uA fully with 0.3 V swing
 * Wide diodes keep the collectors within about 0.5 V of vdda, so the pair stays out of saturation.
 Xpa ca ca vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4  $ 100 uA near threshold
 Xpb cb cb vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4  $ 100 uA near threshold
-Xpma na ca vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4  $ 1:1 copy
-Xpmb nb cb vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4  $ 1:1 copy
+Xpma ka ca vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4  $ 1:1 copy
+Xpmb kb cb vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4  $ 1:1 copy
+* The copy on the side that the pair has turned off carries no current, so its drain
+* would fall to the NMOS diode's leakage level with vdda across its channel. Thick-oxide
+* cascodes with grounded gates hold the copies' drains a threshold above vss.
+Xkma na vss ka vdda sg13_hv_pmos w=8u l=0.45u ng=4  $ cascode, wide so 100 uA leaves the copy saturated
+Xkmb nb vss kb vdda sg13_hv_pmos w=8u l=0.45u ng=4  $ as Xkma
 Xna na na vss vss sg13_lv_nmos w=2u l=0.25u ng=1  $ 100 uA, 0.6 V keeps the copies under 1.3 V
 Xnb nb nb vss vss sg13_lv_nmos w=2u l=0.25u ng=1  $ 100 uA, 0.6 V keeps the copies under 1.3 V
 

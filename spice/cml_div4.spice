@@ -5,7 +5,7 @@ Xbias ibias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1  ; 10 uA unit, long for mi
 Xref pref ibias vss vss sg13_lv_nmos w=2u l=1u ng=1  ; 10 uA copy for the gate bias
 Xpref pref pref vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1  ; 10 uA diode, 0.6 V from vdda
 Xpcm vcm pref vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1  ; 10 uA into the gate bias diodes
-Xcm vcm vcm vcmlo vss sg13_lv_nmos w=0.4u l=0.13u ng=1  ; switch replica at half its balanced density
+Xcm vcm vcm vcmlo vcmlo sg13_lv_nmos w=0.4u l=0.13u ng=1  ; switch replica at half its balanced density
 Xcmlo vcmlo vcmlo vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; about 0.35 V, stands in for the tail headroom
 Cwcm vcm vss 20f  ; wire
 
@@ -33,6 +33,15 @@ Xrb1b g1b vcm vss rhigh w=0.5u l=20u  ; as Xrb1a
 Cwg1a g1a vss 2f  ; wire
 Cwg1b g1b vss 2f  ; wire
 
+* SWITCH WELLS
+* The switch gates ride on the replica level and peak near 1.45 V above vss at fast and
+* cold. Each switch pair sits in an isolated p-well tied to its tail, so the oxide sees the
+* gate to source voltage only. The wells' junctions load the tails.
+Cwm1 m1tl vss 10f  ; isolation well junction, estimate
+Cws1 s1tl vss 10f  ; as Cwm1
+Cwm2 m2tl vss 8f  ; as Cwm1, smaller pair
+Cws2 s2tl vss 8f  ; as Cwm2
+
 * STAGE 1 MASTER
 Xm1l1 vdda m1p vss rppd w=1u l=3.9u  ; 0.48 V at 400 uA, drives the stage 2 gates
 Xm1l2 vdda m1n vss rppd w=1u l=3.9u  ; as Xm1l1
@@ -40,8 +49,8 @@ Xm1t1 m1n s1n m1et vss npn13G2 Nx=1  ; 400 uA, below the high-injection knee
 Xm1t2 m1p s1p m1et vss npn13G2 Nx=1  ; as Xm1t1
 Xm1h1 m1n m1p m1eh vss npn13G2 Nx=1  ; as Xm1t1
 Xm1h2 m1p m1n m1eh vss npn13G2 Nx=1  ; as Xm1t1
-Xm1st m1et g1a m1tl vss sg13_lv_nmos w=4u l=0.13u ng=4  ; steers 400 uA with 0.3 V of gate swing
-Xm1sh m1eh g1b m1tl vss sg13_lv_nmos w=4u l=0.13u ng=4  ; as Xm1st
+Xm1st m1et g1a m1tl m1tl sg13_lv_nmos w=4u l=0.13u ng=4  ; steers 400 uA with 0.3 V of gate swing
+Xm1sh m1eh g1b m1tl m1tl sg13_lv_nmos w=4u l=0.13u ng=4  ; as Xm1st
 Xm1tail m1tl ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 m=40  ; 400 uA, ratio 40
 
 * STAGE 1 SLAVE
@@ -51,8 +60,8 @@ Xs1t1 s1n m1p s1et vss npn13G2 Nx=1  ; as Xm1t1
 Xs1t2 s1p m1n s1et vss npn13G2 Nx=1  ; as Xm1t1
 Xs1h1 s1n s1p s1eh vss npn13G2 Nx=1  ; as Xm1t1
 Xs1h2 s1p s1n s1eh vss npn13G2 Nx=1  ; as Xm1t1
-Xs1st s1et g1b s1tl vss sg13_lv_nmos w=4u l=0.13u ng=4  ; as Xm1st
-Xs1sh s1eh g1a s1tl vss sg13_lv_nmos w=4u l=0.13u ng=4  ; as Xm1st
+Xs1st s1et g1b s1tl s1tl sg13_lv_nmos w=4u l=0.13u ng=4  ; as Xm1st
+Xs1sh s1eh g1a s1tl s1tl sg13_lv_nmos w=4u l=0.13u ng=4  ; as Xm1st
 Xs1tail s1tl ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 m=40  ; 400 uA, ratio 40
 
 * STAGE 2 CLOCK COUPLING
@@ -70,8 +79,8 @@ Xm2t1 m2n outn m2et vss npn13G2 Nx=1  ; 250 uA
 Xm2t2 m2p outp m2et vss npn13G2 Nx=1  ; 250 uA
 Xm2h1 m2n m2p m2eh vss npn13G2 Nx=1  ; 250 uA
 Xm2h2 m2p m2n m2eh vss npn13G2 Nx=1  ; 250 uA
-Xm2st m2et g2a m2tl vss sg13_lv_nmos w=3u l=0.13u ng=3  ; steers 250 uA with 0.3 V of gate swing
-Xm2sh m2eh g2b m2tl vss sg13_lv_nmos w=3u l=0.13u ng=3  ; as Xm2st
+Xm2st m2et g2a m2tl m2tl sg13_lv_nmos w=3u l=0.13u ng=3  ; steers 250 uA with 0.3 V of gate swing
+Xm2sh m2eh g2b m2tl m2tl sg13_lv_nmos w=3u l=0.13u ng=3  ; as Xm2st
 Xm2tail m2tl ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 m=25  ; 250 uA, ratio 25
 
 * STAGE 2 SLAVE
@@ -81,8 +90,8 @@ Xs2t1 outn m2p s2et vss npn13G2 Nx=1  ; 250 uA
 Xs2t2 outp m2n s2et vss npn13G2 Nx=1  ; 250 uA
 Xs2h1 outn outp s2eh vss npn13G2 Nx=1  ; 250 uA
 Xs2h2 outp outn s2eh vss npn13G2 Nx=1  ; 250 uA
-Xs2st s2et g2b s2tl vss sg13_lv_nmos w=3u l=0.13u ng=3  ; as Xm2st
-Xs2sh s2eh g2a s2tl vss sg13_lv_nmos w=3u l=0.13u ng=3  ; as Xm2st
+Xs2st s2et g2b s2tl s2tl sg13_lv_nmos w=3u l=0.13u ng=3  ; as Xm2st
+Xs2sh s2eh g2a s2tl s2tl sg13_lv_nmos w=3u l=0.13u ng=3  ; as Xm2st
 Xs2tail s2tl ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 m=25  ; 250 uA, ratio 25
 Cwoutp outp vss 10f  ; wire
 Cwoutn outn vss 10f  ; wire

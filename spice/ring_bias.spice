@@ -9,7 +9,10 @@ xrf isum vtail vss rppd w=5u l=1u  ; 70 ohm, keeps the tail gate pole far above 
 
 * SWING REFERENCE
 xqr vdda vdda vbe vss npn13G2 Nx=1  ; one Vbe below vdda, Nx=1 at isum/40
-xnr vbe vtail sr vss sg13_lv_nmos w=20u l=1u ng=2  ; isum/40, 1/40 of xnd
+* The thick-oxide cascodes on vdda hold the thin-oxide copies' drains a threshold under
+* vdda, since at power-up isum is still low when vdda and vcp are up.
+xkr vbe vdda kr vss sg13_hv_nmos w=10u l=0.45u ng=2  ; cascode, near triode at the Vbe level
+xnr kr vtail sr vss sg13_lv_nmos w=21.1u l=1u ng=2  ; isum/40, wider than 1/40 of xnd for the lower Vds behind xkr
 xrr sr vss vss rppd w=1u l=15.8u  ; 40 times xrd
 xr1 vdda vtap vss rhigh w=0.5u l=33.5u  ; 0.55 of the Vbe, 410 mV
 xr2 vtap vbe vss rhigh w=0.5u l=27.5u  ; rest of the divider, 5 uA
@@ -59,9 +62,11 @@ xrz vz vload vss rppd w=2u l=3.1u  ; 470 ohm, zero near the crossover at the top
 
 * PUMP BIAS
 * The pumps follow the tail current, so the loop gain K_ICO Icp / N stays a multiple of fref.
-xnci icpi isum sci vss sg13_lv_nmos w=6.84u l=1u ng=1  ; 0.0090 isum at 3.125 GHz, the first ring's 10.9 uA there
+xkci icpi vdda kci vss sg13_hv_nmos w=4u l=0.45u ng=1  ; cascode as xkr
+xnci kci isum sci vss sg13_lv_nmos w=7.28u l=1u ng=1  ; 0.0090 isum at 3.125 GHz, the first ring's 10.9 uA there, widened as xnr
 xrci sci vss vss rppd w=1u l=46.7u  ; same drop as xrd
-xncp icpp isum scp vss sg13_lv_nmos w=4.26u l=1u ng=1  ; 0.0053 isum at 3.125 GHz, the first ring's 6.5 uA there
+xkcp icpp vdda kcp vss sg13_hv_nmos w=4u l=0.45u ng=1  ; as xkci
+xncp kcp isum scp vss sg13_lv_nmos w=4.56u l=1u ng=1  ; 0.0053 isum at 3.125 GHz, the first ring's 6.5 uA there, widened as xnr
 xrcp scp vss vss rppd w=1u l=75.1u  ; same drop as xrd
 cwci icpi vss 30f  ; wire
 cwcp icpp vss 30f  ; wire

@@ -1,49 +1,85 @@
 .subckt tspc_div45 vlv vss in nsel out
 
 * MODE INPUT
-Xseln nselb nsel vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ static, minimum size
-Xselp nselb nsel vlv vlv sg13_lv_pmos w=0.6u l=0.13u ng=1  $ static, minimum size
+Xseln nselb nsel vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ static, holds nselb against the coupling of Xd3na, Xd3nb
+Xselp nselb nsel vlv vlv sg13_lv_pmos w=2u l=0.13u ng=1  $ as Xseln
+
+* CLOCK
+* Every node is driven at every phase, so no clock edge can push a node past a rail.
+Xcbn cb in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1  $ twelve pass-gate halves and Xckn, Xckp
+Xcbp cb in vlv vlv sg13_lv_pmos w=3u l=0.13u ng=1  $ twelve pass-gate halves and Xckn, Xckp
+Xckn ck cb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1  $ twelve pass-gate halves
+Xckp ck cb vlv vlv sg13_lv_pmos w=3u l=0.13u ng=1  $ twelve pass-gate halves
+
+* FLIP-FLOP 1 INPUT, NOR(Q2, Q3)
+Xd1pa d1p q2 vlv vlv sg13_lv_pmos w=2u l=0.13u ng=1  $ two in series, twice the unit width
+Xd1pb d1 q3 d1p vlv sg13_lv_pmos w=2u l=0.13u ng=1  $ two in series, twice the unit width
+Xd1na d1 q2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ unit pull-down
+Xd1nb d1 q3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ unit pull-down
 
 * FLIP-FLOP 1, D = NOR(Q2, Q3)
-Xf1pa f1p1 q2 vlv vlv sg13_lv_pmos w=2u l=0.13u ng=1  $ three in series, twice the unit width
-Xf1pb f1p2 q3 f1p1 vlv sg13_lv_pmos w=2u l=0.13u ng=1  $ three in series, twice the unit width
-Xf1pc f1a in f1p2 vlv sg13_lv_pmos w=2u l=0.13u ng=1  $ three in series, twice the unit width
-Xf1na f1a q2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ unit pull-down
-Xf1nb f1a q3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ unit pull-down
-Xf1pp f1b in vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1  $ precharge
-Xf1ne f1b f1a f1n1 vss sg13_lv_nmos w=1u l=0.13u ng=1  $ two in series, twice the unit width
-Xf1nc f1n1 in vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ two in series, twice the unit width
-Xf1po q1 f1b vlv vlv sg13_lv_pmos w=1.5u l=0.13u ng=1  $ drives the next inverter
-Xf1no q1 in f1n2 vss sg13_lv_nmos w=1u l=0.13u ng=1  $ two in series, twice the unit width
-Xf1nd f1n2 f1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ two in series, twice the unit width
-Xi1n q1b q1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ unit inverter
-Xi1p q1b q1 vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1  $ unit inverter
+Xf1tmn d1 cb m1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ master open while the clock is low
+Xf1tmp d1 ck m1 vlv sg13_lv_pmos w=0.6u l=0.13u ng=1  $ master open while the clock is low
+Xf1imn m1b m1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xf1imp m1b m1 vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
+Xf1kmn m1k m1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xf1kmp m1k m1b vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
+Xf1hmn m1k ck m1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ master hold
+Xf1hmp m1k cb m1 vlv sg13_lv_pmos w=0.6u l=0.13u ng=1  $ master hold
+Xf1tsn m1b ck s1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ slave open while the clock is high
+Xf1tsp m1b cb s1 vlv sg13_lv_pmos w=0.6u l=0.13u ng=1  $ slave open while the clock is high
+Xf1isn q1 s1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xf1isp q1 s1 vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
+Xf1ksn s1k q1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xf1ksp s1k q1 vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
+Xf1hsn s1k cb s1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ slave hold
+Xf1hsp s1k ck s1 vlv sg13_lv_pmos w=0.6u l=0.13u ng=1  $ slave hold
 
 * FLIP-FLOP 2, D = Q1
-Xf2pa f2p1 q1b vlv vlv sg13_lv_pmos w=1.5u l=0.13u ng=1  $ two in series
-Xf2pc f2a in f2p1 vlv sg13_lv_pmos w=1.5u l=0.13u ng=1  $ two in series
-Xf2na f2a q1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ unit pull-down
-Xf2pp f2b in vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1  $ precharge
-Xf2ne f2b f2a f2n1 vss sg13_lv_nmos w=1u l=0.13u ng=1  $ two in series, twice the unit width
-Xf2nc f2n1 in vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ two in series, twice the unit width
-Xf2po q2 f2b vlv vlv sg13_lv_pmos w=1.5u l=0.13u ng=1  $ drives flip-flop 1 and the inverter
-Xf2no q2 in f2n2 vss sg13_lv_nmos w=1u l=0.13u ng=1  $ two in series, twice the unit width
-Xf2nd f2n2 f2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ two in series, twice the unit width
+Xf2tmn q1 cb m2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ master open while the clock is low
+Xf2tmp q1 ck m2 vlv sg13_lv_pmos w=0.6u l=0.13u ng=1  $ master open while the clock is low
+Xf2imn m2b m2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xf2imp m2b m2 vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
+Xf2kmn m2k m2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xf2kmp m2k m2b vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
+Xf2hmn m2k ck m2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ master hold
+Xf2hmp m2k cb m2 vlv sg13_lv_pmos w=0.6u l=0.13u ng=1  $ master hold
+Xf2tsn m2b ck s2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ slave open while the clock is high
+Xf2tsp m2b cb s2 vlv sg13_lv_pmos w=0.6u l=0.13u ng=1  $ slave open while the clock is high
+Xf2isn q2 s2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xf2isp q2 s2 vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
+Xf2ksn s2k q2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xf2ksp s2k q2 vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
+Xf2hsn s2k cb s2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ slave hold
+Xf2hsp s2k ck s2 vlv sg13_lv_pmos w=0.6u l=0.13u ng=1  $ slave hold
+
+* Q2 COMPLEMENT
 Xi2n q2b q2 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1  $ drives flip-flop 3 and the output buffer
 Xi2p q2b q2 vlv vlv sg13_lv_pmos w=1.4u l=0.13u ng=1  $ drives flip-flop 3 and the output buffer
 
+* FLIP-FLOP 3 INPUT, Q2 AND nsel
+Xd3pa d3p q2b vlv vlv sg13_lv_pmos w=2u l=0.13u ng=1  $ two in series, twice the unit width
+Xd3pb d3 nselb d3p vlv sg13_lv_pmos w=2u l=0.13u ng=1  $ two in series, twice the unit width
+Xd3na d3 q2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ unit pull-down
+Xd3nb d3 nselb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ unit pull-down
+
 * FLIP-FLOP 3, D = Q2 AND nsel
-Xf3pa f3p1 q2b vlv vlv sg13_lv_pmos w=2u l=0.13u ng=1  $ three in series, twice the unit width
-Xf3pb f3p2 nselb f3p1 vlv sg13_lv_pmos w=2u l=0.13u ng=1  $ three in series, twice the unit width
-Xf3pc f3a in f3p2 vlv sg13_lv_pmos w=2u l=0.13u ng=1  $ three in series, twice the unit width
-Xf3na f3a q2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ unit pull-down
-Xf3nb f3a nselb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ unit pull-down
-Xf3pp f3b in vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1  $ precharge
-Xf3ne f3b f3a f3n1 vss sg13_lv_nmos w=1u l=0.13u ng=1  $ two in series, twice the unit width
-Xf3nc f3n1 in vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ two in series, twice the unit width
-Xf3po q3 f3b vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1  $ light load, flip-flop 1 only
-Xf3no q3 in f3n2 vss sg13_lv_nmos w=1u l=0.13u ng=1  $ two in series, twice the unit width
-Xf3nd f3n2 f3b vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ two in series, twice the unit width
+Xf3tmn d3 cb m3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ master open while the clock is low
+Xf3tmp d3 ck m3 vlv sg13_lv_pmos w=0.6u l=0.13u ng=1  $ master open while the clock is low
+Xf3imn m3b m3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xf3imp m3b m3 vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
+Xf3kmn m3k m3b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xf3kmp m3k m3b vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
+Xf3hmn m3k ck m3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ master hold
+Xf3hmp m3k cb m3 vlv sg13_lv_pmos w=0.6u l=0.13u ng=1  $ master hold
+Xf3tsn m3b ck s3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ slave open while the clock is high
+Xf3tsp m3b cb s3 vlv sg13_lv_pmos w=0.6u l=0.13u ng=1  $ slave open while the clock is high
+Xf3isn q3 s3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xf3isp q3 s3 vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
+Xf3ksn s3k q3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xf3ksp s3k q3 vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
+Xf3hsn s3k cb s3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ slave hold
+Xf3hsp s3k ck s3 vlv sg13_lv_pmos w=0.6u l=0.13u ng=1  $ slave hold
 
 * OUTPUT BUFFER
 Xbn out q2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ 5 fF wire plus the phase detector input

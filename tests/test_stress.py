@@ -111,5 +111,22 @@ def test_bias_deck_holds_the_lines_by_their_names_outside_the_core():
     assert "pwl(0 0 1.000e-06 1.8900)" in text and "write ramp_test.raw" in text
 
 
+def test_settled_lines_keep_their_lock_voltage_across_their_capacitors():
+    lock = {node: numpy.array([0.5]) for node in stress.FILTERED}
+    lock["xcore.vdda"] = numpy.array([1.7])
+    lock["xcore.xbgr.pgf"] = numpy.array([0.9])
+    lock["xcore.vc"] = numpy.array([0.8])
+    holds = stress.settled_holds(lock)
+    assert holds["xcore.xbgr.pgf"][0] == "xcore.vdda"
+    assert holds["xcore.xbgr.pgf"][1] == pytest.approx(-0.8)
+    assert holds["xcore.vc"] == ("0", pytest.approx(0.8))
+
+
+def test_settled_lines_fail_without_the_lock_supply():
+    lock = {node: numpy.array([0.5]) for node in stress.FILTERED}
+    with pytest.raises(stress.StressError):
+        stress.settled_holds(lock)
+
+
 def test_bias_deck_without_held_lines_has_no_holds():
     assert "vhold" not in stress.bias_deck(1.8)
