@@ -20,16 +20,16 @@ Xd1nb d1 q3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ unit pull-down
 * FLIP-FLOP 1, D = NOR(Q2, Q3)
 Xf1tmn d1 cb m1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ master open while the clock is low
 Xf1tmp d1 ck m1 vlv sg13_lv_pmos w=0.6u l=0.13u ng=1  $ master open while the clock is low
-Xf1imn m1b m1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xf1imp m1b m1 vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
+Xf1imn m1b m1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ twice the unit, its gate holds the stored node within the rails
+Xf1imp m1b m1 vlv vlv sg13_lv_pmos w=2u l=0.13u ng=1  $ as the NMOS
 Xf1kmn m1k m1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xf1kmp m1k m1b vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
 Xf1hmn m1k ck m1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ master hold
 Xf1hmp m1k cb m1 vlv sg13_lv_pmos w=0.6u l=0.13u ng=1  $ master hold
 Xf1tsn m1b ck s1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ slave open while the clock is high
 Xf1tsp m1b cb s1 vlv sg13_lv_pmos w=0.6u l=0.13u ng=1  $ slave open while the clock is high
-Xf1isn q1 s1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xf1isp q1 s1 vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
+Xf1isn q1 s1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ twice the unit, its gate holds the stored node within the rails
+Xf1isp q1 s1 vlv vlv sg13_lv_pmos w=2u l=0.13u ng=1  $ as the NMOS
 Xf1ksn s1k q1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xf1ksp s1k q1 vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
 Xf1hsn s1k cb s1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ slave hold
@@ -38,16 +38,16 @@ Xf1hsp s1k ck s1 vlv sg13_lv_pmos w=0.6u l=0.13u ng=1  $ slave hold
 * FLIP-FLOP 2, D = Q1
 Xf2tmn q1 cb m2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ master open while the clock is low
 Xf2tmp q1 ck m2 vlv sg13_lv_pmos w=0.6u l=0.13u ng=1  $ master open while the clock is low
-Xf2imn m2b m2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xf2imp m2b m2 vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
+Xf2imn m2b m2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ twice the unit, its gate holds the stored node within the rails
+Xf2imp m2b m2 vlv vlv sg13_lv_pmos w=2u l=0.13u ng=1  $ as the NMOS
 Xf2kmn m2k m2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xf2kmp m2k m2b vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
 Xf2hmn m2k ck m2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ master hold
 Xf2hmp m2k cb m2 vlv sg13_lv_pmos w=0.6u l=0.13u ng=1  $ master hold
 Xf2tsn m2b ck s2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ slave open while the clock is high
 Xf2tsp m2b cb s2 vlv sg13_lv_pmos w=0.6u l=0.13u ng=1  $ slave open while the clock is high
-Xf2isn q2 s2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xf2isp q2 s2 vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
+Xf2isn q2 s2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ twice the unit, its gate holds the stored node within the rails
+Xf2isp q2 s2 vlv vlv sg13_lv_pmos w=2u l=0.13u ng=1  $ as the NMOS
 Xf2ksn s2k q2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xf2ksp s2k q2 vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
 Xf2hsn s2k cb s2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ slave hold
@@ -66,16 +66,16 @@ Xd3nb d3 nselb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ unit pull-down
 * FLIP-FLOP 3, D = Q2 AND nsel
 Xf3tmn d3 cb m3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ master open while the clock is low
 Xf3tmp d3 ck m3 vlv sg13_lv_pmos w=0.6u l=0.13u ng=1  $ master open while the clock is low
-Xf3imn m3b m3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xf3imp m3b m3 vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
+Xf3imn m3b m3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ twice the unit, its gate holds the stored node within the rails
+Xf3imp m3b m3 vlv vlv sg13_lv_pmos w=2u l=0.13u ng=1  $ as the NMOS
 Xf3kmn m3k m3b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xf3kmp m3k m3b vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
 Xf3hmn m3k ck m3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ master hold
 Xf3hmp m3k cb m3 vlv sg13_lv_pmos w=0.6u l=0.13u ng=1  $ master hold
 Xf3tsn m3b ck s3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ slave open while the clock is high
 Xf3tsp m3b cb s3 vlv sg13_lv_pmos w=0.6u l=0.13u ng=1  $ slave open while the clock is high
-Xf3isn q3 s3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xf3isp q3 s3 vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
+Xf3isn q3 s3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ twice the unit, its gate holds the stored node within the rails
+Xf3isp q3 s3 vlv vlv sg13_lv_pmos w=2u l=0.13u ng=1  $ as the NMOS
 Xf3ksn s3k q3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xf3ksp s3k q3 vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1
 Xf3hsn s3k cb s3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ slave hold
