@@ -6,7 +6,8 @@ Design
 
 ``bgr`` sums a PTAT current (VT ln 8 across XR0) and a VBE/R current (XR1a,
 XR1b) in a cascoded PMOS mirror of 10 uA per branch, trimmed for zero slope at
-tt. Four outputs (ib1 to ib4) copy that flat current for the shunt regulator,
+tt. The cascodes and their bias diode are thick-oxide, because their gate line
+pc sits about 0.15 V above vss. Four outputs (ib1 to ib4) copy that flat current for the shunt regulator,
 the divider, the converter and the buffer. A unit npn on the core diode (XQp)
 carries the PTAT part alone into its own cascoded PMOS diode, and ib0, the band
 DAC reference, adds a copy of it to one flat unit. ib0 therefore rises with
@@ -73,12 +74,12 @@ bgr and loaded by the summing node of ``ring_bias`` and the pre-bias input of
 =========================================  =========  =========  =========
 Figure                                     tt         slow       fast
 =========================================  =========  =========  =========
-ib1 to ib4 (uA)                            10.01      8.92       11.36
-flat-line drift, -40 to 105 C (%)          0.13       0.15       1.08
-ib0 (uA)                                   13.06      12.22      14.10
-ib0 coefficient, -40 to 105 C (%/K)        0.104      0.096      0.124
-bgr core current (uA)                      39.1       34.6       45.0
-bgr ib0 at 90 % after a 5 us ramp (us)     7.8        8.8        6.9
+ib1 to ib4 (uA)                            10.02      8.93       11.36
+flat-line drift, -40 to 105 C (%)          0.17       0.13       1.20
+ib0 (uA)                                   13.05      12.32      14.09
+ib0 coefficient, -40 to 105 C (%/K)        0.105      0.101      0.125
+bgr core current (uA)                      36.0       32.2       41.2
+bgr ib0 at 90 % after a 5 us ramp (us)     7.8        8.7        6.9
 band current, code 0 (mA)                  0.393      0.368      0.424
 band current, code 16 (mA)                 1.441      1.348      1.555
 band current, code 31 (mA)                 2.421      2.265      2.614
@@ -92,6 +93,12 @@ start-up error at 20 us, settle high (%)   not rerun  -0.62      not rerun
 bgr testbench CPU (s)                      3.4        3.3        3.1
 idac testbench CPU (s)                     12         15         21
 =========================================  =========  =========  =========
+
+The bgr rows come from ``python3 benches/run.py benches/bgr.spice`` at each
+corner with the thick-oxide cascodes (schematic). Against the thin-oxide
+cascodes they move by under 1 %, except the flat-line drift at fast (1.08 to
+1.20 %) and the core current, which lost 3 to 4 uA in the longer pc diode. The
+idac rows were not rerun, since ib0 moved by 0.1 to 0.8 %.
 
 Drift is the half spread of the current over -40 to 105 C against its value at
 27 C, and the coefficient of ib0 is its change from -40 to 105 C over 145 K.
@@ -201,27 +208,73 @@ NaN (``trouble with xrbias.xqr``), so the bench keeps the fit at its own end.
 Thin-oxide devices
 ------------------
 
-We hold every thin-oxide device to 1.32 V (the 1.2 V nominal plus 10 %). The
-worst voltage across any two terminals of each thin-oxide device at the fast
-corner (1.89 V pin, VDDA at 1.77 V, -40 C), from the operating points with
-every DAC bit high and every bit low, is listed where it exceeds 1.2 V. No
-device of the first idac exceeded 1.2 V in either state. For the present DAC
-the same operating points (solved by hand with ``ring_bias`` and ``ring_core``
-attached) gave 1.41 V from drain to bulk on XNhc, whose drain was the off level pch
-at 0.36 V below vdda. A thick-oxide NMOS with its gate on vdda (XNhk) now
-sits between them and holds XNhc's drain at 0.93 V. Every other idac device
-stays at 1.16 V or less. The table below has not been rerun.
+Every thin-oxide device is held to 1.32 V (the 1.2 V nominal plus 10 %) across
+any two terminals, in lock, with the pumps off and through power-up (stress
+note). At fast the bgr cascodes saw 1.37 V from bulk to drain in lock (vdda
+less the consumer diode on ib) and 1.45 V at power-up, and XMcb saw vdda less
+pc across its gate. Every cascode (XMac, XMbc, XMpdc, XM0c to XM4c) and XMcb are
+now thick-oxide. With the same 0.45 V of pc the thick cascodes would leave the
+mirrors 0.2 V of Vsd, so they are 8 um by 0.45 um and XMcb, of the same size as
+before, now puts pc near 0.15 V. The mirrors then keep 0.50 to 0.58 V of Vsd.
+The PTAT copy into ib0 moved with the new Vsd, so XM0 and XP0 were trimmed back
+to the same ib0 and coefficient at tt (Results).
 
-=====  =========================  ======  ============================
-Block  Device                     Volts   Terminals
-=====  =========================  ======  ============================
-bgr    XMcb (cascode bias diode)  1.24    gate to source, drain to source
-bgr    XMac, XMbc, XMpdc          1.24    gate to bulk (well at vdda)
-bgr    XM0c to XM4c               1.24    gate to bulk (well at vdda)
-=====  =========================  ======  ============================
+In ``ring_bias`` the copies xnr, xnci and xncp saw 1.40 to 1.43 V from drain to
+bulk at power-up at tt (1.47 to 1.71 V at fast), while isum is still low and
+their drains follow vdda or vcp. Thick-oxide NMOS cascodes with their gates on
+vdda (xkr, xkci, xkcp) now hold those drains under vdda less a threshold. The
+cascodes took 0.15 to 0.2 V of Vds from the copies, which lowered their
+currents by 2 to 3 %, so the copies were widened until the pump currents and
+the swing reference matched the former ones within 0.1 % at 1.5 mA and tt
+(operating point of ``ring_bias`` with the pump diodes of the ring testbench).
+
+================================  ===========  ===========  ===========
+Ring testbench, tt                900 uA       1500 uA      2650 uA
+================================  ===========  ===========  ===========
+icpi over isum, before            0.00917      0.00885      0.00861
+icpi over isum, cascoded          0.00888      0.00865      0.00846
+icpp over isum, before            0.00542      0.00532      0.00524
+icpp over isum, cascoded          0.00523      0.00519      0.00515
+replica drop (mV), before         411.5        420.1        429.8
+replica drop (mV), cascoded       411.1        419.8        429.5
+================================  ===========  ===========  ===========
+
+With the widened copies the ring testbench (``python3 benches/run.py
+benches/ring.spice``, schematic) gives the pump copies within -1.6 to +0.4 %
+of the former ones at slow and fast:
+
+================================  ===========  ===========  ===========
+Ring testbench                    900 uA       1500 uA      2650 uA
+================================  ===========  ===========  ===========
+slow, icpi over isum, before      0.00905      0.00871      0.00845
+slow, icpi over isum, now         0.00892      0.00863      0.00840
+slow, icpp over isum, before      0.00538      0.00525      0.00515
+slow, icpp over isum, now         0.00529      0.00520      0.00513
+fast, icpi over isum, before      0.00934      0.00904      0.00879
+fast, icpi over isum, now         0.00938      0.00908      0.00883
+fast, icpp over isum, before      0.00550      0.00542      0.00535
+fast, icpp over isum, now         0.00552      0.00544      0.00537
+================================  ===========  ===========  ===========
+
+The replica drop moved by 0.4 mV or less at both corners. The ring testbench
+at tt has not been rerun with the widened copies.
+
+The stress bench lists what remains over the rating in these blocks:
+
+- XPb, the bgr amplifier's output-side input device, reaches 1.34 V from bulk
+  to drain at fast while vdda overshoots to 1.82 to 1.85 V after the LDO's late
+  start in the pin ramps, and stays near 1.26 V in lock. Tying the pair's well
+  to its tail raised the flat-line drift at fast from 1.2 % to 4.5 %, and longer
+  NMOS loads moved every output current by 5 to 10 %, so neither is kept.
+- With the gate lines held at 0 V while the pin is up (the grounded ramp), the
+  bgr output mirrors XM0 to XM4 and XP0 and the settle switches XSw and XSp see
+  the full vdda (1.80 V at fast). The lines follow vdda through their filter
+  capacitors, so this needs the start-up to hold pg low for several times the
+  27 us filter constant. Only a thick-oxide mirror would stand it, and its
+  threshold leaves no room for the cascodes at slow.
 
 The start-up devices that see the full supply (XSu, XSc, XSk, XLn, XLp) are
-thick-oxide.
+thick-oxide. The idac devices are listed in the stress note.
 
 Design failures
 ---------------

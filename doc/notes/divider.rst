@@ -23,9 +23,22 @@ latches:
   150 fF, biased through 33 kohm. The second stage runs at 250 uA with
   0.4 V loads.
 
+  Every switch pair sits in an isolated p-well tied to its tail, so the
+  oxide sees the gate to source voltage only.
+
 The tails add up to 2.2 mA from VDDA. The switch gates see 0.36 to 0.52 V peak
-to peak over every corner and point of the testbench. The converter and the
-TSPC divider are unchanged from the first loop.
+to peak over every corner and point of the testbench.
+
+``cml2cmos`` copies the pair's collector currents from VDDA into NMOS diodes
+through thick-oxide PMOS cascodes with their gates on vss, so the copy on the
+side that the pair has turned off never holds VDDA across its channel.
+
+``tspc_div45`` keeps its name and its logic (D1 = NOR(Q2, Q3), D2 = Q1,
+D3 = Q2 and nsel) but is now built of three static master-slave flip-flops with
+transmission gates. Two inverters of 1.5 um by 3 um make the clock pair from the
+converter's output. The pass gates are 0.3 um by 0.6 um, and each stored node
+drives an inverter of twice the unit width, whose gate holds the node within the
+rails when the clock edges inject their charge.
 
 Testbench
 ---------
@@ -45,8 +58,8 @@ to ``build/bench/divider/``. Under signoff it reads ``$SIGNOFF_HEADER`` and
   frequencies: 0.93, 2.0, 3.4 and 4.0 GHz, or the lowest and highest that
   the ring reaches with at least 50 mV of swing.
 - Every point starts from its own operating point, with every CML latch and
-  TSPC flip-flop set by ``.ic``. Start a sets the positive outputs high and
-  the TSPC nodes low, and start b sets the opposite. The two starts take
+  the outputs q1 to q3 of the divide-by-4/5 set by ``.ic``. Start a sets the
+  positive outputs high and q1 to q3 low, and start b sets the opposite. The two starts take
   opposite ratios at each point, so every point is counted at N = 16 and
   N = 20. A short pull on o2p starts the ring within half a nanosecond.
 - The count is an edge count. Periods run rising to rising and falling to
@@ -165,98 +178,52 @@ the first loop's ring, whose swing was 68 to 200 mV. That ring reaches
      - 1.10
      - 9.8
 
-Thin-oxide devices at the fast corner
--------------------------------------
+Device ratings
+--------------
 
-The table gives the largest magnitude of each terminal difference, read
-from the waveforms of start a at the fast corner (four points, after the
-first 2 ns). The switch gates of ``cml_div4`` reach 1.47 V to the substrate
-while the channel is on, when the oxide sees only Vgs (0.92 V). The dynamic
-nodes of ``tspc_div45`` are pushed beyond the 1.26 V rail by the clock,
-so several of its devices see 1.4 to 1.8 V. In ``cml2cmos`` the VDDA mirror
-copies see up to 1.46 V drain to source and the output inverters 1.29 V.
-These are above the 1.2 V rating of the thin oxide and are not yet
-addressed.
+Every thin-oxide device is held to 1.32 V across any two terminals (stress
+note). The first chain had many devices beyond that at fast: the switch gates
+of ``cml_div4`` reached 1.47 V to the substrate, the ``cml2cmos`` copy on the
+off side 1.46 V from source to drain, and the TSPC divider's dynamic nodes were
+pushed 0.2 to 0.4 V past both rails by the clock's charge injection, so its
+devices saw up to 1.8 V. In the core's ten-cycle run of the stress bench at tt
+the worst were ``cml2cmos`` Xpmb (1.70 V), the TSPC devices Xf1pb and Xf3po
+(1.62 V, with q3 at -0.41 V) and the ``cml_div4`` switches (1.41 to 1.58 V
+from gate to bulk).
 
-========================  =====  =====  =====  =====
-Device                      Vgs    Vgd    Vgb    Vds
-========================  =====  =====  =====  =====
-cml_div4 Xbias             0.40   0.00   0.40   0.40
-cml_div4 Xref              0.40   0.79   0.40   1.18
-cml_div4 Xpref             0.60   0.00   0.60   0.60
-cml_div4 Xpcm              0.60   0.02   0.60   0.59
-cml_div4 Xcm               0.70   0.00   1.19   0.70
-cml_div4 Xcmlo             0.49   0.00   0.49   0.49
-cml_div4 Xint              0.40   0.48   0.40   0.88
-cml_div4 Xprt              0.40   0.48   0.40   0.87
-cml_div4 Xm1st             0.92   0.57   1.39   0.49
-cml_div4 Xm1sh             0.91   0.55   1.38   0.50
-cml_div4 Xm1tail           0.40   0.11   0.40   0.50
-cml_div4 Xs1st             0.91   0.55   1.38   0.50
-cml_div4 Xs1sh             0.92   0.57   1.39   0.49
-cml_div4 Xs1tail           0.40   0.11   0.40   0.50
-cml_div4 Xm2st             0.88   0.54   1.39   0.55
-cml_div4 Xm2sh             0.92   0.61   1.47   0.50
-cml_div4 Xm2tail           0.40   0.19   0.40   0.59
-cml_div4 Xs2st             0.92   0.61   1.47   0.50
-cml_div4 Xs2sh             0.88   0.54   1.39   0.55
-cml_div4 Xs2tail           0.40   0.19   0.40   0.59
-cml2cmos Xbias             0.40   0.00   0.40   0.40
-cml2cmos Xtail             0.40   0.54   0.40   0.94
-cml2cmos Xpa               0.59   0.00   0.59   0.59
-cml2cmos Xpb               0.59   0.00   0.59   0.59
-cml2cmos Xpma              0.59   1.14   0.59   1.46
-cml2cmos Xpmb              0.59   1.14   0.59   1.46
-cml2cmos Xna               0.68   0.00   0.68   0.68
-cml2cmos Xnb               0.67   0.00   0.67   0.67
-cml2cmos Xnma              0.68   0.54   0.68   0.86
-cml2cmos Xnmb              0.67   0.95   0.67   1.27
-cml2cmos Xpup              0.70   0.00   0.70   0.70
-cml2cmos Xpout             0.70   0.86   0.70   1.26
-cml2cmos Xn1               1.27   1.26   1.27   1.29
-cml2cmos Xp1               1.26   1.26   1.26   1.28
-cml2cmos Xn2               1.29   1.29   1.29   1.29
-cml2cmos Xp2               1.28   1.29   1.28   1.28
-tspc_div45 Xseln           1.27   1.33   1.27   1.27
-tspc_div45 Xselp           1.26   1.33   1.26   1.33
-tspc_div45 Xf1pa           1.34   1.34   1.34   0.85
-tspc_div45 Xf1pb           1.39   1.39   1.69   1.06
-tspc_div45 Xf1pc           1.28   1.35   1.28   1.41
-tspc_div45 Xf1na           1.40   1.40   1.40   1.39
-tspc_div45 Xf1nb           1.45   1.42   1.45   1.39
-tspc_div45 Xf1pp           1.28   1.40   1.28   1.43
-tspc_div45 Xf1ne           1.09   1.47   1.39   1.48
-tspc_div45 Xf1nc           1.29   1.29   1.29   1.05
-tspc_div45 Xf1po           1.43   1.42   1.43   1.40
-tspc_div45 Xf1no           1.29   1.44   1.29   1.47
-tspc_div45 Xf1nd           1.37   1.36   1.37   0.88
-tspc_div45 Xi1n            1.48   1.48   1.48   1.34
-tspc_div45 Xi1p            1.40   1.48   1.40   1.32
-tspc_div45 Xf2pa           1.32   1.32   1.32   0.88
-tspc_div45 Xf2pc           1.28   1.41   1.28   1.53
-tspc_div45 Xf2na           1.34   1.35   1.34   1.35
-tspc_div45 Xf2pp           1.28   1.29   1.28   1.31
-tspc_div45 Xf2ne           0.95   1.52   1.35   1.48
-tspc_div45 Xf2nc           1.29   1.29   1.29   1.04
-tspc_div45 Xf2po           1.31   1.37   1.31   1.34
-tspc_div45 Xf2no           1.29   1.38   1.29   1.38
-tspc_div45 Xf2nd           1.37   1.37   1.37   0.88
-tspc_div45 Xi2n            1.40   1.39   1.40   1.31
-tspc_div45 Xi2p            1.34   1.39   1.34   1.30
-tspc_div45 Xf3pa           1.30   1.30   1.30   0.82
-tspc_div45 Xf3pb           1.39   1.62   1.33   1.80
-tspc_div45 Xf3pc           1.28   1.37   1.28   1.43
-tspc_div45 Xf3na           1.31   1.38   1.31   1.38
-tspc_div45 Xf3nb           1.27   1.37   1.27   1.38
-tspc_div45 Xf3pp           1.28   1.41   1.28   1.45
-tspc_div45 Xf3ne           1.08   1.48   1.38   1.48
-tspc_div45 Xf3nc           1.29   1.29   1.29   1.04
-tspc_div45 Xf3po           1.45   1.69   1.45   1.69
-tspc_div45 Xf3no           1.29   1.37   1.29   1.43
-tspc_div45 Xf3nd           1.39   1.38   1.39   0.87
-tspc_div45 Xbn             1.31   1.31   1.31   1.31
-tspc_div45 Xbp             1.30   1.31   1.30   1.30
-========================  =====  =====  =====  =====
+The repairs are the wells, the cascodes and the static flip-flops above. The
+chain alone, driven by a 3.125 GHz sine of 0.15 V per side with the bias
+currents from ideal sources and vlv at 1.2 V (hand runs of a scratch deck),
+gave the worst thin-oxide device below:
+
+===============================================  ========  ========  ========
+Divide-by-4/5                                    tt        slow      fast
+===============================================  ========  ========  ========
+TSPC flip-flops (Xf1pb, q3 at -0.41 V)           1.612 V   not run   not run
+static, pass gates 0.5 um by 1 um                1.335 V   not run   not run
+static, pass gates 0.3 um by 0.6 um              1.313 V   1.310 V   1.316 V
+static, stored nodes on inverters of 2x width    1.285 V   1.281 V   1.284 V
+===============================================  ========  ========  ========
+
+No ``cml_div4`` or ``cml2cmos`` device was beyond 1.32 V in these runs. The
+figures of the whole core are in the stress note.
+
+The divider bench with the repaired chain and the present ``ring_bias``
+(cascoded pump copies) and ``ring_core`` (``python3 benches/divider.py``, one
+run a corner, schematic) counted right in every run:
+
+=========  ========  ========  ============  ===========  ========  =======
+Corner     f_in_min  f_in_max  swing_margin  stage 1 / 2  cin (fF)  CPU (s)
+           (GHz)     (GHz)                   (mV)
+=========  ========  ========  ============  ===========  ========  =======
+tt         0.929     4.095     1.147         455 / 402    8.33      201
+slow       0.875     4.430     1.135         503 / 397    8.67      225
+fast       1.064     3.990     1.112         425 / 389    9.12      284
+=========  ========  ========  ============  ===========  ========  =======
+
+The lowest point at fast is the calibration's lowest current (150 uA), where
+the ring swings 89 mV, so ``f_in_min_ghz`` there is the ring's figure, as
+before.
 
 Design problems met
 -------------------
@@ -325,27 +292,16 @@ Design problems met
   gates undefined near 1.45 V. Both replica devices are diodes, which put the
   gates at about 1.2 V and the tails at about 0.4 V.
 
+- The ``cml2cmos`` cascodes and the isolated wells of ``cml_div4`` were first
+  tried before the core's operating points had their cool-point guide. The
+  model fit's ring run at fast then failed its operating point, and with the
+  wells the core's first operating point at tt failed with every option. Both
+  were set aside until the guide from the point with self-heating off came in.
+  With it, the stress bench solved every point of the core at tt and fast.
+- The static flip-flops first had pass gates of 0.5 um by 1 um, and their
+  stored nodes overshot the rails by 0.13 V on every clock edge (1.335 V at
+  tt). Smaller pass gates and twice the gate load on the stored nodes bring the
+  worst device to 1.28 V.
 - The converter's pull-up path has one mirror more than its pull-down path,
   which gave a duty cycle of 47 to 48 %. The pull-up copy is 1.25 times the
   pull-down copy.
-
-Thin-oxide repairs tried
-------------------------
-
-Two repairs of the devices above were tried on the divider bench and on the
-core's operating point, and neither is in the netlist yet:
-
-- ``cml2cmos`` with thick-oxide PMOS cascodes (gates at vss) between the VDDA
-  copies and the NMOS diodes took the copy that the pair turns off from 1.40 V
-  to 1.10 V running at fast, and the divider rows held (4.22 / 4.41 / 3.96 GHz,
-  swing margin 1.136 / 1.144 / 1.101, 10.9 / 12.1 / 9.8 fF at tt / slow /
-  fast). The model fit's ring run at fast, which holds the dividers, then
-  failed its operating point, so the change waits until that deck solves it.
-- ``cml_div4`` with its switch pairs in isolated p-wells tied to their tails took
-  the worst switch from 1.455 V to 0.858 V and kept the rows met at fast, but
-  the core's first operating point at tt failed with every option.
-
-The TSPC divider's dynamic nodes are pushed 0.2 to 0.4 V past both rails by the
-clock's charge injection, and 2 to 3 fF more on every node only brought the
-worst device from 1.683 V to 1.620 V, so it needs static flip-flops. The
-``stress`` bench (``doc/notes/stress.rst``) lists these devices.
