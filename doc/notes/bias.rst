@@ -6,9 +6,9 @@ Design
 
 ``bgr`` sums a PTAT current (VT ln 8 across XR0) and a VBE/R current (XR1a,
 XR1b) in a cascoded PMOS mirror of 10 uA per branch, trimmed for zero slope at
-tt. The cascodes and their bias diode are thick-oxide, because their gate line
-pc sits about 0.15 V above vss. Four outputs (ib1 to ib4) copy that flat current for the shunt regulator,
-the divider, the converter and the buffer. A unit npn on the core diode (XQp)
+tt. The cascodes and their bias diode are thick-oxide, because their gate
+line pc sits about 0.15 V above vss. Four outputs (ib1 to ib4) copy that flat
+current for the shunt regulator, the divider, the converter and the buffer. A unit npn on the core diode (XQp)
 carries the PTAT part alone into its own cascoded PMOS diode, and ib0, the band
 DAC reference, adds a copy of it to one flat unit. ib0 therefore rises with
 temperature and cancels the ring's drift at fixed current, while the other
@@ -219,12 +219,19 @@ before, now puts pc near 0.15 V. The mirrors then keep 0.50 to 0.58 V of Vsd.
 The PTAT copy into ib0 moved with the new Vsd, so XM0 and XP0 were trimmed back
 to the same ib0 and coefficient at tt (Results).
 
+For the present DAC the operating points with every bit high and every bit low
+at fast (solved by hand with ``ring_bias`` and ``ring_core`` attached) gave
+1.41 V from drain to bulk on XNhc, whose drain was the off level pch at 0.36 V
+below vdda. A thick-oxide NMOS with its gate on vdda (XNhk) now sits between
+them and holds XNhc's drain at 0.93 V. Every other idac device stayed at 1.16 V
+or less in those points. The pin ramps show more (stress note).
+
 In ``ring_bias`` the copies xnr, xnci and xncp saw 1.40 to 1.43 V from drain to
 bulk at power-up at tt (1.47 to 1.71 V at fast), while isum is still low and
 their drains follow vdda or vcp. Thick-oxide NMOS cascodes with their gates on
 vdda (xkr, xkci, xkcp) now hold those drains under vdda less a threshold. The
 cascodes took 0.15 to 0.2 V of Vds from the copies, which lowered their
-currents by 2 to 3 %, so the copies were widened until the pump currents and
+currents by 1.6 to 3.5 %, so the copies were widened until the pump currents and
 the swing reference matched the former ones within 0.1 % at 1.5 mA and tt
 (operating point of ``ring_bias`` with the pump diodes of the ring testbench).
 
@@ -241,11 +248,13 @@ replica drop (mV), cascoded       411.1        419.8        429.5
 
 With the widened copies the ring testbench (``python3 benches/run.py
 benches/ring.spice``, schematic) gives the pump copies within -1.6 to +0.4 %
-of the former ones at slow and fast:
+of the former ones at every corner:
 
 ================================  ===========  ===========  ===========
 Ring testbench                    900 uA       1500 uA      2650 uA
 ================================  ===========  ===========  ===========
+tt, icpi over isum, now           0.00914      0.00884      0.00861
+tt, icpp over isum, now           0.00540      0.00531      0.00524
 slow, icpi over isum, before      0.00905      0.00871      0.00845
 slow, icpi over isum, now         0.00892      0.00863      0.00840
 slow, icpp over isum, before      0.00538      0.00525      0.00515
@@ -256,16 +265,17 @@ fast, icpp over isum, before      0.00550      0.00542      0.00535
 fast, icpp over isum, now         0.00552      0.00544      0.00537
 ================================  ===========  ===========  ===========
 
-The replica drop moved by 0.4 mV or less at both corners. The ring testbench
-at tt has not been rerun with the widened copies.
+The replica drop moved by 0.4 mV or less, and the ring's frequencies at tt by
+0.01 MHz.
 
 The stress bench lists what remains over the rating in these blocks:
 
 - XPb, the bgr amplifier's output-side input device, reaches 1.34 V from bulk
   to drain at fast while vdda overshoots to 1.82 to 1.85 V after the LDO's late
-  start in the pin ramps, and stays near 1.26 V in lock. Tying the pair's well
-  to its tail raised the flat-line drift at fast from 1.2 % to 4.5 %, and longer
-  NMOS loads moved every output current by 5 to 10 %, so neither is kept.
+  start in the pin ramps, and is not beyond the rating in lock. Tying the
+  pair's well to its tail raised the flat-line drift at fast from 1.2 % to
+  4.5 %, and longer NMOS loads lowered every output current by 4 to 10 %, so
+  neither is kept.
 - With the gate lines held at 0 V while the pin is up (the grounded ramp), the
   bgr output mirrors XM0 to XM4 and XP0 and the settle switches XSw and XSp see
   the full vdda (1.80 V at fast). The lines follow vdda through their filter
@@ -274,7 +284,7 @@ The stress bench lists what remains over the rating in these blocks:
   threshold leaves no room for the cascodes at slow.
 
 The start-up devices that see the full supply (XSu, XSc, XSk, XLn, XLp) are
-thick-oxide. The idac devices are listed in the stress note.
+thick-oxide.
 
 Design failures
 ---------------
