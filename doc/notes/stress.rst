@@ -79,7 +79,10 @@ R2, fast   4     0.843   -0.305 V     -0.307 V     -0.550 V     -0.569 V     1.5
 =========  ====  ======  ===========  ===========  ===========  ===========  =========  =======
 
 The bench ran through at every corner. Slow (1.71 V pin, 105 C) lost no
-operating point, tt none, and fast 8 before its lock point converged.
+operating point, tt none, and fast 8 before its lock point converged. Run
+under signoff at tt (``signoff sim signoff/pll.toml stress --corner tt``), it
+printed the same figures in 233 CPU s, with ``stress_lv_margin`` missed at
+-0.479 V and ``stress_hv_margin`` met at 1.646 V.
 
 The worst device of each state in R2 at fast (1.89 V pin, -40 C) and at tt:
 
