@@ -297,7 +297,10 @@ Design problems met
   model fit's ring run at fast then failed its operating point, and with the
   wells the core's first operating point at tt failed with every option. Both
   were set aside until the guide from the point with self-heating off came in.
-  With it, the stress bench solved every point of the core at tt and fast.
+  With it, the stress bench solved every point of the core at tt, slow and
+  fast, and the model bench's fit at fast (``python3 model/bench.py --corner
+  fast`` by hand, 261 CPU s for the fit) solved its ring and lag runs with the
+  repaired chain.
 - The static flip-flops first had pass gates of 0.5 um by 1 um, and their
   stored nodes overshot the rails by 0.13 V on every clock edge (1.335 V at
   tt). Smaller pass gates and twice the gate load on the stored nodes bring the
