@@ -174,6 +174,13 @@ fast, -40  1.887   9.579   93.5     1.95   5.48   -2.02  -3.56  515
 fast, 105  2.163   8.858   53.2     1.54   5.48   -2.02  -3.56  301
 =========  ======  ======  =======  =====  =====  =====  =====  =====
 
+With the thick-oxide bgr cascodes, the cascoded ``ring_bias`` copies and the
+``cml_div4`` switches in their own wells, the fast corner (``signoff sim
+signoff/pll.toml range --corner fast``, 208 and 185 CPU s at -40 and 105 C)
+gave 2.162 GHz, 8.856 GHz, 53.2 % and drifts of 5.52, -1.98 and -3.53 %,
+against 2.163 GHz, 8.858 GHz, 53.2 % and 5.48, -2.02 and -3.56 % in the table.
+The other corners were not rerun.
+
 The runs hold the DAC with its 24-cell offset and the scaled loop filter,
 with the ripple capacitor of ``lf_prop`` at 75 fF. Its present 135 fF does not
 move the DC currents. The
