@@ -100,6 +100,20 @@ shunt_reg, cml_div4, cml2cmos or tspc_div45 is beyond its rating at any
 corner. At slow none of them is beyond it in any state, and at tt only the bgr
 output mirrors in the grounded ramp are (1.414 V).
 
+The worst sg13_lv device of each repaired block at fast, from the lock point of
+R2 and from its running deck run again by hand to keep the waveforms:
+
+==========  =====================================  ========  ========
+Block       Worst device, terminals                Lock      Running
+==========  =====================================  ========  ========
+bgr         XPb, bulk to drain                     1.262 V   1.262 V
+ring_bias   xncp, drain to bulk                    0.946 V   0.946 V
+shunt_reg   Xmshunt, drain to source               1.212 V   1.213 V
+cml_div4    Xref, drain to source                  1.170 V   1.170 V
+cml2cmos    Xn2, drain to source                   1.212 V   1.244 V
+tspc_div45  Xseln, gate to source or drain         1.260 V   1.302 V
+==========  =====================================  ========  ========
+
 Before the repairs (runs R0, the same bench on the main line) the worst of
 those blocks at fast were ``cml2cmos`` Xpmb at 1.752 V running and 1.665 V in
 lock, and at tt the same device at 1.696 V, the divide-by-4/5 at 1.616 V (q3 at
