@@ -185,6 +185,16 @@ def least_margins(found, voltages):
     return worst
 
 
+def over_rating(found, voltages):
+    """[(margin, device, volts, pair)] of every device beyond its rating, worst first."""
+    over = []
+    for name, (kind, terminals) in found.items():
+        volts, pair, _ = device_stress(terminals, voltages)
+        if volts > RATINGS[kind]:
+            over.append((RATINGS[kind] - volts, name, volts, pair))
+    return sorted(over)
+
+
 def describe(entry):
     margin, name, volts, pair, _ = entry
     return f"{name} {volts:.3f} V {pair[0]} to {pair[1]}"
@@ -291,15 +301,30 @@ def running_state(run, band, vc, found):
     return found, voltages
 
 
+def settled_holds(lock):
+    """Each filtered line held at its lock voltage across its own filter capacitor.
+
+    A line held against ground at its lock value while VDDA is still low would forward-bias
+    the wells on that line into VDDA, which stalls the LDO, and no settled filter can do that.
+    """
+    holds = {}
+    for node, reference in FILTERED.items():
+        if node not in lock or (reference != "0" and reference not in lock):
+            raise StressError(f"the lock point lacks {node} or {reference}")
+        base = 0.0 if reference == "0" else float(lock[reference][-1])
+        holds[node] = (reference, float(lock[node][-1]) - base)
+    return holds
+
+
 def ramp_states(run, settled):
     """Pin ramps of the bias blocks with the filtered lines free, held at 0 V across their
-    capacitors, held at 0 V and held at their lock values."""
+    capacitors, held at 0 V and held at their lock values across their capacitors."""
     folder = run.folder / "ramp"
     ramp = core.Core(folder, (run.folder / "header.spice").read_text(), "", run.vdd, run.vlv, cells=run.cells)
     holds = {"free": None,
              "tracking": {node: (reference, 0.0) for node, reference in FILTERED.items()},
              "grounded": {node: ("0", 0.0) for node in FILTERED},
-             "settled": {node: ("0", float(settled[node][-1])) for node in FILTERED}}
+             "settled": settled_holds(settled)}
     states = {}
     for mode, held in holds.items():
         name = f"ramp_{mode}"
@@ -334,6 +359,7 @@ def main():
         states["running"] = running_state(run, band, vc, states["lock"][0])
         states.update(ramp_states(run, states["lock"][1]))
         results = {state: least_margins(found, voltages) for state, (found, voltages) in states.items()}
+        beyond = {state: over_rating(found, voltages) for state, (found, voltages) in states.items()}
     except (core.SimulationError, core.BenchError, core.measure.MeasureError, StressError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
@@ -341,6 +367,11 @@ def main():
         if any(kind not in result for result in results.values()):
             print(f"stress: a state has no {kind} device", file=sys.stderr)
             return 1
+
+    # DEVICES BEYOND THEIR RATING
+    for state, over in beyond.items():
+        for margin, name, volts, pair in over:
+            print(f"over in {state}: {name} {volts:.3f} V {pair[0]} to {pair[1]}", file=sys.stderr)
 
     # FIGURES
     print(f"band = {band}")

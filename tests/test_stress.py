@@ -74,6 +74,20 @@ def test_the_larger_voltage_is_the_worst_in_either_order(order, high):
     assert volts == pytest.approx(1.5) and margin == pytest.approx(-0.18)
 
 
+def test_only_the_devices_beyond_their_rating_are_listed():
+    over = stress.over_rating(two_devices(), stress.read_raw(CASES / "sweep.raw"))
+    assert [(name, pair) for _, name, _, pair in over] == [("xblock.xn", ("gate", "source"))]
+    assert over[0][0] == pytest.approx(-0.08) and over[0][2] == pytest.approx(1.4)
+
+
+def test_the_list_beyond_the_rating_runs_worst_first():
+    found = {"m1": ("lv", ("d1", "g", "0", "0")), "m2": ("lv", ("d2", "g", "0", "0"))}
+    voltages = {"g": numpy.array([0.0]), "d1": numpy.array([1.4]), "d2": numpy.array([1.6])}
+    assert [name for _, name, _, _ in stress.over_rating(found, voltages)] == ["m2", "m1"]
+    voltages["d1"], voltages["d2"] = voltages["d2"], voltages["d1"]
+    assert [name for _, name, _, _ in stress.over_rating(found, voltages)] == ["m1", "m2"]
+
+
 def test_a_device_with_a_missing_voltage_fails():
     voltages = stress.read_raw(CASES / "sweep.raw")
     del voltages["xblock.mid"]
@@ -95,6 +109,23 @@ def test_bias_deck_holds_the_lines_by_their_names_outside_the_core():
     text = stress.bias_deck(1.89, held, "ramp_test")
     assert "vhold0 vc 0 0.5\n" in text and "vhold1 xbgr.pgf vdda 0\n" in text
     assert "pwl(0 0 1.000e-06 1.8900)" in text and "write ramp_test.raw" in text
+
+
+def test_settled_lines_keep_their_lock_voltage_across_their_capacitors():
+    lock = {node: numpy.array([0.5]) for node in stress.FILTERED}
+    lock["xcore.vdda"] = numpy.array([1.7])
+    lock["xcore.xbgr.pgf"] = numpy.array([0.9])
+    lock["xcore.vc"] = numpy.array([0.8])
+    holds = stress.settled_holds(lock)
+    assert holds["xcore.xbgr.pgf"][0] == "xcore.vdda"
+    assert holds["xcore.xbgr.pgf"][1] == pytest.approx(-0.8)
+    assert holds["xcore.vc"] == ("0", pytest.approx(0.8))
+
+
+def test_settled_lines_fail_without_the_lock_supply():
+    lock = {node: numpy.array([0.5]) for node in stress.FILTERED}
+    with pytest.raises(stress.StressError):
+        stress.settled_holds(lock)
 
 
 def test_bias_deck_without_held_lines_has_no_holds():
