@@ -375,13 +375,15 @@ BAND_CODES = [0, 1, 3, 7, 15, 31, 16]  # one bit more each, then the middle band
 PUMP_CODES = [0, 31]
 HI_CODE = 16
 START_HOLD = 40e-9
-RETURN_HOLD = 350e-9
 BAND_HOLD = 100e-9
-HI_HOLD = 400e-9
 PUMP_HOLD = 100e-9
 PULSE = 100e-9
-RAMP_UP = 0.9e-6
-RAMP_DOWN = 1.3e-6
+# The returns to a clamp and the pump's free ramps move vc on Cint, so they take 2.5 times
+# as long as they did with Cint at 10.5 pF.
+RETURN_HOLD = 875e-9
+HI_HOLD = 1.0e-6
+RAMP_UP = 2.25e-6
+RAMP_DOWN = 3.25e-6
 EDGE = 1e-9
 CODE_EDGE = 20e-9
 SAMPLE = 20e-9

@@ -1,7 +1,7 @@
 .subckt lf_int vdda vss vc iout clamp_lo clamp_hi
 
 * INTEGRAL CAPACITOR
-xcint vc vss cap_cmim w=83.7u l=83.7u  ; 10.5 pF at 1.5 fF/um^2, takes back the damping that the faster ripple pole adds at tt
+xcint vc vss cap_cmim w=132.4u l=132.4u  ; 26.3 pF at 1.5 fF/um^2, puts the linear detector's loop at 3 MHz with zeta near 1 at tt
 Cwvc vc vss 20f  ; wire
 Cwout iout vss 20f  ; wire
 
