@@ -12,10 +12,13 @@ Vvlv vlv 0 {vlv}
 Vvdda vdda 0 {vdd-0.12}
 
 * PUMP BIAS
-* ring_bias at isum = 300 uA, fed by a long-channel PMOS mirror.
-Iisum isumref 0 300u
-xmr isumref isumref vdda vdda sg13_hv_pmos w=20u l=2u ng=4
-xms isum isumref vdda vdda sg13_hv_pmos w=20u l=2u ng=4
+* ring_bias at the summing current of 3.125 GHz in the core (1.222, 1.434 and 1.096 mA at
+* tt, slow and fast, ring note), picked by the corner's vlv and fed by a long-channel PMOS
+* mirror.
+.param isumlock={vlv < 1.17 ? 1.434m : (vlv > 1.23 ? 1.096m : 1.222m)}
+Iisum isumref 0 {isumlock}
+xmr isumref isumref vdda vdda sg13_hv_pmos w=200u l=2u ng=20 $ wide, stays saturated at 1.4 mA
+xms isum isumref vdda vdda sg13_hv_pmos w=200u l=2u ng=20 $ as xmr
 xbias vdda 0 isum vtail vload icpi icpp 0 ring_bias
 
 * INPUTS, 1.2 V through 50 ohm with 50 ps edges

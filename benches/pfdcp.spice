@@ -19,8 +19,8 @@ Vvdda vdda 0 {vdd-0.12}
 * RINGS FOR THE GAIN
 * Two tail copies drive two rings at two summing currents, so one run gives the gain.
 Iringa ringrefa 0 0
-xringda ringrefa ringrefa vdda vdda sg13_hv_pmos w=20u l=2u ng=4
-xringoa isuma ringrefa vdda vdda sg13_hv_pmos w=20u l=2u ng=4
+xringda ringrefa ringrefa vdda vdda sg13_hv_pmos w=200u l=2u ng=20 $ wide, stays saturated at 1.5 mA
+xringoa isuma ringrefa vdda vdda sg13_hv_pmos w=200u l=2u ng=20 $ as xringda
 xbiasa vdda 0 isuma vtaila vloada sinka sinka 0 ring_bias
 Vsinka sinka 0 1.0
 xringa vdda 0 vtaila vloada a1p a1n a2p a2n a3p a3n a4p a4n ring_core
@@ -30,8 +30,8 @@ xla3p a3p 0 cap_cmim w=2.53u l=2.53u
 xla3n a3n 0 cap_cmim w=2.53u l=2.53u
 
 Iringb ringrefb 0 0
-xringdb ringrefb ringrefb vdda vdda sg13_hv_pmos w=20u l=2u ng=4
-xringob isumb ringrefb vdda vdda sg13_hv_pmos w=20u l=2u ng=4
+xringdb ringrefb ringrefb vdda vdda sg13_hv_pmos w=200u l=2u ng=20 $ as xringda
+xringob isumb ringrefb vdda vdda sg13_hv_pmos w=200u l=2u ng=20 $ as xringda
 xbiasb vdda 0 isumb vtailb vloadb sinkb sinkb 0 ring_bias
 Vsinkb sinkb 0 1.0
 xringb vdda 0 vtailb vloadb b1p b1n b2p b2n b3p b3n b4p b4n ring_core
@@ -41,8 +41,8 @@ xlb3p b3p 0 cap_cmim w=2.53u l=2.53u
 xlb3n b3n 0 cap_cmim w=2.53u l=2.53u
 
 * A 100 ps kick starts each ring, which sits at its balanced operating point otherwise.
-Ikicka 0 a1p pulse(0 20u 0.1n 50p 50p 100p 1)
-Ikickb 0 b1p pulse(0 20u 0.1n 50p 50p 100p 1)
+Ikicka 0 a1p pulse(0 100u 0.1n 50p 50p 100p 1)
+Ikickb 0 b1p pulse(0 100u 0.1n 50p 50p 100p 1)
 
 * STARTING STATE
 * From a zero start the replica HBT of each ring_bias has its base at vdda and its
@@ -54,10 +54,10 @@ Ikickb 0 b1p pulse(0 20u 0.1n 50p 50p 100p 1)
 
 * BAND CURRENT AND PRE-BIAS
 * Long-channel mirrors stand in for the DAC outputs. The deck sets both references.
-Idac dacref 0 250u
-xdacd dacref dacref vdda vdda sg13_hv_pmos w=20u l=2u ng=4
-xdaco isum dacref vdda vdda sg13_hv_pmos w=20u l=2u ng=4
-Ipre vdda preref 13u
+Idac dacref 0 1.2m
+xdacd dacref dacref vdda vdda sg13_hv_pmos w=200u l=2u ng=20 $ as xringda
+xdaco isum dacref vdda vdda sg13_hv_pmos w=200u l=2u ng=20 $ as xringda
+Ipre vdda preref 10u
 xpred preref preref 0 0 sg13_lv_nmos w=2u l=4u
 xpreo ipre preref 0 0 sg13_lv_nmos w=2u l=4u
 
@@ -108,8 +108,8 @@ set ftarget = 3.125e9
 * Values that outlive one analysis are kept as variables, since each run starts a new plot.
 * The run stops half a step off the 4 ps grid. A stop time on the grid can leave a last
 * step of about 1e-20 s, on which the solver gives up.
-set isuma = 220e-6
-set isumb = 320e-6
+set isuma = 1.05e-3
+set isumb = 1.5e-3
 alter iringa dc = $isuma
 alter iringb dc = $isumb
 tran 4p 4.002n 0 4p
@@ -134,21 +134,21 @@ alterparam ringon = 0
 reset
 
 * The DAC stand-in takes what the loop filter does not carry at vc = 0.8 V. The pre-bias
-* follows the DAC and returns four times through the mirror, which one short run at the
+* follows the DAC and returns 21 times through the mirror, which one short run at the
 * target current measures. A short run, not op, honours the initial vc.
 alter idac dc = $isumop
-alter ipre dc = 0.0525 * $isumop
+alter ipre dc = 0.0084 * $isumop
 tran 1p 10p 0 10p
 let ifilter = i(vmint)[0] + i(vmprop)[0]
-let ifixed = ifilter - 4 * 0.0525 * $isumop
-let idacop = ($isumop - ifixed) / (1 + 4 * 0.0525)
+let ifixed = ifilter - 21 * 0.0084 * $isumop
+let idacop = ($isumop - ifixed) / (1 + 21 * 0.0084)
 let ifilter_ua = ($isumop - idacop) * 1e6
 echo "ifilter_ua = $&ifilter_ua"
 set idacop = "$&idacop"
 let vlvop = v(vlv)[0]
 set vlvop = "$&vlvop"
 alter idac dc = $idacop
-alter ipre dc = 0.0525 * $idacop
+alter ipre dc = 0.0084 * $idacop
 
 * CHARGE BALANCE
 * One run of reference cycles, in which the fb edge leads or lags the ref edge by an offset

@@ -59,12 +59,17 @@ Xaout vbn ya vcp vcp sg13_lv_pmos w=16u l=1u ng=1 $ twice the load, adds the oth
 Xadum yb yb vcp vcp sg13_lv_pmos w=8u l=1u ng=1 $ balances the pair drains
 
 * DUMP BUFFER
+* The pair drains sit behind cascodes whose gates follow dump, so both input devices see the
+* same drain voltage. Without them dump sat 12 mV above out, and every switching edge moved
+* that offset through the source and sink nodes into out.
 Xbtail tb nb vss vss sg13_lv_nmos w=10u l=1u ng=1 m=2 $ one pump current, enough to absorb the dumped current
-Xbinp za out tb vss sg13_lv_nmos w=4u l=1u ng=1 $ follows out
-Xbinn dump dump tb vss sg13_lv_nmos w=4u l=1u ng=1 $ unity feedback
+Xbinp zp out tb vss sg13_lv_nmos w=4u l=1u ng=1 $ follows out
+Xbcp za dump zp vss sg13_lv_nmos w=32u l=1u ng=1 $ wide, so the pair keeps about 0.12 V across it
+Xbinn zn dump tb vss sg13_lv_nmos w=4u l=1u ng=1 $ unity feedback
+Xbcn dump dump zn vss sg13_lv_nmos w=32u l=1u ng=1 $ as xbcp
 Xbload za za vcp vcp sg13_lv_pmos w=2u l=1u ng=1 $ mirror diode
 Xbout zc za vcp vcp sg13_lv_pmos w=2u l=1u ng=1 $ mirror output
 Xbcasc dump vss zc vcp sg13_hv_pmos w=4u l=0.45u ng=1 $ keeps more than 1.3 V off the thin-oxide mirror when out is low
-Xbcap dump vss cap_cmim w=14u l=14u $ 0.3 pF holds dump through the switching edges
+Xbcap dump vss cap_cmim w=26u l=26u $ 1 pF holds dump through the switching edges
 
 .ends

@@ -13,8 +13,8 @@ Xrbufp rxd rxb vlv vlv sg13_lv_pmos w=10u l=0.13u ng=1 $ drives the wide output 
 Xrbufn rxd rxb vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ drives the wide output stage
 Xrcmpp rxe rxd vlv vlv sg13_lv_pmos w=5u l=0.13u ng=1 $ same as the true path so the complements line up
 Xrcmpn rxe rxd vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 $ same as the true path so the complements line up
-Xrtgn rxd vlv rxg vss sg13_lv_nmos w=4u l=0.13u ng=1 $ always-on pass gate, matches the extra inverter of the complement
-Xrtgp rxd vss rxg vlv sg13_lv_pmos w=8u l=0.13u ng=1 $ always-on pass gate, matches the extra inverter of the complement
+Xrtgn rxd vlv rxg vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ always-on pass gate, sized so up lags upb by 12 to 16 ps at the outputs
+Xrtgp rxd vss rxg vlv sg13_lv_pmos w=3u l=0.13u ng=1 $ as xrtgn
 
 * FB SIDE
 Xfarm1 fa1 fb vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1 $ arms while fb is low
@@ -29,34 +29,53 @@ Xfbufp fxd fxb vlv vlv sg13_lv_pmos w=10u l=0.13u ng=1 $ drives the wide output 
 Xfbufn fxd fxb vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ drives the wide output stage
 Xfcmpp fxe fxd vlv vlv sg13_lv_pmos w=5u l=0.13u ng=1 $ same as the true path so the complements line up
 Xfcmpn fxe fxd vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 $ same as the true path so the complements line up
-Xftgn fxd vlv fxg vss sg13_lv_nmos w=4u l=0.13u ng=1 $ always-on pass gate, matches the extra inverter of the complement
-Xftgp fxd vss fxg vlv sg13_lv_pmos w=8u l=0.13u ng=1 $ always-on pass gate, matches the extra inverter of the complement
+Xftgn fxd vlv fxg vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xrtgn
+Xftgp fxd vss fxg vlv sg13_lv_pmos w=3u l=0.13u ng=1 $ as xrtgn
 
 * RESET
-* The NOR alone closes the loop. Its delay plus the disarm and precharge
-* sets the overlap of up and dn in lock (about 150 ps at the outputs).
-* The pull-up is two series stacks in the two input orders, so the reset
-* delay does not depend on which edge came last.
-Xnorp1 no1 rx vlv vlv sg13_lv_pmos w=0.3u l=0.13u ng=1 ; rx on top, half width of a single stack
-Xnorp2 rst fx no1 vlv sg13_lv_pmos w=0.3u l=0.13u ng=1 ; rx on top, half width of a single stack
-Xnorp3 no2 fx vlv vlv sg13_lv_pmos w=0.3u l=0.13u ng=1 ; fx on top, as xnorp1
-Xnorp4 rst rx no2 vlv sg13_lv_pmos w=0.3u l=0.13u ng=1 ; fx on top, as xnorp2
-Xnorn1 rst rx vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ; light load on the dynamic node
-Xnorn2 rst fx vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ; light load on the dynamic node
+* A small, quick AND decides once both pulse nodes have fallen, and a separate delay line
+* sets the overlap. The slow NOR that did both grew by about 10 ps near zero error, where
+* its two input edges arrived together, and the net charge rose too steeply there.
+Xrsp rs rx vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1 $ small, sharp edge into the AND without loading rx
+Xrsn rs rx vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as xrsp
+Xfsp fs fx vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1 $ as xrsp
+Xfsn fs fx vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as xrsp
+Xandp1 nand rs vlv vlv sg13_lv_pmos w=0.5u l=0.13u ng=1 $ release edge, not timed
+Xandp2 nand fs vlv vlv sg13_lv_pmos w=0.5u l=0.13u ng=1 $ as xandp1
+Xandn1 nand rs an1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ rs on top, one of two stacks in swapped order
+Xandn2 an1 fs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as xandn1
+Xandn3 nand fs an2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ fs on top, so the delay does not depend on which edge came last
+Xandn4 an2 rs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as xandn3
+Xbothp both nand vlv vlv sg13_lv_pmos w=1u l=0.13u ng=1 $ light load on the AND
+Xbothn both nand vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as xbothp
+
+* OVERLAP DELAY
+* Three long-channel inverters hold the reset until the lagging output and its pump have
+* settled (pulses of about 0.45, 0.64 and 0.94 ns in lock at fast, tt and slow).
+Xdl1p d1 both vlv vlv sg13_lv_pmos w=0.5u l=0.5u ng=1 $ long channel for delay
+Xdl1n d1 both vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ long channel for delay
+Xdl2p d2 d1 vlv vlv sg13_lv_pmos w=0.5u l=0.5u ng=1 $ as xdl1p
+Xdl2n d2 d1 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ as xdl1n
+Xdl3p d3 d2 vlv vlv sg13_lv_pmos w=0.5u l=0.5u ng=1 $ as xdl1p
+Xdl3n d3 d2 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ as xdl1n
+Xrstp rst d3 vlv vlv sg13_lv_pmos w=2u l=0.13u ng=1 $ sharp reset edge into both disarm devices
+Xrstn rst d3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as xrstp
 
 * UP SHIFT AND DRIVE
 * The thick-oxide inverters on vcp take the 1.2 V levels directly. A high input leaves
 * their PMOS at about 0.6 V gate drive, below its threshold, so no latch is needed.
-Xupp up rxg vcp vcp sg13_hv_pmos w=8u l=0.45u ng=1 $ full swing on the 6u and 2u pump switches within the reset pulse
-Xupn up rxg vss vss sg13_hv_nmos w=8u l=0.45u ng=1 $ as wide as the PMOS for only 1.2 V gate drive
-Xupbp upb rxe vcp vcp sg13_hv_pmos w=8u l=0.45u ng=1 $ as xupp
-Xupbn upb rxe vss vss sg13_hv_nmos w=8u l=0.45u ng=1 $ as wide as the PMOS for only 1.2 V gate drive
+* The NMOS is half as wide again as the PMOS, which has the full vcp of gate drive, so the
+* rising and falling edges take about the same time and each switch pair crosses together.
+Xupp up rxg vcp vcp sg13_hv_pmos w=6u l=0.45u ng=1 $ full swing on a 6u and a 2u pump switch in about 100 ps
+Xupn up rxg vss vss sg13_hv_nmos w=9u l=0.45u ng=1 $ edge matched to xupp at 1.2 V gate drive
+Xupbp upb rxe vcp vcp sg13_hv_pmos w=6u l=0.45u ng=1 $ as xupp
+Xupbn upb rxe vss vss sg13_hv_nmos w=9u l=0.45u ng=1 $ as xupn
 
 * DN SHIFT AND DRIVE
-Xdnp dn fxg vcp vcp sg13_hv_pmos w=8u l=0.45u ng=1 $ as xupp
-Xdnn dn fxg vss vss sg13_hv_nmos w=8u l=0.45u ng=1 $ as wide as the PMOS for only 1.2 V gate drive
-Xdnbp dnb fxe vcp vcp sg13_hv_pmos w=8u l=0.45u ng=1 $ as xupp
-Xdnbn dnb fxe vss vss sg13_hv_nmos w=8u l=0.45u ng=1 $ as wide as the PMOS for only 1.2 V gate drive
+Xdnp dn fxg vcp vcp sg13_hv_pmos w=6u l=0.45u ng=1 $ as xupp
+Xdnn dn fxg vss vss sg13_hv_nmos w=9u l=0.45u ng=1 $ as xupn
+Xdnbp dnb fxe vcp vcp sg13_hv_pmos w=6u l=0.45u ng=1 $ as xupp
+Xdnbn dnb fxe vss vss sg13_hv_nmos w=9u l=0.45u ng=1 $ as xupn
 
 Cwup up vss 5f $ wire
 Cwupb upb vss 5f $ wire
