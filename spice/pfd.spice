@@ -52,12 +52,12 @@ Xbothn both nand vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as xbothp
 * OVERLAP DELAY
 * Three long-channel inverters hold the reset until the lagging output and its pump have
 * settled (pulses of about 0.45, 0.64 and 0.94 ns in lock at fast, tt and slow).
-Xdl1p d1 both vlv vlv sg13_lv_pmos w=0.5u l=0.5u ng=1 $ long channel for delay
-Xdl1n d1 both vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ long channel for delay
-Xdl2p d2 d1 vlv vlv sg13_lv_pmos w=0.5u l=0.5u ng=1 $ as xdl1p
-Xdl2n d2 d1 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ as xdl1n
-Xdl3p d3 d2 vlv vlv sg13_lv_pmos w=0.5u l=0.5u ng=1 $ as xdl1p
-Xdl3n d3 d2 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ as xdl1n
+Xdl1p d1 both vlv vlv sg13_lv_pmos w=0.5u l=0.6u ng=1 $ long channel for delay
+Xdl1n d1 both vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1 $ long channel for delay
+Xdl2p d2 d1 vlv vlv sg13_lv_pmos w=0.5u l=0.6u ng=1 $ as xdl1p
+Xdl2n d2 d1 vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1 $ as xdl1n
+Xdl3p d3 d2 vlv vlv sg13_lv_pmos w=0.5u l=0.6u ng=1 $ as xdl1p
+Xdl3n d3 d2 vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1 $ as xdl1n
 Xrstp rst d3 vlv vlv sg13_lv_pmos w=2u l=0.13u ng=1 $ sharp reset edge into both disarm devices
 Xrstn rst d3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as xrstp
 
