@@ -52,6 +52,9 @@ Phase-frequency detector
 - In lock the up and dn pulses are about 260 ps wide at half of vcp at tt,
   longer than the 150 ps first planned, because the reset must hold until the
   8 um drivers have reached full swing.
+- The steep slope near zero is removed by a longer overlap, set by a delay line
+  of its own after a quick AND (see Reset and overlap). The pulses are now
+  0.54 to 1.12 ns wide in lock.
 
 Charge pump
 -----------
@@ -66,8 +69,8 @@ Charge pump
   amplifier supply the whole sink bias, and the amplifier lost headroom at the
   top of the range. Three quarters of the sink current now comes from a fixed
   PMOS copy and the amplifier adds the last quarter, which also keeps the sink
-  gate at a low impedance so the matching loop has one dominant pole (0.5 pF on
-  the replica node).
+  gate at a low impedance so the matching loop has one dominant pole (now 1 pF
+  on the replica node).
 - Steering switches of 1 um raised the source node to about 1.25 V at 24 uA.
   At the slow corner this pushed the PMOS source out of saturation and the up
   current fell to 19 uA. The switches are 2 um, and the source, replica and
@@ -92,6 +95,12 @@ Charge pump
   included).
 - With up or dn held static, the dump buffer sources or sinks the idle
   current, so the supply figure with a switch closed is higher than in lock.
+- The dump buffer's pair drains sit behind cascodes whose gates follow dump
+  (Dump buffer offset below), and the source and sink cascodes are half their
+  first size, so su and sd settle sooner after a switch edge.
+- The source, the sink, their replica copies and the bias devices on vbp and
+  vbn are 2 um long at twice the width, for matching (mismatch offsets in
+  Static phase error and spur).
 
 Pump bias
 ---------
@@ -133,7 +142,7 @@ Static phase error and spur
 ---------------------------
 
 ``benches/pfdcp.spice`` loads its circuit twice. The first load holds two
-rings, each on its own ``ring_bias`` copy, at isum = 220 and 320 uA, and times
+rings, each on its own ``ring_bias`` copy, at isum = 1.05 and 1.5 mA, and times
 six periods of each from 1 ns after the kick. This gives the ring gain and the
 summing current of 3.125 GHz. The second load holds the detector, both pumps,
 the pump bias and the loop filter. A short run at the target current sets the
@@ -152,42 +161,51 @@ The charge is read from a current-controlled meter on a 1 fF capacitor (1 V
 per fC) at the cycle boundaries. The spur is the fundamental of the control
 current over the last cycle, with its mean taken off first.
 
-Schematic, the clean-clone CI run with Cp of ``lf_prop`` at 0.25 pF, nominal runs
-(the ring gain, isum and CPU rows are from an earlier run of the bench with Cp at
-0.49 pF, which the ring does not see):
+Schematic, ``signoff sim`` of the ``pfdcp`` bench at each corner, nominal runs:
 
-=======================  ==========  ==========  ==========
-Figure                   tt          slow        fast
-=======================  ==========  ==========  ==========
-static phase             0.18 ps     25.2 ps     6.0 ps
-reference spur           -60.1 dBc   -50.0 dBc   -48.9 dBc
-ring gain at isum        9.85 MHz/uA 6.87 MHz/uA 12.4 MHz/uA
-isum at 3.125 GHz        255 uA      316 uA      224 uA
-CPU time                 13.7 s      14.0 s      16.0 s
-=======================  ==========  ==========  ==========
+=======================  ============  ============  ============
+Figure                   tt            slow          fast
+=======================  ============  ============  ============
+static phase             5.06 ps       4.43 ps       0.29 ps
+reference spur           -49.4 dBc     -51.9 dBc     -46.7 dBc
+ring gain at isum        2.53 MHz/uA   1.94 MHz/uA   3.28 MHz/uA
+isum at 3.125 GHz        1241 uA       1459 uA       1116 uA
+CPU time                 20.7 s        19.6 s        19.1 s
+=======================  ============  ============  ============
 
-Ten fixed-seed mismatch samples at each corner (same CI run), all of which
-converge (CPU row from the earlier run):
+Ten fixed-seed mismatch samples at each corner (same runs), all of which
+converge. The offset charge is the worst sample's static phase times the slope
+between -30 and +30 ps in its own run:
 
-=======================  ==========  ==========  ==========
-Figure                   tt          slow        fast
-=======================  ==========  ==========  ==========
-static phase, worst      19.0 ps     42.5 ps     24.5 ps
-worst sample             7           9           7
-static phase, range      0.3-19.0 ps 4.6-42.5 ps 2.1-24.5 ps
-reference spur, worst    -54.6 dBc   -44.6 dBc   -46.7 dBc
-CPU time per run         15-21 s     15-20 s     17-23 s
-=======================  ==========  ==========  ==========
+=======================  ============  ============  ============
+Figure                   tt            slow          fast
+=======================  ============  ============  ============
+static phase, worst      29.8 ps       31.5 ps       33.1 ps
+worst sample             2             2             2
+static phase, range      4.4-29.8 ps   2.9-31.5 ps   0.3-33.1 ps
+offset charge, worst     0.35 fC       0.40 fC       0.35 fC
+reference spur, worst    -47.1 dBc     -50.0 dBc     -44.7 dBc
+CPU time per run         19-26 s       17-30 s       18-22 s
+=======================  ============  ============  ============
 
-The CPU rows above are ngspice's analysis time, which is wall time. The decks
-now print the process's user and system time, read from ``/proc`` at the end of
-the run, and ``pfdcp_post.py`` reports that as ``cpu_s``.
+With the 0.6 um delay line and the first source and sink (1 um long), the worst
+slow sample was 49.0 ps, and with the 0.5 um line 46.2 ps (``signoff sim``, not
+kept). The earlier detector with its 260 ps pulses gave 19.0, 42.5 and 24.5 ps.
+
+The CPU rows are the process's user and system time, read from ``/proc`` at the
+end of the run, which ``pfdcp_post.py`` reports as ``cpu_s``.
 
 A sample is drawn in the order in which the devices are loaded, so these are
 not the same draws as those of the earlier single-load deck.
 
 Bench history:
 
+- The rings of the first load ran at 220 and 320 uA, the DAC stand-in started
+  at 250 uA, and the pre-bias was 0.0525 of the band current returning four
+  times. With the ring at five times the current these no longer bracket the
+  lock point, so the rings now run at 1.05 and 1.5 mA (100 uA kick, mirrors
+  200 um wide), and the pre-bias is 0.0084 of the band current returning 21
+  times through ``lf_prop``, as in ``idac`` and the core.
 - In the earlier deck the operating point did not converge on 4 of the 30
   samples (tt sample 9, fast samples 1, 6 and 9). ngspice starts from zero, so
   the replica HBT of ``ring_bias`` has its base at vdda and its collector at
@@ -224,8 +242,10 @@ Detector characteristic
 ``benches/pfd.spice`` (the ``pfd`` bench, run at every corner) drives the
 detector and both pumps, wired as in the core, from a reference and a feedback
 edge that differ by a fixed error. The outputs are held at 0.8 V (integral) and
-1.0 V (proportional) and the pumps are biased by ``ring_bias`` at
-isum = 300 uA. It prints one line per phase error::
+1.0 V (proportional) and the pumps are biased by ``ring_bias`` at the summing
+current of 3.125 GHz in the core (1.222, 1.434 and 1.096 mA at tt, slow and fast,
+from the ring note), chosen by the corner's vlv. It prints one line per phase
+error::
 
     pfd_point ERROR_PS QINT_FC QPROP_FC UP_PS DN_PS IVCP_UA
 
@@ -244,63 +264,128 @@ project row ``detector_slope`` holds within 0.95 to 1.05. A large-signal slope
 of the wrong sign for either pump, a missing table or a garbled line fails the
 script.
 
-Schematic, the ``pfd`` bench (``signoff sim``) at each corner with the detector
-and pumps in the netlist:
+Schematic, the ``pfd`` bench (``signoff sim``) at each corner:
 
-==============================  ===========  ===========  ===========
-Slope within +-50 ps / large    tt           slow         fast
-==============================  ===========  ===========  ===========
-integral                        1.550        1.866        1.399
-proportional                    1.596        1.820        1.447
-integral near, large (fC/ns)    20.7, 13.3   24.2, 13.0   18.9, 13.5
-CPU time                        191 s        193 s        192 s
-==============================  ===========  ===========  ===========
+==============================  ==============  ==============  ==============
+Slope within +-50 ps / large    tt              slow            fast
+==============================  ==============  ==============  ==============
+integral                        1.023           1.015           1.036
+proportional                    1.027           1.018           1.042
+integral near, large (fC/ns)    10.81, 10.57    12.09, 11.91    10.16, 9.81
+lagging pulse in lock           0.77 ns         1.12 ns         0.54 ns
+pump current, icpi / icpp       10.6 / 6.3 uA   11.9 / 7.2 uA   9.9 / 5.8 uA
+CPU time                        168 s           225 s           214 s
+==============================  ==============  ==============  ==============
 
-The row misses at every corner and is listed in ``signoff/pending``.
+Before, the bench biased ``ring_bias`` at isum = 300 uA. Since the ring runs
+at five times the current, the pump sinks copy 0.0090 and 0.0053 of isum, so
+that bias gave the pumps about 2.7 and 1.6 uA instead of their lock currents.
+The detector then in the netlist gave 1.550 / 1.599 at tt with the bias
+corrected.
 
-Linear detector, not in the netlist
------------------------------------
+Reset and overlap
+-----------------
 
-Waveforms at tt (hand runs of ``benches/pfd.spice`` with 2 ps steps) show two
-causes of the steep slope near zero:
+Each side evaluates its pulse node (rx or fx) on its own input edge. A small
+inverter on each pulse node drives a NAND of two series stacks in swapped
+order, and the inverter after the NAND starts the overlap delay: three
+inverters of 0.5 and 0.3 um by 0.6 um and a sharp inverter that drives
+``rst``. The reset disarms both sides and precharges rx and fx, so both
+outputs fall together. The AND decides about 30 ps after the later pulse node
+has fallen (tt), when both of its inputs are at full level, and the delay line
+always sees one clean edge, whatever the error. The true and complement outputs
+come from equal thick-oxide inverters (6 um PMOS, 9 um NMOS), and a pass gate of
+1.5 and 3 um in the true path stands for the complement's extra inverter.
 
-- The reset comes about 250 ps after the lagging edge, before the lagging
-  chain and its pump have settled. A chain that had been on longer releases up
-  to 12 ps later on the same reset, and the pumps' source and sink nodes relax
-  over a few hundred ps after each edge, so the lagging pulse carries less
-  charge per ps than the leading one.
-- The thick-oxide drivers rise in about 100 ps and fall in about 130 ps, and
-  the complement runs 23 to 30 ps behind the true output at 1.2 V. At the start
-  of each pulse upb falls 40 ps after up rises, so both source switches are off
-  together and the source node jumps by 120 mV.
+The lagging pulse in lock at half of vcp is 0.54 ns at fast, 0.77 ns at tt
+and 1.12 ns at slow (``pfd`` bench below). Within 50 ps of zero error the
+net charge still rises 2 to 4% faster than at large errors. The source and sink
+nodes of each pump (su and sd) jump by 40 to 90 mV at each switch edge, because
+both switches of a pair are briefly off while their gates cross, and they relax
+over 250 to 300 ps through the switch that has turned on. A leading pulse that
+is reset soon after its start therefore carries more charge per ps than one
+reset later, and the proportional pump, at the lower current, relaxes slowest.
+A longer overlap hides more of the tail but adds to the offset of a mismatch
+sample, since the source and sink currents differ for the whole overlap.
 
-A detector with two slow inverters after the NOR (pulses of 390 to 815 ps in
-lock), drivers of 6 um (PMOS) and 9 um (NMOS) and a 1.5 and 3 um pass gate
-brought the ratio to 1.054 to 1.085 at the three corners (``pfd`` bench).
-With the longer overlap the dump buffer's offset mattered: its input pair had
-its diode-side drain near 1.1 V and its feedback drain at dump, which held dump
-12 mV above out and moved 0.24 fC a cycle into out. With both pair drains behind
-cascodes whose gates follow dump, static phase was 6.6, 6.8 and 1.9 ps and the
-worst of ten mismatch samples 46.2, 46.5 and 42.6 ps (``pfdcp`` bench), about
-0.55 fC of offset charge at tt against the 0.5 fC the plan allows.
+We tried the following in turn. Each ratio is the slope within +-50 ps over the
+large-signal slope (integral / proportional), from hand runs of
+``benches/pfd.spice`` (schematic, 4 ps steps, pumps at the summing current of
+3.125 GHz) unless marked as a ``signoff sim`` run:
 
-It is not in the netlist, because the cascoded dump buffer stops the operating
-point of the model fit's search deck at fast. Gmin and source stepping fail with
-every solver option (``rshunt`` 1e10 to 1e12, KLU, more iterations, a smaller
-gmin), with cascodes of 8 um, with cascode gates on out, with a symmetric buffer
-whose pair drains sit on two PMOS diodes, and with nodesets from the old
-buffer's solution, while the old buffer converges (also with a 1 pF dump
-capacitor and an added dummy device). The new detector with the old buffer
-gives 24.6 ps of static phase and 66.5 ps for the worst mismatch sample at tt
-(``pfdcp`` bench), over the 50 ps row. The next step is a dump buffer whose
-operating point is found from scratch at fast in every deck of the core.
+================================================  ===============  ===============  ===============
+Detector and pumps                                tt               slow             fast
+================================================  ===============  ===============  ===============
+reset NOR alone (the earlier netlist)             1.550 / 1.599
+NOR and two slow inverters, cascoded buffer       1.065 / 1.078
+NAND of rxb and fxb, three 0.5 um inverters       1.085 / 1.100
+same, each switch pair from skewed local drivers  1.083 / 1.074
+NAND of small inverters on rx and fx, 0.5 um      1.038 / 1.046    1.029 / 1.036    1.046 / 1.056
+same with an RC line in place of the inverters                     1.016 / 1.021    1.034 / 1.030
+0.5 um line, output drivers 12 and 18 um                                            1.054 / 1.074
+0.5 um line, output drivers 3 and 4.5 um                                            1.051 / 1.094
+0.5 um line, vcp held at the pin                                                    1.046 / 1.051
+0.5 um line, pump cascodes halved                                                   1.039 / 1.051
+0.6 um line, cascodes halved (``signoff sim``)    1.021 / 1.027    1.014 / 1.018    1.033 / 1.041
+as listed (``signoff sim``)                       1.023 / 1.027    1.015 / 1.018    1.036 / 1.042
+================================================  ===============  ===============  ===============
+
+- The NOR after which two slow inverters held the reset grew by about 10 ps
+  near zero error (next section), and its lagging pulse with it. Splitting the
+  decision from the delay is the fix, but a NAND on rxb and fxb still grew by
+  13.5 ps (43.3 ps from the later input at -200 ps, 56.8 ps at zero). rxb and
+  fxb rise in 60 to 100 ps under the buffers they drive, and a series stack
+  whose other input is still rising is slow. The small inverters on rx and fx
+  give sharp edges, and the AND's delay now moves by about 4 ps, only within
+  10 ps of zero.
+- Skewed local inverters in the pump (fast fall and slow rise on the PMOS switch
+  gates, the opposite on the NMOS gates) made each pair overlap at its edges.
+  The source node then fell by 70 mV at each edge instead of rising by 40 mV
+  and relaxed as slowly, and vcp carried 22 uA more. They were removed.
+- An RC line (30 kohm of rppd, 20 fF) still stretched 1.8 times from fast to
+  slow (pulses of 0.73 and 1.33 ns), against 2.1 times for the inverters, so it
+  gave little more at fast than a longer inverter line while adding most at
+  slow, where the mismatch offset is largest.
+- Larger and smaller output drivers both made the slope steeper, and holding
+  vcp at the pin moved it by only 0.005, so neither the driver edges nor the
+  supply filter is the cause.
+- Halving the source and sink cascodes (m = 3 and m = 2) cut the capacitance on
+  su and sd, so they settle sooner. The matching at 24 and 30 uA at slow went
+  from 0.98 and 1.74% to 0.83 and 1.48% (``benches/cp.spice``, hand runs).
+- With the 0.6 um line the worst slow mismatch sample reached 49.0 ps (sample
+  2), against 37.0 ps with the 0.5 um line. Doubling the width and length of
+  the source, the sink, their copies and the bias devices on vbp and vbn
+  brought it to 31.5 ps. The larger sink gate moved the matching loop's second
+  pole down (48 to 51 degrees at slow), so the replica capacitor is now 1 pF.
+  The matching at 24 and 30 uA at slow is then 1.00 and 1.82%.
+
+Earlier slow reset
+~~~~~~~~~~~~~~~~~~
+
+Waveforms at tt (hand runs of ``benches/pfd.spice`` with 2 ps steps, pumps at
+the earlier 300 uA bias) showed two causes of the steep slope of the detector
+with the NOR alone:
+
+- The reset came about 250 ps after the lagging edge, before the lagging chain
+  and its pump had settled. A chain that had been on longer released up to
+  12 ps later on the same reset, and the pumps' source and sink nodes relax
+  over a few hundred ps after each edge.
+- The thick-oxide drivers rose in about 100 ps and fell in about 130 ps, and
+  the complement ran 23 to 30 ps behind the true output. The drivers are now
+  balanced (6 and 9 um) and the pass gate smaller (1.5 and 3 um), so up lags
+  upb by 12 to 16 ps.
+
+Two slow inverters after the NOR then gave 1.054 to 1.085 at the three corners.
+That detector was held out of the netlist because the cascoded dump buffer, which
+its longer overlap needs, stopped the operating point of the model fit's search
+deck at fast (last section).
 
 Reset delay near zero error
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The linear detector's lagging pulse still grows as the error falls. Hand runs at tt
-with 1 ps steps (``benches/pfd.spice`` wiring, the pumps' old dump buffer, first
-reference cycle after the operating point) time every node from the later input edge.
+With two slow inverters after the NOR, the lagging pulse still grew as the error
+fell. Hand runs at tt with 1 ps steps (``benches/pfd.spice`` wiring, first reference
+cycle after the operating point) time every node from the later input edge.
 Only the reset gate's delay moves with the error. The evaluation, the precharge and
 the output edges stay within 1 ps. The delay is from the later edge to the midpoint
 of the gate's output:
@@ -308,12 +393,17 @@ of the gate's output:
 ===============================================  ========  ========  ========
 Reset gate                                       -100 ps   -50 ps    0 ps
 ===============================================  ========  ========  ========
-NOR, two 0.3 um series stacks (as listed)        118.8     118.7     128.3
+NOR, two 0.3 um series stacks                    118.8     118.7     128.3
 NAND of rxb and fxb, three slow inverters        295.0     297.3     309.4
 NOR pulled up by one 0.3/1 um PMOS, always on    363.1     364.5     388.6
 same, pull-up enabled by either input            91.3      94.8      125.3
-as listed, with dummy devices on rxb and fxb     131.2     126.0     134.5
+NOR, with dummy devices on rxb and fxb           131.2     126.0     134.5
+quick NAND of rxb and fxb (first column -200)    145.1     147.1     157.7
+quick NAND of small inverters (as listed, same)  103.1     102.0     105.8
 ===============================================  ========  ========  ========
+
+The last two rows are later hand runs with the pumps at the summing current of
+3.125 GHz, to the NAND's output.
 
 With 1 um series stacks the lagging pulse in the ``pfd`` deck (hand run, tt) is
 502.4 ps at -50 ps and 511.5 ps at zero error, so the 9 to 10 ps step stays. Since
@@ -323,10 +413,10 @@ error, while far from zero the first one has long settled. The gate's own slowne
 scales the step, so a weaker gate makes it worse. The dummy devices, driven by the
 complements about 15 ps later, only move the step around.
 
-The step makes the up and dn width difference rise 1.04 times as fast within 10 ps
+The step made the up and dn width difference rise 1.04 times as fast within 10 ps
 of zero as at large errors, about half of the excess slope. The other half is the
 charge per ps of each pump edge. With the cascoded dump buffer the hand run of the
-``pfd`` deck at tt gives 1.0625 (integral) and 1.0746 (proportional), 284 CPU s.
+``pfd`` deck at tt gave 1.0625 (integral) and 1.0746 (proportional), 284 CPU s.
 
 Dump buffer offset
 ~~~~~~~~~~~~~~~~~~
@@ -337,7 +427,7 @@ Dump minus out in mV, ``cp`` alone at 13 uA, enabled and idle, dc sweeps of out
 ===============================================  ======  ======  ======
 Buffer at tt                                     0.35 V  0.8 V   1.3 V
 ===============================================  ======  ======  ======
-as listed                                        24.2    11.9    -10.4
+plain pair                                       24.2    11.9    -10.4
 pair drains behind cascodes, gates on dump       2.3     0.9     -2.2
 pair 8/2 um instead of 4/1 um                    19.8    9.7     -9.0
 ===============================================  ======  ======  ======
@@ -357,15 +447,15 @@ fast, sparse solver with ``rshunt`` = 1e12 (schematic):
 ===========================================================  ======================
 Dump buffers (integral pump, proportional pump)              Result
 ===========================================================  ======================
-as listed, as listed                                         converges, 6 s
+plain, plain                                                 converges, 6 s
 cascoded (gates on dump), cascoded                           fails, also with KLU
 cascoded with gates on out, cascoded with gates on out       fails
 pair 8/2 um, pair 8/2 um                                     fails
-cascoded, as listed                                          converges, 12 s
-as listed, cascoded                                          fails
-as listed, pair 8/2 um                                       fails
-as listed, cascoded with 150 kohm from dump to out           fails
-cascoded both, every node of the listed circuit's point      converges, 1 s
+cascoded, plain                                              converges, 12 s
+plain, cascoded                                              fails
+plain, pair 8/2 um                                           fails
+plain, cascoded with 150 kohm from dump to out               fails
+cascoded both, every node of the plain circuit's point       converges, 1 s
 cascoded both, only the pump nodes (or all others) given     fails
 ===========================================================  ======================
 
@@ -373,16 +463,18 @@ Each failing run takes 100 to 220 s before ngspice gives up. Every run, convergi
 not, reports a NaN temperature in an HBT at the first iteration, and after a failure
 every node is NaN. The proportional pump is the one that breaks: even a pair of
 another size in its buffer, with no other change, stops the point, while the
-integral pump takes the cascoded buffer. Its output is the diode of ``lf_prop``. So
-the listed circuit converges on a narrow path, and the cascodes are not the cause by
-themselves. The next step is to find what in the proportional pump's disabled state
-(its output on the diode, the parked gate lines, the floating source and sink nodes)
-leaves the path, before the buffer changes again.
+integral pump takes the cascoded buffer. Its output is the diode of ``lf_prop``.
 
-With the listed pumps, the core's operating point at fast with the pumps on
-(``benches/core.py``, N = 20, vc = 0.82 V) is found at the first try at band 8 from
-scratch and at bands 4 and 24 from band 8's point, 41 to 52 s each and 141 CPU s in
-all (schematic, hand run). The same runs with other pump buffers were not made.
+The fits now retry a failed deck from the same deck's point solved with the npns'
+self-heating off, and the core's operating point does the same. With both buffers
+cascoded and the present pumps, the ``model`` bench at fast (``signoff sim``,
+MODEL_JOBS = 2) solved the search deck at its first try and ran every fit (543 CPU s
+for the fits, 49 s of it the search). The core's operating point at fast with the
+pumps on (``benches/core.py``, N = 20, vc = 0.82 V, schematic, hand run) was found at
+bands 8, 4 and 24. At each band the point with self-heating off failed under the first
+solver option (KLU, ``rshunt`` = 1e12) and was found under the second (KLU,
+``rshunt`` = 1e9), and the full point then converged at its first try from it,
+110 CPU s in all.
 
 Pump bias lines
 ---------------
@@ -414,5 +506,21 @@ others      <= 0.9
 ==========  =======  ===========================================
 
 The disabled cases exceed the thin-oxide rating and need a park level above
-vss for the sink gate and the replica. In ``pfd`` the thin-oxide devices sit on
+vss for the sink gate and the replica. The table is from the first pump and was
+not rerun disabled. Enabled, at fast, 30 uA, out = 0.35 and 1.3 V, the same
+deck on the first and the present pump gives (hand runs, schematic):
+
+==========  ===========  ===========
+Device      first pump   present
+==========  ===========  ===========
+xaout       1.55 V       1.58 V
+xainn       1.37 V       1.37 V
+xainp       1.30 V       1.30 V
+xbcp        (none)       1.12 V
+xsnkc       0.69 V       0.73 V
+xbinp       0.81 V       0.49 V
+==========  ===========  ===========
+
+xaout is 34 mV worse, because the 2 um sink puts vbn 34 mV lower at 30 uA.
+The buffer's cascodes take the drain voltage off its input pair. In ``pfd`` the thin-oxide devices sit on
 vlv (1.26 V at fast), and the dynamic nodes overshoot it by about 0.1 V.
