@@ -165,27 +165,31 @@ def held(voltages, prefixes=("",), names=(), card=".ic"):
 
 # The decks start from the bandgap's own start-up as a nodeset, with which the sparse
 # solver converges at every corner while KLU does not at tt and slow. A failed run is
-# repeated with the other options, at most twice, and each retry is kept in the log.
-SOLVERS = ["rshunt=1e12", "klu rshunt=1e12", "rshunt=1e11"]
+# repeated with the other options, and each retry is kept in the log. With the cascoded
+# pump buffers the search deck's point at fast converges only with the 1e10 shunt, which
+# moves a microamp measurement by under 0.1 nA.
+SOLVERS = ["rshunt=1e12", "rshunt=1e10", "klu rshunt=1e12", "rshunt=1e11"]
+GUIDE_AFTER = 2  # options tried before the cool point
 
 
 def run_solvers(folder, name, text, cpu):
-    """run(); when ngspice fails, run again from the point that the deck has with every npn's
-    self-heating off, and then with the other solver options of SOLVERS."""
+    """run() with the first options of SOLVERS; when ngspice fails with them, run again from
+    the point that the deck has with every npn's self-heating off, and then with the rest."""
     if SOLVERS[0] not in text:
         raise SimulationError(f"{name}: deck lacks '.option {SOLVERS[0]}'")
     failures = []
-    try:
-        return run(folder, name, text, cpu)
-    except SimulationError as error:
-        failures.append(f"{SOLVERS[0]}: {error}")
+    for options in SOLVERS[:GUIDE_AFTER]:
+        try:
+            return run(folder, name, text.replace(SOLVERS[0], options), cpu)
+        except SimulationError as error:
+            failures.append(f"{options}: {error}")
     guide = cool_nodeset(pathlib.Path(folder) / "cool", name, text, cpu, failures)
     if guide is not None:
         try:
             return run(folder, name, guided(text, guide), cpu)
         except SimulationError as error:
             failures.append(f"guided by the cool point: {error}")
-    for options in SOLVERS[1:]:
+    for options in SOLVERS[GUIDE_AFTER:]:
         try:
             return run(folder, name, text.replace(SOLVERS[0], options), cpu)
         except SimulationError as error:

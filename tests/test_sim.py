@@ -105,7 +105,7 @@ def test_a_failed_deck_is_guided_by_its_cool_point_before_other_options(tmp_path
     monkeypatch.setattr(sim, "run", fake_run)
     monkeypatch.setattr(sim, "read_raw_voltages", lambda path: {"b": 0.7, "c": 1.2})
     assert sim.run_solvers(tmp_path, "deck", DECK, [0.0]) == "done"
-    assert calls == [sim.SOLVERS[0], "cool", "guided"]
+    assert calls == sim.SOLVERS[:sim.GUIDE_AFTER] + ["cool", "guided"]
 
 
 def test_every_failure_is_reported(tmp_path, monkeypatch):

@@ -185,11 +185,14 @@ fit keeps as a fallback (``sim.SOLVERS``).
 With the ring at five times the current, the first ring run at fast failed with every
 solver option, each try ending in an npn's self-heating node at NaN after a singular first
 Newton step (the cause traced for the core in the loop note). A deck that fails its first
-option is now solved as an operating point with ``selft=0`` on every npn13G2 and its ``.ic``
-lines as nodesets (KLU, ``rshunt`` 1e12, then 1e9), and the real deck is run again with
-that point as its only nodeset, before the other options of ``sim.SOLVERS``. In the model
-bench at fast (hand run) the first ring run converged from that point, after three
-failed tries of about 150 s each with the guide still last.
+two options (``rshunt`` 1e12, then 1e10) is now solved as an operating point with
+``selft=0`` on every npn13G2 and its ``.ic`` lines as nodesets (KLU, ``rshunt`` 1e9, 1e12,
+then 1e8), and the real deck is run again with that point as its only nodeset, before the
+other options of ``sim.SOLVERS``. In the model bench at fast (hand run) the first ring run
+converged from that point, after three failed tries of about 150 s each with the guide
+still last. With the cascoded pump buffers the search deck at fast failed every option and
+the guide, and converged with the 1e10 shunt alone (hand runs of the deck), which is why
+that shunt comes second.
 
 The regulator settles a load step over several microseconds, with VDDA moving by up to
 220 mV during the search transient at tt while its DC value stays within 1 mV over the
