@@ -16,7 +16,7 @@ Xbnoff vbn enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ parks the sink gate at v
 * Each cascode gate comes from a diode stacked on a triode device of the same gate, so the
 * source and sink keep about 0.2 V across them at every pump current and corner.
 Xpct pz vpc vcp vcp sg13_hv_pmos w=1.5u l=0.45u ng=1 $ triode, sets the source drain about 0.2 V below vcp
-Xpcd vpc vpc pz vcp sg13_hv_pmos w=6u l=0.45u ng=1 m=2 $ two thirds of the source cascode at a quarter of its current
+Xpcd vpc vpc pz vcp sg13_hv_pmos w=6u l=0.45u ng=1 m=2 $ a third of the source cascode at a quarter of its current
 Xpcs vpc vbn vss vss sg13_lv_nmos w=10u l=2u ng=1 m=1 $ quarter of the sink current
 Xncs vnc vbp vcp vcp sg13_hv_pmos w=12u l=2u ng=1 m=2 $ quarter of the source current
 Xncd vnc vnc nz vss sg13_lv_nmos w=5u l=0.5u ng=1 m=1 $ half of the sink cascode at a quarter of its current
@@ -24,17 +24,17 @@ Xnct nz vnc vss vss sg13_lv_nmos w=1u l=1.5u ng=1 $ triode, sets the sink drain 
 
 * SOURCE AND STEERING
 Xsrc sx vbp vcp vcp sg13_hv_pmos w=12u l=2u ng=1 m=8 $ 2 um long for matching, moderate inversion, about 0.15 V saturation at 30 uA
-Xsrcc su vpc sx vcp sg13_hv_pmos w=6u l=0.45u ng=1 m=3 $ hides the large source drain from the switches, small so su settles quickly after an edge
+Xsrcc su vpc sx vcp sg13_hv_pmos w=6u l=0.45u ng=1 m=6 $ cascode hides the large source drain from the switches
 Xupon out upb su vcp sg13_hv_pmos w=6u l=0.45u ng=1 $ 0.1 V across at 30 uA, slow
 Xupoff dump up su vcp sg13_hv_pmos w=6u l=0.45u ng=1 $ same as the up switch so su keeps its level
 Xsnk nx vbn vss vss sg13_lv_nmos w=10u l=2u ng=1 m=4 $ thin oxide, 2 um long for matching, its drain stays near 0.2 V
-Xsnkc sd vnc nx vss sg13_lv_nmos w=5u l=0.5u ng=1 m=2 $ cascode, gate under 0.9 V and drain under 1.35 V, small as xsrcc
+Xsnkc sd vnc nx vss sg13_lv_nmos w=5u l=0.5u ng=1 m=2 $ cascode, gate under 0.9 V and drain under 1.35 V, small so sd settles quickly after an edge
 Xdnon out dn sd vss sg13_hv_nmos w=2u l=0.45u ng=1 $ 0.1 V across at 30 uA, slow
 Xdnoff dump dnb sd vss sg13_hv_nmos w=2u l=0.45u ng=1 $ same as the dn switch so sd keeps its level
 
 * REPLICA
 Xrsrc rx vbp vcp vcp sg13_hv_pmos w=12u l=2u ng=1 m=8 $ copy of the source
-Xrsrcc ru vpc rx vcp sg13_hv_pmos w=6u l=0.45u ng=1 m=3 $ copy of the source cascode
+Xrsrcc ru vpc rx vcp sg13_hv_pmos w=6u l=0.45u ng=1 m=6 $ copy of the source cascode
 Xrup rep vss ru vcp sg13_hv_pmos w=6u l=0.45u ng=1 $ copy of the closed up switch
 Xrdn rep vcp rd vss sg13_hv_nmos w=2u l=0.45u ng=1 $ copy of the closed dn switch
 Xrsnkc rd vnc ry vss sg13_lv_nmos w=5u l=0.5u ng=1 m=2 $ copy of the sink cascode
