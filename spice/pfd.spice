@@ -51,7 +51,7 @@ Xbothn both nand vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as xbothp
 
 * OVERLAP DELAY
 * Three long-channel inverters hold the reset until the lagging output and its pump have
-* settled (pulses of about 0.45, 0.64 and 0.94 ns in lock at fast, tt and slow).
+* settled (pulses of about 0.54, 0.77 and 1.12 ns in lock at fast, tt and slow).
 Xdl1p d1 both vlv vlv sg13_lv_pmos w=0.5u l=0.6u ng=1 $ long channel for delay
 Xdl1n d1 both vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1 $ long channel for delay
 Xdl2p d2 d1 vlv vlv sg13_lv_pmos w=0.5u l=0.6u ng=1 $ as xdl1p

@@ -96,8 +96,8 @@ Charge pump
 - With up or dn held static, the dump buffer sources or sinks the idle
   current, so the supply figure with a switch closed is higher than in lock.
 - The dump buffer's pair drains sit behind cascodes whose gates follow dump
-  (Dump buffer offset below), and the source and sink cascodes are half their
-  first size, so su and sd settle sooner after a switch edge.
+  (Dump buffer offset below), and the sink cascode is half its first size, so
+  sd settles sooner after a switch edge.
 - The source, the sink, their replica copies and the bias devices on vbp and
   vbn are 2 um long at twice the width, for matching (mismatch offsets in
   Static phase error and spur).
@@ -113,24 +113,24 @@ and the proportional pump runs with up and dn exchanged into the PMOS diode of
 Figures
 -------
 
-Schematic. Matching is the largest difference of source and sink current over
+Schematic, the pump as listed. Matching is the largest difference of source and sink current over
 out = 0.35 to 1.3 V, from ``benches/cp.spice`` (hand runs with
 ``benches/run.py``, bias pulled by a thin-oxide NMOS sink as in ``ring_bias``).
 The phase margin of the matching loop comes from the impedance at the replica
 node with the loop closed and with the sink gate held by 1 F (Blackman), at
 out = 0.8 V.
 
-=============================  ==========  ==========  ==========
-Figure                         tt          slow        fast
-=============================  ==========  ==========  ==========
-matching at 7 uA               0.22%       0.21%       0.19%
-matching at 13 uA              0.21%       0.28%       0.18%
-matching at 24 uA              0.26%       0.98%       0.19%
-matching at 30 uA              0.36%       1.74%       0.20%
-matching loop gain at dc       46 to 48 dB 48 to 49 dB 46 to 48 dB
-matching loop phase margin     57 to 61    61 to 64    52 to 56
-crossover, 7 to 30 uA          14-30 MHz   10-21 MHz   20-41 MHz
-=============================  ==========  ==========  ==========
+=============================  ============  ============  ============
+Figure                         tt            slow          fast
+=============================  ============  ============  ============
+matching at 7 uA               0.34%         0.30%         0.31%
+matching at 13 uA              0.27%         0.31%         0.23%
+matching at 24 uA              0.26%         0.75%         0.19%
+matching at 30 uA              0.31%         1.35%         0.20%
+matching loop gain at dc       44 to 49 dB   46 to 51 dB   46 to 47 dB
+matching loop phase margin     60 to 64      64 to 67      55 to 59
+crossover, 7 to 30 uA          7-16 MHz      5-11 MHz      11-22 MHz
+=============================  ============  ============  ============
 
 At 30 uA and slow the sink cascode was first left in triode at out = 0.35 V
 (2.2%). The triode device of the sink cascode bias is now shorter (1.5 um),
@@ -166,11 +166,11 @@ Schematic, ``signoff sim`` of the ``pfdcp`` bench at each corner, nominal runs:
 =======================  ============  ============  ============
 Figure                   tt            slow          fast
 =======================  ============  ============  ============
-static phase             5.06 ps       4.43 ps       0.29 ps
-reference spur           -49.4 dBc     -51.9 dBc     -46.7 dBc
+static phase             5.27 ps       4.32 ps       1.07 ps
+reference spur           -48.6 dBc     -50.5 dBc     -46.2 dBc
 ring gain at isum        2.53 MHz/uA   1.94 MHz/uA   3.28 MHz/uA
 isum at 3.125 GHz        1241 uA       1459 uA       1116 uA
-CPU time                 20.7 s        19.6 s        19.1 s
+CPU time                 19.3 s        18.0 s        21.1 s
 =======================  ============  ============  ============
 
 Ten fixed-seed mismatch samples at each corner (same runs), all of which
@@ -180,17 +180,18 @@ between -30 and +30 ps in its own run:
 =======================  ============  ============  ============
 Figure                   tt            slow          fast
 =======================  ============  ============  ============
-static phase, worst      29.8 ps       31.5 ps       33.1 ps
+static phase, worst      28.7 ps       29.0 ps       31.4 ps
 worst sample             2             2             2
-static phase, range      4.4-29.8 ps   2.9-31.5 ps   0.3-33.1 ps
-offset charge, worst     0.35 fC       0.40 fC       0.35 fC
-reference spur, worst    -47.1 dBc     -50.0 dBc     -44.7 dBc
-CPU time per run         19-26 s       17-30 s       18-22 s
+static phase, range      5.1-28.7 ps   4.2-29.0 ps   0.9-31.4 ps
+offset charge, worst     0.34 fC       0.39 fC       0.34 fC
+reference spur, worst    -46.3 dBc     -48.5 dBc     -44.2 dBc
+CPU time per run         18-21 s       17-20 s       19-22 s
 =======================  ============  ============  ============
 
 With the 0.6 um delay line and the first source and sink (1 um long), the worst
-slow sample was 49.0 ps, and with the 0.5 um line 46.2 ps (``signoff sim``, not
-kept). The earlier detector with its 260 ps pulses gave 19.0, 42.5 and 24.5 ps.
+slow sample was 49.0 ps, and with the 0.5 um line 46.2 ps. With 2 um sources and
+sinks and both cascodes halved it was 29.8, 31.5 and 33.1 ps at tt, slow and fast
+(``signoff sim``, none of them kept). The earlier detector with its 260 ps pulses gave 19.0, 42.5 and 24.5 ps.
 
 The CPU rows are the process's user and system time, read from ``/proc`` at the
 end of the run, which ``pfdcp_post.py`` reports as ``cpu_s``.
@@ -269,12 +270,12 @@ Schematic, the ``pfd`` bench (``signoff sim``) at each corner:
 ==============================  ==============  ==============  ==============
 Slope within +-50 ps / large    tt              slow            fast
 ==============================  ==============  ==============  ==============
-integral                        1.023           1.015           1.036
-proportional                    1.027           1.018           1.042
-integral near, large (fC/ns)    10.81, 10.57    12.09, 11.91    10.16, 9.81
+integral                        1.026           1.018           1.036
+proportional                    1.029           1.022           1.039
+integral near, large (fC/ns)    11.01, 10.73    12.47, 12.25    10.24, 9.89
 lagging pulse in lock           0.77 ns         1.12 ns         0.54 ns
-pump current, icpi / icpp       10.6 / 6.3 uA   11.9 / 7.2 uA   9.9 / 5.8 uA
-CPU time                        168 s           225 s           214 s
+pump current, icpi / icpp       10.8 / 6.4 uA   12.2 / 7.4 uA   9.9 / 5.9 uA
+CPU time                        172 s           203 s           170 s
 ==============================  ==============  ==============  ==============
 
 Before, the bench biased ``ring_bias`` at isum = 300 uA. Since the ring runs
@@ -291,7 +292,7 @@ inverter on each pulse node drives a NAND of two series stacks in swapped
 order, and the inverter after the NAND starts the overlap delay: three
 inverters of 0.5 and 0.3 um by 0.6 um and a sharp inverter that drives
 ``rst``. The reset disarms both sides and precharges rx and fx, so both
-outputs fall together. The AND decides about 30 ps after the later pulse node
+outputs fall together. The AND decides about 60 ps after the later pulse node
 has fallen (tt), when both of its inputs are at full level, and the delay line
 always sees one clean edge, whatever the error. The true and complement outputs
 come from equal thick-oxide inverters (6 um PMOS, 9 um NMOS), and a pass gate of
@@ -327,7 +328,8 @@ same with an RC line in place of the inverters                     1.016 / 1.021
 0.5 um line, vcp held at the pin                                                    1.046 / 1.051
 0.5 um line, pump cascodes halved                                                   1.039 / 1.051
 0.6 um line, cascodes halved (``signoff sim``)    1.021 / 1.027    1.014 / 1.018    1.033 / 1.041
-as listed (``signoff sim``)                       1.023 / 1.027    1.015 / 1.018    1.036 / 1.042
+same, 2 um sources and sinks (``signoff sim``)    1.023 / 1.027    1.015 / 1.018    1.036 / 1.042
+as listed (``signoff sim``)                       1.026 / 1.029    1.018 / 1.022    1.036 / 1.039
 ================================================  ===============  ===============  ===============
 
 - The NOR after which two slow inverters held the reset grew by about 10 ps
@@ -351,13 +353,17 @@ as listed (``signoff sim``)                       1.023 / 1.027    1.015 / 1.018
   supply filter is the cause.
 - Halving the source and sink cascodes (m = 3 and m = 2) cut the capacitance on
   su and sd, so they settle sooner. The matching at 24 and 30 uA at slow went
-  from 0.98 and 1.74% to 0.83 and 1.48% (``benches/cp.spice``, hand runs).
+  from 0.98 and 1.74% to 0.83 and 1.48% (``benches/cp.spice``, hand runs). With
+  the cascoded dump buffer, though, the model fit's search deck then found no
+  operating point at tt (last section), so only the sink cascode stays halved.
+  That gives the best slope at fast of the sizes whose search point converges.
 - With the 0.6 um line the worst slow mismatch sample reached 49.0 ps (sample
   2), against 37.0 ps with the 0.5 um line. Doubling the width and length of
   the source, the sink, their copies and the bias devices on vbp and vbn
   brought it to 31.5 ps. The larger sink gate moved the matching loop's second
   pole down (48 to 51 degrees at slow), so the replica capacitor is now 1 pF.
-  The matching at 24 and 30 uA at slow is then 1.00 and 1.82%.
+  The matching at 24 and 30 uA at slow is then 1.00 and 1.82%, and 0.75 and
+  1.35% with the source cascode at full size.
 
 Earlier slow reset
 ~~~~~~~~~~~~~~~~~~
@@ -466,15 +472,54 @@ another size in its buffer, with no other change, stops the point, while the
 integral pump takes the cascoded buffer. Its output is the diode of ``lf_prop``.
 
 The fits now retry a failed deck from the same deck's point solved with the npns'
-self-heating off, and the core's operating point does the same. With both buffers
-cascoded and the present pumps, the ``model`` bench at fast (``signoff sim``,
-MODEL_JOBS = 2) solved the search deck at its first try and ran every fit (543 CPU s
-for the fits, 49 s of it the search). The core's operating point at fast with the
-pumps on (``benches/core.py``, N = 20, vc = 0.82 V, schematic, hand run) was found at
-bands 8, 4 and 24. At each band the point with self-heating off failed under the first
-solver option (KLU, ``rshunt`` = 1e12) and was found under the second (KLU,
-``rshunt`` = 1e9), and the full point then converged at its first try from it,
-110 CPU s in all.
+self-heating off, and the core's operating point does the same. That retry did not
+rescue every pump. The search deck's operating point alone, taken from the ``model``
+bench's own decks at tt and fast, first solver option (``rshunt`` = 1e12), stopped
+after 30 s (a converging point takes 4 to 9 s), hand runs, schematic:
+
+=================================================================  ==========  ==========
+Pump (sources and sinks, cascodes source / sink, dump buffer)      tt          fast
+=================================================================  ==========  ==========
+first pump (1 um, 6 / 4, plain)                                    converges
+1 um, 6 / 4, cascoded                                              converges
+1 um, 3 / 2, cascoded                                              fails
+2 um, 6 / 4, cascoded                                              converges   fails
+2 um, 3 / 2, plain                                                 converges
+2 um, 3 / 2, cascoded                                              fails       converges
+2 um, 3 / 2, cascoded with 16 um buffer cascodes                   fails       fails
+2 um, 4 / 3, cascoded                                              converges   converges
+2 um, 3 / 4, cascoded                                              converges   fails
+2 um, 6 / 2, cascoded (as listed)                                  converges   converges
+=================================================================  ==========  ==========
+
+With 2 um, 3 / 2 and the cascoded buffer the ``model`` bench (``signoff sim``,
+MODEL_JOBS = 2) ran every fit at fast (543 CPU s, 49 s of it the search), but at tt
+the search deck failed under every solver option and the point with self-heating off
+failed too. The table shows no single cause. Each size change moves the solver onto
+or off its path, so every pump change needs the search deck at tt and fast.
+
+With the pump as listed, the ``model`` bench at fast (``signoff sim``, MODEL_JOBS =
+2, schematic) solved the search deck at its first try and ran every fit (492 CPU s,
+36 s of it the search). It printed ``bandwidth_mhz`` = 5.955, ``damping_min`` =
+0.920 and ``damping_max`` = 1.058. The run was stopped in its later stages to free
+the machine, so the bench did not finish. An earlier run with both cascodes halved
+went on to the cold start, whose bias deck (``bgr`` and ``idac`` alone, no pump)
+stopped on an HBT NaN at its first point. The loop figures will move again when the
+pump copies in ``ring_bias`` are reset.
+
+The model's detector gain is the slope of the net charge within +-30 ps over the
+pump current read from a line through the pumps' held currents at two band codes.
+In the fast run the slope is 10.06 fC/ns (9.77 from -300 to +300 ps, so the
+detector is linear within 3%), but the line gives 5.49 uA at the detector run's
+isum of 1.075 mA, where the ``pfd`` bench measures 9.9 uA at 1.096 mA. The printed
+gains (1.832 integral, 1.215 proportional) therefore come mostly from that line.
+
+The core's operating point at fast with the pumps on (``benches/core.py``, N = 20,
+vc = 0.82 V, schematic, hand run) was
+found at bands 8, 4 and 24. At each band the point with self-heating off failed under
+the first solver option (KLU, ``rshunt`` = 1e12) and was found under the second (KLU,
+``rshunt`` = 1e9), and the full point then converged at its first try from it, 73 CPU
+s in all.
 
 Pump bias lines
 ---------------
