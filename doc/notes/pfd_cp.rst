@@ -275,7 +275,7 @@ proportional                    1.029           1.022           1.039
 integral near, large (fC/ns)    11.01, 10.73    12.47, 12.25    10.24, 9.89
 lagging pulse in lock           0.77 ns         1.12 ns         0.54 ns
 pump current, icpi / icpp       10.8 / 6.4 uA   12.2 / 7.4 uA   9.9 / 5.9 uA
-CPU time                        172 s           203 s           170 s
+CPU time                        172 s           203 s           163 s
 ==============================  ==============  ==============  ==============
 
 Before, the bench biased ``ring_bias`` at isum = 300 uA. Since the ring runs
@@ -356,11 +356,13 @@ as listed (``signoff sim``)                       1.026 / 1.029    1.018 / 1.022
   from 0.98 and 1.74% to 0.83 and 1.48% (``benches/cp.spice``, hand runs). With
   the cascoded dump buffer, though, the model fit's search deck then found no
   operating point at tt (last section), so only the sink cascode stays halved.
-  That gives the best slope at fast of the sizes whose search point converges.
+  Of the two sizes tried whose search point converges at tt and fast (4 / 3 and
+  6 / 2), 6 / 2 gave the better slope at fast (1.036 / 1.039 against 1.039 /
+  1.043, hand runs).
 - With the 0.6 um line the worst slow mismatch sample reached 49.0 ps (sample
-  2), against 37.0 ps with the 0.5 um line. Doubling the width and length of
+  2, which gave 37.0 ps with the 0.5 um line). Doubling the width and length of
   the source, the sink, their copies and the bias devices on vbp and vbn
-  brought it to 31.5 ps. The larger sink gate moved the matching loop's second
+  brought it to 31.5 ps, and 29.0 ps as listed. The larger sink gate moved the matching loop's second
   pole down (48 to 51 degrees at slow), so the replica capacitor is now 1 pF.
   The matching at 24 and 30 uA at slow is then 1.00 and 1.82%, and 0.75 and
   1.35% with the source cascode at full size.
