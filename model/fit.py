@@ -379,7 +379,7 @@ BAND_HOLD = 100e-9
 PUMP_HOLD = 100e-9
 PULSE = 100e-9
 # The returns to a clamp and the pump's free ramps move vc on Cint, so they take 2.5 times
-# as long as they did with Cint at 10.5 pF.
+# as long as they did with Cint at 10.5 pF (Cint is now 23.9 pF).
 RETURN_HOLD = 875e-9
 HI_HOLD = 1.0e-6
 RAMP_UP = 2.25e-6
