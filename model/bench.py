@@ -309,8 +309,10 @@ def main():
 
     print(f"cpu_s = {cpu_seconds():.0f}")
     if failed:
-        print(f"model: failed parts: {' '.join(failed)}", file=sys.stderr)
-        return 1
+        # A failed part prints none of its figures, so signoff finds those rows unmeasured
+        # and fails them, while the other parts' rows are judged on their own figures.
+        print(f"model: failed parts: {' '.join(failed)}; their rows are left without figures", file=sys.stderr)
+        return 1 if "detector" in failed else 0
     return 0
 
 

@@ -38,10 +38,6 @@ OPTIONS = ".option rshunt=1e10"
 # from its own solution at 1e8, and converges at 1e8. That sweep only leads the later decks,
 # which all run at 1e10.
 LEAD_OPTIONS = ".option rshunt=1e8"
-# The sweep of vc at fast failed at 1e10 and from its cool point, and the band decks at tt
-# with the filtered lf_int and lf_prop inputs converged at 1e11. Every shunt here is far
-# below the conductance of any node that a noise figure reads.
-RETRY_OPTIONS = (".option rshunt=1e11", ".option rshunt=1e12", ".option rshunt=1e9")
 RING_STEP_S = 1.6e-12  # 200 steps a cycle at 3.125 GHz
 DELTA_V = {"vtail": 5e-3, "vload": 5e-3, "vdda": 10e-3}
 # The ring's own bias lines (a cascode gate) are stepped by a current, a share of isum,
@@ -481,8 +477,7 @@ class Runner:
         self.cpu_by_run = {}
 
     def simulate(self, name, text):
-        """One run; when it fails, once more from the deck's point with self-heating off, and
-        then with each shunt of RETRY_OPTIONS."""
+        """One run; when it fails, once more from the deck's point with self-heating off."""
         try:
             return self.simulate_once(name, text)
         except JitterError as error:
@@ -493,12 +488,6 @@ class Runner:
                 return self.simulate_once(name, sim.guided(text, guide))
             except JitterError as error:
                 failures.append(f"guided by the cool point: {error}")
-        if OPTIONS in text:
-            for options in RETRY_OPTIONS:
-                try:
-                    return self.simulate_once(name, text.replace(OPTIONS, options))
-                except JitterError as error:
-                    failures.append(f"with {options}: {error}")
         raise JitterError("; ".join(failures))
 
     def cool_guide(self, name, text):

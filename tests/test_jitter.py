@@ -590,22 +590,6 @@ def test_a_failed_run_is_retried_from_its_cool_point(tmp_path, monkeypatch):
         runner.simulate("op", text)
 
 
-def test_a_failed_run_then_tries_other_shunts(tmp_path, monkeypatch):
-    runner = jitter.Runner(tmp_path, "* tt\n")
-    calls = []
-
-    def once(name, text):
-        shunt = next((option for option in (jitter.OPTIONS,) + jitter.RETRY_OPTIONS if option in text), None)
-        calls.append(shunt)
-        if shunt != jitter.RETRY_OPTIONS[1]:
-            raise jitter.JitterError(f"{name}: ngspice failed")
-        return "done"
-
-    monkeypatch.setattr(runner, "simulate_once", once)
-    text = f"deck\n{jitter.OPTIONS}\n.control\nop\n.endc\n.end\n"
-    assert runner.simulate("op", text) == "done"
-    assert calls == [jitter.OPTIONS, jitter.RETRY_OPTIONS[0], jitter.RETRY_OPTIONS[1]]
-
 
 def test_phase_steps_follow_shifts_that_add_up_past_a_quarter_period():
     period = 320e-12

@@ -32,15 +32,15 @@ Random jitter (``random_jitter``)
 
 5. No design change. Every source shaped by the model's own loop (1/(1 + G) with the detector's gain, the ring's lag and the ripple pole) instead of an ideal second-order loop, the ring's cascode line and the pumps' bias lines counted, and the detector pulse measured: 9.48, 9.67 and 9.57 ps at tt, slow and fast (jitter part of the model bench, run by hand at each corner). The ring (6.97 ps at tt) and the summing node (6.26 ps) each exceed 6 ps. A ring, bias and DAC at five times the current at the same frequency were designed on their block benches (``ring_current`` in ``signoff/pending``), but are not in the netlist, because the loop filter must be scaled with them.
 6. The ring, ``ring_bias``, the DAC and the LDO at five times the current, with ``lf_int`` (gm times 5.25, Ri 1.9 kohm) and ``lf_prop`` (Kmir 21, ripple capacitor 135 fF) scaled with them, on a working branch that is not in the netlist. The range and LDO rows hold at every corner. The model bench ran at tt and slow (bandwidth 7.76 and 9.57 MHz, damping 1.029 to 1.148 and 0.881 to 1.255) and gave 16.2 and 7.3 ps, but the jitter part's 0.1 fC kicks are too small for the wider ring: its phase shifts of 0.1 to 0.5 ps did not change sign with the kick. A hand run of the same estimate with 0.5 fC kicks at tt gave 6.74 ps, 3.68 ps of it from the ring's pairs. At fast the fit's first ring run found no operating point with any solver option. The kick charge has to follow the ring's charge swing before this attempt can be judged.
+7. No design change. The kicks of the impulse-sensitivity runs were fixed at 0.1 fC, small beside the wider ring's own period wander, and the estimate grew as the kick shrank. With each kick 2 % of the charge that isum moves in half a cycle, where the estimate no longer moves with the kick (``doc/notes/jitter.rst``), the wider ring in the netlist and the loop still at 7.7 MHz gave 5.72 ps at tt (hand run of ``model/jitter.py``), 3.1 ps of it from the ring.
+8. The loop at 3 MHz with the linear detector (Kmir 13.5, Cint 23.9 pF): 7.50 ps at tt and 7.24 ps at slow (model bench, ``signoff sim`` by hand). The narrower loop passes more of the oscillator's noise. At tt the ring bias's replica amplifier gives 3.31 ps, ``lf_int`` 2.86 ps, ``lf_prop`` 2.12 ps, the DAC 1.81 ps and the proportional pump 1.81 ps, against 2.33, 2.75 and 2.05 ps from the ring's pairs, loads and tails. The summing node and the ring bias now outweigh the ring, so the next attempt lowers their current noise (degeneration of the gm stage and of the mirrors, a quieter replica amplifier) rather than the ring's current.
 
-Damping (``damping_min``)
--------------------------
+Loop bandwidth (``loop_bandwidth``)
+-----------------------------------
 
-The row is read now as the lesser of the small step's zeta and the peaking's. With the present detector the step reading gives 0.749 to 0.836 at slow, where peaking gave 1.023 to 1.169 (model fit by hand at slow). The attempts before this reading are kept under the rows met below.
-
-5. A linear detector (slope ratio 1.054 to 1.085 at the three corners, ``pfd`` bench), which would let the copies set the loop at 3 MHz with nominal zeta near 1.1. Its pump buffer stops the operating point of the model fit's search deck at fast under every solver option, so it is not in the netlist (``doc/notes/pfd_cp.rst``).
-6. No design change. The model's loop table with the pump currents scaled by hand at tt, slow and fast: with the present detector no pair of scale factors holds zeta at 0.8 to 1.3 and the bandwidth at 2.5 to 3.5 MHz at all three corners, since the detector's gain near zero is 1.57, 2.00 and 1.43 times the pump current. The best pair (integral 0.30, proportional 0.44) leaves fast at zeta 0.79 and 2.34 MHz.
-7. Cint of 35 pF with the proportional copy at 0.44 times, for that pair without raising the integral pump's offset in ps. The model's fit then stopped at tt, because its search schedule assumes a Cint near 10 pF (``doc/notes/model.rst``). Cint stays at 10.5 pF.
+1. Pumps as copies of the ring's tail current with the first detector, whose net charge near zero error is 1.4 to 2.2 times its pump current and differs from corner to corner: 7.06 to 7.36 MHz at tt, 9.06 to 9.17 MHz at slow and 5.82 to 6.41 MHz at fast (clean-clone CI run D). No setting of the copies held all three corners in the window (loop table scaled by hand).
+2. The linear detector (slope ratio 1.02 to 1.04 at every corner, ``pfd`` bench) with Cint 26.3 pF and Kmir 15: 3.03 to 3.08 MHz at tt and 2.62 to 2.64 MHz at slow (model fits by hand, loop table), and the fast corner about 1.2 times tt. Without the detector's excess the spread follows the ring's K isum / f, 0.88 at slow, 1.01 at tt and 1.19 to 1.27 at fast, so the loop's gain spans 1.38 times over the corners against the window's 1.4.
+3. Cint 23.9 pF and Kmir 13.5: 2.943 MHz at tt, 2.570 MHz at slow and 3.555 MHz at fast (model bench, ``signoff sim`` by hand at each corner), so fast missed by 1.6 %. Kmir is now trimmed to 13.1 by the mirror diode's width, to put both ends inside with under 1 % to spare.
 
 Rows met after several attempts
 -------------------------------
@@ -58,6 +58,12 @@ Damping (``damping_min``)
 With the detector and Kmir then measured under the loop's pulses the damping is 1.058 to 1.141 at tt, 1.023 to 1.169 at slow and 0.936 to 1.033 at fast (clean-clone CI run), and the planted single-device mirror is caught by this row (0.21 to 0.32).
 
 At slow the ring's lag and the 10.7 MHz pole together took the phase margin, while the detector's gain near zero, 1.6 times larger at slow than at fast, widened the loop to 8.8 MHz. With the pole moved the damping spans 0.91 to 1.22 over the three corners. That spread still comes from the detector's gain (``pfd_gain_near_zero``). The change narrows the fast corner's loop from 5.4 to 5.3 MHz, which costs 0.2 ps of random jitter there, and widens the loop at slow, which saves 0.5 ps.
+
+5. A linear detector (slope ratio 1.054 to 1.085 at the three corners, ``pfd`` bench), which would let the copies set the loop at 3 MHz with nominal zeta near 1.1. Its pump buffer stops the operating point of the model fit's search deck at fast under every solver option, so it is not in the netlist (``doc/notes/pfd_cp.rst``).
+6. No design change. The model's loop table with the pump currents scaled by hand at tt, slow and fast: with the present detector no pair of scale factors holds zeta at 0.8 to 1.3 and the bandwidth at 2.5 to 3.5 MHz at all three corners, since the detector's gain near zero is 1.57, 2.00 and 1.43 times the pump current. The best pair (integral 0.30, proportional 0.44) leaves fast at zeta 0.79 and 2.34 MHz.
+7. Cint of 35 pF with the proportional copy at 0.44 times, for that pair without raising the integral pump's offset in ps. The model's fit then stopped at tt, because its search schedule assumes a Cint near 10 pF (``doc/notes/model.rst``). Cint stays at 10.5 pF.
+
+8. The linear detector in the netlist, with Kmir 13.5 and Cint 23.9 pF: 1.098 to 1.170 at tt, 1.119 to 1.147 at slow and 1.001 to 1.111 at fast, with phase margins of 71.6, 72 and 69 degrees (model bench, ``signoff sim`` by hand at each corner). With the first detector the small step's undershoot read 0.749 at slow (clean-clone CI run D), where peaking read 1.023, because that detector's gain near zero was largest at slow.
 
 Ten-cycle agreement with the model (``lock_cycles_agreement``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
