@@ -40,7 +40,7 @@ Loop bandwidth (``loop_bandwidth``)
 
 1. Pumps as copies of the ring's tail current with the first detector, whose net charge near zero error is 1.4 to 2.2 times its pump current and differs from corner to corner: 7.06 to 7.36 MHz at tt, 9.06 to 9.17 MHz at slow and 5.82 to 6.41 MHz at fast (clean-clone CI run D). No setting of the copies held all three corners in the window (loop table scaled by hand).
 2. The linear detector (slope ratio 1.02 to 1.04 at every corner, ``pfd`` bench) with Cint 26.3 pF and Kmir 15: 3.03 to 3.08 MHz at tt and 2.62 to 2.64 MHz at slow (model fits by hand, loop table), and the fast corner about 1.2 times tt. Without the detector's excess the spread follows the ring's K isum / f, 0.88 at slow, 1.01 at tt and 1.19 to 1.27 at fast, so the loop's gain spans 1.38 times over the corners against the window's 1.4.
-3. Cint 23.9 pF and Kmir 13.5: 2.943 MHz at tt, 2.570 MHz at slow and 3.555 MHz at fast (model bench, ``signoff sim`` by hand at each corner), so fast missed by 1.6 %. Kmir is now trimmed to 13.1 by the mirror diode's width, to put both ends inside with under 1 % to spare.
+3. Cint 23.9 pF and Kmir 13.5: 2.943 MHz at tt, 2.570 MHz at slow and 3.555 MHz at fast (model bench, ``signoff sim`` by hand at each corner), so fast missed by 1.6 %. Kmir trimmed to 13.1 by the mirror diode's width gave 2.509 MHz at slow, but the model fit's first ring run at fast then found no operating point with any solver option or the self-heating-off guide, so the trim was taken back. The spread of the ring's K isum / f over the corners (1.38) leaves the window (1.4) almost no room; a pump current that follows the ring's gain is the next attempt.
 
 Rows met after several attempts
 -------------------------------
