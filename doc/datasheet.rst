@@ -37,18 +37,20 @@ The register port, the band search and the lock detector are described in ``doc/
 Blocks at tt
 ------------
 
+Figures from each block's testbench by hand at tt (schematic), as recorded in the block notes under ``doc/notes/``; the ring, DAC, LDO and loop filter are at five times the first ring's current.
+
 ==========  ======================================================================  ==========================
 Block       Figure at tt                                                            Testbench
 ==========  ======================================================================  ==========================
-ldo         dropout 115 mV at 6.5 mA, 29.9 dB rejection at 20 MHz, 95 to 97 deg      ``benches/ldo.spice``
+ldo         dropout 116 mV at 15 mA, 30.1 dB rejection at 20 MHz, 91 to 93 deg      ``benches/ldo.spice``
 shunt_reg   VLV 1.202 V                                                             ``benches/shunt_reg.spice``
-bgr         ib1 to ib4 10.01 uA, ib0 13.02 uA with +0.063 %/K for the DAC             ``benches/bgr.spice``
-idac        53.4 to 289.9 uA over codes 0 to 31, pre-bias 0.0523 of the band          ``benches/idac.spice``
-ring        3.81 GHz at isum 300 uA, K isum / f 0.87, 12.7 ppm/mV of VDDA              ``benches/ring.spice``
-cml_div4    counts right at N = 16 and 20 from 1.14 to 4.22 GHz, 10.9 fF input       ``benches/divider.py``
-pfd, cp     static phase 0.18 ps, spur -60.1 dBc, pump matching within 0.36%         ``benches/pfdcp.spice``, ``benches/cp.spice``
-lf_int      gm 102 uS at 0.8 V, reach 34 and 38 uA beyond the clamps                 ``benches/lf_int.spice``
-lf_prop     gain 4.01, ripple pole 24.5 MHz                                         ``benches/lf_prop.spice``
+bgr         ib1 to ib4 10.02 uA, ib0 13.05 uA with +0.105 %/K for the DAC             ``benches/bgr.spice``
+idac        0.393 to 2.421 mA over codes 0 to 31, pre-bias 0.0084 of the band        ``benches/idac.spice``
+ring        3.125 GHz at isum 1.222 mA, K isum / f 1.02, 27.3 ppm/mV of VDDA        ``benches/ring.spice``
+cml_div4    counts right at N = 16 and 20 from 0.93 to 4.10 GHz, 8.3 fF input       ``benches/divider.py``
+pfd, cp     static phase 5.3 ps, spur -48.6 dBc, slope ratio 1.026 and 1.029       ``benches/pfdcp.spice``, ``benches/pfd.spice``
+lf_int      gm 533 uS at 0.8 V, Cint 23.9 pF                                        ``benches/lf_int.spice``
+lf_prop     Kmir 13.5 (27 half units), ripple pole near 20 MHz                     ``benches/lf_prop.spice``
 cml_buf     398 mV per side into 200 fF at 3.125 GHz                                ``benches/cml_buf.spice``
 ==========  ======================================================================  ==========================
 

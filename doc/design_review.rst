@@ -264,18 +264,18 @@ The corners' landing was read again on its netlists, benches and model, with rer
    * - C1
      - The random-jitter estimate shaped every source with an ideal second-order loop, which passes 1.8 to 2.9 times less 1/f^2 noise than the model's own loop and misses its 2 to 4 dB of peaking. The ring's cascode line and the pumps' bias lines were not counted, and the detector pulse was a 200 ps constant.
      - serious
-     - ``model/jitter.py`` shapes the ring, summing node and supply by 1/(1 + G) of the model's open loop and each pump through its own path, senses the ring's cascode line and the pumps' bias currents, and measures the detector pulse in lock (261, 397 and 174 ps at tt, slow and fast). The dividers, detector and reference buffer stay at their 1.0 ps budget.
-     - ``random_jitter``: 9.48, 9.67 and 9.57 ps with the 6 to 9 MHz loop (jitter part of the model bench, run by hand at each corner), missed and listed. ``tests/test_jitter.py`` (shaping by a known loop, each share, failures).
+     - ``model/jitter.py`` shapes the ring, summing node and supply by 1/(1 + G) of the model's open loop and each pump through its own path, senses the ring's cascode line and the pumps' bias currents, and measures the detector pulse in lock. The impulse-sensitivity kicks are 2 % of the charge isum moves in half a cycle, where the estimate stops moving with the kick (``doc/notes/jitter.rst``). The dividers, detector and reference buffer stay at their 1.0 ps budget.
+     - ``random_jitter``: 7.50 ps at tt and 7.24 ps at slow with the 3 MHz loop (model bench, ``signoff sim`` by hand); at fast the estimate's vc sweep finds no operating point, so the row has no figure there. Missed and listed. ``tests/test_jitter.py`` (shaping by a known loop, each share, kick charge, edge counting, failures).
    * - C2
      - The detector and pumps deliver 1.4 to 2.2 times their current near zero error, so the loop runs at 6 to 9 MHz.
      - serious
-     - The ``pfd`` bench gives the net charge from -500 to +500 ps at every corner and the project row ``detector_slope`` holds the slope within +-50 ps to 0.95 to 1.05 of the large-signal slope. A detector with a longer reset and matched drivers reached 1.054 to 1.085, but its pump buffer stops the operating point of the core's decks at fast, so it is not in the netlist (``doc/notes/pfd_cp.rst``). With the detector as it stands no setting of the copies meets bandwidth and damping at the three corners at once (the model's loop table, scaled by hand, puts the fast corner below 2.5 MHz or below zeta 0.8 whenever slow stays under 3.5 MHz and 1.3), so the copies are unchanged and the loop still runs at 6 to 9 MHz.
-     - ``detector_slope`` 1.60, 1.87 and 1.45 at tt, slow and fast (``pfd`` bench), missed and listed. ``loop_bandwidth`` on the model bench, missed and listed.
+     - The detector's reset is a quick AND fed by small inverters on the pulse nodes, followed by its own delay line, with matched drivers, a cascoded dump buffer and longer pump sources and sinks (``doc/notes/pfd_cp.rst``). The ``pfd`` bench runs at every corner at the lock current, and the project row ``detector_slope`` holds the slope within +-50 ps to 0.95 to 1.05 of the large-signal slope. Cint is 23.9 pF and Kmir 13.5, and the fit's search scales its ramps with Cint.
+     - ``detector_slope`` 1.026 / 1.029, 1.018 / 1.022 and 1.036 / 1.039 at tt, slow and fast (``pfd`` bench), met. ``loop_bandwidth`` 2.94, 2.57 and 3.56 MHz at tt, slow and fast (model bench, ``signoff sim`` by hand): fast misses by 1.6 %, listed, because the ring's K isum / f spans 1.38 over the corners.
    * - C3
      - Damping read from peaking hid a loop at slow whose small step undershoots like zeta 0.78.
      - serious
-     - The model reads zeta from the undershoot of a small step of its linear loop and from the peaking, takes the lesser for ``damping_min`` and the greater for ``damping_max``, and prints the least phase margin.
-     - ``damping_min`` and ``damping_max`` on the model bench. With the 6 to 9 MHz loop the step reading gave 0.749 at slow (hand fit), the case found in review. ``tests/test_model_loop.py`` (an ideal loop gives back its zeta within 2%, a factor of 2 in gain caught, the picking in both orders).
+     - The model reads zeta from the undershoot of a small step of its linear loop and from the peaking, takes the lesser for ``damping_min`` and the greater for ``damping_max``, and prints the least phase margin. With the linear detector the slow corner no longer has the largest gain near zero.
+     - ``damping_min`` and ``damping_max``: 1.098 to 1.170 at tt, 1.119 to 1.147 at slow and 1.001 to 1.111 at fast, phase margin 69 to 72 degrees (model bench, ``signoff sim`` by hand), met. The planted single-device mirror is judged on ``damping_min``. ``tests/test_model_loop.py``.
    * - C4
      - The settling run locked 17 to 19 ps away from the model and the whole transistor settle, and agreed with the model only on the 400 ps step.
      - serious
@@ -284,35 +284,35 @@ The corners' landing was read again on its netlists, benches and model, with rer
    * - C5
      - The ripple deck fed isum from an ideal mirror and halved the deviation.
      - serious
-     - A deck with ``ldo``, ``bgr``, ``idac``, ``lf_int``, ``lf_prop``, both pumps on their VCP filter and the ring with its loads, searching band and vc for 3.125 GHz, read 201 ppm at tt and 296 ppm at slow with 222 and 271 uA/V of isum coupling, 215 and 295 of it from the DAC. It costs 10 to 12 CPU minutes a run against about 2, so it is not in the configuration yet, and the DAC's coupling is cut only in the wider ring's DAC, which is not in the netlist either.
+     - A deck with ``ldo``, ``bgr``, ``idac``, ``lf_int``, ``lf_prop``, the detector, both pumps on their VCP filter, ``ring_bias``, the ring and the divider, with ``lf_int``'s I0 gate filtered and ``lf_prop``'s input behind a common-gate NMOS, read 56.3 ppm at tt and 121.3 ppm at slow with 186 and 88 uA/V of isum coupling, most of it at tt from the idle proportional pump's VCP ripple. At fast its search finds no operating point, and a run costs about 8 CPU minutes, so it is not in the configuration yet.
      - Not covered in CI yet. Listed as ``ripple_deck``.
    * - C6
      - The top band at its high clamp reaches 4.0 GHz at slow and 105 C on the schematic, which leaves no room for the drawn ring.
      - serious
-     - A ring at five times the current with loads sized for the top band reaches 5.16 GHz there (``range`` bench, schematic), but waits for the loop filter scaled with it.
-     - Not covered yet. Listed as ``ring_current``.
+     - The ring at five times the current, with loads sized for the top band, is in the netlist: the top band at its high clamp reaches 5.42 GHz at slow and 105 C (``range``, by hand).
+     - ``range_high`` on the ``range`` bench at every corner and both temperature ends.
    * - C7
      - Thin-oxide devices stand beyond their rating in lock and at power-up.
      - serious
-     - ``benches/stress.py`` prints every kit MOSFET's least margin in lock, running, with the pumps off and over pin ramps of the bias blocks, against the rating in the SG13G2 Process Specification (section 1). At tt the least sg13_lv margin is -0.48 V (a pump's amplifier output with the pumps off). The repairs are not in the netlist.
-     - ``make stress CORNER=tt``. Not in the configuration. At fast the core's points now converge (led by the same point solved with the npns' self-heating off), but the pin ramp with the filtered lines held at their lock values stops on an npn's self-heating NaN. Listed as ``stress``.
+     - ``benches/stress.py`` prints every kit MOSFET's least margin in lock, running, with the pumps off and over pin ramps of the bias blocks, against the rating in the SG13G2 Process Specification (section 1), and is in the configuration with the rows ``stress_lv_margin`` and ``stress_hv_margin``. The bandgap cascodes, the ``ring_bias`` copies and the converter copies are behind thick-oxide cascodes, the divide-by-2 switches sit in wells tied to their tails, and the divide-by-4/5 uses static flip-flops. The settled ramp holds the filtered lines across their own capacitors, which removed its NaN.
+     - ``stress_lv_margin``: -0.479, -0.389 and -0.569 V at tt, slow and fast (``benches/stress.py`` by hand), missed and listed: the pumps' amplifier outputs and pairs, the DAC's cascodes over the ramps, ``lf_int`` xm3 and the detector are still over. ``stress_hv_margin`` met. ``tests/test_stress.py``.
    * - C8
      - The ring spends 0.9 mW and sets the jitter.
      - serious
-     - The ring, its bias and the DAC were designed at X = 5.2 (isum 1.22 mA at 3.125 GHz at tt), but are not in the netlist yet.
-     - Listed as ``ring_current``.
+     - The ring, its bias, the DAC and the LDO run at X = 5.2 (isum 1.22 mA at 3.125 GHz at tt), with ``lf_int`` and ``lf_prop`` scaled with them.
+     - ``power`` 30.1 mW at tt (``cycles``, ``signoff sim`` by hand); ``random_jitter`` as under C1.
    * - C9
      - The drift figures mixed a fit and a direct run.
      - moderate
-     - Both ends from direct ring runs at the current that the DAC and the loop filter give at each end: at tt this gave -4.03, -0.91 and -1.62% for the lowest, middle and top band, and -5.14, -1.40 and -2.49% at slow (hand ``signoff sim`` runs of ``range``), but at fast and -40 C the ring run at the lowest band's current stopped with every solver option (an npn's self-heating node went to NaN), so the range bench still takes the corner's own end from its fit (``doc/notes/bias.rst``).
-     - Listed under the drift rows.
+     - The range bench takes the drift from direct ring runs at both temperature ends, at the current that the DAC and the loop filter give at each end. With the wider ring this runs at every corner, the fast corner at -40 C through the retried sweep (``doc/notes/bias.rst``): the lowest band rises by 4.97 to 5.48 % and the middle and top bands fall by 2.02 to 3.84 % and 3.56 to 6.08 %.
+     - ``range_drift_low``, ``range_drift_mid``, ``range_drift_top``, missed and listed. ``tests/test_range.py`` (drift points checked against their currents).
    * - C10
      - The settling run fell back to a refitted oscillator when the fit failed and still printed the lock figure.
      - moderate
      - The fallback is removed, so a failed fit fails the bench.
      - ``tests/test_model_loop.py`` (two cases of the failure path).
 
-The ten-cycle bench's retried operating points at fast were traced to a singular first Newton step that takes an npn's self-heating node to NaN, after which every method fails. Each point without a solved neighbour at its own band and pump state is now led by the same point solved with the npns' self-heating off (``tests/test_core.py`` holds the guide order and the netlist change). The fast ten-cycle run logged 6 failed tries in CI run D against 23 in a hand run before; the rest stays under ``ci_time``.
+The retried operating points at fast were traced to a singular first Newton step that takes an npn's self-heating node to NaN, after which every method fails. The ten-cycle bench leads each point without a solved neighbour by the same point solved with the npns' self-heating off, and the fit's decks try a 1e10 shunt and then that guide before their other options (``tests/test_core.py``, ``tests/test_sim.py``). The model, settling and ten-cycle benches of a corner now share one fit (``fit.shared_fit``). The CPU left over stays under ``ci_time``.
 
 The lesser points: the detector pulse is measured (C1), ``pfdcp`` and ``pfd`` print the process's CPU time rather than ngspice's analysis time, the README gives the damping fault's figures in corner order, ``.ci/run`` checks that yosys has ``read_slang`` and that ngspice's ``vlnggen`` script is there, and ``model/fit.py`` no longer imports ``model/behaviour.py``.
 
@@ -331,25 +331,25 @@ Review of the plan changed after the corners
    * - D1
      - A linear detector turns the pumps' offset charge into twice the static phase error.
      - serious
-     - With the linear detector tried, static phase was 6.6, 6.8 and 1.9 ps and the worst mismatch sample 46.2, 46.5 and 42.6 ps, about 0.55 fC at tt against 0.5 fC. The same detector with the old pump buffer gave 66.5 ps. A narrower loop must therefore come from Cint or the proportional copy, not from the integral pump's current.
-     - ``static_phase_error`` and ``static_phase_error_mismatch`` (``pfdcp`` bench). Listed as ``pump_offset_charge``.
+     - With the linear detector in the netlist the static phase is 5.27, 4.32 and 1.07 ps and the worst of ten mismatch samples 28.7, 29.0 and 31.4 ps, 0.34 to 0.39 fC of offset charge, because the pump sources and sinks are now twice as long. The narrower loop comes from Cint and Kmir, not from the integral pump's current.
+     - ``static_phase_error`` and ``static_phase_error_mismatch`` (``pfdcp`` bench), met.
    * - D2
      - With damping read both ways and the bandwidth at 3 MHz, the corners leave no room for Ri Cint spread.
      - serious
-     - Not mended: with the detector's gain still 1.4 to 2.2 times its large-signal value and different at each corner, no setting of the copies meets damping and bandwidth at all three corners. The crossings and Cint segments wait for the linear detector.
-     - ``damping_min``, ``damping_max``, ``loop_bandwidth`` on the model bench.
+     - The loop table with the linear detector: Cint 23.9 pF and Kmir 13.5 give zeta 1.00 to 1.17 over the corners. The bandwidth spans 2.57 to 3.56 MHz, because the ring's K isum / f spans 0.88 to 1.27; the window leaves no room for it, nor for Ri and Cint spread.
+     - ``damping_min``, ``damping_max`` met; ``loop_bandwidth`` missed at fast and listed.
    * - D3
      - A regulator resized for the wider ring fails the ripple rows.
      - serious
-     - The regulator for 15 mA (pass device, 7 nF, gate-to-pin capacitance and bleed scaled by 2.3) kept dropout at 112 to 120 mV, 27 to 32 dB at 20 MHz and 87 to 94 degrees (``ldo`` bench), with the wider ring, not in the netlist yet.
-     - Listed as ``ring_current``.
+     - The regulator for the wider ring (pass device, 7 nF, gate-to-pin capacitance and bleed scaled by 2.3) is in the netlist.
+     - ``ldo`` bench rows at every corner.
    * - D4
      - A factor in widths is not the same factor in current.
      - serious
-     - The wider ring takes X from isum at 3.125 GHz (5.16, 5.29 and 5.22), with the HBTs at Nx = 9 and the loads at seven times, and the DAC re-centred so the lowest band at fast and 105 C is 2.19 GHz.
-     - Listed as ``ring_current``.
+     - The wider ring takes X from isum at 3.125 GHz (5.16, 5.29 and 5.22), with the HBTs at Nx = 9 and the loads at seven times, and the DAC re-centred.
+     - ``range`` bench at every corner and both temperature ends.
    * - D5
      - The new benches overrun the CI budget.
      - serious
-     - Both steps in one settling run. The stress bench takes its in-lock point from the ten-cycle bench's core and power-up from pin ramps of the bias blocks (a DC sweep of the pin did not converge). The ripple deck with the real blocks is not in CI until its cost falls.
+     - Both steps in one settling run. The stress bench takes its in-lock point from the ten-cycle bench's core and power-up from pin ramps of the bias blocks (a DC sweep of the pin did not converge). The ripple deck with the real blocks is not in CI until its cost falls. The model, settling and ten-cycle benches share one fit a corner, and the static-phase bench loads its rings and its pumps separately (14 to 24 s a run against 57 to 114 s).
      - The printed CPU of each bench and ``ci_time``.

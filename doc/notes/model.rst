@@ -557,7 +557,18 @@ Failures met
   of vc (0.9 and 1.3 us) ended before the integral pump left its compliance, and with
   ramps of 3.0 and 4.3 us the high clamp did not raise the summing current within the
   search's holds. The search's schedule assumes a Cint near 10 pF, so a larger Cint
-  needs its holds and ramps scaled with it. Cint stays at 10.5 pF.
+  needs its holds and ramps scaled with it. Cint stayed at 10.5 pF then.
+- With the linear detector Cint is 23.9 pF, and the search's returns to a clamp and the
+  pump's free ramps are 2.5 times their first lengths (875 ns and 1 us holds, 2.25 and
+  3.25 us ramps). The fit then runs at every corner (hand runs at 26.3 and 23.9 pF),
+  and the search deck's CPU rises from about 40 to 55 s.
+- The model's ``detector_gain`` divides the detector run's slope near zero error by the
+  pump current that the search's holds give at that isum. With the cascoded pumps that
+  current reads low (5.5 uA against the 9.9 uA that the ``pfd`` bench measures at fast),
+  so the printed gain reads 1.26 to 1.62 while the detector's own slope ratio is 1.02 to
+  1.04. The loop takes the measured slope, carried from the detector run's isum to each
+  band's along that same line, so an error in the line's level cancels and only its
+  change with isum enters. The held line's offset (-2 to -5 uA at tt) is a next item.
 
 Not built
 ---------

@@ -101,7 +101,7 @@ The project needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$
 | `make test` | the CI check: unit tests of the measurements and fits, then `signoff run signoff/pll.toml`, then the pending list |
 | `make cycles CORNER=slow` | ten reference cycles on transistors at one corner |
 | `make loop-full CORNER=tt` | the whole transistor settle at one corner, about an hour |
-| `make stress CORNER=tt` | least margin of every kit MOSFET to its rating in lock, with the pumps off and over pin ramps (not in CI, `doc/notes/stress.rst`) |
+| `make stress CORNER=tt` | least margin of every kit MOSFET to its rating in lock, with the pumps off and over pin ramps (the `stress` bench of CI, `doc/notes/stress.rst`) |
 | `make logic` | the logic bench and the reset test |
 | `make bench DECK=benches/ring.spice CORNER=fast` | one hand block testbench at one corner |
 
