@@ -18,37 +18,37 @@ This IP makes the 2.5 or 3.125 GHz transmit clock of a 5 or 6.25 Gb/s serial lin
 
 ## Results
 
-Every figure comes from the schematic with estimated wire loads (no block is drawn yet) or from the behavioural model where the row says so. Run D is the whole `.ci/run` in a clean clone of the code as committed (`signoff run signoff/pll.toml`), which ended SIGNOFF OPEN with every failing item in `signoff/pending`. tt is 1.8 V and 27 C, slow is ss with wcs passives at 1.71 V and 105 C, fast is ff with bcs passives at 1.89 V and -40 C.
+Every figure comes from the schematic with estimated wire loads (no block is drawn yet) or from the behavioural model where the row says so. Run E is the whole `.ci/run` in a clean clone of the code with the linear detector, the 3 MHz loop, the ring at five times the current and the rating repairs (`signoff run signoff/pll.toml`). It did not end SIGNOFF OPEN: the settling run at tt found no operating point, and its three rows were added to `signoff/pending` after the run, with no other change. Rows marked D are from the earlier clean-clone run D, on the first ring and detector, where run E's figure was not read out; "hand" marks a `signoff sim` run of one bench at one corner on the same netlist. tt is 1.8 V and 27 C, slow is ss with wcs passives at 1.71 V and 105 C, fast is ff with bcs passives at 1.89 V and -40 C.
 
 | Row | Limit | tt | slow | fast | Worst margin | Source, run | State |
 |---|---|---|---|---|---|---|---|
-| lowest band at its low clamp, -40 / 105 C | at most 2.4 GHz | 1.73 / 1.52 GHz | 1.46 / 1.26 GHz | 2.08 / 1.88 GHz | 0.32 GHz | schematic, `range`, D | met |
-| highest band at its high clamp, -40 / 105 C | at least 3.3 GHz | 5.06 / 4.88 GHz | 4.21 / 4.00 GHz | 6.12 / 6.09 GHz | 0.70 GHz | schematic, `range`, D | met |
-| least band overlap, -40 / 105 C | at least 25% | 187 / 158% | 176 / 153% | 192 / 154% | 128 points | schematic, `range`, D | met |
-| fixed-code drift, lowest / middle / top band | within 1.5% | -4.49 / -1.12 / -1.70% | -5.27 / -1.62 / -2.60% | -3.46 / 0.68 / -0.32% | -3.77 points | schematic, `range`, D | missed, listed |
+| lowest band at its low clamp, -40 / 105 C | at most 2.4 GHz | 1.45 / 1.63 GHz | 1.18 / 1.31 GHz | 1.82 / 2.08 GHz | 0.32 GHz | schematic, `range`, E | met |
+| highest band at its high clamp, -40 / 105 C | at least 3.3 GHz | 7.40 / 6.69 GHz | 6.00 / 5.32 GHz | 9.22 / 8.59 GHz | 2.02 GHz | schematic, `range`, E | met |
+| least band overlap, -40 / 105 C | at least 25% | 101 / 65% | 95 / 62% | 104 / 62% | 37 points | schematic, `range`, E | met |
+| fixed-code drift, lowest / middle / top band | within 1.5% | 5.10 / -3.00 / -4.78% | 5.18 / -3.35 / -5.85% | 5.54 / -1.84 / -3.25% | -4.35 points | schematic, `range`, E | missed, listed |
 | ring deviation, 20 mV at 20 MHz on the pin | at most 320 ppm | 127 ppm | 291 ppm | 91 ppm | 29 ppm | schematic, `ripple`, D | met on a deck with an ideal isum mirror, listed (`ripple_deck`) |
 | the same with 50 mV (stretch) | at most 320 ppm | 392 ppm | 790 ppm | 313 ppm | -470 ppm | schematic, `ripple`, D | missed at tt and slow |
 | LDO dropout at 6.5 mA | at most 150 mV | 115 mV | 110 mV | 118 mV | 32 mV | schematic, `ldo`, D | met |
-| ripple jitter, N = 16 and 20 | at most 6 ps | 2.63 ps | 4.05 ps | 1.97 ps | 1.95 ps | model, `model`, D | met |
-| random jitter, 10 kHz to 78 MHz | at most 6 ps | 9.48 ps | 9.67 ps | 9.57 ps | -3.67 ps | estimate, every source shaped by the model's loop, `model`, D | missed, listed |
+| ripple jitter, N = 16 and 20 | at most 6 ps | 2.94 ps | 3.80 ps | 1.85 ps | 2.20 ps | model, `model`, E | met |
+| random jitter, 10 kHz to 78 MHz | at most 6 ps | 7.50 ps | 7.24 ps | no figure | -1.50 ps | estimate, every source shaped by the model's loop, `model`, E | missed, listed; at fast the estimate's vc sweep finds no operating point |
 | reference spur | at most -35 dBc | -60.1 dBc | -50.0 dBc | -48.9 dBc | 13.9 dB | schematic, `pfdcp`, D | met |
-| static phase error | at most 50 ps | 0.18 ps | 25.2 ps | 6.0 ps | 24.8 ps | schematic, `pfdcp`, D | met |
+| static phase error | at most 50 ps | 5.29 ps | 4.40 ps | 0.75 ps | 44.7 ps | schematic, `pfdcp`, E | met |
 | static phase error, 10 mismatch samples | at most 50 ps | at most 19.0 ps | at most 42.5 ps | at most 24.5 ps | 7.5 ps | schematic, `pfdcp`, D | met |
-| detector slope within +-50 ps over the large-signal slope (project row) | 0.95 to 1.05 | 1.596 | 1.866 | 1.447 | -0.816 | schematic, `pfd`, D | missed, listed |
-| damping, least of small-step overshoot and peaking | at least 0.8 | 0.985 | 0.749 | 0.914 | -0.051 | model with the ring's lag, `model`, D | missed at slow, listed |
-| damping, greatest of the two readings | at most 1.3 | 1.141 | 1.169 | 1.033 | 0.131 | model with the ring's lag, `model`, D | met |
-| phase margin, least over bands and ratios | | 60.3 deg | 52.2 deg | 63.0 deg | | model, `model`, D | printed |
-| closed-loop -3 dB bandwidth | 2.5 to 3.5 MHz | 7.06 to 7.36 MHz | 9.06 to 9.17 MHz | 5.82 to 6.41 MHz | -5.67 MHz | model, `model`, D | missed, listed |
-| compliance left after a temperature ramp | at least 0% | 14.7% | 9.9% | 16.4% | 9.9 points | model, `model`, D | met |
-| lock time from power-up, N = 16 and 20 | at most 200 us | 55.2 us | 71.8 us | 46.0 us | 128 us | model with the logic through d_cosim, `model`, D | met |
-| divider, highest input | at least 3.3 GHz | 4.22 GHz | 4.41 GHz | 3.96 GHz | 0.66 GHz | schematic, `divider`, D | met |
-| divider, lowest input | at most 1.0 GHz | 1.14 GHz | 0.93 GHz | 1.44 GHz | -0.44 GHz | schematic, `divider`, D | missed, ring stops below 42 uA |
-| lock phase, last 20 edges, worse of both steps | at most 50 ps | 2.42 ps | 1.99 ps | 5.86 ps | 44.1 ps | settling run, `loop`, D | met |
-| settling run against the model, worse of a 400 ps and a 50 ps step | at most 20% | 6.46% | 11.04% | 19.62% | 0.38 points | settling run and model, `loop`, D | met |
-| feedback periods not holding N ring cycles | 0 | 0 | 0 | 0 | 0 | schematic, `cycles`, D | met |
-| cycles correcting with the wrong sign | 0 | 0 | 0 | 0 | 0 | schematic, `cycles`, D | met |
-| ten-cycle correction against the model's | at most 20% | 8.1% | 8.9% | 9.0% | 11.0 points | schematic and model, `cycles`, D | met |
-| power from the pin, N = 20, 200 fF per side | at most 45 mW | 18.7 mW | 15.9 mW | 22.5 mW | 26.3 mW at tt | schematic, `cycles`, D | met |
+| detector slope within +-50 ps over the large-signal slope (project row) | 0.95 to 1.05 | 1.029 | 1.022 | 1.039 | 0.011 | schematic, `pfd`, E | met |
+| damping, least of small-step overshoot and peaking | at least 0.8 | 1.098 | 1.119 | 1.001 | 0.201 | model with the ring's lag, `model`, E | met |
+| damping, greatest of the two readings | at most 1.3 | 1.170 | 1.147 | 1.111 | 0.130 | model with the ring's lag, `model`, E | met |
+| phase margin, least over bands and ratios | | 71.6 deg | 70.8 deg | 69.2 deg | | model, `model`, E | printed |
+| closed-loop -3 dB bandwidth | 2.5 to 3.5 MHz | 2.94 to 2.98 MHz | 2.57 MHz | 3.52 to 3.55 MHz | -0.05 MHz | model, `model`, E | missed at fast, listed |
+| compliance left after a temperature ramp | at least 0% | 13.1% | 9.5% | 8.9% | 8.9 points | model, `model`, E | met |
+| lock time from power-up, N = 16 and 20 | at most 200 us | 46.0 us | 53.4 us | 40.6 us | 147 us | model with the logic through d_cosim, `model`, E | met |
+| divider, highest input | at least 3.3 GHz | 4.10 GHz | 4.43 GHz | 3.99 GHz | 0.69 GHz | schematic, `divider`, E | met |
+| divider, lowest input | at most 1.0 GHz | 0.93 GHz | 0.88 GHz | 1.06 GHz | -0.06 GHz | schematic, `divider`, E | missed at fast, the ring's lowest point |
+| lock phase, last 20 edges, worse of both steps | at most 50 ps | no figure | 14.32 ps | 4.87 ps (hand) | 35.7 ps | settling run, `loop`, E (fast by hand) | missed at tt (no operating point), listed |
+| settling run against the model, worse of a 400 ps and a 50 ps step | at most 20% | no figure | 13.45% | 15.06% (hand) | 4.94 points | settling run and model, `loop`, E (fast by hand) | missed at tt (no operating point), listed |
+| feedback periods not holding N ring cycles | 0 | 0 | 0 | 0 | 0 | schematic, `cycles`, E | met |
+| cycles correcting with the wrong sign | 0 | 0 | 0 | 0 | 0 | schematic, `cycles`, E | met |
+| ten-cycle correction against the model's | at most 20% | 9.7% | 6.0% | 8.0% | 10.3 points | schematic and model, `cycles`, E | met |
+| power from the pin, N = 20, 200 fF per side | at most 45 mW | 30.1 mW | 27.5 mW | 34.7 mW | 10.3 mW at fast | schematic, `cycles`, E | met |
 | logic bench failures, reset unknowns | 0 | 0, 0 | | | 0 | `logic_bench`, `logic_reset`, D | met |
 | flow slack and routing, C bring-up | | | | |  | | not built yet, listed |
 
