@@ -13,7 +13,7 @@ xldo vdd18 vdda 0 ldo
 
 * REST OF THE ANALOG LOAD
 * The sink is set after the 3.125 GHz search so that, with the ring, its bias and the
-* band current, the ldo carries 6.5 mA, the top of the analog load, where its
+* band current, the ldo carries 15 mA, the top of the analog load, where its
 * rejection is lowest.
 irest 0 restgate dc 50u
 xmrestref restgate restgate 0 0 sg13_hv_nmos w=10u l=1u
@@ -23,9 +23,9 @@ xmrest vdda restgate 0 0 sg13_hv_nmos w=10u l=1u m=100
 * The band current comes from an hv PMOS mirror on vdda, its gate line filtered to vdda
 * as in the DAC. The reference is searched so that the ring runs at 3.125 GHz.
 vring vdda ringsupply 0
-iband bandgate 0 dc 300u
-xmbandref bandgate bandgate ringsupply ringsupply sg13_hv_pmos w=20u l=2u ng=4
-xmband isum bandgate ringsupply ringsupply sg13_hv_pmos w=20u l=2u ng=4
+iband bandgate 0 dc 1300u
+xmbandref bandgate bandgate ringsupply ringsupply sg13_hv_pmos w=100u l=2u ng=20
+xmband isum bandgate ringsupply ringsupply sg13_hv_pmos w=100u l=2u ng=20
 xcband ringsupply bandgate cap_cmim w=30u l=30u
 
 * RING AND BIAS
@@ -51,25 +51,25 @@ xc3n o3n 0 cap_cmim w=2.53u l=2.53u
 set noaskquit
 
 * 3.125 GHZ POINT
-* Short runs at 250 and 350 uA and two secant steps, each with the ring current read
+* Short runs at 1000 and 1500 uA and two secant steps, each with the ring current read
 * for the load. The ripple moves these 4 ns averages by well under 0.1%.
-alter iband dc=250u
+alter iband dc=1000u
 tran 6p 10n 0 6p
 meas tran ta when v(o1p)=v(o1n) rise=6
 meas tran tb when v(o1p)=v(o1n) rise=20
 meas tran iring avg i(vring) from=ta to=tb
 let f = 14/(tb-ta)
-set i_a = 250
+set i_a = 1000
 set f_a = "$&f"
 set ring_a = "$&iring"
 
-alter iband dc=350u
+alter iband dc=1500u
 tran 6p 10n 0 6p
 meas tran ta when v(o1p)=v(o1n) rise=6
 meas tran tb when v(o1p)=v(o1n) rise=20
 meas tran iring avg i(vring) from=ta to=tb
 let f = 14/(tb-ta)
-set i_b = 350
+set i_b = 1500
 set f_b = "$&f"
 set ring_b = "$&iring"
 
@@ -88,7 +88,7 @@ set ring_a = "$&iring"
 
 let iband_ua = $i_a + (3.125e9 - $f_a)*($i_a - $i_b)/($f_a - $f_b)
 let ring_ma = 1e3*($ring_a + (iband_ua - $i_a)*($ring_a - $ring_b)/($i_a - $i_b))
-let rest_ma = 6.5 - ring_ma
+let rest_ma = 15 - ring_ma
 echo "iband_ua = $&iband_ua"
 echo "ring_ma = $&ring_ma"
 let iband = iband_ua*1e-6

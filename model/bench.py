@@ -86,7 +86,7 @@ def ripple_deck(text, params):
     # the deck's ring supply carries the band mirror, the ring bias and the ring
     ring = isum + float(numpy.interp(isum, [point["isum"] for point in points], [point["ring"] for point in points]))
     # the load sink's mirror gain is 100, as in the deck
-    rest = (6.5e-3 - ring) / 100
+    rest = (15e-3 - ring) / 100
     text = text[:start] + (f"* 3.125 GHZ POINT FROM THE FIT\nalter iband dc={isum:.6e}\nalter irest dc={rest:.6e}\n"
                            f'echo "iband_ua = {isum * 1e6:.3f}"\necho "ring_ma = {ring * 1e3:.4f}"\n\n') + text[stop:]
     return text

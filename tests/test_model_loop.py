@@ -446,7 +446,7 @@ def test_ripple_deck_takes_the_lock_point_from_the_fit():
     isum = (3.125e9 - params["f0"]) / params["k1"]
     assert f"alter iband dc={isum:.6e}" in text
     ring = isum + 1.0e-3 + (isum - 200e-6) * 5.0
-    assert f"alter irest dc={(6.5e-3 - ring) / 100:.6e}" in text
+    assert f"alter irest dc={(15e-3 - ring) / 100:.6e}" in text
     assert ".include header.spice" in text and "tran 6p 10n" not in text and "RIPPLE RUN" in text
     with pytest.raises(Exception):
         bench.ripple_deck("title\nno sections here\n", params)
