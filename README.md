@@ -56,22 +56,20 @@ The project's own rows add the LDO's rejection at 20 MHz (27 to 32 dB against 20
 
 The settling run keeps every block but the ring and the dividers on transistors, and its behavioural oscillator draws the supply current that the model's fit measures at the same corner. It takes a 400 ps step and then a 50 ps step in one run, and each response is read about its own lock point. The ten-cycle bench runs every block on transistors, three runs at each ratio from the same start (no offset, 150 ps late, 150 ps early), and reads the two offset runs against the one without offset, while each model run carries the dividers' delay drift of its transistor run (`doc/notes/loop.rst`). The model carries the ring's measured lag, its detector and Kmir are measured under the loop's pulses, and damping is read both from a small step's overshoot and from the closed loop's peaking. Its bandwidth and damping miss because the detector and pumps deliver 1.4 to 1.9 times their large-signal gain near zero error (the `pfd` bench), differently at each corner.
 
-Run D took 53.9 minutes on 8 cores, and its benches printed 351 CPU minutes in all, against the aims of 30 minutes and 180 CPU minutes (listed under `ci_time`):
+Run E took over 70 minutes on 8 cores, and its benches printed at least 338 CPU minutes before the planted faults, against the aims of 30 minutes and 180 CPU minutes (listed under `ci_time`):
 
 | Bench | CPU, three corners | Runs |
 |---|---|---|
-| `cycles` | 7429 s | tt 1877, slow 2869, fast 2683 s |
-| `loop` | 3838 s | 1254 to 1298 s a corner |
-| `model` | 2669 s | 878 to 906 s a corner |
-| `range` | 1273 s | six runs, two temperatures a corner |
-| `pfdcp` | 986 s | nominal and ten mismatch samples a corner |
-| `ripple` | 960 s | 20 and 50 mV a corner |
-| `pfd` | 885 s | one run a corner |
-| `divider` | 809 s | one run a corner |
-| `ldo`, `logic_bench`, `logic_reset` | 73 s | |
-| planted faults | 2164 s | 2017 s of it the model bench under the mirror fault |
+| `cycles` | 8364 s | tt 2017, slow 3289, fast 3058 s |
+| `model` | 3897 s | 861 to 1873 s a corner, with the fit that the other closed-loop benches share |
+| `loop` | 2459 s | tt 873 s (no operating point), slow 1586 s, fast stopped at its time-out |
+| `range` | 1569 s | six runs, two temperatures a corner |
+| `stress` | 1108 s | one run a corner |
+| `pfdcp` | 955 s | nominal and ten mismatch samples a corner |
+| `pfd` | 951 s | one run a corner |
+| `divider` | 921 s | one run a corner |
 
-The same ten-cycle bench took 1363 s at tt and 2002 s at slow in an earlier clean-clone run on another machine, so part of the rise against run C is the machine, and the rest is the jitter estimate's added sources, the settling run's second step and the `pfd` bench. The core's operating points that failed and were retried at fast are now led by the same point solved with the npns' self-heating off (`doc/notes/loop.rst`): the fast ten-cycle bench logged 6 failed tries in run D, against 23 in a hand run before the change.
+The ten-cycle bench's 18 transistor runs of ten reference cycles are most of the total. The model, settling and ten-cycle benches now share one fit a corner (`fit.shared_fit`).
 
 The whole transistor settle (`make loop-full`, every block on transistors, N = 20, 400 ps step, 200 reference cycles) was run by hand once at each corner with the present design:
 
