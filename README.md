@@ -71,7 +71,7 @@ Run E took over 70 minutes on 8 cores, and its benches printed at least 338 CPU 
 
 The ten-cycle bench's 18 transistor runs of ten reference cycles are most of the total. The model, settling and ten-cycle benches now share one fit a corner (`fit.shared_fit`).
 
-The whole transistor settle (`make loop-full`, every block on transistors, N = 20, 400 ps step, 200 reference cycles) was run by hand once at each corner with the present design:
+The whole transistor settle (`make loop-full`, every block on transistors, N = 20, 400 ps step, 200 reference cycles) was run by hand once at each corner on the first ring and detector, before this loop:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -85,7 +85,7 @@ The drift is the change of the offset from the 20th-last edge to the last. At fa
 
 ![Phase error of the settling run at tt](doc/lock_transient.png)
 
-The plot is made by `benches/plot_lock.py` from the phase errors of run C at tt.
+The plot is made by `benches/plot_lock.py` from the phase errors of run C at tt, on the first ring and detector.
 
 Every row that is unmet or not built yet stands in `signoff/pending` with its best figure, and the attempts on each unmet row are in `doc/notes/unmet.rst`. No block is drawn yet, so no figure comes from an extracted layout.
 
