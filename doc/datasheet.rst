@@ -57,6 +57,6 @@ cml_buf     398 mV per side into 200 fF at 3.125 GHz                            
 Closed loop
 -----------
 
-The settling run (``benches/loop.py``) replaces the ring and the dividers by the behavioural oscillator of ``model/pll_osc.va`` and keeps every other block on transistors. After a 400 ps step and then a 50 ps step at N = 20 it locks within 2.4 ps at tt, 2.0 ps at slow and 5.9 ps at fast over the last 20 reference cycles, and its phase error follows the model's within 6.5, 11.0 and 19.6% of the step, the worse of the two steps. Ten reference cycles with every block on transistors (``benches/cycles.py``) hold exactly N ring cycles in every feedback period, correct with the right sign in every cycle at N = 16 and 20 at the three corners, follow the model's correction within 8.1 to 9.0%, and draw 18.7 mW from the pin at tt and N = 20. The whole settle on transistors (``make loop-full``, by hand) locks within 3.1 ps at tt and 3.6 ps at slow.
+The settling run (``benches/loop.py``) replaces the ring and the dividers by the behavioural oscillator of ``model/pll_osc.va`` and keeps every other block on transistors. After a 400 ps step and then a 50 ps step at N = 20 it locks within 14.3 ps at slow (clean-clone CI run E) and 4.9 ps at fast (``signoff sim`` by hand), and its phase error follows the model's within 13.5 and 15.1 % of the step. At tt it finds no operating point at its preset band, so that corner is open (``signoff/pending``). Ten reference cycles with every block on transistors (``benches/cycles.py``, run E) hold exactly N ring cycles in every feedback period, correct with the right sign in every cycle at N = 16 and 20 at the three corners, follow the model's correction within 6.0 to 9.7 %, and draw 30.1 mW from the pin at tt and N = 20.
 
-The behavioural model (``model/``) reads damping both from a small step's overshoot and from the closed loop's peaking: the lesser is 0.985, 0.749 and 0.914 and the greater 1.141, 1.169 and 1.033 at tt, slow and fast, with phase margins of 60.3, 52.2 and 63.0 degrees, and the -3 dB bandwidth is 5.8 to 9.2 MHz against the specified 2.5 to 3.5 MHz, because the detector and pumps deliver 1.4 to 1.9 times their large-signal gain near zero error. It locks from power-up in 46 to 72 us with the logic attached. Random jitter is estimated at 9.48, 9.67 and 9.57 ps against the 6 ps row, with every source shaped by the model's own loop (``doc/notes/jitter.rst``, ``doc/phase_noise.png``). The missed rows stand in ``signoff/pending``. Figures are from clean-clone CI run D.
+The behavioural model (``model/``, run E) reads damping both from a small step's overshoot and from the closed loop's peaking: the lesser is 1.098, 1.119 and 1.001 and the greater 1.170, 1.147 and 1.111 at tt, slow and fast, with phase margins of 71.6, 70.8 and 69.2 degrees. The -3 dB bandwidth is 2.94 to 2.98, 2.57 and 3.52 to 3.56 MHz, so fast is 1.6 % over the specified 3.5 MHz, because the ring's K isum / f spans 0.88 to 1.27 over the corners. It locks from power-up in 41 to 53 us with the logic attached. Random jitter is estimated at 7.50 and 7.24 ps at tt and slow against the 6 ps row, with every source shaped by the model's own loop (``doc/notes/jitter.rst``); at fast the estimate finds no operating point for its control sweep. The missed rows stand in ``signoff/pending``.
