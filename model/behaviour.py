@@ -256,7 +256,7 @@ def _zeta_for(reading, value, low, high, what):
     return math.sqrt(low * high)
 
 
-def damping_for_peaking(peak_db, low=0.05, high=20.0):
+def damping_for_peaking(peak_db, low=0.005, high=20.0):
     """zeta of the second-order loop whose closed-loop peaking is peak_db."""
     return _zeta_for(second_order_peaking_db, peak_db, low, high, "a closed-loop peaking in dB")
 
@@ -356,7 +356,7 @@ def second_order_undershoot(zeta):
     return float(-error.min())
 
 
-def damping_for_undershoot(undershoot, low=0.05, high=20.0):
+def damping_for_undershoot(undershoot, low=0.005, high=20.0):
     """zeta of the type-II loop whose small-step phase error undershoots by the same share."""
     return _zeta_for(second_order_undershoot, undershoot, low, high, "a small-step undershoot")
 

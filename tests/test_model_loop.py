@@ -621,3 +621,9 @@ def test_feedback_edge_has_the_reference_slope_at_its_middle():
     feedback = 0.5 * vlv * loop.FB_SHARPNESS * 2 * math.pi * F_REF
     assert feedback == pytest.approx(vlv / core.EDGE, rel=1e-6)
     assert "sharpness=40.74" in behaviour.osc_model_card(synthetic(), 20, sharpness=loop.FB_SHARPNESS)
+
+
+def test_a_nearly_undamped_loop_reads_its_small_zeta():
+    for zeta in (0.02, 0.03):
+        assert behaviour.damping_for_peaking(behaviour.second_order_peaking_db(zeta)) == pytest.approx(zeta, rel=1e-3)
+        assert behaviour.damping_for_undershoot(behaviour.second_order_undershoot(zeta)) == pytest.approx(zeta, rel=1e-3)

@@ -562,6 +562,11 @@ Failures met
   pump's free ramps are 2.5 times their first lengths (875 ns and 1 us holds, 2.25 and
   3.25 us ramps). The fit then runs at every corner (hand runs at 26.3 and 23.9 pF),
   and the search deck's CPU rises from about 40 to 55 s.
+- In clean-clone CI run E the planted single-device mirror (Kmir 0.5 against 13.5) gave a
+  loop with 23 to 24 dB of peaking, beyond the damping readings' range (zeta down to 0.05),
+  so the model bench stopped and the row had no figure under the fault. The readings now
+  reach zeta 0.005, and a test reads back zeta 0.02 and 0.03 from their own peaking and
+  undershoot.
 - The model's ``detector_gain`` divides the detector run's slope near zero error by the
   pump current that the search's holds give at that isum. With the cascoded pumps that
   current reads low (5.5 uA against the 9.9 uA that the ``pfd`` bench measures at fast),
