@@ -7,6 +7,7 @@ import json
 import math
 import os
 import pathlib
+import re
 import resource
 import sys
 import traceback
@@ -85,8 +86,11 @@ def ripple_deck(text, params):
     points = sorted(params["ring_points"], key=lambda point: point["isum"])
     # the deck's ring supply carries the band mirror, the ring bias and the ring
     ring = isum + float(numpy.interp(isum, [point["isum"] for point in points], [point["ring"] for point in points]))
-    # the load sink's mirror gain is 100, as in the deck
-    rest = (15e-3 - ring) / 100
+    # the deck's own full load, and its sink's mirror gain of 100
+    load = re.search(r"^let rest_ma = ([0-9.]+) - ring_ma$", text, re.MULTILINE)
+    if not load:
+        raise SimulationError("the ripple deck does not state its full analog load")
+    rest = (float(load.group(1)) * 1e-3 - ring) / 100
     text = text[:start] + (f"* 3.125 GHZ POINT FROM THE FIT\nalter iband dc={isum:.6e}\nalter irest dc={rest:.6e}\n"
                            f'echo "iband_ua = {isum * 1e6:.3f}"\necho "ring_ma = {ring * 1e3:.4f}"\n\n') + text[stop:]
     return text

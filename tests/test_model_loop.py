@@ -450,6 +450,11 @@ def test_ripple_deck_takes_the_lock_point_from_the_fit():
     assert ".include header.spice" in text and "tran 6p 10n" not in text and "RIPPLE RUN" in text
     with pytest.raises(Exception):
         bench.ripple_deck("title\nno sections here\n", params)
+    deck = (ROOT / "benches/ripple.spice").read_text()
+    lighter = bench.ripple_deck(deck.replace("let rest_ma = 15 - ring_ma", "let rest_ma = 7.5 - ring_ma"), params)
+    assert f"alter irest dc={(7.5e-3 - ring) / 100:.6e}" in lighter
+    with pytest.raises(bench.SimulationError):
+        bench.ripple_deck(deck.replace("let rest_ma = 15 - ring_ma\n", ""), params)
 
 
 def shift_at(expression, time):

@@ -34,8 +34,8 @@ Every figure comes from the schematic with estimated wire loads (no block is dra
 | reference spur | at most -35 dBc | -60.1 dBc | -50.0 dBc | -48.9 dBc | 13.9 dB | schematic, `pfdcp`, D | met |
 | static phase error | at most 50 ps | 5.29 ps | 4.40 ps | 0.75 ps | 44.7 ps | schematic, `pfdcp`, E | met |
 | static phase error, 10 mismatch samples | at most 50 ps | at most 19.0 ps | at most 42.5 ps | at most 24.5 ps | 7.5 ps | schematic, `pfdcp`, D | met |
-| detector slope within +-50 ps over the large-signal slope (project row) | 0.95 to 1.05 | 1.029 | 1.022 | 1.039 | 0.011 | schematic, `pfd`, E | met |
-| damping, least of small-step overshoot and peaking | at least 0.8 | 1.098 | 1.119 | 1.001 | 0.201 | model with the ring's lag, `model`, E | met |
+| detector slope within +-50 ps over the large-signal slope (project row) | 0.95 to 1.05 | 1.029 | 1.022 | 1.039 | 0.011 | schematic, `pfd`, E | met; the bench drives the detector from ideal reference and feedback edges and holds the pump outputs at 0.8 and 1.0 V in place of lf_int and lf_prop |
+| damping, least of small-step overshoot and peaking | at least 0.8 | 1.098 | 1.119 | 1.001 | 0.201 | model with the ring's lag, `model`, E | met; read from the small step's undershoot and from peaking on the model's own loop, gains measured on the blocks |
 | damping, greatest of the two readings | at most 1.3 | 1.170 | 1.147 | 1.111 | 0.130 | model with the ring's lag, `model`, E | met |
 | phase margin, least over bands and ratios | | 71.6 deg | 70.8 deg | 69.2 deg | | model, `model`, E | printed |
 | closed-loop -3 dB bandwidth | 2.5 to 3.5 MHz | 2.94 to 2.98 MHz | 2.57 MHz | 3.52 to 3.55 MHz | -0.05 MHz | model, `model`, E | missed at fast, listed |
