@@ -135,12 +135,30 @@ def isum_for(params, target):
 
 
 def preset(bench, ratio):
-    """Band and control voltage that put the fitted oscillator on ratio times the reference."""
+    """Band and control voltage that put the fitted oscillator on ratio times the reference.
+
+    The band nearest the line through OP_BANDS comes first, then its neighbour on the other
+    side of the line's value: at tt the core's point on band 7 solves under no guide or
+    solver option (clean-clone CI run E), while band 8 holds the same current within reach."""
     wanted = isum_for(bench.params, ratio * core.F_REF)
     slope_code, intercept = core.fit_line(OP_BANDS, [bench.summing_current(band, V_MID, ratio) for band in OP_BANDS])
     if slope_code <= 0:
         raise core.BenchError("the summing current does not rise with the band code")
-    band = int(min(max(round((wanted - intercept) / slope_code), 0), 31))
+    exact = (wanted - intercept) / slope_code
+    first = int(min(max(round(exact), 0), 31))
+    other = int(min(max(first + (1 if exact > first else -1), 0), 31))
+    failures = []
+    for band in dict.fromkeys((first, other)):
+        try:
+            return preset_band(bench, ratio, band, wanted)
+        except core.SimulationError as error:
+            failures.append(f"band {band}: {error}")
+    raise core.SimulationError("; ".join(failures))
+
+
+def preset_band(bench, ratio, band, wanted):
+    """Control voltage for the wanted current from a band, moving a band at a time when it
+    lies beyond V_REACH; the point at that voltage is solved, and leads the settling run."""
     for _ in range(3):
         low = bench.summing_current(band, V_MID, ratio)
         high = bench.summing_current(band, V_MID + V_STEP, ratio)
@@ -149,6 +167,7 @@ def preset(bench, ratio):
             raise core.BenchError("the summing current does not rise with the control voltage")
         vc = V_MID + (wanted - low) / slope_v
         if abs(vc - V_MID) <= V_REACH:
+            bench.summing_current(band, vc, ratio)
             return band, vc, wanted
         step = 1 if vc > V_MID else -1
         if not 0 <= band + step <= 31:

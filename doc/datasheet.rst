@@ -57,6 +57,6 @@ cml_buf     398 mV per side into 200 fF at 3.125 GHz                            
 Closed loop
 -----------
 
-The settling run (``benches/loop.py``) replaces the ring and the dividers by the behavioural oscillator of ``model/pll_osc.va`` and keeps every other block on transistors. After a 400 ps step and then a 50 ps step at N = 20 it locks within 14.3 ps at slow (clean-clone CI run E) and 4.9 ps at fast (``signoff sim`` by hand), and its phase error follows the model's within 13.5 and 15.1 % of the step. At tt it finds no operating point at its preset band, so that corner is open (``signoff/pending``). Ten reference cycles with every block on transistors (``benches/cycles.py``, run E) hold exactly N ring cycles in every feedback period, correct with the right sign in every cycle at N = 16 and 20 at the three corners, follow the model's correction within 6.0 to 9.7 %, and draw 30.1 mW from the pin at tt and N = 20.
+The settling run (``benches/loop.py``) replaces the ring and the dividers by the behavioural oscillator of ``model/pll_osc.va`` and keeps every other block on transistors. After a 400 ps step and then a 50 ps step at N = 20 it locks within 19.9 ps at tt (hand run, on band 8, where the preset falls back since band 7's point does not solve), 14.3 ps at slow (clean-clone CI run E) and 4.9 ps at fast (``signoff sim`` by hand), and its phase error follows the model's within 9.2, 13.5 and 15.1 % of the step. Ten reference cycles with every block on transistors (``benches/cycles.py``, run E) hold exactly N ring cycles in every feedback period, correct with the right sign in every cycle at N = 16 and 20 at the three corners, follow the model's correction within 6.0 to 9.7 %, and draw 30.1 mW from the pin at tt and N = 20.
 
-The behavioural model (``model/``, run E) reads damping both from a small step's overshoot and from the closed loop's peaking: the lesser is 1.098, 1.119 and 1.001 and the greater 1.170, 1.147 and 1.111 at tt, slow and fast, with phase margins of 71.6, 70.8 and 69.2 degrees. The -3 dB bandwidth is 2.94 to 2.98, 2.57 and 3.52 to 3.56 MHz, so fast is 1.6 % over the specified 3.5 MHz, because the ring's K isum / f spans 0.88 to 1.27 over the corners. It locks from power-up in 41 to 53 us with the logic attached. Random jitter is estimated at 7.50 and 7.24 ps at tt and slow against the 6 ps row, with every source shaped by the model's own loop (``doc/notes/jitter.rst``); at fast the estimate finds no operating point for its control sweep. The missed rows stand in ``signoff/pending``.
+The behavioural model (``model/``, run E) reads damping both from a small step's overshoot and from the closed loop's peaking: the lesser is 1.098, 1.119 and 1.001 and the greater 1.170, 1.147 and 1.111 at tt, slow and fast, with phase margins of 71.6, 70.8 and 69.2 degrees. The -3 dB bandwidth is 2.94 to 2.98, 2.57 and 3.52 to 3.56 MHz, so fast is 1.6 % over the specified 3.5 MHz, because the ring's K isum / f spans 0.88 to 1.27 over the corners. It locks from power-up in 41 to 53 us with the logic attached. Random jitter is estimated at 7.50 and 7.24 ps at tt and slow against the 6 ps row, with every source shaped by the model's own loop (``doc/notes/jitter.rst``), and at 7.63 ps at fast (the model bench's jitter part by hand on run E's fit, its sweeps fed from a source at the regulator's output). The missed rows stand in ``signoff/pending``.

@@ -265,7 +265,7 @@ The corners' landing was read again on its netlists, benches and model, with rer
      - The random-jitter estimate shaped every source with an ideal second-order loop, which passes 1.8 to 2.9 times less 1/f^2 noise than the model's own loop and misses its 2 to 4 dB of peaking. The ring's cascode line and the pumps' bias lines were not counted, and the detector pulse was a 200 ps constant.
      - serious
      - ``model/jitter.py`` shapes the ring, summing node and supply by 1/(1 + G) of the model's open loop and each pump through its own path, senses the ring's cascode line and the pumps' bias currents, and measures the detector pulse in lock. The impulse-sensitivity kicks are 2 % of the charge isum moves in half a cycle, where the estimate stops moving with the kick (``doc/notes/jitter.rst``). The dividers, detector and reference buffer stay at their 1.0 ps budget.
-     - ``random_jitter``: 7.50 ps at tt and 7.24 ps at slow with the 3 MHz loop (model bench, ``signoff sim`` by hand); at fast the estimate's vc sweep finds no operating point, so the row has no figure there. Missed and listed. ``tests/test_jitter.py`` (shaping by a known loop, each share, kick charge, edge counting, failures).
+     - ``random_jitter``: 7.50 ps at tt and 7.24 ps at slow with the 3 MHz loop (model bench, ``signoff sim`` by hand); 7.63 ps at fast (the model bench's jitter part by hand on run E's fit, its two sweeps fed from a source at the regulator's output, since with the regulator in the deck they found no operating point at fast). Missed and listed. ``tests/test_jitter.py`` (shaping by a known loop, each share, kick charge, edge counting, failures).
    * - C2
      - The detector and pumps deliver 1.4 to 2.2 times their current near zero error, so the loop runs at 6 to 9 MHz.
      - serious
@@ -280,7 +280,7 @@ The corners' landing was read again on its netlists, benches and model, with rer
      - The settling run locked 17 to 19 ps away from the model and the whole transistor settle, and agreed with the model only on the 400 ps step.
      - serious
      - The cause was the behavioural feedback edge, which rose in 112 ps against the reference's 40 ps. It now has the reference's slope. The oscillator carries the ring's fitted lag and delay, and one settling run takes a 400 ps and then a 50 ps step, each read about its own lock point.
-     - ``model_agreement`` as the worse of both steps, and ``lock``: at tt 2.34 ps of lock phase, 4.78% at 400 ps and 8.13% at 50 ps with the 6 to 9 MHz loop (``signoff sim`` of the settling run). ``tests/test_model_loop.py``.
+     - ``model_agreement`` as the worse of both steps, and ``lock``: at tt 2.34 ps of lock phase, 4.78% at 400 ps and 8.13% at 50 ps with the 6 to 9 MHz loop (``signoff sim`` of the settling run). With the 3 MHz loop: 19.93 ps and 9.19% at tt (hand run, band 8 by the preset's fallback), 14.32 ps and 13.45% at slow (run E), 4.87 ps and 15.06% at fast (``signoff sim`` by hand). ``tests/test_model_loop.py``.
    * - C5
      - The ripple deck fed isum from an ideal mirror and halved the deviation.
      - serious

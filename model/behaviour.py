@@ -319,6 +319,7 @@ def error_step(values, duration, dt):
 
 
 STEP_SPAN = 40  # over wn, the length of the small-step run
+STEP_SPAN_MOST = 1280  # over wn; zeta 0.005 leaves 2 % of the step after about 780 / wn
 STEP_POINTS = 200  # least time steps per natural period
 
 
@@ -334,10 +335,17 @@ def step_undershoot(values):
     dt = min([period / STEP_POINTS] + [loop[key] / 8 for key in ("ring_lag", "tau_p") if loop[key] > 0])
     if loop["ring_delay"] > 0:
         dt = loop["ring_delay"] / max(2, math.ceil(loop["ring_delay"] / dt))
-    _, errors = error_step(loop, STEP_SPAN / values["wn"], dt)
-    if not numpy.all(numpy.isfinite(errors)) or abs(errors[-1]) > 0.02:
-        raise FitError(f"the small step leaves {errors[-1]:.1%} of itself after {STEP_SPAN} / wn")
-    return float(max(-errors.min(), 0.0))
+    # A lightly damped loop rings for about 4 / (zeta wn): the run is doubled until the
+    # step has died away, so that its deepest swing is seen, up to the span that zeta 0.005
+    # needs; a loop that still rings then, or grows, has no reading.
+    span = STEP_SPAN
+    while True:
+        _, errors = error_step(loop, span / values["wn"], dt)
+        if numpy.all(numpy.isfinite(errors)) and abs(errors[-1]) <= 0.02:
+            return float(max(-errors.min(), 0.0))
+        if span >= STEP_SPAN_MOST or not numpy.all(numpy.isfinite(errors)):
+            raise FitError(f"the small step leaves {errors[-1]:.1%} of itself after {span} / wn")
+        span *= 2
 
 
 def second_order_undershoot(zeta):

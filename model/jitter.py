@@ -34,10 +34,6 @@ LOCK_TOLERANCE = 1e-2
 # A shunt of 1e10 ohm on every node lets the operating points with the filtered swing
 # reference converge (ngspice adds it to the matrix only, so it is noiseless).
 OPTIONS = ".option rshunt=1e10"
-# At fast the bias deck's point with the bypass still on fails at 1e10 from any start, also
-# from its own solution at 1e8, and converges at 1e8. That sweep only leads the later decks,
-# which all run at 1e10.
-LEAD_OPTIONS = ".option rshunt=1e8"
 RING_STEP_S = 1.6e-12  # 200 steps a cycle at 3.125 GHz
 DELTA_V = {"vtail": 5e-3, "vload": 5e-3, "vdda": 10e-3}
 # The ring's own bias lines (a cascode gate) are stepped by a current, a share of isum,
@@ -540,6 +536,8 @@ class Budget:
         self.vlv = vlv
         self.ports = {cell: subckt(netlist, cell)[0] for cell in CELLS}
         self.run = Runner(folder, header)
+        self.regulator_vdda = None
+        self.regulator_lines = []
         (self.run.folder / "cells.spice").write_text(netlist)
         self.probe_cell, self.tail_net, self.stage = self.ring_probe()
         with open(self.run.folder / "cells.spice", "a") as out:
@@ -611,8 +609,20 @@ class Budget:
         this point. The settle bypass is held on here: with it off the transient that
         ngspice falls back on ends long before the 25 us filters have settled."""
         (self.run.folder / "nodeset.spice").unlink(missing_ok=True)
+        # A first point at 14/15 of the pin gives the load; the regulator alone then gives its
+        # output at that load, and the point is solved again with VDDA there, the supply of the
+        # control sweep. At fast the sweep fails from the first point (9 mV lower), and
+        # converges from the second (hand runs).
+        self.run.simulate("load", self.bias_deck("jitter: load of the bias deck", code, vc,
+                                                 ["op", "write load.raw all"], supply=self.vdd * 14 / 15,
+                                                 settle="{vlv}"))
+        try:
+            load = -float(read_raw(self.run.folder / "load.raw")[0]["i(vtbdd)"][0])
+        except KeyError as error:
+            raise JitterError(f"the first point lacks the supply current {error}") from error
+        self.regulator_point(load)
         self.run.simulate("start", self.bias_deck("jitter: starting point", code, vc, ["op", "write start.raw all"],
-                                                  supply=self.vdd * 14 / 15, settle="{vlv}"))
+                                                  supply=self.regulator_vdda, settle="{vlv}"))
         plot = read_raw(self.run.folder / "start.raw")[0]
         self.keep_nodeset(plot, 0, skip=("vdda", "vdd18"))
         # The clamp levels are the taps of the divider in lf_int.
@@ -634,7 +644,38 @@ class Budget:
             lines.append(f"{card} v({node})={value[index]:.6g}")
         if len(lines) < 20:
             raise JitterError("too few node voltages for a nodeset")
+        # A point solved without the regulator takes the regulator's own point at that load.
+        if self.regulator_lines and not any(line.startswith(f"{card} v(xldo.") for line in lines):
+            lines = [line for line in lines if not line.startswith(f"{card} v(vdda)=")] + self.regulator_lines
         (self.run.folder / "nodeset.spice").write_text("\n".join(lines) + "\n")
+
+    def regulator_point(self, load):
+        """The regulator alone from the pin at the bias deck's load current: its output, which
+        the control sweep's supply source takes, and its nodes, which lead the decks that hold it.
+
+        At fast the bias deck with the regulator fails from the point solved without it, even
+        with these nodes set, once its control moves by 10 mV; with its output from a source it
+        sweeps at the 1e10 shunt from a point solved at that output. Over the sweep the regulator's output moves by under 1 mV at
+        fast (0.6 mV over 0.8 to 1.24 V, hand run of the sweep at a 1e8 shunt), so the source
+        leaves out only that."""
+        if not 1e-4 < load < 0.1:
+            raise JitterError(f"the bias deck draws {load:.3g} A from its supply")
+        lines = ["jitter: regulator alone", ".include header.spice", ".include cells.spice", OPTIONS,
+                 "vtbpin tbpin 0 {vdd}", "rtbpin tbpin vdd18 0.2",
+                 instance("xldo", "ldo", self.ports["ldo"], {"vdd18": "vdd18", "vdda": "vdda", "vss": "0"}),
+                 f"itbload vdda 0 {load:.6e}",
+                 ".control", "set filetype=ascii", "op", "write regulator.raw all", "quit", ".endc", ".end"]
+        self.run.simulate("regulator", "\n".join(lines) + "\n")
+        plot = read_raw(self.run.folder / "regulator.raw")[0]
+        try:
+            self.regulator_vdda = float(plot["v(vdda)"][0])
+        except KeyError as error:
+            raise JitterError(f"the regulator's point lacks {error}") from error
+        if not 0.8 * self.vdd < self.regulator_vdda < self.vdd:
+            raise JitterError(f"the regulator alone gives {self.regulator_vdda:.4f} V")
+        self.regulator_lines = [f".nodeset v({name[2:-1]})={values[0]:.6g}" for name, values in plot.items()
+                                if name.startswith("v(xldo.") and "#" not in name]
+        self.regulator_lines.append(f".nodeset v(vdda)={self.regulator_vdda:.6g}")
 
     def operating_point(self, name, code, vc):
         """Operating point at the lock, kept as the nodeset of the next deck."""
@@ -710,10 +751,14 @@ class Budget:
         """The bias lines against vc at one band, swept out both ways from the starting point.
 
         The filter bypass stays on, as at the starting point. It only shorts resistors that
-        carry gate leakage, so isum moves by well under 1%."""
+        carry gate leakage, so isum moves by well under 1%. The supply is a source at the
+        regulator's own output (regulator_point)."""
         lines = [f"dc vtbvc 0.8 {high:.4f} 0.01", "write sweep_up.raw all",
                  f"dc vtbvc 0.8 {low:.4f} -0.01", "write sweep_down.raw all"]
-        self.run.simulate("sweep", self.bias_deck("jitter: control sweep", code, 0.8, lines, settle="{vlv}"))
+        if self.regulator_vdda is None:
+            raise JitterError("the control sweep needs the regulator's point")
+        self.run.simulate("sweep", self.bias_deck("jitter: control sweep", code, 0.8, lines, settle="{vlv}",
+                                                  supply=self.regulator_vdda))
         up = read_raw(self.run.folder / "sweep_up.raw")[0]
         down = read_raw(self.run.folder / "sweep_down.raw")[0]
         if set(up) != set(down):
@@ -729,10 +774,12 @@ class Budget:
     def settle_off(self, code, vc):
         """The lock point with the filter bypass turned off by a sweep of its control."""
         lines = [f"dc vtbsettle {self.vlv:.3f} 0 -0.05", "write settle.raw all"]
-        deck = self.bias_deck("jitter: bypass off", code, vc, lines, settle="{vlv}")
-        if OPTIONS not in deck:
-            raise JitterError("the bias deck lacks its shunt option")
-        self.run.simulate("settle", deck.replace(OPTIONS, LEAD_OPTIONS))
+        if self.regulator_vdda is None:
+            raise JitterError("the bypass sweep needs the regulator's point")
+        # With the regulator in it this sweep fails at fast at any shunt from 1e8 up; from a
+        # source at the regulator's output it converges at the 1e10 shunt (hand runs).
+        self.run.simulate("settle", self.bias_deck("jitter: bypass off", code, vc, lines, settle="{vlv}",
+                                                   supply=self.regulator_vdda))
         self.keep_nodeset(read_raw(self.run.folder / "settle.raw")[0], -1)
 
     # RING DECKS

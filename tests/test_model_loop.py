@@ -632,3 +632,56 @@ def test_a_nearly_undamped_loop_reads_its_small_zeta():
     for zeta in (0.02, 0.03):
         assert behaviour.damping_for_peaking(behaviour.second_order_peaking_db(zeta)) == pytest.approx(zeta, rel=1e-3)
         assert behaviour.damping_for_undershoot(behaviour.second_order_undershoot(zeta)) == pytest.approx(zeta, rel=1e-3)
+
+
+class PresetBench:
+    """Summing current linear in band and control voltage; some bands' points never solve."""
+    def __init__(self, unsolvable):
+        self.unsolvable = set(unsolvable)
+        self.params = {"f0": 1e9, "k1": 2.125e9 / 1e-3, "k2": 0.0}  # 3.125 GHz at 1.0 mA
+        self.points = []
+
+    def summing_current(self, band, vc, ratio=20):
+        self.points.append((band, round(vc, 4)))
+        if band in self.unsolvable:
+            raise core.SimulationError(f"op: no operating point at band {band}")
+        return 0.4e-3 + 40e-6 * band + 0.5e-3 * (vc - 0.82)
+
+
+def test_preset_takes_the_nearest_band_and_its_point():
+    bench = PresetBench(())
+    band, vc, wanted = loop.preset(bench, 20)
+    assert wanted == pytest.approx(1.0e-3)
+    assert band == 15  # 0.4 mA + 15 x 40 uA = 1.0 mA at V_MID
+    assert vc == pytest.approx(0.82, abs=1e-6)
+    assert bench.points[-1] == (15, 0.82)
+
+
+def test_preset_falls_back_to_the_neighbouring_band_when_a_point_does_not_solve():
+    bench = PresetBench({15})
+    bench.params["f0"] = 1e9 - 2.125e9 * 0.012  # the line gives band 15.3: 15 first, then 16
+    band, vc, wanted = loop.preset(bench, 20)
+    assert band == 16
+    assert vc == pytest.approx(0.82 + (wanted - 0.4e-3 - 16 * 40e-6) / 0.5e-3, abs=1e-6)
+    assert (15, 0.82) in bench.points
+
+
+def test_preset_fails_when_neither_band_solves():
+    bench = PresetBench({15, 16})
+    bench.params["f0"] = 1e9 - 2.125e9 * 0.012
+    with pytest.raises(core.SimulationError, match="band 15.*band 16"):
+        loop.preset(bench, 20)
+
+
+@pytest.mark.parametrize("zeta", [0.03, 0.1])
+def test_small_step_of_a_lightly_damped_loop_is_run_until_it_dies_away(zeta):
+    # 40 / wn leaves e^(-40 zeta) of the step: 30 % at zeta 0.03, 2 % at 0.1
+    values = ideal_loop(zeta)
+    assert behaviour.damping_for_undershoot(behaviour.step_undershoot(values)) == pytest.approx(zeta, rel=0.03)
+
+
+def test_small_step_of_a_growing_loop_has_no_reading():
+    values = ideal_loop(0.5)
+    values["icpp"] = -values["icpp"]  # proportional path of the wrong sign: the loop grows
+    with pytest.raises(FitError, match="of itself after"):
+        behaviour.step_undershoot(values)

@@ -23,7 +23,11 @@ We first find the lock point on the transistors.
   bands 0 and 31, the secant method on the code finds the band nearest 3.125 GHz.
 - A DC sweep of the control voltage at that band, out both ways from 0.8 V, gives the
   bias lines against vc, and ``ring_core`` is run at points of the sweep until it is
-  within 1% of 3.125 GHz (secant method).
+  within 1% of 3.125 GHz (secant method). In this sweep, and in the sweep that turns
+  the filter bypass off at the lock, VDDA comes from a source through 0.1 ohm at the
+  regulator's own output: ``ldo`` alone from the pin, loaded by the bias deck's current
+  at the starting point, gives that output and its node voltages, which lead the later
+  decks that hold the regulator (its noise run among them).
 
 Then each kind of source is simulated.
 
@@ -232,6 +236,16 @@ Problems met
   with the bypass on and starts at the starting point's vc, and at the lock the bypass
   is turned off by a DC sweep of its control. The bypass only shorts resistors that
   carry gate leakage, so the sweep's isum moves by well under 1%.
+- After the rating repairs of ``bgr`` the control sweep with ``ldo`` in the deck failed
+  at fast on its second point (0.81 V; trouble in the BGR core's HBT), from the
+  starting point, from the self-heating-off point and with shunts of 1e8 to 1e10 (the
+  1e8 shunt carried one half of the sweep when the halves ran as separate decks, but it
+  moves isum by 2.5% through the BGR). The sweep that turns the bypass off failed in
+  the same way. With VDDA from a source at the regulator's output, each sweep converges
+  at the 1e10 shunt, from a starting point solved at that same output (hand runs of the
+  model's jitter decks at fast; the first point, solved 9 mV lower, does
+  not lead the sweep). Over 0.8 to 1.24 V the regulator's output moved by 0.6 mV in the
+  sweep that converged with it (1e8 shunt), which the source leaves out.
 - With both pumps in the bias deck the operating point did not converge at the fast
   corner, and an operating point with the pumps on took over 2 minutes at slow. The
   pumps now have a deck of their own.

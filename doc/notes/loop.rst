@@ -118,6 +118,6 @@ Design failures
 
   The bench now leads a point by one solved at the same band, ratio and pump state, then by this guide, the bandgap's start-up, the last point, none and the typical corner's point. Two hand runs of the ten-cycle bench at fast before and after (same figures, count and sign errors 0, 22.46 mW) spent 826 s in 23 failed tries and 389 s in 11 (of which the self-heating-off guide's own misses take 130 s), and 2469 and 2374 CPU s in all, on a machine shared with other runs. The point at band 4, N = 16 with the pumps off still failed with every guide until the bandgap's start-up.
 
-- With the linear detector's pumps, the rating repairs and the wider ring, the settling run at tt (clean-clone CI run E) found the core's points at its first two preset bands, but none at band 7, vc 0.82 V, N = 20 with the pumps on: the self-heating-off guide failed under all three shunts, and the point then failed from band 8's point, from the bandgap's start-up, from none and from the typical corner's, under every option. Hand runs of the failed deck with shunts of 1e8, 1e9, 1e10, 1e11 (KLU) and 1e12, with and without band 8's point as nodeset, failed too. The ten-cycle bench's points at tt converged in the same run, at other bands. Not mended yet; the loop rows at tt stand in ``signoff/pending``.
+- With the linear detector's pumps, the rating repairs and the wider ring, the settling run at tt (clean-clone CI run E) found the core's points at its first two preset bands, but none at band 7, vc 0.82 V, N = 20 with the pumps on: the self-heating-off guide failed under all three shunts, and the point then failed from band 8's point, from the bandgap's start-up, from none and from the typical corner's, under every option. Hand runs of the failed deck with shunts of 1e8, 1e9, 1e10, 1e11 (KLU) and 1e12, with and without band 8's point as nodeset, failed too. The ten-cycle bench's points at tt converged in the same run, at other bands. The preset now takes the neighbouring band on the other side of the line's value when the nearest band's point does not solve, and solves the point at its control voltage before the settling run: at tt it falls back from band 7 to band 8 (vc 0.732 V, isum 1223.7 uA), locks within 19.93 ps and agrees with the model within 9.19 % (5.00 % after the 400 ps step), hand run of ``benches/loop.py --corner tt`` at 1327 CPU s, of which the failed tries at band 7 took about 10 minutes. Why band 7's point fails is not found; ``tests/test_model_loop.py`` holds the fallback's cases.
 - The ring was started by offsetting its first stage's nodes in the operating point. At bands 24 and above the solver then failed to find the initial point. A 200 uA, 60 ps current pulse into the first stage starts the ring at every band tried.
 - The ``ratio`` option of the first loop bench set the target but left ``nsel`` at 1. Every deck now sets ``nsel`` from the ratio.

@@ -35,6 +35,8 @@ Random jitter (``random_jitter``)
 7. No design change. The kicks of the impulse-sensitivity runs were fixed at 0.1 fC, small beside the wider ring's own period wander, and the estimate grew as the kick shrank. With each kick 2 % of the charge that isum moves in half a cycle, where the estimate no longer moves with the kick (``doc/notes/jitter.rst``), the wider ring in the netlist and the loop still at 7.7 MHz gave 5.72 ps at tt (hand run of ``model/jitter.py``), 3.1 ps of it from the ring.
 8. The loop at 3 MHz with the linear detector (Kmir 13.5, Cint 23.9 pF): 7.50 ps at tt and 7.24 ps at slow (model bench, ``signoff sim`` by hand). The narrower loop passes more of the oscillator's noise. At tt the ring bias's replica amplifier gives 3.31 ps, ``lf_int`` 2.86 ps, ``lf_prop`` 2.12 ps, the DAC 1.81 ps and the proportional pump 1.81 ps, against 2.33, 2.75 and 2.05 ps from the ring's pairs, loads and tails. The summing node and the ring bias now outweigh the ring, so the next attempt lowers their current noise (degeneration of the gm stage and of the mirrors, a quieter replica amplifier) rather than the ring's current.
 
+   At fast the estimate first had no figure: its control sweep found no operating point with the regulator in the deck. With VDDA from a source at the regulator's own output in its two sweeps (``doc/notes/jitter.rst``) it gives 7.63 ps at fast (jitter part of the model bench by hand, with the fit of clean-clone CI run E at fast), led by the replica amplifier (3.49 ps), ``lf_int`` (3.39 ps), the ring's loads (2.31 ps), ``lf_prop`` (2.20 ps) and the ring's pairs (2.12 ps).
+
 Loop bandwidth (``loop_bandwidth``)
 -----------------------------------
 

@@ -30,7 +30,7 @@ Every figure comes from the schematic with estimated wire loads (no block is dra
 | the same with 50 mV (stretch) | at most 320 ppm | 453 ppm | 568 ppm | 443 ppm | -248 ppm | schematic, `ripple` by hand | missed |
 | LDO dropout at 6.5 mA | at most 150 mV | 115 mV | 110 mV | 118 mV | 32 mV | schematic, `ldo`, D | met |
 | ripple jitter, N = 16 and 20 | at most 6 ps | 2.94 ps | 3.80 ps | 1.85 ps | 2.20 ps | model, `model`, E | met |
-| random jitter, 10 kHz to 78 MHz | at most 6 ps | 7.50 ps | 7.24 ps | no figure | -1.50 ps | estimate, every source shaped by the model's loop, `model`, E | missed, listed; at fast the estimate's vc sweep finds no operating point |
+| random jitter, 10 kHz to 78 MHz | at most 6 ps | 7.50 ps | 7.24 ps | 7.63 ps (hand) | -1.63 ps | estimate, every source shaped by the model's loop, `model`, E (fast: the model bench's jitter part by hand on run E's fit, sweeps fed at the regulator's output) | missed, listed |
 | reference spur | at most -35 dBc | -60.1 dBc | -50.0 dBc | -48.9 dBc | 13.9 dB | schematic, `pfdcp`, D | met |
 | static phase error | at most 50 ps | 5.29 ps | 4.40 ps | 0.75 ps | 44.7 ps | schematic, `pfdcp`, E | met |
 | static phase error, 10 mismatch samples | at most 50 ps | at most 19.0 ps | at most 42.5 ps | at most 24.5 ps | 7.5 ps | schematic, `pfdcp`, D | met |
@@ -43,8 +43,8 @@ Every figure comes from the schematic with estimated wire loads (no block is dra
 | lock time from power-up, N = 16 and 20 | at most 200 us | 46.0 us | 53.4 us | 40.6 us | 147 us | model with the logic through d_cosim, `model`, E | met |
 | divider, highest input | at least 3.3 GHz | 4.10 GHz | 4.43 GHz | 3.99 GHz | 0.69 GHz | schematic, `divider`, E | met |
 | divider, lowest input | at most 1.0 GHz | 0.93 GHz | 0.88 GHz | 1.06 GHz | -0.06 GHz | schematic, `divider`, E | missed at fast, the ring's lowest point |
-| lock phase, last 20 edges, worse of both steps | at most 50 ps | no figure | 14.32 ps | 4.87 ps (hand) | 35.7 ps | settling run, `loop`, E (fast by hand) | missed at tt (no operating point), listed |
-| settling run against the model, worse of a 400 ps and a 50 ps step | at most 20% | no figure | 13.45% | 15.06% (hand) | 4.94 points | settling run and model, `loop`, E (fast by hand) | missed at tt (no operating point), listed |
+| lock phase, last 20 edges, worse of both steps | at most 50 ps | 19.93 ps (hand) | 14.32 ps | 4.87 ps (hand) | 30.1 ps | settling run, `loop`, E (tt and fast by hand; tt on band 8, the preset's fallback) | met |
+| settling run against the model, worse of a 400 ps and a 50 ps step | at most 20% | 9.19% (hand) | 13.45% | 15.06% (hand) | 4.94 points | settling run and model, `loop`, E (tt and fast by hand) | met |
 | feedback periods not holding N ring cycles | 0 | 0 | 0 | 0 | 0 | schematic, `cycles`, E | met |
 | cycles correcting with the wrong sign | 0 | 0 | 0 | 0 | 0 | schematic, `cycles`, E | met |
 | ten-cycle correction against the model's | at most 20% | 9.7% | 6.0% | 8.0% | 10.3 points | schematic and model, `cycles`, E | met |
@@ -52,7 +52,7 @@ Every figure comes from the schematic with estimated wire loads (no block is dra
 | logic bench failures, reset unknowns | 0 | 0, 0 | | | 0 | `logic_bench`, `logic_reset`, D | met |
 | flow slack and routing, C bring-up | | | | |  | | not built yet, listed |
 
-The project's own rows add the LDO's rejection at 20 MHz (27 to 32 dB against 20 dB) and its phase margin at 4.5 and 6.5 mA (88 to 99 degrees against 45), the divider's swing margin (1.10 to 1.14) and ring load (9.8 to 12.1 fF against 15 fF), all met, and the detector slope above. Two planted faults are caught: the band search stepping on the wrong sign by `logic_bench`, and a pump's matching amplifier with its inputs swapped by `static_phase_error`. The third, the proportional mirror written as one device, is judged on `damping_min`, which already misses at slow without it, so signoff cannot count it and it stands in `signoff/pending` (it took damping_min to 0.25, 0.30 and 0.20 at tt, slow and fast in run D).
+The project's own rows add the LDO's rejection at 20 MHz (27 to 32 dB against 20 dB) and its phase margin at 4.5 and 6.5 mA (88 to 99 degrees against 45), the divider's swing margin (1.10 to 1.14) and ring load (9.8 to 12.1 fF against 15 fF), all met, and the detector slope above. Two planted faults are caught: the band search stepping on the wrong sign by `logic_bench`, and a pump's matching amplifier with its inputs swapped by `static_phase_error`. The third, the proportional mirror written as one device, is judged on `damping_min`, met at every corner without it: under it the model bench at tt reads 0.030 from the small step and 0.034 from 24 dB of peaking, with 3.5 degrees of phase margin (hand run of the patched copy). In run E the bench stopped under that fault, since its damping readings then ended at zeta 0.05 and its small-step run at 40 / wn; both now reach zeta 0.005.
 
 The settling run keeps every block but the ring and the dividers on transistors, and its behavioural oscillator draws the supply current that the model's fit measures at the same corner. It takes a 400 ps step and then a 50 ps step in one run, and each response is read about its own lock point. The ten-cycle bench runs every block on transistors, three runs at each ratio from the same start (no offset, 150 ps late, 150 ps early), and reads the two offset runs against the one without offset, while each model run carries the dividers' delay drift of its transistor run (`doc/notes/loop.rst`). The model carries the ring's measured lag, its detector and Kmir are measured under the loop's pulses, and damping is read both from a small step's overshoot and from the closed loop's peaking. Its bandwidth and damping miss because the detector and pumps deliver 1.4 to 1.9 times their large-signal gain near zero error (the `pfd` bench), differently at each corner.
 
