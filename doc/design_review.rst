@@ -265,12 +265,12 @@ The corners' landing was read again on its netlists, benches and model, with rer
      - The random-jitter estimate shaped every source with an ideal second-order loop, which passes 1.8 to 2.9 times less 1/f^2 noise than the model's own loop and misses its 2 to 4 dB of peaking. The ring's cascode line and the pumps' bias lines were not counted, and the detector pulse was a 200 ps constant.
      - serious
      - ``model/jitter.py`` shapes the ring, summing node and supply by 1/(1 + G) of the model's open loop and each pump through its own path, senses the ring's cascode line and the pumps' bias currents, and measures the detector pulse in lock. The impulse-sensitivity kicks are 2 % of the charge isum moves in half a cycle, where the estimate stops moving with the kick (``doc/notes/jitter.rst``). The dividers, detector and reference buffer stay at their 1.0 ps budget.
-     - ``random_jitter``: 7.50 ps at tt and 7.24 ps at slow with the 3 MHz loop (model bench, ``signoff sim`` by hand); 7.63 ps at fast (the model bench's jitter part by hand on run E's fit, its two sweeps fed from a source at the regulator's output, since with the regulator in the deck they found no operating point at fast). Missed and listed. ``tests/test_jitter.py`` (shaping by a known loop, each share, kick charge, edge counting, failures).
+     - ``random_jitter``: 7.55, 7.29 and 7.66 ps at tt, slow and fast with the 3 MHz loop and Kmir 13.1 (model bench by hand at each corner; at fast the two sweeps are fed from a source at the regulator's output, since with the regulator in the deck they found no operating point there). Missed and listed. ``tests/test_jitter.py`` (shaping by a known loop, each share, kick charge, edge counting, failures).
    * - C2
      - The detector and pumps deliver 1.4 to 2.2 times their current near zero error, so the loop runs at 6 to 9 MHz.
      - serious
      - The detector's reset is a quick AND fed by small inverters on the pulse nodes, followed by its own delay line, with matched drivers, a cascoded dump buffer and longer pump sources and sinks (``doc/notes/pfd_cp.rst``). The ``pfd`` bench runs at every corner at the lock current, and the project row ``detector_slope`` holds the slope within +-50 ps to 0.95 to 1.05 of the large-signal slope. Cint is 23.9 pF and Kmir 13.5, and the fit's search scales its ramps with Cint.
-     - ``detector_slope`` 1.026 / 1.029, 1.018 / 1.022 and 1.036 / 1.039 at tt, slow and fast (``pfd`` bench), met. ``loop_bandwidth`` 2.94, 2.57 and 3.56 MHz at tt, slow and fast (model bench, ``signoff sim`` by hand): fast misses by 1.6 %, listed, because the ring's K isum / f spans 1.38 over the corners.
+     - ``detector_slope`` 1.026 / 1.029, 1.018 / 1.022 and 1.036 / 1.039 at tt, slow and fast (``pfd`` bench), met. ``loop_bandwidth`` 2.88 to 2.92, 2.51 to 2.52 and 3.46 to 3.49 MHz at tt, slow and fast with Kmir trimmed to 13.1 (model bench by hand at each corner): met, with 0.5 % of margin at slow and 0.2 % at fast, because the ring's K isum / f spans 1.43 over the corners.
    * - C3
      - Damping read from peaking hid a loop at slow whose small step undershoots like zeta 0.78.
      - serious
@@ -336,8 +336,8 @@ Review of the plan changed after the corners
    * - D2
      - With damping read both ways and the bandwidth at 3 MHz, the corners leave no room for Ri Cint spread.
      - serious
-     - The loop table with the linear detector: Cint 23.9 pF and Kmir 13.5 give zeta 1.00 to 1.17 over the corners. The bandwidth spans 2.57 to 3.56 MHz, because the ring's K isum / f spans 0.88 to 1.27; the window leaves no room for it, nor for Ri and Cint spread.
-     - ``damping_min``, ``damping_max`` met; ``loop_bandwidth`` missed at fast and listed.
+     - The loop table with the linear detector: Cint 23.9 pF and Kmir 13.1 give zeta 0.98 to 1.14 over the corners (model bench by hand at each corner). The bandwidth spans 2.51 to 3.49 MHz, because the ring's K isum / f spans 0.89 to 1.27; the window leaves no room for Ri and Cint spread beyond the corners themselves.
+     - ``damping_min``, ``damping_max`` and ``loop_bandwidth`` met, the bandwidth with 0.2 % of margin at fast.
    * - D3
      - A regulator resized for the wider ring fails the ripple rows.
      - serious

@@ -33,21 +33,22 @@ Random jitter (``random_jitter``)
 5. No design change. Every source shaped by the model's own loop (1/(1 + G) with the detector's gain, the ring's lag and the ripple pole) instead of an ideal second-order loop, the ring's cascode line and the pumps' bias lines counted, and the detector pulse measured: 9.48, 9.67 and 9.57 ps at tt, slow and fast (jitter part of the model bench, run by hand at each corner). The ring (6.97 ps at tt) and the summing node (6.26 ps) each exceed 6 ps. A ring, bias and DAC at five times the current at the same frequency were designed on their block benches (``ring_current`` in ``signoff/pending``), but are not in the netlist, because the loop filter must be scaled with them.
 6. The ring, ``ring_bias``, the DAC and the LDO at five times the current, with ``lf_int`` (gm times 5.25, Ri 1.9 kohm) and ``lf_prop`` (Kmir 21, ripple capacitor 135 fF) scaled with them, on a working branch that is not in the netlist. The range and LDO rows hold at every corner. The model bench ran at tt and slow (bandwidth 7.76 and 9.57 MHz, damping 1.029 to 1.148 and 0.881 to 1.255) and gave 16.2 and 7.3 ps, but the jitter part's 0.1 fC kicks are too small for the wider ring: its phase shifts of 0.1 to 0.5 ps did not change sign with the kick. A hand run of the same estimate with 0.5 fC kicks at tt gave 6.74 ps, 3.68 ps of it from the ring's pairs. At fast the fit's first ring run found no operating point with any solver option. The kick charge has to follow the ring's charge swing before this attempt can be judged.
 7. No design change. The kicks of the impulse-sensitivity runs were fixed at 0.1 fC, small beside the wider ring's own period wander, and the estimate grew as the kick shrank. With each kick 2 % of the charge that isum moves in half a cycle, where the estimate no longer moves with the kick (``doc/notes/jitter.rst``), the wider ring in the netlist and the loop still at 7.7 MHz gave 5.72 ps at tt (hand run of ``model/jitter.py``), 3.1 ps of it from the ring.
-8. The loop at 3 MHz with the linear detector (Kmir 13.5, Cint 23.9 pF): 7.50 ps at tt and 7.24 ps at slow (model bench, ``signoff sim`` by hand). The narrower loop passes more of the oscillator's noise. At tt the ring bias's replica amplifier gives 3.31 ps, ``lf_int`` 2.86 ps, ``lf_prop`` 2.12 ps, the DAC 1.81 ps and the proportional pump 1.81 ps, against 2.33, 2.75 and 2.05 ps from the ring's pairs, loads and tails. The summing node and the ring bias now outweigh the ring, so the next attempt lowers their current noise (degeneration of the gm stage and of the mirrors, a quieter replica amplifier) rather than the ring's current.
+8. The loop at 3 MHz with the linear detector (Kmir 13.5, Cint 23.9 pF): 7.50 ps at tt and 7.24 ps at slow (model bench, ``signoff sim`` by hand). The narrower loop passes more of the oscillator's noise. At tt the replica stage of the ring bias (its load, npn, cascode and tail, whose noise the amplifier passes to every ring load) gives 3.31 ps, ``lf_int`` 2.86 ps, ``lf_prop`` 2.12 ps, the DAC 1.81 ps and the proportional pump 1.81 ps, against 2.33, 2.75 and 2.05 ps from the ring's pairs, loads and tails. The summing node and the ring bias now outweigh the ring, so the next attempt lowers their current noise (degeneration of the gm stage and of the mirrors, a quieter replica amplifier) rather than the ring's current.
 
    At fast the estimate first had no figure: its control sweep found no operating point with the regulator in the deck. With VDDA from a source at the regulator's own output in its two sweeps (``doc/notes/jitter.rst``) it gives 7.63 ps at fast (jitter part of the model bench by hand, with the fit of clean-clone CI run E at fast), led by the replica amplifier (3.49 ps), ``lf_int`` (3.39 ps), the ring's loads (2.31 ps), ``lf_prop`` (2.20 ps) and the ring's pairs (2.12 ps).
-
-Loop bandwidth (``loop_bandwidth``)
------------------------------------
-
-1. Pumps as copies of the ring's tail current with the first detector, whose net charge near zero error is 1.4 to 2.2 times its pump current and differs from corner to corner: 7.06 to 7.36 MHz at tt, 9.06 to 9.17 MHz at slow and 5.82 to 6.41 MHz at fast (clean-clone CI run D). No setting of the copies held all three corners in the window (loop table scaled by hand).
-2. The linear detector (slope ratio 1.02 to 1.04 at every corner, ``pfd`` bench) with Cint 26.3 pF and Kmir 15: 3.03 to 3.08 MHz at tt and 2.62 to 2.64 MHz at slow (model fits by hand, loop table), and the fast corner about 1.2 times tt. Without the detector's excess the spread follows the ring's K isum / f, 0.88 at slow, 1.01 at tt and 1.19 to 1.27 at fast, so the loop's gain spans 1.38 times over the corners against the window's 1.4.
-3. Cint 23.9 pF and Kmir 13.5: 2.943 MHz at tt, 2.570 MHz at slow and 3.555 MHz at fast (model bench, ``signoff sim`` by hand at each corner), so fast missed by 1.6 %. Kmir trimmed to 13.1 by the mirror diode's width gave 2.509 MHz at slow, but the model fit's first ring run at fast then found no operating point with any solver option or the self-heating-off guide, so the trim was taken back. The spread of the ring's K isum / f over the corners (1.38) leaves the window (1.4) almost no room; a pump current that follows the ring's gain is the next attempt.
 
 Rows met after several attempts
 -------------------------------
 
 These rows were listed as unmet before, and their attempts are kept here.
+
+Loop bandwidth (``loop_bandwidth``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+1. Pumps as copies of the ring's tail current with the first detector, whose net charge near zero error is 1.4 to 2.2 times its pump current and differs from corner to corner: 7.06 to 7.36 MHz at tt, 9.06 to 9.17 MHz at slow and 5.82 to 6.41 MHz at fast (clean-clone CI run D). No setting of the copies held all three corners in the window (loop table scaled by hand).
+2. The linear detector (slope ratio 1.02 to 1.04 at every corner, ``pfd`` bench) with Cint 26.3 pF and Kmir 15: 3.03 to 3.08 MHz at tt and 2.62 to 2.64 MHz at slow (model fits by hand, loop table), and the fast corner about 1.2 times tt. Without the detector's excess the spread follows the ring's K isum / f, 0.88 at slow, 1.01 at tt and 1.19 to 1.27 at fast, so the loop's gain spans 1.38 times over the corners against the window's 1.4.
+3. Cint 23.9 pF and Kmir 13.5: 2.943 MHz at tt, 2.570 MHz at slow and 3.555 MHz at fast (model bench, ``signoff sim`` by hand at each corner), so fast missed by 1.6 %. Kmir trimmed to 13.1 by the mirror diode's width gave 2.509 MHz at slow, but the model fit's first ring run at fast then found no operating point with any solver option or the self-heating-off guide, so the trim was taken back. The spread of the ring's K isum / f over the corners (1.38) leaves the window (1.4) almost no room; a pump current that follows the ring's gain is the next attempt.
+4. Kmir trimmed to 13.1 by the width of the mirror's output fingers (2.43 in place of 2.5 um), which leaves the diode and the ripple pole as they were: 2.884 to 2.921 MHz at tt, 2.513 to 2.525 MHz at slow and 3.459 to 3.494 MHz at fast (model bench by hand at each corner, ``python3 model/bench.py``), so the row is met at every corner. The fit converges at fast with this trim. The margin is 0.5 % at slow and 0.2 % at fast, because the ring's K isum / f still spans 0.89 to 1.27 over the corners. Damping reads 1.073 to 1.144, 1.094 to 1.122 and 0.983 to 1.094, with phase margins of 71.3, 70.7 and 69.1 degrees, in the same runs.
 
 Damping (``damping_min``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~

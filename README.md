@@ -30,7 +30,7 @@ Every figure comes from the schematic with estimated wire loads (no block is dra
 | the same with 50 mV (stretch) | at most 320 ppm | 453 ppm | 568 ppm | 443 ppm | -248 ppm | schematic, `ripple` by hand | missed |
 | LDO dropout at 6.5 mA | at most 150 mV | 115 mV | 110 mV | 118 mV | 32 mV | schematic, `ldo`, D | met |
 | ripple jitter, N = 16 and 20 | at most 6 ps | 2.94 ps | 3.80 ps | 1.85 ps | 2.20 ps | model, `model`, E | met |
-| random jitter, 10 kHz to 78 MHz | at most 6 ps | 7.50 ps | 7.24 ps | 7.63 ps (hand) | -1.63 ps | estimate, every source shaped by the model's loop, `model`, E (fast: the model bench's jitter part by hand on run E's fit, sweeps fed at the regulator's output) | missed, listed |
+| random jitter, 10 kHz to 78 MHz | at most 6 ps | 7.55 ps (hand) | 7.29 ps (hand) | 7.66 ps (hand) | -1.66 ps | estimate, every source shaped by the model's loop, `model` by hand at each corner with Kmir 13.1 | missed, listed |
 | reference spur | at most -35 dBc | -60.1 dBc | -50.0 dBc | -48.9 dBc | 13.9 dB | schematic, `pfdcp`, D | met |
 | static phase error | at most 50 ps | 5.29 ps | 4.40 ps | 0.75 ps | 44.7 ps | schematic, `pfdcp`, E | met |
 | static phase error, 10 mismatch samples | at most 50 ps | at most 19.0 ps | at most 42.5 ps | at most 24.5 ps | 7.5 ps | schematic, `pfdcp`, D | met |
@@ -38,7 +38,7 @@ Every figure comes from the schematic with estimated wire loads (no block is dra
 | damping, least of small-step overshoot and peaking | at least 0.8 | 1.098 | 1.119 | 1.001 | 0.201 | model with the ring's lag, `model`, E | met; read from the small step's undershoot and from peaking on the model's own loop, gains measured on the blocks |
 | damping, greatest of the two readings | at most 1.3 | 1.170 | 1.147 | 1.111 | 0.130 | model with the ring's lag, `model`, E | met |
 | phase margin, least over bands and ratios | | 71.6 deg | 70.8 deg | 69.2 deg | | model, `model`, E | printed |
-| closed-loop -3 dB bandwidth | 2.5 to 3.5 MHz | 2.94 to 2.98 MHz | 2.57 MHz | 3.52 to 3.55 MHz | -0.05 MHz | model, `model`, E | missed at fast, listed |
+| closed-loop -3 dB bandwidth | 2.5 to 3.5 MHz | 2.88 to 2.92 MHz (hand) | 2.51 to 2.52 MHz (hand) | 3.46 to 3.49 MHz (hand) | 0.006 MHz at fast | model, `model` by hand at each corner with Kmir 13.1 | met, with 0.5% of margin at slow and 0.2% at fast |
 | compliance left after a temperature ramp | at least 0% | 13.1% | 9.5% | 8.9% | 8.9 points | model, `model`, E | met |
 | lock time from power-up, N = 16 and 20 | at most 200 us | 46.0 us | 53.4 us | 40.6 us | 147 us | model with the logic through d_cosim, `model`, E | met |
 | divider, highest input | at least 3.3 GHz | 4.10 GHz | 4.43 GHz | 3.99 GHz | 0.69 GHz | schematic, `divider`, E | met |
