@@ -6,11 +6,22 @@ Design
 
 ``lf_int`` holds the integral capacitor (10.5 pF cap_cmim) and turns its voltage into
 a current for the summing node. An amplifier with a matched lv NMOS input pair forces
-the top of Ri (1.9 kohm rppd) to follow vc, and a wide lv PMOS supplies the current
-that Ri needs. A fixed current I0 of 210 uA from a PMOS mirror also flows into Ri, so
-the feedback PMOS carries (vc - V0)/Ri with V0 = I0 x Ri, about 0.35 V. An equal PMOS
-copies that current out of iout. I0 comes from a PMOS diode loaded by an rppd resistor,
+the top of Ri (633 ohm rppd) to follow vc, and a wide lv PMOS supplies the current
+that Ri needs. A fixed current I0 of about 0.54 mA from a PMOS mirror also flows into
+Ri, so the feedback PMOS carries (vc - V0)/Ri with V0 = I0 x Ri, about 0.35 V. A PMOS
+of a third its width copies a third of that current out of iout, so gmi is 1/(3 Ri),
+the 1/(1.9 kohm) of the loop. I0 comes from a PMOS diode loaded by an rppd resistor,
 so V0 follows the rppd corner and moves only with VDDA and the PMOS threshold.
+
+The stage is sized for the current noise it puts into isum. The noise of Ri, I0 and
+the feedback PMOS reaches iout divided by three, and only the output PMOS and the
+amplifier's input noise (across Ri) reach it in full. The amplifier runs at 100 uA.
+The gate of I0 is filtered (200 kohm and 20 pF to vdda, about 40 kHz), so the noise of
+its reference stays out of the band in which the loop passes the summing node's noise.
+The reference itself runs at 100 uA with ten diode units, so it still follows the
+supply ramp while a thick-oxide switch (xsu, gate on the top of Ri) shorts the filter
+resistor at power-up. The switch conducts only while the top of Ri sits far below vc's
+range in lock.
 
 The clamp levels Vl and Vh come from an rhigh divider of about 3 uA placed at 0.41 and
 0.56 of VDDA. A unity-gain buffer drives vc to the selected tap. It runs only while
@@ -71,29 +82,41 @@ window of 90 to 110 uS times 5.25.
 ==================================  ======  ======  ======
 lf_int                              tt      slow    fast
 ==================================  ======  ======  ======
-gm at vc = 0.4 V (uS)               517.1   464.1   575.0
+gm at vc = 0.4 V (uS)               517.2   464.1   579.0
 gm at vc = 0.8 V (uS)               533.4   477.6   598.2
-gm at vc = 1.2 V (uS)               561.6   455.5   629.3
-V0 (V)                              0.351   0.319   0.390
-gm window (V)                       1.01    0.92    1.10
+gm at vc = 1.2 V (uS)               561.5   455.8   629.3
+V0 (V)                              0.352   0.319   0.390
+gm window (V)                       1.01    0.92    1.105
 range within 472 to 578 uS (V)      1.02    0.525   none
 Vl (V)                              0.683   0.644   0.722
 Vh (V)                              0.934   0.877   0.988
-iout(Vh) - iout(Vl) (uA)            133.8   110.9   160.2
+iout(Vh) - iout(Vl) (uA)            134.7   112.0   161.0
 window left below Vl (V)            0.336   0.327   0.334
-window left above Vh (V)            0.424   0.360   0.499
-clamp settling to 2.5 mV (ns)       258     407     160
-step overshoot, 0.1 V of vc (%)     5.6     1.2     14.5
-step reached at 10 ns (%)           78      54      104
-leakage at vc = 0.8 V (nA)          0.003   0.07    0.01
-vdda current at vc = 0.8 V (uA)     723     658     796
+window left above Vh (V)            0.424   0.360   0.504
+clamp settling to 2.5 mV (ns)       530     834     345
+step overshoot, 0.1 V of vc (%)     0.1     0.1     3.7
+step reached at 10 ns (%)           75      53      98
+leakage at vc = 0.8 V (nA)          0.010   0.07    0.03
+vdda current at vc = 0.8 V (uA)     1682    1506    1887
 ==================================  ======  ======  ======
 
-gm is 5.22 to 5.23 times the first cell's at each corner (102.1, 91.4 and 114.5 uS at
-0.8 V). The vdda current includes the 239 uA (tt) that leaves through iout, so the cell
-draws 483 uA of its own at tt against 109 uA before. The clamp buffer adds 30 uA
-while a clamp is asserted. The clamps settle as before, since the buffer and Cint
-did not change. Each run takes about 14 s of CPU.
+The table is the lf_int testbench on the present cell (``python3 benches/run.py
+benches/lf_int.spice --corner CORNER``, schematic). Against the cell with the 1:1
+output, run on the same testbench just before, gm moved by 0.01 % at 0.8 V at every
+corner and by at most 0.7 % anywhere from 0.4 to 1.3 V (at 0.4 V at fast), V0 by
+0.14 % or less and iout at vc = 0.8 V by 0.10 % or less, so the loop gain, the lock
+point and the reach beyond the clamps stay. The clamp settling row is the rising step
+(the falling one takes 582, 900 and 373 ns), and it did not move. The step of vc now
+arrives with less overshoot and a little later (75, 53 and 98 % at 10 ns against 78,
+54 and 104 %), since the wider feedback PMOS loads the amplifier's output.
+iout(Vh) - iout(Vl) is read 2.8 us after each clamp step and is 0.5 to 1.0 % above
+the 1:1 cell's, because the step of the top of Ri reaches the filtered gate of I0
+through the gate-drain capacitance of xi0 and dies away with the 4 us of the filter.
+In DC the span is unchanged.
+
+The vdda current includes the 239 uA (tt) that leaves through iout, so the cell draws
+about 1.44 mA of its own at tt against 0.48 mA with the 1:1 output, which adds about
+1.7 mW at the pin. Each run takes about 15 s of CPU.
 
 ==================================  ======  ======  ======
 lf_prop                             tt      slow    fast
@@ -234,8 +257,69 @@ sensitivity runs (ring note, Open items). A copy of the estimate with kicks of
 0.5 fC instead of 0.1 fC, run by hand on the parameters of an earlier tt fit
 (ripple capacitor at 75 fF), gave 6.74 ps in all, 3.68 ps from the ring pairs.
 
+Summing-node noise
+------------------
+
+The random jitter estimate (``python3 model/jitter.py --corner CORNER --params P``,
+P from the model run at the same corner, schematic) gives the shares below. The 1:1
+columns are the cell before this change (netlist sha1 9e19a7aeea63), the other
+columns the present cells (26b573f216a4). The lock point did not move (band 8, 12
+and 5, vc within 1 mV).
+
+=================================  ========  ========  ========  ========  ========  ========
+Source (ps)                        tt, 1:1   tt        slow 1:1  slow      fast 1:1  fast
+=================================  ========  ========  ========  ========  ========  ========
+lf_int                             2.90      1.27      2.37      1.09      3.42      1.47
+idac                               1.82      1.82      1.69      1.68      1.90      1.90
+lf_prop                            2.14      2.14      2.01      2.01      2.22      2.21
+ring_bias summing diode            1.46      1.46      1.28      1.28      1.61      1.61
+bgr                                0.66      0.64      0.63      0.61      0.59      0.57
+LDO                                0.31      0.13      0.18      0.07      0.06      0.23
+total                              7.57      7.09      7.30      6.99      7.68      7.03
+=================================  ========  ========  ========  ========  ========  ========
+
+gmi at vc = 0.8 V is 533.4, 477.6 and 598.2 uS at tt, slow and fast, as before
+(Results). The LDO's share moves with the regulator's load, which the wider stage
+raises by about 1 mA.
+
+The 1:1 cell's share at tt came mostly from the reference of I0: xbp 2.27 ps and xrb
+0.69 ps, copied 21 times, then xm3 0.94, xm2 0.93 and xi0 0.65 ps. In the present
+cell xm3 gives 0.94 ps, xm2 0.53, xi0 0.37, each amplifier device about 0.23, the
+filter resistor 0.23, Ri 0.20 and xbp 0.10 ps at tt, and at fast xm3 alone gives
+1.11 ps. The output PMOS runs at a gm/Id of 11 /V with 0.17 V of saturation voltage,
+and its shape must follow the feedback PMOS, which has only 0.29 V at vc = 1.3 V at
+slow. We found no way to cut the output PMOS's noise without moving the top of the
+gm window, so the share stays above the 1.2 ps aimed at for fast.
+
+The range bench at tt (``python3 benches/range.py --corner tt``, schematic) gives the
+same bands with either cell: 1.5231 and 6.9973 GHz at the ends (1.5233 and
+6.9975 GHz with the 1:1 cell), a least overlap of 84.8 % (84.9 %) and a clamp span of
+1.86 band steps.
+
 Design failures
 ---------------
+
+Noise into the summing node (device shares from the bias deck's ``.noise`` run at the
+tt lock point of the jitter estimate, with the one cell changed):
+
+- The gate filter alone, on the first 21:1 mirror, brought the cell from 2.90 to
+  1.68 ps. Ri, I0 and the feedback PMOS at twice the output current gave 1.42 ps,
+  the amplifier at 100 uA 1.38 ps and the threefold ratio 1.27 ps. The amplifier at
+  200 uA gave 1.25 ps and was not kept for 0.02 ps.
+- The feedback and output PMOS at 1 um instead of 2 um (same W/L) gave 1.46 ps
+  against 1.38 ps. Their flicker doubled and their gate noise did not fall.
+- The twofold ratio with the 100 uA amplifier overshot a 0.1 V step of vc by 17.6 %
+  at fast (14.5 % before) with a 2.7 pF Miller capacitor, and by 15.8 % with 5.4 pF
+  and 1.7 kohm. The threefold ratio needs 3.75 pF and 3.3 kohm.
+- With a 10 uA reference and a 2 um switch, the stress bench at fast put xcn at
+  1.73 V and xi0 and xm2 at 1.64 V during the pin ramps, because pb then carried the
+  filter capacitor and lagged the supply. Its settled ramp stopped on the time step
+  in the ring_bias HBT while vdda sagged after the LDO's start. The 100 uA reference
+  and the 10 um switch give 1.59 V on xi0 and xm2 and keep xcn under the rating.
+- Ri at exactly three times the first width put gm 0.07 % low, which moved the
+  472 uS crossing at slow by one 5 mV step. The width is now 31.52 um. The ten-unit
+  reference resistor at 236 um gave V0 1.7 % low and at 240 um 3.0 % low. It is now
+  230.4 um.
 
 Scaling by the ring's current factor:
 
@@ -313,5 +397,13 @@ Limitations
   bench at tt (``python3 benches/stress.py --corner tt``, 282 s of CPU, band 7,
   vc 0.767 V) puts the worst ``lf_int`` device in lock at 1.243 V (xm3 source to
   drain) and xca at 1.229 V drain to bulk. The stress bench was not run at fast.
+- The stress bench at fast (``python3 benches/stress.py --corner fast``, band 5,
+  vc 0.780 V, 363 s of CPU) puts xm3 at 1.370 V source to drain in lock, as with the
+  1:1 cell. In the pin ramps xi0 and xm2 reach 1.59 V source to drain (1.44 V for the
+  1:1 cell), because the filtered gate of I0 lags the LDO's fast start for a moment
+  and the top of Ri stays lower, and xm3 reaches 1.72 V gate to drain (1.74 V before).
+  Every other thin-oxide device of the cell, new or resized, stays under 1.32 V in
+  lock and in the ramps. The regulator's output sags to about 0.9 V after its start in the settled
+  ramp with either cell, so the ramps themselves need the LDO's start-up looked at.
 - Asserting both clamps together selects the high tap, since the low tap is taken
   only while clamp_hi is low. Both tail switches are then on, which is harmless.
