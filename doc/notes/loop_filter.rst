@@ -105,7 +105,9 @@ benches/lf_int.spice --corner CORNER``, schematic). Against the cell with the 1:
 output, run on the same testbench just before, gm moved by 0.01 % at 0.8 V at every
 corner and by at most 0.7 % anywhere from 0.4 to 1.3 V (at 0.4 V at fast), V0 by
 0.14 % or less and iout at vc = 0.8 V by 0.10 % or less, so the loop gain, the lock
-point and the reach beyond the clamps stay. The clamp settling row is the rising step
+point and the reach beyond the clamps stay. The same testbench with iout held at
+0.3 V and 0.8 V instead of 0.9 V, at slow and fast, shows the same figures, so the
+output keeps its compliance over every band. The clamp settling row is the rising step
 (the falling one takes 582, 900 and 373 ns), and it did not move. The step of vc now
 arrives with less overshoot and a little later (75, 53 and 98 % at 10 ns against 78,
 54 and 104 %), since the wider feedback PMOS loads the amplifier's output.
