@@ -94,6 +94,7 @@ Design failures
 ---------------
 
 - The settling run locked 17.5 to 18.7 ps early at tt (15.6 and 8.6 ps at slow and fast in the CI run), where the model locks within 4 ps and the whole transistor settle within 3.1 ps. The behavioural feedback edge was the cause. Its tanh of sharpness 20 rises from 10 to 90 % in 112 ps, against 40 ps for the reference's linear edge, and the detector's feedback input fires above the middle of the swing, so the loop placed the feedback's 0.6 V crossing early. A 12.5 ps time step left the offset as it was, and a 22 ps edge turned it to +10 ps (table above). The feedback edge now has the reference's slope at its middle, 50 ps from rail to rail as in the fit's detector run and the ``pfdcp`` bench, and the run locks within 2.4 ps at tt (table above).
+- With the 3 MHz loop the settling run locks about 20 ps early again at tt: -20.55 ps on band 7 with Kmir 13.1, where the model locks at -3.57 ps (hand run of ``benches/loop.py --corner tt``, 681 CPU s), and 19.93 ps on band 8 in the hand run before the trim. With the 6 to 9 MHz loop and the same feedback edge it locked at -2.34 ps. Each step is read about its own lock point, so the step errors (10.0 % at 400 ps and 16.2 % at 50 ps) do not carry the offset. The cause is not found yet. The integral pump now runs at about a third of its former current, so a fixed charge error of the detector and pumps in this deck shows about three times larger in picoseconds; the ``pfdcp`` bench, with ideal edges on both inputs, reads 5.3 ps at tt. It stays listed as ``settling_offset``.
 - Solver corners placed on the reference's low level 150 to 50 ps ahead of each edge, to resolve an early feedback edge, left the lock wandering between -12 and +4 ps with plateaus near -6 ps that repeated from run to run, and the 50 ps step's error rose to 28.5 to 31.1 %. The wander moved with the corners (one corner 200 ps ahead gave -9.3 ps and 6.2 ps of drift), so it belongs to the time grid rather than to the circuit, and the corners were removed.
 - The 50 ps step's error depends on the time step by several points: 15.9 % at 50 ps and 9.3 % at 12.5 ps with the old edge. The 12.5 ps step costs 2.7 times the CPU of the settling transient, beyond the bench's budget, so the run keeps 50 ps.
 - When the model's fit failed, the bench fitted the ring on the range bench's runs, drew no supply current and still printed the lock phase. The fallback is removed: a failed fit, or a model that gives no response, fails the bench, which prints no lock figure (unit tests on both paths).
