@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 OSDI := build/model/pll_osc.osdi
 
-.PHONY: all model logic loop loop-full cycles stress test unit signoff bench clean
+.PHONY: all model logic loop loop-full cycles stress replica test unit signoff bench clean
 
 all: model loop
 
@@ -33,6 +33,10 @@ cycles:
 # Worst terminal voltage of every kit MOSFET in lock, pumps off and power-up, at one corner
 stress:
 	$(PYTHON) benches/stress.py --corner $(CORNER)
+
+# Replica loop of ring_bias: phase margin at the band currents and band-change settling
+replica:
+	$(PYTHON) benches/replica.py --corner $(CORNER)
 
 # One block bench by hand: make bench DECK=benches/ring.spice CORNER=tt
 bench:

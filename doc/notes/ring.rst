@@ -21,10 +21,12 @@ five, which puts isum at 3.125 GHz at 1.22 mA at tt.
 
 The bias holds the drop across a replica load at the full tail current equal
 to a swing reference 0.55 of one Vbe below vdda (about 415 mV at tt, against
-0.39 of a Vbe and 300 mV before). The replica is one ring load, an npn13G2
-(Nx=9) with its base at vdda, a cascode and a tail at 0.5 isum, so it is an
-exact copy of one switched stage. The load resistance therefore scales as
-1/isum and the frequency follows isum.
+0.39 of a Vbe and 300 mV before). The replica is two copies of one switched
+stage in parallel, each a ring load, an npn13G2 (Nx=9) with its base at vdda,
+a cascode and a tail at 0.5 isum. The load resistance therefore scales as
+1/isum and the frequency follows isum. A single copy would set the same
+vload, but its noise moves all four ring stages together, and the second copy
+halves that noise power (Replica loop, below).
 
 - Summing diode: 800 um with 112 ohm, 0.15 V of degeneration at 1.3 mA
   (195 uA V) and 0.3 V on the top band. The ring tails (0.5 isum at 0.15 V,
@@ -37,15 +39,18 @@ exact copy of one switched stage. The load resistance therefore scales as
   branch at isum/80, leaves 0.1 to 0.25 V across each tail. The emitters are
   lowest at -40 C, where the Vbe is largest, so the cascode bias device is
   sized for that end (0.12 to 0.2 V left on the cascode at slow, 2.7 mA).
+  The replica's cascode gate comes from a generator in ``ring_bias`` at four
+  times the ring core's current (isum/20) and the same densities, so it sits
+  at the ring's vcas with half the noise.
 - Swing reference: the divider tap is filtered by 2.6 Mohm (rhigh) and 10 pF
   (cap_cmim) returned to vdda, about 6 kHz. While settle is high a
   thick-oxide switch shorts the resistor, because its 26 us time constant
   exceeds the 20 us start-up wait.
 - Amplifier: a thick-oxide NMOS pair (400 um, inputs near vdda - 0.4 V) at
-  0.4 isum, thin-oxide PMOS diode loads and quarter mirrors whose drains
+  0.4 isum, thin-oxide PMOS diode loads and half mirrors whose drains
   thick-oxide cascodes hold near 1.1 V, and a long thick-oxide NMOS output
-  mirror. The dominant pole is 3 pF from vload to vdda in series with 470 ohm,
-  whose zero sits near the crossover at the top band.
+  mirror (200 um by 4 um). The dominant pole is 18 pF from vload to vdda in
+  series with 160 ohm.
 - Pump bias: two NMOS sinks mirror the summing diode into the bias diodes of
   the pumps, so Icpi and Icpp follow the tail current.
 
@@ -202,6 +207,96 @@ ring's. The model bench at tt gives 7.70 to 7.76 MHz of bandwidth and a zeta of
 0.88 to 1.07 at the lock points, against 0.81 to 0.90 before, so zeta and wn move
 by up to 5 % with it.
 
+Replica loop
+------------
+
+The replica loop sets vload, and the ring's frequency follows isum only
+through it, so its noise from about 1 to 78 MHz reaches the output almost as
+the oscillator's own. Every noise source of the replica stage (load, resistor,
+npn, cascode and tail) and of the amplifier moves all four ring stages
+together. The loop bandwidth of the PLL (about 3 MHz) removes only the part
+below it.
+
+We cut that noise at its sources and kept the operating point:
+
+- Two replica copies in parallel. The noise is thermal, and its power relative
+  to the replica current falls as 1/I at a fixed drop, so the second copy
+  halves it. It costs 0.5 isum.
+- The replica's cascode generator at four times the ring core's current and
+  the same densities. Its noise on vcas falls by half.
+- Half mirrors in place of quarter mirrors in the amplifier. The output
+  mirrors dominated its noise, and their share referred to the input falls
+  as the mirror ratio rises. The output NMOS mirror is twice as wide, to keep
+  its saturation voltage with twice the current, and 18 pF with 160 ohm
+  replaces 3 pF with 470 ohm, which lowers the crossover to about 0.7 of the
+  former and restores the margin.
+
+The phase margin and the band change come from ``benches/replica.py``
+(``make replica CORNER=tt``). It breaks the loop at the amplifier's gate on the
+replica node and combines a voltage and a current injection (Middlebrook's
+method), with isum from a source and the ring's gate loads as 8 pF on vtail
+and 1.5 pF on vload. The band change is an isum step from 1.2 to 1.4 mA in
+10 ns, and the settling time is taken to 1 % of the vload step. The columns
+marked before are the same runs on the netlist of commit ffb8100.
+
+=============================  =======  =======  =======  =======  =======  =======
+Replica testbench              tt       tt       slow     slow     fast     fast
+                               before   now      before   now      before   now
+=============================  =======  =======  =======  =======  =======  =======
+phase margin at 0.6 mA (deg)   58.7     78.7     58.9     79.3     68.1     82.5
+phase margin at 0.9 mA (deg)   48.4     76.7     53.7     79.7     45.2     73.6
+phase margin at 1.5 mA (deg)   43.2     79.9     54.8     84.4     35.3     74.5
+phase margin at 2.65 mA (deg)  50.2     87.5     74.2     94.2     32.4     73.1
+phase margin at 3.0 mA (deg)   57.5     92.7     82.1     97.7     33.6     73.7
+crossover at 1.5 mA (MHz)      82.3     57.1     54.9     33.4     101.3    75.9
+band change settling (ns)      19.3     21.5     25.7     28.7     16.9     18.3
+vload at 1.5 mA (mV)           696.8    695.8    547.4    546.4    855.0    854.0
+vload at 2.65 mA (mV)          503.2    501.5    317.8    316.0    683.2    681.5
+=============================  =======  =======  =======  =======  =======  =======
+
+Note that the loop as it was had only 32 to 59 degrees on this testbench,
+against the 65 to 100 degrees of the earlier hand runs with the ring core
+attached (Problems met). A voltage injection alone reads 60 to 72 degrees at
+tt for that loop here, because the amplifier's input capacitance is not small
+beside the replica node's impedance near the crossover. Every band now has
+73 degrees or more at every corner, the band change settles within 1.12 times
+the former time, and vload moved by 0.4 to 2.0 mV between 0.6 and 3.0 mA.
+
+The jitter estimate (``python3 model/jitter.py --corner C --params P``, with
+the parameters of the model run at the same corner on commit ffb8100, 92 to
+152 s of CPU a run) gives:
+
+=====================================  =======  =======  =======  =======  =======  =======
+Random jitter (ps)                     tt       tt       slow     slow     fast     fast
+                                       before   now      before   now      before   now
+=====================================  =======  =======  =======  =======  =======  =======
+ring_bias replica                      3.34     2.33     2.91     2.03     3.52     2.44
+ring_bias amplifier                    1.41     1.12     1.55     1.22     1.42     1.13
+ring_bias cascode bias                 1.70     0.85     1.58     0.79     1.69     0.85
+the three, root sum of squares         4.00     2.72     3.66     2.50     4.15     2.82
+ring_bias summing diode                1.46     1.44     1.28     1.26     1.61     1.58
+total                                  7.57     6.96     7.30     6.78     7.68     7.04
+=====================================  =======  =======  =======  =======  =======  =======
+
+The lock point did not move (band 8, 12 and 5, isum within 0.3 uA). The three
+groups fall by a third, short of the 1.4 ps that the budget needs. The rest of
+the replica group is the two loads (1.17 ps each at tt) and tail resistors
+(0.92 ps each), all thermal. At the same drop only current lowers them. Even
+with the amplifier and cascode bias groups at 0.6 ps each, the replica group
+would have to fall to 1.1 ps, about nine copies (4.5 isum) by the same
+scaling.
+
+At the lock at tt the pin draws 0.82 mA more (9.53 against 8.71 mA in the
+estimate's lock deck, 1.5 mW): about 0.62 mA for the second replica copy,
+0.12 mA for the amplifier's half mirrors and 0.05 mA for the cascode generator.
+On the top band the second copy takes 1.4 mA. The supply ripple bench
+(``benches/ripple.spice`` at tt, with ``benches/supply_post.py``) gives
+102.1 ppm against 148.1 ppm before, most likely because the larger capacitor
+holds vload closer to vdda at 20 MHz. The range bench at tt (``benches/range.py``) gives
+the same currents on every code and ring frequencies within 0.06 % of the
+former ones (f_low 1.5232 against 1.5233 GHz, f_high 6.9957 against
+6.9975 GHz, overlap 84.9 %, drifts 5.12, -3.00 and -4.78 %).
+
 Thin-oxide devices
 ------------------
 
@@ -232,6 +327,36 @@ up to the full VDDA.
 
 Problems met
 ------------
+
+The quieter replica loop (screening figures come from the jitter estimate's
+noise deck at the tt lock, rerun with the changed cell):
+
+- The ring's frequency follows isum only through vload. The estimate's
+  sensitivities at tt are -4.31 per volt on vload and -1.03 per volt on
+  vtail, and a rise of isum raises vtail, which alone lowers the frequency,
+  while the replica loop lowers vload. A filter on vload at the ring, or a much
+  slower replica loop, is therefore a pole in the PLL's oscillator path, so
+  neither was used. The replica's noise is flat from 1 to 30 MHz, so lowering
+  the crossover by the 1.5 that the band change allows removes little.
+- An RC filter on the replica's cascode gate (150 kohm and 2 pF, then
+  600 kohm and 4 pF) took the cascode bias group from 1.70 to 0.80 and
+  0.24 ps, but with 600 kohm and 4 pF the band change took 440 ns at tt to
+  settle within 1 % instead of 19 ns (replica testbench). vcas follows vtail, and while the filtered gate lags, the
+  replica tail's current is off by about 2 % of the vload step. The
+  generator at four times the current replaced it.
+- PMOS mirrors at four times the density (12 um diodes, 3 um outputs) with a
+  25 um output NMOS raised the diode's Vsg to 1.08 V. The pair's drains fell
+  to 0.60 V over sources at 0.48 V, the pair left saturation, rep moved by
+  2.4 mV and the amplifier group rose from 1.41 to 2.22 ps.
+- Half mirrors double the gain above the zero of the compensation. With 6 pF
+  and 470 ohm the margin fell to 16 degrees at fast on the top band, with
+  6 pF and 235 ohm to 35 degrees, and with 12 pF and 160 ohm it reached 56
+  degrees. 15 pF with 160 ohm gave 62 degrees and 18 pF gives 73 degrees with
+  the wider output mirror.
+- Half mirrors with the former 100 um output NMOS moved vload by +2.7 and
+  +6.4 mV at slow at 2.65 and 3.0 mA, with the replica drop 8 and 14 mV high,
+  because the output device left saturation with vload near 0.3 V. At 200 um
+  vload is within 2.0 mV of its former value there.
 
 The wider ring (five times the current):
 
@@ -355,8 +480,11 @@ Open items
   Neither the swing reference (0.45 against 0.55 Vbe) nor the HBT size
   (Nx=5 against 9) changes it. Half-width loads take it to -13 %, so loads
   that stay in triode over the whole swing are the next step.
-- The replica amplifier's input noise is 7.8 to 10.0 nV per root hertz at
-  1 MHz (tt, slow), against a few nV.
+- The replica loop's noise (replica, amplifier and cascode bias groups of
+  the jitter estimate) is 2.50 to 2.82 ps over the corners against the 1.4 ps
+  that the budget needs (Replica loop). The replica's own thermal noise leads,
+  and only more replica current or a frequency path that does not pass
+  through vload lowers it further.
 - The thin-oxide worst voltages at power-up and with the pump diodes on VCP
   have not been rerun on the wider ring.
 - divider_low reads 1.064 GHz at fast against 1.0 GHz, because the ring stops

@@ -101,6 +101,7 @@ The project needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$
 | `make loop-full CORNER=tt` | the whole transistor settle at one corner, about an hour |
 | `make stress CORNER=tt` | least margin of every kit MOSFET to its rating in lock, with the pumps off and over pin ramps (the `stress` bench of CI, `doc/notes/stress.rst`) |
 | `make logic` | the logic bench and the reset test |
+| `make replica CORNER=fast` | phase margin of the ring bias's replica loop at five summing currents and its settling after a band change (`doc/notes/ring.rst`) |
 | `make bench DECK=benches/ring.spice CORNER=fast` | one hand block testbench at one corner |
 
 `.ci/run` installs what the checks use and calls `make test`. Signoff decks (`benches/ldo.spice`, `ripple.spice`, `pfdcp.spice`, `pfd.spice`) carry no includes and run with `signoff sim signoff/pll.toml BENCH --corner C`.
@@ -110,7 +111,7 @@ The project needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit per block, and the top level `pll_core.spice` |
-| `benches/` | block testbenches, the closed-loop benches (`loop.py`, `cycles.py`, `loop_full.py` on `core.py`), the range and divider benches, and the waveform measurements |
+| `benches/` | block testbenches, the closed-loop benches (`loop.py`, `cycles.py`, `loop_full.py` on `core.py`), the range, divider and replica-loop benches, and the waveform measurements |
 | `model/` | the behavioural loop model: the OpenVAF oscillator, the block fits, the loop deck, the bench `model` and the random-jitter budget |
 | `rtl/`, `tb/` | the logic, its self-checking bench and its reset test |
 | `signoff/` | the configuration, the locked limits and the pending list |
