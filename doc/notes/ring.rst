@@ -192,6 +192,9 @@ The pumps did not change. The net is about 0.29 mA, or 0.5 mW at the pin, so the
 core stands near 27.5 mW at tt against the 45 mW row. This is an estimate from
 the block testbenches, not a run of the ``cycles`` bench.
 
+The quieter replica loop adds about 0.65 isum to ``ring_bias``, 0.8 mA from
+the pin at the lock at tt (Replica loop).
+
 Loop gain
 ---------
 
@@ -289,13 +292,47 @@ scaling.
 At the lock at tt the pin draws 0.82 mA more (9.53 against 8.71 mA in the
 estimate's lock deck, 1.5 mW): about 0.62 mA for the second replica copy,
 0.12 mA for the amplifier's half mirrors and 0.05 mA for the cascode generator.
-On the top band the second copy takes 1.4 mA. The supply ripple bench
-(``benches/ripple.spice`` at tt, with ``benches/supply_post.py``) gives
-102.1 ppm against 148.1 ppm before, most likely because the larger capacitor
-holds vload closer to vdda at 20 MHz. The range bench at tt (``benches/range.py``) gives
-the same currents on every code and ring frequencies within 0.06 % of the
+The supply ripple bench (``benches/ripple.spice`` at tt, with
+``benches/supply_post.py``) gives 102.1 ppm against 148.1 ppm before, and
+157.9 against 197.8 ppm at slow and 100.3 against 138.6 ppm at fast, most
+likely because the larger capacitor holds vload closer to vdda at 20 MHz. The
+range bench at tt (``benches/range.py``) gives the same currents on every code and ring frequencies within 0.06 % of the
 former ones (f_low 1.5232 against 1.5233 GHz, f_high 6.9957 against
 6.9975 GHz, overlap 84.9 %, drifts 5.12, -3.00 and -4.78 %).
+
+The ring testbench at tt (``make bench DECK=benches/ring.spice``, this netlist
+and that of commit ffb8100):
+
+=====================================  ==========  ==========
+Ring testbench, tt                     before      now
+=====================================  ==========  ==========
+f at isum 0.9 / 1.5 / 2.65 mA (GHz)    2.2655      2.2679
+                                       3.8232      3.8242
+                                       6.3379      6.3378
+isum at 3.125 GHz (uA)                 1223.7      1223.2
+K isum / f near 3.125 GHz              1.016       1.015
+replica drop at 1.5 mA (mV)            420.1       419.7
+icpi / isum at 1.5 mA                  0.008844    0.008842
+icpp / isum at 1.5 mA                  0.005312    0.005311
+supply sensitivity (ppm/mV)            25.66       25.33
+replica noise at 1 MHz (nV/rtHz)       7.85        6.37
+bias current at 1.5 / 2.65 mA (mA)     1.55, 2.70  2.54, 4.42
+=====================================  ==========  ==========
+
+The bias draws about 0.65 isum more, 1.7 mA on the top band.
+
+The stress bench's states at fast (lock, running, pumps off and the four pin
+ramps, read for ``ring_bias`` by a hand script on ``benches/stress.py``) put every thin-oxide
+device of ``ring_bias`` at 1.227 V or less (xbn, drain to bulk, pin ramp),
+against 1.229 V before. The new copies xcr2 and xnl2 see the same as xcr and
+xnl (1.131 and 0.433 V), and the half mirrors xpc and xpd 0.725 and 0.988 V.
+The whole bench at fast (``python3 benches/stress.py --corner fast``, 152 s of
+CPU) gives least margins of -0.336 V in lock and -0.569 V over the ramps, both
+in the pumps, and lists no ``ring_bias`` device beyond its rating.
+
+The DAC testbench at tt (``benches/idac.spice``, which loads the DAC with
+``ring_bias``) settles the band change in 10.30 ns against 10.27 ns, with the
+band currents within 0.05 % of the former ones.
 
 Thin-oxide devices
 ------------------
