@@ -14,8 +14,9 @@ import run as runner  # noqa: E402
 
 # isum from below the lowest band at fast to above the top band at slow
 CURRENTS_UA = (600, 900, 1500, 2650, 3000)
-# band change: a step of isum, the replica loop must bring vload within 1 % of its step
-STEP_UA = (1200, 1400)
+# band changes: steps of isum on the lowest, middle and top bands, timed until vload is
+# within 1 % of its step
+STEPS_UA = ((600, 700), (1200, 1400), (2600, 2800))
 STEP_AT_S = 100e-9
 STEP_RISE_S = 10e-9
 STEP_STOP_S = 1.1e-6
@@ -80,6 +81,10 @@ xdcp{tag} icpp{tag} icpp{tag} vdda{tag} vdda{tag} sg13_hv_pmos w=6u l=2u ng=1 m=
 
 def deck():
     points = " ".join(str(value) for value in CURRENTS_UA)
+    steps = "\n".join(f"""alter isumv pwl = [ 0 {low}u {STEP_AT_S} {low}u {STEP_AT_S + STEP_RISE_S} {high}u ]
+alter isumi dc = {low}u
+tran 0.2n {STEP_STOP_S} 0 0.2n
+wrdata step_{low}.txt v(vloadv)""" for low, high in STEPS_UA)
     return f"""replica loop of ring_bias
 .include header.spice
 .include cells.spice
@@ -113,11 +118,8 @@ foreach ua {points}
   wrdata loop_$ua tmag tph
 end
 
-* BAND CHANGE
-alter isumv pwl = [ 0 {STEP_UA[0]}u {STEP_AT_S} {STEP_UA[0]}u {STEP_AT_S + STEP_RISE_S} {STEP_UA[1]}u ]
-alter isumi dc = {STEP_UA[0]}u
-tran 0.2n {STEP_STOP_S} 0 0.2n
-wrdata step.txt v(vloadv)
+* BAND CHANGES
+{steps}
 shell cat /proc/$$/stat
 .endc
 .end
@@ -194,9 +196,10 @@ def main():
             print(f"crossover_mhz_{ua} = {crossing / 1e6:.2f}")
             print(f"phase_margin_deg_{ua} = {phase_margin:.1f}")
         print(f"phase_margin_min_deg = {min(margins):.1f}")
-        time, step = settling(folder / "step.txt")
-        print(f"band_step_vload_mv = {step * 1e3:.2f}")
-        print(f"band_settle_ns = {time * 1e9:.1f}")
+        for low, _ in STEPS_UA:
+            time, step = settling(folder / f"step_{low}.txt")
+            print(f"band_step_vload_mv_{low} = {step * 1e3:.2f}")
+            print(f"band_settle_ns_{low} = {time * 1e9:.1f}")
     except (BenchError, OSError, ValueError) as error:
         print(f"replica: {error}", file=sys.stderr)
         return 1

@@ -72,8 +72,8 @@ xpd kd da vdda vdda sg13_lv_pmos w=25u l=1u ng=5  ; as xpc
 xkd dm vss kd vdda sg13_hv_pmos w=40u l=0.45u ng=10  ; as xkc
 xnm dm dm vss vss sg13_hv_nmos w=200u l=4u ng=10  ; long for the supply rejection, wide so xno stays saturated near 0.3 V
 xno vload dm vss vss sg13_hv_nmos w=200u l=4u ng=10  ; as xnm
-xcc vdda vz cap_cmim w=110.2u l=110.2u  ; 18 pF dominant pole, 70 degrees or more at every band and corner
-xrz vz vload vss rppd w=6u l=3.1u  ; 160 ohm, zero at 55 MHz, under the crossover on the upper bands
+xcc vdda vz cap_cmim w=90u l=90u  ; 12 pF dominant pole, 60 degrees or more and a band change within 1.4 times the former time
+xrz vz vload vss rppd w=6u l=3.1u  ; 160 ohm, zero at 83 MHz, a third of the former resistor with twice the mirror gain
 
 * PUMP BIAS
 * The pumps follow the tail current, so the loop gain K_ICO Icp / N stays a multiple of fref.

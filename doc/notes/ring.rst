@@ -49,7 +49,7 @@ halves that noise power (Replica loop, below).
 - Amplifier: a thick-oxide NMOS pair (400 um, inputs near vdda - 0.4 V) at
   0.4 isum, thin-oxide PMOS diode loads and half mirrors whose drains
   thick-oxide cascodes hold near 1.1 V, and a long thick-oxide NMOS output
-  mirror (200 um by 4 um). The dominant pole is 18 pF from vload to vdda in
+  mirror (200 um by 4 um). The dominant pole is 12 pF from vload to vdda in
   series with 160 ohm.
 - Pump bias: two NMOS sinks mirror the summing diode into the bias diodes of
   the pumps, so Icpi and Icpp follow the tail current.
@@ -230,29 +230,32 @@ We cut that noise at its sources and kept the operating point:
 - Half mirrors in place of quarter mirrors in the amplifier. The output
   mirrors dominated its noise, and their share referred to the input falls
   as the mirror ratio rises. The output NMOS mirror is twice as wide, to keep
-  its saturation voltage with twice the current, and 18 pF with 160 ohm
-  replaces 3 pF with 470 ohm, which lowers the crossover to about 0.7 of the
-  former and restores the margin.
+  its saturation voltage with twice the current, and 12 pF with 160 ohm
+  replaces 3 pF with 470 ohm, which lowers the crossover to 0.76 to 0.87 of
+  the former and restores the margin.
 
 The phase margin and the band change come from ``benches/replica.py``
 (``make replica CORNER=tt``). It breaks the loop at the amplifier's gate on the
 replica node and combines a voltage and a current injection (Middlebrook's
 method), with isum from a source and the ring's gate loads as 8 pF on vtail
-and 1.5 pF on vload. The band change is an isum step from 1.2 to 1.4 mA in
-10 ns, and the settling time is taken to 1 % of the vload step. The columns
-marked before are the same runs on the netlist of commit ffb8100.
+and 1.5 pF on vload. The band changes are isum steps in 10 ns on the lowest,
+middle and top bands, and each settling time is taken to 1 % of the vload
+step. The columns marked before are the same runs on the netlist of commit
+ffb8100.
 
 =============================  =======  =======  =======  =======  =======  =======
 Replica testbench              tt       tt       slow     slow     fast     fast
                                before   now      before   now      before   now
 =============================  =======  =======  =======  =======  =======  =======
-phase margin at 0.6 mA (deg)   58.7     78.7     58.9     79.3     68.1     82.5
-phase margin at 0.9 mA (deg)   48.4     76.7     53.7     79.7     45.2     73.6
-phase margin at 1.5 mA (deg)   43.2     79.9     54.8     84.4     35.3     74.5
-phase margin at 2.65 mA (deg)  50.2     87.5     74.2     94.2     32.4     73.1
-phase margin at 3.0 mA (deg)   57.5     92.7     82.1     97.7     33.6     73.7
-crossover at 1.5 mA (MHz)      82.3     57.1     54.9     33.4     101.3    75.9
-band change settling (ns)      19.3     21.5     25.7     28.7     16.9     18.3
+phase margin at 0.6 mA (deg)   58.7     71.2     58.9     71.5     68.1     77.3
+phase margin at 0.9 mA (deg)   48.4     66.7     53.7     70.1     45.2     63.8
+phase margin at 1.5 mA (deg)   43.2     68.0     54.8     73.7     35.3     62.2
+phase margin at 2.65 mA (deg)  50.2     75.5     74.2     86.4     32.4     62.1
+phase margin at 3.0 mA (deg)   57.5     81.0     82.1     91.4     33.6     63.2
+crossover at 1.5 mA (MHz)      82.3     67.8     54.9     41.7     101.3    88.4
+settling, 0.6 to 0.7 mA (ns)   34.3     43.5     39.1     49.7     42.3     43.3
+settling, 1.2 to 1.4 mA (ns)   19.3     24.1     25.7     31.5     16.9     20.3
+settling, 2.6 to 2.8 mA (ns)   16.3     18.5     22.5     29.9     16.7     16.3
 vload at 1.5 mA (mV)           696.8    695.8    547.4    546.4    855.0    854.0
 vload at 2.65 mA (mV)          503.2    501.5    317.8    316.0    683.2    681.5
 =============================  =======  =======  =======  =======  =======  =======
@@ -262,23 +265,25 @@ against the 65 to 100 degrees of the earlier hand runs with the ring core
 attached (Problems met). A voltage injection alone reads 60 to 72 degrees at
 tt for that loop here, because the amplifier's input capacitance is not small
 beside the replica node's impedance near the crossover. Every band now has
-73 degrees or more at every corner, the band change settles within 1.12 times
-the former time, and vload moved by 0.4 to 2.0 mV between 0.6 and 3.0 mA.
+62 degrees or more at every corner, every band change settles within 1.33
+times the former time, and vload moved by 0.4 to 2.0 mV between 0.6 and
+3.0 mA. With 1 fF in place of the ring's load on vload (the DAC testbench's
+case) the same runs give 65.8 degrees or more, against 43.2 before.
 
 The jitter estimate (``python3 model/jitter.py --corner C --params P``, with
-the parameters of the model run at the same corner on commit ffb8100, 92 to
-152 s of CPU a run) gives:
+the parameters of the model run at the same corner on commit ffb8100, 79 to
+267 s of CPU a run) gives:
 
 =====================================  =======  =======  =======  =======  =======  =======
 Random jitter (ps)                     tt       tt       slow     slow     fast     fast
                                        before   now      before   now      before   now
 =====================================  =======  =======  =======  =======  =======  =======
-ring_bias replica                      3.34     2.33     2.91     2.03     3.52     2.44
-ring_bias amplifier                    1.41     1.12     1.55     1.22     1.42     1.13
-ring_bias cascode bias                 1.70     0.85     1.58     0.79     1.69     0.85
-the three, root sum of squares         4.00     2.72     3.66     2.50     4.15     2.82
-ring_bias summing diode                1.46     1.44     1.28     1.26     1.61     1.58
-total                                  7.57     6.96     7.30     6.78     7.68     7.04
+ring_bias replica                      3.34     2.35     2.91     2.04     3.52     2.46
+ring_bias amplifier                    1.41     1.12     1.55     1.23     1.42     1.13
+ring_bias cascode bias                 1.70     0.86     1.58     0.80     1.69     0.86
+the three, root sum of squares         4.00     2.74     3.66     2.51     4.15     2.84
+ring_bias summing diode                1.46     1.45     1.28     1.27     1.61     1.59
+total                                  7.57     6.97     7.30     6.80     7.68     7.06
 =====================================  =======  =======  =======  =======  =======  =======
 
 The lock point did not move (band 8, 12 and 5, isum within 0.3 uA). The three
@@ -293,12 +298,12 @@ At the lock at tt the pin draws 0.82 mA more (9.53 against 8.71 mA in the
 estimate's lock deck, 1.5 mW): about 0.62 mA for the second replica copy,
 0.12 mA for the amplifier's half mirrors and 0.05 mA for the cascode generator.
 The supply ripple bench (``benches/ripple.spice`` at tt, with
-``benches/supply_post.py``) gives 102.1 ppm against 148.1 ppm before, and
-157.9 against 197.8 ppm at slow and 100.3 against 138.6 ppm at fast, most
+``benches/supply_post.py``) gives 113.4 ppm against 148.1 ppm before, and
+172.6 against 197.8 ppm at slow and 107.8 against 138.6 ppm at fast, most
 likely because the larger capacitor holds vload closer to vdda at 20 MHz. The
-range bench at tt (``benches/range.py``) gives the same currents on every code and ring frequencies within 0.06 % of the
-former ones (f_low 1.5232 against 1.5233 GHz, f_high 6.9957 against
-6.9975 GHz, overlap 84.9 %, drifts 5.12, -3.00 and -4.78 %).
+range bench at tt (``benches/range.py``) gives the same currents on every code and ring frequencies within 0.04 % of the
+former ones (f_low 1.5235 against 1.5233 GHz, f_high 6.9966 against
+6.9975 GHz, overlap 84.9 %, drifts 5.11, -3.00 and -4.78 %).
 
 The ring testbench at tt (``make bench DECK=benches/ring.spice``, this netlist
 and that of commit ffb8100):
@@ -306,16 +311,16 @@ and that of commit ffb8100):
 =====================================  ==========  ==========
 Ring testbench, tt                     before      now
 =====================================  ==========  ==========
-f at isum 0.9 / 1.5 / 2.65 mA (GHz)    2.2655      2.2679
-                                       3.8232      3.8242
-                                       6.3379      6.3378
-isum at 3.125 GHz (uA)                 1223.7      1223.2
+f at isum 0.9 / 1.5 / 2.65 mA (GHz)    2.2655      2.2672
+                                       3.8232      3.8235
+                                       6.3379      6.3372
+isum at 3.125 GHz (uA)                 1223.7      1223.4
 K isum / f near 3.125 GHz              1.016       1.015
-replica drop at 1.5 mA (mV)            420.1       419.7
+replica drop at 1.5 mA (mV)            420.1       419.9
 icpi / isum at 1.5 mA                  0.008844    0.008842
 icpp / isum at 1.5 mA                  0.005312    0.005311
-supply sensitivity (ppm/mV)            25.66       25.33
-replica noise at 1 MHz (nV/rtHz)       7.85        6.37
+supply sensitivity (ppm/mV)            25.66       26.08
+replica noise at 1 MHz (nV/rtHz)       7.85        6.36
 bias current at 1.5 / 2.65 mA (mA)     1.55, 2.70  2.54, 4.42
 =====================================  ==========  ==========
 
@@ -326,13 +331,20 @@ ramps, read for ``ring_bias`` by a hand script on ``benches/stress.py``) put eve
 device of ``ring_bias`` at 1.227 V or less (xbn, drain to bulk, pin ramp),
 against 1.229 V before. The new copies xcr2 and xnl2 see the same as xcr and
 xnl (1.131 and 0.433 V), and the half mirrors xpc and xpd 0.725 and 0.988 V.
-The whole bench at fast (``python3 benches/stress.py --corner fast``, 152 s of
+The whole bench at fast (``python3 benches/stress.py --corner fast``, 161 s of
 CPU) gives least margins of -0.336 V in lock and -0.569 V over the ramps, both
 in the pumps, and lists no ``ring_bias`` device beyond its rating.
 
 The DAC testbench at tt (``benches/idac.spice``, which loads the DAC with
-``ring_bias``) settles the band change in 10.30 ns against 10.27 ns, with the
-band currents within 0.05 % of the former ones.
+``ring_bias`` and no ring core) gives band currents within 0.05 % of the
+former ones, but its band change from code 7 to 24 now reads 28.2 ns against
+10.3 ns. The summing current overshoots by 10 % at 15 ns in both, and then
+dips once to just under 99 % near 27 ns (0.992 at 30 ns) where it had stayed
+above. It is within 0.5 % at 40 ns and 0.3 % at 100 ns, against 0.13 % and
+0.19 % before. vload moves by 0.26 V in this step, and by our estimate the
+12 pF, charged by the half mirror's current, slews it about twice as slowly
+as the former 3 pF did. The same testbench with 18 pF read 10.3 ns, so the
+dip lies close to the 1 % line. It was not traced further.
 
 Thin-oxide devices
 ------------------
@@ -388,8 +400,10 @@ noise deck at the tt lock, rerun with the changed cell):
 - Half mirrors double the gain above the zero of the compensation. With 6 pF
   and 470 ohm the margin fell to 16 degrees at fast on the top band, with
   6 pF and 235 ohm to 35 degrees, and with 12 pF and 160 ohm it reached 56
-  degrees. 15 pF with 160 ohm gave 62 degrees and 18 pF gives 73 degrees with
-  the wider output mirror.
+  degrees (100 um output mirror). With the 200 um output mirror, 12 pF gives
+  62 degrees, 15 pF 68 and 18 pF 73 degrees, but with 15 and 18 pF the band
+  change on the top band at slow took 1.59 and 1.87 times as long as before
+  (35.8 and 42.1 against 22.5 ns), so 12 pF was kept.
 - Half mirrors with the former 100 um output NMOS moved vload by +2.7 and
   +6.4 mV at slow at 2.65 and 3.0 mA, with the replica drop 8 and 14 mV high,
   because the output device left saturation with vload near 0.3 V. At 200 um
@@ -518,10 +532,13 @@ Open items
   (Nx=5 against 9) changes it. Half-width loads take it to -13 %, so loads
   that stay in triode over the whole swing are the next step.
 - The replica loop's noise (replica, amplifier and cascode bias groups of
-  the jitter estimate) is 2.50 to 2.82 ps over the corners against the 1.4 ps
+  the jitter estimate) is 2.51 to 2.84 ps over the corners against the 1.4 ps
   that the budget needs (Replica loop). The replica's own thermal noise leads,
   and only more replica current or a frequency path that does not pass
   through vload lowers it further.
+- The band change of the DAC testbench (code 7 to 24, no ring core) reads
+  28.2 ns at tt against 10.3 ns before, from one dip of the summing current
+  to just under 1 % after its overshoot (Replica loop).
 - The thin-oxide worst voltages at power-up and with the pump diodes on VCP
   have not been rerun on the wider ring.
 - divider_low reads 1.064 GHz at fast against 1.0 GHz, because the ring stops
