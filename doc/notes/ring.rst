@@ -301,9 +301,10 @@ The supply ripple bench (``benches/ripple.spice`` at tt, with
 ``benches/supply_post.py``) gives 113.4 ppm against 148.1 ppm before, and
 172.6 against 197.8 ppm at slow and 107.8 against 138.6 ppm at fast, most
 likely because the larger capacitor holds vload closer to vdda at 20 MHz. The
-range bench at tt (``benches/range.py``) gives the same currents on every code and ring frequencies within 0.04 % of the
-former ones (f_low 1.5235 against 1.5233 GHz, f_high 6.9966 against
-6.9975 GHz, overlap 84.9 %, drifts 5.11, -3.00 and -4.78 %).
+range bench at tt (``benches/range.py``) gives the same currents on every code
+and ring frequencies within 0.04 % of the former ones (f_low 1.5235 against
+1.5233 GHz, f_high 6.9966 against 6.9975 GHz, overlap 84.9 %, drifts 5.11,
+-3.00 and -4.78 %).
 
 The ring testbench at tt (``make bench DECK=benches/ring.spice``, this netlist
 and that of commit ffb8100):
@@ -327,8 +328,8 @@ bias current at 1.5 / 2.65 mA (mA)     1.55, 2.70  2.54, 4.42
 The bias draws about 0.65 isum more, 1.7 mA on the top band.
 
 The stress bench's states at fast (lock, running, pumps off and the four pin
-ramps, read for ``ring_bias`` by a hand script on ``benches/stress.py``) put every thin-oxide
-device of ``ring_bias`` at 1.227 V or less (xbn, drain to bulk, pin ramp),
+ramps, read for ``ring_bias`` by a hand script on ``benches/stress.py``) put
+every thin-oxide device of ``ring_bias`` at 1.227 V or less (xbn, drain to bulk, pin ramp),
 against 1.229 V before. The new copies xcr2 and xnl2 see the same as xcr and
 xnl (1.131 and 0.433 V), and the half mirrors xpc and xpd 0.725 and 0.988 V.
 The whole bench at fast (``python3 benches/stress.py --corner fast``, 161 s of
