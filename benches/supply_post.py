@@ -10,6 +10,9 @@ import sys
 import numpy
 
 RIPPLE_HZ = 20e6
+RING_HZ = 3.125e9
+RING_TOLERANCE = 5e-3
+ISUM_SOURCES = ("dac", "int", "prop")  # the columns of isum.txt: idac, lf_int and lf_prop outputs
 HARMONICS = 3
 MIN_RIPPLE_PERIODS = 3
 MIN_CYCLES_PER_RIPPLE_PERIOD = 20
@@ -53,6 +56,22 @@ def read_waveform(path):
     if numpy.any(numpy.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not increase")
     return time, value
+
+
+def read_currents(path, count):
+    """Time and each current of an ngspice wrdata file of count vectors on one time axis."""
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != 2 * count or data.shape[0] < 2:
+        raise MeasureError(f"{path}: expected {2 * count} columns and two rows or more, found {data.shape}")
+    if not numpy.all(numpy.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not numbers")
+    time = data[:, 0]
+    if numpy.any(numpy.diff(time) <= 0) or numpy.any(data[:, 0::2] != time[:, None]):
+        raise MeasureError(f"{path}: time does not increase on one axis")
+    return time, [data[:, 2 * index + 1] for index in range(count)]
 
 
 def rising_crossings(time, value):
@@ -133,8 +152,17 @@ def main():
         if args.bench == "ripple":
             time, value = read_waveform(folder / "ring.txt")
             dev, mean, drift = deviation_ppm(rising_crossings(time, value), args.start)
+            if abs(mean / RING_HZ - 1) > RING_TOLERANCE:
+                raise MeasureError(f"the ring ran at {mean / 1e9:.4f} GHz, more than "
+                                   f"{RING_TOLERANCE:.1%} from {RING_HZ / 1e9:.3f} GHz")
             time, value = read_waveform(folder / "vdda.txt")
-            print(f"vdda_ripple_mv = {1e3 * ripple_amplitude(time, value, args.start):.4f}")
+            rail = ripple_amplitude(time, value, args.start)
+            time, currents = read_currents(folder / "isum.txt", len(ISUM_SOURCES))
+            print(f"vdda_ripple_mv = {1e3 * rail:.4f}")
+            for name, current in zip(ISUM_SOURCES, currents):
+                print(f"isum_{name}_ua_per_v = {1e6 * ripple_amplitude(time, current, args.start) / rail:.2f}")
+            total = ripple_amplitude(time, numpy.sum(currents, axis=0), args.start)
+            print(f"isum_ua_per_v = {1e6 * total / rail:.2f}")
             print(f"f_ring_ghz = {mean / 1e9:.6f}")
             print(f"drift_ppm_per_us = {drift * 1e-6:.4f}")
             print(f"dev_ppm = {dev:.3f}")

@@ -75,25 +75,17 @@ def ripple_jitter(dev_ppm, values, freq=RIPPLE_HZ):
 
 
 def ripple_deck(text, params):
-    """The ripple bench's deck with the band current for 3.125 GHz and the ring's supply
-    current taken from the fit instead of the deck's own search runs."""
+    """The ripple bench's deck started from the fit's lock point at N = 20 (the middle
+    choosable band and its control voltage) in place of the deck's own band search. The
+    deck's secant steps on vc still bring the ring to 3.125 GHz."""
     if ".include header.spice" not in text:
         text = text.replace("\n", "\n.include header.spice\n.include cells.spice\n", 1)
-    start, stop = text.find("* 3.125 GHZ POINT"), text.find("* RIPPLE RUN")
+    start, stop = text.find("* BAND SEARCH"), text.find("* 3.125 GHZ POINT")
     if start < 0 or stop < start:
         raise SimulationError("the ripple deck's sections are not where the bench expects them")
-    isum = fit.tuning_current(params, 3.125e9)
-    points = sorted(params["ring_points"], key=lambda point: point["isum"])
-    # the deck's ring supply carries the band mirror, the ring bias and the ring
-    ring = isum + float(numpy.interp(isum, [point["isum"] for point in points], [point["ring"] for point in points]))
-    # the deck's own full load, and its sink's mirror gain of 100
-    load = re.search(r"^let rest_ma = ([0-9.]+) - ring_ma$", text, re.MULTILINE)
-    if not load:
-        raise SimulationError("the ripple deck does not state its full analog load")
-    rest = (float(load.group(1)) * 1e-3 - ring) / 100
-    text = text[:start] + (f"* 3.125 GHZ POINT FROM THE FIT\nalter iband dc={isum:.6e}\nalter irest dc={rest:.6e}\n"
-                           f'echo "iband_ua = {isum * 1e6:.3f}"\necho "ring_ma = {ring * 1e3:.4f}"\n\n') + text[stop:]
-    return text
+    point = behaviour.operating_point(params, 20)
+    return text[:start] + (f"* BAND AND CONTROL FROM THE FIT\nlet band = {point['code']}\n"
+                           f"let vc_a = {point['vc']:.4f}\n\n") + text[stop:]
 
 
 def ripple_deviation(header, netlist, folder, params):

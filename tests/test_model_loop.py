@@ -441,20 +441,17 @@ def test_compliance_rejects_missing_ends():
 
 def test_ripple_deck_takes_the_lock_point_from_the_fit():
     params = synthetic()
-    params["ring_points"] = [{"isum": 200e-6, "ring": 1.0e-3}, {"isum": 400e-6, "ring": 2.0e-3}]
-    text = bench.ripple_deck((ROOT / "benches/ripple.spice").read_text(), params)
-    isum = (3.125e9 - params["f0"]) / params["k1"]
-    assert f"alter iband dc={isum:.6e}" in text
-    ring = isum + 1.0e-3 + (isum - 200e-6) * 5.0
-    assert f"alter irest dc={(15e-3 - ring) / 100:.6e}" in text
-    assert ".include header.spice" in text and "tran 6p 10n" not in text and "RIPPLE RUN" in text
-    with pytest.raises(Exception):
-        bench.ripple_deck("title\nno sections here\n", params)
+    point = behaviour.operating_point(params, 20)
     deck = (ROOT / "benches/ripple.spice").read_text()
-    lighter = bench.ripple_deck(deck.replace("let rest_ma = 15 - ring_ma", "let rest_ma = 7.5 - ring_ma"), params)
-    assert f"alter irest dc={(7.5e-3 - ring) / 100:.6e}" in lighter
+    text = bench.ripple_deck(deck, params)
+    assert f"let band = {point['code']}\nlet vc_a = {point['vc']:.4f}\n" in text
+    assert ".include header.spice" in text and "BAND SEARCH" not in text
+    # the deck's own control-voltage steps, load and ripple run stay
+    assert text[text.index("* 3.125 GHZ POINT"):] == deck[deck.index("* 3.125 GHZ POINT"):]
     with pytest.raises(bench.SimulationError):
-        bench.ripple_deck(deck.replace("let rest_ma = 15 - ring_ma\n", ""), params)
+        bench.ripple_deck("title\nno sections here\n", params)
+    with pytest.raises(bench.SimulationError):
+        bench.ripple_deck(deck.replace("* BAND SEARCH", "* BANDS"), params)
 
 
 def shift_at(expression, time):

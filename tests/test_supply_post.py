@@ -140,17 +140,45 @@ def test_ripple_post_without_files_exits_nonzero(tmp_path, monkeypatch, capsys):
     assert "dev_ppm" not in capsys.readouterr().out
 
 
-def test_ripple_post_prints_the_deviation(tmp_path, monkeypatch, capsys):
-    (tmp_path / "run.log").write_text((CASES / "run.log").read_text())
-    edges = ring_edges(250e-6, 230e-9)
+def write_ripple_run(folder, ring_hz=RING_HZ):
+    """The files of a ripple run: a ring with 250 ppm of deviation, 1 mV on VDDA, and isum
+    parts of 100, 200 and 50 uA/V, the last in antiphase."""
+    (folder / "run.log").write_text((CASES / "run.log").read_text())
+    edges = ring_edges(250e-6, 230e-9) * RING_HZ / ring_hz
     time = numpy.sort(numpy.concatenate([edges - 5e-12, edges + 5e-12]))
     value = numpy.tile([-1.0, 1.0], len(edges))
-    numpy.savetxt(tmp_path / "ring.txt", numpy.column_stack([time, value]))
+    numpy.savetxt(folder / "ring.txt", numpy.column_stack([time, value]))
     rail = numpy.linspace(0, 230e-9, 5001)
-    numpy.savetxt(tmp_path / "vdda.txt", numpy.column_stack([rail, 1.68 + 1e-3 * numpy.sin(2 * math.pi * RIPPLE_HZ * rail)]))
+    wave = numpy.sin(2 * math.pi * RIPPLE_HZ * rail)
+    numpy.savetxt(folder / "vdda.txt", numpy.column_stack([rail, 1.68 + 1e-3 * wave]))
+    parts = [400e-6 + 100e-9 * wave, 800e-6 + 200e-9 * wave, 30e-6 - 50e-9 * wave]
+    numpy.savetxt(folder / "isum.txt", numpy.column_stack([column for part in parts for column in (rail, part)]))
+
+
+def test_ripple_post_prints_the_deviation(tmp_path, monkeypatch, capsys):
+    write_ripple_run(tmp_path)
     monkeypatch.setattr(sys, "argv", ["supply_post.py", "ripple", "--folder", str(tmp_path)])
     assert supply_post.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     assert float(printed["dev_ppm"]) == pytest.approx(250, rel=0.02)
     assert float(printed["vdda_ripple_mv"]) == pytest.approx(1.0, rel=0.01)
+    assert float(printed["isum_dac_ua_per_v"]) == pytest.approx(100, rel=0.01)
+    assert float(printed["isum_int_ua_per_v"]) == pytest.approx(200, rel=0.01)
+    assert float(printed["isum_prop_ua_per_v"]) == pytest.approx(50, rel=0.01)
+    assert float(printed["isum_ua_per_v"]) == pytest.approx(250, rel=0.01)
     assert float(printed["cpu_s"]) == pytest.approx(1.52)
+
+
+def test_ripple_post_fails_a_ring_off_the_target(tmp_path, monkeypatch, capsys):
+    write_ripple_run(tmp_path, ring_hz=3.125e9 * 1.006)
+    monkeypatch.setattr(sys, "argv", ["supply_post.py", "ripple", "--folder", str(tmp_path)])
+    assert supply_post.main() == 1
+    assert "dev_ppm" not in capsys.readouterr().out
+
+
+def test_ripple_post_without_the_isum_currents_fails(tmp_path, monkeypatch, capsys):
+    write_ripple_run(tmp_path)
+    (tmp_path / "isum.txt").unlink()
+    monkeypatch.setattr(sys, "argv", ["supply_post.py", "ripple", "--folder", str(tmp_path)])
+    assert supply_post.main() == 1
+    assert "dev_ppm" not in capsys.readouterr().out

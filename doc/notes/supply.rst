@@ -63,37 +63,103 @@ Ripple figures
 --------------
 
 The ``ripple`` testbench drives a 20 MHz sine on the pin through the package
-(0.2 ohm, 0.5 nH), with the ``ldo``, ``ring_bias`` and ``ring_core`` on VDDA. The band
-current comes from an hv PMOS mirror on VDDA. Short runs search it for 3.125 GHz,
-and an hv NMOS mirror then tops the LDO load up to 6.5 mA. The deviation is read
-from the ring's zero crossings between 30 and 190 ns (3.2 ripple periods). A fit
-of each cycle's frequency to a drift and three ripple harmonics takes out the
-LDO settling after the ring starts. A ring with too few edges to cover three
-ripple periods gives no figure, so the run fails.
+(0.2 ohm, 0.5 nH) and holds every block that sets the ring's frequency on its own
+supply, wired by port as in ``pll_core``:
 
-Schematic, with the ring blocks of the supply-sensitivity rework (``ring_bias``
-with its ``settle`` port), from ``signoff sim`` one corner at a time.
+- ``ldo`` feeds VDDA to ``bgr``, ``idac``, ``lf_int``, ``lf_prop``, ``ring_bias`` and
+  ``ring_core``, and ``shunt_reg`` feeds the detector's 1.2 V rail from the pin.
+- ``pfd`` and both ``cp`` pumps sit on VCP behind the core's filter (100 ohm, 40 pF).
+- The ring's o1 carries the pre-driver's input (7 fF) and o3 the divider's input
+  (8.6 fF, against 8.3 to 9.1 fF in the divider testbench), both as MIM capacitors.
+- An hv NMOS mirror takes the rest of the analog load (the dividers), set after the
+  search so that the LDO carries 15 mA, the top of the load, where its rejection is
+  lowest.
 
-==================================  ======  ======  ======
-Figure                              tt      slow    fast
-==================================  ======  ======  ======
-VDDA at 20 MHz, 20 mV on pin (mV)   0.73    0.99    0.57
-deviation, 20 mV (ppm)              128     276     72
-VDDA at 20 MHz, 50 mV on pin (mV)   1.99    2.61    1.60
-deviation, 50 mV (ppm)              401     756     235
-ring current at 3.125 GHz (mA)      1.58    1.82    1.38
-CPU a run (s)                       110     89      117
-==================================  ======  ======  ======
+The loop is open and held at no error. Both pumps are enabled, and ref and fb are
+held low, so the detector's outputs sit at their idle levels on VCP, as between the
+reset pulses in lock. The control node keeps lf_int's own Cint to ground. At 20 MHz,
+far above the 3 MHz loop bandwidth, that is what the closed loop presents to it.
 
-At 20 MHz the ring moves 125 to 280 ppm per mV of VDDA, more than its DC
-sensitivity. With the ring blocks before the rework (91 ppm/mV at DC) the same
-testbench gave 160, 200 and 230 ppm at 20 mV and 467, 574 and 533 ppm at 50 mV
-(tt, slow, fast). The 50 mV stretch row is met at fast only.
+The deck finds its own lock point at each corner. Short runs at vc 0.82 V on bands 8
+and 16 give a line of frequency against band code, and the band nearest 3.125 GHz on
+that line is taken, as the core's benches preset it. Three more short runs take
+secant steps on vc, which the operating point sets, and the last one measures the
+blocks' current for the sink. The deviation is read from the ring's zero crossings
+between 30 and 190 ns (3.2 ripple periods). A fit of each cycle's frequency to a
+drift and three ripple harmonics takes out the LDO settling after the ring starts.
+The run fails when the ring has too few edges to cover three ripple periods, or
+when it runs more than 0.5% from 3.125 GHz. Zero-volt sources in the outputs of
+``idac``, ``lf_int`` and ``lf_prop`` give each block's ripple current into the summing
+node, printed per volt of VDDA ripple.
 
-With the wider ring and the scaled loop filter, the model bench runs the same
-deck at the band current for 3.125 GHz from its fit and gives 170 ppm at 20 mV
-and 3.22 ps of ripple jitter at tt (against 142 ppm and 2.63 ps with the first
-ring). The ``ripple`` testbench itself was not rerun.
+Schematic, from ``signoff sim signoff/pll.toml ripple`` at each corner (both rows of
+each corner in one run, ``-j 3``). Each run holds the search and the ripple run. The
+band, vc, frequency and load rows are those of the 20 mV run, and the 50 mV run
+found the same band and vc within 0.3 mV.
+
+==========================================  ======  ======  ======
+Figure                                      tt      slow    fast
+==========================================  ======  ======  ======
+band                                        7       11      4
+vc (V)                                      0.865   0.866   0.917
+ring over the 20 mV run (GHz)               3.1211  3.1225  3.1179
+VDDA load, blocks and sink (mA)             14.94   14.95   14.93
+VDDA at 20 MHz, 20 mV on pin (mV)           0.62    0.85    0.49
+deviation, 20 mV (ppm)                      175.7   209.2   138.6
+VDDA at 20 MHz, 50 mV on pin (mV)           1.70    2.27    1.36
+deviation, 50 mV (ppm)                      587.8   625.2   505.8
+isum from VDDA, all (uA/V)                  163     226     98
+isum from VDDA, idac (uA/V)                 21      21      22
+isum from VDDA, lf_int (uA/V)               117     106     131
+isum from VDDA, lf_prop (uA/V)              120     123     161
+CPU a run, 20 mV (s)                        454     454     517
+CPU a run, 50 mV (s)                        441     431     539
+==========================================  ======  ======  ======
+
+The 20 mV row is met at every corner, with 111 ppm to spare at slow. The 50 mV
+stretch row is missed at every corner. There the deviation grows 3.3 to 3.6 times
+for 2.5 times the ripple, and the fitted drift rises from 750 to 1010 ppm/us to 3440
+to 5250 ppm/us, so the response is no longer linear at 50 mV. The DAC now
+adds only about 21 uA/V, since its resistor bodies and cell wells sit on VDDA.
+Most of the coupling comes through ``lf_int`` and ``lf_prop``, whose parts are of
+similar size and partly cancel, so the total is less than their sum. The slow corner
+has the most VDDA ripple (the LDO rejects least there) and the least cancellation.
+
+The previous testbench, with the band current from an hv PMOS mirror on an ideal
+reference in place of ``bgr``, ``idac``, ``lf_int`` and ``lf_prop`` and with no pumps, read
+148, 198 and 139 ppm at 20 mV and 453, 568 and 443 ppm at 50 mV (tt, slow, fast).
+It left out the coupling through ``lf_int`` and ``lf_prop`` and the pumps on VCP.
+
+The model bench's ripple jitter runs this deck too. It replaces the band search by
+the fit's lock point at N = 20 (the middle choosable band and its control voltage)
+and keeps the deck's secant steps on vc, so the ring runs at 3.125 GHz there as well.
+That path has not yet been run inside the model bench.
+
+Ripple testbench notes
+----------------------
+
+- The earlier deck with the whole supply path (the divider included) read 56.3 and
+  121.3 ppm at tt and slow (187.6 and 376.7 ppm at 50 mV), with ``lf_int``'s I0 gate
+  filtered and ``lf_prop``'s input behind a common-gate NMOS. Those circuit changes
+  are not in the netlist. Its operating point failed at fast, and the deck was lost.
+- At fast the first operating point failed in four of five tries (bands 8 and 24,
+  vc 0.82 V), depending on small changes to the deck. The first Newton
+  step takes the npns' self-heating nodes to NaN, and gmin and source stepping then
+  fail too. Nodesets of every self-heating node at 0 K did not help. ngspice's
+  transient operating point (``optran``) converged, but to a state with VDDA at
+  1.04 V. Skipping the first Newton step (``noopiter``), so that the solver starts
+  with gmin stepping, converged at every band and corner tried. Every run above
+  used it.
+- ``alterparam`` takes only the first assignment on its line. With all five band
+  bits on one line the second band run used band 24 instead of 16, and slow landed
+  on band 10 at vc 1.30 V. Each bit now has its own line.
+- The secant steps aim the short runs at 3.125 GHz, but the ripple run reads 0.1 to
+  0.2% below it. The ripple run's own frequency is therefore checked against the 0.5%
+  tolerance.
+- A run costs 7.2 to 9.0 CPU minutes. The dividers are capacitors and a sink rather
+  than transistors, which keeps each run within 10 CPU minutes. The bench's six runs
+  took 47 CPU minutes in all. The testbench with the mirror took 1.7 CPU minutes for
+  its two runs at tt, so CI's CPU time grows by about 40 minutes.
 
 LDO design notes
 ----------------

@@ -26,8 +26,8 @@ Every figure comes from the schematic with estimated wire loads (no block is dra
 | highest band at its high clamp, -40 / 105 C | at least 3.3 GHz | 7.40 / 6.69 GHz | 6.00 / 5.32 GHz | 9.22 / 8.59 GHz | 2.02 GHz | schematic, `range`, E | met |
 | least band overlap, -40 / 105 C | at least 25% | 101 / 65% | 95 / 62% | 104 / 62% | 37 points | schematic, `range`, E | met |
 | fixed-code drift, lowest / middle / top band | within 1.5% | 5.10 / -3.00 / -4.78% | 5.18 / -3.35 / -5.85% | 5.54 / -1.84 / -3.25% | -4.35 points | schematic, `range`, E | missed, listed |
-| ring deviation, 20 mV at 20 MHz on the pin | at most 320 ppm | 148 ppm | 198 ppm | 139 ppm | 122 ppm | schematic, `ripple` by hand on the deck scaled for the wider ring | met on a deck with an ideal isum mirror, listed (`ripple_deck`) |
-| the same with 50 mV (stretch) | at most 320 ppm | 453 ppm | 568 ppm | 443 ppm | -248 ppm | schematic, `ripple` by hand | missed |
+| ring deviation, 20 mV at 20 MHz on the pin | at most 320 ppm | 175.7 ppm | 209.2 ppm | 138.6 ppm | 110.8 ppm | schematic, `ripple` by hand, with the LDO, bias, DAC, loop filter, pumps on VCP and ring | met |
+| the same with 50 mV (stretch) | at most 320 ppm | 587.8 ppm | 625.2 ppm | 505.8 ppm | -305.2 ppm | schematic, `ripple` by hand | missed |
 | LDO dropout at 6.5 mA | at most 150 mV | 115 mV | 110 mV | 118 mV | 32 mV | schematic, `ldo`, D | met |
 | ripple jitter, N = 16 and 20 | at most 6 ps | 2.94 ps | 3.80 ps | 1.85 ps | 2.20 ps | model, `model`, E | met |
 | random jitter, 10 kHz to 78 MHz | at most 6 ps | 7.50 ps | 7.24 ps | 7.63 ps (hand) | -1.63 ps | estimate, every source shaped by the model's loop, `model`, E (fast: the model bench's jitter part by hand on run E's fit, sweeps fed at the regulator's output) | missed, listed |
