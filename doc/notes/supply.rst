@@ -133,7 +133,9 @@ It left out the coupling through ``lf_int`` and ``lf_prop`` and the pumps on VCP
 The model bench's ripple jitter runs this deck too. It replaces the band search by
 the fit's lock point at N = 20 (the middle choosable band and its control voltage)
 and keeps the deck's secant steps on vc, so the ring runs at 3.125 GHz there as well.
-That path has not yet been run inside the model bench.
+Run by hand at tt through the model's own header and netlist, with band 7 and 0.80 V
+put in place of a fit's lock point, it settled on vc 0.865 V and read 175.9 ppm in
+368 CPU s. It has not yet been run inside the model bench with a fit.
 
 Ripple testbench notes
 ----------------------
@@ -145,7 +147,7 @@ Ripple testbench notes
 - At fast the first operating point failed in four of five tries (bands 8 and 24,
   vc 0.82 V), depending on small changes to the deck. The first Newton
   step takes the npns' self-heating nodes to NaN, and gmin and source stepping then
-  fail too. Nodesets of every self-heating node at 0 K did not help. ngspice's
+  fail too. Nodesets of every self-heating node at zero rise did not help. ngspice's
   transient operating point (``optran``) converged, but to a state with VDDA at
   1.04 V. Skipping the first Newton step (``noopiter``), so that the solver starts
   with gmin stepping, converged at every band and corner tried. Every run above
@@ -156,6 +158,14 @@ Ripple testbench notes
 - The secant steps aim the short runs at 3.125 GHz, but the ripple run reads 0.1 to
   0.2% below it. The ripple run's own frequency is therefore checked against the 0.5%
   tolerance.
+- Two hand runs of this deck at 20 mV (tt and slow, ngspice on the same cells) tried
+  where the coupling comes from. With a 10 pF MIM capacitor from ``lf_int``'s bias
+  gate (pb, the gate of I0) to VDDA in a scratch copy of the cells, ``lf_int``'s part
+  fell from 117 to 72 uA/V at tt and from 106 to 81 uA/V at slow, and the deviation
+  from 175.7 to 152.5 ppm and from 209.2 to 193.4 ppm. With both pumps disabled,
+  ``lf_prop``'s part fell from 120 to 88 uA/V and from 123 to 100 uA/V, and the
+  deviation to 167.7 and 204.7 ppm. Most of ``lf_prop``'s part is therefore its own
+  mirror's, not the pumps' on VCP. Neither change is in the netlist.
 - A run costs 7.2 to 9.0 CPU minutes. The dividers are capacitors and a sink rather
   than transistors, which keeps each run within 10 CPU minutes. The bench's six runs
   took 47 CPU minutes in all. The testbench with the mirror took 1.7 CPU minutes for
