@@ -134,14 +134,14 @@ alterparam ringon = 0
 reset
 
 * The DAC stand-in takes what the loop filter does not carry at vc = 0.8 V. The pre-bias
-* follows the DAC and returns 13.1 times through the mirror (Kmir), which one short run at the
+* follows the DAC and returns 13.2 times through the mirror (Kmir), which one short run at the
 * target current measures. A short run, not op, honours the initial vc.
 alter idac dc = $isumop
 alter ipre dc = 0.0084 * $isumop
 tran 1p 10p 0 10p
 let ifilter = i(vmint)[0] + i(vmprop)[0]
-let ifixed = ifilter - 13.1 * 0.0084 * $isumop
-let idacop = ($isumop - ifixed) / (1 + 13.1 * 0.0084)
+let ifixed = ifilter - 13.2 * 0.0084 * $isumop
+let idacop = ($isumop - ifixed) / (1 + 13.2 * 0.0084)
 let ifilter_ua = ($isumop - idacop) * 1e6
 echo "ifilter_ua = $&ifilter_ua"
 set idacop = "$&idacop"

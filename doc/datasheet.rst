@@ -50,7 +50,7 @@ ring        3.125 GHz at isum 1.222 mA, K isum / f 1.02, 27.3 ppm/mV of VDDA    
 cml_div4    counts right at N = 16 and 20 from 0.93 to 4.10 GHz, 8.3 fF input       ``benches/divider.py``
 pfd, cp     static phase 5.3 ps, spur -48.6 dBc, slope ratio 1.026 and 1.029       ``benches/pfdcp.spice``, ``benches/pfd.spice``
 lf_int      gm 533 uS at 0.8 V, Cint 23.9 pF                                        ``benches/lf_int.spice``
-lf_prop     Kmir 13.1 (27 fingers), ripple pole near 20 MHz                        ``benches/lf_prop.spice``
+lf_prop     Kmir 13.2 (27 fingers), ripple pole near 20 MHz                        ``benches/lf_prop.spice``
 cml_buf     398 mV per side into 200 fF at 3.125 GHz                                ``benches/cml_buf.spice``
 ==========  ======================================================================  ==========================
 
@@ -59,4 +59,4 @@ Closed loop
 
 The settling run (``benches/loop.py``) replaces the ring and the dividers by the behavioural oscillator of ``model/pll_osc.va`` and keeps every other block on transistors. After a 400 ps step and then a 50 ps step at N = 20 it locks within 19.9 ps at tt (hand run, on band 8, where the preset falls back since band 7's point does not solve), 14.3 ps at slow (clean-clone CI run E) and 4.9 ps at fast (``signoff sim`` by hand), and its phase error follows the model's within 9.2, 13.5 and 15.1 % of the step. Ten reference cycles with every block on transistors (``benches/cycles.py``, run E) hold exactly N ring cycles in every feedback period, correct with the right sign in every cycle at N = 16 and 20 at the three corners, follow the model's correction within 6.0 to 9.7 %, and draw 30.1 mW from the pin at tt and N = 20.
 
-The behavioural model (``model/``, run E) reads damping both from a small step's overshoot and from the closed loop's peaking: the lesser is 1.098, 1.119 and 1.001 and the greater 1.170, 1.147 and 1.111 at tt, slow and fast, with phase margins of 71.6, 70.8 and 69.2 degrees. With Kmir trimmed from 13.5 to 13.1 the -3 dB bandwidth is 2.88 to 2.92, 2.51 to 2.52 and 3.46 to 3.49 MHz (model bench by hand at each corner), inside the specified 2.5 to 3.5 MHz with 0.5 % of margin at slow and 0.2 % at fast, because the ring's K isum / f spans 0.89 to 1.27 over the corners. It locks from power-up in 41 to 53 us with the logic attached. Random jitter is estimated at 7.50 and 7.24 ps at tt and slow against the 6 ps row, with every source shaped by the model's own loop (``doc/notes/jitter.rst``), and at 7.63 ps at fast (the model bench's jitter part by hand on run E's fit, its sweeps fed from a source at the regulator's output). The missed rows stand in ``signoff/pending``.
+The behavioural model (``model/``, run E) reads damping both from a small step's overshoot and from the closed loop's peaking: the lesser is 1.098, 1.119 and 1.001 and the greater 1.170, 1.147 and 1.111 at tt, slow and fast, with phase margins of 71.6, 70.8 and 69.2 degrees. With Kmir trimmed from 13.5 to 13.2 the -3 dB bandwidth is 2.88 to 2.92, 2.52 to 2.54 and 3.44 to 3.47 MHz (``signoff sim`` of the model bench at each corner), inside the specified 2.5 to 3.5 MHz with 0.6 % of margin at slow, because the ring's K isum / f spans 0.89 to 1.27 over the corners. It locks from power-up in 41 to 53 us with the logic attached. Random jitter is estimated at 7.07, 6.96 and 7.02 ps at tt, slow and fast against the 6 ps row, with every source shaped by the model's own loop (``doc/notes/jitter.rst``, ``signoff sim`` of the model bench). The missed rows stand in ``signoff/pending``.

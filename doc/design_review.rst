@@ -265,12 +265,12 @@ The corners' landing was read again on its netlists, benches and model, with rer
      - The random-jitter estimate shaped every source with an ideal second-order loop, which passes 1.8 to 2.9 times less 1/f^2 noise than the model's own loop and misses its 2 to 4 dB of peaking. The ring's cascode line and the pumps' bias lines were not counted, and the detector pulse was a 200 ps constant.
      - serious
      - ``model/jitter.py`` shapes the ring, summing node and supply by 1/(1 + G) of the model's open loop and each pump through its own path, senses the ring's cascode line and the pumps' bias currents, and measures the detector pulse in lock. The impulse-sensitivity kicks are 2 % of the charge isum moves in half a cycle, where the estimate stops moving with the kick (``doc/notes/jitter.rst``). The dividers, detector and reference buffer stay at their 1.0 ps budget.
-     - ``random_jitter``: 7.55, 7.29 and 7.66 ps at tt, slow and fast with the 3 MHz loop and Kmir 13.1 (model bench by hand at each corner; at fast the two sweeps are fed from a source at the regulator's output, since with the regulator in the deck they found no operating point there). Missed and listed. ``tests/test_jitter.py`` (shaping by a known loop, each share, kick charge, edge counting, failures).
+     - ``random_jitter``: 7.07, 6.96 and 7.02 ps at tt, slow and fast with the 3 MHz loop, Kmir 13.2 and the quieter ``lf_int`` (``signoff sim`` of the model bench; the two sweeps are fed from a source at the regulator's output, since with the regulator in the deck they found no operating point at fast). Missed and listed. ``tests/test_jitter.py`` (shaping by a known loop, each share, kick charge, edge counting, failures).
    * - C2
      - The detector and pumps deliver 1.4 to 2.2 times their current near zero error, so the loop runs at 6 to 9 MHz.
      - serious
      - The detector's reset is a quick AND fed by small inverters on the pulse nodes, followed by its own delay line, with matched drivers, a cascoded dump buffer and longer pump sources and sinks (``doc/notes/pfd_cp.rst``). The ``pfd`` bench runs at every corner at the lock current, and the project row ``detector_slope`` holds the slope within +-50 ps to 0.95 to 1.05 of the large-signal slope. Cint is 23.9 pF and Kmir 13.5, and the fit's search scales its ramps with Cint.
-     - ``detector_slope`` 1.026 / 1.029, 1.018 / 1.022 and 1.036 / 1.039 at tt, slow and fast (``pfd`` bench), met. ``loop_bandwidth`` 2.88 to 2.92, 2.51 to 2.52 and 3.46 to 3.49 MHz at tt, slow and fast with Kmir trimmed to 13.1 (model bench by hand at each corner): met, with 0.5 % of margin at slow and 0.2 % at fast, because the ring's K isum / f spans 1.43 over the corners.
+     - ``detector_slope`` 1.026 / 1.029, 1.018 / 1.022 and 1.036 / 1.039 at tt, slow and fast (``pfd`` bench), met. ``loop_bandwidth`` 2.875 to 2.916, 2.515 to 2.535 and 3.440 to 3.470 MHz at tt, slow and fast with Kmir trimmed to 13.2 (``signoff sim`` of the model bench): met, with 0.6 % of margin at slow and 0.9 % at fast, because the ring's K isum / f spans 1.43 over the corners.
    * - C3
      - Damping read from peaking hid a loop at slow whose small step undershoots like zeta 0.78.
      - serious
@@ -284,8 +284,8 @@ The corners' landing was read again on its netlists, benches and model, with rer
    * - C5
      - The ripple deck fed isum from an ideal mirror and halved the deviation.
      - serious
-     - A deck with ``ldo``, ``bgr``, ``idac``, ``lf_int``, ``lf_prop``, the detector, both pumps on their VCP filter, ``ring_bias``, the ring and the divider, with ``lf_int``'s I0 gate filtered and ``lf_prop``'s input behind a common-gate NMOS, read 56.3 ppm at tt and 121.3 ppm at slow with 186 and 88 uA/V of isum coupling, most of it at tt from the idle proportional pump's VCP ripple. At fast its search finds no operating point, and a run costs about 8 CPU minutes, so it is not in the configuration yet.
-     - Not covered in CI yet. Listed as ``ripple_deck``.
+     - ``benches/ripple.spice`` now holds ``ldo`` from the pin through the package, ``shunt_reg``, ``bgr``, ``idac``, ``lf_int`` with Cint on its control node, ``lf_prop``, the detector and both pumps idle on their VCP filter, ``ring_bias`` and the ring with the divider's and pre-driver's input capacitance, and searches the band and control for 3.125 GHz itself (``doc/notes/supply.rst``). The fast corner's operating point is found with ``noopiter``. The model bench runs the same deck from its fit's lock point.
+     - ``supply_ripple``: 141.6, 178.6 and 114.0 ppm at tt, slow and fast in the model bench's ripple part with the quieter ``lf_int`` (``signoff sim`` of the model bench); the ``ripple`` bench on the previous ``lf_int`` read 175.7, 209.2 and 138.6 ppm. ``tests/test_supply_post.py``.
    * - C6
      - The top band at its high clamp reaches 4.0 GHz at slow and 105 C on the schematic, which leaves no room for the drawn ring.
      - serious
@@ -336,8 +336,8 @@ Review of the plan changed after the corners
    * - D2
      - With damping read both ways and the bandwidth at 3 MHz, the corners leave no room for Ri Cint spread.
      - serious
-     - The loop table with the linear detector: Cint 23.9 pF and Kmir 13.1 give zeta 0.98 to 1.14 over the corners (model bench by hand at each corner). The bandwidth spans 2.51 to 3.49 MHz, because the ring's K isum / f spans 0.89 to 1.27; the window leaves no room for Ri and Cint spread beyond the corners themselves.
-     - ``damping_min``, ``damping_max`` and ``loop_bandwidth`` met, the bandwidth with 0.2 % of margin at fast.
+     - The loop table with the linear detector: Cint 23.9 pF and Kmir 13.2 give zeta 1.01 to 1.19 over the corners (``signoff sim`` of the model bench). The bandwidth spans 2.52 to 3.47 MHz, because the ring's K isum / f spans 0.89 to 1.27; the window leaves no room for Ri and Cint spread beyond the corners themselves.
+     - ``damping_min``, ``damping_max`` and ``loop_bandwidth`` met, the bandwidth with 0.6 % of margin at slow.
    * - D3
      - A regulator resized for the wider ring fails the ripple rows.
      - serious

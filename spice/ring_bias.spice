@@ -27,36 +27,21 @@ xlp setn vss vdda vdda sg13_hv_pmos w=0.5u l=10u  ; weak pull-up, under 1 uA whi
 xsw vtap setn vref vdda sg13_hv_pmos w=2u l=0.45u  ; a few kohm, settles xcfl in well under 1 us
 
 * REPLICA
-* Two copies of one ring stage's load and tail, with its pair fully switched. The replica's
-* own noise moves all four ring stages together, and two copies halve its noise power.
+* One ring stage's load and tail, with its pair fully switched.
 xpl rep vload vdda vdda sg13_hv_pmos w=84u l=0.4u ng=14  ; same as a ring load
 xfl vdda rep vss rppd w=1u l=6.9u  ; same as a ring load resistor
 xql rep vdda el vss npn13G2 Nx=9  ; fully on, as a switched ring pair
 xcr el vcas ct vss sg13_lv_nmos w=100u l=0.5u ng=10  ; as a ring cascode
 xnl ct vtail sl vss sg13_lv_nmos w=400u l=1u ng=40  ; as a ring tail, 0.5 isum
 xrl sl vss vss rppd w=5u l=3.8u  ; 225 ohm, as a ring tail
-xpl2 rep vload vdda vdda sg13_hv_pmos w=84u l=0.4u ng=14  ; second copy, as xpl
-xfl2 vdda rep vss rppd w=1u l=6.9u  ; as xfl
-xql2 rep vdda el2 vss npn13G2 Nx=9  ; as xql, a separate device since Nx=18 stops the transient
-xcr2 el2 vcas ct2 vss sg13_lv_nmos w=100u l=0.5u ng=10  ; as xcr
-xnl2 ct2 vtail sl2 vss sg13_lv_nmos w=400u l=1u ng=40  ; as xnl
-xrl2 sl2 vss vss rppd w=5u l=3.8u  ; as xrl
 
 * CASCODE BIAS
-* Four times the ring core's generator at the same densities, so vcas is the same and its
-* noise is half. An RC filter on vcas instead would lag vtail and slow the band change.
-xbn bp vtail bs vss sg13_lv_nmos w=40u l=1u ng=4  ; isum/20, four of the ring core's device
-xbr bs vss vss rppd w=1u l=32u  ; 80 times xrd, one of four
-xbr2 bs vss vss rppd w=1u l=32u  ; as xbr
-xbr3 bs vss vss rppd w=1u l=32u  ; as xbr
-xbr4 bs vss vss rppd w=1u l=32u  ; as xbr
-xbp bp bp vdda vdda sg13_hv_pmos w=80u l=2u ng=8  ; long, low output conductance, four of the ring core's
-xbm vcas bp vdda vdda sg13_hv_pmos w=80u l=2u ng=8  ; as xbp
-xbd vcas vcas bd vss sg13_lv_nmos w=2.8u l=0.5u ng=4  ; four of the ring core's device
-xbdr bd vss vss rppd w=1u l=32u  ; same drop as a tail degeneration, one of four
-xbdr2 bd vss vss rppd w=1u l=32u  ; as xbdr
-xbdr3 bd vss vss rppd w=1u l=32u  ; as xbdr
-xbdr4 bd vss vss rppd w=1u l=32u  ; as xbdr
+xbn bp vtail bs vss sg13_lv_nmos w=10u l=1u ng=1  ; isum/80, as in the ring core
+xbr bs vss vss rppd w=1u l=32u  ; 80 times xrd
+xbp bp bp vdda vdda sg13_hv_pmos w=20u l=2u ng=2  ; long, low output conductance
+xbm vcas bp vdda vdda sg13_hv_pmos w=20u l=2u ng=2  ; as xbp
+xbd vcas vcas bd vss sg13_lv_nmos w=0.7u l=0.5u ng=1  ; as in the ring core
+xbdr bd vss vss rppd w=1u l=32u  ; same drop as a tail degeneration
 
 * AMPLIFIER
 * The thick-oxide pair takes inputs near vdda - 0.4 V.
@@ -66,14 +51,14 @@ xnat ea vtail sa vss sg13_lv_nmos w=320u l=1u ng=32  ; 0.4 isum
 xrat sa vss vss rppd w=2u l=1.76u  ; 280 ohm, same drop as xrd
 xpa da da vdda vdda sg13_lv_pmos w=50u l=1u ng=10  ; thin oxide, low drop keeps the pair in saturation
 xpb db db vdda vdda sg13_lv_pmos w=50u l=1u ng=10  ; as xpa
-xpc kc db vdda vdda sg13_lv_pmos w=25u l=1u ng=5  ; half mirror, its noise at the input is half a quarter mirror's
-xkc vload vss kc vdda sg13_hv_pmos w=40u l=0.45u ng=10  ; holds kc near 1.1 V, so xpc sees under 0.7 V
-xpd kd da vdda vdda sg13_lv_pmos w=25u l=1u ng=5  ; as xpc
-xkd dm vss kd vdda sg13_hv_pmos w=40u l=0.45u ng=10  ; as xkc
-xnm dm dm vss vss sg13_hv_nmos w=200u l=4u ng=10  ; long for the supply rejection, wide so xno stays saturated near 0.3 V
-xno vload dm vss vss sg13_hv_nmos w=200u l=4u ng=10  ; as xnm
-xcc vdda vz cap_cmim w=90u l=90u  ; 12 pF dominant pole, 60 degrees or more and a band change within 1.4 times the former time
-xrz vz vload vss rppd w=6u l=3.1u  ; 160 ohm, zero at 83 MHz, a third of the former resistor with twice the mirror gain
+xpc kc db vdda vdda sg13_lv_pmos w=12.5u l=1u ng=5  ; quarter mirror sets the loop bandwidth
+xkc vload vss kc vdda sg13_hv_pmos w=20u l=0.45u ng=5  ; holds kc near 1.1 V, so xpc sees under 0.7 V
+xpd kd da vdda vdda sg13_lv_pmos w=12.5u l=1u ng=5  ; as xpc
+xkd dm vss kd vdda sg13_hv_pmos w=20u l=0.45u ng=5  ; as xkc
+xnm dm dm vss vss sg13_hv_nmos w=100u l=4u ng=5  ; long, the output conductance sets the supply rejection
+xno vload dm vss vss sg13_hv_nmos w=100u l=4u ng=5  ; as xnm
+xcc vdda vz cap_cmim w=45u l=45u  ; 3 pF dominant pole
+xrz vz vload vss rppd w=2u l=3.1u  ; 470 ohm, zero near the crossover at the top band, 65 degrees or more
 
 * PUMP BIAS
 * The pumps follow the tail current, so the loop gain K_ICO Icp / N stays a multiple of fref.

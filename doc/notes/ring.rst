@@ -21,12 +21,10 @@ five, which puts isum at 3.125 GHz at 1.22 mA at tt.
 
 The bias holds the drop across a replica load at the full tail current equal
 to a swing reference 0.55 of one Vbe below vdda (about 415 mV at tt, against
-0.39 of a Vbe and 300 mV before). The replica is two copies of one switched
-stage in parallel, each a ring load, an npn13G2 (Nx=9) with its base at vdda,
-a cascode and a tail at 0.5 isum. The load resistance therefore scales as
-1/isum and the frequency follows isum. A single copy would set the same
-vload, but its noise moves all four ring stages together, and the second copy
-halves that noise power (Replica loop, below).
+0.39 of a Vbe and 300 mV before). The replica is one ring load, an npn13G2
+(Nx=9) with its base at vdda, a cascode and a tail at 0.5 isum, so it is an
+exact copy of one switched stage. The load resistance therefore scales as
+1/isum and the frequency follows isum.
 
 - Summing diode: 800 um with 112 ohm, 0.15 V of degeneration at 1.3 mA
   (195 uA V) and 0.3 V on the top band. The ring tails (0.5 isum at 0.15 V,
@@ -39,18 +37,15 @@ halves that noise power (Replica loop, below).
   branch at isum/80, leaves 0.1 to 0.25 V across each tail. The emitters are
   lowest at -40 C, where the Vbe is largest, so the cascode bias device is
   sized for that end (0.12 to 0.2 V left on the cascode at slow, 2.7 mA).
-  The replica's cascode gate comes from a generator in ``ring_bias`` at four
-  times the ring core's current (isum/20) and the same densities, so it sits
-  at the ring's vcas with half the noise.
 - Swing reference: the divider tap is filtered by 2.6 Mohm (rhigh) and 10 pF
   (cap_cmim) returned to vdda, about 6 kHz. While settle is high a
   thick-oxide switch shorts the resistor, because its 26 us time constant
   exceeds the 20 us start-up wait.
 - Amplifier: a thick-oxide NMOS pair (400 um, inputs near vdda - 0.4 V) at
-  0.4 isum, thin-oxide PMOS diode loads and half mirrors whose drains
+  0.4 isum, thin-oxide PMOS diode loads and quarter mirrors whose drains
   thick-oxide cascodes hold near 1.1 V, and a long thick-oxide NMOS output
-  mirror (200 um by 4 um). The dominant pole is 12 pF from vload to vdda in
-  series with 160 ohm.
+  mirror. The dominant pole is 3 pF from vload to vdda in series with 470 ohm,
+  whose zero sits near the crossover at the top band.
 - Pump bias: two NMOS sinks mirror the summing diode into the bias diodes of
   the pumps, so Icpi and Icpp follow the tail current.
 
@@ -192,9 +187,6 @@ The pumps did not change. The net is about 0.29 mA, or 0.5 mW at the pin, so the
 core stands near 27.5 mW at tt against the 45 mW row. This is an estimate from
 the block testbenches, not a run of the ``cycles`` bench.
 
-The quieter replica loop adds about 0.65 isum to ``ring_bias``, 0.8 mA from
-the pin at the lock at tt (Replica loop).
-
 Loop gain
 ---------
 
@@ -209,143 +201,6 @@ ring's. The model bench at tt gives 7.70 to 7.76 MHz of bandwidth and a zeta of
 1.03 to 1.15, against 7.06 to 7.36 MHz and 1.06 to 1.14 for the first ring. K isum / f is now
 0.88 to 1.07 at the lock points, against 0.81 to 0.90 before, so zeta and wn move
 by up to 5 % with it.
-
-Replica loop
-------------
-
-The replica loop sets vload, and the ring's frequency follows isum only
-through it, so its noise from about 1 to 78 MHz reaches the output almost as
-the oscillator's own. Every noise source of the replica stage (load, resistor,
-npn, cascode and tail) and of the amplifier moves all four ring stages
-together. The loop bandwidth of the PLL (about 3 MHz) removes only the part
-below it.
-
-We cut that noise at its sources and kept the operating point:
-
-- Two replica copies in parallel. The noise is thermal, and its power relative
-  to the replica current falls as 1/I at a fixed drop, so the second copy
-  halves it. It costs 0.5 isum.
-- The replica's cascode generator at four times the ring core's current and
-  the same densities. Its noise on vcas falls by half.
-- Half mirrors in place of quarter mirrors in the amplifier. The output
-  mirrors dominated its noise, and their share referred to the input falls
-  as the mirror ratio rises. The output NMOS mirror is twice as wide, to keep
-  its saturation voltage with twice the current, and 12 pF with 160 ohm
-  replaces 3 pF with 470 ohm, which lowers the crossover to 0.76 to 0.87 of
-  the former and restores the margin.
-
-The phase margin and the band change come from ``benches/replica.py``
-(``make replica CORNER=tt``). It breaks the loop at the amplifier's gate on the
-replica node and combines a voltage and a current injection (Middlebrook's
-method), with isum from a source and the ring's gate loads as 8 pF on vtail
-and 1.5 pF on vload. The band changes are isum steps in 10 ns on the lowest,
-middle and top bands, and each settling time is taken to 1 % of the vload
-step. The columns marked before are the same runs on the netlist of commit
-ffb8100.
-
-=============================  =======  =======  =======  =======  =======  =======
-Replica testbench              tt       tt       slow     slow     fast     fast
-                               before   now      before   now      before   now
-=============================  =======  =======  =======  =======  =======  =======
-phase margin at 0.6 mA (deg)   58.7     71.2     58.9     71.5     68.1     77.3
-phase margin at 0.9 mA (deg)   48.4     66.7     53.7     70.1     45.2     63.8
-phase margin at 1.5 mA (deg)   43.2     68.0     54.8     73.7     35.3     62.2
-phase margin at 2.65 mA (deg)  50.2     75.5     74.2     86.4     32.4     62.1
-phase margin at 3.0 mA (deg)   57.5     81.0     82.1     91.4     33.6     63.2
-crossover at 1.5 mA (MHz)      82.3     67.8     54.9     41.7     101.3    88.4
-settling, 0.6 to 0.7 mA (ns)   34.3     43.5     39.1     49.7     42.3     43.3
-settling, 1.2 to 1.4 mA (ns)   19.3     24.1     25.7     31.5     16.9     20.3
-settling, 2.6 to 2.8 mA (ns)   16.3     18.5     22.5     29.9     16.7     16.3
-vload at 1.5 mA (mV)           696.8    695.8    547.4    546.4    855.0    854.0
-vload at 2.65 mA (mV)          503.2    501.5    317.8    316.0    683.2    681.5
-=============================  =======  =======  =======  =======  =======  =======
-
-Note that the loop as it was had only 32 to 59 degrees on this testbench,
-against the 65 to 100 degrees of the earlier hand runs with the ring core
-attached (Problems met). A voltage injection alone reads 60 to 72 degrees at
-tt for that loop here, because the amplifier's input capacitance is not small
-beside the replica node's impedance near the crossover. Every band now has
-62 degrees or more at every corner, every band change settles within 1.33
-times the former time, and vload moved by 0.4 to 2.0 mV between 0.6 and
-3.0 mA. With 1 fF in place of the ring's load on vload (the DAC testbench's
-case) the same runs give 65.8 degrees or more, against 43.2 before.
-
-The jitter estimate (``python3 model/jitter.py --corner C --params P``, with
-the parameters of the model run at the same corner on commit ffb8100, 79 to
-267 s of CPU a run) gives:
-
-=====================================  =======  =======  =======  =======  =======  =======
-Random jitter (ps)                     tt       tt       slow     slow     fast     fast
-                                       before   now      before   now      before   now
-=====================================  =======  =======  =======  =======  =======  =======
-ring_bias replica                      3.34     2.35     2.91     2.04     3.52     2.46
-ring_bias amplifier                    1.41     1.12     1.55     1.23     1.42     1.13
-ring_bias cascode bias                 1.70     0.86     1.58     0.80     1.69     0.86
-the three, root sum of squares         4.00     2.74     3.66     2.51     4.15     2.84
-ring_bias summing diode                1.46     1.45     1.28     1.27     1.61     1.59
-total                                  7.57     6.97     7.30     6.80     7.68     7.06
-=====================================  =======  =======  =======  =======  =======  =======
-
-The lock point did not move (band 8, 12 and 5, isum within 0.3 uA). The three
-groups fall by a third, short of the 1.4 ps that the budget needs. The rest of
-the replica group is the two loads (1.17 ps each at tt) and tail resistors
-(0.92 ps each), all thermal. At the same drop only current lowers them. Even
-with the amplifier and cascode bias groups at 0.6 ps each, the replica group
-would have to fall to 1.1 ps, about nine copies (4.5 isum) by the same
-scaling.
-
-At the lock at tt the pin draws 0.82 mA more (9.53 against 8.71 mA in the
-estimate's lock deck, 1.5 mW): about 0.62 mA for the second replica copy,
-0.12 mA for the amplifier's half mirrors and 0.05 mA for the cascode generator.
-The supply ripple bench (``benches/ripple.spice`` at tt, with
-``benches/supply_post.py``) gives 113.4 ppm against 148.1 ppm before, and
-172.6 against 197.8 ppm at slow and 107.8 against 138.6 ppm at fast, most
-likely because the larger capacitor holds vload closer to vdda at 20 MHz. The
-range bench at tt (``benches/range.py``) gives the same currents on every code
-and ring frequencies within 0.04 % of the former ones (f_low 1.5235 against
-1.5233 GHz, f_high 6.9966 against 6.9975 GHz, overlap 84.9 %, drifts 5.11,
--3.00 and -4.78 %).
-
-The ring testbench at tt (``make bench DECK=benches/ring.spice``, this netlist
-and that of commit ffb8100):
-
-=====================================  ==========  ==========
-Ring testbench, tt                     before      now
-=====================================  ==========  ==========
-f at isum 0.9 / 1.5 / 2.65 mA (GHz)    2.2655      2.2672
-                                       3.8232      3.8235
-                                       6.3379      6.3372
-isum at 3.125 GHz (uA)                 1223.7      1223.4
-K isum / f near 3.125 GHz              1.016       1.015
-replica drop at 1.5 mA (mV)            420.1       419.9
-icpi / isum at 1.5 mA                  0.008844    0.008842
-icpp / isum at 1.5 mA                  0.005312    0.005311
-supply sensitivity (ppm/mV)            25.66       26.08
-replica noise at 1 MHz (nV/rtHz)       7.85        6.36
-bias current at 1.5 / 2.65 mA (mA)     1.55, 2.70  2.54, 4.42
-=====================================  ==========  ==========
-
-The bias draws about 0.65 isum more, 1.7 mA on the top band.
-
-The stress bench's states at fast (lock, running, pumps off and the four pin
-ramps, read for ``ring_bias`` by a hand script on ``benches/stress.py``) put
-every thin-oxide device of ``ring_bias`` at 1.227 V or less (xbn, drain to bulk, pin ramp),
-against 1.229 V before. The new copies xcr2 and xnl2 see the same as xcr and
-xnl (1.131 and 0.433 V), and the half mirrors xpc and xpd 0.725 and 0.988 V.
-The whole bench at fast (``python3 benches/stress.py --corner fast``, 161 s of
-CPU) gives least margins of -0.336 V in lock and -0.569 V over the ramps, both
-in the pumps, and lists no ``ring_bias`` device beyond its rating.
-
-The DAC testbench at tt (``benches/idac.spice``, which loads the DAC with
-``ring_bias`` and no ring core) gives band currents within 0.05 % of the
-former ones, but its band change from code 7 to 24 now reads 28.2 ns against
-10.3 ns. The summing current overshoots by 10 % at 15 ns in both, and then
-dips once to just under 99 % near 27 ns (0.992 at 30 ns) where it had stayed
-above. It is within 0.5 % at 40 ns and 0.3 % at 100 ns, against 0.13 % and
-0.19 % before. vload moves by 0.26 V in this step, and by our estimate the
-12 pF, charged by the half mirror's current, slews it about twice as slowly
-as the former 3 pF did. The same testbench with 18 pF read 10.3 ns, so the
-dip lies close to the 1 % line. It was not traced further.
 
 Thin-oxide devices
 ------------------
@@ -377,38 +232,6 @@ up to the full VDDA.
 
 Problems met
 ------------
-
-The quieter replica loop (screening figures come from the jitter estimate's
-noise deck at the tt lock, rerun with the changed cell):
-
-- The ring's frequency follows isum only through vload. The estimate's
-  sensitivities at tt are -4.31 per volt on vload and -1.03 per volt on
-  vtail, and a rise of isum raises vtail, which alone lowers the frequency,
-  while the replica loop lowers vload. A filter on vload at the ring, or a much
-  slower replica loop, is therefore a pole in the PLL's oscillator path, so
-  neither was used. The replica's noise is flat from 1 to 30 MHz, so lowering
-  the crossover by the 1.5 that the band change allows removes little.
-- An RC filter on the replica's cascode gate (150 kohm and 2 pF, then
-  600 kohm and 4 pF) took the cascode bias group from 1.70 to 0.80 and
-  0.24 ps, but with 600 kohm and 4 pF the band change took 440 ns at tt to
-  settle within 1 % instead of 19 ns (replica testbench). vcas follows vtail, and while the filtered gate lags, the
-  replica tail's current is off by about 2 % of the vload step. The
-  generator at four times the current replaced it.
-- PMOS mirrors at four times the density (12 um diodes, 3 um outputs) with a
-  25 um output NMOS raised the diode's Vsg to 1.08 V. The pair's drains fell
-  to 0.60 V over sources at 0.48 V, the pair left saturation, rep moved by
-  2.4 mV and the amplifier group rose from 1.41 to 2.22 ps.
-- Half mirrors double the gain above the zero of the compensation. With 6 pF
-  and 470 ohm the margin fell to 16 degrees at fast on the top band, with
-  6 pF and 235 ohm to 35 degrees, and with 12 pF and 160 ohm it reached 56
-  degrees (100 um output mirror). With the 200 um output mirror, 12 pF gives
-  62 degrees, 15 pF 68 and 18 pF 73 degrees, but with 15 and 18 pF the band
-  change on the top band at slow took 1.59 and 1.87 times as long as before
-  (35.8 and 42.1 against 22.5 ns), so 12 pF was kept.
-- Half mirrors with the former 100 um output NMOS moved vload by +2.7 and
-  +6.4 mV at slow at 2.65 and 3.0 mA, with the replica drop 8 and 14 mV high,
-  because the output device left saturation with vload near 0.3 V. At 200 um
-  vload is within 2.0 mV of its former value there.
 
 The wider ring (five times the current):
 
@@ -532,14 +355,8 @@ Open items
   Neither the swing reference (0.45 against 0.55 Vbe) nor the HBT size
   (Nx=5 against 9) changes it. Half-width loads take it to -13 %, so loads
   that stay in triode over the whole swing are the next step.
-- The replica loop's noise (replica, amplifier and cascode bias groups of
-  the jitter estimate) is 2.51 to 2.84 ps over the corners against the 1.4 ps
-  that the budget needs (Replica loop). The replica's own thermal noise leads,
-  and only more replica current or a frequency path that does not pass
-  through vload lowers it further.
-- The band change of the DAC testbench (code 7 to 24, no ring core) reads
-  28.2 ns at tt against 10.3 ns before, from one dip of the summing current
-  to just under 1 % after its overshoot (Replica loop).
+- The replica amplifier's input noise is 7.8 to 10.0 nV per root hertz at
+  1 MHz (tt, slow), against a few nV.
 - The thin-oxide worst voltages at power-up and with the pump diodes on VCP
   have not been rerun on the wider ring.
 - divider_low reads 1.064 GHz at fast against 1.0 GHz, because the ring stops
@@ -561,3 +378,67 @@ Open items
   ps, tails 2.09 ps, ring 4.78 ps, summing node 4.50 ps). The kick charge in
   the model belongs with the model and was not changed here. At slow the steps
   also keep one sign, so the 7.3 ps there may be high as well.
+
+Replica loop
+------------
+
+The replica loop sets vload, and the ring's frequency follows isum only
+through it, so its noise from about 1 to 78 MHz reaches the output almost as
+the oscillator's own. Every noise source of the replica stage (load, resistor,
+npn, cascode and tail) and of the amplifier moves all four ring stages
+together, and the PLL's 3 MHz loop removes only the part below its bandwidth.
+
+``benches/replica.py`` (``make replica CORNER=tt``) breaks the loop at the
+amplifier's gate on the replica node and combines a voltage and a current
+injection (Middlebrook's method), with isum from a source and the ring's gate
+loads as 8 pF on vtail and 1.5 pF on vload. The band changes are isum steps in
+10 ns on the lowest, middle and top bands, each settling time taken to 1 % of
+the vload step. On the netlist it gives:
+
+=============================  =======  =======  =======
+Replica testbench              tt       slow     fast
+=============================  =======  =======  =======
+phase margin at 0.6 mA (deg)   58.7     58.9     68.1
+phase margin at 0.9 mA (deg)   48.4     53.7     45.2
+phase margin at 1.5 mA (deg)   43.2     54.8     35.3
+phase margin at 2.65 mA (deg)  50.2     74.2     32.4
+phase margin at 3.0 mA (deg)   57.5     82.1     33.6
+crossover at 1.5 mA (MHz)      82.3     54.9     101.3
+settling, 0.6 to 0.7 mA (ns)   34.3     39.1     42.3
+settling, 1.2 to 1.4 mA (ns)   19.3     25.7     16.9
+settling, 2.6 to 2.8 mA (ns)   16.3     22.5     16.7
+=============================  =======  =======  =======
+
+That is 32 to 59 degrees, against the 65 to 100 degrees of the earlier hand
+runs with the ring core attached. A voltage injection alone reads 60 to 72
+degrees at tt for this loop, because the amplifier's input capacitance is not
+small beside the replica node's impedance near the crossover. The low margin
+at fast on the upper bands is listed as ``replica_loop_margin``.
+
+A quieter replica loop was designed and is not in the netlist:
+
+- two replica copies in parallel (0.5 isum more), since the replica's noise is
+  thermal and its power relative to the current falls as 1/I at a fixed drop;
+- the replica's cascode generator at four times the ring core's current;
+- half mirrors in place of quarter mirrors in the amplifier, an output NMOS
+  mirror twice as wide, and 12 pF with 160 ohm in place of 3 pF with 470 ohm.
+
+It gave 62 degrees or more at every band and corner on the same testbench,
+band changes within 1.33 times the former settling, and vload within 2 mV of
+the former. The jitter estimate (``model/jitter.py`` with the model's fit of
+each corner) fell from 7.57, 7.30 and 7.68 ps to 6.97, 6.80 and 7.06 ps at tt,
+slow and fast, the replica, amplifier and cascode groups together from 4.00,
+3.66 and 4.15 ps to 2.74, 2.51 and 2.84 ps. The ripple bench on the ideal
+mirror read 113, 173 and 108 ppm against 148, 198 and 139 ppm. The rest of the
+replica group is the two loads (1.17 ps each at tt) and tail resistors (0.92 ps
+each), all thermal, so only current lowers it: even with the amplifier and
+cascode groups at 0.6 ps each, the replica group would need about nine copies
+(4.5 isum) to reach the 1.4 ps the budget leaves.
+
+With it in the core, the model fit at slow failed. The bias draws about
+0.65 isum more (1.7 mA on the top band), VDDA then sags by 64 mV on the top
+band in the search transient's 100 ns holds, and the pre-bias and mirror
+currents that follow VDDA leave 1.05 % rms against the bit-weight fit's 1 %
+(model bench by hand at slow). At fast, with the quieter lf_int and Kmir 13.3,
+the bandwidth read 3.48 to 3.51 MHz. The regulator's response to the larger band steps has to be
+settled before this design can go in.

@@ -140,7 +140,7 @@ idac       xc0 to xc4, xcq0 to xcq4                          under       under  
 idac       mirrors on preff (xm0 to xm4, xmk, xmo, xmq*)     under       under       1.797 V (lines at 0 V)
 idac       xsw, xmr, xmrc                                    under       under       1.800 V
 lf_int     xm3                                               1.370 V     1.370 V     1.747 V
-lf_int     xm2, xi0                                          under       under       1.443 V
+lf_int     xm2, xi0                                          under       under       1.59 V (1.443 V before the threefold ratio)
 pfd        xnorp2, xnorp3, xfinvp, xfinvn, xfpre             under       under       running 1.334 V
 bgr        XPb                                               under       under       1.340 V
 bgr        XM0 to XM4, XP0, XSw, XSp                         under       under       1.797 V (lines at 0 V)

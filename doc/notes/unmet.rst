@@ -37,6 +37,8 @@ Random jitter (``random_jitter``)
 
    At fast the estimate first had no figure: its control sweep found no operating point with the regulator in the deck. With VDDA from a source at the regulator's own output in its two sweeps (``doc/notes/jitter.rst``) it gives 7.63 ps at fast (jitter part of the model bench by hand, with the fit of clean-clone CI run E at fast), led by the replica amplifier (3.49 ps), ``lf_int`` (3.39 ps), the ring's loads (2.31 ps), ``lf_prop`` (2.20 ps) and the ring's pairs (2.12 ps).
 
+9. ``lf_int`` at three times the current in Ri, I0 and the feedback PMOS against a one-third output copy, with I0's gate filtered at about 40 kHz (``doc/notes/loop_filter.rst``): its share falls from 2.90, 2.37 and 3.42 ps to 1.28, 1.09 and 1.48 ps, and the estimate is 7.07, 6.96 and 7.02 ps at tt, slow and fast (``signoff sim signoff/pll.toml model`` at the three corners, Kmir 13.2). A quieter replica loop in ``ring_bias`` (two replica copies, the cascode generator at four times the current, half mirrors) took the estimate a further 0.5 to 0.6 ps lower on its own, but the model fit at slow failed with it, so it is not in the netlist (``doc/notes/ring.rst``). The DAC's share (1.66 to 1.88 ps) is set by the pre-bias sink's thermal noise times the proportional mirror's gain and was not lowered without moving its currents (``doc/notes/bias.rst``). The largest sources are now the replica stage (2.91 to 3.52 ps), the ring's loads (2.32 to 3.09 ps) and pairs (2.13 to 2.61 ps), ``lf_prop`` (1.97 to 2.18 ps) and the proportional pump (1.77 to 1.83 ps).
+
 Rows met after several attempts
 -------------------------------
 
@@ -48,7 +50,7 @@ Loop bandwidth (``loop_bandwidth``)
 1. Pumps as copies of the ring's tail current with the first detector, whose net charge near zero error is 1.4 to 2.2 times its pump current and differs from corner to corner: 7.06 to 7.36 MHz at tt, 9.06 to 9.17 MHz at slow and 5.82 to 6.41 MHz at fast (clean-clone CI run D). No setting of the copies held all three corners in the window (loop table scaled by hand).
 2. The linear detector (slope ratio 1.02 to 1.04 at every corner, ``pfd`` bench) with Cint 26.3 pF and Kmir 15: 3.03 to 3.08 MHz at tt and 2.62 to 2.64 MHz at slow (model fits by hand, loop table), and the fast corner about 1.2 times tt. Without the detector's excess the spread follows the ring's K isum / f, 0.88 at slow, 1.01 at tt and 1.19 to 1.27 at fast, so the loop's gain spans 1.38 times over the corners against the window's 1.4.
 3. Cint 23.9 pF and Kmir 13.5: 2.943 MHz at tt, 2.570 MHz at slow and 3.555 MHz at fast (model bench, ``signoff sim`` by hand at each corner), so fast missed by 1.6 %. Kmir trimmed to 13.1 by the mirror diode's width gave 2.509 MHz at slow, but the model fit's first ring run at fast then found no operating point with any solver option or the self-heating-off guide, so the trim was taken back. The spread of the ring's K isum / f over the corners (1.38) leaves the window (1.4) almost no room; a pump current that follows the ring's gain is the next attempt.
-4. Kmir trimmed to 13.1 by the width of the mirror's output fingers (2.43 in place of 2.5 um), which leaves the diode and the ripple pole as they were: 2.884 to 2.921 MHz at tt, 2.513 to 2.525 MHz at slow and 3.459 to 3.494 MHz at fast (model bench by hand at each corner, ``python3 model/bench.py``), so the row is met at every corner. The fit converges at fast with this trim. The margin is 0.5 % at slow and 0.2 % at fast, because the ring's K isum / f still spans 0.89 to 1.27 over the corners. Damping reads 1.073 to 1.144, 1.094 to 1.122 and 0.983 to 1.094, with phase margins of 71.3, 70.7 and 69.1 degrees, in the same runs.
+4. Kmir trimmed to 13.1 by the width of the mirror's output fingers (2.43 in place of 2.5 um), which leaves the diode and the ripple pole as they were: 2.884 to 2.921 MHz at tt, 2.513 to 2.525 MHz at slow and 3.459 to 3.494 MHz at fast (model bench by hand at each corner). With the quieter ``lf_int`` (random jitter, attempt 9) slow fell to 2.496 MHz, so the fingers went to 2.45 um (Kmir 13.2): 2.875 to 2.916 MHz at tt, 2.515 to 2.535 MHz at slow and 3.440 to 3.470 MHz at fast (``signoff sim signoff/pll.toml model`` at the three corners), met with 0.6 % of margin at slow and 0.9 % at fast. Damping reads 1.106 to 1.194, 1.130 to 1.146 and 1.015 to 1.128 in the same runs, with phase margins of 71.8, 71.1 and 69.7 degrees. The ring's K isum / f still spans 0.89 to 1.27 over the corners, so the window has almost no room left. With 2.44 and 2.47 um the fit's search deck found no operating point at fast (the bandgap npn's self-heating node went to NaN), with 2.45 um it converges.
 
 Damping (``damping_min``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -26,11 +26,11 @@ Every figure comes from the schematic with estimated wire loads (no block is dra
 | highest band at its high clamp, -40 / 105 C | at least 3.3 GHz | 7.40 / 6.69 GHz | 6.00 / 5.32 GHz | 9.22 / 8.59 GHz | 2.02 GHz | schematic, `range`, E | met |
 | least band overlap, -40 / 105 C | at least 25% | 101 / 65% | 95 / 62% | 104 / 62% | 37 points | schematic, `range`, E | met |
 | fixed-code drift, lowest / middle / top band | within 1.5% | 5.10 / -3.00 / -4.78% | 5.18 / -3.35 / -5.85% | 5.54 / -1.84 / -3.25% | -4.35 points | schematic, `range`, E | missed, listed |
-| ring deviation, 20 mV at 20 MHz on the pin | at most 320 ppm | 175.7 ppm | 209.2 ppm | 138.6 ppm | 110.8 ppm | schematic, `ripple` by hand, with the LDO, bias, DAC, loop filter, pumps on VCP and ring | met |
+| ring deviation, 20 mV at 20 MHz on the pin | at most 320 ppm | 141.6 ppm | 178.6 ppm | 114.0 ppm | 141.4 ppm | schematic, the `ripple` deck run by the model bench's ripple part (`signoff sim` of `model`), with the LDO, bias, DAC, loop filter, pumps on VCP and ring | met |
 | the same with 50 mV (stretch) | at most 320 ppm | 587.8 ppm | 625.2 ppm | 505.8 ppm | -305.2 ppm | schematic, `ripple` by hand | missed |
 | LDO dropout at 6.5 mA | at most 150 mV | 115 mV | 110 mV | 118 mV | 32 mV | schematic, `ldo`, D | met |
 | ripple jitter, N = 16 and 20 | at most 6 ps | 2.94 ps | 3.80 ps | 1.85 ps | 2.20 ps | model, `model`, E | met |
-| random jitter, 10 kHz to 78 MHz | at most 6 ps | 7.55 ps (hand) | 7.29 ps (hand) | 7.66 ps (hand) | -1.66 ps | estimate, every source shaped by the model's loop, `model` by hand at each corner with Kmir 13.1 | missed, listed |
+| random jitter, 10 kHz to 78 MHz | at most 6 ps | 7.07 ps | 6.96 ps | 7.02 ps | -1.07 ps | estimate, every source shaped by the model's loop, `signoff sim` of `model` at each corner | missed, listed |
 | reference spur | at most -35 dBc | -60.1 dBc | -50.0 dBc | -48.9 dBc | 13.9 dB | schematic, `pfdcp`, D | met |
 | static phase error | at most 50 ps | 5.29 ps | 4.40 ps | 0.75 ps | 44.7 ps | schematic, `pfdcp`, E | met |
 | static phase error, 10 mismatch samples | at most 50 ps | at most 19.0 ps | at most 42.5 ps | at most 24.5 ps | 7.5 ps | schematic, `pfdcp`, D | met |
@@ -38,7 +38,7 @@ Every figure comes from the schematic with estimated wire loads (no block is dra
 | damping, least of small-step overshoot and peaking | at least 0.8 | 1.098 | 1.119 | 1.001 | 0.201 | model with the ring's lag, `model`, E | met; read from the small step's undershoot and from peaking on the model's own loop, gains measured on the blocks |
 | damping, greatest of the two readings | at most 1.3 | 1.170 | 1.147 | 1.111 | 0.130 | model with the ring's lag, `model`, E | met |
 | phase margin, least over bands and ratios | | 71.6 deg | 70.8 deg | 69.2 deg | | model, `model`, E | printed |
-| closed-loop -3 dB bandwidth | 2.5 to 3.5 MHz | 2.88 to 2.92 MHz (hand) | 2.51 to 2.52 MHz (hand) | 3.46 to 3.49 MHz (hand) | 0.006 MHz at fast | model, `model` by hand at each corner with Kmir 13.1 | met, with 0.5% of margin at slow and 0.2% at fast |
+| closed-loop -3 dB bandwidth | 2.5 to 3.5 MHz | 2.88 to 2.92 MHz | 2.52 to 2.54 MHz | 3.44 to 3.47 MHz | 0.015 MHz at slow | model, `signoff sim` of `model` at each corner with Kmir 13.2 | met, with 0.6% of margin at slow |
 | compliance left after a temperature ramp | at least 0% | 13.1% | 9.5% | 8.9% | 8.9 points | model, `model`, E | met |
 | lock time from power-up, N = 16 and 20 | at most 200 us | 46.0 us | 53.4 us | 40.6 us | 147 us | model with the logic through d_cosim, `model`, E | met |
 | divider, highest input | at least 3.3 GHz | 4.10 GHz | 4.43 GHz | 3.99 GHz | 0.69 GHz | schematic, `divider`, E | met |
