@@ -197,8 +197,9 @@ The runs added for the cascode line, the pump bias lines and the pulse cost abou
 
 .. image:: ../phase_noise.png
 
-The plot shows the tt run (D-tt). Sources whose phase noise stays more than 50 dB
-under the total's peak are not drawn. The pumps' flicker sets the total below 30 kHz.
+The plot shows the tt run of ``signoff sim signoff/pll.toml model`` with the 3 MHz loop
+(Kmir 13.2, 7.07 ps). Sources whose phase noise stays more than 50 dB under the total's
+peak are not drawn. The bandgap's and the pumps' flicker set the total below 30 kHz.
 
 The white part of the ring's noise is the cycle mean, so it depends on the impulse
 sensitivity's shape. In a tt run on the previous ``ring_core`` the o1n sensitivity
