@@ -168,7 +168,10 @@ def held(voltages, prefixes=("",), names=(), card=".ic"):
 # repeated with the other options, and each retry is kept in the log. With the cascoded
 # pump buffers the search deck's point at fast converges only with the 1e10 shunt, which
 # moves a microamp measurement by under 0.1 nA.
-SOLVERS = ["rshunt=1e12", "rshunt=1e10", "klu rshunt=1e12", "rshunt=1e11"]
+# The last option skips the first Newton step, where an npn's self-heating node can go to
+# NaN; it found the search deck's point at tt under the single-device mirror fault, where
+# every other option failed.
+SOLVERS = ["rshunt=1e12", "rshunt=1e10", "klu rshunt=1e12", "rshunt=1e11", "rshunt=1e12 noopiter"]
 GUIDE_AFTER = 2  # options tried before the cool point
 
 
