@@ -57,6 +57,6 @@ cml_buf     398 mV per side into 200 fF at 3.125 GHz                            
 Closed loop
 -----------
 
-The settling run (``benches/loop.py``) replaces the ring and the dividers by the behavioural oscillator of ``model/pll_osc.va`` and keeps every other block on transistors. After a 400 ps step and then a 50 ps step at N = 20 it locks within 19.9 ps at tt (hand run, on band 8, where the preset falls back since band 7's point does not solve), 14.3 ps at slow (clean-clone CI run E) and 4.9 ps at fast (``signoff sim`` by hand), and its phase error follows the model's within 9.2, 13.5 and 15.1 % of the step. Ten reference cycles with every block on transistors (``benches/cycles.py``, run E) hold exactly N ring cycles in every feedback period, correct with the right sign in every cycle at N = 16 and 20 at the three corners, follow the model's correction within 6.0 to 9.7 %, and draw 30.1 mW from the pin at tt and N = 20.
+The settling run (``benches/loop.py``) replaces the ring and the dividers by the behavioural oscillator of ``model/pll_osc.va`` and keeps every other block on transistors. After a 400 ps step and then a 50 ps step at N = 20 it locks within 20.1 ps at tt, 14.9 ps at slow and 6.5 ps at fast, and its phase error follows the model's within 18.7, 16.3 and 13.9 % of the step (``signoff sim`` of the settling run at each corner, on the netlist of clean-clone CI run G, which printed the same extremes). At tt it locks about 17 ps from the model's lock point, whose cause is not found yet (``doc/notes/loop.rst``). Ten reference cycles with every block on transistors (``benches/cycles.py``, run G) hold exactly N ring cycles in every feedback period, correct with the right sign in every cycle at N = 16 and 20 at the three corners, follow the model's correction within 7.4 to 11.1 %, and draw 31.7 mW from the pin at tt and N = 20.
 
-The behavioural model (``model/``, run E) reads damping both from a small step's overshoot and from the closed loop's peaking: the lesser is 1.098, 1.119 and 1.001 and the greater 1.170, 1.147 and 1.111 at tt, slow and fast, with phase margins of 71.6, 70.8 and 69.2 degrees. With Kmir trimmed from 13.5 to 13.2 the -3 dB bandwidth is 2.88 to 2.92, 2.52 to 2.54 and 3.44 to 3.47 MHz (``signoff sim`` of the model bench at each corner), inside the specified 2.5 to 3.5 MHz with 0.6 % of margin at slow, because the ring's K isum / f spans 0.89 to 1.27 over the corners. It locks from power-up in 41 to 53 us with the logic attached. Random jitter is estimated at 7.07, 6.96 and 7.02 ps at tt, slow and fast against the 6 ps row, with every source shaped by the model's own loop (``doc/notes/jitter.rst``, ``signoff sim`` of the model bench). The missed rows stand in ``signoff/pending``.
+The behavioural model (``model/``, run G, with ``signoff sim`` for each corner) reads damping both from a small step's overshoot and from the closed loop's peaking: the lesser is 1.106, 1.130 and 1.015 and the greater 1.194, 1.146 and 1.128 at tt, slow and fast, with phase margins of 71.8, 71.1 and 69.7 degrees. With Kmir trimmed from 13.5 to 13.2 the -3 dB bandwidth is 2.88 to 2.92, 2.52 to 2.54 and 3.44 to 3.47 MHz (``signoff sim`` of the model bench at each corner), inside the specified 2.5 to 3.5 MHz with 0.6 % of margin at slow, because the ring's K isum / f spans 0.89 to 1.27 over the corners. It locks from power-up in 41 to 53 us with the logic attached. Random jitter is estimated at 7.07, 6.96 and 7.02 ps at tt, slow and fast against the 6 ps row, with every source shaped by the model's own loop (``doc/notes/jitter.rst``, ``signoff sim`` of the model bench). The missed rows stand in ``signoff/pending``.

@@ -18,7 +18,7 @@ This IP makes the 2.5 or 3.125 GHz transmit clock of a 5 or 6.25 Gb/s serial lin
 
 ## Results
 
-Every figure comes from the schematic with estimated wire loads (no block is drawn yet) or from the behavioural model where the row says so. Run E is the whole `.ci/run` in a clean clone of the code with the linear detector, the 3 MHz loop, the ring at five times the current and the rating repairs (`signoff run signoff/pll.toml`). It did not end SIGNOFF OPEN: the settling run at tt found no operating point, and its three rows were added to `signoff/pending` after the run, with no other change. Rows marked D are from the earlier clean-clone run D, on the first ring and detector, where run E's figure was not read out; "hand" marks a `signoff sim` run of one bench at one corner on the same netlist. tt is 1.8 V and 27 C, slow is ss with wcs passives at 1.71 V and 105 C, fast is ff with bcs passives at 1.89 V and -40 C.
+Every figure comes from the schematic with estimated wire loads (no block is drawn yet) or from the behavioural model where the row says so. Run G is the whole `.ci/run` in a clean clone of the code with the 3 MHz loop at Kmir 13.2, the quieter `lf_int` and the ripple deck on the real supply path (`signoff run signoff/pll.toml`, 63 minutes on 8 cores). Its rows ended SIGNOFF OPEN, 31 of 41 met and the rest listed, but the planted mirror fault was not caught: under it the model fit's search deck at tt found no operating point, so that corner gave no figure (slow and fast read damping 0.030 and 0.028). The solver's last option now skips the first Newton step, which finds that point, and the fault's model bench at tt was rerun alone after the change. Where the tt, slow and fast columns give a figure that run G printed only as its extremes, they come from `signoff sim` of the same bench on the same netlist (marked sim), which gave the same extremes. Rows marked E or D are from the earlier clean-clone runs E and D, where the blocks behind them have not changed since. tt is 1.8 V and 27 C, slow is ss with wcs passives at 1.71 V and 105 C, fast is ff with bcs passives at 1.89 V and -40 C.
 
 | Row | Limit | tt | slow | fast | Worst margin | Source, run | State |
 |---|---|---|---|---|---|---|---|
@@ -26,50 +26,47 @@ Every figure comes from the schematic with estimated wire loads (no block is dra
 | highest band at its high clamp, -40 / 105 C | at least 3.3 GHz | 7.40 / 6.69 GHz | 6.00 / 5.32 GHz | 9.22 / 8.59 GHz | 2.02 GHz | schematic, `range`, E | met |
 | least band overlap, -40 / 105 C | at least 25% | 101 / 65% | 95 / 62% | 104 / 62% | 37 points | schematic, `range`, E | met |
 | fixed-code drift, lowest / middle / top band | within 1.5% | 5.10 / -3.00 / -4.78% | 5.18 / -3.35 / -5.85% | 5.54 / -1.84 / -3.25% | -4.35 points | schematic, `range`, E | missed, listed |
-| ring deviation, 20 mV at 20 MHz on the pin | at most 320 ppm | 141.6 ppm | 178.6 ppm | 114.0 ppm | 141.4 ppm | schematic, the `ripple` deck run by the model bench's ripple part (`signoff sim` of `model`), with the LDO, bias, DAC, loop filter, pumps on VCP and ring | met |
-| the same with 50 mV (stretch) | at most 320 ppm | 587.8 ppm | 625.2 ppm | 505.8 ppm | -305.2 ppm | schematic, `ripple` by hand | missed |
-| LDO dropout at 6.5 mA | at most 150 mV | 115 mV | 110 mV | 118 mV | 32 mV | schematic, `ldo`, D | met |
-| ripple jitter, N = 16 and 20 | at most 6 ps | 2.94 ps | 3.80 ps | 1.85 ps | 2.20 ps | model, `model`, E | met |
-| random jitter, 10 kHz to 78 MHz | at most 6 ps | 7.07 ps | 6.96 ps | 7.02 ps | -1.07 ps | estimate, every source shaped by the model's loop, `signoff sim` of `model` at each corner | missed, listed |
-| reference spur | at most -35 dBc | -60.1 dBc | -50.0 dBc | -48.9 dBc | 13.9 dB | schematic, `pfdcp`, D | met |
-| static phase error | at most 50 ps | 5.29 ps | 4.40 ps | 0.75 ps | 44.7 ps | schematic, `pfdcp`, E | met |
-| static phase error, 10 mismatch samples | at most 50 ps | at most 19.0 ps | at most 42.5 ps | at most 24.5 ps | 7.5 ps | schematic, `pfdcp`, D | met |
-| detector slope within +-50 ps over the large-signal slope (project row) | 0.95 to 1.05 | 1.029 | 1.022 | 1.039 | 0.011 | schematic, `pfd`, E | met; the bench drives the detector from ideal reference and feedback edges and holds the pump outputs at 0.8 and 1.0 V in place of lf_int and lf_prop |
-| damping, least of small-step overshoot and peaking | at least 0.8 | 1.098 | 1.119 | 1.001 | 0.201 | model with the ring's lag, `model`, E | met; read from the small step's undershoot and from peaking on the model's own loop, gains measured on the blocks |
-| damping, greatest of the two readings | at most 1.3 | 1.170 | 1.147 | 1.111 | 0.130 | model with the ring's lag, `model`, E | met |
-| phase margin, least over bands and ratios | | 71.6 deg | 70.8 deg | 69.2 deg | | model, `model`, E | printed |
-| closed-loop -3 dB bandwidth | 2.5 to 3.5 MHz | 2.88 to 2.92 MHz | 2.52 to 2.54 MHz | 3.44 to 3.47 MHz | 0.015 MHz at slow | model, `signoff sim` of `model` at each corner with Kmir 13.2 | met, with 0.6% of margin at slow |
-| compliance left after a temperature ramp | at least 0% | 13.1% | 9.5% | 8.9% | 8.9 points | model, `model`, E | met |
-| lock time from power-up, N = 16 and 20 | at most 200 us | 46.0 us | 53.4 us | 40.6 us | 147 us | model with the logic through d_cosim, `model`, E | met |
-| divider, highest input | at least 3.3 GHz | 4.10 GHz | 4.43 GHz | 3.99 GHz | 0.69 GHz | schematic, `divider`, E | met |
-| divider, lowest input | at most 1.0 GHz | 0.93 GHz | 0.88 GHz | 1.06 GHz | -0.06 GHz | schematic, `divider`, E | missed at fast, the ring's lowest point |
-| lock phase, last 20 edges, worse of both steps | at most 50 ps | 19.93 ps (hand) | 14.32 ps | 4.87 ps (hand) | 30.1 ps | settling run, `loop`, E (tt and fast by hand; tt on band 8, the preset's fallback) | met |
-| settling run against the model, worse of a 400 ps and a 50 ps step | at most 20% | 9.19% (hand) | 13.45% | 15.06% (hand) | 4.94 points | settling run and model, `loop`, E (tt and fast by hand) | met |
-| feedback periods not holding N ring cycles | 0 | 0 | 0 | 0 | 0 | schematic, `cycles`, E | met |
-| cycles correcting with the wrong sign | 0 | 0 | 0 | 0 | 0 | schematic, `cycles`, E | met |
-| ten-cycle correction against the model's | at most 20% | 9.7% | 6.0% | 8.0% | 10.3 points | schematic and model, `cycles`, E | met |
-| power from the pin, N = 20, 200 fF per side | at most 45 mW | 30.1 mW | 27.5 mW | 34.7 mW | 10.3 mW at fast | schematic, `cycles`, E | met |
+| ring deviation, 20 mV at 20 MHz on the pin | at most 320 ppm | 141.6 ppm (model's deck run) | 178.6 ppm (model's deck run) | 114.0 ppm (model's deck run) | 139.3 ppm | schematic, `ripple` in run G at most 180.7 ppm; per corner the same deck run by the model bench from its fit's lock point (sim) | met, with the LDO, bias, DAC, loop filter, pumps on VCP and ring |
+| the same with 50 mV (stretch) | at most 320 ppm | | | | -227.4 ppm | schematic, `ripple`, G: 423.8 to 547.4 ppm, worst at slow | missed |
+| LDO dropout at 6.5 mA | at most 150 mV | | | 119.8 mV | 30.2 mV | schematic, `ldo`, G: 111.9 to 119.8 mV | met |
+| ripple jitter, N = 16 and 20 | at most 6 ps | 2.44 ps | 3.02 ps | 1.98 ps | 2.98 ps | model, `model`, G (sim per corner) | met |
+| random jitter, 10 kHz to 78 MHz | at most 6 ps | 7.07 ps | 6.96 ps | 7.02 ps | -1.07 ps | estimate, every source shaped by the model's loop, `model`, G | missed, listed |
+| reference spur | at most -35 dBc | -50.4 dBc | -52.3 dBc | -47.8 dBc | 12.8 dB | schematic, `pfdcp`, G (sim per corner) | met |
+| static phase error | at most 50 ps | 5.29 ps | 4.40 ps | 0.85 ps | 44.7 ps | schematic, `pfdcp`, G (sim per corner) | met |
+| static phase error, 10 mismatch samples | at most 50 ps | | at most 31.3 ps | | 18.7 ps | schematic, `pfdcp`, G: worst sample 5 at slow | met |
+| detector slope within +-50 ps over the large-signal slope (project row) | 0.95 to 1.05 | | | 1.039 | 0.011 | schematic, `pfd`, G (worst at fast) | met; the bench drives the detector from ideal reference and feedback edges and holds the pump outputs at 0.8 and 1.0 V in place of lf_int and lf_prop |
+| damping, least of small-step overshoot and peaking | at least 0.8 | 1.106 | 1.130 | 1.015 | 0.215 | model with the ring's lag, `model`, G (sim per corner) | met; read from the small step's undershoot and from peaking on the model's own loop, gains measured on the blocks |
+| damping, greatest of the two readings | at most 1.3 | 1.194 | 1.146 | 1.128 | 0.106 | model with the ring's lag, `model`, G (sim per corner) | met |
+| phase margin, least over bands and ratios | | 71.8 deg | 71.1 deg | 69.7 deg | | model, `model` (sim) | printed |
+| closed-loop -3 dB bandwidth | 2.5 to 3.5 MHz | 2.88 to 2.92 MHz | 2.52 to 2.54 MHz | 3.44 to 3.47 MHz | 0.015 MHz at slow | model, `model`, G (sim per corner), Kmir 13.2 | met, with 0.6% of margin at slow |
+| compliance left after a temperature ramp | at least 0% | 13.1% | 9.2% | 9.1% | 9.1 points | model, `model`, G (sim per corner) | met |
+| lock time from power-up, N = 16 and 20 | at most 200 us | 46.0 us | 53.4 us | 40.8 us | 147 us | model with the logic through d_cosim, `model`, G (sim per corner) | met |
+| divider, highest input | at least 3.3 GHz | | | 3.99 GHz | 0.69 GHz | schematic, `divider`, G (worst at fast, 3.99 to 4.43 GHz) | met |
+| divider, lowest input | at most 1.0 GHz | | 0.88 GHz | 1.06 GHz | -0.06 GHz | schematic, `divider`, G | missed at fast, the ring's lowest point |
+| lock phase, last 20 edges, worse of both steps | at most 50 ps | 20.09 ps | 14.88 ps | 6.48 ps | 29.9 ps | settling run, `loop`, G (sim per corner) | met; the run locks about 17 ps from the model's lock point at tt, listed as `settling_offset` |
+| settling run against the model, worse of a 400 ps and a 50 ps step | at most 20% | 18.65% | 16.31% | 13.93% | 1.35 points | settling run and model, `loop`, G (sim per corner) | met |
+| feedback periods not holding N ring cycles | 0 | 0 | 0 | 0 | 0 | schematic, `cycles`, G | met |
+| cycles correcting with the wrong sign | 0 | 0 | 0 | 0 | 0 | schematic, `cycles`, G | met |
+| ten-cycle correction against the model's | at most 20% | 10.3% | 7.4% | 11.1% | 8.9 points | schematic and model, `cycles`, G (sim per corner) | met |
+| power from the pin, N = 20, 200 fF per side | at most 45 mW | 31.7 mW | 29.1 mW | 36.7 mW | 13.3 mW at tt | schematic, `cycles`, G (slow and fast sim) | met at tt, where the specification sets it |
 | logic bench failures, reset unknowns | 0 | 0, 0 | | | 0 | `logic_bench`, `logic_reset`, D | met |
 | flow slack and routing, C bring-up | | | | |  | | not built yet, listed |
 
-The project's own rows add the LDO's rejection at 20 MHz (27 to 32 dB against 20 dB) and its phase margin at 4.5 and 6.5 mA (88 to 99 degrees against 45), the divider's swing margin (1.10 to 1.14) and ring load (9.8 to 12.1 fF against 15 fF), all met, and the detector slope above. Two planted faults are caught: the band search stepping on the wrong sign by `logic_bench`, and a pump's matching amplifier with its inputs swapped by `static_phase_error`. The third, the proportional mirror written as one device, is judged on `damping_min`, met at every corner without it: under it the model bench at tt reads 0.030 from the small step and 0.034 from 24 dB of peaking, with 3.5 degrees of phase margin (hand run of the patched copy). In run E the bench stopped under that fault, since its damping readings then ended at zeta 0.05 and its small-step run at 40 / wn; both now reach zeta 0.005.
+The project's own rows add the LDO's rejection at 20 MHz (27.4 to 32.0 dB against 20 dB) and its phase margin at 4.5 and 6.5 mA (86.9 to 94.2 degrees against 45), the divider's swing margin (1.11 to 1.15) and ring load (8.3 to 9.1 fF against 15 fF), all met in run G, and the detector slope above. Two planted faults are caught in run G: the band search stepping on the wrong sign by `logic_bench`, and a pump's matching amplifier with its inputs swapped by `static_phase_error`. The third, the proportional mirror written as one device, is judged on `damping_min`, met at every corner without it. Under it run G read 0.030 at slow and 0.028 at fast, but its model bench at tt stopped when the fit's search deck found no operating point, so signoff did not count the fault as caught. With the solver's added last option (`noopiter`) that deck solves, and the fault's model bench at tt was rerun alone (`signoff sim` of the patched copy, below); the whole CI was not run again after the change.
 
 The settling run keeps every block but the ring and the dividers on transistors, and its behavioural oscillator draws the supply current that the model's fit measures at the same corner. It takes a 400 ps step and then a 50 ps step in one run, and each response is read about its own lock point. The ten-cycle bench runs every block on transistors, three runs at each ratio from the same start (no offset, 150 ps late, 150 ps early), and reads the two offset runs against the one without offset, while each model run carries the dividers' delay drift of its transistor run (`doc/notes/loop.rst`). The model carries the ring's measured lag, its detector and Kmir are measured under the loop's pulses, and damping is read both from a small step's overshoot and from the closed loop's peaking. Its bandwidth and damping miss because the detector and pumps deliver 1.4 to 1.9 times their large-signal gain near zero error (the `pfd` bench), differently at each corner.
 
-Run E took over 70 minutes on 8 cores, and its benches printed at least 338 CPU minutes before the planted faults, against the aims of 30 minutes and 180 CPU minutes (listed under `ci_time`):
+Run G took 63 minutes on 8 cores: 45 minutes for the rows and 17.5 minutes for the planted faults, against the aim of 30 minutes (listed under `ci_time`). Its closed-loop benches printed:
 
 | Bench | CPU, three corners | Runs |
 |---|---|---|
-| `cycles` | 8364 s | tt 2017, slow 3289, fast 3058 s |
-| `model` | 3897 s | 861 to 1873 s a corner, with the fit that the other closed-loop benches share |
-| `loop` | 2459 s | tt 873 s (no operating point), slow 1586 s, fast stopped at its time-out |
-| `range` | 1569 s | six runs, two temperatures a corner |
-| `stress` | 1108 s | one run a corner |
-| `pfdcp` | 955 s | nominal and ten mismatch samples a corner |
-| `pfd` | 951 s | one run a corner |
-| `divider` | 921 s | one run a corner |
+| `cycles` | 5395 s | tt 1290, slow 1850, fast 2255 s (fast with 40 failed operating points) |
+| `model` | 3140 s | tt 996, slow 725, fast 1419 s, with the fit that the other closed-loop benches share and the ripple deck |
+| `loop` | 2935 s | tt 1089, slow 780, fast 1066 s |
+| `stress` | 1473 s | tt 153, slow 422, fast 898 s (34 failed operating points at fast) |
+| `divider` | 361 s | one run a corner |
 
-The ten-cycle bench's 18 transistor runs of ten reference cycles are most of the total. The model, settling and ten-cycle benches now share one fit a corner (`fit.shared_fit`).
+The range, detector, static-phase and ripple benches were not read out of run G. Those above already make 221 CPU minutes, over the 180-minute aim. Six copies of one ten-cycle transient run side by side took 94 to 99 s of CPU each against 97 s alone, so the total follows the work rather than the machine's load.
 
 The whole transistor settle (`make loop-full`, every block on transistors, N = 20, 400 ps step, 200 reference cycles) was run by hand once at each corner on the first ring and detector, before this loop:
 
