@@ -275,7 +275,7 @@ The corners' landing was read again on its netlists, benches and model, with rer
      - Damping read from peaking hid a loop at slow whose small step undershoots like zeta 0.78.
      - serious
      - The model reads zeta from the undershoot of a small step of its linear loop and from the peaking, takes the lesser for ``damping_min`` and the greater for ``damping_max``, and prints the least phase margin. With the linear detector the slow corner no longer has the largest gain near zero.
-     - ``damping_min`` and ``damping_max``: 1.106 to 1.194 at tt, 1.130 to 1.146 at slow and 1.015 to 1.128 at fast, phase margin 69.7 to 71.8 degrees (clean-clone CI run G, ``signoff sim`` per corner), met. The planted single-device mirror is judged on ``damping_min``: in run G it read 0.030 at slow and 0.028 at fast, and at tt the model fit's search deck found no operating point, so the fault was not counted as caught. The solver's last option now skips the first Newton step, and that deck then solves (``signoff sim`` of the patched copy at tt). ``tests/test_model_loop.py``.
+     - ``damping_min`` and ``damping_max``: 1.106 to 1.194 at tt, 1.130 to 1.146 at slow and 1.015 to 1.128 at fast, phase margin 69.7 to 71.8 degrees (clean-clone CI run G, ``signoff sim`` per corner), met. The planted single-device mirror is judged on ``damping_min``: in run G it read 0.030 at slow and 0.028 at fast, and at tt the model fit's search deck found no operating point, so the fault was not counted as caught. The solver's last option now skips the first Newton step, and that deck then solves: 0.031 at tt with 3.7 degrees of phase margin (``signoff sim`` of the patched copy). ``tests/test_model_loop.py``.
    * - C4
      - The settling run locked 17 to 19 ps away from the model and the whole transistor settle, and agreed with the model only on the 400 ps step.
      - serious

@@ -567,6 +567,14 @@ Failures met
   so the model bench stopped and the row had no figure under the fault. The readings now
   reach zeta 0.005, and a test reads back zeta 0.02 and 0.03 from their own peaking and
   undershoot.
+- In clean-clone CI run G the same fault stopped the model bench at tt, because the fit's
+  search deck found no operating point with any of its options or the self-heating-off
+  guide: the first Newton step took the bandgap npn's self-heating node to NaN. Slow and
+  fast read 0.030 and 0.028. ``.option noopiter`` skips that step and starts with gmin
+  stepping, and it finds the point (the same solution as the deck without its nodeset), so
+  it is now the last of the solver options. The options before it are unchanged, so no run
+  that solved before takes another path. The lf_prop output width shows the same hazard at
+  fast: 2.44 and 2.47 um stopped the search deck there, 2.45 um solves.
 - The model's ``detector_gain`` divides the detector run's slope near zero error by the
   pump current that the search's holds give at that isum. With the cascoded pumps that
   current reads low (5.5 uA against the 9.9 uA that the ``pfd`` bench measures at fast),

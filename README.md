@@ -18,7 +18,7 @@ This IP makes the 2.5 or 3.125 GHz transmit clock of a 5 or 6.25 Gb/s serial lin
 
 ## Results
 
-Every figure comes from the schematic with estimated wire loads (no block is drawn yet) or from the behavioural model where the row says so. Run G is the whole `.ci/run` in a clean clone of the code with the 3 MHz loop at Kmir 13.2, the quieter `lf_int` and the ripple deck on the real supply path (`signoff run signoff/pll.toml`, 63 minutes on 8 cores). Its rows ended SIGNOFF OPEN, 31 of 41 met and the rest listed, but the planted mirror fault was not caught: under it the model fit's search deck at tt found no operating point, so that corner gave no figure (slow and fast read damping 0.030 and 0.028). The solver's last option now skips the first Newton step, which finds that point, and the fault's model bench at tt was rerun alone after the change. Where the tt, slow and fast columns give a figure that run G printed only as its extremes, they come from `signoff sim` of the same bench on the same netlist (marked sim), which gave the same extremes. Rows marked E or D are from the earlier clean-clone runs E and D, where the blocks behind them have not changed since. tt is 1.8 V and 27 C, slow is ss with wcs passives at 1.71 V and 105 C, fast is ff with bcs passives at 1.89 V and -40 C.
+Every figure comes from the schematic with estimated wire loads (no block is drawn yet) or from the behavioural model where the row says so. Run G is the whole `.ci/run` in a clean clone of the code with the 3 MHz loop at Kmir 13.2, the quieter `lf_int` and the ripple deck on the real supply path (`signoff run signoff/pll.toml`, 63 minutes on 8 cores). Its rows ended SIGNOFF OPEN, 31 of 41 met and the rest listed, but the planted mirror fault was not caught: under it the model fit's search deck at tt found no operating point, so that corner gave no figure (slow and fast read damping 0.030 and 0.028). The solver's last option now skips the first Newton step, which finds that point, and the fault's model bench at tt, rerun alone after the change, reads 0.031. Where the tt, slow and fast columns give a figure that run G printed only as its extremes, they come from `signoff sim` of the same bench on the same netlist (marked sim), which gave the same extremes. Rows marked E or D are from the earlier clean-clone runs E and D, where the blocks behind them have not changed since. tt is 1.8 V and 27 C, slow is ss with wcs passives at 1.71 V and 105 C, fast is ff with bcs passives at 1.89 V and -40 C.
 
 | Row | Limit | tt | slow | fast | Worst margin | Source, run | State |
 |---|---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ Every figure comes from the schematic with estimated wire loads (no block is dra
 | logic bench failures, reset unknowns | 0 | 0, 0 | | | 0 | `logic_bench`, `logic_reset`, D | met |
 | flow slack and routing, C bring-up | | | | |  | | not built yet, listed |
 
-The project's own rows add the LDO's rejection at 20 MHz (27.4 to 32.0 dB against 20 dB) and its phase margin at 4.5 and 6.5 mA (86.9 to 94.2 degrees against 45), the divider's swing margin (1.11 to 1.15) and ring load (8.3 to 9.1 fF against 15 fF), all met in run G, and the detector slope above. Two planted faults are caught in run G: the band search stepping on the wrong sign by `logic_bench`, and a pump's matching amplifier with its inputs swapped by `static_phase_error`. The third, the proportional mirror written as one device, is judged on `damping_min`, met at every corner without it. Under it run G read 0.030 at slow and 0.028 at fast, but its model bench at tt stopped when the fit's search deck found no operating point, so signoff did not count the fault as caught. With the solver's added last option (`noopiter`) that deck solves, and the fault's model bench at tt was rerun alone (`signoff sim` of the patched copy, below); the whole CI was not run again after the change.
+The project's own rows add the LDO's rejection at 20 MHz (27.4 to 32.0 dB against 20 dB) and its phase margin at 4.5 and 6.5 mA (86.9 to 94.2 degrees against 45), the divider's swing margin (1.11 to 1.15) and ring load (8.3 to 9.1 fF against 15 fF), all met in run G, and the detector slope above. Two planted faults are caught in run G: the band search stepping on the wrong sign by `logic_bench`, and a pump's matching amplifier with its inputs swapped by `static_phase_error`. The third, the proportional mirror written as one device, is judged on `damping_min`, met at every corner without it. Under it run G read 0.030 at slow and 0.028 at fast, but its model bench at tt stopped when the fit's search deck found no operating point, so signoff did not count the fault as caught. With the solver's added last option (`noopiter`) that deck solves, and the fault's model bench at tt, rerun alone (`signoff sim` of the patched copy), reads 0.031 with 3.7 degrees of phase margin. The whole CI was not run again after the change.
 
 The settling run keeps every block but the ring and the dividers on transistors, and its behavioural oscillator draws the supply current that the model's fit measures at the same corner. It takes a 400 ps step and then a 50 ps step in one run, and each response is read about its own lock point. The ten-cycle bench runs every block on transistors, three runs at each ratio from the same start (no offset, 150 ps late, 150 ps early), and reads the two offset runs against the one without offset, while each model run carries the dividers' delay drift of its transistor run (`doc/notes/loop.rst`). The model carries the ring's measured lag, its detector and Kmir are measured under the loop's pulses, and damping is read both from a small step's overshoot and from the closed loop's peaking. Its bandwidth and damping miss because the detector and pumps deliver 1.4 to 1.9 times their large-signal gain near zero error (the `pfd` bench), differently at each corner.
 
