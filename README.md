@@ -26,7 +26,7 @@ Every figure comes from the schematic with estimated wire loads (no block is dra
 | highest band at its high clamp, -40 / 105 C | at least 3.3 GHz | 7.40 / 6.69 GHz | 6.00 / 5.32 GHz | 9.22 / 8.59 GHz | 2.02 GHz | schematic, `range`, E | met |
 | least band overlap, -40 / 105 C | at least 25% | 101 / 65% | 95 / 62% | 104 / 62% | 37 points | schematic, `range`, E | met |
 | fixed-code drift, lowest / middle / top band | within 1.5% | 5.10 / -3.00 / -4.78% | 5.18 / -3.35 / -5.85% | 5.54 / -1.84 / -3.25% | -4.35 points | schematic, `range`, E | missed, listed |
-| ring deviation, 20 mV at 20 MHz on the pin | at most 320 ppm | 141.6 ppm (model's deck run) | 178.6 ppm (model's deck run) | 114.0 ppm (model's deck run) | 139.3 ppm | schematic, `ripple` in run G at most 180.7 ppm; per corner the same deck run by the model bench from its fit's lock point (sim) | met, with the LDO, bias, DAC, loop filter, pumps on VCP and ring |
+| ring deviation, 20 mV at 20 MHz on the pin | at most 320 ppm | 141.6 ppm (model's deck run) | 178.6 ppm (model's deck run) | 114.0 ppm (model's deck run) | 139.3 ppm | schematic, `ripple` in run G at most 180.7 ppm; per corner the same deck run by the model bench from its fit's lock point (sim) | met, with the LDO, bias, DAC, loop filter, pumps on VCP and ring on their supplies; the divider's and pre-driver's inputs are capacitors and the loop is held open at no error with Cint on the control node |
 | the same with 50 mV (stretch) | at most 320 ppm | | | | -227.4 ppm | schematic, `ripple`, G: 423.8 to 547.4 ppm, worst at slow | missed |
 | LDO dropout at 6.5 mA | at most 150 mV | | | 119.8 mV | 30.2 mV | schematic, `ldo`, G: 111.9 to 119.8 mV | met |
 | ripple jitter, N = 16 and 20 | at most 6 ps | 2.44 ps | 3.02 ps | 1.98 ps | 2.98 ps | model, `model`, G (sim per corner) | met |
