@@ -1,7 +1,7 @@
 .subckt lf_int vdda vss vc iout clamp_lo clamp_hi
 
 * INTEGRAL CAPACITOR
-xcint vc vss cap_cmim w=126.2u l=126.2u  ; 23.9 pF at 1.5 fF/um^2, zeta 0.96 to 1.13 over the corners with the linear detector
+xcint vc vss cap_cmim w=126.2u l=126.2u  ; 23.9 pF at 1.5 fF/um^2, zeta 1.01 to 1.19 over the corners with Kmir 13.2
 Cwvc vc vss 20f  ; wire
 Cwout iout vss 20f  ; wire
 
