@@ -44,22 +44,12 @@ def cpu_seconds(log_text):
 
 def read_waveform(path):
     """Time and value from an ngspice wrdata file of one vector."""
-    try:
-        data = numpy.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    if data.shape[1] != 2 or data.shape[0] < 2:
-        raise MeasureError(f"{path}: expected two columns and two rows or more, found {data.shape}")
-    if not numpy.all(numpy.isfinite(data)):
-        raise MeasureError(f"{path}: values that are not numbers")
-    time, value = data[:, 0], data[:, 1]
-    if numpy.any(numpy.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+    time, (value,) = read_currents(path, 1)
     return time, value
 
 
 def read_currents(path, count):
-    """Time and each current of an ngspice wrdata file of count vectors on one time axis."""
+    """Time and each vector of an ngspice wrdata file of count vectors on one time axis."""
     try:
         data = numpy.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
