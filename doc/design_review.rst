@@ -353,3 +353,8 @@ Review of the plan changed after the corners
      - serious
      - Both steps in one settling run. The stress bench takes its in-lock point from the ten-cycle bench's core and power-up from pin ramps of the bias blocks (a DC sweep of the pin did not converge). The ripple deck with the real blocks is not in CI until its cost falls. The model, settling and ten-cycle benches share one fit a corner, and the static-phase bench loads its rings and its pumps separately (14 to 24 s a run against 57 to 114 s).
      - The printed CPU of each bench and ``ci_time``.
+   * - D6
+     - Documents gave the model's bandwidth and damping as the circuit's, and no load for ``fb``.
+     - moderate
+     - Transistor loop stated slower, less damped, below the window at slow; ``fb``'s load stated: ``fb_clk`` and about 10 fF.
+     - Documents only; no run.

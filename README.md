@@ -35,10 +35,10 @@ Every figure comes from the schematic with estimated wire loads (no block is dra
 | static phase error | at most 50 ps | 5.29 ps | 4.40 ps | 0.85 ps | 44.7 ps | schematic, `pfdcp`, G (sim per corner) | met |
 | static phase error, 10 mismatch samples | at most 50 ps | | at most 31.3 ps | | 18.7 ps | schematic, `pfdcp`, G: worst sample 5 at slow | met |
 | detector slope within +-50 ps over the large-signal slope (project row) | 0.95 to 1.05 | | | 1.039 | 0.011 | schematic, `pfd`, G (worst at fast) | met; the bench drives the detector from ideal reference and feedback edges and holds the pump outputs at 0.8 and 1.0 V in place of lf_int and lf_prop |
-| damping, least of small-step overshoot and peaking | at least 0.8 | 1.106 | 1.130 | 1.015 | 0.215 | model with the ring's lag, `model`, G (sim per corner) | met; read from the small step's undershoot and from peaking on the model's own loop, gains measured on the blocks |
-| damping, greatest of the two readings | at most 1.3 | 1.194 | 1.146 | 1.128 | 0.106 | model with the ring's lag, `model`, G (sim per corner) | met |
+| damping, least of small-step overshoot and peaking | at least 0.8 | 1.106 | 1.130 | 1.015 | 0.215 | model with the ring's lag, `model`, G (sim per corner) | met on the model; read from the small step's undershoot and from peaking on the model's own loop, gains measured on the blocks. These are the model's figures: the loop on transistors is less damped than the model |
+| damping, greatest of the two readings | at most 1.3 | 1.194 | 1.146 | 1.128 | 0.106 | model with the ring's lag, `model`, G (sim per corner) | met on the model; these are the model's figures, and the loop on transistors is less damped than the model |
 | phase margin, least over bands and ratios | | 71.8 deg | 71.1 deg | 69.7 deg | | model, `model` (sim) | printed |
-| closed-loop -3 dB bandwidth | 2.5 to 3.5 MHz | 2.88 to 2.92 MHz | 2.52 to 2.54 MHz | 3.44 to 3.47 MHz | 0.015 MHz at slow | model, `model`, G (sim per corner), Kmir 13.2 | met, with 0.6% of margin at slow |
+| closed-loop -3 dB bandwidth | 2.5 to 3.5 MHz | 2.88 to 2.92 MHz | 2.52 to 2.54 MHz | 3.44 to 3.47 MHz | 0.015 MHz at slow | model, `model`, G (sim per corner), Kmir 13.2 | met on the model, with 0.6% of margin at slow. These are the model's figures: the loop on transistors is slower than the model, and its bandwidth falls below the 2.5 to 3.5 MHz window at slow |
 | compliance left after a temperature ramp | at least 0% | 13.1% | 9.2% | 9.1% | 9.1 points | model, `model`, G (sim per corner) | met |
 | lock time from power-up, N = 16 and 20 | at most 200 us | 46.0 us | 53.4 us | 40.8 us | 147 us | model with the logic through d_cosim, `model`, G (sim per corner) | met |
 | divider, highest input | at least 3.3 GHz | | | 3.99 GHz | 0.69 GHz | schematic, `divider`, G (worst at fast, 3.99 to 4.43 GHz) | met |
@@ -54,7 +54,7 @@ Every figure comes from the schematic with estimated wire loads (no block is dra
 
 The project's own rows add the LDO's rejection at 20 MHz (27.4 to 32.0 dB against 20 dB) and its phase margin at 4.5 and 6.5 mA (86.9 to 94.2 degrees against 45), the divider's swing margin (1.11 to 1.15) and ring load (8.3 to 9.1 fF against 15 fF), all met in run G, and the detector slope above. Two planted faults are caught in run G: the band search stepping on the wrong sign by `logic_bench`, and a pump's matching amplifier with its inputs swapped by `static_phase_error`. The third, the proportional mirror written as one device, is judged on `damping_min`, met at every corner without it. Under it run G read 0.030 at slow and 0.028 at fast, but its model bench at tt stopped when the fit's search deck found no operating point, so signoff did not count the fault as caught. With the solver's added last option (`noopiter`) that deck solves, and the fault's model bench at tt, rerun alone (`signoff sim` of the patched copy), reads 0.031 with 3.7 degrees of phase margin. The whole CI was not run again after the change.
 
-The settling run keeps every block but the ring and the dividers on transistors, and its behavioural oscillator draws the supply current that the model's fit measures at the same corner. It takes a 400 ps step and then a 50 ps step in one run, and each response is read about its own lock point. The ten-cycle bench runs every block on transistors, three runs at each ratio from the same start (no offset, 150 ps late, 150 ps early), and reads the two offset runs against the one without offset, while each model run carries the dividers' delay drift of its transistor run (`doc/notes/loop.rst`). The model carries the ring's measured lag, its detector and Kmir are measured under the loop's pulses, and damping is read both from a small step's overshoot and from the closed loop's peaking. Its bandwidth and damping miss because the detector and pumps deliver 1.4 to 1.9 times their large-signal gain near zero error (the `pfd` bench), differently at each corner.
+The settling run keeps every block but the ring and the dividers on transistors, and its behavioural oscillator draws the supply current that the model's fit measures at the same corner. It takes a 400 ps step and then a 50 ps step in one run, and each response is read about its own lock point. The ten-cycle bench runs every block on transistors, three runs at each ratio from the same start (no offset, 150 ps late, 150 ps early), and reads the two offset runs against the one without offset, while each model run carries the dividers' delay drift of its transistor run (`doc/notes/loop.rst`). The model carries the ring's measured lag, its detector and Kmir are measured under the loop's pulses, and damping is read both from a small step's overshoot and from the closed loop's peaking.
 
 Run G took 63 minutes on 8 cores: 45 minutes for the rows and 17.5 minutes for the planted faults, against the aim of 30 minutes (listed under `ci_time`). Its closed-loop benches printed:
 
