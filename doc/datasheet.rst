@@ -20,7 +20,7 @@ settle                       in     shorts the bias and swing-reference filter r
 fb                           out    divided clock to the logic, 1.2 V CMOS, into ``fb_clk`` and about 10 fF of wire
 ===========================  =====  =====================================================================
 
-``fb`` is designed to drive the logic's ``fb_clk`` input and about 10 fF of wire. The static phase error depends on this load through the edge of ``tspc_div45``: with nothing but the detector's input on ``fb``, the divider's edge slows above mid-rail while the detector evaluates, and at slow the offset exceeds the specification's 50 ps. A clock pin placed beside the core, with little wire between, is therefore not the load ``fb`` is designed for. The static phase rows of the README come from ``benches/pfdcp.spice``, whose reference and feedback are 50 ps edges through 50 ohm, not the divider's edge.
+``fb`` is designed to drive the logic's ``fb_clk`` input and about 10 fF of wire. The static phase error depends on this load through the edge of ``tspc_div45``: with nothing but the detector's input on ``fb``, the divider's edge slows above mid-rail while the detector evaluates, and at slow, with VLV at the slow corner's low value, the offset exceeds the specification's 50 ps. A clock pin placed beside the core, with little wire between, can therefore miss that row at slow. The static phase rows of the README come from ``benches/pfdcp.spice``, whose reference and feedback are 50 ps edges through 50 ohm, not the divider's edge.
 
 Registers
 ---------
