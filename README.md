@@ -35,10 +35,10 @@ Every figure comes from the schematic with estimated wire loads (no block is dra
 | static phase error | at most 50 ps | 5.29 ps | 4.40 ps | 0.85 ps | 44.7 ps | schematic, `pfdcp`, G (sim per corner) | met |
 | static phase error, 10 mismatch samples | at most 50 ps | | at most 31.3 ps | | 18.7 ps | schematic, `pfdcp`, G: worst sample 5 at slow | met |
 | detector slope within +-50 ps over the large-signal slope (project row) | 0.95 to 1.05 | | | 1.039 | 0.011 | schematic, `pfd`, G (worst at fast) | met; the bench drives the detector from ideal reference and feedback edges and holds the pump outputs at 0.8 and 1.0 V in place of lf_int and lf_prop |
-| damping, least of small-step overshoot and peaking | at least 0.8 | 1.106 | 1.130 | 1.015 | 0.215 | model with the ring's lag, `model`, G (sim per corner) | met on the model; read from the small step's undershoot and from peaking on the model's own loop, gains measured on the blocks. These are the model's figures: the loop on transistors is less damped than the model |
-| damping, greatest of the two readings | at most 1.3 | 1.194 | 1.146 | 1.128 | 0.106 | model with the ring's lag, `model`, G (sim per corner) | met on the model; these are the model's figures, and the loop on transistors is less damped than the model |
+| damping, least of small-step overshoot and peaking | at least 0.8 | 1.106 | 1.130 | 1.015 | 0.215 | model with the ring's lag, `model`, G (sim per corner) | met on the model; read from the small step's undershoot and from peaking on the model's own loop, gains measured on the blocks. The loop on transistors is less damped than the model |
+| damping, greatest of the two readings | at most 1.3 | 1.194 | 1.146 | 1.128 | 0.106 | model with the ring's lag, `model`, G (sim per corner) | met on the model; the loop on transistors is less damped |
 | phase margin, least over bands and ratios | | 71.8 deg | 71.1 deg | 69.7 deg | | model, `model` (sim) | printed |
-| closed-loop -3 dB bandwidth | 2.5 to 3.5 MHz | 2.88 to 2.92 MHz | 2.52 to 2.54 MHz | 3.44 to 3.47 MHz | 0.015 MHz at slow | model, `model`, G (sim per corner), Kmir 13.2 | met on the model, with 0.6% of margin at slow. These are the model's figures: the loop on transistors is slower than the model, and its bandwidth falls below the 2.5 to 3.5 MHz window at slow |
+| closed-loop -3 dB bandwidth | 2.5 to 3.5 MHz | 2.88 to 2.92 MHz | 2.52 to 2.54 MHz | 3.44 to 3.47 MHz | 0.015 MHz at slow | model, `model`, G (sim per corner), Kmir 13.2 | met on the model, with 0.6% of margin at slow. The loop on transistors is slower than the model, and its bandwidth falls below the window at slow |
 | compliance left after a temperature ramp | at least 0% | 13.1% | 9.2% | 9.1% | 9.1 points | model, `model`, G (sim per corner) | met |
 | lock time from power-up, N = 16 and 20 | at most 200 us | 46.0 us | 53.4 us | 40.8 us | 147 us | model with the logic through d_cosim, `model`, G (sim per corner) | met |
 | divider, highest input | at least 3.3 GHz | | | 3.99 GHz | 0.69 GHz | schematic, `divider`, G (worst at fast, 3.99 to 4.43 GHz) | met |
